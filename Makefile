@@ -1,0 +1,30 @@
+# SURA: build, layout, views and sign-off.
+# `make layout` draws the leaf from the kit's PCell and tiles npn_array into build/.
+# `make lef` copies the built LEF into lef/ for a commit; sign-off compares the two.
+
+SURA := target/release/sura
+DESIGN := lna.toml
+export OMP_NUM_THREADS := 1
+
+.PHONY: all build layout lef test signoff clean
+
+all: layout
+
+build:
+	cargo build --release --locked
+
+layout: build
+	$(SURA) tile $(DESIGN)
+
+lef: layout
+	mkdir -p lef
+	cp build/lef/npn_array.lef lef/npn_array.lef
+
+test:
+	cargo test --release --locked
+
+signoff: layout
+	signoff run signoff/lna.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+//! SURA: sizing and array tiling for SiGe HBT low-noise amplifiers on IHP SG13G2.
+pub mod bondwire;
+pub mod design;
+pub mod kit;
+pub mod tile;

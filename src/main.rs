@@ -1,0 +1,93 @@
+use clap::{Parser, Subcommand};
+use std::path::PathBuf;
+use std::process::ExitCode;
+use sura::design::Design;
+use sura::tile::{self, TileOptions};
+
+/// SURA: sizing tool and transistor-array tiler for SiGe HBT LNAs on IHP SG13G2.
+#[derive(Parser)]
+#[command(name = "sura", version)]
+struct Cli {
+    #[command(subcommand)]
+    cmd: Cmd,
+}
+
+#[derive(Subcommand)]
+enum Cmd {
+    /// Noise parameters over collector current density; the bias of least noise measure.
+    Sweep {
+        #[arg(long, default_value = "ihp-sg13g2")]
+        kit: String,
+        #[arg(long, default_value = "npn13G2")]
+        device: String,
+        #[arg(long, default_value_t = 1.4e9)]
+        freq: f64,
+        #[arg(long, default_value_t = 0.5)]
+        vcb: f64,
+    },
+    /// Emitter stripes Nx and unit count m from sweep.toml.
+    Size {
+        #[arg(long)]
+        rsopt: f64,
+        #[arg(long, default_value = "lna.toml")]
+        out: PathBuf,
+    },
+    /// The LNA core schematic and its simulation deck.
+    Net { design: PathBuf },
+    /// The npn13G2 leaf from the kit's PCell, the tiled array, its GDS and LEF.
+    Tile {
+        design: PathBuf,
+        /// Build folder: GDS to OUT/gds, LEF to OUT/lef.
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+        /// The leaf script (KLayout Python).
+        #[arg(long, default_value = "kit/ihp-sg13g2/npn_unit.py")]
+        leaf_script: PathBuf,
+    },
+    /// Trim code of least noise measure at each corner.
+    Trim {
+        design: PathBuf,
+        #[arg(long, default_value_t = 4)]
+        bits: u32,
+    },
+    /// The benches at corners against the specification.
+    Check {
+        design: PathBuf,
+        #[arg(long, default_value = "typ,fast,slow")]
+        corners: String,
+    },
+}
+
+fn not_built(name: &str) -> ExitCode {
+    eprintln!("sura {name}: not built yet (signoff/pending keeps its row)");
+    ExitCode::from(2)
+}
+
+fn main() -> ExitCode {
+    let cli = Cli::parse();
+    match cli.cmd {
+        Cmd::Tile { design, out, leaf_script } => {
+            let res = Design::load(&design).and_then(|d| tile::run(&d, &TileOptions { out_dir: out, leaf_script }));
+            match res {
+                Ok(r) => {
+                    println!(
+                        "npn_array: {} units, {} dummies, {:.2} x {:.2} um",
+                        r.units, r.dummies, r.width_um, r.height_um
+                    );
+                    println!("wrote {} and {}", r.gds.display(), r.lef.display());
+                    println!("time: leaf {:.2} s, tiling {:.3} s", r.leaf_s, r.tiling_s);
+                    ExitCode::SUCCESS
+                }
+                Err(e) => {
+                    eprintln!("sura tile: {e:#}");
+                    ExitCode::FAILURE
+                }
+            }
+        }
+        Cmd::Sweep { .. } => not_built("sweep"),
+        Cmd::Size { .. } => not_built("size"),
+        Cmd::Net { .. } => not_built("net"),
+        Cmd::Trim { .. } => not_built("trim"),
+        Cmd::Check { .. } => not_built("check"),
+    }
+}

@@ -1,0 +1,345 @@
+//! npn_array: m npn13G2 units in rows at a fixed pitch, a dummy at each row end,
+//! straps on separate metals and a closed substrate guard ring.
+//!
+//! Per unit the PCell gives a collector bar (Metal1, top), a base bar (Metal1,
+//! bottom) and an emitter plate (Metal2, middle). Around them:
+//! - base: a Metal2 rail along each row over the base bars (Via1 row on each bar),
+//!   Metal3 spines in the gaps between units (Via2 to the rail), joined by a
+//!   Metal3 bar under the bottom row: pin b.
+//! - collector: a Metal2 rail along each row over the collector bars, Metal3
+//!   landings and Metal4 spines in the gaps, joined by a Metal4 bar over the top
+//!   row: pin c.
+//! - emitter: each unit's plate goes straight up by the same via stack
+//!   (Via2, Via3, Via4, TopVia1 arrays on pads of the plate's size) to one
+//!   TopMetal1 plate over the array: pin e. Every unit sees the same stack, and
+//!   no unit's emitter current flows through another unit's strap.
+//! - dummies: collector, base and emitter shorted on the unit's outer side and
+//!   tied by Metal1 to the guard ring: net gnd.
+//! - guard ring: Activ, pSD, Cont and Metal1, closed, abutting the units' own
+//!   substrate-tie rings: pin gnd.
+//! Gaps between units hold a base column (left) and a collector column (right).
+
+use super::geom::*;
+use super::leaf::Leaf;
+use crate::design::Design;
+use anyhow::{bail, Result};
+
+// Rules of SG13G2 (layout rules rev. 0.4) used below, in nm.
+const V_SIZE: i64 = 190; // V1.a, Vn.a
+const V_SPACE_ARRAY: i64 = 290; // V1.b1, Vn.b1: arrays of more than 3 x 3
+const V_SPACE: i64 = 220; // V1.b, Vn.b
+const TV1_SIZE: i64 = 420; // TV1.a
+const TV1_SPACE: i64 = 420; // TV1.b
+const CONT_SIZE: i64 = 160; // Cnt.a
+const CONT_SPACE: i64 = 200; // Cnt.b1 (0.20 for large arrays; 0.18 otherwise)
+const ACT_CONT: i64 = 70; // Cnt.c
+const PSD_OVER_ACTIV: i64 = 200; // npnG2.c
+const MN_WIDE_SPACE: i64 = 240; // Mn.e: a line wider than 0.3 um
+
+// Strap dimensions, in nm.
+const RAIL_B_W: i64 = 1000; // base rail (Metal2) height
+const RAIL_C_W: i64 = 1200; // collector rail (Metal2) height
+const COL_MARGIN: i64 = 400; // gap edge to a column
+const COL_W: i64 = 1200; // spine width
+const BAR_H: i64 = 700; // base and collector bars
+const BAR_GAP: i64 = 100;
+const STRIP_IN: i64 = 225; // dummy short strip, inner edge from the unit metal
+const STRIP_W: i64 = 400;
+const GND_BAR_H: i64 = 600;
+const PLATE_MARGIN: i64 = 600; // TopMetal1 plate beyond the emitter pads
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Role {
+    Unit,
+    Dummy,
+}
+
+#[derive(Debug, Clone, Copy)]
+pub struct Placement {
+    pub x: i64,
+    pub y: i64,
+    pub row: usize,
+    pub col: i64,
+    pub role: Role,
+}
+
+#[derive(Debug, Clone)]
+pub struct Pin {
+    pub name: &'static str,
+    pub metal: Layer,
+    pub rects: Vec<Rect>,
+}
+
+/// What the tiler drew, in the top cell's coordinates (lower left at 0, 0).
+#[derive(Debug, Clone)]
+pub struct Array {
+    pub placements: Vec<Placement>,
+    pub shapes: Vec<(Layer, Rect)>,
+    pub pins: Vec<Pin>,
+    pub bbox: Rect,
+    /// Units a row, bottom row first.
+    pub row_units: Vec<usize>,
+    pub straps: Straps,
+}
+
+/// Strap dimensions for the hand count of squares, in nm.
+#[derive(Debug, Clone, Default)]
+pub struct Straps {
+    pub base_rail: (i64, i64),
+    pub base_spine: (i64, i64),
+    pub base_bar: (i64, i64),
+    pub spines: usize,
+    pub emitter_cuts_per_unit: [usize; 4],
+}
+
+pub fn um_to_nm(v: f64) -> i64 {
+    snap((v * 1000.0).round() as i64)
+}
+
+pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
+    let m = design.size.m as usize;
+    let rows = design.layout.rows as usize;
+    let dummies = design.layout.dummies_per_row_end as i64;
+    let px = um_to_nm(design.layout.pitch_x_um);
+    let py = um_to_nm(design.layout.pitch_y_um);
+    let ring_w = um_to_nm(design.layout.guard_ring_width_um);
+
+    // The units' substrate-tie rings must touch or overlap (npnG2.f allows the
+    // overlap); a gap between them would be a thin Activ or pSD slot.
+    let tw = leaf.tie_width;
+    for (name, p, size) in [("pitch_x_um", px, leaf.tie.w()), ("pitch_y_um", py, leaf.tie.h())] {
+        if p < size - tw || p > size {
+            bail!(
+                "layout.{name} = {:.3}: for nx = {} the units' tie rings touch only at {:.3} to {:.3} um",
+                p as f64 / 1e3,
+                design.size.nx,
+                (size - tw) as f64 / 1e3,
+                size as f64 / 1e3
+            );
+        }
+    }
+    let gap = px - leaf.metal.w();
+    let need = 2 * COL_MARGIN + 2 * COL_W + MN_WIDE_SPACE;
+    if gap < need {
+        bail!(
+            "layout.pitch_x_um = {:.3} leaves {:.3} um between units; the straps need {:.3} um",
+            px as f64 / 1e3,
+            gap as f64 / 1e3,
+            need as f64 / 1e3
+        );
+    }
+
+    // Units a row: the lower rows take one more where m does not divide.
+    let per_row = m.div_ceil(rows);
+    let row_units: Vec<usize> = (0..rows).map(|r| m / rows + usize::from(r < m % rows)).collect();
+
+    let mut placements = vec![];
+    for (r, &k) in row_units.iter().enumerate() {
+        let y = r as i64 * py;
+        for col in -dummies..(k as i64 + dummies) {
+            let role = if col < 0 || col >= k as i64 { Role::Dummy } else { Role::Unit };
+            placements.push(Placement { x: col * px, y, row: r, col, role });
+        }
+    }
+
+    let mut shapes: Vec<(Layer, Rect)> = vec![];
+    let mut add = |l: Layer, r: Rect| shapes.push((l, r));
+
+    // Rails, in unit coordinates.
+    let rail_b = Rect::new(
+        leaf.b.x0,
+        leaf.e.y0 - MN_WIDE_SPACE - RAIL_B_W,
+        leaf.b.x1,
+        leaf.e.y0 - MN_WIDE_SPACE,
+    );
+    let rail_c = Rect::new(
+        leaf.c.x0,
+        leaf.e.y1 + MN_WIDE_SPACE,
+        leaf.c.x1,
+        leaf.e.y1 + MN_WIDE_SPACE + RAIL_C_W,
+    );
+    let via_b = cut_array(&leaf.b.intersect(&rail_b).unwrap_or(leaf.b), V_SIZE, V_SPACE, 100, 20);
+    let via_c = cut_array(&leaf.c.intersect(&rail_c).unwrap_or(leaf.c), V_SIZE, V_SPACE, 100, 20);
+    if via_b.is_empty() || via_c.is_empty() || leaf.b.intersect(&rail_b).is_none() {
+        bail!("the base or collector bar of this leaf leaves no room for a Via1 row under its rail");
+    }
+    // Gap left of column j: between the metal of columns j-1 and j.
+    let gap_l = |j: i64| (j - 1) * px + leaf.metal.x1;
+    let gap_r = |j: i64| j * px + leaf.metal.x0;
+    let col_b = |j: i64| (gap_l(j) + COL_MARGIN, gap_l(j) + COL_MARGIN + COL_W);
+    let col_c = |j: i64| (gap_r(j) - COL_MARGIN - COL_W, gap_r(j) - COL_MARGIN);
+
+    for (r, &k) in row_units.iter().enumerate() {
+        let y = r as i64 * py;
+        let k = k as i64;
+        // Rails run from the base column left of the first unit to the collector
+        // column right of the last one.
+        let x0 = col_b(0).0;
+        let x1 = col_c(k).1;
+        add(M2, Rect::new(x0, rail_b.y0 + y, x1, rail_b.y1 + y));
+        add(M2, Rect::new(x0, rail_c.y0 + y, x1, rail_c.y1 + y));
+        for j in 0..=k {
+            let (bx0, bx1) = col_b(j);
+            let land_b = Rect::new(bx0, rail_b.y0 + y, bx1, rail_b.y1 + y);
+            for v in cut_array(&land_b, V_SIZE, V_SPACE_ARRAY, 50, 50) {
+                add(V2, v);
+            }
+            let (cx0, cx1) = col_c(j);
+            let land_c = Rect::new(cx0, rail_c.y0 + y, cx1, rail_c.y1 + y);
+            add(M3, land_c);
+            for v in cut_array(&land_c, V_SIZE, V_SPACE_ARRAY, 50, 50) {
+                add(V2, v);
+                add(V3, v);
+            }
+        }
+    }
+
+    // Spines and bars.
+    let top = (rows - 1) as i64 * py;
+    let bar_b = Rect::new(
+        col_b(0).0,
+        rail_b.y0 - BAR_GAP - BAR_H,
+        col_b(per_row as i64).1,
+        rail_b.y0 - BAR_GAP,
+    );
+    let bar_c = Rect::new(
+        col_c(0).0,
+        top + rail_c.y1 + BAR_GAP,
+        col_c(per_row as i64).1,
+        top + rail_c.y1 + BAR_GAP + BAR_H,
+    );
+    let mut straps = Straps::default();
+    for j in 0..=per_row as i64 {
+        // Highest row whose units reach this gap.
+        let r_top = row_units.iter().rposition(|&k| k as i64 >= j).unwrap() as i64;
+        let (bx0, bx1) = col_b(j);
+        let spine_b = Rect::new(bx0, bar_b.y1, bx1, r_top * py + rail_b.y1);
+        add(M3, spine_b);
+        let (cx0, cx1) = col_c(j);
+        add(M4, Rect::new(cx0, rail_c.y0, cx1, bar_c.y0));
+        straps.base_spine = (spine_b.h(), spine_b.w());
+    }
+    straps.spines = per_row + 1;
+    straps.base_rail = (col_c(per_row as i64).1 - col_b(0).0, RAIL_B_W);
+    straps.base_bar = (bar_b.w(), bar_b.h());
+
+    // Emitter stacks: the same on every unit.
+    let v_e = cut_array(&leaf.e, V_SIZE, V_SPACE_ARRAY, 100, 100);
+    let tv_e = cut_array(&leaf.e, TV1_SIZE, TV1_SPACE, 100, 100);
+    if v_e.is_empty() || tv_e.is_empty() {
+        bail!("the emitter plate of this leaf holds no via stack");
+    }
+    straps.emitter_cuts_per_unit = [v_e.len(), v_e.len(), v_e.len(), tv_e.len()];
+    let mut plate: Option<Rect> = None;
+    for p in placements.iter().filter(|p| p.role == Role::Unit) {
+        // Base and collector bars up to their rails.
+        for v in via_b.iter().chain(&via_c) {
+            add(V1, v.shift(p.x, p.y));
+        }
+        let e = leaf.e.shift(p.x, p.y);
+        for v in &v_e {
+            let v = v.shift(p.x, p.y);
+            add(V2, v);
+            add(V3, v);
+            add(V4, v);
+        }
+        for v in &tv_e {
+            add(TV1, v.shift(p.x, p.y));
+        }
+        add(M3, e);
+        add(M4, e);
+        add(M5, e);
+        plate = Some(plate.map_or(e, |pl| pl.union(&e)));
+    }
+    let plate = plate.unwrap().grow(PLATE_MARGIN);
+
+    // Units and dummies placed; the guard ring encloses every tie ring.
+    let inner = placements
+        .iter()
+        .map(|p| leaf.tie.shift(p.x, p.y))
+        .reduce(|a, r| a.union(&r))
+        .unwrap();
+    let outer = inner.grow(ring_w);
+
+    // Dummies: collector, base and emitter shorted by a Metal1 strip on the
+    // unit's outer side, and a Metal1 bar from the strip nearest the units out
+    // to the guard ring.
+    for p in placements.iter().filter(|p| p.role == Role::Dummy) {
+        let left = p.col < 0;
+        let (sx0, sx1) = if left {
+            (leaf.metal.x0 - STRIP_IN - STRIP_W, leaf.metal.x0 - STRIP_IN)
+        } else {
+            (leaf.metal.x1 + STRIP_IN, leaf.metal.x1 + STRIP_IN + STRIP_W)
+        };
+        let strip = Rect::new(sx0, leaf.b.y0, sx1, leaf.c.y1);
+        let reach = |r: &Rect| if left { Rect::new(sx0, r.y0, r.x0, r.y1) } else { Rect::new(r.x1, r.y0, sx1, r.y1) };
+        add(M1, strip.shift(p.x, p.y));
+        add(M1, reach(&leaf.c).shift(p.x, p.y));
+        add(M1, reach(&leaf.b).shift(p.x, p.y));
+        add(M2, reach(&leaf.e).shift(p.x, p.y));
+        let hold = Rect::new(sx0, leaf.e.y0, sx1, leaf.e.y1);
+        for v in cut_array(&hold, V_SIZE, V_SPACE, 105, 100) {
+            add(V1, v.shift(p.x, p.y));
+        }
+        let nearest = if left { p.col == -1 } else { p.col == row_units[p.row] as i64 };
+        if nearest {
+            let (_, ey) = leaf.e.centre();
+            let (gx0, gx1) = if left { (inner.x0, sx1 + p.x) } else { (sx0 + p.x, inner.x1) };
+            add(M1, Rect::new(gx0, p.y + ey - GND_BAR_H / 2, gx1, p.y + ey + GND_BAR_H / 2));
+        }
+    }
+
+    // Guard ring: four sides.
+    let sides = [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
+    ];
+    for s in &sides {
+        add(ACTIV, *s);
+        add(M1, *s);
+    }
+    let psd_outer = outer.grow(PSD_OVER_ACTIV);
+    let psd_inner = inner.grow(-PSD_OVER_ACTIV);
+    for s in [
+        Rect::new(psd_outer.x0, psd_outer.y0, psd_outer.x1, psd_inner.y0),
+        Rect::new(psd_outer.x0, psd_inner.y1, psd_outer.x1, psd_outer.y1),
+        Rect::new(psd_outer.x0, psd_inner.y0, psd_inner.x0, psd_inner.y1),
+        Rect::new(psd_inner.x1, psd_inner.y0, psd_outer.x1, psd_inner.y1),
+    ] {
+        add(PSD, s);
+    }
+    // Contacts on the straight parts only, clear of the corners.
+    for s in [
+        Rect::new(inner.x0, outer.y0, inner.x1, inner.y0),
+        Rect::new(inner.x0, inner.y1, inner.x1, outer.y1),
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
+    ] {
+        for c in cut_array(&s, CONT_SIZE, CONT_SPACE, ACT_CONT, ACT_CONT) {
+            add(CONT, c);
+        }
+    }
+
+    add(M3, bar_b);
+    add(M4, bar_c);
+    add(TM1, plate);
+    let pins = vec![
+        Pin { name: "c", metal: M4, rects: vec![bar_c] },
+        Pin { name: "b", metal: M3, rects: vec![bar_b] },
+        Pin { name: "e", metal: TM1, rects: vec![plate] },
+        Pin { name: "gnd", metal: M1, rects: sides.to_vec() },
+    ];
+
+    // Move the lower left of everything drawn to 0, 0.
+    let bbox = psd_outer.union(&plate);
+    let (dx, dy) = (-bbox.x0, -bbox.y0);
+    let shapes = shapes.into_iter().map(|(l, r)| (l, r.shift(dx, dy))).collect();
+    let placements = placements.into_iter().map(|p| Placement { x: p.x + dx, y: p.y + dy, ..p }).collect();
+    let pins = pins
+        .into_iter()
+        .map(|p| Pin { rects: p.rects.iter().map(|r| r.shift(dx, dy)).collect(), ..p })
+        .collect();
+    Ok(Array { placements, shapes, pins, bbox: bbox.shift(dx, dy), row_units, straps })
+}

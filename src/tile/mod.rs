@@ -1,0 +1,177 @@
+//! `sura tile`: the leaf from the kit's PCell, the array in Rust, GDS and LEF.
+//! Outputs are written to a temporary name and renamed, so a failed run leaves
+//! no half-written GDS or LEF.
+
+pub mod array;
+pub mod geom;
+pub mod leaf;
+pub mod lef;
+
+use crate::design::Design;
+use crate::kit::Kit;
+use anyhow::{anyhow, bail, Context, Result};
+use array::{Array, Role};
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
+use geom::*;
+use leaf::{Leaf, LEAF_CELL};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::time::Instant;
+
+pub const TOP_CELL: &str = "npn_array";
+
+#[derive(Debug, Clone)]
+pub struct TileOptions {
+    /// build/ by default: GDS goes to OUT/gds, LEF to OUT/lef.
+    pub out_dir: PathBuf,
+    pub leaf_script: PathBuf,
+}
+
+impl Default for TileOptions {
+    fn default() -> Self {
+        TileOptions {
+            out_dir: PathBuf::from("build"),
+            leaf_script: PathBuf::from("kit/ihp-sg13g2/npn_unit.py"),
+        }
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct TileReport {
+    pub gds: PathBuf,
+    pub lef: PathBuf,
+    pub leaf_s: f64,
+    pub tiling_s: f64,
+    pub units: usize,
+    pub dummies: usize,
+    pub width_um: f64,
+    pub height_um: f64,
+    pub array: Array,
+}
+
+pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
+    let kit = Kit::open(&design.kit)?;
+    if !opts.leaf_script.is_file() {
+        bail!("leaf script {} not found", opts.leaf_script.display());
+    }
+    let gds_dir = opts.out_dir.join("gds");
+    let lef_dir = opts.out_dir.join("lef");
+    let leaf_gds = gds_dir.join(format!("{LEAF_CELL}.gds"));
+
+    let t0 = Instant::now();
+    draw_leaf(&kit, &opts.leaf_script, design.size.nx, &leaf_gds)?;
+    let leaf = Leaf::load(&leaf_gds)?;
+    let leaf_s = t0.elapsed().as_secs_f64();
+
+    let t1 = Instant::now();
+    let array = array::build(design, &leaf)?;
+    let lib = gds_library(&leaf, &array);
+    let lef_text = lef::write(&leaf, &array)?;
+    let gds = gds_dir.join(format!("{TOP_CELL}.gds"));
+    let lef_path = lef_dir.join(format!("{TOP_CELL}.lef"));
+    std::fs::create_dir_all(&lef_dir)?;
+    write_atomic(&gds, |p| lib.save(p).map_err(|e| anyhow!("{e:?}")))?;
+    write_atomic(&lef_path, |p| Ok(std::fs::write(p, &lef_text)?))?;
+    let tiling_s = t1.elapsed().as_secs_f64();
+
+    Ok(TileReport {
+        gds,
+        lef: lef_path,
+        leaf_s,
+        tiling_s,
+        units: array.placements.iter().filter(|p| p.role == Role::Unit).count(),
+        dummies: array.placements.iter().filter(|p| p.role == Role::Dummy).count(),
+        width_um: array.bbox.w() as f64 / 1e3,
+        height_um: array.bbox.h() as f64 / 1e3,
+        array,
+    })
+}
+
+fn draw_leaf(kit: &Kit, script: &Path, nx: u32, out: &Path) -> Result<()> {
+    // The kit's PCell library writes preprocessed modules under a fixed name in
+    // the temp folder; two klayout runs sharing it race and lose SG13_dev.
+    // Each run gets its own temp folder beside its leaf.
+    let tmp = out.with_extension("tmp");
+    std::fs::create_dir_all(&tmp).with_context(|| format!("cannot make {}", tmp.display()))?;
+    let res = draw_leaf_in(kit, script, nx, out, &tmp);
+    let _ = std::fs::remove_dir_all(&tmp);
+    res
+}
+
+fn draw_leaf_in(kit: &Kit, script: &Path, nx: u32, out: &Path, tmp: &Path) -> Result<()> {
+    let mut cmd = Command::new("klayout");
+    cmd.arg("-zz")
+        .arg("-rd")
+        .arg(format!("nx={nx}"))
+        .arg("-rd")
+        .arg(format!("out={}", out.display()))
+        .arg("-r")
+        .arg(script)
+        .env("KLAYOUT_PATH", kit.klayout_path())
+        .env("TMPDIR", tmp);
+    kit.env(&mut cmd);
+    let res = cmd.output().map_err(|e| anyhow!("cannot run klayout for the leaf: {e}"))?;
+    if !res.status.success() {
+        bail!(
+            "leaf script {} failed ({}): {}",
+            script.display(),
+            res.status,
+            String::from_utf8_lossy(&res.stderr).trim()
+        );
+    }
+    Ok(())
+}
+
+fn write_atomic(path: &Path, write: impl FnOnce(&Path) -> Result<()>) -> Result<()> {
+    if let Some(dir) = path.parent() {
+        std::fs::create_dir_all(dir)?;
+    }
+    let part = path.with_extension("part");
+    let res = write(&part).and_then(|_| Ok(std::fs::rename(&part, path)?));
+    if res.is_err() {
+        let _ = std::fs::remove_file(&part);
+    }
+    res.with_context(|| format!("cannot write {}", path.display()))
+}
+
+fn boundary(l: Layer, r: &Rect) -> GdsElement {
+    let pts = [(r.x0, r.y0), (r.x1, r.y0), (r.x1, r.y1), (r.x0, r.y1), (r.x0, r.y0)];
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer: l.0,
+        datatype: l.1,
+        xy: pts.iter().map(|&(x, y)| GdsPoint::new(x as i32, y as i32)).collect(),
+        ..Default::default()
+    })
+}
+
+fn gds_library(leaf: &Leaf, array: &Array) -> GdsLibrary {
+    let mut top = GdsStruct::new(TOP_CELL);
+    for p in &array.placements {
+        top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: LEAF_CELL.into(),
+            xy: GdsPoint::new(p.x as i32, p.y as i32),
+            ..Default::default()
+        }));
+    }
+    for (l, r) in &array.shapes {
+        top.elems.push(boundary(*l, r));
+    }
+    for pin in &array.pins {
+        for r in &pin.rects {
+            top.elems.push(boundary(pin_of(pin.metal), r));
+        }
+        let (x, y) = pin.rects[0].centre();
+        let l = label_of(pin.metal);
+        top.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: pin.name.into(),
+            layer: l.0,
+            texttype: l.1,
+            xy: GdsPoint::new(x as i32, y as i32),
+            ..Default::default()
+        }));
+    }
+    let mut lib = GdsLibrary::new("sura");
+    lib.structs.push(leaf.cell.clone());
+    lib.structs.push(top);
+    lib
+}
