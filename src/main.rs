@@ -74,6 +74,17 @@ fn main() -> ExitCode {
                         "npn_array: {} units, {} dummies, {:.2} x {:.2} um",
                         r.units, r.dummies, r.width_um, r.height_um
                     );
+                    let s = &r.array.straps;
+                    let um = |v: i64| v as f64 / 1e3;
+                    println!(
+                        "emitter stack a unit: Via2 {}, Via3 {}, Via4 {}, TopVia1 {} cuts",
+                        s.emitter_cuts_per_unit[0], s.emitter_cuts_per_unit[1], s.emitter_cuts_per_unit[2], s.emitter_cuts_per_unit[3]
+                    );
+                    println!(
+                        "base straps: Metal2 rails {:.2} x {:.2} um, {} Metal3 spines {:.2} x {:.2} um, Metal3 bar {:.2} x {:.2} um",
+                        um(s.base_rail.0), um(s.base_rail.1), s.spines, um(s.base_spine.0), um(s.base_spine.1),
+                        um(s.base_bar.0), um(s.base_bar.1)
+                    );
                     println!("wrote {} and {}", r.gds.display(), r.lef.display());
                     println!("time: leaf {:.2} s, tiling {:.3} s", r.leaf_s, r.tiling_s);
                     ExitCode::SUCCESS
