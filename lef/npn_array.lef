@@ -2,13 +2,13 @@ VERSION 5.8 ;
 MACRO npn_array
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 137.600 BY 27.740 ;
+    SIZE 137.600 BY 30.065 ;
     PIN c 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER Metal4 ;
-                RECT 24.225 25.270 115.225 25.970 ; 
+                RECT 24.225 26.065 115.225 30.065 ; 
         END 
     END c 
     PIN b 
@@ -16,7 +16,7 @@ MACRO npn_array
         USE ANALOG ; 
         PORT 
             LAYER Metal3 ;
-                RECT 22.375 1.505 113.375 2.205 ; 
+                RECT 22.375 0.000 113.375 3.000 ; 
         END 
     END b 
     PIN e 
@@ -24,7 +24,7 @@ MACRO npn_array
         USE ANALOG ; 
         PORT 
             LAYER TopMetal1 ;
-                RECT 25.275 2.945 112.325 24.330 ; 
+                RECT 25.275 3.740 112.325 25.125 ; 
         END 
     END e 
     PIN gnd 
@@ -32,192 +32,192 @@ MACRO npn_array
         USE GROUND ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.200 0.200 137.400 1.200 ; 
-                RECT 0.200 26.540 137.400 27.540 ; 
-                RECT 0.200 1.200 1.200 26.540 ; 
-                RECT 136.400 1.200 137.400 26.540 ; 
+                RECT 0.200 0.995 137.400 1.995 ; 
+                RECT 0.200 27.335 137.400 28.335 ; 
+                RECT 0.200 1.995 1.200 27.335 ; 
+                RECT 136.400 1.995 137.400 27.335 ; 
         END 
     END gnd 
     OBS 
         LAYER Metal1 ;
-            RECT 3.375 3.070 21.975 5.790 ; 
-            RECT 25.825 3.070 44.425 5.790 ; 
-            RECT 48.275 3.070 66.875 5.790 ; 
-            RECT 70.725 3.070 89.325 5.790 ; 
-            RECT 93.175 3.070 111.775 5.790 ; 
-            RECT 115.625 3.070 134.225 5.790 ; 
-            RECT 3.375 9.280 21.975 12.000 ; 
-            RECT 25.825 9.280 44.425 12.000 ; 
-            RECT 48.275 9.280 66.875 12.000 ; 
-            RECT 70.725 9.280 89.325 12.000 ; 
-            RECT 93.175 9.280 111.775 12.000 ; 
-            RECT 115.625 9.280 134.225 12.000 ; 
-            RECT 3.375 15.490 21.975 18.210 ; 
-            RECT 25.825 15.490 44.425 18.210 ; 
-            RECT 48.275 15.490 66.875 18.210 ; 
-            RECT 70.725 15.490 89.325 18.210 ; 
-            RECT 93.175 15.490 111.775 18.210 ; 
-            RECT 115.625 15.490 134.225 18.210 ; 
-            RECT 3.375 21.700 21.975 24.420 ; 
-            RECT 25.825 21.700 44.425 24.420 ; 
-            RECT 48.275 21.700 66.875 24.420 ; 
-            RECT 70.725 21.700 89.325 24.420 ; 
-            RECT 93.175 21.700 111.775 24.420 ; 
-            RECT 115.625 21.700 134.225 24.420 ; 
-            RECT 2.750 3.070 3.150 5.790 ; 
-            RECT 2.750 5.350 3.425 5.790 ; 
-            RECT 2.750 3.070 3.375 3.310 ; 
-            RECT 1.200 4.020 3.150 4.620 ; 
-            RECT 134.450 3.070 134.850 5.790 ; 
-            RECT 134.175 5.350 134.850 5.790 ; 
-            RECT 134.225 3.070 134.850 3.310 ; 
-            RECT 134.450 4.020 136.400 4.620 ; 
-            RECT 2.750 9.280 3.150 12.000 ; 
-            RECT 2.750 11.560 3.425 12.000 ; 
-            RECT 2.750 9.280 3.375 9.520 ; 
-            RECT 1.200 10.230 3.150 10.830 ; 
-            RECT 134.450 9.280 134.850 12.000 ; 
-            RECT 134.175 11.560 134.850 12.000 ; 
-            RECT 134.225 9.280 134.850 9.520 ; 
-            RECT 134.450 10.230 136.400 10.830 ; 
-            RECT 2.750 15.490 3.150 18.210 ; 
-            RECT 2.750 17.770 3.425 18.210 ; 
-            RECT 2.750 15.490 3.375 15.730 ; 
-            RECT 1.200 16.440 3.150 17.040 ; 
-            RECT 134.450 15.490 134.850 18.210 ; 
-            RECT 134.175 17.770 134.850 18.210 ; 
-            RECT 134.225 15.490 134.850 15.730 ; 
-            RECT 134.450 16.440 136.400 17.040 ; 
-            RECT 2.750 21.700 3.150 24.420 ; 
-            RECT 2.750 23.980 3.425 24.420 ; 
-            RECT 2.750 21.700 3.375 21.940 ; 
-            RECT 1.200 22.650 3.150 23.250 ; 
-            RECT 134.450 21.700 134.850 24.420 ; 
-            RECT 134.175 23.980 134.850 24.420 ; 
-            RECT 134.225 21.700 134.850 21.940 ; 
-            RECT 134.450 22.650 136.400 23.250 ; 
+            RECT 3.375 3.865 21.975 6.585 ; 
+            RECT 25.825 3.865 44.425 6.585 ; 
+            RECT 48.275 3.865 66.875 6.585 ; 
+            RECT 70.725 3.865 89.325 6.585 ; 
+            RECT 93.175 3.865 111.775 6.585 ; 
+            RECT 115.625 3.865 134.225 6.585 ; 
+            RECT 3.375 10.075 21.975 12.795 ; 
+            RECT 25.825 10.075 44.425 12.795 ; 
+            RECT 48.275 10.075 66.875 12.795 ; 
+            RECT 70.725 10.075 89.325 12.795 ; 
+            RECT 93.175 10.075 111.775 12.795 ; 
+            RECT 115.625 10.075 134.225 12.795 ; 
+            RECT 3.375 16.285 21.975 19.005 ; 
+            RECT 25.825 16.285 44.425 19.005 ; 
+            RECT 48.275 16.285 66.875 19.005 ; 
+            RECT 70.725 16.285 89.325 19.005 ; 
+            RECT 93.175 16.285 111.775 19.005 ; 
+            RECT 115.625 16.285 134.225 19.005 ; 
+            RECT 3.375 22.495 21.975 25.215 ; 
+            RECT 25.825 22.495 44.425 25.215 ; 
+            RECT 48.275 22.495 66.875 25.215 ; 
+            RECT 70.725 22.495 89.325 25.215 ; 
+            RECT 93.175 22.495 111.775 25.215 ; 
+            RECT 115.625 22.495 134.225 25.215 ; 
+            RECT 2.750 3.865 3.150 6.585 ; 
+            RECT 2.750 6.145 3.425 6.585 ; 
+            RECT 2.750 3.865 3.375 4.105 ; 
+            RECT 1.200 4.815 3.150 5.415 ; 
+            RECT 134.450 3.865 134.850 6.585 ; 
+            RECT 134.175 6.145 134.850 6.585 ; 
+            RECT 134.225 3.865 134.850 4.105 ; 
+            RECT 134.450 4.815 136.400 5.415 ; 
+            RECT 2.750 10.075 3.150 12.795 ; 
+            RECT 2.750 12.355 3.425 12.795 ; 
+            RECT 2.750 10.075 3.375 10.315 ; 
+            RECT 1.200 11.025 3.150 11.625 ; 
+            RECT 134.450 10.075 134.850 12.795 ; 
+            RECT 134.175 12.355 134.850 12.795 ; 
+            RECT 134.225 10.075 134.850 10.315 ; 
+            RECT 134.450 11.025 136.400 11.625 ; 
+            RECT 2.750 16.285 3.150 19.005 ; 
+            RECT 2.750 18.565 3.425 19.005 ; 
+            RECT 2.750 16.285 3.375 16.525 ; 
+            RECT 1.200 17.235 3.150 17.835 ; 
+            RECT 134.450 16.285 134.850 19.005 ; 
+            RECT 134.175 18.565 134.850 19.005 ; 
+            RECT 134.225 16.285 134.850 16.525 ; 
+            RECT 134.450 17.235 136.400 17.835 ; 
+            RECT 2.750 22.495 3.150 25.215 ; 
+            RECT 2.750 24.775 3.425 25.215 ; 
+            RECT 2.750 22.495 3.375 22.735 ; 
+            RECT 1.200 23.445 3.150 24.045 ; 
+            RECT 134.450 22.495 134.850 25.215 ; 
+            RECT 134.175 24.775 134.850 25.215 ; 
+            RECT 134.225 22.495 134.850 22.735 ; 
+            RECT 134.450 23.445 136.400 24.045 ; 
         LAYER Metal2 ;
-            RECT 3.425 3.545 21.925 5.100 ; 
-            RECT 25.875 3.545 44.375 5.100 ; 
-            RECT 48.325 3.545 66.825 5.100 ; 
-            RECT 70.775 3.545 89.275 5.100 ; 
-            RECT 93.225 3.545 111.725 5.100 ; 
-            RECT 115.675 3.545 134.175 5.100 ; 
-            RECT 3.425 9.755 21.925 11.310 ; 
-            RECT 25.875 9.755 44.375 11.310 ; 
-            RECT 48.325 9.755 66.825 11.310 ; 
-            RECT 70.775 9.755 89.275 11.310 ; 
-            RECT 93.225 9.755 111.725 11.310 ; 
-            RECT 115.675 9.755 134.175 11.310 ; 
-            RECT 3.425 15.965 21.925 17.520 ; 
-            RECT 25.875 15.965 44.375 17.520 ; 
-            RECT 48.325 15.965 66.825 17.520 ; 
-            RECT 70.775 15.965 89.275 17.520 ; 
-            RECT 93.225 15.965 111.725 17.520 ; 
-            RECT 115.675 15.965 134.175 17.520 ; 
-            RECT 3.425 22.175 21.925 23.730 ; 
-            RECT 25.875 22.175 44.375 23.730 ; 
-            RECT 48.325 22.175 66.825 23.730 ; 
-            RECT 70.775 22.175 89.275 23.730 ; 
-            RECT 93.225 22.175 111.725 23.730 ; 
-            RECT 115.675 22.175 134.175 23.730 ; 
-            RECT 22.375 2.305 115.225 3.305 ; 
-            RECT 22.375 5.340 115.225 6.540 ; 
-            RECT 22.375 8.515 115.225 9.515 ; 
-            RECT 22.375 11.550 115.225 12.750 ; 
-            RECT 22.375 14.725 115.225 15.725 ; 
-            RECT 22.375 17.760 115.225 18.960 ; 
-            RECT 22.375 20.935 115.225 21.935 ; 
-            RECT 22.375 23.970 115.225 25.170 ; 
-            RECT 2.750 3.545 3.425 5.100 ; 
-            RECT 134.175 3.545 134.850 5.100 ; 
-            RECT 2.750 9.755 3.425 11.310 ; 
-            RECT 134.175 9.755 134.850 11.310 ; 
-            RECT 2.750 15.965 3.425 17.520 ; 
-            RECT 134.175 15.965 134.850 17.520 ; 
-            RECT 2.750 22.175 3.425 23.730 ; 
-            RECT 134.175 22.175 134.850 23.730 ; 
+            RECT 3.425 4.340 21.925 5.895 ; 
+            RECT 25.875 4.340 44.375 5.895 ; 
+            RECT 48.325 4.340 66.825 5.895 ; 
+            RECT 70.775 4.340 89.275 5.895 ; 
+            RECT 93.225 4.340 111.725 5.895 ; 
+            RECT 115.675 4.340 134.175 5.895 ; 
+            RECT 3.425 10.550 21.925 12.105 ; 
+            RECT 25.875 10.550 44.375 12.105 ; 
+            RECT 48.325 10.550 66.825 12.105 ; 
+            RECT 70.775 10.550 89.275 12.105 ; 
+            RECT 93.225 10.550 111.725 12.105 ; 
+            RECT 115.675 10.550 134.175 12.105 ; 
+            RECT 3.425 16.760 21.925 18.315 ; 
+            RECT 25.875 16.760 44.375 18.315 ; 
+            RECT 48.325 16.760 66.825 18.315 ; 
+            RECT 70.775 16.760 89.275 18.315 ; 
+            RECT 93.225 16.760 111.725 18.315 ; 
+            RECT 115.675 16.760 134.175 18.315 ; 
+            RECT 3.425 22.970 21.925 24.525 ; 
+            RECT 25.875 22.970 44.375 24.525 ; 
+            RECT 48.325 22.970 66.825 24.525 ; 
+            RECT 70.775 22.970 89.275 24.525 ; 
+            RECT 93.225 22.970 111.725 24.525 ; 
+            RECT 115.675 22.970 134.175 24.525 ; 
+            RECT 22.375 3.100 115.225 4.100 ; 
+            RECT 22.375 6.135 115.225 7.335 ; 
+            RECT 22.375 9.310 115.225 10.310 ; 
+            RECT 22.375 12.345 115.225 13.545 ; 
+            RECT 22.375 15.520 115.225 16.520 ; 
+            RECT 22.375 18.555 115.225 19.755 ; 
+            RECT 22.375 21.730 115.225 22.730 ; 
+            RECT 22.375 24.765 115.225 25.965 ; 
+            RECT 2.750 4.340 3.425 5.895 ; 
+            RECT 134.175 4.340 134.850 5.895 ; 
+            RECT 2.750 10.550 3.425 12.105 ; 
+            RECT 134.175 10.550 134.850 12.105 ; 
+            RECT 2.750 16.760 3.425 18.315 ; 
+            RECT 134.175 16.760 134.850 18.315 ; 
+            RECT 2.750 22.970 3.425 24.525 ; 
+            RECT 134.175 22.970 134.850 24.525 ; 
         LAYER Metal3 ;
-            RECT 24.225 5.340 25.425 6.540 ; 
-            RECT 46.675 5.340 47.875 6.540 ; 
-            RECT 69.125 5.340 70.325 6.540 ; 
-            RECT 91.575 5.340 92.775 6.540 ; 
-            RECT 114.025 5.340 115.225 6.540 ; 
-            RECT 24.225 11.550 25.425 12.750 ; 
-            RECT 46.675 11.550 47.875 12.750 ; 
-            RECT 69.125 11.550 70.325 12.750 ; 
-            RECT 91.575 11.550 92.775 12.750 ; 
-            RECT 114.025 11.550 115.225 12.750 ; 
-            RECT 24.225 17.760 25.425 18.960 ; 
-            RECT 46.675 17.760 47.875 18.960 ; 
-            RECT 69.125 17.760 70.325 18.960 ; 
-            RECT 91.575 17.760 92.775 18.960 ; 
-            RECT 114.025 17.760 115.225 18.960 ; 
-            RECT 24.225 23.970 25.425 25.170 ; 
-            RECT 46.675 23.970 47.875 25.170 ; 
-            RECT 69.125 23.970 70.325 25.170 ; 
-            RECT 91.575 23.970 92.775 25.170 ; 
-            RECT 114.025 23.970 115.225 25.170 ; 
-            RECT 22.375 2.205 23.575 21.935 ; 
-            RECT 44.825 2.205 46.025 21.935 ; 
-            RECT 67.275 2.205 68.475 21.935 ; 
-            RECT 89.725 2.205 90.925 21.935 ; 
-            RECT 112.175 2.205 113.375 21.935 ; 
-            RECT 25.875 3.545 44.375 5.100 ; 
-            RECT 48.325 3.545 66.825 5.100 ; 
-            RECT 70.775 3.545 89.275 5.100 ; 
-            RECT 93.225 3.545 111.725 5.100 ; 
-            RECT 25.875 9.755 44.375 11.310 ; 
-            RECT 48.325 9.755 66.825 11.310 ; 
-            RECT 70.775 9.755 89.275 11.310 ; 
-            RECT 93.225 9.755 111.725 11.310 ; 
-            RECT 25.875 15.965 44.375 17.520 ; 
-            RECT 48.325 15.965 66.825 17.520 ; 
-            RECT 70.775 15.965 89.275 17.520 ; 
-            RECT 93.225 15.965 111.725 17.520 ; 
-            RECT 25.875 22.175 44.375 23.730 ; 
-            RECT 48.325 22.175 66.825 23.730 ; 
-            RECT 70.775 22.175 89.275 23.730 ; 
-            RECT 93.225 22.175 111.725 23.730 ; 
+            RECT 24.225 6.135 25.425 7.335 ; 
+            RECT 46.675 6.135 47.875 7.335 ; 
+            RECT 69.125 6.135 70.325 7.335 ; 
+            RECT 91.575 6.135 92.775 7.335 ; 
+            RECT 114.025 6.135 115.225 7.335 ; 
+            RECT 24.225 12.345 25.425 13.545 ; 
+            RECT 46.675 12.345 47.875 13.545 ; 
+            RECT 69.125 12.345 70.325 13.545 ; 
+            RECT 91.575 12.345 92.775 13.545 ; 
+            RECT 114.025 12.345 115.225 13.545 ; 
+            RECT 24.225 18.555 25.425 19.755 ; 
+            RECT 46.675 18.555 47.875 19.755 ; 
+            RECT 69.125 18.555 70.325 19.755 ; 
+            RECT 91.575 18.555 92.775 19.755 ; 
+            RECT 114.025 18.555 115.225 19.755 ; 
+            RECT 24.225 24.765 25.425 25.965 ; 
+            RECT 46.675 24.765 47.875 25.965 ; 
+            RECT 69.125 24.765 70.325 25.965 ; 
+            RECT 91.575 24.765 92.775 25.965 ; 
+            RECT 114.025 24.765 115.225 25.965 ; 
+            RECT 22.375 3.000 23.575 22.730 ; 
+            RECT 44.825 3.000 46.025 22.730 ; 
+            RECT 67.275 3.000 68.475 22.730 ; 
+            RECT 89.725 3.000 90.925 22.730 ; 
+            RECT 112.175 3.000 113.375 22.730 ; 
+            RECT 25.875 4.340 44.375 5.895 ; 
+            RECT 48.325 4.340 66.825 5.895 ; 
+            RECT 70.775 4.340 89.275 5.895 ; 
+            RECT 93.225 4.340 111.725 5.895 ; 
+            RECT 25.875 10.550 44.375 12.105 ; 
+            RECT 48.325 10.550 66.825 12.105 ; 
+            RECT 70.775 10.550 89.275 12.105 ; 
+            RECT 93.225 10.550 111.725 12.105 ; 
+            RECT 25.875 16.760 44.375 18.315 ; 
+            RECT 48.325 16.760 66.825 18.315 ; 
+            RECT 70.775 16.760 89.275 18.315 ; 
+            RECT 93.225 16.760 111.725 18.315 ; 
+            RECT 25.875 22.970 44.375 24.525 ; 
+            RECT 48.325 22.970 66.825 24.525 ; 
+            RECT 70.775 22.970 89.275 24.525 ; 
+            RECT 93.225 22.970 111.725 24.525 ; 
         LAYER Metal4 ;
-            RECT 24.225 5.340 25.425 25.270 ; 
-            RECT 46.675 5.340 47.875 25.270 ; 
-            RECT 69.125 5.340 70.325 25.270 ; 
-            RECT 91.575 5.340 92.775 25.270 ; 
-            RECT 114.025 5.340 115.225 25.270 ; 
-            RECT 25.875 3.545 44.375 5.100 ; 
-            RECT 48.325 3.545 66.825 5.100 ; 
-            RECT 70.775 3.545 89.275 5.100 ; 
-            RECT 93.225 3.545 111.725 5.100 ; 
-            RECT 25.875 9.755 44.375 11.310 ; 
-            RECT 48.325 9.755 66.825 11.310 ; 
-            RECT 70.775 9.755 89.275 11.310 ; 
-            RECT 93.225 9.755 111.725 11.310 ; 
-            RECT 25.875 15.965 44.375 17.520 ; 
-            RECT 48.325 15.965 66.825 17.520 ; 
-            RECT 70.775 15.965 89.275 17.520 ; 
-            RECT 93.225 15.965 111.725 17.520 ; 
-            RECT 25.875 22.175 44.375 23.730 ; 
-            RECT 48.325 22.175 66.825 23.730 ; 
-            RECT 70.775 22.175 89.275 23.730 ; 
-            RECT 93.225 22.175 111.725 23.730 ; 
+            RECT 24.225 6.135 25.425 26.065 ; 
+            RECT 46.675 6.135 47.875 26.065 ; 
+            RECT 69.125 6.135 70.325 26.065 ; 
+            RECT 91.575 6.135 92.775 26.065 ; 
+            RECT 114.025 6.135 115.225 26.065 ; 
+            RECT 25.875 4.340 44.375 5.895 ; 
+            RECT 48.325 4.340 66.825 5.895 ; 
+            RECT 70.775 4.340 89.275 5.895 ; 
+            RECT 93.225 4.340 111.725 5.895 ; 
+            RECT 25.875 10.550 44.375 12.105 ; 
+            RECT 48.325 10.550 66.825 12.105 ; 
+            RECT 70.775 10.550 89.275 12.105 ; 
+            RECT 93.225 10.550 111.725 12.105 ; 
+            RECT 25.875 16.760 44.375 18.315 ; 
+            RECT 48.325 16.760 66.825 18.315 ; 
+            RECT 70.775 16.760 89.275 18.315 ; 
+            RECT 93.225 16.760 111.725 18.315 ; 
+            RECT 25.875 22.970 44.375 24.525 ; 
+            RECT 48.325 22.970 66.825 24.525 ; 
+            RECT 70.775 22.970 89.275 24.525 ; 
+            RECT 93.225 22.970 111.725 24.525 ; 
         LAYER Metal5 ;
-            RECT 25.875 3.545 44.375 5.100 ; 
-            RECT 48.325 3.545 66.825 5.100 ; 
-            RECT 70.775 3.545 89.275 5.100 ; 
-            RECT 93.225 3.545 111.725 5.100 ; 
-            RECT 25.875 9.755 44.375 11.310 ; 
-            RECT 48.325 9.755 66.825 11.310 ; 
-            RECT 70.775 9.755 89.275 11.310 ; 
-            RECT 93.225 9.755 111.725 11.310 ; 
-            RECT 25.875 15.965 44.375 17.520 ; 
-            RECT 48.325 15.965 66.825 17.520 ; 
-            RECT 70.775 15.965 89.275 17.520 ; 
-            RECT 93.225 15.965 111.725 17.520 ; 
-            RECT 25.875 22.175 44.375 23.730 ; 
-            RECT 48.325 22.175 66.825 23.730 ; 
-            RECT 70.775 22.175 89.275 23.730 ; 
-            RECT 93.225 22.175 111.725 23.730 ; 
+            RECT 25.875 4.340 44.375 5.895 ; 
+            RECT 48.325 4.340 66.825 5.895 ; 
+            RECT 70.775 4.340 89.275 5.895 ; 
+            RECT 93.225 4.340 111.725 5.895 ; 
+            RECT 25.875 10.550 44.375 12.105 ; 
+            RECT 48.325 10.550 66.825 12.105 ; 
+            RECT 70.775 10.550 89.275 12.105 ; 
+            RECT 93.225 10.550 111.725 12.105 ; 
+            RECT 25.875 16.760 44.375 18.315 ; 
+            RECT 48.325 16.760 66.825 18.315 ; 
+            RECT 70.775 16.760 89.275 18.315 ; 
+            RECT 93.225 16.760 111.725 18.315 ; 
+            RECT 25.875 22.970 44.375 24.525 ; 
+            RECT 48.325 22.970 66.825 24.525 ; 
+            RECT 70.775 22.970 89.275 24.525 ; 
+            RECT 93.225 22.970 111.725 24.525 ; 
     END 
 END npn_array 
 END LIBRARY 

@@ -242,6 +242,7 @@ fn default_design_reads_back_with_units_and_dummies_at_pitch() {
     assert_eq!(rows, vec![6, 6, 6, 6], "four units and two dummies a row");
     check_wiring(&f, &leaf(), 16);
     check_ring_closed(&f).unwrap();
+    check_extent(&f, &r);
     // LEF: reads back with lef21, four pins, the size of the GDS.
     let lef = lef21::LefLibrary::open(&r.lef).unwrap();
     let mac = &lef.macros[0];
@@ -249,6 +250,14 @@ fn default_design_reads_back_with_units_and_dummies_at_pitch() {
     assert_eq!(names, ["c", "b", "e", "gnd"]);
     let (w, h) = mac.size.clone().unwrap();
     assert_eq!((w.to_string(), h.to_string()), (format!("{:.3}", r.width_um), format!("{:.3}", r.height_um)));
+}
+
+/// Everything drawn lies in the reported size, which the LEF states, and
+/// touches all four edges of it.
+fn check_extent(f: &Flat, r: &tile::TileReport) {
+    let all = f.shapes.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b)).unwrap();
+    let size = ((r.width_um * 1e3).round() as i64, (r.height_um * 1e3).round() as i64);
+    assert_eq!((all.x0, all.y0, all.x1, all.y1), (0, 0, size.0, size.1), "drawn extent against the reported size");
 }
 
 #[test]
@@ -292,6 +301,7 @@ fn sixty_four_units_build() {
     let f = flatten(&r.gds);
     check_wiring(&f, &leaf(), 64);
     check_ring_closed(&f).unwrap();
+    check_extent(&f, &r);
 }
 
 #[test]

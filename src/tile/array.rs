@@ -41,7 +41,11 @@ const RAIL_B_W: i64 = 1000; // base rail (Metal2) height
 const RAIL_C_W: i64 = 1200; // collector rail (Metal2) height
 const COL_MARGIN: i64 = 400; // gap edge to a column
 const COL_W: i64 = 1200; // spine width
-const BAR_H: i64 = 700; // base and collector bars
+// The collector bar may carry the whole collector current from one end: at the
+// plan's 8 mA and Metal4's 2 mA/um (process spec 2.15) it needs 4 um. The base
+// bar is wide for its resistance, whose thermal noise adds to rbb'.
+const BAR_B_H: i64 = 3000; // base bar, Metal3
+const BAR_C_H: i64 = 4000; // collector bar, Metal4
 const BAR_GAP: i64 = 100;
 const STRIP_IN: i64 = 225; // dummy short strip, inner edge from the unit metal
 const STRIP_W: i64 = 400;
@@ -198,7 +202,7 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
     let top = (rows - 1) as i64 * py;
     let bar_b = Rect::new(
         col_b(0).0,
-        rail_b.y0 - BAR_GAP - BAR_H,
+        rail_b.y0 - BAR_GAP - BAR_B_H,
         col_b(per_row as i64).1,
         rail_b.y0 - BAR_GAP,
     );
@@ -206,7 +210,7 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         col_c(0).0,
         top + rail_c.y1 + BAR_GAP,
         col_c(per_row as i64).1,
-        top + rail_c.y1 + BAR_GAP + BAR_H,
+        top + rail_c.y1 + BAR_GAP + BAR_C_H,
     );
     let mut straps = Straps::default();
     for j in 0..=per_row as i64 {
@@ -332,8 +336,13 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         Pin { name: "gnd", metal: M1, rects: sides.to_vec() },
     ];
 
-    // Move the lower left of everything drawn to 0, 0.
-    let bbox = psd_outer.union(&plate);
+    // Move the lower left of everything drawn to 0, 0: the bars may reach past
+    // the guard ring.
+    let bbox = shapes
+        .iter()
+        .map(|(_, r)| *r)
+        .chain(placements.iter().map(|p| leaf.bbox.shift(p.x, p.y)))
+        .fold(psd_outer.union(&plate), |a, r| a.union(&r));
     let (dx, dy) = (-bbox.x0, -bbox.y0);
     let shapes = shapes.into_iter().map(|(l, r)| (l, r.shift(dx, dy))).collect();
     let placements = placements.into_iter().map(|p| Placement { x: p.x + dx, y: p.y + dy, ..p }).collect();
