@@ -52,6 +52,24 @@ const STRIP_W: i64 = 400;
 const GND_BAR_H: i64 = 600;
 const PLATE_MARGIN: i64 = 600; // TopMetal1 plate beyond the emitter pads
 
+/// Via1 to Via4 cuts filling a region: 0.22 um apart, unless that makes an
+/// array of more than 3 x 3, where V1.b1 and Vn.b1 ask 0.29 um in one direction
+/// (note 1 of each rule); then the direction that keeps more cuts.
+fn via_cuts(region: &Rect, mx: i64, my: i64) -> Vec<Rect> {
+    let tight = cut_array(region, V_SIZE, V_SPACE, mx, my);
+    let cols = |c: &[Rect]| c.iter().filter(|r| r.y0 == c[0].y0).count();
+    if tight.is_empty() || cols(&tight) <= 3 || tight.len() / cols(&tight) <= 3 {
+        return tight;
+    }
+    let a = cut_array_xy(region, V_SIZE, (V_SPACE_ARRAY, V_SPACE), mx, my);
+    let b = cut_array_xy(region, V_SIZE, (V_SPACE, V_SPACE_ARRAY), mx, my);
+    if a.len() >= b.len() {
+        a
+    } else {
+        b
+    }
+}
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Role {
     Unit,
@@ -185,13 +203,13 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         for j in 0..=k {
             let (bx0, bx1) = col_b(j);
             let land_b = Rect::new(bx0, rail_b.y0 + y, bx1, rail_b.y1 + y);
-            for v in cut_array(&land_b, V_SIZE, V_SPACE_ARRAY, 50, 50) {
+            for v in via_cuts(&land_b, 50, 50) {
                 add(V2, v);
             }
             let (cx0, cx1) = col_c(j);
             let land_c = Rect::new(cx0, rail_c.y0 + y, cx1, rail_c.y1 + y);
             add(M3, land_c);
-            for v in cut_array(&land_c, V_SIZE, V_SPACE_ARRAY, 50, 50) {
+            for v in via_cuts(&land_c, 50, 50) {
                 add(V2, v);
                 add(V3, v);
             }
@@ -228,7 +246,7 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
     straps.base_bar = (bar_b.w(), bar_b.h());
 
     // Emitter stacks: the same on every unit.
-    let v_e = cut_array(&leaf.e, V_SIZE, V_SPACE_ARRAY, 100, 100);
+    let v_e = via_cuts(&leaf.e, 100, 100);
     let tv_e = cut_array(&leaf.e, TV1_SIZE, TV1_SPACE, 100, 100);
     if v_e.is_empty() || tv_e.is_empty() {
         bail!("the emitter plate of this leaf holds no via stack");
@@ -351,4 +369,53 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         .map(|p| Pin { rects: p.rects.iter().map(|r| r.shift(dx, dy)).collect(), ..p })
         .collect();
     Ok(Array { placements, shapes, pins, bbox: bbox.shift(dx, dy), row_units, straps })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn spaces(c: &[Rect]) -> (i64, i64) {
+        let mut xs: Vec<i64> = c.iter().map(|r| r.x0).collect();
+        let mut ys: Vec<i64> = c.iter().map(|r| r.y0).collect();
+        for v in [&mut xs, &mut ys] {
+            v.sort();
+            v.dedup();
+        }
+        let gap = |v: &[i64]| v.windows(2).map(|w| w[1] - w[0] - V_SIZE).min().unwrap_or(i64::MAX);
+        (gap(&xs), gap(&ys))
+    }
+
+    #[test]
+    fn landing_of_three_by_two_keeps_the_small_space() {
+        // A base landing, 1.2 x 1.0 um: 3 x 2 cuts at 0.22 um.
+        let c = via_cuts(&Rect::new(0, 0, 1200, 1000), 50, 50);
+        assert_eq!(c.len(), 6);
+        assert_eq!(spaces(&c), (V_SPACE, V_SPACE));
+        // A collector landing, 1.2 x 1.2 um: 3 x 3 is not more than 3 x 3.
+        let c = via_cuts(&Rect::new(0, 0, 1200, 1200), 50, 50);
+        assert_eq!((c.len(), spaces(&c)), (9, (V_SPACE, V_SPACE)));
+        // Just past it: room for 4 x 4 at 0.22 um must spread one direction.
+        let c = via_cuts(&Rect::new(0, 0, 1520, 1520), 50, 50);
+        assert!(spaces(&c).0.max(spaces(&c).1) >= V_SPACE_ARRAY, "{:?}", spaces(&c));
+    }
+
+    #[test]
+    fn array_past_three_by_three_spreads_one_direction() {
+        // 4 um square: more than 3 x 3 at 0.22 um, so one direction at 0.29 um.
+        let c = via_cuts(&Rect::new(0, 0, 4000, 4000), 50, 50);
+        let (sx, sy) = spaces(&c);
+        assert!(sx >= V_SPACE && sy >= V_SPACE, "{sx} {sy}");
+        assert!(sx.max(sy) >= V_SPACE_ARRAY, "{sx} {sy}");
+        assert!(sx.min(sy) < V_SPACE_ARRAY, "one direction may stay at 0.22 um: {sx} {sy}");
+        // Wide and flat (the emitter plate of a 10-stripe unit): 3 rows stay tight.
+        let e = via_cuts(&Rect::new(0, 0, 18500, 1555), 100, 100);
+        assert_eq!(spaces(&e).1, V_SPACE);
+        assert_eq!(e.len() % 3, 0);
+    }
+
+    #[test]
+    fn region_too_small_for_a_cut_gives_none() {
+        assert!(via_cuts(&Rect::new(0, 0, 280, 280), 50, 50).is_empty());
+    }
 }

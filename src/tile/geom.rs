@@ -99,6 +99,11 @@ pub fn snap(v: i64) -> i64 {
 /// by `mx` at its left and right and `my` at its bottom and top, centred on the
 /// grid. Empty when not even one fits.
 pub fn cut_array(region: &Rect, size: i64, space: i64, mx: i64, my: i64) -> Vec<Rect> {
+    cut_array_xy(region, size, (space, space), mx, my)
+}
+
+/// As `cut_array`, with its own space along x and along y.
+pub fn cut_array_xy(region: &Rect, size: i64, space: (i64, i64), mx: i64, my: i64) -> Vec<Rect> {
     let inner = Rect {
         x0: region.x0 + mx,
         y0: region.y0 + my,
@@ -108,17 +113,17 @@ pub fn cut_array(region: &Rect, size: i64, space: i64, mx: i64, my: i64) -> Vec<
     if inner.w() < size || inner.h() < size {
         return vec![];
     }
-    let pitch = size + space;
-    let nx = (inner.w() - size) / pitch + 1;
-    let ny = (inner.h() - size) / pitch + 1;
+    let (px, py) = (size + space.0, size + space.1);
+    let nx = (inner.w() - size) / px + 1;
+    let ny = (inner.h() - size) / py + 1;
     // Centre the array, rounding up to the grid so no cut leaves the region.
-    let sx = inner.x0 + ceil_grid((inner.w() - (size + (nx - 1) * pitch)) / 2);
-    let sy = inner.y0 + ceil_grid((inner.h() - (size + (ny - 1) * pitch)) / 2);
+    let sx = inner.x0 + ceil_grid((inner.w() - (size + (nx - 1) * px)) / 2);
+    let sy = inner.y0 + ceil_grid((inner.h() - (size + (ny - 1) * py)) / 2);
     let mut cuts = Vec::with_capacity((nx * ny) as usize);
     for j in 0..ny {
         for i in 0..nx {
-            let x = sx + i * pitch;
-            let y = sy + j * pitch;
+            let x = sx + i * px;
+            let y = sy + j * py;
             let c = Rect::new(x, y, x + size, y + size);
             if c.x1 <= inner.x1 && c.y1 <= inner.y1 {
                 cuts.push(c);
