@@ -10,9 +10,9 @@ The plan's design review found nine faults in the plan, F1 to F9, before any wor
 | F2 | No ngspice run starts while PDK=sky130A | open | Issue 3: a deck runs with PDK=sky130A set and again with PDK unset. |
 | F3 | Mirror ratio lost in Rb | open | Issue 5: Q1's collector current against m x I_ref at typ, fast and slow, and again with Rb doubled. |
 | F4 | `size` picks Nx = 1 and m near 270 | open | Issue 4: Fmin values within tolerance pick the larger Nx whichever order they come in. The m and Nx study states the spreads. |
-| F5 | The LEF rebuilt check cannot fail, or cannot run | fix in place; a stale LEF still reads open | `sura tile` writes build/lef/ only and `make lef` copies that file to lef/ for a commit (read in the tiler and the Makefile). `signoff run signoff/lna.toml --only rebuilt --out DIR` (signoff 1.6c), on the tree: the item lef/npn_array.lef passes with "equals build/lef/npn_array.lef". The same run on a copy of the tree, with one line added to the committed LEF, fails that item with "differs from build/lef/npn_array.lef". Gap: the pending row `lna:rebuilt:*` still covers the item, so a stale LEF gives SIGNOFF OPEN, not FAIL. Signoff asks for the row to be removed ("nothing fails under the pending row lna:rebuilt:*"). |
+| F5 | The LEF rebuilt check cannot fail, or cannot run | fixed (issue 2) | `sura tile` writes build/lef/ only, and `make lef` copies that file to lef/ for a commit (read in the tiler and the Makefile). `signoff run signoff/lna.toml --only rebuilt` (signoff 1.6c) on the tree: the item lef/npn_array.lef passes with "equals build/lef/npn_array.lef". The same run on a copy of the tree with one line added to the committed LEF gives SIGNOFF FAIL: "lef/npn_array.lef: differs from build/lef/npn_array.lef". The pending row `lna:rebuilt:*` is gone, so a stale LEF fails CI. |
 | F6 | Lane fit silently wrong when all admittances lie on one circle | open | Issue 3: six points on one circle must fail, and the fit has a condition-number bound. |
-| F7 | Extraction drops strap resistance | strap count: issue 2; extracted sign-off: open | The hand count of squares for the emitter and base straps at m = 16 is in the npn_array document, written for issue 2. The sign-off on the project's own netlist extracted with resistance (`extracted = "path"`) stays open. It comes with the lna_core layout, step 5 of the plan's build order, for which no issue is filed yet. |
+| F7 | Extraction drops strap resistance | strap count: done (issue 2); extracted sign-off: open | docs/npn_array.md counts the squares and cuts of the emitter and base straps at m = 16 from the geometry that `sura tile lna.toml` prints: emitter about 0.04 ohm, base 0.40 ohm fed at the middle of pin b and 1.06 ohm fed at one end. signoff 1.6c notes that Magic extracts no resistance in the wires to an npn13G2. The sign-off on the project's own netlist extracted with resistance (`extracted = "path"`) stays open. It comes with the lna_core layout, step 5 of the plan's build order, for which no issue is filed yet. |
 | F8 | S11 fails at fast and slow with a fixed LB | open | Issue 6: on the schematic, S11 <= -12 dB at fast and slow. Issue 4 counts the rf_in wire, its pad and the DC block in the first-cut LB. |
 | F9 | A decoupling resonance takes K below 1 | open | Issue 5 builds damped decoupling returned on gnd_dec. Issue 6 shows K > 1 and mu >= 1.1 from 0.1 to 20 GHz with every bond wire, and states K without the damping. |
 

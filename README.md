@@ -1,0 +1,34 @@
+# SURA
+
+SURA sizes SiGe HBT low-noise amplifiers and tiles their transistor arrays on IHP SG13G2. Its proving design is one laid-out LNA for a radio-astronomy receiver: a single-ended, inductively degenerated common-emitter cascode at 1.4 GHz from 50 ohm, with a 4-bit bias trim that holds its noise across corners.
+
+The design record is `lna.toml`. The specification is `signoff/lna.limits.toml`, a copy of the locked one. What is not built or not met yet is listed in `signoff/pending`, which CI prints.
+
+## Commands
+
+    sura tile lna.toml        draws npn_array: the leaf from the kit's PCell, then the Rust tiler (GDS and LEF in build/)
+    sura sweep | size | net | trim | check    not built yet: each exits 2 and keeps its row in signoff/pending
+
+Make targets: `layout` (build and `sura tile lna.toml`), `lef` (copy the built LEF to lef/ for a commit), `test`, `signoff`.
+
+## Tools it needs
+
+- Rust (cargo), KLayout with Python, ngspice, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- `signoff`, the sign-off command of this machine. It judges DRC, LVS, extraction, LEF views, rebuilt views, the locked specification and the planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the pending list.
+
+## On a fresh machine
+
+Run SURA's main job on the default design:
+
+    export PDK_ROOT=/opt/pdk RUSTUP_HOME=/root/.rustup PATH=/root/.cargo/bin:$PATH && make layout
+
+Pass the tests:
+
+    export PDK_ROOT=/opt/pdk RUSTUP_HOME=/root/.rustup PATH=/root/.cargo/bin:$PATH && make test
+
+`.ci/run` does both, then `signoff run signoff/lna.toml`, and prints `signoff/pending`.
+
+## Documents
+
+- docs/npn_array.md: the tiled HBT array, its strap resistance counted by hand, sizes and times.
+- docs/design-review.md: where each finding of the plan's design review stands.
