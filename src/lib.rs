@@ -2,4 +2,7 @@
 pub mod bondwire;
 pub mod design;
 pub mod kit;
+pub mod noise;
+pub mod spice;
+pub mod sweep;
 pub mod tile;

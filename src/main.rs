@@ -2,6 +2,7 @@ use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 use std::process::ExitCode;
 use sura::design::Design;
+use sura::sweep::{self, SweepOptions};
 use sura::tile::{self, TileOptions};
 
 /// SURA: sizing tool and transistor-array tiler for SiGe HBT LNAs on IHP SG13G2.
@@ -24,6 +25,33 @@ enum Cmd {
         freq: f64,
         #[arg(long, default_value_t = 0.5)]
         vcb: f64,
+        /// Emitter stripes of the unit.
+        #[arg(long, default_value_t = 10)]
+        nx: u32,
+        /// Corner of the specification to sweep at.
+        #[arg(long, default_value = "typ")]
+        corner: String,
+        /// Temperature in C, in place of the corner's.
+        #[arg(long)]
+        temp: Option<f64>,
+        /// Points of the log grid of collector current density.
+        #[arg(long, default_value_t = 25)]
+        points: usize,
+        #[arg(long, default_value_t = 0.02)]
+        jc_min: f64,
+        #[arg(long, default_value_t = 2.0)]
+        jc_max: f64,
+        /// The specification, for the corners.
+        #[arg(long, default_value = "signoff/lna.limits.toml")]
+        limits: PathBuf,
+        /// Run folders, one a ngspice run.
+        #[arg(long, default_value = "build/sweep")]
+        run_dir: PathBuf,
+        /// ngspice runs at once (default: the machine's cores).
+        #[arg(long)]
+        workers: Option<usize>,
+        #[arg(long, default_value = "sweep.toml")]
+        out: PathBuf,
     },
     /// Emitter stripes Nx and unit count m from sweep.toml.
     Size {
@@ -95,7 +123,52 @@ fn main() -> ExitCode {
                 }
             }
         }
-        Cmd::Sweep { .. } => not_built("sweep"),
+        Cmd::Sweep {
+            kit,
+            device,
+            freq,
+            vcb,
+            nx,
+            corner,
+            temp,
+            points,
+            jc_min,
+            jc_max,
+            limits,
+            run_dir,
+            workers,
+            out,
+        } => {
+            let o = SweepOptions {
+                kit,
+                device,
+                nx,
+                freq_hz: freq,
+                vcb_v: vcb,
+                corner,
+                temp_c: temp,
+                points,
+                jc_min_ma_um2: jc_min,
+                jc_max_ma_um2: jc_max,
+                limits,
+                run_dir,
+                workers: workers.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get())),
+                progress: true,
+            };
+            let t = std::time::Instant::now();
+            match sweep::run(&o).and_then(|r| sweep::write(&out, &r.file).map(|_| r)) {
+                Ok(r) => {
+                    print!("{}", sweep::table(&r.file));
+                    println!("wrote {}", out.display());
+                    println!("time: {:.1} s with {} workers", t.elapsed().as_secs_f64(), o.workers);
+                    ExitCode::SUCCESS
+                }
+                Err(e) => {
+                    eprintln!("sura sweep: {e:#}");
+                    ExitCode::FAILURE
+                }
+            }
+        }
         Cmd::Size { .. } => not_built("size"),
         Cmd::Net { .. } => not_built("net"),
         Cmd::Trim { .. } => not_built("trim"),

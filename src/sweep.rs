@@ -1,0 +1,418 @@
+//! `sura sweep`: noise parameters of one npn13G2 unit over collector current
+//! density, and the bias of least noise measure M = (F - 1)/(1 - 1/GA).
+//!
+//! The thesis picks the bias for least noise measure, not least F (its chapter
+//! on implementation, biasing of transistors), and so do the lecture notes on
+//! two-port noise parameters (design procedure). Each point of the grid takes two
+//! ngspice runs:
+//! - sp: the operating point and `.sp ... donoise` at the frequency: S with 50 ohm
+//!   ports, and ngspice's own NFmin, Rn and Sopt. Sopt only places the source
+//!   admittances of the next run; the fit never reads it.
+//! - noise: `.noise` at each source admittance of `noise::admittance_set` about
+//!   that Sopt, from a Thevenin source whose resistance is noiseless, so
+//!   F = 1 + inoise^2 / (4 k T0 Rs) with T0 = 290 K. Lane's fit gives Fmin, Rn,
+//!   Gopt, Bopt; GA at Yopt comes from S; M at Yopt.
+//!
+//! The unit: emitter fed by a DC current source and AC-grounded, base at 0 V DC,
+//! collector at VCB. Chokes and blocks are ideal 1 H and 1 F: this is a bench,
+//! not a block.
+
+use crate::kit::Kit;
+use crate::noise::{self, NoiseParams};
+use crate::spice::{self, Corner, Values};
+use anyhow::{anyhow, bail, Context, Result};
+use num_complex::Complex64;
+use serde::Serialize;
+use std::f64::consts::PI;
+use std::path::{Path, PathBuf};
+
+/// Drawn emitter of one stripe of npn13G2: le x we = 0.9 um x 0.07 um, the
+/// PCell's only size (kit/ihp-sg13g2/npn_unit.py draws the same).
+pub const STRIPE_AREA_UM2: f64 = 0.9 * 0.07;
+/// Port and load impedance of the sp run.
+pub const Z0_OHM: f64 = 50.0;
+/// Admittance circles about ngspice's Yopt, as fractions of its Gopt: both stay
+/// inside Gs > 0 and are far enough apart for a well-conditioned fit.
+pub const R_INNER: f64 = 0.3;
+pub const R_OUTER: f64 = 0.7;
+pub const PER_CIRCLE: usize = 6;
+
+#[derive(Debug, Clone)]
+pub struct SweepOptions {
+    pub kit: String,
+    pub device: String,
+    pub nx: u32,
+    pub freq_hz: f64,
+    pub vcb_v: f64,
+    pub corner: String,
+    /// Overrides the corner's temperature, in C.
+    pub temp_c: Option<f64>,
+    pub points: usize,
+    pub jc_min_ma_um2: f64,
+    pub jc_max_ma_um2: f64,
+    pub limits: PathBuf,
+    pub run_dir: PathBuf,
+    pub workers: usize,
+    pub progress: bool,
+}
+
+impl SweepOptions {
+    fn validate(&self) -> Result<()> {
+        if self.device != crate::design::DEVICE {
+            bail!("device {:?}: SURA sweeps only {}", self.device, crate::design::DEVICE);
+        }
+        if !(1..=10).contains(&self.nx) {
+            bail!("nx = {}: npn13G2 has 1 to 10 emitter stripes", self.nx);
+        }
+        if !(self.freq_hz.is_finite() && self.freq_hz > 0.0) {
+            bail!("freq = {}: must be a frequency above 0 Hz", self.freq_hz);
+        }
+        if !(self.vcb_v.is_finite() && (0.0..=1.5).contains(&self.vcb_v)) {
+            bail!("vcb = {} V: must lie from 0 to 1.5 V", self.vcb_v);
+        }
+        if self.points < 2 {
+            bail!("points = {}: a grid needs at least 2", self.points);
+        }
+        let (a, b) = (self.jc_min_ma_um2, self.jc_max_ma_um2);
+        if !(a.is_finite() && b.is_finite() && a > 0.0 && b > a) {
+            bail!("jc range {a} to {b} mA/um^2: needs 0 < min < max");
+        }
+        if self.workers == 0 {
+            bail!("workers = 0: at least one ngspice run at a time");
+        }
+        Ok(())
+    }
+
+    pub fn area_um2(&self) -> f64 {
+        self.nx as f64 * STRIPE_AREA_UM2
+    }
+
+    /// Log grid of collector current density, mA/um^2.
+    pub fn grid(&self) -> Vec<f64> {
+        let n = self.points;
+        let (l0, l1) = (self.jc_min_ma_um2.ln(), self.jc_max_ma_um2.ln());
+        (0..n).map(|i| (l0 + (l1 - l0) * i as f64 / (n - 1) as f64).exp()).collect()
+    }
+}
+
+/// One bias point, as sweep.toml writes it.
+#[derive(Debug, Clone, Serialize)]
+pub struct Point {
+    pub jc_ma_um2: f64,
+    pub ic_ma: f64,
+    pub fmin_db: f64,
+    pub rn_ohm: f64,
+    pub gopt_s: f64,
+    pub bopt_s: f64,
+    pub ga_db: f64,
+    pub m_db: f64,
+    pub cond: f64,
+}
+
+/// ngspice's own figures at a point, from `.sp ... donoise`, for the second
+/// simulation. nf and nfmin are referred to the circuit temperature there.
+#[derive(Debug, Clone)]
+pub struct SpPoint {
+    pub ic_a: f64,
+    pub s: [[Complex64; 2]; 2],
+    pub nfmin_t_db: f64,
+    pub rn_t_ohm: f64,
+    pub yopt_s: Complex64,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct SweepFile {
+    pub kit: String,
+    pub device: String,
+    pub nx: u32,
+    pub vcb: f64,
+    pub freq: f64,
+    pub temp: f64,
+    pub corner: String,
+    pub point: Vec<Point>,
+    pub best: Point,
+    pub least_f: Point,
+}
+
+/// Admittance from a reflection coefficient on z0.
+pub fn y_from_gamma(g: Complex64, z0: f64) -> Complex64 {
+    (Complex64::new(1.0, 0.0) - g) / (Complex64::new(1.0, 0.0) + g) / z0
+}
+
+fn header(o: &SweepOptions, corner: &Corner, temp_c: f64, ie_a: f64) -> String {
+    format!(
+        "* sura sweep: {} Nx={} at IE = {ie_a:.6e} A, VCB = {} V, {} Hz, corner {}, {temp_c} C\n{}.temp {temp_c}\n",
+        o.device,
+        o.nx,
+        o.vcb_v,
+        o.freq_hz,
+        corner.name,
+        corner.lib_lines_without_temp(),
+    )
+}
+
+const DUT: &str = "\
+vcb cc 0 dc {vcb}
+lcc cc c 1
+X1 c b e 0 npn13G2 Nx={nx}
+ie e 0 dc {ie}
+ce e 0 1
+lbb 0 b 1
+";
+
+fn dut(o: &SweepOptions, ie_a: f64) -> String {
+    DUT.replace("{vcb}", &format!("{}", o.vcb_v))
+        .replace("{nx}", &o.nx.to_string())
+        .replace("{ie}", &format!("{ie_a:.9e}"))
+}
+
+/// The sp deck: operating point, S and ngspice's noise parameters.
+pub fn sp_deck(o: &SweepOptions, corner: &Corner, temp_c: f64, ie_a: f64) -> String {
+    let f = o.freq_hz;
+    format!(
+        "{}{}cbb b p1 1\nccc c p2 1\nv1 p1 0 dc 0 ac 1 portnum 1 z0 {Z0_OHM}\nv2 p2 0 dc 0 ac 0 portnum 2 z0 {Z0_OHM}\n\
+.control
+op
+let ic_a = -i(vcb)
+print ic_a
+sp lin 1 {f} {f} 1
+let s11_re = real(S_1_1)
+let s11_im = imag(S_1_1)
+let s12_re = real(S_1_2)
+let s12_im = imag(S_1_2)
+let s21_re = real(S_2_1)
+let s21_im = imag(S_2_1)
+let s22_re = real(S_2_2)
+let s22_im = imag(S_2_2)
+let sopt_re = real(SOpt)
+let sopt_im = imag(SOpt)
+let rn_sp = real(Rn)
+let nfmin_sp = real(NFmin)
+print s11_re s11_im s12_re s12_im s21_re s21_im s22_re s22_im
+print sopt_re sopt_im rn_sp nfmin_sp
+.endc
+.end
+",
+        header(o, corner, temp_c, ie_a),
+        dut(o, ie_a)
+    )
+}
+
+pub fn parse_sp(v: &Values) -> Result<SpPoint> {
+    let c = |re: &str, im: &str| -> Result<Complex64> { Ok(Complex64::new(v.get(re)?, v.get(im)?)) };
+    let sopt = c("sopt_re", "sopt_im")?;
+    Ok(SpPoint {
+        ic_a: v.get("ic_a")?,
+        s: [[c("s11_re", "s11_im")?, c("s12_re", "s12_im")?], [c("s21_re", "s21_im")?, c("s22_re", "s22_im")?]],
+        nfmin_t_db: v.get("nfmin_sp")?,
+        rn_t_ohm: v.get("rn_sp")?,
+        yopt_s: y_from_gamma(sopt, Z0_OHM),
+    })
+}
+
+/// Series L and C that give the reactance x at angular frequency w, exactly.
+fn series_lc(x: f64, w: f64) -> (f64, f64) {
+    if x >= 0.0 {
+        let c = 1.0;
+        ((x + 1.0 / (w * c)) / w, c)
+    } else {
+        let l = 1e-15;
+        (l, 1.0 / (w * (w * l - x)))
+    }
+}
+
+/// The noise deck: `.noise` at each source admittance, output across a
+/// noiseless 50 ohm load.
+pub fn noise_deck(o: &SweepOptions, corner: &Corner, temp_c: f64, ie_a: f64, ys: &[Complex64]) -> String {
+    let f = o.freq_hz;
+    let w = 2.0 * PI * f;
+    let mut s = header(o, corner, temp_c, ie_a);
+    s += &dut(o, ie_a);
+    // cs also blocks DC: a second block in series would leave a node with no DC
+    // path, and ngspice would then fall back to a transient op with the unit off.
+    s += "ccc c p2 1\nrl p2 0 50 noisy=0\nvs s0 0 dc 0 ac 1\nrs s0 s1 50 noisy=0\nls s1 s2 1n\ncs s2 b 1p\n";
+    s += ".control\n";
+    for (i, y) in ys.iter().enumerate() {
+        let z = 1.0 / y;
+        let (l, c) = series_lc(z.im, w);
+        s += &format!(
+            "alter rs = {:.12e}\nalter ls = {l:.12e}\nalter cs = {c:.12e}\nnoise v(p2) vs lin 1 {f} {f}\nlet inoise_{i} = inoise_spectrum\nprint inoise_{i}\n",
+            z.re
+        );
+    }
+    s += ".endc\n.end\n";
+    s
+}
+
+/// F at each admittance from the noise run.
+pub fn parse_noise(v: &Values, ys: &[Complex64]) -> Result<Vec<(Complex64, f64)>> {
+    ys.iter()
+        .enumerate()
+        .map(|(i, y)| {
+            let rs = (1.0 / y).re;
+            let f = noise::f_from_input_noise(v.get(&format!("inoise_{i}"))?, rs)?;
+            Ok((*y, f))
+        })
+        .collect()
+}
+
+/// The figures of one point from its two runs.
+pub fn point_of(o: &SweepOptions, sp: &SpPoint, fs: &[(Complex64, f64)]) -> Result<Point> {
+    let fit = noise::lane_fit(fs)?;
+    let p: &NoiseParams = &fit.params;
+    let yopt = Complex64::new(p.gopt_s, p.bopt_s);
+    let ga = noise::available_gain(sp.s, yopt, Z0_OHM)?;
+    let m = noise::noise_measure(p.fmin, ga)?;
+    let ic_ma = sp.ic_a * 1e3;
+    Ok(Point {
+        jc_ma_um2: ic_ma / o.area_um2(),
+        ic_ma,
+        fmin_db: noise::db(p.fmin),
+        rn_ohm: p.rn_ohm,
+        gopt_s: p.gopt_s,
+        bopt_s: p.bopt_s,
+        ga_db: noise::db(ga),
+        m_db: noise::db(m),
+        cond: fit.cond,
+    })
+}
+
+/// Where the two runs of point i live.
+fn folder(o: &SweepOptions, i: usize, kind: &str) -> PathBuf {
+    o.run_dir.join(format!("point_{i:02}_{kind}"))
+}
+
+pub struct Sweep {
+    pub file: SweepFile,
+    /// ngspice's own figures at each point, in grid order.
+    pub sp: Vec<SpPoint>,
+}
+
+pub fn run(o: &SweepOptions) -> Result<Sweep> {
+    o.validate()?;
+    let kit = Kit::open(&o.kit)?;
+    let corners = spice::corners(&o.limits)?;
+    let corner = corners
+        .iter()
+        .find(|c| c.name == o.corner)
+        .ok_or_else(|| anyhow!("corner {:?} is not in {}", o.corner, o.limits.display()))?
+        .clone();
+    let temp_c = o.temp_c.unwrap_or(corner.temp_c);
+    let grid = o.grid();
+    // IE sets the bias; jc is reported from the measured IC.
+    let ie: Vec<f64> = grid.iter().map(|j| j * o.area_um2() * 1e-3).collect();
+
+    let sp_jobs: Vec<spice::Job> = ie
+        .iter()
+        .enumerate()
+        .map(|(i, &ie_a)| spice::Job {
+            folder: folder(o, i, "sp"),
+            deck: sp_deck(o, &corner, temp_c, ie_a),
+            seed: 1 + i as u64,
+        })
+        .collect();
+    let sp: Vec<SpPoint> = spice::run_all(&kit, sp_jobs, o.workers, o.progress)
+        .into_iter()
+        .enumerate()
+        .map(|(i, r)| r.and_then(|v| parse_sp(&v)).with_context(|| format!("sweep point {i}, sp run")))
+        .collect::<Result<_>>()?;
+
+    let mut ys_all = Vec::new();
+    for (i, s) in sp.iter().enumerate() {
+        let g = s.yopt_s.re;
+        if !(g.is_finite() && g > 0.0) {
+            bail!("sweep point {i}: ngspice's Gopt {g} S leaves no admittance circle with Gs > 0");
+        }
+        let stretch = (s.yopt_s.norm() / g).max(1.0);
+        ys_all.push(noise::admittance_set_stretched(s.yopt_s, R_INNER * g, R_OUTER * g, PER_CIRCLE, stretch)?);
+    }
+    let noise_jobs: Vec<spice::Job> = ie
+        .iter()
+        .enumerate()
+        .map(|(i, &ie_a)| spice::Job {
+            folder: folder(o, i, "noise"),
+            deck: noise_deck(o, &corner, temp_c, ie_a, &ys_all[i]),
+            seed: 1001 + i as u64,
+        })
+        .collect();
+    let noise_runs = spice::run_all(&kit, noise_jobs, o.workers, o.progress);
+
+    let mut points = Vec::new();
+    for (i, r) in noise_runs.into_iter().enumerate() {
+        let p = r
+            .and_then(|v| parse_noise(&v, &ys_all[i]))
+            .and_then(|fs| point_of(o, &sp[i], &fs))
+            .with_context(|| format!("sweep point {i} (jc {:.4} mA/um^2)", grid[i]))?;
+        points.push(p);
+    }
+    let best = points[noise::index_of_least(&points.iter().map(|p| p.m_db).collect::<Vec<_>>())?].clone();
+    let least_f = points[noise::index_of_least(&points.iter().map(|p| p.fmin_db).collect::<Vec<_>>())?].clone();
+    Ok(Sweep {
+        file: SweepFile {
+            kit: kit.name.clone(),
+            device: o.device.clone(),
+            nx: o.nx,
+            vcb: o.vcb_v,
+            freq: o.freq_hz,
+            temp: temp_c,
+            corner: corner.name.clone(),
+            point: points,
+            best,
+            least_f,
+        },
+        sp,
+    })
+}
+
+pub fn table(f: &SweepFile) -> String {
+    let mut s = format!(
+        "{} Nx={} VCB={} V {} GHz {} C (corner {})\n{:>10} {:>8} {:>8} {:>8} {:>10} {:>10} {:>7} {:>7} {:>7}\n",
+        f.device,
+        f.nx,
+        f.vcb,
+        f.freq / 1e9,
+        f.temp,
+        f.corner,
+        "jc mA/um2",
+        "ic mA",
+        "Fmin dB",
+        "Rn ohm",
+        "Gopt mS",
+        "Bopt mS",
+        "GA dB",
+        "M dB",
+        "cond"
+    );
+    let row = |p: &Point| {
+        format!(
+            "{:>10.4} {:>8.4} {:>8.4} {:>8.2} {:>10.4} {:>10.4} {:>7.2} {:>7.4} {:>7.1}",
+            p.jc_ma_um2,
+            p.ic_ma,
+            p.fmin_db,
+            p.rn_ohm,
+            p.gopt_s * 1e3,
+            p.bopt_s * 1e3,
+            p.ga_db,
+            p.m_db,
+            p.cond
+        )
+    };
+    for p in &f.point {
+        s += &row(p);
+        s.push('\n');
+    }
+    s += &format!("least M: {}\nleast F: {}\n", row(&f.best), row(&f.least_f));
+    s
+}
+
+pub fn write(path: &Path, f: &SweepFile) -> Result<()> {
+    let text = format!(
+        "# Written by `sura sweep` (src/sweep.rs). Noise parameters of one {} unit;\n# F referred to 290 K.\n{}",
+        f.device,
+        toml::to_string(f)?
+    );
+    let part = path.with_extension("part");
+    std::fs::write(&part, text).with_context(|| format!("cannot write {}", part.display()))?;
+    std::fs::rename(&part, path).with_context(|| format!("cannot write {}", path.display()))?;
+    Ok(())
+}
