@@ -6,7 +6,7 @@ SURA := target/release/sura
 DESIGN := lna.toml
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build layout lef test signoff clean
+.PHONY: all build layout lef sweep test signoff clean
 
 all: layout
 
@@ -15,6 +15,10 @@ build:
 
 layout: build
 	$(SURA) tile $(DESIGN)
+
+# The noise-parameter sweep of one unit; sweep.toml is committed.
+sweep: build
+	$(SURA) sweep --kit ihp-sg13g2 --device npn13G2 --freq 1.4e9 --vcb 0.5
 
 lef: layout
 	mkdir -p lef

@@ -56,7 +56,7 @@ fn second_simulation(temp_c: f64) -> [f64; 4] {
 // and Rn are referred to 290 K. F290 - 1 = (F_T - 1) T / 290 K, and likewise
 // Rn290 = Rn_T T / 290 K. Yopt does not depend on the reference. Measured on
 // this machine (ngspice 45, typ, VCB 0.5 V, jc 0.35 mA/um^2): Fmin - 1 within
-// 0.02 % at 27 C and 0.04 % at 85 C, Rn within 0.1 %, Gopt and Bopt within
+// 0.02 % at 27 C and 0.04 % at 85 C, Rn within 0.5 %, Gopt and Bopt within
 // 0.25 %. The tolerance is 1 %. Unconverted, Fmin - 1 at 85 C is 19 % low and Rn
 // 19 % low, so a missing or inverted conversion fails.
 const TOL: f64 = 0.01;

@@ -17,6 +17,7 @@
 //!   tied by Metal1 to the guard ring: net gnd.
 //! - guard ring: Activ, pSD, Cont and Metal1, closed, abutting the units' own
 //!   substrate-tie rings: pin gnd.
+//!
 //! Gaps between units hold a base column (left) and a collector column (right).
 
 use super::geom::*;

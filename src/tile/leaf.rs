@@ -72,7 +72,7 @@ impl Leaf {
                         xs.dedup();
                         if xs.len() >= 4 {
                             let w = xs[1] - xs[0];
-                            if tie.map_or(true, |(t, _)| r.w() * r.h() > t.w() * t.h()) {
+                            if tie.is_none_or(|(t, _)| r.w() * r.h() > t.w() * t.h()) {
                                 tie = Some((r, w));
                             }
                         }

@@ -6,8 +6,10 @@ The design record is `lna.toml`. The specification is `signoff/lna.limits.toml`,
 
 ## Commands
 
+    sura sweep --kit ihp-sg13g2 --device npn13G2 --freq 1.4e9 --vcb 0.5
+                              noise parameters of one unit over J_C; writes sweep.toml with the bias of least noise measure
     sura tile lna.toml        draws npn_array: the leaf from the kit's PCell, then the Rust tiler (GDS and LEF in build/)
-    sura sweep | size | net | trim | check    not built yet: each exits 2 and keeps its row in signoff/pending
+    sura size | net | trim | check    not built yet: each exits 2 and keeps its row in signoff/pending
 
 Make targets: `layout` (build and `sura tile lna.toml`), `lef` (copy the built LEF to lef/ for a commit), `test`, `signoff`.
 
@@ -30,5 +32,6 @@ Pass the tests:
 
 ## Documents
 
+- docs/sweep.md: the noise-parameter sweep, its checks against ngspice's own noise parameters, and its speed.
 - docs/npn_array.md: the tiled HBT array, its strap resistance counted by hand, sizes and times.
 - docs/design-review.md: where each finding of the plan's design review stands.
