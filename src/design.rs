@@ -23,6 +23,38 @@ pub struct Size {
     pub nx: u32,
     /// Units in parallel in one array.
     pub m: u32,
+    /// The rest is what `sura size` found, kept beside nx and m so that the
+    /// record says where they came from. Absent in a hand-set record.
+    #[serde(default)]
+    pub jc_ma_um2: Option<f64>,
+    #[serde(default)]
+    pub ic_unit_ma: Option<f64>,
+    #[serde(default)]
+    pub rsopt_ohm: Option<f64>,
+    #[serde(default)]
+    pub ropt_ohm: Option<f64>,
+    #[serde(default)]
+    pub ropt_reached: Option<bool>,
+    #[serde(default)]
+    pub fmin_db: Option<f64>,
+    #[serde(default)]
+    pub m_db: Option<f64>,
+    #[serde(default)]
+    pub m_cost_db: Option<f64>,
+    #[serde(default)]
+    pub le_nh: Option<f64>,
+    #[serde(default)]
+    pub le_wires: Option<u32>,
+    #[serde(default)]
+    pub le_length_mm: Option<f64>,
+    #[serde(default)]
+    pub le_pitch_um: Option<f64>,
+    #[serde(default)]
+    pub lb_nh: Option<f64>,
+    #[serde(default)]
+    pub tol_fmin_db: Option<f64>,
+    #[serde(default)]
+    pub tol_ropt: Option<f64>,
 }
 
 /// Settings of the npn_array tile.

@@ -3,6 +3,7 @@ pub mod bondwire;
 pub mod design;
 pub mod kit;
 pub mod noise;
+pub mod size;
 pub mod spice;
 pub mod sweep;
 pub mod tile;

@@ -2,6 +2,7 @@ use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 use std::process::ExitCode;
 use sura::design::Design;
+use sura::size;
 use sura::sweep::{self, SweepOptions};
 use sura::tile::{self, TileOptions};
 
@@ -55,10 +56,26 @@ enum Cmd {
     },
     /// Emitter stripes Nx and unit count m from sweep.toml.
     Size {
+        /// Source resistance to match Ropt to, ohm.
         #[arg(long)]
         rsopt: f64,
+        /// The design record; only its [size] is written.
         #[arg(long, default_value = "lna.toml")]
         out: PathBuf,
+        /// Sweeps of one unit, one a Nx (1, 2, 5 and 10 at least).
+        #[arg(long = "sweep", default_values = ["sweep_nx1.toml", "sweep_nx2.toml", "sweep_nx5.toml", "sweep.toml"])]
+        sweeps: Vec<PathBuf>,
+        /// The specification, for the idd limit and the corners.
+        #[arg(long, default_value = "signoff/lna.limits.toml")]
+        limits: PathBuf,
+        /// Run folders of the parallel-units study.
+        #[arg(long, default_value = "build/size")]
+        run_dir: PathBuf,
+        #[arg(long)]
+        workers: Option<usize>,
+        /// Leave out the parallel-units study (its ngspice runs).
+        #[arg(long)]
+        no_study: bool,
     },
     /// The LNA core schematic and its simulation deck.
     Net { design: PathBuf },
@@ -143,6 +160,7 @@ fn main() -> ExitCode {
                 kit,
                 device,
                 nx,
+                units: 1,
                 freq_hz: freq,
                 vcb_v: vcb,
                 corner,
@@ -169,7 +187,48 @@ fn main() -> ExitCode {
                 }
             }
         }
-        Cmd::Size { .. } => not_built("size"),
+        Cmd::Size { rsopt, out, sweeps, limits, run_dir, workers, no_study } => {
+            let res = (|| -> anyhow::Result<()> {
+                let sw = size::load_sweeps(&sweeps)?;
+                let idd = size::idd_limit_ma(&limits)?;
+                let s = size::size(&sw, rsopt, idd)?;
+                print!("{}", size::report(&s));
+                if !no_study {
+                    let chosen = sw.iter().find(|f| f.nx == s.nx).unwrap();
+                    let base = SweepOptions {
+                        kit: chosen.kit.clone(),
+                        device: chosen.device.clone(),
+                        nx: s.nx,
+                        units: 1,
+                        freq_hz: chosen.freq,
+                        vcb_v: chosen.vcb,
+                        corner: chosen.corner.clone(),
+                        temp_c: Some(chosen.temp),
+                        points: 1,
+                        jc_min_ma_um2: s.jc_ma_um2,
+                        jc_max_ma_um2: s.jc_ma_um2,
+                        limits: limits.clone(),
+                        run_dir: run_dir.clone(),
+                        workers: workers.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get())),
+                        progress: false,
+                    };
+                    let st = size::run_study(&base, s.nx, s.jc_ma_um2, &[1, 2, 4, 8, 16], &[1, 2, 5, 10])?;
+                    let sp = size::spreads(&st)?;
+                    print!("{}", size::study_report(&st, &sp));
+                    size::check_spreads(&sp)?;
+                }
+                size::write_size(&out, &s)?;
+                println!("wrote [size] of {}", out.display());
+                Ok(())
+            })();
+            match res {
+                Ok(()) => ExitCode::SUCCESS,
+                Err(e) => {
+                    eprintln!("sura size: {e:#}");
+                    ExitCode::FAILURE
+                }
+            }
+        }
         Cmd::Net { .. } => not_built("net"),
         Cmd::Trim { .. } => not_built("trim"),
         Cmd::Check { .. } => not_built("check"),

@@ -22,7 +22,7 @@ use crate::noise::{self, NoiseParams};
 use crate::spice::{self, Corner, Values};
 use anyhow::{anyhow, bail, Context, Result};
 use num_complex::Complex64;
-use serde::Serialize;
+use serde::{Deserialize, Serialize};
 use std::f64::consts::PI;
 use std::path::{Path, PathBuf};
 
@@ -42,6 +42,8 @@ pub struct SweepOptions {
     pub kit: String,
     pub device: String,
     pub nx: u32,
+    /// Units in parallel, each its own instance (the m study); 1 for a sweep.
+    pub units: u32,
     pub freq_hz: f64,
     pub vcb_v: f64,
     pub corner: String,
@@ -64,18 +66,14 @@ impl SweepOptions {
         if !(1..=10).contains(&self.nx) {
             bail!("nx = {}: npn13G2 has 1 to 10 emitter stripes", self.nx);
         }
+        if !(1..=64).contains(&self.units) {
+            bail!("units = {}: 1 to 64 instances in parallel", self.units);
+        }
         if !(self.freq_hz.is_finite() && self.freq_hz > 0.0) {
             bail!("freq = {}: must be a frequency above 0 Hz", self.freq_hz);
         }
         if !(self.vcb_v.is_finite() && (0.0..=1.5).contains(&self.vcb_v)) {
             bail!("vcb = {} V: must lie from 0 to 1.5 V", self.vcb_v);
-        }
-        if self.points < 2 {
-            bail!("points = {}: a grid needs at least 2", self.points);
-        }
-        let (a, b) = (self.jc_min_ma_um2, self.jc_max_ma_um2);
-        if !(a.is_finite() && b.is_finite() && a > 0.0 && b > a) {
-            bail!("jc range {a} to {b} mA/um^2: needs 0 < min < max");
         }
         if self.workers == 0 {
             bail!("workers = 0: at least one ngspice run at a time");
@@ -83,8 +81,9 @@ impl SweepOptions {
         Ok(())
     }
 
+    /// Drawn emitter area of all units, um^2.
     pub fn area_um2(&self) -> f64 {
-        self.nx as f64 * STRIPE_AREA_UM2
+        self.units as f64 * self.nx as f64 * STRIPE_AREA_UM2
     }
 
     /// Log grid of collector current density, mA/um^2.
@@ -96,7 +95,8 @@ impl SweepOptions {
 }
 
 /// One bias point, as sweep.toml writes it.
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Point {
     pub jc_ma_um2: f64,
     pub ic_ma: f64,
@@ -107,6 +107,27 @@ pub struct Point {
     pub ga_db: f64,
     pub m_db: f64,
     pub cond: f64,
+    /// S of the unit at the point, 50 ohm: what `size` needs for GA at any
+    /// source and for the Y and Z parameters of m units.
+    pub s11_re: f64,
+    pub s11_im: f64,
+    pub s12_re: f64,
+    pub s12_im: f64,
+    pub s21_re: f64,
+    pub s21_im: f64,
+    pub s22_re: f64,
+    pub s22_im: f64,
+}
+
+impl Point {
+    pub fn s(&self) -> [[Complex64; 2]; 2] {
+        let c = Complex64::new;
+        [[c(self.s11_re, self.s11_im), c(self.s12_re, self.s12_im)], [c(self.s21_re, self.s21_im), c(self.s22_re, self.s22_im)]]
+    }
+
+    pub fn params(&self) -> NoiseParams {
+        NoiseParams { fmin: 10f64.powf(self.fmin_db / 10.0), rn_ohm: self.rn_ohm, gopt_s: self.gopt_s, bopt_s: self.bopt_s }
+    }
 }
 
 /// ngspice's own figures at a point, from `.sp ... donoise`, for the second
@@ -120,11 +141,14 @@ pub struct SpPoint {
     pub yopt_s: Complex64,
 }
 
-#[derive(Debug, Clone, Serialize)]
+#[derive(Debug, Clone, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct SweepFile {
     pub kit: String,
     pub device: String,
     pub nx: u32,
+    /// Instances in parallel: 1 for a sweep of one unit.
+    pub units: u32,
     pub vcb: f64,
     pub freq: f64,
     pub temp: f64,
@@ -141,7 +165,8 @@ pub fn y_from_gamma(g: Complex64, z0: f64) -> Complex64 {
 
 fn header(o: &SweepOptions, corner: &Corner, temp_c: f64, ie_a: f64) -> String {
     format!(
-        "* sura sweep: {} Nx={} at IE = {ie_a:.6e} A, VCB = {} V, {} Hz, corner {}, {temp_c} C\n{}.temp {temp_c}\n",
+        "* sura sweep: {} x {} Nx={} at IE = {ie_a:.6e} A, VCB = {} V, {} Hz, corner {}, {temp_c} C\n{}.temp {temp_c}\n",
+        o.units,
         o.device,
         o.nx,
         o.vcb_v,
@@ -154,16 +179,18 @@ fn header(o: &SweepOptions, corner: &Corner, temp_c: f64, ie_a: f64) -> String {
 const DUT: &str = "\
 vcb cc 0 dc {vcb}
 lcc cc c 1
-X1 c b e 0 npn13G2 Nx={nx}
 ie e 0 dc {ie}
 ce e 0 1
 lbb 0 b 1
 ";
 
 fn dut(o: &SweepOptions, ie_a: f64) -> String {
-    DUT.replace("{vcb}", &format!("{}", o.vcb_v))
-        .replace("{nx}", &o.nx.to_string())
-        .replace("{ie}", &format!("{ie_a:.9e}"))
+    let mut s = DUT.replace("{vcb}", &format!("{}", o.vcb_v)).replace("{ie}", &format!("{ie_a:.9e}"));
+    // Separate instances, not m=: the m study must see m devices' noise.
+    for k in 1..=o.units {
+        s += &format!("X{k} c b e 0 npn13G2 Nx={}\n", o.nx);
+    }
+    s
 }
 
 /// The sp deck: operating point, S and ngspice's noise parameters.
@@ -274,6 +301,14 @@ pub fn point_of(o: &SweepOptions, sp: &SpPoint, fs: &[(Complex64, f64)]) -> Resu
         ga_db: noise::db(ga),
         m_db: noise::db(m),
         cond: fit.cond,
+        s11_re: sp.s[0][0].re,
+        s11_im: sp.s[0][0].im,
+        s12_re: sp.s[0][1].re,
+        s12_im: sp.s[0][1].im,
+        s21_re: sp.s[1][0].re,
+        s21_im: sp.s[1][0].im,
+        s22_re: sp.s[1][1].re,
+        s22_im: sp.s[1][1].im,
     })
 }
 
@@ -289,7 +324,23 @@ pub struct Sweep {
 }
 
 pub fn run(o: &SweepOptions) -> Result<Sweep> {
+    if o.points < 2 {
+        bail!("points = {}: a grid needs at least 2", o.points);
+    }
+    let (a, b) = (o.jc_min_ma_um2, o.jc_max_ma_um2);
+    if !(a.is_finite() && b.is_finite() && a > 0.0 && b > a) {
+        bail!("jc range {a} to {b} mA/um^2: needs 0 < min < max");
+    }
+    run_at(o, &o.grid())
+}
+
+/// The sweep at given collector current densities (mA/um^2 of all units'
+/// drawn emitter), in that order.
+pub fn run_at(o: &SweepOptions, grid: &[f64]) -> Result<Sweep> {
     o.validate()?;
+    if grid.is_empty() || grid.iter().any(|j| !(j.is_finite() && *j > 0.0)) {
+        bail!("current densities {grid:?}: need at least one, each above 0");
+    }
     let kit = Kit::open(&o.kit)?;
     let corners = spice::corners(&o.limits)?;
     let corner = corners
@@ -298,7 +349,6 @@ pub fn run(o: &SweepOptions) -> Result<Sweep> {
         .ok_or_else(|| anyhow!("corner {:?} is not in {}", o.corner, o.limits.display()))?
         .clone();
     let temp_c = o.temp_c.unwrap_or(corner.temp_c);
-    let grid = o.grid();
     // IE sets the bias; jc is reported from the measured IC.
     let ie: Vec<f64> = grid.iter().map(|j| j * o.area_um2() * 1e-3).collect();
 
@@ -352,6 +402,7 @@ pub fn run(o: &SweepOptions) -> Result<Sweep> {
             kit: kit.name.clone(),
             device: o.device.clone(),
             nx: o.nx,
+            units: o.units,
             vcb: o.vcb_v,
             freq: o.freq_hz,
             temp: temp_c,

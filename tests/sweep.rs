@@ -13,6 +13,7 @@ fn options(run_dir: &Path, temp_c: Option<f64>) -> SweepOptions {
         kit: "ihp-sg13g2".into(),
         device: "npn13G2".into(),
         nx: 10,
+        units: 1,
         freq_hz: 1.4e9,
         vcb_v: 0.5,
         corner: "typ".into(),

@@ -227,9 +227,11 @@ fn default_design_reads_back_with_units_and_dummies_at_pitch() {
     let text = std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap();
     let d = Design::parse(&text).unwrap();
     let r = tile::run(&d, &opts(out.path())).unwrap();
-    assert_eq!((r.units, r.dummies), (16, 8));
+    // The record's own m and rows (sura size writes m); one dummy at each row end.
+    let (m, rows_n) = (d.size.m as usize, d.layout.rows as usize);
+    assert_eq!((r.units, r.dummies), (m, 2 * rows_n));
     let f = flatten(&r.gds);
-    assert_eq!(f.units.len(), 24);
+    assert_eq!(f.units.len(), m + 2 * rows_n);
     let px = (d.layout.pitch_x_um * 1000.0).round() as i64;
     let py = (d.layout.pitch_y_um * 1000.0).round() as i64;
     let (x0, y0) = (f.units.iter().map(|u| u.0).min().unwrap(), f.units.iter().map(|u| u.1).min().unwrap());
@@ -239,8 +241,10 @@ fn default_design_reads_back_with_units_and_dummies_at_pitch() {
         assert_eq!((y - y0) % py, 0, "unit y {y} off the pitch");
         rows[((y - y0) / py) as usize] += 1;
     }
-    assert_eq!(rows, vec![6, 6, 6, 6], "four units and two dummies a row");
-    check_wiring(&f, &leaf(), 16);
+    // Lower rows take the extra units.
+    let want: Vec<usize> = (0..rows_n).map(|i| m / rows_n + usize::from(i < m % rows_n) + 2).collect();
+    assert_eq!(rows, want, "units and two dummies a row");
+    check_wiring(&f, &leaf(), m);
     check_ring_closed(&f).unwrap();
     check_extent(&f, &r);
     // LEF: reads back with lef21, four pins, the size of the GDS.

@@ -11,7 +11,8 @@
 //!   row: pin c.
 //! - emitter: each unit's plate goes straight up by the same via stack
 //!   (Via2, Via3, Via4, TopVia1 arrays on pads of the plate's size) to one
-//!   TopMetal1 plate over the array: pin e. Every unit sees the same stack, and
+//!   TopMetal1 plate over the array: pin e. Past four rows the plate is bands
+//!   of rows joined by a bar at each end (Slt.c). Every unit sees the same stack, and
 //!   no unit's emitter current flows through another unit's strap.
 //! - dummies: collector, base and emitter shorted on the unit's outer side and
 //!   tied by Metal1 to the guard ring: net gnd.
@@ -52,6 +53,8 @@ const STRIP_IN: i64 = 225; // dummy short strip, inner edge from the unit metal
 const STRIP_W: i64 = 400;
 const GND_BAR_H: i64 = 600;
 const PLATE_MARGIN: i64 = 600; // TopMetal1 plate beyond the emitter pads
+const PLATE_BAND_MAX: i64 = 25_000; // a TopMetal1 band, under Slt.c's 30 um
+const PLATE_END_BAR_W: i64 = 8_000; // TopMetal1 bars joining the bands
 
 /// Via1 to Via4 cuts filling a region: 0.22 um apart, unless that makes an
 /// array of more than 3 x 3, where V1.b1 and Vn.b1 ask 0.29 um in one direction
@@ -253,7 +256,7 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         bail!("the emitter plate of this leaf holds no via stack");
     }
     straps.emitter_cuts_per_unit = [v_e.len(), v_e.len(), v_e.len(), tv_e.len()];
-    let mut plate: Option<Rect> = None;
+    let mut row_pads: Vec<Option<Rect>> = vec![None; rows];
     for p in placements.iter().filter(|p| p.role == Role::Unit) {
         // Base and collector bars up to their rails.
         for v in via_b.iter().chain(&via_c) {
@@ -272,9 +275,32 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         add(M3, e);
         add(M4, e);
         add(M5, e);
-        plate = Some(plate.map_or(e, |pl| pl.union(&e)));
+        row_pads[p.row] = Some(row_pads[p.row].map_or(e, |pl| pl.union(&e)));
     }
-    let plate = plate.unwrap().grow(PLATE_MARGIN);
+    // The TopMetal1 plate: TopMetal1 wider than 30 um needs slits (Slt.c), and
+    // between the rows' TopVia1 arrays there is no room for a slit with its
+    // 1 um clearance (Slt.h3). So the plate is bands of whole rows, each less
+    // than PLATE_BAND_MAX tall, spaced more than TM1.b apart, joined by a bar
+    // down each end. The bars lie over the end units: all of it is net e.
+    let mut plate: Vec<Rect> = vec![];
+    let mut band: Option<Rect> = None;
+    for pad in row_pads.iter().flatten() {
+        let grown = pad.grow(PLATE_MARGIN);
+        band = match band {
+            Some(b) if b.union(&grown).h() <= PLATE_BAND_MAX => Some(b.union(&grown)),
+            Some(b) => {
+                plate.push(b);
+                Some(grown)
+            }
+            None => Some(grown),
+        };
+    }
+    plate.extend(band);
+    let plate_all = plate.iter().copied().reduce(|a, r| a.union(&r)).unwrap();
+    if plate.len() > 1 {
+        plate.push(Rect::new(plate_all.x0, plate_all.y0, plate_all.x0 + PLATE_END_BAR_W, plate_all.y1));
+        plate.push(Rect::new(plate_all.x1 - PLATE_END_BAR_W, plate_all.y0, plate_all.x1, plate_all.y1));
+    }
 
     // Units and dummies placed; the guard ring encloses every tie ring.
     let inner = placements
@@ -347,11 +373,13 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
 
     add(M3, bar_b);
     add(M4, bar_c);
-    add(TM1, plate);
+    for r in &plate {
+        add(TM1, *r);
+    }
     let pins = vec![
         Pin { name: "c", metal: M4, rects: vec![bar_c] },
         Pin { name: "b", metal: M3, rects: vec![bar_b] },
-        Pin { name: "e", metal: TM1, rects: vec![plate] },
+        Pin { name: "e", metal: TM1, rects: plate.clone() },
         Pin { name: "gnd", metal: M1, rects: sides.to_vec() },
     ];
 
@@ -361,7 +389,7 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         .iter()
         .map(|(_, r)| *r)
         .chain(placements.iter().map(|p| leaf.bbox.shift(p.x, p.y)))
-        .fold(psd_outer.union(&plate), |a, r| a.union(&r));
+        .fold(psd_outer.union(&plate_all), |a, r| a.union(&r));
     let (dx, dy) = (-bbox.x0, -bbox.y0);
     let shapes = shapes.into_iter().map(|(l, r)| (l, r.shift(dx, dy))).collect();
     let placements = placements.into_iter().map(|p| Placement { x: p.x + dx, y: p.y + dy, ..p }).collect();

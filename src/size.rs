@@ -1,0 +1,646 @@
+//! `sura size`: emitter stripes Nx, unit count m and bias from the sweeps, and
+//! the first-cut L_E and LB.
+//!
+//! The thesis's central result (chapter on theoretical analysis, section on
+//! noise in parallel transistors, and its addendum on parallel two-ports): m
+//! identical units in parallel keep Fmin and divide Ropt by m. So Nx is picked
+//! for Fmin, and m brings Ropt to the source resistance. Fmin hardly moves with
+//! Nx in the kit's model, so values within a stated tolerance count as equal and
+//! the largest Nx wins (design review F4: an exact comparison picks Nx = 1).
+//!
+//! The array of m units with source admittance Ys is the unit with Ys/m, so F,
+//! GA and M of the array come from the unit's sweep point without a new run.
+//! The source is rsopt with its reactance tuned to Xopt by LB: Zs = rsopt + j Xopt.
+
+use crate::bondwire;
+use crate::noise;
+use crate::sweep::{Point, SweepFile, SweepOptions};
+use anyhow::{anyhow, bail, Context, Result};
+use num_complex::Complex64;
+use std::f64::consts::PI;
+use std::path::{Path, PathBuf};
+
+/// Fmin values of different Nx within this count as equal.
+pub const TOL_FMIN_DB: f64 = 0.05;
+/// Ropt of the array within this fraction of rsopt counts as reached.
+pub const TOL_ROPT: f64 = 0.10;
+/// The Nx values the choice needs in the sweeps.
+pub const NX_REQUIRED: [u32; 4] = [1, 2, 5, 10];
+/// Supply current kept for the bias branch: the reference unit, its follower
+/// and the trim DAC (stated assumption until `net` measures them).
+pub const BIAS_RESERVE_MA: f64 = 1.0;
+/// The core current may rise by this fraction at the top trim code and the
+/// worst corner (stated assumption until `trim` measures it).
+pub const TRIM_HEADROOM: f64 = 0.10;
+/// Largest m searched.
+pub const M_MAX: u32 = 256;
+
+/// Stated assumptions of the input network (the plan's second feasibility
+/// study): the rf_in bond wire, the input DC block, the pad.
+pub const RF_IN_WIRE_NH: f64 = 1.0;
+pub const C_IN_PF: f64 = 10.0;
+pub const PAD_FF: f64 = 60.0;
+/// Emitter bond wires: pitch, and the down-bond length aimed at.
+pub const LE_PITCH_UM: f64 = 100.0;
+pub const LE_LENGTH_AIM_MM: f64 = 0.8;
+pub const LE_WIRES_MAX: usize = 4;
+
+/// Tolerances of the parallel-units study.
+pub const TOL_STUDY_FMIN_DB: f64 = 0.05;
+pub const TOL_STUDY_ROPT_M: f64 = 0.02;
+pub const TOL_STUDY_ROPT_NX: f64 = 0.10;
+
+pub fn load_sweep(path: &Path) -> Result<SweepFile> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read sweep {}", path.display()))?;
+    let f: SweepFile = toml::from_str(&text).with_context(|| format!("sweep {} does not parse", path.display()))?;
+    if f.point.is_empty() {
+        bail!("sweep {} holds no point", path.display());
+    }
+    if f.units != 1 {
+        bail!("sweep {} is of {} units in parallel, not one unit", path.display(), f.units);
+    }
+    Ok(f)
+}
+
+/// The sweeps, one a Nx, all of one device, kit, frequency, VCB and temperature.
+pub fn load_sweeps(paths: &[PathBuf]) -> Result<Vec<SweepFile>> {
+    let sweeps: Vec<SweepFile> = paths.iter().map(|p| load_sweep(p)).collect::<Result<_>>()?;
+    let first = sweeps.first().ok_or_else(|| anyhow!("no sweep given"))?;
+    for (s, p) in sweeps.iter().zip(paths) {
+        if (s.kit.as_str(), s.device.as_str(), s.corner.as_str()) != (first.kit.as_str(), first.device.as_str(), first.corner.as_str())
+            || s.freq != first.freq
+            || s.vcb != first.vcb
+            || s.temp != first.temp
+        {
+            bail!("sweep {} differs from {} in kit, device, corner, frequency, VCB or temperature", p.display(), paths[0].display());
+        }
+    }
+    for nx in NX_REQUIRED {
+        if !sweeps.iter().any(|s| s.nx == nx) {
+            bail!("no sweep of Nx = {nx}: size needs Nx = 1, 2, 5 and 10 (`sura sweep --nx {nx}`)");
+        }
+    }
+    let mut seen: Vec<u32> = sweeps.iter().map(|s| s.nx).collect();
+    seen.sort();
+    if seen.windows(2).any(|w| w[0] == w[1]) {
+        bail!("two sweeps of one Nx");
+    }
+    Ok(sweeps)
+}
+
+/// Nx from (Nx, Fmin at its least-M bias) pairs: those within `tol_db` of the
+/// least Fmin count as equal, and the largest Nx of them wins.
+pub fn pick_nx(cands: &[(u32, f64)], tol_db: f64) -> Result<u32> {
+    if cands.is_empty() || cands.iter().any(|(_, f)| !f.is_finite()) {
+        bail!("pick Nx: no candidates, or an Fmin that is not a number");
+    }
+    let least = cands.iter().map(|c| c.1).fold(f64::INFINITY, f64::min);
+    Ok(cands.iter().filter(|c| c.1 - least <= tol_db).map(|c| c.0).max().unwrap())
+}
+
+/// The supply-current limit of the specification (the spec row named idd).
+pub fn idd_limit_ma(limits: &Path) -> Result<f64> {
+    let text = std::fs::read_to_string(limits).with_context(|| format!("cannot read {}", limits.display()))?;
+    let v: toml::Value = toml::from_str(&text).with_context(|| format!("{} does not parse", limits.display()))?;
+    let rows = v.get("spec").and_then(|s| s.as_array()).ok_or_else(|| anyhow!("{} has no [[spec]]", limits.display()))?;
+    let row = rows
+        .iter()
+        .find(|r| r.get("name").and_then(|n| n.as_str()) == Some("idd"))
+        .ok_or_else(|| anyhow!("{} has no spec row named idd", limits.display()))?;
+    let max = row.get("max").and_then(|m| m.as_float().or_else(|| m.as_integer().map(|i| i as f64)));
+    let unit = row.get("unit").and_then(|u| u.as_str());
+    match (max, unit) {
+        (Some(m), Some("mA")) if m > 0.0 => Ok(m),
+        _ => bail!("spec row idd in {} has no max in mA", limits.display()),
+    }
+}
+
+/// The current the core may draw: the idd limit less the bias branch, over the
+/// trim headroom.
+pub fn core_limit_ma(idd_ma: f64) -> f64 {
+    (idd_ma - BIAS_RESERVE_MA) / (1.0 + TRIM_HEADROOM)
+}
+
+/// Ropt and Xopt of one unit at a point, ohm.
+pub fn zopt_unit(p: &Point) -> Complex64 {
+    1.0 / Complex64::new(p.gopt_s, p.bopt_s)
+}
+
+/// M of m units at point p from a source rsopt + j Xopt(array); None where
+/// the available gain is 1 or less, where M means nothing and the stage is no
+/// amplifier.
+pub fn array_m(p: &Point, m: u32, rsopt: f64) -> Result<Option<f64>> {
+    let zopt_arr = zopt_unit(p) / m as f64;
+    let ys_arr = 1.0 / Complex64::new(rsopt, zopt_arr.im);
+    let ys_unit = ys_arr / m as f64;
+    let f = p.params().f_at(ys_unit);
+    // A source that makes the output reflect more than it receives leaves GA
+    // undefined: no candidate either.
+    let sp = p.s();
+    let y0 = 1.0 / crate::sweep::Z0_OHM;
+    let gs = (y0 - ys_unit) / (y0 + ys_unit);
+    let gout = sp[1][1] + sp[0][1] * sp[1][0] * gs / (1.0 - sp[0][0] * gs);
+    if !(gout.norm() < 1.0) {
+        return Ok(None);
+    }
+    let ga = noise::available_gain(sp, ys_unit, crate::sweep::Z0_OHM)?;
+    if ga <= 1.0 {
+        return Ok(None);
+    }
+    noise::noise_measure(f, ga).map(Some)
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Choice {
+    /// Index into the sweep's points.
+    pub point: usize,
+    pub m: u32,
+    pub m_lin: f64,
+    pub core_ma: f64,
+    pub ropt_ohm: f64,
+}
+
+/// The (point, m) of least M with m x I_C within `limit_ma` (None: no limit).
+/// Ties go to the lower current.
+pub fn choose(points: &[Point], rsopt: f64, limit_ma: Option<f64>) -> Result<Choice> {
+    if !(rsopt.is_finite() && rsopt > 0.0) {
+        bail!("rsopt = {rsopt} ohm: must be above 0");
+    }
+    let mut best: Option<Choice> = None;
+    for (i, p) in points.iter().enumerate() {
+        for m in 1..=M_MAX {
+            let core_ma = m as f64 * p.ic_ma;
+            if limit_ma.is_some_and(|l| core_ma > l) {
+                break;
+            }
+            let Some(m_lin) = array_m(p, m, rsopt)? else { continue };
+            let better = match &best {
+                None => true,
+                Some(b) => m_lin < b.m_lin || (m_lin == b.m_lin && core_ma < b.core_ma),
+            };
+            if better {
+                best = Some(Choice { point: i, m, m_lin, core_ma, ropt_ohm: zopt_unit(p).re / m as f64 });
+            }
+        }
+    }
+    best.ok_or_else(|| anyhow!("no point of the sweep fits one unit within {:.3} mA", limit_ma.unwrap_or(f64::NAN)))
+}
+
+/// Small-signal parameters of m units from the unit's S (thesis, section on
+/// extraction of transistor parameters from Y- and Z-parameters).
+#[derive(Debug, Clone)]
+pub struct Extracted {
+    pub c_pi_ff: f64,
+    pub c_mu_ff: f64,
+    pub gm_ms: f64,
+    pub rb_ohm: f64,
+    pub ft_ghz: f64,
+}
+
+pub fn y_from_s(s: [[Complex64; 2]; 2], z0: f64) -> [[Complex64; 2]; 2] {
+    let one = Complex64::new(1.0, 0.0);
+    let ds = (one + s[0][0]) * (one + s[1][1]) - s[0][1] * s[1][0];
+    [
+        [((one - s[0][0]) * (one + s[1][1]) + s[0][1] * s[1][0]) / ds / z0, -2.0 * s[0][1] / ds / z0],
+        [-2.0 * s[1][0] / ds / z0, ((one + s[0][0]) * (one - s[1][1]) + s[0][1] * s[1][0]) / ds / z0],
+    ]
+}
+
+fn inv2(y: [[Complex64; 2]; 2]) -> [[Complex64; 2]; 2] {
+    let d = y[0][0] * y[1][1] - y[0][1] * y[1][0];
+    [[y[1][1] / d, -y[0][1] / d], [-y[1][0] / d, y[0][0] / d]]
+}
+
+pub fn extract(p: &Point, m: u32, freq_hz: f64) -> Result<Extracted> {
+    let w = 2.0 * PI * freq_hz;
+    let yu = y_from_s(p.s(), crate::sweep::Z0_OHM);
+    let y = yu.map(|r| r.map(|v| v * m as f64));
+    let z = inv2(y);
+    let c_mu = -1.0 / (w * (z[1][1] - z[1][0]).im); // (4.104)
+    let c_pi = (y[0][0] + y[0][1]).im / w; // (4.105)
+    let gm = (y[1][0] - y[0][1]).norm(); // (4.106)
+    let rb = (z[0][0] - z[0][1]).re; // (4.107)
+    let ft = gm / (2.0 * PI * (c_pi + c_mu));
+    for (name, v) in [("C_mu", c_mu), ("C_pi", c_pi), ("gm", gm), ("fT", ft)] {
+        if !(v.is_finite() && v > 0.0) {
+            bail!("extraction at m = {m}: {name} = {v:e} is not a positive number");
+        }
+    }
+    Ok(Extracted { c_pi_ff: c_pi * 1e15, c_mu_ff: c_mu * 1e15, gm_ms: gm * 1e3, rb_ohm: rb, ft_ghz: ft / 1e9 })
+}
+
+/// Emitter bond wires that give `target_nh` with their mutual inductance:
+/// for each count up to LE_WIRES_MAX the length that gives it, then the count
+/// whose length lies nearest LE_LENGTH_AIM_MM.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Wires {
+    pub count: u32,
+    pub length_mm: f64,
+    pub pitch_um: f64,
+    pub le_nh: f64,
+}
+
+pub fn emitter_wires(target_nh: f64) -> Result<Wires> {
+    if !(target_nh.is_finite() && target_nh > 0.0) {
+        bail!("L_E target {target_nh} nH: must be above 0");
+    }
+    let l_of = |n: usize, len: f64| bondwire::effective_inductance_nh(n, len, LE_PITCH_UM, bondwire::SELF_NH_PER_MM);
+    let mut best: Option<Wires> = None;
+    for n in 1..=LE_WIRES_MAX {
+        let (mut lo, mut hi) = (0.05, 5.0);
+        if l_of(n, lo)? > target_nh || l_of(n, hi)? < target_nh {
+            continue;
+        }
+        for _ in 0..60 {
+            let mid = 0.5 * (lo + hi);
+            if l_of(n, mid)? < target_nh {
+                lo = mid;
+            } else {
+                hi = mid;
+            }
+        }
+        // A bonder sets length to 10 um.
+        let length_mm = (0.5 * (lo + hi) * 100.0).round() / 100.0;
+        let w = Wires { count: n as u32, length_mm, pitch_um: LE_PITCH_UM, le_nh: l_of(n, length_mm)? };
+        if best.as_ref().is_none_or(|b| (w.length_mm - LE_LENGTH_AIM_MM).abs() < (b.length_mm - LE_LENGTH_AIM_MM).abs()) {
+            best = Some(w);
+        }
+    }
+    best.ok_or_else(|| anyhow!("no count of 1 to {LE_WIRES_MAX} wires at {LE_PITCH_UM} um pitch gives {target_nh} nH"))
+}
+
+/// What `size` writes into lna.toml's [size].
+#[derive(Debug, Clone)]
+pub struct Sizing {
+    pub nx: u32,
+    pub m: u32,
+    pub jc_ma_um2: f64,
+    pub ic_unit_ma: f64,
+    pub rsopt_ohm: f64,
+    pub ropt_ohm: f64,
+    pub ropt_reached: bool,
+    pub fmin_db: f64,
+    pub m_db: f64,
+    pub m_cost_db: f64,
+    pub le_nh: f64,
+    pub wires: Wires,
+    pub lb_nh: f64,
+    // Reported, not written.
+    pub core_ma: f64,
+    pub core_limit_ma: f64,
+    pub free: Choice,
+    pub free_jc: f64,
+    pub extracted: Extracted,
+    pub le_target_nh: f64,
+    pub lb_total_nh: f64,
+    pub lb_noise_nh: f64,
+    pub nx_fmin: Vec<(u32, f64)>,
+}
+
+pub fn size(sweeps: &[SweepFile], rsopt: f64, idd_ma: f64) -> Result<Sizing> {
+    let nx_fmin: Vec<(u32, f64)> = sweeps.iter().map(|s| (s.nx, s.best.fmin_db)).collect();
+    let nx = pick_nx(&nx_fmin, TOL_FMIN_DB)?;
+    let sw = sweeps.iter().find(|s| s.nx == nx).unwrap();
+    let limit = core_limit_ma(idd_ma);
+    if !(limit > 0.0) {
+        bail!("idd {idd_ma} mA leaves no core current after {BIAS_RESERVE_MA} mA of bias branch");
+    }
+    let c = choose(&sw.point, rsopt, Some(limit))?;
+    let free = choose(&sw.point, rsopt, None)?;
+    let p = &sw.point[c.point];
+    let ex = extract(p, c.m, sw.freq)?;
+    let w = 2.0 * PI * sw.freq;
+    let le_target_nh = rsopt / (2.0 * PI * ex.ft_ghz * 1e9) * 1e9;
+    let wires = emitter_wires(le_target_nh)?;
+    // Series inductance that tunes out C_pi with the realised L_E; the rf_in
+    // wire is part of it, and the DC block's reactance needs more.
+    let lb_total_nh = 1.0 / (w * w * ex.c_pi_ff * 1e-15) * 1e9 - wires.le_nh;
+    let lb_nh = lb_total_nh - RF_IN_WIRE_NH + 1.0 / (w * w * C_IN_PF * 1e-12) * 1e9;
+    let lb_noise_nh = (zopt_unit(p) / c.m as f64).im / w * 1e9 - wires.le_nh;
+    let ropt_reached = (c.ropt_ohm - rsopt).abs() <= TOL_ROPT * rsopt;
+    Ok(Sizing {
+        nx,
+        m: c.m,
+        jc_ma_um2: p.jc_ma_um2,
+        ic_unit_ma: p.ic_ma,
+        rsopt_ohm: rsopt,
+        ropt_ohm: c.ropt_ohm,
+        ropt_reached,
+        fmin_db: p.fmin_db,
+        m_db: noise::db(c.m_lin),
+        m_cost_db: noise::db(c.m_lin) - noise::db(free.m_lin),
+        le_nh: wires.le_nh,
+        wires,
+        lb_nh,
+        core_ma: c.core_ma,
+        core_limit_ma: limit,
+        free_jc: sw.point[free.point].jc_ma_um2,
+        free,
+        extracted: ex,
+        le_target_nh,
+        lb_total_nh,
+        lb_noise_nh,
+        nx_fmin,
+    })
+}
+
+pub fn report(s: &Sizing) -> String {
+    let mut r = String::new();
+    r += "Nx: Fmin at the least-M bias of each sweep\n";
+    for (nx, f) in &s.nx_fmin {
+        r += &format!("  Nx = {nx:>2}: {f:.4} dB\n");
+    }
+    r += &format!("  within {TOL_FMIN_DB} dB count as equal; the largest Nx wins: Nx = {}\n", s.nx);
+    r += &format!(
+        "core current limit: {:.3} mA (idd limit less {BIAS_RESERVE_MA} mA of bias branch, over {:.0} % trim headroom)\n",
+        s.core_limit_ma,
+        TRIM_HEADROOM * 100.0
+    );
+    r += &format!(
+        "chosen: m = {}, jc = {:.4} mA/um^2, I_C = {:.4} mA a unit, {:.3} mA in all; Ropt = {:.1} ohm for rsopt = {:.1} ohm; Fmin {:.4} dB, M {:.4} dB\n",
+        s.m, s.jc_ma_um2, s.ic_unit_ma, s.core_ma, s.ropt_ohm, s.rsopt_ohm, s.fmin_db, s.m_db
+    );
+    if s.ropt_reached {
+        r += &format!("  Ropt reached: within {:.0} % of rsopt\n", TOL_ROPT * 100.0);
+    } else {
+        r += &format!(
+            "  Ropt NOT reached: {:.1} ohm is {:.0} % from rsopt {:.1} ohm; no m within {:.3} mA reaches it\n",
+            s.ropt_ohm,
+            (s.ropt_ohm / s.rsopt_ohm - 1.0) * 100.0,
+            s.rsopt_ohm,
+            s.core_limit_ma
+        );
+    }
+    r += &format!(
+        "without the current limit: m = {}, jc = {:.4} mA/um^2, {:.3} mA, M {:.4} dB; the limit costs {:.4} dB of M\n",
+        s.free.m,
+        s.free_jc,
+        s.free.core_ma,
+        noise::db(s.free.m_lin),
+        s.m_cost_db
+    );
+    let e = &s.extracted;
+    r += &format!(
+        "m units at the chosen bias: C_pi {:.1} fF, C_mu {:.1} fF, gm {:.1} mS, r_b {:.2} ohm, fT {:.2} GHz\n",
+        e.c_pi_ff, e.c_mu_ff, e.gm_ms, e.rb_ohm, e.ft_ghz
+    );
+    r += &format!(
+        "L_E = rsopt / (2 pi fT) = {:.3} nH: {} wire(s) of {:.2} mm at {:.0} um pitch give {:.3} nH with mutual inductance\n",
+        s.le_target_nh, s.wires.count, s.wires.length_mm, s.wires.pitch_um, s.le_nh
+    );
+    r += &format!(
+        "LB: 1/(w^2 C_pi) - L_E = {:.2} nH in series; less the {RF_IN_WIRE_NH} nH rf_in wire, plus {:.2} nH for the {C_IN_PF} pF DC block: LB = {:.2} nH (pad {PAD_FF} fF left out)\n",
+        s.lb_total_nh,
+        s.lb_nh - s.lb_total_nh + RF_IN_WIRE_NH,
+        s.lb_nh
+    );
+    r += &format!("  for reference, Xopt of the array tuned by LB alone would ask {:.2} nH in series\n", s.lb_noise_nh);
+    r
+}
+
+/// Writes [size] of the design record and nothing else: other tables and
+/// their comments stay as they are.
+pub fn write_size(design: &Path, s: &Sizing) -> Result<()> {
+    let text = std::fs::read_to_string(design).with_context(|| format!("cannot read {}", design.display()))?;
+    let mut doc: toml_edit::DocumentMut = text.parse().with_context(|| format!("{} does not parse", design.display()))?;
+    let round = |v: f64, d: i32| (v * 10f64.powi(d)).round() / 10f64.powi(d);
+    let mut t = toml_edit::Table::new();
+    t.decor_mut().set_prefix(
+        "\n# Written by `sura size` (src/size.rs) from the sweeps; see docs/sizing.md.\n# nx and m are the array's; the rest says where they came from.\n",
+    );
+    t["nx"] = toml_edit::value(s.nx as i64);
+    t["m"] = toml_edit::value(s.m as i64);
+    t["jc_ma_um2"] = toml_edit::value(round(s.jc_ma_um2, 6));
+    t["ic_unit_ma"] = toml_edit::value(round(s.ic_unit_ma, 6));
+    t["rsopt_ohm"] = toml_edit::value(s.rsopt_ohm);
+    t["ropt_ohm"] = toml_edit::value(round(s.ropt_ohm, 3));
+    t["ropt_reached"] = toml_edit::value(s.ropt_reached);
+    t["fmin_db"] = toml_edit::value(round(s.fmin_db, 5));
+    t["m_db"] = toml_edit::value(round(s.m_db, 5));
+    t["m_cost_db"] = toml_edit::value(round(s.m_cost_db, 5));
+    t["le_nh"] = toml_edit::value(round(s.le_nh, 4));
+    t["le_wires"] = toml_edit::value(s.wires.count as i64);
+    t["le_length_mm"] = toml_edit::value(s.wires.length_mm);
+    t["le_pitch_um"] = toml_edit::value(s.wires.pitch_um);
+    t["lb_nh"] = toml_edit::value(round(s.lb_nh, 3));
+    t["tol_fmin_db"] = toml_edit::value(TOL_FMIN_DB);
+    t["tol_ropt"] = toml_edit::value(TOL_ROPT);
+    if doc.get("size").is_none() {
+        bail!("{} has no [size] table to replace", design.display());
+    }
+    doc["size"] = toml_edit::Item::Table(t);
+    let out = doc.to_string();
+    // The record must still read as a design.
+    crate::design::Design::parse(&out).context("the written record does not read back")?;
+    let part = design.with_extension("part");
+    std::fs::write(&part, &out).with_context(|| format!("cannot write {}", part.display()))?;
+    std::fs::rename(&part, design).with_context(|| format!("cannot write {}", design.display()))?;
+    Ok(())
+}
+
+/// The parallel-units study: m separate instances of one Nx at one density,
+/// and Nx = 1, 2, 5, 10 at the same density.
+#[derive(Debug, Clone)]
+pub struct Study {
+    pub jc_ma_um2: f64,
+    /// (m, Fmin dB, Ropt ohm) at Nx of the choice.
+    pub by_m: Vec<(u32, f64, f64)>,
+    /// (Nx, Fmin dB, Ropt ohm) at m = 1.
+    pub by_nx: Vec<(u32, f64, f64)>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Spreads {
+    pub fmin_m_db: f64,
+    pub ropt_m: f64,
+    pub fmin_nx_db: f64,
+    pub ropt_nx: f64,
+}
+
+pub fn run_study(base: &SweepOptions, nx: u32, jc: f64, ms: &[u32], nxs: &[u32]) -> Result<Study> {
+    let one = |units: u32, nx: u32| -> Result<(f64, f64)> {
+        let o = SweepOptions {
+            units,
+            nx,
+            run_dir: base.run_dir.join(format!("m{units}_nx{nx}")),
+            progress: false,
+            ..base.clone()
+        };
+        let r = crate::sweep::run_at(&o, &[jc])?;
+        let p = &r.file.point[0];
+        Ok((p.fmin_db, zopt_unit(p).re))
+    };
+    let mut by_m = vec![];
+    for &m in ms {
+        let (f, r) = one(m, nx).with_context(|| format!("study at m = {m}"))?;
+        by_m.push((m, f, r));
+    }
+    let mut by_nx = vec![];
+    for &n in nxs {
+        let (f, r) = one(1, n).with_context(|| format!("study at Nx = {n}"))?;
+        by_nx.push((n, f, r));
+    }
+    Ok(Study { jc_ma_um2: jc, by_m, by_nx })
+}
+
+fn spread_db(v: &[f64]) -> f64 {
+    v.iter().cloned().fold(f64::NEG_INFINITY, f64::max) - v.iter().cloned().fold(f64::INFINITY, f64::min)
+}
+
+/// (largest - least) / least.
+fn spread_rel(v: &[f64]) -> f64 {
+    let lo = v.iter().cloned().fold(f64::INFINITY, f64::min);
+    (v.iter().cloned().fold(f64::NEG_INFINITY, f64::max) - lo) / lo
+}
+
+pub fn spreads(s: &Study) -> Result<Spreads> {
+    if s.by_m.len() < 2 || s.by_nx.len() < 2 {
+        bail!("the study needs two or more m and two or more Nx");
+    }
+    let all = s.by_m.iter().chain(&s.by_nx);
+    if all.clone().any(|(k, f, r)| *k == 0 || !f.is_finite() || !(r.is_finite() && *r > 0.0)) {
+        bail!("the study holds a figure that is not a number");
+    }
+    Ok(Spreads {
+        fmin_m_db: spread_db(&s.by_m.iter().map(|x| x.1).collect::<Vec<_>>()),
+        ropt_m: spread_rel(&s.by_m.iter().map(|x| x.2 * x.0 as f64).collect::<Vec<_>>()),
+        fmin_nx_db: spread_db(&s.by_nx.iter().map(|x| x.1).collect::<Vec<_>>()),
+        ropt_nx: spread_rel(&s.by_nx.iter().map(|x| x.2 * x.0 as f64).collect::<Vec<_>>()),
+    })
+}
+
+/// The study's spreads against the stated tolerances; a miss is an error.
+pub fn check_spreads(sp: &Spreads) -> Result<()> {
+    let mut miss = vec![];
+    if !(sp.fmin_m_db <= TOL_STUDY_FMIN_DB) {
+        miss.push(format!("Fmin over m spreads {:.4} dB, above {TOL_STUDY_FMIN_DB} dB", sp.fmin_m_db));
+    }
+    if !(sp.ropt_m <= TOL_STUDY_ROPT_M) {
+        miss.push(format!("Ropt x m spreads {:.2} %, above {:.0} %", sp.ropt_m * 100.0, TOL_STUDY_ROPT_M * 100.0));
+    }
+    if !(sp.fmin_nx_db <= TOL_STUDY_FMIN_DB) {
+        miss.push(format!("Fmin over Nx spreads {:.4} dB, above {TOL_STUDY_FMIN_DB} dB", sp.fmin_nx_db));
+    }
+    if !(sp.ropt_nx <= TOL_STUDY_ROPT_NX) {
+        miss.push(format!("Ropt x Nx spreads {:.2} %, above {:.0} %", sp.ropt_nx * 100.0, TOL_STUDY_ROPT_NX * 100.0));
+    }
+    if miss.is_empty() {
+        Ok(())
+    } else {
+        bail!("parallel-units study: {}", miss.join("; "))
+    }
+}
+
+pub fn study_report(s: &Study, sp: &Spreads) -> String {
+    let mut r = format!("parallel-units study at jc = {:.4} mA/um^2\n", s.jc_ma_um2);
+    for (m, f, ro) in &s.by_m {
+        r += &format!("  m = {m:>2} instances: Fmin {f:.4} dB, Ropt {ro:.2} ohm, Ropt x m {:.1} ohm\n", ro * *m as f64);
+    }
+    for (n, f, ro) in &s.by_nx {
+        r += &format!("  Nx = {n:>2}, one unit: Fmin {f:.4} dB, Ropt {ro:.2} ohm, Ropt x Nx {:.1} ohm\n", ro * *n as f64);
+    }
+    r += &format!(
+        "  spreads: Fmin over m {:.4} dB (tol {TOL_STUDY_FMIN_DB}), Ropt x m {:.3} % (tol {:.0} %), Fmin over Nx {:.4} dB (tol {TOL_STUDY_FMIN_DB}), Ropt x Nx {:.2} % (tol {:.0} %)\n",
+        sp.fmin_m_db,
+        sp.ropt_m * 100.0,
+        TOL_STUDY_ROPT_M * 100.0,
+        sp.fmin_nx_db,
+        sp.ropt_nx * 100.0,
+        TOL_STUDY_ROPT_NX * 100.0
+    );
+    r
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn fmin_within_tolerance_picks_the_larger_nx_in_both_orders() {
+        // The kit's case: Fmin rises by 0.001 dB from Nx = 1 to 10.
+        assert_eq!(pick_nx(&[(1, 0.206), (10, 0.207)], TOL_FMIN_DB).unwrap(), 10);
+        assert_eq!(pick_nx(&[(10, 0.207), (1, 0.206)], TOL_FMIN_DB).unwrap(), 10);
+        // Just past the tolerance the lower Fmin wins, in both orders.
+        assert_eq!(pick_nx(&[(1, 0.200), (10, 0.2501)], TOL_FMIN_DB).unwrap(), 1);
+        assert_eq!(pick_nx(&[(10, 0.2501), (1, 0.200)], TOL_FMIN_DB).unwrap(), 1);
+        // Just inside it the larger Nx wins.
+        assert_eq!(pick_nx(&[(1, 0.200), (10, 0.2499)], TOL_FMIN_DB).unwrap(), 10);
+        assert!(pick_nx(&[], TOL_FMIN_DB).is_err());
+        assert!(pick_nx(&[(1, f64::NAN)], TOL_FMIN_DB).is_err());
+    }
+
+    #[test]
+    fn core_limit_by_hand() {
+        // (8 - 1) / 1.1 = 6.3636 mA.
+        assert!((core_limit_ma(8.0) - 6.363636).abs() < 1e-6);
+    }
+
+    fn good() -> Spreads {
+        Spreads { fmin_m_db: 0.001, ropt_m: 0.001, fmin_nx_db: 0.003, ropt_nx: 0.1 }
+    }
+
+    #[test]
+    fn a_case_just_past_each_study_tolerance_fails() {
+        assert!(check_spreads(&good()).is_ok());
+        let cases = [
+            Spreads { fmin_m_db: TOL_STUDY_FMIN_DB + 1e-6, ..good() },
+            Spreads { ropt_m: TOL_STUDY_ROPT_M + 1e-6, ..good() },
+            Spreads { fmin_nx_db: TOL_STUDY_FMIN_DB + 1e-6, ..good() },
+            Spreads { ropt_nx: TOL_STUDY_ROPT_NX + 1e-6, ..good() },
+            Spreads { ropt_nx: f64::NAN, ..good() },
+        ];
+        for c in cases {
+            assert!(check_spreads(&c).is_err(), "{c:?} passed");
+        }
+        // Just inside each passes.
+        let edge = Spreads {
+            fmin_m_db: TOL_STUDY_FMIN_DB - 1e-6,
+            ropt_m: TOL_STUDY_ROPT_M - 1e-6,
+            fmin_nx_db: TOL_STUDY_FMIN_DB - 1e-6,
+            ropt_nx: TOL_STUDY_ROPT_NX - 1e-6,
+        };
+        assert!(check_spreads(&edge).is_ok());
+    }
+
+    #[test]
+    fn spreads_by_hand() {
+        // Ropt x m: 100 x 1 and 51 x 2 = 102: (102 - 100) / 100 = 2 %.
+        let s = Study { jc_ma_um2: 0.3, by_m: vec![(1, 0.20, 100.0), (2, 0.21, 51.0)], by_nx: vec![(1, 0.2, 1000.0), (2, 0.2, 500.0)] };
+        let sp = spreads(&s).unwrap();
+        assert!((sp.ropt_m - 0.02).abs() < 1e-12);
+        assert!((sp.fmin_m_db - 0.01).abs() < 1e-12);
+        assert_eq!(sp.ropt_nx, 0.0);
+        // Order does not matter.
+        let s2 = Study { by_m: vec![(2, 0.21, 51.0), (1, 0.20, 100.0)], ..s.clone() };
+        assert_eq!(spreads(&s2).unwrap(), sp);
+        let bad = Study { by_m: vec![(1, 0.2, 100.0)], ..s };
+        assert!(spreads(&bad).is_err());
+    }
+
+    #[test]
+    fn emitter_wires_meet_their_target_with_mutual_inductance() {
+        let w = emitter_wires(0.32).unwrap();
+        assert!((w.le_nh - 0.32).abs() < 0.005, "{w:?}");
+        // The count is the one whose length lies nearest the aim; each count's
+        // length is checked against bondwire directly.
+        let l = bondwire::effective_inductance_nh(w.count as usize, w.length_mm, LE_PITCH_UM, bondwire::SELF_NH_PER_MM).unwrap();
+        assert!((l - w.le_nh).abs() < 1e-12);
+        // Counted as L/n, n wires of this L_E would be n x 0.32 mm long: the
+        // coupling makes the true length shorter.
+        if w.count > 1 {
+            assert!(w.length_mm < 0.32 * w.count as f64 / bondwire::SELF_NH_PER_MM, "{w:?}");
+        }
+        assert!(emitter_wires(0.0).is_err());
+        assert!(emitter_wires(f64::NAN).is_err());
+    }
+
+    #[test]
+    fn y_from_s_by_hand() {
+        // A series 50 ohm resistor between the ports: Y11 = Y22 = 1/50, Y12 = Y21 = -1/50.
+        // Its S on 50 ohm: S11 = S22 = 1/3, S12 = S21 = 2/3.
+        let c = |v: f64| Complex64::new(v, 0.0);
+        let y = y_from_s([[c(1.0 / 3.0), c(2.0 / 3.0)], [c(2.0 / 3.0), c(1.0 / 3.0)]], 50.0);
+        assert!((y[0][0].re - 0.02).abs() < 1e-12 && (y[0][1].re + 0.02).abs() < 1e-12);
+        assert!((y[1][0].re + 0.02).abs() < 1e-12 && (y[1][1].re - 0.02).abs() < 1e-12);
+    }
+}
