@@ -294,6 +294,8 @@ pub struct Sizing {
     pub le_target_nh: f64,
     pub lb_total_nh: f64,
     pub lb_noise_nh: f64,
+    /// Real part of the input with LB in place: r_b + wT L_E through the pad.
+    pub rin_ohm: f64,
     pub nx_fmin: Vec<(u32, f64)>,
 }
 
@@ -312,10 +314,19 @@ pub fn size(sweeps: &[SweepFile], rsopt: f64, idd_ma: f64) -> Result<Sizing> {
     let w = 2.0 * PI * sw.freq;
     let le_target_nh = rsopt / (2.0 * PI * ex.ft_ghz * 1e9) * 1e9;
     let wires = emitter_wires(le_target_nh)?;
-    // Series inductance that tunes out C_pi with the realised L_E; the rf_in
-    // wire is part of it, and the DC block's reactance needs more.
+    // Series inductance that tunes out C_pi with the realised L_E (thesis,
+    // input impedance of the inductively degenerated stage).
     let lb_total_nh = 1.0 / (w * w * ex.c_pi_ff * 1e-15) * 1e9 - wires.le_nh;
-    let lb_nh = lb_total_nh - RF_IN_WIRE_NH + 1.0 / (w * w * C_IN_PF * 1e-12) * 1e9;
+    // The off-chip LB with the input network counted (review F8): the pad
+    // shunts the base node, then the rf_in wire, LB and the DC block are in
+    // series. LB makes the whole input real.
+    let j = Complex64::new(0.0, 1.0);
+    let wt = 2.0 * PI * ex.ft_ghz * 1e9;
+    let z_dev = ex.rb_ohm + wt * wires.le_nh * 1e-9 + j * (w * wires.le_nh * 1e-9 - 1.0 / (w * ex.c_pi_ff * 1e-15));
+    let z_node = 1.0 / (1.0 / z_dev + j * w * PAD_FF * 1e-15);
+    let z_rest = z_node + j * w * RF_IN_WIRE_NH * 1e-9 - j / (w * C_IN_PF * 1e-12);
+    let lb_nh = -z_rest.im / w * 1e9;
+    let rin_ohm = z_node.re;
     let lb_noise_nh = (zopt_unit(p) / c.m as f64).im / w * 1e9 - wires.le_nh;
     let ropt_reached = (c.ropt_ohm - rsopt).abs() <= TOL_ROPT * rsopt;
     Ok(Sizing {
@@ -340,6 +351,7 @@ pub fn size(sweeps: &[SweepFile], rsopt: f64, idd_ma: f64) -> Result<Sizing> {
         le_target_nh,
         lb_total_nh,
         lb_noise_nh,
+        rin_ohm,
         nx_fmin,
     })
 }
@@ -389,10 +401,8 @@ pub fn report(s: &Sizing) -> String {
         s.le_target_nh, s.wires.count, s.wires.length_mm, s.wires.pitch_um, s.le_nh
     );
     r += &format!(
-        "LB: 1/(w^2 C_pi) - L_E = {:.2} nH in series; less the {RF_IN_WIRE_NH} nH rf_in wire, plus {:.2} nH for the {C_IN_PF} pF DC block: LB = {:.2} nH (pad {PAD_FF} fF left out)\n",
-        s.lb_total_nh,
-        s.lb_nh - s.lb_total_nh + RF_IN_WIRE_NH,
-        s.lb_nh
+        "LB: 1/(w^2 C_pi) - L_E = {:.2} nH in series; with the {PAD_FF} fF pad, the {RF_IN_WIRE_NH} nH rf_in wire and the {C_IN_PF} pF DC block counted, LB = {:.2} nH off chip; Re(Zin) then {:.1} ohm (r_b + wT L_E through the pad)\n",
+        s.lb_total_nh, s.lb_nh, s.rin_ohm
     );
     r += &format!("  for reference, Xopt of the array tuned by LB alone would ask {:.2} nH in series\n", s.lb_noise_nh);
     r

@@ -1,0 +1,160 @@
+//! `sura size` on the committed sweeps: the committed record holds what it
+//! computes, the parallel-units study holds its tolerances, the current limit
+//! binds when it should, and bad input fails.
+
+use std::path::{Path, PathBuf};
+use sura::design::Design;
+use sura::size;
+use sura::sweep::SweepOptions;
+
+const ROOT: &str = env!("CARGO_MANIFEST_DIR");
+
+fn sweeps() -> Vec<PathBuf> {
+    ["sweep_nx1.toml", "sweep_nx2.toml", "sweep_nx5.toml", "sweep.toml"].iter().map(|f| Path::new(ROOT).join(f)).collect()
+}
+
+fn limits() -> PathBuf {
+    Path::new(ROOT).join("signoff/lna.limits.toml")
+}
+
+#[test]
+fn committed_record_holds_what_size_computes() {
+    let sw = size::load_sweeps(&sweeps()).unwrap();
+    let s = size::size(&sw, 50.0, size::idd_limit_ma(&limits()).unwrap()).unwrap();
+    let d = Design::load(&Path::new(ROOT).join("lna.toml")).unwrap();
+    let z = &d.size;
+    assert_eq!((z.nx, z.m), (s.nx, s.m), "lna.toml [size] is stale: run `sura size --rsopt 50`");
+    let close = |a: Option<f64>, b: f64, tol: f64, name: &str| {
+        let a = a.unwrap_or_else(|| panic!("lna.toml [size] has no {name}"));
+        assert!((a - b).abs() <= tol, "{name}: lna.toml {a}, size {b}");
+    };
+    close(z.jc_ma_um2, s.jc_ma_um2, 1e-6, "jc_ma_um2");
+    close(z.ropt_ohm, s.ropt_ohm, 1e-3, "ropt_ohm");
+    close(z.m_db, s.m_db, 1e-5, "m_db");
+    close(z.le_nh, s.le_nh, 1e-4, "le_nh");
+    close(z.lb_nh, s.lb_nh, 1e-3, "lb_nh");
+    assert_eq!(z.le_wires, Some(s.wires.count));
+}
+
+#[test]
+fn the_current_limit_binds_and_its_cost_is_stated() {
+    let sw = size::load_sweeps(&sweeps()).unwrap();
+    let free = size::size(&sw, 50.0, 100.0).unwrap();
+    // idd 4 mA leaves (4 - 1) / 1.1 = 2.727 mA for the core.
+    let s = size::size(&sw, 50.0, 4.0).unwrap();
+    assert!((s.core_limit_ma - 3.0 / 1.1).abs() < 1e-9);
+    assert!(s.core_ma <= s.core_limit_ma, "{} mA over {} mA", s.core_ma, s.core_limit_ma);
+    assert!(s.m_cost_db > 0.0, "a binding limit must cost M: {}", s.m_cost_db);
+    // The cost is M at the limit less M without one.
+    assert!((s.m_cost_db - (s.m_db - free.m_db)).abs() < 1e-9);
+}
+
+#[test]
+fn an_rsopt_out_of_reach_is_said_plainly() {
+    let dir = tempfile::tempdir().unwrap();
+    let rec = dir.path().join("lna.toml");
+    std::fs::copy(Path::new(ROOT).join("lna.toml"), &rec).unwrap();
+    let mut args: Vec<String> = vec!["size".into(), "--rsopt".into(), "10".into(), "--no-study".into()];
+    args.extend(["--out".into(), rec.display().to_string(), "--limits".into(), limits().display().to_string()]);
+    for s in sweeps() {
+        args.extend(["--sweep".into(), s.display().to_string()]);
+    }
+    let out = std::process::Command::new(env!("CARGO_BIN_EXE_sura")).args(&args).output().unwrap();
+    let text = String::from_utf8_lossy(&out.stdout);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    assert!(text.contains("Ropt NOT reached"), "{text}");
+    let d = Design::load(&rec).unwrap();
+    assert_eq!(d.size.ropt_reached, Some(false));
+    assert!(d.size.ropt_ohm.unwrap() > 11.0, "Ropt {:?} counts as reached", d.size.ropt_ohm);
+}
+
+#[test]
+fn writing_size_leaves_the_rest_of_the_record_alone() {
+    let dir = tempfile::tempdir().unwrap();
+    let rec = dir.path().join("lna.toml");
+    let before = std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap();
+    std::fs::write(&rec, &before).unwrap();
+    let sw = size::load_sweeps(&sweeps()).unwrap();
+    let s = size::size(&sw, 40.0, 8.0).unwrap();
+    size::write_size(&rec, &s).unwrap();
+    let after = std::fs::read_to_string(&rec).unwrap();
+    let outside = |t: &str| -> String {
+        let i = t.find("[size]").unwrap();
+        let j = t[i..].find("\n[").map(|k| i + k).unwrap();
+        // From the comment block before [layout] on.
+        let head = &t[..t[..i].rfind("\n\n").unwrap()];
+        format!("{head}{}", &t[j..])
+    };
+    assert_eq!(outside(&before), outside(&after));
+    assert!(!dir.path().join("lna.part").exists());
+}
+
+fn sura_size(args: &[&str]) -> (bool, String) {
+    let dir = tempfile::tempdir().unwrap();
+    let rec = dir.path().join("lna.toml");
+    std::fs::copy(Path::new(ROOT).join("lna.toml"), &rec).unwrap();
+    let before = std::fs::read_to_string(&rec).unwrap();
+    let lim = limits();
+    let mut all = vec!["size", "--rsopt", "50", "--no-study", "--out", rec.to_str().unwrap(), "--limits", lim.to_str().unwrap()];
+    all.extend(args);
+    let out = std::process::Command::new(env!("CARGO_BIN_EXE_sura")).args(&all).current_dir(dir.path()).output().unwrap();
+    assert_eq!(std::fs::read_to_string(&rec).unwrap(), before, "a failed size run changed the record");
+    (out.status.success(), String::from_utf8_lossy(&out.stderr).to_string())
+}
+
+#[test]
+fn missing_garbled_or_short_sweeps_fail_clearly() {
+    let s: Vec<String> = sweeps().iter().map(|p| p.display().to_string()).collect();
+    let (ok, err) = sura_size(&["--sweep", "nosuch.toml"]);
+    assert!(!ok && err.contains("cannot read sweep nosuch.toml"), "{err}");
+
+    let dir = tempfile::tempdir().unwrap();
+    let garbled = dir.path().join("garbled.toml");
+    std::fs::write(&garbled, std::fs::read_to_string(&s[3]).unwrap().replace("fmin_db = ", "fmin_db = x")).unwrap();
+    let (ok, err) = sura_size(&["--sweep", &s[0], "--sweep", &s[1], "--sweep", &s[2], "--sweep", garbled.to_str().unwrap()]);
+    assert!(!ok && err.contains("does not parse"), "{err}");
+
+    let (ok, err) = sura_size(&["--sweep", &s[0], "--sweep", &s[1], "--sweep", &s[3]]);
+    assert!(!ok && err.contains("no sweep of Nx = 5"), "{err}");
+
+    let (ok, err) = sura_size(&["--sweep", &s[0], "--sweep", &s[1], "--sweep", &s[2], "--sweep", &s[3], "--sweep", &s[3]]);
+    assert!(!ok && err.contains("two sweeps of one Nx"), "{err}");
+
+    let (ok, err) = sura_size(&["--rsopt", "0"]);
+    assert!(!ok, "rsopt 0 passed: {err}");
+}
+
+/// m = 1, 2, 4, 8, 16 separate instances and Nx = 1, 2, 5, 10 at the chosen
+/// density: Fmin and Ropt x m, Ropt x Nx within the stated tolerances.
+#[test]
+fn parallel_units_study_holds_its_tolerances() {
+    let sw = size::load_sweeps(&sweeps()).unwrap();
+    let s = size::size(&sw, 50.0, 8.0).unwrap();
+    let chosen = sw.iter().find(|f| f.nx == s.nx).unwrap();
+    let dir = tempfile::tempdir().unwrap();
+    let base = SweepOptions {
+        kit: chosen.kit.clone(),
+        device: chosen.device.clone(),
+        nx: s.nx,
+        units: 1,
+        freq_hz: chosen.freq,
+        vcb_v: chosen.vcb,
+        corner: chosen.corner.clone(),
+        temp_c: Some(chosen.temp),
+        points: 1,
+        jc_min_ma_um2: s.jc_ma_um2,
+        jc_max_ma_um2: s.jc_ma_um2,
+        limits: limits(),
+        run_dir: dir.path().to_path_buf(),
+        workers: 2,
+        progress: false,
+    };
+    let st = size::run_study(&base, s.nx, s.jc_ma_um2, &[1, 2, 4, 8, 16], &[1, 2, 5, 10]).unwrap();
+    let sp = size::spreads(&st).unwrap();
+    println!("{}", size::study_report(&st, &sp));
+    size::check_spreads(&sp).unwrap();
+    // The m rule itself: Ropt at m = 16 is Ropt at m = 1 over 16, to the tolerance.
+    let r1 = st.by_m[0].2;
+    let r16 = st.by_m[4].2;
+    assert!((r1 / 16.0 / r16 - 1.0).abs() < size::TOL_STUDY_ROPT_M);
+}
