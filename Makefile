@@ -6,7 +6,7 @@ SURA := target/release/sura
 DESIGN := lna.toml
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build layout lef sweep test signoff clean
+.PHONY: all build layout lef sweep size test signoff clean
 
 all: layout
 
@@ -16,9 +16,18 @@ build:
 layout: build
 	$(SURA) tile $(DESIGN)
 
-# The noise-parameter sweep of one unit; sweep.toml is committed.
+# The noise-parameter sweeps of one unit, Nx = 10 and the Nx that `size`
+# compares; the files are committed.
+SWEEP := $(SURA) sweep --kit ihp-sg13g2 --device npn13G2 --freq 1.4e9 --vcb 0.5
 sweep: build
-	$(SURA) sweep --kit ihp-sg13g2 --device npn13G2 --freq 1.4e9 --vcb 0.5
+	$(SWEEP)
+	$(SWEEP) --nx 1 --out sweep_nx1.toml --run-dir build/sweep_nx1
+	$(SWEEP) --nx 2 --out sweep_nx2.toml --run-dir build/sweep_nx2
+	$(SWEEP) --nx 5 --out sweep_nx5.toml --run-dir build/sweep_nx5
+
+# Nx, m and bias into lna.toml's [size], from the sweeps.
+size: build
+	$(SURA) size --rsopt 50
 
 lef: layout
 	mkdir -p lef

@@ -174,3 +174,20 @@ fn wrong_kit_and_bad_options_fail_and_write_nothing() {
     let (ok, err) = sura(&["sweep", "--limits", &limits, "--points", "1"], dir.path());
     assert!(!ok && err.contains("points = 1"), "{err}");
 }
+
+/// The committed sweep.toml is what the README's sweep command makes now.
+#[test]
+fn committed_sweep_matches_a_fresh_run() {
+    let dir = tempfile::tempdir().unwrap();
+    let o = SweepOptions { points: 25, jc_min_ma_um2: 0.02, jc_max_ma_um2: 2.0, ..options(dir.path(), None) };
+    let fresh = sweep::run(&o).unwrap().file;
+    let text = std::fs::read_to_string(Path::new(ROOT).join("sweep.toml")).unwrap();
+    let committed: sweep::SweepFile = toml::from_str(&text).unwrap();
+    assert_eq!(committed.point.len(), fresh.point.len());
+    for (a, b) in committed.point.iter().zip(&fresh.point) {
+        for (name, x, y) in [("fmin_db", a.fmin_db, b.fmin_db), ("rn_ohm", a.rn_ohm, b.rn_ohm), ("gopt_s", a.gopt_s, b.gopt_s), ("m_db", a.m_db, b.m_db)] {
+            assert!((x - y).abs() <= 1e-9 * y.abs().max(1e-12), "{name} at jc {}: committed {x}, fresh {y}: run `make sweep`", a.jc_ma_um2);
+        }
+    }
+    assert_eq!(committed.best.jc_ma_um2, fresh.best.jc_ma_um2);
+}

@@ -8,10 +8,11 @@ The design record is `lna.toml`. The specification is `signoff/lna.limits.toml`,
 
     sura sweep --kit ihp-sg13g2 --device npn13G2 --freq 1.4e9 --vcb 0.5
                               noise parameters of one unit over J_C; writes sweep.toml with the bias of least noise measure
+    sura size --rsopt 50      Nx, m and bias from the sweeps, first-cut L_E and LB, into lna.toml's [size]
     sura tile lna.toml        draws npn_array: the leaf from the kit's PCell, then the Rust tiler (GDS and LEF in build/)
-    sura size | net | trim | check    not built yet: each exits 2 and keeps its row in signoff/pending
+    sura net | trim | check   not built yet: each exits 2 and keeps its row in signoff/pending
 
-Make targets: `layout` (build and `sura tile lna.toml`), `lef` (copy the built LEF to lef/ for a commit), `test`, `signoff`.
+Make targets: `sweep` (the four committed sweeps), `size`, `layout` (build and `sura tile lna.toml`), `lef` (copy the built LEF to lef/ for a commit), `test`, `signoff`.
 
 ## Tools it needs
 
@@ -20,9 +21,9 @@ Make targets: `layout` (build and `sura tile lna.toml`), `lef` (copy the built L
 
 ## On a fresh machine
 
-Run SURA's main job on the default design:
+Run SURA's main job on the default design (sweeps, size, then the array's layout; it rewrites sweep*.toml and lna.toml's [size] with what they hold now):
 
-    export PDK_ROOT=/opt/pdk RUSTUP_HOME=/root/.rustup PATH=/root/.cargo/bin:$PATH && make layout
+    export PDK_ROOT=/opt/pdk RUSTUP_HOME=/root/.rustup PATH=/root/.cargo/bin:$PATH && make sweep size layout
 
 Pass the tests:
 
@@ -33,5 +34,6 @@ Pass the tests:
 ## Documents
 
 - docs/sweep.md: the noise-parameter sweep, its checks against ngspice's own noise parameters, and its speed.
+- docs/sizing.md: Nx, m and bias, the parallel-units study, the first-cut L_E and LB.
 - docs/npn_array.md: the tiled HBT array, its strap resistance counted by hand, sizes and times.
 - docs/design-review.md: where each finding of the plan's design review stands.
