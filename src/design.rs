@@ -13,6 +13,75 @@ pub struct Design {
     pub device: String,
     pub size: Size,
     pub layout: Layout,
+    /// The circuit's values, written by `sura net` where absent.
+    #[serde(default)]
+    pub net: Option<Net>,
+}
+
+/// Values of the LNA core's circuit (src/net.rs says how each is derived).
+#[derive(Debug, Clone, PartialEq, Deserialize, serde::Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct Net {
+    pub rl_ohm: f64,
+    pub rb_ohm: f64,
+    pub iref_ua: f64,
+    pub ilsb_ua: f64,
+    pub code_nominal: u32,
+    pub vb_v: f64,
+    pub vbe_v: f64,
+    pub beta: f64,
+    pub rfix_ohm: f64,
+    pub rleg_ohm: f64,
+    pub vcas_v: f64,
+    pub rcas_top_ohm: f64,
+    pub rcas_bot_ohm: f64,
+    pub cin_pf: f64,
+    pub cout_pf: f64,
+    pub cdec_vdd_pf: f64,
+    pub rdec_vdd_ohm: f64,
+    pub cdec_vcas_pf: f64,
+    pub rdec_vcas_ohm: f64,
+    pub cdec_vb_pf: f64,
+    pub rdec_vb_ohm: f64,
+}
+
+impl Net {
+    pub fn validate(&self) -> Result<()> {
+        let pos = [
+            ("rl_ohm", self.rl_ohm),
+            ("rb_ohm", self.rb_ohm),
+            ("iref_ua", self.iref_ua),
+            ("ilsb_ua", self.ilsb_ua),
+            ("vb_v", self.vb_v),
+            ("vbe_v", self.vbe_v),
+            ("beta", self.beta),
+            ("rfix_ohm", self.rfix_ohm),
+            ("rleg_ohm", self.rleg_ohm),
+            ("vcas_v", self.vcas_v),
+            ("rcas_top_ohm", self.rcas_top_ohm),
+            ("rcas_bot_ohm", self.rcas_bot_ohm),
+            ("cin_pf", self.cin_pf),
+            ("cout_pf", self.cout_pf),
+            ("cdec_vdd_pf", self.cdec_vdd_pf),
+            ("rdec_vdd_ohm", self.rdec_vdd_ohm),
+            ("cdec_vcas_pf", self.cdec_vcas_pf),
+            ("rdec_vcas_ohm", self.rdec_vcas_ohm),
+            ("cdec_vb_pf", self.cdec_vb_pf),
+            ("rdec_vb_ohm", self.rdec_vb_ohm),
+        ];
+        for (k, v) in pos {
+            if !(v.is_finite() && v > 0.0) {
+                bail!("net.{k} = {v}: must be a number above 0");
+            }
+        }
+        if self.code_nominal > 15 {
+            bail!("net.code_nominal = {}: a 4-bit code is 0 to 15", self.code_nominal);
+        }
+        if self.vcas_v >= 1.8 || self.vb_v >= 1.8 {
+            bail!("net.vcas_v = {} V, net.vb_v = {} V: both must lie below the 1.8 V supply", self.vcas_v, self.vb_v);
+        }
+        Ok(())
+    }
 }
 
 /// Unit size of the Q1 and Q2 arrays.
@@ -97,6 +166,9 @@ impl Design {
         }
         if s.m > 1024 {
             bail!("size.m = {}: more than 1024 units is no LNA array", s.m);
+        }
+        if let Some(n) = &self.net {
+            n.validate()?;
         }
         let l = &self.layout;
         if l.rows == 0 {

@@ -2,6 +2,7 @@
 pub mod bondwire;
 pub mod design;
 pub mod kit;
+pub mod net;
 pub mod noise;
 pub mod size;
 pub mod spice;

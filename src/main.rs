@@ -2,6 +2,7 @@ use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 use std::process::ExitCode;
 use sura::design::Design;
+use sura::net;
 use sura::size;
 use sura::sweep::{self, SweepOptions};
 use sura::tile::{self, TileOptions};
@@ -78,7 +79,18 @@ enum Cmd {
         no_study: bool,
     },
     /// The LNA core schematic and its simulation deck.
-    Net { design: PathBuf },
+    Net {
+        design: PathBuf,
+        /// The specification, for the typical corner of the unit's operating point.
+        #[arg(long, default_value = "signoff/lna.limits.toml")]
+        limits: PathBuf,
+        /// Project root: cells/, benches/ and build/net/ are written under it.
+        #[arg(long, default_value = ".")]
+        root: PathBuf,
+        /// Run folders of the unit's operating point.
+        #[arg(long, default_value = "build/net/runs")]
+        run_dir: PathBuf,
+    },
     /// The npn13G2 leaf from the kit's PCell, the tiled array, its GDS and LEF.
     Tile {
         design: PathBuf,
@@ -229,7 +241,23 @@ fn main() -> ExitCode {
                 }
             }
         }
-        Cmd::Net { .. } => not_built("net"),
+        Cmd::Net { design, limits, root, run_dir } => {
+            match net::run(&net::NetOptions { design: design.clone(), root, limits, run_dir }) {
+                Ok(w) => {
+                    if w.derived {
+                        println!("derived [net] and wrote it into {}", design.display());
+                    }
+                    for f in &w.files {
+                        println!("wrote {}", f.display());
+                    }
+                    ExitCode::SUCCESS
+                }
+                Err(e) => {
+                    eprintln!("sura net: {e:#}");
+                    ExitCode::FAILURE
+                }
+            }
+        }
         Cmd::Trim { .. } => not_built("trim"),
         Cmd::Check { .. } => not_built("check"),
     }

@@ -68,14 +68,17 @@ impl Corner {
         format!("{}.temp {}\n", self.lib_lines_without_temp(), self.temp_c)
     }
 
-    /// The four .lib lines alone, for a deck that sets another temperature.
+    /// The .lib lines alone, for a deck that sets another temperature. The
+    /// thick-oxide MOS library loads beside the thin one at the same corner:
+    /// the trim DAC's switches are sg13_hv (second review of the plan, case 1).
     pub fn lib_lines_without_temp(&self) -> String {
         format!(
             ".lib cornerHBT.lib hbt_{}\n\
              .lib cornerMOSlv.lib mos_{}\n\
+             .lib cornerMOShv.lib mos_{}\n\
              .lib cornerRES.lib res_{}\n\
              .lib cornerCAP.lib cap_{}\n",
-            self.hbt, self.process, self.res, self.cap
+            self.hbt, self.process, self.process, self.res, self.cap
         )
     }
 
@@ -327,9 +330,13 @@ const ERROR_TEXTS: &[&str] = &[
     // then `Closing ")" not found.` The fatal exit comes lines later and says less.
     "netlist line no.",
     "simulation interrupted",
-    // A floating node: ngspice may still finish the op by gmin or a transient op, but the
-    // voltage found then depends on gmin, not on the circuit.
-    "singular matrix",
+    // A floating node: ngspice warns "singular matrix", its gmin and source stepping fail,
+    // and it finds an op by a transient op whose voltages depend on gmin, not on the
+    // circuit. A "singular matrix" warning that gmin stepping then clears is no failure:
+    // the kit's npn13G2 prints one at 85 C (a NaN in its self-heating limiter during
+    // Newton steps), and "Dynamic gmin stepping completed" follows with a proper op.
+    "transient op started",
+    "source stepping failed",
     "timestep too small",
     "simulation(s) aborted",
     "dc solution failed",
@@ -599,7 +606,8 @@ mod tests {
             "ERROR, library file cornerHBT.lib, section definition hbt_nope not found",
             "Error opening osdi lib \"/opt/pdk//libs.tech/ngspice/osdi/psp103.osdi\": No such file or directory!",
             "    Simulation interrupted due to error!",
-            "Warning: singular matrix:  check node b",
+            "Note: Transient op started",
+            "Warning: source stepping failed",
             "doAnalyses: OP:  Timestep too small; cause unrecorded.",
             "Warning from checkvalid: vector foo is not available or has zero length.",
             "Warning: 'r1 in out' is not a valid resistor instance line, ignored!",
@@ -612,6 +620,8 @@ mod tests {
         }
         for line in [
             "Note: Starting dynamic gmin stepping",
+            "Warning: singular matrix:  check node q.xdut.xq1.xd1.qnpn13g2#baseBI",
+            "Note: Dynamic gmin stepping completed",
             "Warning: Dynamic gmin stepping failed",
             "Note: Transient op finished successfully",
             "error_db = 3",
@@ -655,7 +665,7 @@ mod tests {
         .unwrap();
         assert_eq!(
             c[0].lib_lines(),
-            ".lib cornerHBT.lib hbt_bcs\n.lib cornerMOSlv.lib mos_ff\n\
+            ".lib cornerHBT.lib hbt_bcs\n.lib cornerMOSlv.lib mos_ff\n.lib cornerMOShv.lib mos_ff\n\
              .lib cornerRES.lib res_bcs\n.lib cornerCAP.lib cap_bcs\n.temp -40\n"
         );
     }

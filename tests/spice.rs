@@ -117,7 +117,7 @@ fn floating_node_fails() {
     // ngspice 45 finds this op by a transient op after singular matrix warnings and exits 0.
     let deck = DIVIDER.replace("r2 out 0 1k", "r2 out 0 1k\nc1 a b 1p");
     let e = run_error("floating", &deck);
-    assert!(e.contains("singular matrix"), "{e}");
+    assert!(e.contains("Transient op started") || e.contains("source stepping failed"), "{e}");
 }
 
 /// A netlist random value (agauss in .param, through a resistor) and a control-language

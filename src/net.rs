@@ -1,0 +1,664 @@
+//! `sura net`: SURA's own netlister and the LNA core it writes.
+//!
+//! A small data model (subcircuit, instance, net, parameter) written out as
+//! SPICE. From lna.toml it writes:
+//! - cells/lna_core.spice, the signed-off schematic (kit devices only);
+//! - cells/npn_array.spice, the array as LVS sees it (units and dummies);
+//! - benches/dc.sp and benches/dac.sp, the dc and dac benches;
+//! - build/net/lna_tb.spice, a whole deck at typ for a reader or `check`.
+//!
+//! The circuit (the plan, section 1; review F3 and F9; second review case 1):
+//! - Q1 (npn_array, m units) common-emitter from rf_in through Cin, emitters on
+//!   emit; Q2 (npn_array) common-base on vcas; RL (rsil) from vdd; Cout to rf_out.
+//! - Bias: a reference unit Qref, its collector on the bias node vb, its base
+//!   fed from vb through m x Rb of the same rppd as Q1's Rb. The base-current
+//!   drops then match, so Q1 carries m x I_C(Qref). No follower: at 1.8 V a
+//!   follower or beta helper puts Qref's collector at two VBE, 1.6 to 1.8 V,
+//!   over the 1.5 V VCE limit and out of the DAC's headroom. The base
+//!   currents of Q1 and Qref come out of the reference current, (m + 1) / beta
+//!   of it, which the trim absorbs.
+//! - Reference current into vb: Rfix from vdd, and a 4-bit DAC of unit legs
+//!   1:2:4:8, each unit an sg13_hv_pmos switch from vdd and an rppd. The
+//!   switches see vdd and t0..t3 is 1.8 V logic, so every MOS is thick-oxide
+//!   (second review case 1), each gate driven by an sg13_hv inverter so that
+//!   a bit of 1 turns its leg on.
+//! - vcas from an rppd divider. Decoupling of vdd, vcas and vb: a MIM with a
+//!   series rsil that damps it against the bond wires, returned on gnd_dec
+//!   (review F9). The mirror, divider, DAC and substrate return on gnd.
+
+use crate::design::{Design, Net};
+use crate::kit::Kit;
+use crate::spice;
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+/// Ports of lna_core, in this order.
+pub const PORTS: [&str; 10] = ["rf_in", "rf_out", "emit", "vdd", "gnd", "gnd_dec", "t0", "t1", "t2", "t3"];
+
+pub const VDD_V: f64 = 1.8;
+
+// ---------------------------------------------------------------- data model
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Inst {
+    pub name: String,
+    pub nets: Vec<String>,
+    pub cell: String,
+    pub params: Vec<(String, String)>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Subckt {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub insts: Vec<Inst>,
+    /// Comment lines above the subcircuit.
+    pub note: Vec<String>,
+}
+
+impl Subckt {
+    pub fn new(name: &str, ports: &[&str]) -> Subckt {
+        Subckt { name: name.into(), ports: ports.iter().map(|p| p.to_string()).collect(), insts: vec![], note: vec![] }
+    }
+
+    pub fn add(&mut self, name: &str, nets: &[&str], cell: &str, params: &[(&str, String)]) {
+        self.insts.push(Inst {
+            name: name.into(),
+            nets: nets.iter().map(|n| n.to_string()).collect(),
+            cell: cell.into(),
+            params: params.iter().map(|(k, v)| (k.to_string(), v.clone())).collect(),
+        });
+    }
+
+    /// Pins on each net.
+    pub fn net_pins(&self) -> BTreeMap<String, usize> {
+        let mut m = BTreeMap::new();
+        for i in &self.insts {
+            for n in &i.nets {
+                *m.entry(n.clone()).or_insert(0) += 1;
+            }
+        }
+        m
+    }
+
+    /// Every port is on some pin; every inner net is on two or more; names are
+    /// unique.
+    pub fn check(&self) -> Result<()> {
+        let pins = self.net_pins();
+        for p in &self.ports {
+            if !pins.contains_key(p) {
+                bail!("{}: port {p} is connected to nothing", self.name);
+            }
+        }
+        for (n, k) in &pins {
+            if *k < 2 && !self.ports.contains(n) {
+                bail!("{}: net {n} has one pin only", self.name);
+            }
+        }
+        let mut names: Vec<&str> = self.insts.iter().map(|i| i.name.as_str()).collect();
+        names.sort();
+        if let Some(w) = names.windows(2).find(|w| w[0] == w[1]) {
+            bail!("{}: two instances named {}", self.name, w[0]);
+        }
+        Ok(())
+    }
+
+    pub fn spice(&self) -> String {
+        let mut s = String::new();
+        for n in &self.note {
+            let _ = writeln!(s, "* {n}");
+        }
+        let _ = writeln!(s, ".subckt {} {}", self.name, self.ports.join(" "));
+        for i in &self.insts {
+            let mut line = format!("{} {} {}", i.name, i.nets.join(" "), i.cell);
+            for (k, v) in &i.params {
+                let _ = write!(line, " {k}={v}");
+            }
+            let _ = writeln!(s, "{line}");
+        }
+        let _ = writeln!(s, ".ends {}", self.name);
+        s
+    }
+}
+
+// ---------------------------------------------------------------- kit devices
+
+fn um(v: f64) -> String {
+    // To the 5 nm grid.
+    format!("{:.3}u", (v * 200.0).round() / 200.0)
+}
+
+/// rppd of a resistance: R = k rsh l / (w + 6 nm) + 2 rz / w, with rsh
+/// 260 ohm/sq and rz 35 ohm um from the kit's card, and k = 0.988 read off
+/// ngspice at typ (5218 ohm for 0.5 x 10 um, 50.92 kohm for 0.5 x 100 um).
+pub fn rppd_geometry(ohm: f64) -> Result<(f64, f64)> {
+    let w = if ohm >= 2000.0 { 0.5 } else { 2.0 };
+    let head = 2.0 * 35e-6 / (w * 1e-6);
+    let l = (ohm - head) * (w + 0.006) / (0.988 * 260.0);
+    if !(l.is_finite() && l >= 0.5) {
+        bail!("rppd of {ohm} ohm: length {l:.3} um is below 0.5 um");
+    }
+    Ok((w, l))
+}
+
+/// rsil of a resistance: R = k rsh l / (w - 40 nm) + 2 rz / w, rsh 7 ohm/sq,
+/// rz 4.5 ohm um, k = 0.994 (7.886 ohm for 10 x 10 um at typ).
+pub fn rsil_geometry(ohm: f64) -> Result<(f64, f64)> {
+    let w = 10.0;
+    let head = 2.0 * 4.5e-6 / (w * 1e-6);
+    let l = (ohm - head) * (w - 0.04) / (0.994 * 7.0);
+    if !(l.is_finite() && l >= 0.5) {
+        bail!("rsil of {ohm} ohm: length {l:.3} um is below 0.5 um");
+    }
+    Ok((w, l))
+}
+
+/// cap_cmim side for a capacitance: 1.503 fF/um^2 read off ngspice at typ
+/// (3.758 pF for 50 x 50 um).
+pub fn cmim_side_um(pf: f64) -> Result<f64> {
+    let side = (pf * 1e3 / 1.503).sqrt();
+    if !(side.is_finite() && side >= 5.0) {
+        bail!("cap_cmim of {pf} pF: side {side:.2} um is too small");
+    }
+    Ok(side)
+}
+
+fn rppd(s: &mut Subckt, name: &str, a: &str, b: &str, ohm: f64) -> Result<()> {
+    let (w, l) = rppd_geometry(ohm)?;
+    s.add(name, &[a, b, "gnd"], "rppd", &[("w", um(w)), ("l", um(l))]);
+    Ok(())
+}
+
+fn rsil(s: &mut Subckt, name: &str, a: &str, b: &str, ohm: f64) -> Result<()> {
+    let (w, l) = rsil_geometry(ohm)?;
+    s.add(name, &[a, b, "gnd"], "rsil", &[("w", um(w)), ("l", um(l))]);
+    Ok(())
+}
+
+fn cmim(s: &mut Subckt, name: &str, a: &str, b: &str, pf: f64) -> Result<()> {
+    let side = cmim_side_um(pf)?;
+    s.add(name, &[a, b], "cap_cmim", &[("w", um(side)), ("l", um(side))]);
+    Ok(())
+}
+
+// ---------------------------------------------------------------- the cells
+
+/// The array as LVS sees it: m units, and the dummies of the tiled layout
+/// (one at each row end), every terminal of a dummy on gnd.
+pub fn npn_array(d: &Design) -> Subckt {
+    let mut s = Subckt::new("npn_array", &["c", "b", "e", "gnd"]);
+    let dummies = 2 * d.layout.rows * d.layout.dummies_per_row_end;
+    s.note = vec![
+        format!(
+            "npn_array: m = {} npn13G2 units of Nx = {} in parallel, and the {dummies} dummies of the tiled",
+            d.size.m, d.size.nx
+        ),
+        format!(
+            "layout ({} rows, {} dummy at each row end) as LVS sees them: every terminal of a dummy on gnd.",
+            d.layout.rows, d.layout.dummies_per_row_end
+        ),
+        "The substrate (bn) of every device is gnd.".into(),
+    ];
+    let nx = d.size.nx.to_string();
+    for i in 1..=d.size.m {
+        s.add(&format!("XQ{i}"), &["c", "b", "e", "gnd"], "npn13G2", &[("Nx", nx.clone())]);
+    }
+    for i in 1..=dummies {
+        s.add(&format!("XD{i}"), &["gnd", "gnd", "gnd", "gnd"], "npn13G2", &[("Nx", nx.clone())]);
+    }
+    s
+}
+
+/// Test-only probes: 0 V sources in series with Q1's collector, Qref's
+/// collector and the reference current's path into vb, so a deck can read
+/// I_C(Q1), I_C(Qref) and I_ref. Never in the signed-off schematic.
+#[derive(Debug, Clone, Copy, Default)]
+pub struct Probes {
+    pub on: bool,
+}
+
+pub fn lna_core(d: &Design, n: &Net, probes: Probes) -> Result<Subckt> {
+    let m = d.size.m;
+    let mut s = Subckt::new("lna_core", &PORTS);
+    s.note = vec![
+        "lna_core: inductively degenerated cascode LNA core, 1.4 GHz, IHP SG13G2.".into(),
+        format!("Q1, Q2: npn_array of m = {m} npn13G2 Nx = {}; RL {} ohm; Rb {} ohm; bias by a", d.size.nx, n.rl_ohm, n.rb_ohm),
+        format!("reference unit with m x Rb; I_ref {:.2} uA at code {}, LSB {:.3} uA.", n.iref_ua, n.code_nominal, n.ilsb_ua),
+    ];
+    let (q1c, vb_feed) = if probes.on { ("q1c_p", "vb_p") } else { ("q1c", "vb") };
+    // Signal path.
+    cmim(&mut s, "XCin", "rf_in", "b1", n.cin_pf)?;
+    s.add("XQ1", &[q1c, "b1", "emit", "gnd"], "npn_array", &[]);
+    if probes.on {
+        s.add("VPQ1", &["q1c", "q1c_p"], "dc 0", &[]);
+    }
+    s.add("XQ2", &["outc", "vcas", "q1c", "gnd"], "npn_array", &[]);
+    rsil(&mut s, "XRL", "vdd", "outc", n.rl_ohm)?;
+    cmim(&mut s, "XCout", "outc", "rf_out", n.cout_pf)?;
+    // Bias: Q1's base from vb through Rb; Qref's base through m x Rb.
+    rppd(&mut s, "XRB", "vb", "b1", n.rb_ohm)?;
+    let qref_c = if probes.on { "qref_c" } else { "vb" };
+    s.add("XQREF", &[qref_c, "bref", "gnd", "gnd"], "npn13G2", &[("Nx", d.size.nx.to_string())]);
+    if probes.on {
+        s.add("VPQREF", &["vb", "qref_c"], "dc 0", &[]);
+    }
+    for k in 1..=m {
+        let a = if k == 1 { "vb".to_string() } else { format!("rbr{}", k - 1) };
+        let b = if k == m { "bref".to_string() } else { format!("rbr{k}") };
+        rppd(&mut s, &format!("XRBR{k}"), &a, &b, n.rb_ohm)?;
+    }
+    // Reference current: Rfix and the DAC into vb (through the probe if any).
+    if probes.on {
+        s.add("VPREF", &["vb_p", "vb"], "dc 0", &[]);
+    }
+    rppd(&mut s, "XRFIX", "vdd", vb_feed, n.rfix_ohm)?;
+    let (w_sw, l_sw) = (4.0, 0.5);
+    for k in 0..4u32 {
+        let t = format!("t{k}");
+        let tb = format!("tb{k}");
+        let leg = format!("leg{k}");
+        // Inverter: a bit of 1 pulls tb low and turns the leg's switch on.
+        s.add(&format!("XINVP{k}"), &[&tb, &t, "vdd", "vdd"], "sg13_hv_pmos", &[("w", um(2.0)), ("l", um(0.5)), ("ng", "1".into()), ("m", "1".into())]);
+        s.add(&format!("XINVN{k}"), &[&tb, &t, "gnd", "gnd"], "sg13_hv_nmos", &[("w", um(1.0)), ("l", um(0.6)), ("ng", "1".into()), ("m", "1".into())]);
+        let units = (1u32 << k).to_string();
+        s.add(&format!("XSW{k}"), &[&leg, &tb, "vdd", "vdd"], "sg13_hv_pmos", &[("w", um(w_sw)), ("l", um(l_sw)), ("ng", "1".into()), ("m", units.clone())]);
+        let (w, l) = rppd_geometry(n.rleg_ohm)?;
+        s.add(&format!("XRLEG{k}"), &[&leg, vb_feed, "gnd"], "rppd", &[("w", um(w)), ("l", um(l)), ("m", units)]);
+    }
+    // vcas divider.
+    rppd(&mut s, "XRCT", "vdd", "vcas", n.rcas_top_ohm)?;
+    rppd(&mut s, "XRCB", "vcas", "gnd", n.rcas_bot_ohm)?;
+    // Damped decoupling on gnd_dec.
+    for (node, c, r) in [("vdd", n.cdec_vdd_pf, n.rdec_vdd_ohm), ("vcas", n.cdec_vcas_pf, n.rdec_vcas_ohm), ("vb", n.cdec_vb_pf, n.rdec_vb_ohm)] {
+        let mid = format!("dec_{node}");
+        rsil(&mut s, &format!("XRD_{}", node.to_uppercase()), node, &mid, r)?;
+        cmim(&mut s, &format!("XCD_{}", node.to_uppercase()), &mid, "gnd_dec", c)?;
+    }
+    s.check()?;
+    Ok(s)
+}
+
+// ---------------------------------------------------------------- derivation
+
+/// What a one-unit operating point gives: VBE and beta at I_C.
+#[derive(Debug, Clone, Copy)]
+pub struct UnitOp {
+    pub vbe_v: f64,
+    pub beta: f64,
+}
+
+/// VBE and beta of one unit carrying `ic_ma`, diode-connected through a 0 V
+/// ammeter in its base, at the typical corner of the specification.
+pub fn unit_op(kit: &Kit, limits: &Path, nx: u32, ic_ma: f64, folder: &Path) -> Result<UnitOp> {
+    let corners = spice::corners(limits)?;
+    let typ = corners.iter().find(|c| c.name == "typ").ok_or_else(|| anyhow!("no corner typ in {}", limits.display()))?;
+    // I into the collector is I_C + I_B; one fixed-point step brings I_C to
+    // ic_ma well within a part in 1e4 at beta near 800.
+    let mut i_total = ic_ma * 1e-3;
+    let mut out = UnitOp { vbe_v: 0.0, beta: 0.0 };
+    for step in 0..2 {
+        let deck = format!(
+            "* sura net: VBE and beta of one npn13G2 unit\n{}iref 0 c dc {i_total:.9e}\nvam c b dc 0\nX1 c b 0 0 npn13G2 Nx={nx}\n.control\nop\nlet vbe_v = v(c)\nlet ib_a = i(vam)\nprint vbe_v ib_a\n.endc\n.end\n",
+            typ.lib_lines()
+        );
+        let v = spice::run(kit, &folder.join(format!("unit_op_{step}")), &deck, 1)?;
+        let ib = v.get("ib_a")?;
+        let ic = i_total - ib;
+        if !(ib > 0.0 && ic > 0.0) {
+            bail!("unit op: base current {ib:e} A, collector current {ic:e} A");
+        }
+        out = UnitOp { vbe_v: v.get("vbe_v")?, beta: ic / ib };
+        i_total = ic_ma * 1e-3 * (1.0 + 1.0 / out.beta);
+    }
+    Ok(out)
+}
+
+/// Budgets and rules that `derive` turns into the [net] values. Each is a
+/// stated first cut, held or moved by the benches.
+pub const RL_DROP_V: f64 = 0.40; // RL's share of the 1.8 V headroom
+pub const RB_NOISE_SHARE: f64 = 0.01; // Rb's noise adds about 50 ohm / Rb to F
+pub const LSB_SHARE: f64 = 0.04; // DAC LSB as a share of I_ref
+pub const CODE_NOMINAL: u32 = 8; // mid-scale of 0 to 15
+pub const DIVIDER_UA: f64 = 100.0; // vcas divider current
+pub const CIN_PF: f64 = crate::size::C_IN_PF;
+pub const COUT_PF: f64 = 5.0;
+pub const CDEC_VDD_PF: f64 = 10.0;
+pub const CDEC_VCAS_PF: f64 = 10.0;
+pub const CDEC_VB_PF: f64 = 5.0;
+/// Bond wires of a supply and its return, together (the plan, section 1).
+pub const L_SUPPLY_NH: f64 = 1.5;
+
+pub fn derive(d: &Design, op: UnitOp) -> Result<Net> {
+    let z = &d.size;
+    let ic_ma = z.ic_unit_ma.ok_or_else(|| anyhow!("lna.toml [size] has no ic_unit_ma: run `sura size` first"))?;
+    let m = z.m as f64;
+    let rl_ohm = (RL_DROP_V / (m * ic_ma * 1e-3)).round();
+    let rb_ohm = (50.0 / RB_NOISE_SHARE).round();
+    let ib_a = ic_ma * 1e-3 / op.beta;
+    // vb: Qref's VBE and the drop of its base current over m x Rb.
+    let vb_v = op.vbe_v + ib_a * m * rb_ohm;
+    // Into vb: Qref's collector and base current and Q1's base current.
+    let iref_total_a = ic_ma * 1e-3 + (m + 1.0) * ib_a;
+    let ilsb_a = LSB_SHARE * iref_total_a;
+    let rfix_ohm = ((VDD_V - vb_v) / (iref_total_a - CODE_NOMINAL as f64 * ilsb_a)).round();
+    let rleg_ohm = ((VDD_V - vb_v) / ilsb_a).round();
+    // vcas sets Q1's VCE to vcas - VBE and Q2's to (vdd - RL drop) - (vcas - VBE):
+    // equal at vcas = (vdd - drop + 2 VBE) / 2.
+    let vcas_v = ((VDD_V - RL_DROP_V + 2.0 * op.vbe_v) / 2.0 * 1000.0).round() / 1000.0;
+    let rcas_top_ohm = ((VDD_V - vcas_v) / (DIVIDER_UA * 1e-6)).round();
+    let rcas_bot_ohm = (vcas_v / (DIVIDER_UA * 1e-6)).round();
+    // Damping: the series R of each decoupling MIM at sqrt(L/C) of the supply wires.
+    let damp = |c_pf: f64| ((L_SUPPLY_NH * 1e-9 / (c_pf * 1e-12)).sqrt() * 10.0).round() / 10.0;
+    let n = Net {
+        rl_ohm,
+        rb_ohm,
+        iref_ua: (iref_total_a * 1e8).round() / 100.0,
+        ilsb_ua: (ilsb_a * 1e9).round() / 1000.0,
+        code_nominal: CODE_NOMINAL,
+        vb_v: (vb_v * 1e4).round() / 1e4,
+        vbe_v: (op.vbe_v * 1e4).round() / 1e4,
+        beta: op.beta.round(),
+        rfix_ohm,
+        rleg_ohm,
+        vcas_v,
+        rcas_top_ohm,
+        rcas_bot_ohm,
+        cin_pf: CIN_PF,
+        cout_pf: COUT_PF,
+        cdec_vdd_pf: CDEC_VDD_PF,
+        rdec_vdd_ohm: damp(CDEC_VDD_PF),
+        cdec_vcas_pf: CDEC_VCAS_PF,
+        rdec_vcas_ohm: damp(CDEC_VCAS_PF),
+        cdec_vb_pf: CDEC_VB_PF,
+        rdec_vb_ohm: damp(CDEC_VB_PF),
+    };
+    n.validate()?;
+    Ok(n)
+}
+
+/// Writes [net] of the design record and nothing else.
+pub fn write_net(design: &Path, n: &Net) -> Result<()> {
+    let text = std::fs::read_to_string(design).with_context(|| format!("cannot read {}", design.display()))?;
+    let mut doc: toml_edit::DocumentMut = text.parse().with_context(|| format!("{} does not parse", design.display()))?;
+    let net_doc: toml_edit::DocumentMut = toml::to_string(n)?.parse()?;
+    let mut t = net_doc.as_table().clone();
+    t.decor_mut().set_prefix(
+        "\n# Written by `sura net` (src/net.rs) where lna.toml had no [net]: the values it\n# derived from [size] and one simulated unit. Edit a value and `sura net` keeps it.\n",
+    );
+    doc["net"] = toml_edit::Item::Table(t);
+    let out = doc.to_string();
+    Design::parse(&out).context("the written record does not read back")?;
+    let part = design.with_extension("part");
+    std::fs::write(&part, &out)?;
+    std::fs::rename(&part, design)?;
+    Ok(())
+}
+
+// ---------------------------------------------------------------- benches
+
+/// Off-chip parts of the benches, the specification's stated assumptions:
+/// bond wires of 1 nH/mm and 0.15 ohm/mm.
+pub const WIRE_OHM_PER_MM: f64 = 0.15;
+pub const SUPPLY_WIRE_MM: f64 = 1.0;
+
+fn bench_head(d: &Design, title: &str, what: &str) -> Result<String> {
+    let z = &d.size;
+    let wires = z.le_wires.ok_or_else(|| anyhow!("lna.toml [size] has no le_wires"))?;
+    let len = z.le_length_mm.ok_or_else(|| anyhow!("lna.toml [size] has no le_length_mm"))?;
+    let r_emit = WIRE_OHM_PER_MM * len / wires as f64;
+    let r_wire = WIRE_OHM_PER_MM * SUPPLY_WIRE_MM;
+    Ok(format!(
+        "* {title}
+* Generated by `sura net lna.toml` (src/net.rs) from lna.toml; edit lna.toml, not this file.
+* {what}
+* Off chip, the specification's stated assumptions: bond wires at 0.15 ohm/mm (their
+* DC part here), the emitter wires as [size] of lna.toml gives them ({wires} x {len} mm),
+* the 50 ohm source and load. signoff supplies the models, temperature and {{vdd}}.
+* ngspice takes a node named gnd for ground, so the chip's gnd and gnd_dec pins are
+* vss and vss_dec here, each on its own bond wire.
+vvdd vdd_b 0 {{vdd}}
+rw_vdd vdd_b vdd {r_wire}
+rw_gnd vss 0 {r_wire}
+rw_gnd_dec vss_dec 0 {r_wire}
+rw_emit emit 0 {r_emit:.6}
+rsrc rf_in 0 50
+rload rf_out 0 50
+vt0 t0 0 {{vdd*b0}}
+vt1 t1 0 {{vdd*b1}}
+vt2 t2 0 {{vdd*b2}}
+vt3 t3 0 {{vdd*b3}}
+Xdut rf_in rf_out emit vdd vss vss_dec t0 t1 t2 t3 lna_core
+"
+    ))
+}
+
+fn bits_of(code: u32) -> String {
+    format!(".param b0 = {} b1 = {} b2 = {} b3 = {}\n", code & 1, (code >> 1) & 1, (code >> 2) & 1, (code >> 3) & 1)
+}
+
+/// dc: supply current and the VCE of every active HBT at the nominal code.
+pub fn dc_bench(d: &Design, n: &Net) -> Result<String> {
+    let mut s = bench_head(d, "dc bench of lna_core", "idd over every branch; VCE of Q1, Q2 and Qref; the trim code.")?;
+    s += &bits_of(n.code_nominal);
+    let _ = write!(
+        s,
+        ".control
+op
+let idd_ma = -i(vvdd) * 1e3
+* Every unit of an array shares its nodes in the schematic: one VCE an array.
+let vce = vector(3)
+let vce[0] = v(xdut.q1c) - v(emit)
+let vce[1] = v(xdut.outc) - v(xdut.q1c)
+let vce[2] = v(xdut.vb) - v(vss)
+let vce_q1_v = vce[0]
+let vce_q2_v = vce[1]
+let vce_ref_v = vce[2]
+let vce_max_v = vecmax(vce)
+let vce_min_v = vecmin(vce)
+let trim_code = {code}
+print idd_ma vce_max_v vce_min_v trim_code vce_q1_v vce_q2_v vce_ref_v
+.endc
+.end
+",
+        code = n.code_nominal
+    );
+    Ok(s)
+}
+
+/// The figures of the dac bench from the vector idd of the 16 codes, in code
+/// order: monotonic (1 when every step rises) and the largest |DNL| in LSB,
+/// the LSB being the end-point step (idd[15] - idd[0]) / 15.
+pub const DAC_FIGURES: &str = "let step = idd[1,15] - idd[0,14]
+let lsb = (idd[15] - idd[0]) / 15
+let dnl = abs(step / lsb - 1)
+let dnl_max_lsb = vecmax(dnl)
+let monotonic = vecmin(step) gt 0
+print monotonic dnl_max_lsb
+";
+
+/// dac: all 16 codes, the supply current at each.
+pub fn dac_bench(d: &Design) -> Result<String> {
+    let mut s = bench_head(d, "dac bench of lna_core", "idd at each of the 16 trim codes; monotonic and DNL of the trim.")?;
+    s += &bits_of(0);
+    let mut mos = String::new();
+    for k in 0..4 {
+        // inverter pmos (d tb, g t, s vdd), inverter nmos (d tb, g t, s gnd), switch (d leg, g tb, s vdd)
+        let (t, tb, leg) = (format!("v(t{k})"), format!("v(xdut.tb{k})"), format!("v(xdut.leg{k})"));
+        for (fig, terms) in [
+            ("vgs", [format!("{t} - v(vdd)"), format!("{t} - v(vss)"), format!("{tb} - v(vdd)")]),
+            ("vgd", [format!("{t} - {tb}"), format!("{t} - {tb}"), format!("{tb} - {leg}")]),
+            ("vds", [format!("{tb} - v(vdd)"), format!("{tb} - v(vss)"), format!("{leg} - v(vdd)")]),
+        ] {
+            for (j, e) in terms.iter().enumerate() {
+                let _ = writeln!(mos, "  let mos_{fig}[code * 12 + {}] = abs({e})", k * 3 + j);
+            }
+        }
+    }
+    s += &".control
+let idd = vector(16)
+let mos_vgs = vector(192)
+let mos_vgd = vector(192)
+let mos_vds = vector(192)
+let code = 0
+while code < 16
+  let c = code
+  let bit0 = c - 2 * floor(c / 2)
+  let c = floor(c / 2)
+  let bit1 = c - 2 * floor(c / 2)
+  let c = floor(c / 2)
+  let bit2 = c - 2 * floor(c / 2)
+  let c = floor(c / 2)
+  let bit3 = c - 2 * floor(c / 2)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  reset
+  op
+  let idd[code] = -i(vvdd) * 1e3
+{MOS_LINES}  let code = code + 1
+end
+* Largest terminal voltages of any DAC MOS over all codes; sg13_hv is rated
+* VGS <= 3.3 V (process specification, sections 2.4 and 2.5).
+let mos_vgs_max_v = vecmax(mos_vgs)
+let mos_vgd_max_v = vecmax(mos_vgd)
+let mos_vds_max_v = vecmax(mos_vds)
+print mos_vgs_max_v mos_vgd_max_v mos_vds_max_v
+let idd_code0_ma = idd[0]
+let idd_code15_ma = idd[15]
+print idd_code0_ma idd_code15_ma
+".replace("{MOS_LINES}", &mos);
+    s += DAC_FIGURES;
+    s += ".endc\n.end\n";
+    Ok(s)
+}
+
+/// The whole deck at typ, for a reader: models, cells and the dc bench.
+pub fn testbench(d: &Design, n: &Net, kit_libs: &str, cells: &str) -> Result<String> {
+    let dc = dc_bench(d, n)?;
+    let body = dc.replace("{vdd}", &format!("{VDD_V}")).replace("{vdd*b", &format!("{{{VDD_V}*b"));
+    Ok(format!(
+        "* lna_tb: lna_core at typ with the dc bench; generated by `sura net` (src/net.rs).\n{kit_libs}{cells}{}",
+        body.lines().skip(1).collect::<Vec<_>>().join("\n") + "\n"
+    ))
+}
+
+/// A deck that reads the mirror at one corner: I_C(Q1) from VPQ1, I_C(Qref)
+/// from VPQREF, I_ref from VPREF, at the nominal code. For the tests.
+pub fn mirror_deck(d: &Design, n: &Net, corner: &spice::Corner) -> Result<String> {
+    let core = lna_core(d, n, Probes { on: true })?;
+    let dc = dc_bench(d, n)?;
+    let harness: String = dc
+        .lines()
+        .skip(1)
+        .take_while(|l| !l.starts_with(".control"))
+        .map(|l| format!("{l}\n"))
+        .collect::<String>()
+        .replace("{vdd}", &format!("{}", corner.vdd))
+        .replace("{vdd*b", &format!("{{{}*b", corner.vdd));
+    Ok(format!(
+        "* sura net: the mirror of lna_core at corner {}\n{}{}{}{harness}.control\nop\nlet ic_q1_a = v.xdut.vpq1#branch\nlet ic_ref_a = v.xdut.vpqref#branch\nlet iref_a = v.xdut.vpref#branch\nprint ic_q1_a ic_ref_a iref_a\n.endc\n.end\n",
+        corner.name,
+        corner.lib_lines(),
+        npn_array(d).spice(),
+        core.spice(),
+    ))
+}
+
+// ---------------------------------------------------------------- the command
+
+pub struct NetOptions {
+    pub design: PathBuf,
+    pub root: PathBuf,
+    pub limits: PathBuf,
+    pub run_dir: PathBuf,
+}
+
+pub struct Written {
+    pub files: Vec<PathBuf>,
+    pub derived: bool,
+}
+
+pub fn header(cmd: &str) -> String {
+    format!("* Generated by `{cmd}` (src/net.rs) from lna.toml; edit lna.toml, not this file.\n")
+}
+
+pub fn run(o: &NetOptions) -> Result<Written> {
+    let d = Design::load(&o.design)?;
+    let (n, derived) = match &d.net {
+        Some(n) => (n.clone(), false),
+        None => {
+            let kit = Kit::open(&d.kit)?;
+            let ic = d.size.ic_unit_ma.ok_or_else(|| anyhow!("lna.toml [size] has no ic_unit_ma: run `sura size` first"))?;
+            let op = unit_op(&kit, &o.limits, d.size.nx, ic, &o.run_dir)?;
+            let n = derive(&d, op)?;
+            write_net(&o.design, &n)?;
+            (n, true)
+        }
+    };
+    let core = lna_core(&d, &n, Probes::default())?;
+    let arr = npn_array(&d);
+    arr.check()?;
+    let core_text = format!("{}{}", header("sura net lna.toml"), core.spice());
+    let arr_text = format!("{}{}", header("sura net lna.toml"), arr.spice());
+    let files = [
+        (o.root.join("cells/lna_core.spice"), core_text.clone()),
+        (o.root.join("cells/npn_array.spice"), arr_text.clone()),
+        (o.root.join("benches/dc.sp"), dc_bench(&d, &n)?),
+        (o.root.join("benches/dac.sp"), dac_bench(&d)?),
+    ];
+    let corners = spice::corners(&o.limits)?;
+    let typ = corners.iter().find(|c| c.name == "typ").ok_or_else(|| anyhow!("no corner typ"))?;
+    let tb = testbench(&d, &n, &typ.lib_lines(), &format!("{arr_text}{core_text}"))?;
+    let mut written = vec![];
+    for (path, text) in files.iter().cloned().chain([(o.root.join("build/net/lna_tb.spice"), tb)]) {
+        if let Some(dir) = path.parent() {
+            std::fs::create_dir_all(dir)?;
+        }
+        let part = path.with_extension("part");
+        std::fs::write(&part, &text).with_context(|| format!("cannot write {}", part.display()))?;
+        std::fs::rename(&part, &path)?;
+        written.push(path);
+    }
+    Ok(Written { files: written, derived })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_dangling_net_or_an_open_port_fails() {
+        let mut s = Subckt::new("x", &["a", "b"]);
+        s.add("R1", &["a", "n1"], "r", &[]);
+        s.add("R2", &["n1", "b"], "r", &[]);
+        assert!(s.check().is_ok());
+        let mut open = s.clone();
+        open.ports.push("c".into());
+        assert!(open.check().unwrap_err().to_string().contains("port c"));
+        let mut dangling = s.clone();
+        dangling.add("R3", &["a", "n2"], "r", &[]);
+        assert!(dangling.check().unwrap_err().to_string().contains("net n2"));
+        let mut twice = s.clone();
+        twice.add("R1", &["a", "b"], "r", &[]);
+        assert!(twice.check().unwrap_err().to_string().contains("two instances"));
+    }
+
+    #[test]
+    fn resistor_geometry_by_hand() {
+        // 5218 ohm: 0.5 um wide; l = (5218 - 140) x 0.506 / (0.988 x 260) = 10.00 um.
+        let (w, l) = rppd_geometry(5218.0).unwrap();
+        assert_eq!(w, 0.5);
+        assert!((l - 10.0).abs() < 0.01, "{l}");
+        let (w, l) = rsil_geometry(7.886).unwrap();
+        assert_eq!(w, 10.0);
+        assert!((l - 10.0).abs() < 0.05, "{l}");
+        // 50 ohm: 35 ohm of heads at 2 um leaves 0.23 um of body, under 0.5 um.
+        assert!(rppd_geometry(50.0).is_err());
+        assert!(rppd_geometry(f64::NAN).is_err());
+        // 3.758 pF: a 50 um square.
+        assert!((cmim_side_um(3.758).unwrap() - 50.0).abs() < 0.01);
+    }
+}

@@ -1,0 +1,223 @@
+//! `sura net`: the generated files, the mirror at three corners, the dac
+//! bench's figures on made-up tables, and bad records.
+
+use std::path::{Path, PathBuf};
+use sura::design::Design;
+use sura::kit::Kit;
+use sura::net;
+use sura::spice;
+
+const ROOT: &str = env!("CARGO_MANIFEST_DIR");
+
+fn limits() -> PathBuf {
+    Path::new(ROOT).join("signoff/lna.limits.toml")
+}
+
+fn design() -> Design {
+    Design::load(&Path::new(ROOT).join("lna.toml")).unwrap()
+}
+
+/// Runs `sura net` on a copy of lna.toml into a fresh root.
+fn net_into(record: &str) -> (tempfile::TempDir, Result<net::Written, String>) {
+    let dir = tempfile::tempdir().unwrap();
+    let rec = dir.path().join("lna.toml");
+    std::fs::write(&rec, record).unwrap();
+    let o = net::NetOptions { design: rec, root: dir.path().to_path_buf(), limits: limits(), run_dir: dir.path().join("runs") };
+    let r = net::run(&o).map_err(|e| format!("{e:#}"));
+    (dir, r)
+}
+
+#[test]
+fn rerunning_net_reproduces_the_committed_files() {
+    let record = std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap();
+    let (dir, r) = net_into(&record);
+    r.unwrap();
+    for f in ["cells/lna_core.spice", "cells/npn_array.spice", "benches/dc.sp", "benches/dac.sp"] {
+        let fresh = std::fs::read(dir.path().join(f)).unwrap();
+        let committed = std::fs::read(Path::new(ROOT).join(f)).unwrap();
+        assert!(fresh == committed, "{f} differs from what `sura net lna.toml` writes now");
+    }
+    // The record itself is left alone when it has [net].
+    assert_eq!(std::fs::read_to_string(dir.path().join("lna.toml")).unwrap(), record);
+}
+
+#[test]
+fn every_port_is_connected_in_port_order() {
+    let d = design();
+    let core = net::lna_core(&d, d.net.as_ref().unwrap(), net::Probes::default()).unwrap();
+    assert_eq!(core.ports, net::PORTS.iter().map(|p| p.to_string()).collect::<Vec<_>>());
+    core.check().unwrap();
+    let pins = core.net_pins();
+    for p in net::PORTS {
+        assert!(pins.get(p).copied().unwrap_or(0) >= 1, "port {p} unconnected");
+    }
+    // Kit devices only: no ideal element in the signed-off schematic.
+    let kit_cells = ["npn13G2", "npn_array", "rppd", "rsil", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"];
+    for i in &core.insts {
+        assert!(kit_cells.contains(&i.cell.as_str()), "{} is a {}", i.name, i.cell);
+        assert!(i.name.starts_with('X'), "{} is not a subcircuit instance", i.name);
+    }
+}
+
+#[test]
+fn the_generated_deck_parses_and_runs_in_ngspice() {
+    let record = std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap();
+    let (dir, r) = net_into(&record);
+    r.unwrap();
+    let deck = std::fs::read_to_string(dir.path().join("build/net/lna_tb.spice")).unwrap();
+    let kit = Kit::open("ihp-sg13g2").unwrap();
+    let v = spice::run(&kit, &dir.path().join("tb"), &deck, 1).unwrap();
+    let idd = v.get("idd_ma").unwrap();
+    assert!(idd > 1.0 && idd < 20.0, "idd {idd} mA");
+    assert!(v.get("vce_min_v").unwrap() > 0.0);
+}
+
+#[test]
+fn a_garbled_record_or_a_negative_value_fails_clearly() {
+    let record = std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap();
+    let (_d, r) = net_into(&record.replace("rb_ohm = ", "rb_ohm = -"));
+    let e = r.err().expect("a negative rb_ohm passed");
+    assert!(e.contains("net.rb_ohm = -"), "{e}");
+    let (_d, r) = net_into(&record.replace("[net]", "[net"));
+    let e = r.err().expect("a garbled record passed");
+    assert!(e.contains("does not parse"), "{e}");
+    let (_d, r) = net_into(&record.replace("code_nominal = 8", "code_nominal = 16"));
+    assert!(r.err().unwrap().contains("code_nominal = 16"));
+    let (_d, r) = net_into(&record.replace("rl_ohm = ", "rl_ohmz = "));
+    assert!(r.is_err(), "an unknown key passed");
+}
+
+/// Where lna.toml has no [net], net derives it and writes only that section.
+#[test]
+fn net_derives_what_the_record_lacks() {
+    let record = std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap();
+    let i = record.find("\n# Written by `sura net`").expect("the committed record has a derived [net]");
+    let bare = &record[..i];
+    let bare = format!("{}\n", bare.trim_end());
+    let (dir, r) = net_into(&bare);
+    assert!(r.unwrap().derived);
+    let after = std::fs::read_to_string(dir.path().join("lna.toml")).unwrap();
+    assert!(after.starts_with(&bare), "net changed more than its own section");
+    // The same derivation as the committed one.
+    assert_eq!(Design::parse(&after).unwrap().net, design().net);
+}
+
+const MIRROR_TOL: f64 = 0.01;
+/// I_C(Q1) against m x I_ref: the base currents of Q1 and Qref, (m + 1) / beta
+/// of I_ref, come out of I_ref, for want of a follower (src/net.rs says why).
+/// Measured: 3.9 % at typ, 1.9 % at fast, 8.6 % at slow, where beta is lowest.
+/// The trim restores the bias; the tolerance is 10 %.
+const BASE_SHARE_TOL: f64 = 0.10;
+
+fn mirror_at(d: &Design, n: &sura::design::Net, corner: &spice::Corner, tag: &str) -> (f64, f64, f64) {
+    let kit = Kit::open("ihp-sg13g2").unwrap();
+    let dir = tempfile::tempdir().unwrap();
+    let deck = net::mirror_deck(d, n, corner).unwrap();
+    let v = spice::run(&kit, &dir.path().join(tag), &deck, 1).unwrap();
+    (v.get("ic_q1_a").unwrap(), v.get("ic_ref_a").unwrap(), v.get("iref_a").unwrap())
+}
+
+/// Review F3: Q1 carries m x I_C(Qref) at typ, fast and slow, and again with
+/// Rb doubled, because the two base-current drops match.
+#[test]
+fn the_mirror_holds_at_three_corners_and_with_rb_doubled() {
+    let d = design();
+    let n = d.net.clone().unwrap();
+    let m = d.size.m as f64;
+    let mut doubled = n.clone();
+    doubled.rb_ohm *= 2.0;
+    for c in spice::corners(&limits()).unwrap() {
+        for (tag, nn) in [("rb", &n), ("rb2", &doubled)] {
+            let (ic1, icr, iref) = mirror_at(&d, nn, &c, tag);
+            let ratio = ic1 / (m * icr);
+            let share = 1.0 - ic1 / (m * iref);
+            println!("{} {tag}: I_C(Q1) {:.4} mA, m x I_C(Qref) {:.4} mA, ratio {ratio:.5}; m x I_ref {:.4} mA, base share {:.4}", c.name, ic1 * 1e3, m * icr * 1e3, m * iref * 1e3, share);
+            assert!((ratio - 1.0).abs() < MIRROR_TOL, "{} {tag}: I_C(Q1) / (m I_C(Qref)) = {ratio}", c.name);
+            assert!(share > 0.0 && share < BASE_SHARE_TOL, "{} {tag}: base share {share}", c.name);
+        }
+    }
+}
+
+/// The same mirror with the drops left unmatched (Qref's base straight on vb)
+/// misses by far more than the tolerance: the check can fail.
+#[test]
+fn an_unmatched_drop_breaks_the_mirror() {
+    let d = design();
+    let n = d.net.clone().unwrap();
+    let m = d.size.m as f64;
+    let c = spice::corners(&limits()).unwrap().into_iter().find(|c| c.name == "typ").unwrap();
+    let deck = net::mirror_deck(&d, &n, &c).unwrap();
+    // Short m x Rb: every XRBR resistor becomes one of 1 ohm.
+    let (w, l) = net::rppd_geometry(n.rb_ohm).unwrap();
+    let from = format!("rppd w={:.3}u l={:.3}u", w, (l * 200.0).round() / 200.0);
+    let shorted: String = deck
+        .lines()
+        .map(|line| if line.starts_with("XRBR") { line.replace(&from, "rsil w=10u l=1u") } else { line.to_string() })
+        .map(|l| l + "\n")
+        .collect();
+    assert_ne!(shorted, deck, "no XRBR line was changed");
+    let kit = Kit::open("ihp-sg13g2").unwrap();
+    let dir = tempfile::tempdir().unwrap();
+    let v = spice::run(&kit, dir.path(), &shorted, 1).unwrap();
+    let ratio = v.get("ic_q1_a").unwrap() / (m * v.get("ic_ref_a").unwrap());
+    println!("unmatched drop: ratio {ratio:.4}");
+    assert!((ratio - 1.0).abs() > 3.0 * MIRROR_TOL, "ratio {ratio}");
+}
+
+/// The dac bench's figure lines on a made-up table of 16 values.
+fn dac_figures(idd: &[f64; 16]) -> (f64, f64) {
+    let kit = Kit::open("ihp-sg13g2").unwrap();
+    let dir = tempfile::tempdir().unwrap();
+    let mut deck = String::from("* dac figures on a made-up table\nr1 a 0 1\nv1 a 0 0\n.control\nop\nlet idd = vector(16)\n");
+    for (i, v) in idd.iter().enumerate() {
+        deck += &format!("let idd[{i}] = {v:.12e}\n");
+    }
+    deck += net::DAC_FIGURES;
+    deck += ".endc\n.end\n";
+    let v = spice::run(&kit, dir.path(), &deck, 1).unwrap();
+    (v.get("monotonic").unwrap(), v.get("dnl_max_lsb").unwrap())
+}
+
+fn table(steps: &[f64; 15]) -> [f64; 16] {
+    let mut t = [4.0; 16];
+    for i in 0..15 {
+        t[i + 1] = t[i] + steps[i];
+    }
+    t
+}
+
+#[test]
+fn dac_figures_against_hand_calculations() {
+    // Even steps: monotonic, no DNL.
+    let (mono, dnl) = dac_figures(&table(&[0.25; 15]));
+    assert_eq!(mono, 1.0);
+    assert!(dnl.abs() < 1e-9, "{dnl}");
+
+    // One step reversed: steps of 0.25 but step 8 is -0.1. LSB = (14 x 0.25 - 0.1) / 15
+    // = 0.226667; that step is -0.1 / 0.226667 - 1 = -1.441 LSB off: DNL 1.441.
+    let mut s = [0.25; 15];
+    s[7] = -0.1;
+    let (mono, dnl) = dac_figures(&table(&s));
+    assert_eq!(mono, 0.0);
+    assert!((dnl - 1.441176).abs() < 1e-5, "{dnl}");
+
+    // Just past and just inside 0.5 LSB: 14 steps of 1 and one of b. LSB = (14 + b) / 15;
+    // the big step is off by 15 b / (14 + b) - 1, which is 0.51 at b = 21.14 / 13.49.
+    for (target, order_first) in [(0.51, true), (0.51, false), (0.49, true), (0.49, false)] {
+        let b = 14.0 * (1.0 + target) / (15.0 - (1.0 + target));
+        let mut s = [1.0; 15];
+        s[if order_first { 0 } else { 14 }] = b;
+        let (mono, dnl) = dac_figures(&table(&s));
+        assert_eq!(mono, 1.0);
+        assert!((dnl - target).abs() < 1e-9, "target {target}, first {order_first}: {dnl}");
+        assert_eq!(dnl > 0.5, target > 0.5);
+    }
+
+    // Unequal steps in both orders give the same DNL.
+    let mut a = [1.0; 15];
+    a[2] = 1.3;
+    a[11] = 0.8;
+    let mut b = a;
+    b.reverse();
+    assert!((dac_figures(&table(&a)).1 - dac_figures(&table(&b)).1).abs() < 1e-12);
+}
