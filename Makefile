@@ -6,7 +6,7 @@ SURA := target/release/sura
 DESIGN := lna.toml
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build layout lef sweep size test signoff clean
+.PHONY: all build layout lef sweep size net test signoff clean
 
 all: layout
 
@@ -28,6 +28,10 @@ sweep: build
 # Nx, m and bias into lna.toml's [size], from the sweeps.
 size: build
 	$(SURA) size --rsopt 50
+
+# Schematics and benches from lna.toml.
+net: build
+	$(SURA) net $(DESIGN)
 
 lef: layout
 	mkdir -p lef

@@ -22,8 +22,11 @@ The case held. Rule: every MOS that sees vdd or t0..t3 is sg13_hv_nmos or
 sg13_hv_pmos (sections 2.4 and 2.5: VGS <= 3.3 V for LG >= 0.6 um n, 0.5 um p),
 with cornerMOShv.lib loaded beside cornerMOSlv.lib at each corner. The kit's
 cornerMOShv.lib has the same section names (mos_tt, mos_ss, mos_ff, mos_sf,
-mos_fs). Status: not built yet. The rule stands in the pending rows sura:net
-and bench:dac.
+mos_fs). Status: fixed in issue 5. Every MOS of the trim DAC is sg13_hv_nmos
+or sg13_hv_pmos (cells/lna_core.spice); signoff's bench decks and SURA's runner
+load cornerMOShv.lib at each corner; the dac bench prints the largest
+abs(VGS), abs(VGD) and abs(VDS) of any DAC MOS over the 16 codes, 1.8 V each at
+typ, fast and slow (docs/net.md).
 
 The hv card sets VDB_MAX = VSB_MAX = 1.6 V, below its own 3.3 V rating, so
 with SWSOA = 1 it flags an hv drain at 1.8 V too. A DAC bench that turns SWSOA
@@ -45,5 +48,7 @@ figure is 0.34 % high at three wires.
 The case held. The review's estimate of the gain cost, about 2.6 dB, was not
 simulated here. Rule: L_E from wire count, length and pitch through
 sura::bondwire, never L/n, with the pitch in lna.toml and the datasheet.
-Status: not built yet. The rule stands in the pending rows sura:size,
-bench:sp and bench:stab.
+Status: fixed in `sura size` (issue 4): it realises L_E = 0.285 nH as 4 wires
+of 0.63 mm at 100 um pitch, 0.286 nH with mutual inductance, and writes count,
+length and pitch into lna.toml (docs/sizing.md). The sp and stab benches and
+the datasheet are not built yet; their pending rows hold the rule.

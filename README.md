@@ -9,10 +9,11 @@ The design record is `lna.toml`. The specification is `signoff/lna.limits.toml`,
     sura sweep --kit ihp-sg13g2 --device npn13G2 --freq 1.4e9 --vcb 0.5
                               noise parameters of one unit over J_C; writes sweep.toml with the bias of least noise measure
     sura size --rsopt 50      Nx, m and bias from the sweeps, first-cut L_E and LB, into lna.toml's [size]
+    sura net lna.toml         the lna_core and npn_array schematics, the dc and dac benches; derives [net] where absent
     sura tile lna.toml        draws npn_array: the leaf from the kit's PCell, then the Rust tiler (GDS and LEF in build/)
-    sura net | trim | check   not built yet: each exits 2 and keeps its row in signoff/pending
+    sura trim | check         not built yet: each exits 2 and keeps its row in signoff/pending
 
-Make targets: `sweep` (the four committed sweeps), `size`, `layout` (build and `sura tile lna.toml`), `lef` (copy the built LEF to lef/ for a commit), `test`, `signoff`.
+Make targets: `sweep` (the four committed sweeps), `size`, `net`, `layout` (build and `sura tile lna.toml`), `lef` (copy the built LEF to lef/ for a commit), `test`, `signoff`.
 
 ## Tools it needs
 
@@ -21,9 +22,9 @@ Make targets: `sweep` (the four committed sweeps), `size`, `layout` (build and `
 
 ## On a fresh machine
 
-Run SURA's main job on the default design (sweeps, size, then the array's layout; it rewrites sweep*.toml and lna.toml's [size] with what they hold now):
+Run SURA's main job on the default design (sweeps, size, netlist, then the array's layout; it rewrites sweep*.toml, lna.toml's [size], cells/ and benches/ with what they hold now):
 
-    export PDK_ROOT=/opt/pdk RUSTUP_HOME=/root/.rustup PATH=/root/.cargo/bin:$PATH && make sweep size layout
+    export PDK_ROOT=/opt/pdk RUSTUP_HOME=/root/.rustup PATH=/root/.cargo/bin:$PATH && make sweep size net layout
 
 Pass the tests:
 
@@ -35,5 +36,6 @@ Pass the tests:
 
 - docs/sweep.md: the noise-parameter sweep, its checks against ngspice's own noise parameters, and its speed.
 - docs/sizing.md: Nx, m and bias, the parallel-units study, the first-cut L_E and LB.
+- docs/net.md: the LNA core's circuit, its bias and trim, the dc and dac benches at three corners.
 - docs/npn_array.md: the tiled HBT array, its strap resistance counted by hand, sizes and times.
 - docs/design-review.md: where each finding of the plan's design review stands.
