@@ -30,7 +30,7 @@ MACRO npn_array
                 RECT 104.325 3.740 112.325 43.755 ; 
         END 
     END e 
-    PIN gnd 
+    PIN vss 
         DIRECTION INOUT ; 
         USE GROUND ; 
         PORT 
@@ -40,7 +40,7 @@ MACRO npn_array
                 RECT 0.200 1.995 1.200 45.965 ; 
                 RECT 136.400 1.995 137.400 45.965 ; 
         END 
-    END gnd 
+    END vss 
     OBS 
         LAYER Metal1 ;
             RECT 3.375 3.865 21.975 6.585 ; 

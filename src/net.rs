@@ -24,7 +24,8 @@
 //!   a bit of 1 turns its leg on.
 //! - vcas from an rppd divider. Decoupling of vdd, vcas and vb: a MIM with a
 //!   series rsil that damps it against the bond wires, returned on gnd_dec
-//!   (review F9). The mirror, divider, DAC and substrate return on gnd.
+//!   (review F9). The mirror, divider, DAC and substrate return on vss, the
+//!   quiet ground (not named gnd: ngspice takes a node named gnd for ground).
 
 use crate::design::{Design, Net};
 use crate::kit::Kit;
@@ -35,7 +36,9 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 /// Ports of lna_core, in this order.
-pub const PORTS: [&str; 10] = ["rf_in", "rf_out", "emit", "vdd", "gnd", "gnd_dec", "t0", "t1", "t2", "t3"];
+/// The ground is vss, not gnd: ngspice takes any node named gnd, a subcircuit
+/// port too, for ground, and a bench could then not put the pin's bond wire in.
+pub const PORTS: [&str; 10] = ["rf_in", "rf_out", "emit", "vdd", "vss", "gnd_dec", "t0", "t1", "t2", "t3"];
 
 pub const VDD_V: f64 = 1.8;
 
@@ -167,13 +170,13 @@ pub fn cmim_side_um(pf: f64) -> Result<f64> {
 
 fn rppd(s: &mut Subckt, name: &str, a: &str, b: &str, ohm: f64) -> Result<()> {
     let (w, l) = rppd_geometry(ohm)?;
-    s.add(name, &[a, b, "gnd"], "rppd", &[("w", um(w)), ("l", um(l))]);
+    s.add(name, &[a, b, "vss"], "rppd", &[("w", um(w)), ("l", um(l))]);
     Ok(())
 }
 
 fn rsil(s: &mut Subckt, name: &str, a: &str, b: &str, ohm: f64) -> Result<()> {
     let (w, l) = rsil_geometry(ohm)?;
-    s.add(name, &[a, b, "gnd"], "rsil", &[("w", um(w)), ("l", um(l))]);
+    s.add(name, &[a, b, "vss"], "rsil", &[("w", um(w)), ("l", um(l))]);
     Ok(())
 }
 
@@ -186,9 +189,9 @@ fn cmim(s: &mut Subckt, name: &str, a: &str, b: &str, pf: f64) -> Result<()> {
 // ---------------------------------------------------------------- the cells
 
 /// The array as LVS sees it: m units, and the dummies of the tiled layout
-/// (one at each row end), every terminal of a dummy on gnd.
+/// (one at each row end), every terminal of a dummy on vss.
 pub fn npn_array(d: &Design) -> Subckt {
-    let mut s = Subckt::new("npn_array", &["c", "b", "e", "gnd"]);
+    let mut s = Subckt::new("npn_array", &["c", "b", "e", "vss"]);
     let dummies = 2 * d.layout.rows * d.layout.dummies_per_row_end;
     s.note = vec![
         format!(
@@ -196,17 +199,17 @@ pub fn npn_array(d: &Design) -> Subckt {
             d.size.m, d.size.nx
         ),
         format!(
-            "layout ({} rows, {} dummy at each row end) as LVS sees them: every terminal of a dummy on gnd.",
+            "layout ({} rows, {} dummy at each row end) as LVS sees them: every terminal of a dummy on vss.",
             d.layout.rows, d.layout.dummies_per_row_end
         ),
-        "The substrate (bn) of every device is gnd.".into(),
+        "The substrate (bn) of every device is vss.".into(),
     ];
     let nx = d.size.nx.to_string();
     for i in 1..=d.size.m {
-        s.add(&format!("XQ{i}"), &["c", "b", "e", "gnd"], "npn13G2", &[("Nx", nx.clone())]);
+        s.add(&format!("XQ{i}"), &["c", "b", "e", "vss"], "npn13G2", &[("Nx", nx.clone())]);
     }
     for i in 1..=dummies {
-        s.add(&format!("XD{i}"), &["gnd", "gnd", "gnd", "gnd"], "npn13G2", &[("Nx", nx.clone())]);
+        s.add(&format!("XD{i}"), &["vss", "vss", "vss", "vss"], "npn13G2", &[("Nx", nx.clone())]);
     }
     s
 }
@@ -230,17 +233,17 @@ pub fn lna_core(d: &Design, n: &Net, probes: Probes) -> Result<Subckt> {
     let (q1c, vb_feed) = if probes.on { ("q1c_p", "vb_p") } else { ("q1c", "vb") };
     // Signal path.
     cmim(&mut s, "XCin", "rf_in", "b1", n.cin_pf)?;
-    s.add("XQ1", &[q1c, "b1", "emit", "gnd"], "npn_array", &[]);
+    s.add("XQ1", &[q1c, "b1", "emit", "vss"], "npn_array", &[]);
     if probes.on {
         s.add("VPQ1", &["q1c", "q1c_p"], "dc 0", &[]);
     }
-    s.add("XQ2", &["outc", "vcas", "q1c", "gnd"], "npn_array", &[]);
+    s.add("XQ2", &["outc", "vcas", "q1c", "vss"], "npn_array", &[]);
     rsil(&mut s, "XRL", "vdd", "outc", n.rl_ohm)?;
     cmim(&mut s, "XCout", "outc", "rf_out", n.cout_pf)?;
     // Bias: Q1's base from vb through Rb; Qref's base through m x Rb.
     rppd(&mut s, "XRB", "vb", "b1", n.rb_ohm)?;
     let qref_c = if probes.on { "qref_c" } else { "vb" };
-    s.add("XQREF", &[qref_c, "bref", "gnd", "gnd"], "npn13G2", &[("Nx", d.size.nx.to_string())]);
+    s.add("XQREF", &[qref_c, "bref", "vss", "vss"], "npn13G2", &[("Nx", d.size.nx.to_string())]);
     if probes.on {
         s.add("VPQREF", &["vb", "qref_c"], "dc 0", &[]);
     }
@@ -261,15 +264,15 @@ pub fn lna_core(d: &Design, n: &Net, probes: Probes) -> Result<Subckt> {
         let leg = format!("leg{k}");
         // Inverter: a bit of 1 pulls tb low and turns the leg's switch on.
         s.add(&format!("XINVP{k}"), &[&tb, &t, "vdd", "vdd"], "sg13_hv_pmos", &[("w", um(2.0)), ("l", um(0.5)), ("ng", "1".into()), ("m", "1".into())]);
-        s.add(&format!("XINVN{k}"), &[&tb, &t, "gnd", "gnd"], "sg13_hv_nmos", &[("w", um(1.0)), ("l", um(0.6)), ("ng", "1".into()), ("m", "1".into())]);
+        s.add(&format!("XINVN{k}"), &[&tb, &t, "vss", "vss"], "sg13_hv_nmos", &[("w", um(1.0)), ("l", um(0.6)), ("ng", "1".into()), ("m", "1".into())]);
         let units = (1u32 << k).to_string();
         s.add(&format!("XSW{k}"), &[&leg, &tb, "vdd", "vdd"], "sg13_hv_pmos", &[("w", um(w_sw)), ("l", um(l_sw)), ("ng", "1".into()), ("m", units.clone())]);
         let (w, l) = rppd_geometry(n.rleg_ohm)?;
-        s.add(&format!("XRLEG{k}"), &[&leg, vb_feed, "gnd"], "rppd", &[("w", um(w)), ("l", um(l)), ("m", units)]);
+        s.add(&format!("XRLEG{k}"), &[&leg, vb_feed, "vss"], "rppd", &[("w", um(w)), ("l", um(l)), ("m", units)]);
     }
     // vcas divider.
     rppd(&mut s, "XRCT", "vdd", "vcas", n.rcas_top_ohm)?;
-    rppd(&mut s, "XRCB", "vcas", "gnd", n.rcas_bot_ohm)?;
+    rppd(&mut s, "XRCB", "vcas", "vss", n.rcas_bot_ohm)?;
     // Damped decoupling on gnd_dec.
     for (node, c, r) in [("vdd", n.cdec_vdd_pf, n.rdec_vdd_ohm), ("vcas", n.cdec_vcas_pf, n.rdec_vcas_ohm), ("vb", n.cdec_vb_pf, n.rdec_vb_ohm)] {
         let mid = format!("dec_{node}");
@@ -416,12 +419,11 @@ fn bench_head(d: &Design, title: &str, what: &str) -> Result<String> {
 * Off chip, the specification's stated assumptions: bond wires at 0.15 ohm/mm (their
 * DC part here), the emitter wires as [size] of lna.toml gives them ({wires} x {len} mm),
 * the 50 ohm source and load. signoff supplies the models, temperature and {{vdd}}.
-* ngspice takes a node named gnd for ground, so the chip's gnd and gnd_dec pins are
-* vss and vss_dec here, each on its own bond wire.
+* The chip's vss and gnd_dec pins each have their own bond wire.
 vvdd vdd_b 0 {{vdd}}
 rw_vdd vdd_b vdd {r_wire}
-rw_gnd vss 0 {r_wire}
-rw_gnd_dec vss_dec 0 {r_wire}
+rw_vss vss 0 {r_wire}
+rw_gnd_dec gnd_dec 0 {r_wire}
 rw_emit emit 0 {r_emit:.6}
 rsrc rf_in 0 50
 rload rf_out 0 50
@@ -429,7 +431,7 @@ vt0 t0 0 {{vdd*b0}}
 vt1 t1 0 {{vdd*b1}}
 vt2 t2 0 {{vdd*b2}}
 vt3 t3 0 {{vdd*b3}}
-Xdut rf_in rf_out emit vdd vss vss_dec t0 t1 t2 t3 lna_core
+Xdut rf_in rf_out emit vdd vss gnd_dec t0 t1 t2 t3 lna_core
 "
     ))
 }
@@ -484,7 +486,7 @@ pub fn dac_bench(d: &Design) -> Result<String> {
     s += &bits_of(0);
     let mut mos = String::new();
     for k in 0..4 {
-        // inverter pmos (d tb, g t, s vdd), inverter nmos (d tb, g t, s gnd), switch (d leg, g tb, s vdd)
+        // inverter pmos (d tb, g t, s vdd), inverter nmos (d tb, g t, s vss), switch (d leg, g tb, s vdd)
         let (t, tb, leg) = (format!("v(t{k})"), format!("v(xdut.tb{k})"), format!("v(xdut.leg{k})"));
         for (fig, terms) in [
             ("vgs", [format!("{t} - v(vdd)"), format!("{t} - v(vss)"), format!("{tb} - v(vdd)")]),

@@ -157,7 +157,7 @@ fn check_wiring(f: &Flat, lf: &sura::tile::leaf::Leaf, units: usize) {
         let (l, _, x, y) = f.labels.iter().find(|(_, s, _, _)| s == name).unwrap_or_else(|| panic!("label {name}"));
         net_at(&cond, &roots, Layer(l.0, 0), *x, *y).unwrap_or_else(|| panic!("label {name} lies on no metal"))
     };
-    let (c, b, e, g) = (pin("c"), pin("b"), pin("e"), pin("gnd"));
+    let (c, b, e, g) = (pin("c"), pin("b"), pin("e"), pin("vss"));
     let mut all = vec![c, b, e, g];
     all.sort();
     all.dedup();
@@ -251,7 +251,7 @@ fn default_design_reads_back_with_units_and_dummies_at_pitch() {
     let lef = lef21::LefLibrary::open(&r.lef).unwrap();
     let mac = &lef.macros[0];
     let names: Vec<&str> = mac.pins.iter().map(|p| p.name.as_str()).collect();
-    assert_eq!(names, ["c", "b", "e", "gnd"]);
+    assert_eq!(names, ["c", "b", "e", "vss"]);
     let (w, h) = mac.size.clone().unwrap();
     assert_eq!((w.to_string(), h.to_string()), (format!("{:.3}", r.width_um), format!("{:.3}", r.height_um)));
 }

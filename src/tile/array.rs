@@ -15,9 +15,10 @@
 //!   of rows joined by a bar at each end (Slt.c). Every unit sees the same stack, and
 //!   no unit's emitter current flows through another unit's strap.
 //! - dummies: collector, base and emitter shorted on the unit's outer side and
-//!   tied by Metal1 to the guard ring: net gnd.
+//!   tied by Metal1 to the guard ring: net vss.
 //! - guard ring: Activ, pSD, Cont and Metal1, closed, abutting the units' own
-//!   substrate-tie rings: pin gnd.
+//!   substrate-tie rings: pin vss (not gnd: ngspice takes a node named gnd,
+//!   a subcircuit port too, for ground).
 //!
 //! Gaps between units hold a base column (left) and a collector column (right).
 
@@ -380,7 +381,7 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         Pin { name: "c", metal: M4, rects: vec![bar_c] },
         Pin { name: "b", metal: M3, rects: vec![bar_b] },
         Pin { name: "e", metal: TM1, rects: plate.clone() },
-        Pin { name: "gnd", metal: M1, rects: sides.to_vec() },
+        Pin { name: "vss", metal: M1, rects: sides.to_vec() },
     ];
 
     // Move the lower left of everything drawn to 0, 0: the bars may reach past

@@ -30,7 +30,7 @@ fn geometries(metal: Layer, rects: &[Rect]) -> LefLayerGeometries {
 
 fn pin(p: &Pin) -> LefPin {
     let (direction, use_) = match p.name {
-        "gnd" => (LefPinDirection::Inout, LefPinUse::Ground),
+        "vss" => (LefPinDirection::Inout, LefPinUse::Ground),
         "b" => (LefPinDirection::Input, LefPinUse::Analog),
         _ => (LefPinDirection::Inout, LefPinUse::Analog),
     };

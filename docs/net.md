@@ -6,13 +6,13 @@
 
 ## The circuit
 
-Ports: rf_in rf_out emit vdd gnd gnd_dec t0 t1 t2 t3.
+Ports: rf_in rf_out emit vdd vss gnd_dec t0 t1 t2 t3. Issue 5 named the quiet ground gnd; it is vss, for the reason under "Found on the way".
 
 - Q1: npn_array of 28 npn13G2 Nx = 10 units (lna.toml [size]), emitters on emit, base b1 fed from rf_in through Cin (10 pF MIM). Q2: the same array in common base, base on vcas, collector outc. RL (rsil, 64 ohm) from vdd to outc. Cout (5 pF MIM) to rf_out.
 - Bias: a reference unit Qref (one npn13G2 Nx = 10), its collector on the bias node vb. Q1's base is fed from vb through Rb (rppd, 5 kohm); Qref's base through 28 of the same rppd in series, m x Rb. The two base-current drops match, so Q1 carries m x I_C(Qref) (design review F3).
 - Reference current into vb: Rfix (rppd, 6.4 kohm) from vdd, and a 4-bit DAC of unit legs 1:2:4:8. A unit leg is an sg13_hv_pmos switch (4/0.5 um) from vdd and an rppd of 108.9 kohm. Each bit drives its leg through an sg13_hv inverter, so a bit of 1 turns the leg on.
 - vcas: an rppd divider (3.52 and 14.48 kohm, 100 uA).
-- Decoupling of vdd (10 pF), vcas (10 pF) and vb (5 pF): each MIM in series with an rsil of sqrt(1.5 nH / C), 12.2, 12.2 and 17.3 ohm, returned on gnd_dec (design review F9). The mirror, the divider, the DAC and the substrate return on gnd.
+- Decoupling of vdd (10 pF), vcas (10 pF) and vb (5 pF): each MIM in series with an rsil of sqrt(1.5 nH / C), 12.2, 12.2 and 17.3 ohm, returned on gnd_dec (design review F9). The mirror, the divider, the DAC and the substrate return on vss.
 
 Every device is a kit device: npn13G2, rppd, rsil, cap_cmim, sg13_hv_nmos, sg13_hv_pmos. tests/net.rs holds that list and that every instance is a subcircuit of the kit or npn_array.
 
@@ -89,5 +89,5 @@ A planted fault, dac_leg_weight, builds leg 2 of 3 unit legs. signoff catches it
 
 ## Found on the way
 
-- ngspice takes any node named gnd for ground, also a subcircuit port named gnd. In a bench the chip's gnd pin is then tied straight to ground, past its bond wire: with the wire in place, v(vss) read exactly 0 V. The dc and dac benches call the top-level nets vss and vss_dec, but inside lna_core the port stays gnd, as issue 5 names it. At DC the wire's 0.15 ohm does not matter. The stab bench must have the gnd wire, so its pending row says that the port must be renamed first.
+- ngspice takes any node named gnd for ground, also a subcircuit port named gnd. With lna_core's quiet ground named gnd, as issue 5 named it, a bench tied that pin straight to ground, past its bond wire: v(vss) of the bench read exactly 0 V with 0.15 ohm of wire carrying the bias current. The stab bench needs that wire. So the port is vss in lna_core, and in npn_array too (its layout pin and LEF pin with it, so that the arrays' substrate and dummies are not tied to ideal ground inside the core). gnd_dec is not affected.
 - At 85 C with Rb doubled, the kit's npn13G2 prints "The temperature limiting function received NaN" and a singular-matrix warning on a dummy's inner base node. Dynamic gmin stepping then completes and the op stands. SURA's runner now fails a run whose op falls back to a transient op or whose source stepping fails, not one whose singular matrix gmin stepping clears.

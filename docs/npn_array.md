@@ -6,11 +6,11 @@ The tiled npn13G2 array of the LNA's input device. `sura tile lna.toml` draws it
 
 - The leaf, npn_unit: one npn13G2 from the kit's SG13_dev PCell (Nx = 10, le = 0.9u, we = 0.07u), drawn by kit/ihp-sg13g2/npn_unit.py in `klayout -zz` and flattened into one cell. No kit cell is copied.
 - Units in rows at a fixed pitch (22.45 um across, 6.21 um up). The PCell's own substrate-tie rings touch or overlap (rule npnG2.f allows it), so the pitch must lie in a window that the tiler checks: 22.45 to 22.95 um across for Nx = 10.
-- One dummy at each row end. Its collector, base and emitter are shorted on its outer side by a Metal1 strip, and a Metal1 bar ties them to the guard ring: net gnd. LVS sees them as npn13G2 with all four terminals on gnd.
+- One dummy at each row end. Its collector, base and emitter are shorted on its outer side by a Metal1 strip, and a Metal1 bar ties them to the guard ring: net vss. LVS sees them as npn13G2 with all four terminals on vss.
 - Base: a Metal2 rail along each row over the base bars (one Via1 row a unit), Metal3 spines in the gaps between units, a Metal3 bar under the bottom row. The bar is pin b.
 - Collector: a Metal2 rail along each row, Metal4 spines in the gaps, a Metal4 bar over the top row. The bar is pin c.
 - Emitter: each unit's Metal2 plate goes straight up by the same stack (Via2, Via3, Via4 arrays on Metal3 to Metal5 pads of the plate's size, then TopVia1) to one TopMetal1 plate over the array. The plate is pin e. Every unit sees the same stack, and no unit's current flows through another unit's strap: the equal path that the plan asks for. The only unequal part is the spread along the TopMetal1 plate, below.
-- A substrate guard ring, 1.0 um wide: Activ, pSD (0.2 um over Activ, npnG2.c), Cont and Metal1, closed, round every tie ring. It is pin gnd.
+- A substrate guard ring, 1.0 um wide: Activ, pSD (0.2 um over Activ, npnG2.c), Cont and Metal1, closed, round every tie ring. It is pin vss. Issue 2 named it gnd; it was renamed because ngspice takes any node named gnd, a subcircuit port too, for ground (docs/net.md).
 - Via arrays use 0.22 um space up to 3 x 3 cuts and 0.29 um in one direction past that (V1.b1 and Vn.b1, note 1 of each).
 
 ## Strap resistance, counted by hand (review F7)
@@ -60,7 +60,7 @@ The leaf is klayout starting and running the kit's PCell library. The tiling is 
 
 `cargo test --release --locked` (tests/tile.rs) reads the GDS back with gds21 and flattens it:
 - the default design holds its m units and a dummy at each row end, at the pitch, with the lower rows taking any extra unit;
-- every unit's collector, base and emitter reach pins c, b and e, every dummy's terminals reach gnd, and the four nets are distinct (a union of touching metal and cuts);
+- every unit's collector, base and emitter reach pins c, b and e, every dummy's terminals reach vss, and the four nets are distinct (a union of touching metal and cuts);
 - the guard ring covers its centre line on Activ, pSD and Metal1, and each side has contacts; a ring cut in two fails the same check;
 - everything drawn lies in the size that the LEF states;
 - m = 1, m = 64 in 8 rows and 7 units in 3 uneven rows build;
