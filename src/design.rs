@@ -16,6 +16,54 @@ pub struct Design {
     /// The circuit's values, written by `sura net` where absent.
     #[serde(default)]
     pub net: Option<Net>,
+    /// Off-chip models of the benches: the specification's stated assumptions.
+    #[serde(default)]
+    pub assumptions: Option<Assumptions>,
+}
+
+/// The application circuit's models, named in the datasheet. Set by hand.
+#[derive(Debug, Clone, PartialEq, Deserialize, serde::Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct Assumptions {
+    /// Q of the off-chip base inductor at the centre frequency: series R = 2 pi f L / Q.
+    pub lb_q: f64,
+    pub lb_q_freq_hz: f64,
+    /// Bond wire: inductance and resistance a millimetre, and its pad's capacitance.
+    pub wire_nh_per_mm: f64,
+    pub wire_ohm_per_mm: f64,
+    pub pad_ff: f64,
+    /// Length of every wire but the emitter's ([size] gives those), and the
+    /// wire count on each supply pad.
+    pub wire_mm: f64,
+    pub vdd_wires: u32,
+    pub vss_wires: u32,
+    pub gnd_dec_wires: u32,
+    /// Source and load.
+    pub z0_ohm: f64,
+}
+
+impl Assumptions {
+    pub fn validate(&self) -> Result<()> {
+        for (k, v) in [
+            ("lb_q", self.lb_q),
+            ("lb_q_freq_hz", self.lb_q_freq_hz),
+            ("wire_nh_per_mm", self.wire_nh_per_mm),
+            ("wire_ohm_per_mm", self.wire_ohm_per_mm),
+            ("pad_ff", self.pad_ff),
+            ("wire_mm", self.wire_mm),
+            ("z0_ohm", self.z0_ohm),
+        ] {
+            if !(v.is_finite() && v > 0.0) {
+                bail!("assumptions.{k} = {v}: must be a number above 0");
+            }
+        }
+        for (k, v) in [("vdd_wires", self.vdd_wires), ("vss_wires", self.vss_wires), ("gnd_dec_wires", self.gnd_dec_wires)] {
+            if !(1..=8).contains(&v) {
+                bail!("assumptions.{k} = {v}: 1 to 8 wires");
+            }
+        }
+        Ok(())
+    }
 }
 
 /// Values of the LNA core's circuit (src/net.rs says how each is derived).
@@ -43,6 +91,9 @@ pub struct Net {
     pub rdec_vcas_ohm: f64,
     pub cdec_vb_pf: f64,
     pub rdec_vb_ohm: f64,
+    /// Base-emitter MIM on Q1 (0: none), and the off-chip base inductor.
+    pub cbe_pf: f64,
+    pub lb_nh: f64,
 }
 
 impl Net {
@@ -68,11 +119,15 @@ impl Net {
             ("rdec_vcas_ohm", self.rdec_vcas_ohm),
             ("cdec_vb_pf", self.cdec_vb_pf),
             ("rdec_vb_ohm", self.rdec_vb_ohm),
+            ("lb_nh", self.lb_nh),
         ];
         for (k, v) in pos {
             if !(v.is_finite() && v > 0.0) {
                 bail!("net.{k} = {v}: must be a number above 0");
             }
+        }
+        if !(self.cbe_pf.is_finite() && self.cbe_pf >= 0.0) {
+            bail!("net.cbe_pf = {}: 0 (none) or a capacitance above 0", self.cbe_pf);
         }
         if self.code_nominal > 15 {
             bail!("net.code_nominal = {}: a 4-bit code is 0 to 15", self.code_nominal);
@@ -169,6 +224,9 @@ impl Design {
         }
         if let Some(n) = &self.net {
             n.validate()?;
+        }
+        if let Some(a) = &self.assumptions {
+            a.validate()?;
         }
         let l = &self.layout;
         if l.rows == 0 {

@@ -234,6 +234,10 @@ pub fn lna_core(d: &Design, n: &Net, probes: Probes) -> Result<Subckt> {
     // Signal path.
     cmim(&mut s, "XCin", "rf_in", "b1", n.cin_pf)?;
     s.add("XQ1", &[q1c, "b1", "emit", "vss"], "npn_array", &[]);
+    if n.cbe_pf > 0.0 {
+        // Lowers the input Q (thesis, the base-emitter capacitor).
+        cmim(&mut s, "XCBE", "b1", "emit", n.cbe_pf)?;
+    }
     if probes.on {
         s.add("VPQ1", &["q1c", "q1c_p"], "dc 0", &[]);
     }
@@ -376,6 +380,8 @@ pub fn derive(d: &Design, op: UnitOp) -> Result<Net> {
         rdec_vcas_ohm: damp(CDEC_VCAS_PF),
         cdec_vb_pf: CDEC_VB_PF,
         rdec_vb_ohm: damp(CDEC_VB_PF),
+        cbe_pf: 0.0,
+        lb_nh: z.lb_nh.ok_or_else(|| anyhow!("lna.toml [size] has no lb_nh: run `sura size` first"))?,
     };
     n.validate()?;
     Ok(n)
@@ -401,38 +407,75 @@ pub fn write_net(design: &Path, n: &Net) -> Result<()> {
 
 // ---------------------------------------------------------------- benches
 
-/// Off-chip parts of the benches, the specification's stated assumptions:
-/// bond wires of 1 nH/mm and 0.15 ohm/mm.
-pub const WIRE_OHM_PER_MM: f64 = 0.15;
-pub const SUPPLY_WIRE_MM: f64 = 1.0;
-
-fn bench_head(d: &Design, title: &str, what: &str) -> Result<String> {
+/// The application circuit around Xdut, from [assumptions] and [size]: every
+/// pad with its bond wire (series L and R) and its pad capacitance to the
+/// chip's vss; the emitter wires coupled by their mutual inductance
+/// (sura::bondwire); the off-chip LB with its series R; the trim bits from
+/// board sources through their wires. With `ports`, .sp ports on the board
+/// side of LB and of the rf_out wire; without, 50 ohm to ground there.
+fn app_circuit(d: &Design, n: &Net, ports: bool) -> Result<String> {
+    let a = d.assumptions.as_ref().ok_or_else(|| anyhow!("lna.toml has no [assumptions]: the benches need the off-chip models"))?;
     let z = &d.size;
-    let wires = z.le_wires.ok_or_else(|| anyhow!("lna.toml [size] has no le_wires"))?;
+    let wires = z.le_wires.ok_or_else(|| anyhow!("lna.toml [size] has no le_wires"))? as usize;
     let len = z.le_length_mm.ok_or_else(|| anyhow!("lna.toml [size] has no le_length_mm"))?;
-    let r_emit = WIRE_OHM_PER_MM * len / wires as f64;
-    let r_wire = WIRE_OHM_PER_MM * SUPPLY_WIRE_MM;
+    let pitch = z.le_pitch_um.ok_or_else(|| anyhow!("lna.toml [size] has no le_pitch_um"))?;
+    let pad = format!("{}f", a.pad_ff);
+    let wire = |n_wires: u32| -> Result<(f64, f64)> {
+        let l = crate::bondwire::effective_inductance_nh(n_wires as usize, a.wire_mm, 100.0, a.wire_nh_per_mm)?;
+        Ok((l, a.wire_ohm_per_mm * a.wire_mm / n_wires as f64))
+    };
+    let mut s = String::new();
+    let _ = writeln!(s, "* Application circuit, off chip: the specification's stated assumptions from lna.toml");
+    let _ = writeln!(
+        s,
+        "* [assumptions]: bond wires of {} nH/mm and {} ohm/mm, {} fF pads, LB {} nH at Q {} ({} Hz).",
+        a.wire_nh_per_mm, a.wire_ohm_per_mm, a.pad_ff, n.lb_nh, a.lb_q, a.lb_q_freq_hz
+    );
+    // Supplies and grounds; node 0 is the board ground.
+    let _ = writeln!(s, "vvdd vdd_b 0 {{vdd}}");
+    for (pin, board, count) in [("vdd", "vdd_b", a.vdd_wires), ("vss", "0", a.vss_wires), ("gnd_dec", "0", a.gnd_dec_wires)] {
+        let (l, r) = wire(count)?;
+        let _ = writeln!(s, "lw_{pin} {board} w_{pin} {l:.6}n\nrw_{pin} w_{pin} {pin} {r:.6}");
+        if pin != "vss" {
+            let _ = writeln!(s, "cp_{pin} {pin} vss {pad}");
+        }
+    }
+    // Emitter wires, coupled.
+    let m = crate::bondwire::inductance_matrix_nh(wires, len, pitch, a.wire_nh_per_mm)?;
+    let r_e = a.wire_ohm_per_mm * len;
+    for i in 0..wires {
+        let _ = writeln!(s, "le{i} 0 we{i} {:.6}n\nre{i} we{i} emit {r_e:.6}", m[i][i]);
+    }
+    for i in 0..wires {
+        for j in (i + 1)..wires {
+            let _ = writeln!(s, "ke{i}_{j} le{i} le{j} {:.6}", m[i][j] / (m[i][i] * m[j][j]).sqrt());
+        }
+    }
+    let _ = writeln!(s, "cp_emit emit vss {pad}");
+    // Trim bits from the board.
+    let (lw, rw) = wire(1)?;
+    for k in 0..4 {
+        let _ = writeln!(s, "vt{k} t{k}_b 0 {{vdd*b{k}}}\nlw_t{k} t{k}_b w_t{k} {lw:.6}n\nrw_t{k} w_t{k} t{k} {rw:.6}\ncp_t{k} t{k} vss {pad}");
+    }
+    // Input: port or source, LB with its R, the rf_in wire, the pad.
+    let r_lb = 2.0 * std::f64::consts::PI * a.lb_q_freq_hz * n.lb_nh * 1e-9 / a.lb_q;
+    if ports {
+        let _ = writeln!(s, "v1 p1 0 dc 0 ac 1 portnum 1 z0 {}", a.z0_ohm);
+        let _ = writeln!(s, "v2 p2 0 dc 0 ac 0 portnum 2 z0 {}", a.z0_ohm);
+    } else {
+        let _ = writeln!(s, "rsrc p1 0 {}\nrload p2 0 {}", a.z0_ohm, a.z0_ohm);
+    }
+    let _ = writeln!(s, "lb p1 lb_m {}n\nrlb lb_m lb_o {r_lb:.6}", n.lb_nh);
+    let _ = writeln!(s, "lw_rf_in lb_o w_rf_in {lw:.6}n\nrw_rf_in w_rf_in rf_in {rw:.6}\ncp_rf_in rf_in vss {pad}");
+    let _ = writeln!(s, "cp_rf_out rf_out vss {pad}\nrw_rf_out rf_out w_rf_out {rw:.6}\nlw_rf_out w_rf_out p2 {lw:.6}n");
+    let _ = writeln!(s, "Xdut rf_in rf_out emit vdd vss gnd_dec t0 t1 t2 t3 lna_core");
+    Ok(s)
+}
+
+fn bench_head(d: &Design, n: &Net, title: &str, what: &str, ports: bool) -> Result<String> {
     Ok(format!(
-        "* {title}
-* Generated by `sura net lna.toml` (src/net.rs) from lna.toml; edit lna.toml, not this file.
-* {what}
-* Off chip, the specification's stated assumptions: bond wires at 0.15 ohm/mm (their
-* DC part here), the emitter wires as [size] of lna.toml gives them ({wires} x {len} mm),
-* the 50 ohm source and load. signoff supplies the models, temperature and {{vdd}}.
-* The chip's vss and gnd_dec pins each have their own bond wire.
-vvdd vdd_b 0 {{vdd}}
-rw_vdd vdd_b vdd {r_wire}
-rw_vss vss 0 {r_wire}
-rw_gnd_dec gnd_dec 0 {r_wire}
-rw_emit emit 0 {r_emit:.6}
-rsrc rf_in 0 50
-rload rf_out 0 50
-vt0 t0 0 {{vdd*b0}}
-vt1 t1 0 {{vdd*b1}}
-vt2 t2 0 {{vdd*b2}}
-vt3 t3 0 {{vdd*b3}}
-Xdut rf_in rf_out emit vdd vss gnd_dec t0 t1 t2 t3 lna_core
-"
+        "* {title}\n* Generated by `sura net lna.toml` (src/net.rs) from lna.toml; edit lna.toml, not this file.\n* {what}\n* signoff supplies the models, temperature and {{vdd}}.\n{}",
+        app_circuit(d, n, ports)?
     ))
 }
 
@@ -442,7 +485,7 @@ fn bits_of(code: u32) -> String {
 
 /// dc: supply current and the VCE of every active HBT at the nominal code.
 pub fn dc_bench(d: &Design, n: &Net) -> Result<String> {
-    let mut s = bench_head(d, "dc bench of lna_core", "idd over every branch; VCE of Q1, Q2 and Qref; the trim code.")?;
+    let mut s = bench_head(d, n, "dc bench of lna_core", "idd over every branch; VCE of Q1, Q2 and Qref; the trim code.", false)?;
     s += &bits_of(n.code_nominal);
     let _ = write!(
         s,
@@ -481,8 +524,8 @@ print monotonic dnl_max_lsb
 ";
 
 /// dac: all 16 codes, the supply current at each.
-pub fn dac_bench(d: &Design) -> Result<String> {
-    let mut s = bench_head(d, "dac bench of lna_core", "idd at each of the 16 trim codes; monotonic and DNL of the trim.")?;
+pub fn dac_bench(d: &Design, n: &Net) -> Result<String> {
+    let mut s = bench_head(d, n, "dac bench of lna_core", "idd at each of the 16 trim codes; monotonic and DNL of the trim.", false)?;
     s += &bits_of(0);
     let mut mos = String::new();
     for k in 0..4 {
@@ -534,6 +577,57 @@ print idd_code0_ma idd_code15_ma
 ".replace("{MOS_LINES}", &mos);
     s += DAC_FIGURES;
     s += ".endc\n.end\n";
+    Ok(s)
+}
+
+/// The sp bench's figures from S_1_1, S_2_1 and NF over the band and the
+/// circuit temperature temp_c: NF referred to 290 K (review F1).
+pub const SP_FIGURES: &str = "let s11_db = db(S_1_1)
+let s21_db = db(S_2_1)
+let s11_max_db = vecmax(s11_db)
+let s21_min_db = vecmin(s21_db)
+* ngspice's nf is in dB and referred to the circuit temperature T:
+* F290 = 1 + (F_T - 1) T / 290 K.
+let f_t = 10^(real(NF) / 10)
+let f290 = 1 + (f_t - 1) * (temp_c + 273.15) / 290
+let nf290_db = 10 * log10(f290)
+let nf_max_db = vecmax(nf290_db)
+print nf_max_db s11_max_db s21_min_db
+";
+
+/// sp: NF, S11 and S21 from 1.2 to 1.6 GHz in 10 MHz steps at the nominal code.
+pub fn sp_bench(d: &Design, n: &Net) -> Result<String> {
+    let mut s = bench_head(d, n, "sp bench of lna_core", "NF (referred to 290 K), S11 and S21 from 1.2 to 1.6 GHz, 10 MHz steps.", true)?;
+    s += &bits_of(n.code_nominal);
+    s += "* The circuit temperature, for the NF reference.\nbtemp temp_c 0 v = temper\nrtemp temp_c 0 1g\n";
+    let _ = write!(
+        s,
+        ".control\nop\nlet temp_c = v(temp_c)\nsp lin 41 1.2e9 1.6e9 1\n{SP_FIGURES}let trim_code = {}\nprint trim_code\n.endc\n.end\n",
+        n.code_nominal
+    );
+    Ok(s)
+}
+
+/// K and mu from vectors s11, s12, s21, s22 (the stab bench copies S into them):
+/// K = (1 - |S11|^2 - |S22|^2 + |D|^2) / (2 |S12 S21|), D = S11 S22 - S12 S21;
+/// mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|).
+pub const STAB_FIGURES: &str = "let dd = s11 * s22 - s12 * s21
+let k = (1 - mag(s11)^2 - mag(s22)^2 + mag(dd)^2) / (2 * mag(s12 * s21))
+let s11c = real(s11) - j(imag(s11))
+let mu = (1 - mag(s11)^2) / (mag(s22 - dd * s11c) + mag(s12 * s21))
+let k_min = vecmin(real(k))
+let mu_min = vecmin(real(mu))
+print k_min mu_min
+";
+
+/// stab: K and mu from 0.1 to 20 GHz, 200 points a decade, every bond wire in.
+pub fn stab_bench(d: &Design, n: &Net) -> Result<String> {
+    let mut s = bench_head(d, n, "stab bench of lna_core", "K and mu from 0.1 to 20 GHz, 200 points a decade, with every bond wire.", true)?;
+    s += &bits_of(n.code_nominal);
+    let _ = write!(
+        s,
+        ".control\nsp dec 200 1e8 2e10\nlet s11 = S_1_1\nlet s12 = S_1_2\nlet s21 = S_2_1\nlet s22 = S_2_2\n{STAB_FIGURES}.endc\n.end\n"
+    );
     Ok(s)
 }
 
@@ -609,7 +703,9 @@ pub fn run(o: &NetOptions) -> Result<Written> {
         (o.root.join("cells/lna_core.spice"), core_text.clone()),
         (o.root.join("cells/npn_array.spice"), arr_text.clone()),
         (o.root.join("benches/dc.sp"), dc_bench(&d, &n)?),
-        (o.root.join("benches/dac.sp"), dac_bench(&d)?),
+        (o.root.join("benches/dac.sp"), dac_bench(&d, &n)?),
+        (o.root.join("benches/sp.sp"), sp_bench(&d, &n)?),
+        (o.root.join("benches/stab.sp"), stab_bench(&d, &n)?),
     ];
     let corners = spice::corners(&o.limits)?;
     let typ = corners.iter().find(|c| c.name == "typ").ok_or_else(|| anyhow!("no corner typ"))?;
