@@ -94,6 +94,12 @@ pub struct Net {
     /// Base-emitter MIM on Q1 (0: none), and the off-chip base inductor.
     pub cbe_pf: f64,
     pub lb_nh: f64,
+    /// Shunt feedback from Q2's collector to Q1's base: rppd in series with a
+    /// MIM (0: none).
+    pub rfb_ohm: f64,
+    pub cfb_pf: f64,
+    /// Resistor from rf_out to vss on chip (0: none).
+    pub rout_ohm: f64,
 }
 
 impl Net {
@@ -126,8 +132,13 @@ impl Net {
                 bail!("net.{k} = {v}: must be a number above 0");
             }
         }
-        if !(self.cbe_pf.is_finite() && self.cbe_pf >= 0.0) {
-            bail!("net.cbe_pf = {}: 0 (none) or a capacitance above 0", self.cbe_pf);
+        for (k, v) in [("cbe_pf", self.cbe_pf), ("rfb_ohm", self.rfb_ohm), ("cfb_pf", self.cfb_pf), ("rout_ohm", self.rout_ohm)] {
+            if !(v.is_finite() && v >= 0.0) {
+                bail!("net.{k} = {v}: 0 (none) or a value above 0");
+            }
+        }
+        if (self.rfb_ohm > 0.0) != (self.cfb_pf > 0.0) {
+            bail!("net.rfb_ohm = {} and net.cfb_pf = {}: the feedback needs both or neither", self.rfb_ohm, self.cfb_pf);
         }
         if self.code_nominal > 15 {
             bail!("net.code_nominal = {}: a 4-bit code is 0 to 15", self.code_nominal);

@@ -244,6 +244,15 @@ pub fn lna_core(d: &Design, n: &Net, probes: Probes) -> Result<Subckt> {
     s.add("XQ2", &["outc", "vcas", "q1c", "vss"], "npn_array", &[]);
     rsil(&mut s, "XRL", "vdd", "outc", n.rl_ohm)?;
     cmim(&mut s, "XCout", "outc", "rf_out", n.cout_pf)?;
+    if n.rfb_ohm > 0.0 {
+        // Shunt feedback: lowers the input Q over the band and the gain below it.
+        rppd(&mut s, "XRFB", "outc", "fb", n.rfb_ohm)?;
+        cmim(&mut s, "XCFB", "fb", "b1", n.cfb_pf)?;
+    }
+    if n.rout_ohm > 0.0 {
+        // Terminates rf_out where Cout no longer passes: |S22| and mu at low frequency.
+        rppd(&mut s, "XROUT", "rf_out", "vss", n.rout_ohm)?;
+    }
     // Bias: Q1's base from vb through Rb; Qref's base through m x Rb.
     rppd(&mut s, "XRB", "vb", "b1", n.rb_ohm)?;
     let qref_c = if probes.on { "qref_c" } else { "vb" };
@@ -381,6 +390,9 @@ pub fn derive(d: &Design, op: UnitOp) -> Result<Net> {
         cdec_vb_pf: CDEC_VB_PF,
         rdec_vb_ohm: damp(CDEC_VB_PF),
         cbe_pf: 0.0,
+        rfb_ohm: 0.0,
+        cfb_pf: 0.0,
+        rout_ohm: 0.0,
         lb_nh: z.lb_nh.ok_or_else(|| anyhow!("lna.toml [size] has no lb_nh: run `sura size` first"))?,
     };
     n.validate()?;
@@ -582,15 +594,15 @@ print idd_code0_ma idd_code15_ma
 
 /// The sp bench's figures from S_1_1, S_2_1 and NF over the band and the
 /// circuit temperature temp_c: NF referred to 290 K (review F1).
-pub const SP_FIGURES: &str = "let s11_db = db(S_1_1)
-let s21_db = db(S_2_1)
+pub const SP_FIGURES: &str = "let s11_db = real(db(S_1_1))
+let s21_db = real(db(S_2_1))
 let s11_max_db = vecmax(s11_db)
 let s21_min_db = vecmin(s21_db)
 * ngspice's nf is in dB and referred to the circuit temperature T:
 * F290 = 1 + (F_T - 1) T / 290 K.
 let f_t = 10^(real(NF) / 10)
 let f290 = 1 + (f_t - 1) * (temp_c + 273.15) / 290
-let nf290_db = 10 * log10(f290)
+let nf290_db = real(10 * log10(f290))
 let nf_max_db = vecmax(nf290_db)
 print nf_max_db s11_max_db s21_min_db
 ";
