@@ -91,15 +91,19 @@ fn a_garbled_record_or_a_negative_value_fails_clearly() {
 #[test]
 fn net_derives_what_the_record_lacks() {
     let record = std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap();
-    let i = record.find("\n# Written by `sura net`").expect("the committed record has a derived [net]");
-    let bare = &record[..i];
-    let bare = format!("{}\n", bare.trim_end());
+    let i = record.find("\n# Written by `sura net`").expect("the committed record has a [net] from sura net");
+    let j = record[i + 1..].find("\n# The application circuit").map(|k| i + 1 + k).expect("an [assumptions] after [net]");
+    let bare = format!("{}{}", &record[..i], &record[j..]);
     let (dir, r) = net_into(&bare);
     assert!(r.unwrap().derived);
     let after = std::fs::read_to_string(dir.path().join("lna.toml")).unwrap();
-    assert!(after.starts_with(&bare), "net changed more than its own section");
-    // The same derivation as the committed one.
-    assert_eq!(Design::parse(&after).unwrap().net, design().net);
+    // Everything that was there is still there, word for word.
+    assert!(after.starts_with(&record[..i]), "net changed what came before [net]");
+    assert!(after.contains(record[j..].trim_end()), "net changed [assumptions]");
+    let n = Design::parse(&after).unwrap().net.unwrap();
+    // The stated rules: Rb = 50 ohm / 0.01, code 8, LSB 4 % of I_ref, no C_BE.
+    assert_eq!((n.rb_ohm, n.code_nominal, n.cbe_pf), (5000.0, 8, 0.0));
+    assert!((n.ilsb_ua / n.iref_ua - 0.04).abs() < 1e-3);
 }
 
 const MIRROR_TOL: f64 = 0.01;
