@@ -100,6 +100,18 @@ pub struct Net {
     pub cfb_pf: f64,
     /// Resistor from rf_out to vss on chip (0: none).
     pub rout_ohm: f64,
+    /// Series R and C from rf_out to vss (0: none): loads the output where the
+    /// bond wire and pad leave it reactive, far above the band.
+    pub rsnub_ohm: f64,
+    pub csnub_pf: f64,
+    /// Emitter stripes of the reference unit: the mirror ratio is m Nx / ref_nx,
+    /// and its base resistor that many Rb in series.
+    pub ref_nx: u32,
+    /// The emitter bond wires as built: count, length and pitch (L_E from
+    /// sura::bondwire, mutual inductance included).
+    pub le_wires: u32,
+    pub le_length_mm: f64,
+    pub le_pitch_um: f64,
 }
 
 impl Net {
@@ -137,8 +149,17 @@ impl Net {
                 bail!("net.{k} = {v}: 0 (none) or a value above 0");
             }
         }
+        if !(self.rsnub_ohm >= 0.0 && self.csnub_pf >= 0.0) || (self.rsnub_ohm > 0.0) != (self.csnub_pf > 0.0) {
+            bail!("net.rsnub_ohm = {} and net.csnub_pf = {}: the snubber needs both or neither", self.rsnub_ohm, self.csnub_pf);
+        }
         if (self.rfb_ohm > 0.0) != (self.cfb_pf > 0.0) {
             bail!("net.rfb_ohm = {} and net.cfb_pf = {}: the feedback needs both or neither", self.rfb_ohm, self.cfb_pf);
+        }
+        if !(1..=10).contains(&self.ref_nx) {
+            bail!("net.ref_nx = {}: npn13G2 has 1 to 10 emitter stripes", self.ref_nx);
+        }
+        if !(1..=8).contains(&self.le_wires) || !(self.le_length_mm > 0.0 && self.le_pitch_um > 0.0) {
+            bail!("net.le_wires = {}, le_length_mm = {}, le_pitch_um = {}: 1 to 8 wires of positive length and pitch", self.le_wires, self.le_length_mm, self.le_pitch_um);
         }
         if self.code_nominal > 15 {
             bail!("net.code_nominal = {}: a 4-bit code is 0 to 15", self.code_nominal);
@@ -190,6 +211,9 @@ pub struct Size {
     pub tol_fmin_db: Option<f64>,
     #[serde(default)]
     pub tol_ropt: Option<f64>,
+    /// The density set by the designer (`sura size --jc`), where set.
+    #[serde(default)]
+    pub jc_set_ma_um2: Option<f64>,
 }
 
 /// Settings of the npn_array tile.

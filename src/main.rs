@@ -77,6 +77,10 @@ enum Cmd {
         /// Leave out the parallel-units study (its ngspice runs).
         #[arg(long)]
         no_study: bool,
+        /// Collector current density set by the designer, mA/um^2 (the nearest
+        /// sweep point); m is then the one of least M there.
+        #[arg(long)]
+        jc: Option<f64>,
     },
     /// The LNA core schematic and its simulation deck.
     Net {
@@ -199,11 +203,11 @@ fn main() -> ExitCode {
                 }
             }
         }
-        Cmd::Size { rsopt, out, sweeps, limits, run_dir, workers, no_study } => {
+        Cmd::Size { rsopt, out, sweeps, limits, run_dir, workers, no_study, jc } => {
             let res = (|| -> anyhow::Result<()> {
                 let sw = size::load_sweeps(&sweeps)?;
                 let idd = size::idd_limit_ma(&limits)?;
-                let s = size::size(&sw, rsopt, idd)?;
+                let s = size::size_at(&sw, rsopt, idd, jc)?;
                 print!("{}", size::report(&s));
                 if !no_study {
                     let chosen = sw.iter().find(|f| f.nx == s.nx).unwrap();

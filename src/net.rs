@@ -228,7 +228,7 @@ pub fn lna_core(d: &Design, n: &Net, probes: Probes) -> Result<Subckt> {
     s.note = vec![
         "lna_core: inductively degenerated cascode LNA core, 1.4 GHz, IHP SG13G2.".into(),
         format!("Q1, Q2: npn_array of m = {m} npn13G2 Nx = {}; RL {} ohm; Rb {} ohm; bias by a", d.size.nx, n.rl_ohm, n.rb_ohm),
-        format!("reference unit with m x Rb; I_ref {:.2} uA at code {}, LSB {:.3} uA.", n.iref_ua, n.code_nominal, n.ilsb_ua),
+        format!("reference unit of Nx = {} with m Nx / {} x Rb; I_ref {:.2} uA at code {}, LSB {:.3} uA.", n.ref_nx, n.ref_nx, n.iref_ua, n.code_nominal, n.ilsb_ua),
     ];
     let (q1c, vb_feed) = if probes.on { ("q1c_p", "vb_p") } else { ("q1c", "vb") };
     // Signal path.
@@ -253,16 +253,26 @@ pub fn lna_core(d: &Design, n: &Net, probes: Probes) -> Result<Subckt> {
         // Terminates rf_out where Cout no longer passes: |S22| and mu at low frequency.
         rppd(&mut s, "XROUT", "rf_out", "vss", n.rout_ohm)?;
     }
+    if n.rsnub_ohm > 0.0 {
+        rsil(&mut s, "XRSN", "rf_out", "snub", n.rsnub_ohm)?;
+        cmim(&mut s, "XCSN", "snub", "vss", n.csnub_pf)?;
+    }
     // Bias: Q1's base from vb through Rb; Qref's base through m x Rb.
     rppd(&mut s, "XRB", "vb", "b1", n.rb_ohm)?;
     let qref_c = if probes.on { "qref_c" } else { "vb" };
-    s.add("XQREF", &[qref_c, "bref", "vss", "vss"], "npn13G2", &[("Nx", d.size.nx.to_string())]);
+    s.add("XQREF", &[qref_c, "bref", "vss", "vss"], "npn13G2", &[("Nx", n.ref_nx.to_string())]);
     if probes.on {
         s.add("VPQREF", &["vb", "qref_c"], "dc 0", &[]);
     }
-    for k in 1..=m {
+    // Qref's base current is m Nx / ref_nx times less than Q1's: as many Rb in series.
+    let stripes = m * d.size.nx;
+    if stripes % n.ref_nx != 0 {
+        bail!("m Nx = {stripes} is no multiple of net.ref_nx = {}: the mirror needs a whole count of Rb", n.ref_nx);
+    }
+    let chain = stripes / n.ref_nx;
+    for k in 1..=chain {
         let a = if k == 1 { "vb".to_string() } else { format!("rbr{}", k - 1) };
-        let b = if k == m { "bref".to_string() } else { format!("rbr{k}") };
+        let b = if k == chain { "bref".to_string() } else { format!("rbr{k}") };
         rppd(&mut s, &format!("XRBR{k}"), &a, &b, n.rb_ohm)?;
     }
     // Reference current: Rfix and the DAC into vb (through the probe if any).
@@ -337,6 +347,7 @@ pub const RL_DROP_V: f64 = 0.40; // RL's share of the 1.8 V headroom
 pub const RB_NOISE_SHARE: f64 = 0.01; // Rb's noise adds about 50 ohm / Rb to F
 pub const LSB_SHARE: f64 = 0.04; // DAC LSB as a share of I_ref
 pub const CODE_NOMINAL: u32 = 8; // mid-scale of 0 to 15
+pub const REF_NX: u32 = 2; // stripes of the reference unit: its current is m Nx / 2 times less than Q1's
 pub const DIVIDER_UA: f64 = 100.0; // vcas divider current
 pub const CIN_PF: f64 = crate::size::C_IN_PF;
 pub const COUT_PF: f64 = 5.0;
@@ -353,10 +364,16 @@ pub fn derive(d: &Design, op: UnitOp) -> Result<Net> {
     let rl_ohm = (RL_DROP_V / (m * ic_ma * 1e-3)).round();
     let rb_ohm = (50.0 / RB_NOISE_SHARE).round();
     let ib_a = ic_ma * 1e-3 / op.beta;
-    // vb: Qref's VBE and the drop of its base current over m x Rb.
+    // Qref: ref_nx stripes at the array's density; the ratio is m Nx / ref_nx.
+    let ref_nx = REF_NX.min(z.nx) as f64;
+    let share = ref_nx / z.nx as f64;
+    let ratio = m / share;
+    // vb: Qref's VBE and the drop of its base current over ratio x Rb, the
+    // same as Q1's m x I_B over Rb.
     let vb_v = op.vbe_v + ib_a * m * rb_ohm;
     // Into vb: Qref's collector and base current and Q1's base current.
-    let iref_total_a = ic_ma * 1e-3 + (m + 1.0) * ib_a;
+    let iref_total_a = share * ic_ma * 1e-3 + (m + share) * ib_a;
+    let _ = ratio;
     let ilsb_a = LSB_SHARE * iref_total_a;
     let rfix_ohm = ((VDD_V - vb_v) / (iref_total_a - CODE_NOMINAL as f64 * ilsb_a)).round();
     let rleg_ohm = ((VDD_V - vb_v) / ilsb_a).round();
@@ -393,6 +410,12 @@ pub fn derive(d: &Design, op: UnitOp) -> Result<Net> {
         rfb_ohm: 0.0,
         cfb_pf: 0.0,
         rout_ohm: 0.0,
+        rsnub_ohm: 0.0,
+        csnub_pf: 0.0,
+        ref_nx: REF_NX.min(z.nx),
+        le_wires: z.le_wires.ok_or_else(|| anyhow!("lna.toml [size] has no le_wires"))?,
+        le_length_mm: z.le_length_mm.ok_or_else(|| anyhow!("lna.toml [size] has no le_length_mm"))?,
+        le_pitch_um: z.le_pitch_um.ok_or_else(|| anyhow!("lna.toml [size] has no le_pitch_um"))?,
         lb_nh: z.lb_nh.ok_or_else(|| anyhow!("lna.toml [size] has no lb_nh: run `sura size` first"))?,
     };
     n.validate()?;
@@ -427,10 +450,7 @@ pub fn write_net(design: &Path, n: &Net) -> Result<()> {
 /// side of LB and of the rf_out wire; without, 50 ohm to ground there.
 fn app_circuit(d: &Design, n: &Net, ports: bool) -> Result<String> {
     let a = d.assumptions.as_ref().ok_or_else(|| anyhow!("lna.toml has no [assumptions]: the benches need the off-chip models"))?;
-    let z = &d.size;
-    let wires = z.le_wires.ok_or_else(|| anyhow!("lna.toml [size] has no le_wires"))? as usize;
-    let len = z.le_length_mm.ok_or_else(|| anyhow!("lna.toml [size] has no le_length_mm"))?;
-    let pitch = z.le_pitch_um.ok_or_else(|| anyhow!("lna.toml [size] has no le_pitch_um"))?;
+    let (wires, len, pitch) = (n.le_wires as usize, n.le_length_mm, n.le_pitch_um);
     let pad = format!("{}f", a.pad_ff);
     let wire = |n_wires: u32| -> Result<(f64, f64)> {
         let l = crate::bondwire::effective_inductance_nh(n_wires as usize, a.wire_mm, 100.0, a.wire_nh_per_mm)?;

@@ -26,9 +26,10 @@ pub const TOL_FMIN_DB: f64 = 0.05;
 pub const TOL_ROPT: f64 = 0.10;
 /// The Nx values the choice needs in the sweeps.
 pub const NX_REQUIRED: [u32; 4] = [1, 2, 5, 10];
-/// Supply current kept for the bias branch: the reference unit, its follower
-/// and the trim DAC (stated assumption until `net` measures them).
-pub const BIAS_RESERVE_MA: f64 = 1.0;
+/// Supply current kept for the bias branch: a reference unit of 2 stripes at
+/// the array's density, the vcas divider (0.1 mA) and the trim DAC's share
+/// (stated assumption; `net`'s dc bench measures them).
+pub const BIAS_RESERVE_MA: f64 = 0.5;
 /// The core current may rise by this fraction at the top trim code and the
 /// worst corner (stated assumption until `trim` measures it).
 pub const TRIM_HEADROOM: f64 = 0.10;
@@ -186,6 +187,26 @@ pub fn choose(points: &[Point], rsopt: f64, limit_ma: Option<f64>) -> Result<Cho
     best.ok_or_else(|| anyhow!("no point of the sweep fits one unit within {:.3} mA", limit_ma.unwrap_or(f64::NAN)))
 }
 
+/// At a density the designer set: the m whose Ropt lies nearest rsopt (on a
+/// log scale) within the current limit. M is reported where it is defined; a
+/// single common-emitter unit from a strongly inductive source can be
+/// potentially unstable, and M then means nothing (NaN).
+pub fn choose_at(points: &[Point], i: usize, rsopt: f64, limit_ma: f64) -> Result<Choice> {
+    let p = &points[i];
+    let m_max = (limit_ma / p.ic_ma).floor() as u32;
+    if m_max == 0 {
+        bail!("one unit at {:.4} mA/um^2 draws {:.3} mA, over the {limit_ma:.3} mA limit", p.jc_ma_um2, p.ic_ma);
+    }
+    let ropt = zopt_unit(p).re;
+    let m = (1..=m_max.min(M_MAX)).min_by(|a, b| {
+        let da = (ropt / *a as f64 / rsopt).ln().abs();
+        let db = (ropt / *b as f64 / rsopt).ln().abs();
+        da.total_cmp(&db)
+    }).unwrap();
+    let m_lin = array_m(p, m, rsopt)?.unwrap_or(f64::NAN);
+    Ok(Choice { point: i, m, m_lin, core_ma: m as f64 * p.ic_ma, ropt_ohm: ropt / m as f64 })
+}
+
 /// Small-signal parameters of m units from the unit's S (thesis, section on
 /// extraction of transistor parameters from Y- and Z-parameters).
 #[derive(Debug, Clone)]
@@ -297,9 +318,31 @@ pub struct Sizing {
     /// Real part of the input with LB in place: r_b + wT L_E through the pad.
     pub rin_ohm: f64,
     pub nx_fmin: Vec<(u32, f64)>,
+    /// The density the designer set, if any.
+    pub jc_set: Option<f64>,
+}
+
+/// The sweep point of a density set by the designer: the nearest grid point,
+/// which must lie within 5 % of it.
+pub fn point_at(points: &[Point], jc: f64) -> Result<usize> {
+    if !(jc.is_finite() && jc > 0.0) {
+        bail!("density {jc} mA/um^2: must be above 0");
+    }
+    let i = noise::index_of_least(&points.iter().map(|p| (p.jc_ma_um2 / jc).ln().abs()).collect::<Vec<_>>())?;
+    if ((points[i].jc_ma_um2 / jc) - 1.0).abs() > 0.05 {
+        bail!("density {jc} mA/um^2: the nearest sweep point is {:.4} mA/um^2, more than 5 % away", points[i].jc_ma_um2);
+    }
+    Ok(i)
 }
 
 pub fn size(sweeps: &[SweepFile], rsopt: f64, idd_ma: f64) -> Result<Sizing> {
+    size_at(sweeps, rsopt, idd_ma, None)
+}
+
+/// As `size`; with `jc` the density is the designer's (the nearest sweep
+/// point), and m is the one of least M there within the current limit. The M
+/// cost against the free least-M choice is reported either way.
+pub fn size_at(sweeps: &[SweepFile], rsopt: f64, idd_ma: f64, jc: Option<f64>) -> Result<Sizing> {
     let nx_fmin: Vec<(u32, f64)> = sweeps.iter().map(|s| (s.nx, s.best.fmin_db)).collect();
     let nx = pick_nx(&nx_fmin, TOL_FMIN_DB)?;
     let sw = sweeps.iter().find(|s| s.nx == nx).unwrap();
@@ -307,7 +350,10 @@ pub fn size(sweeps: &[SweepFile], rsopt: f64, idd_ma: f64) -> Result<Sizing> {
     if !(limit > 0.0) {
         bail!("idd {idd_ma} mA leaves no core current after {BIAS_RESERVE_MA} mA of bias branch");
     }
-    let c = choose(&sw.point, rsopt, Some(limit))?;
+    let c = match jc {
+        None => choose(&sw.point, rsopt, Some(limit))?,
+        Some(j) => choose_at(&sw.point, point_at(&sw.point, j)?, rsopt, limit)?,
+    };
     let free = choose(&sw.point, rsopt, None)?;
     let p = &sw.point[c.point];
     let ex = extract(p, c.m, sw.freq)?;
@@ -353,6 +399,7 @@ pub fn size(sweeps: &[SweepFile], rsopt: f64, idd_ma: f64) -> Result<Sizing> {
         lb_noise_nh,
         rin_ohm,
         nx_fmin,
+        jc_set: jc,
     })
 }
 
@@ -383,8 +430,14 @@ pub fn report(s: &Sizing) -> String {
             s.core_limit_ma
         );
     }
+    if let Some(j) = s.jc_set {
+        r += &format!("  density set by the designer: {j} mA/um^2 (the nearest sweep point)\n");
+    }
+    if !s.m_db.is_finite() {
+        r += "  M is undefined there: one common-emitter unit is potentially unstable from rsopt + j Xopt, so its cost is not stated\n";
+    }
     r += &format!(
-        "without the current limit: m = {}, jc = {:.4} mA/um^2, {:.3} mA, M {:.4} dB; the limit costs {:.4} dB of M\n",
+        "without the current limit: m = {}, jc = {:.4} mA/um^2, {:.3} mA, M {:.4} dB; the choice costs {:.4} dB of M\n",
         s.free.m,
         s.free_jc,
         s.free.core_ma,
@@ -426,8 +479,10 @@ pub fn write_size(design: &Path, s: &Sizing) -> Result<()> {
     t["ropt_ohm"] = toml_edit::value(round(s.ropt_ohm, 3));
     t["ropt_reached"] = toml_edit::value(s.ropt_reached);
     t["fmin_db"] = toml_edit::value(round(s.fmin_db, 5));
-    t["m_db"] = toml_edit::value(round(s.m_db, 5));
-    t["m_cost_db"] = toml_edit::value(round(s.m_cost_db, 5));
+    if s.m_db.is_finite() {
+        t["m_db"] = toml_edit::value(round(s.m_db, 5));
+        t["m_cost_db"] = toml_edit::value(round(s.m_cost_db, 5));
+    }
     t["le_nh"] = toml_edit::value(round(s.le_nh, 4));
     t["le_wires"] = toml_edit::value(s.wires.count as i64);
     t["le_length_mm"] = toml_edit::value(s.wires.length_mm);
@@ -435,6 +490,9 @@ pub fn write_size(design: &Path, s: &Sizing) -> Result<()> {
     t["lb_nh"] = toml_edit::value(round(s.lb_nh, 3));
     t["tol_fmin_db"] = toml_edit::value(TOL_FMIN_DB);
     t["tol_ropt"] = toml_edit::value(TOL_ROPT);
+    if let Some(j) = s.jc_set {
+        t["jc_set_ma_um2"] = toml_edit::value(j);
+    }
     if doc.get("size").is_none() {
         bail!("{} has no [size] table to replace", design.display());
     }

@@ -20,8 +20,8 @@ fn limits() -> PathBuf {
 #[test]
 fn committed_record_holds_what_size_computes() {
     let sw = size::load_sweeps(&sweeps()).unwrap();
-    let s = size::size(&sw, 50.0, size::idd_limit_ma(&limits()).unwrap()).unwrap();
     let d = Design::load(&Path::new(ROOT).join("lna.toml")).unwrap();
+    let s = size::size_at(&sw, 50.0, size::idd_limit_ma(&limits()).unwrap(), d.size.jc_set_ma_um2).unwrap();
     let z = &d.size;
     assert_eq!((z.nx, z.m), (s.nx, s.m), "lna.toml [size] is stale: run `sura size --rsopt 50`");
     let close = |a: Option<f64>, b: f64, tol: f64, name: &str| {

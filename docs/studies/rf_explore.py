@@ -106,8 +106,8 @@ def random_specs(n, seed):
         rl = round(rng.uniform(50, 90))
         vcas = round((1.8 - 6.27e-3 * rl + 2 * 0.7482) / 2, 3)
         out.append(",".join([
-            f"size.le_wires={rng.choice([2, 3, 4])}",
-            f"size.le_length_mm={rng.uniform(0.5, 2.5):.2f}",
+            f"le_wires={rng.choice([2, 3, 4])}",
+            f"le_length_mm={rng.uniform(0.5, 2.5):.2f}",
             f"cbe_pf={rng.uniform(0.0, 3.0):.2f}",
             f"lb_nh={rng.uniform(1.0, 12.0):.2f}",
             f"rl_ohm={rl}",
