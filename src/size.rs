@@ -639,8 +639,8 @@ mod tests {
 
     #[test]
     fn core_limit_by_hand() {
-        // (8 - 1) / 1.1 = 6.3636 mA.
-        assert!((core_limit_ma(8.0) - 6.363636).abs() < 1e-6);
+        // (8 - 0.5) / 1.1 = 6.8182 mA.
+        assert!((core_limit_ma(8.0) - 6.818182).abs() < 1e-6);
     }
 
     fn good() -> Spreads {

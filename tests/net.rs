@@ -92,26 +92,35 @@ fn a_garbled_record_or_a_negative_value_fails_clearly() {
 fn net_derives_what_the_record_lacks() {
     let record = std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap();
     let i = record.find("\n# Written by `sura net`").expect("the committed record has a [net] from sura net");
-    let j = record[i + 1..].find("\n# The application circuit").map(|k| i + 1 + k).expect("an [assumptions] after [net]");
-    let bare = format!("{}{}", &record[..i], &record[j..]);
+    let t = record[i..].find("\n[net]\n").map(|k| i + k).expect("a [net] table after its comment");
+    let k = record[t + 1..].find("\n[").map(|k| t + 1 + k).unwrap_or(record.len());
+    let k = record[t + 1..k].find("\n#").map(|c| t + 1 + c).unwrap_or(k);
+    let bare = format!("{}{}", &record[..i], &record[k..]);
     let (dir, r) = net_into(&bare);
     assert!(r.unwrap().derived);
     let after = std::fs::read_to_string(dir.path().join("lna.toml")).unwrap();
     // Everything that was there is still there, word for word.
     assert!(after.starts_with(&record[..i]), "net changed what came before [net]");
-    assert!(after.contains(record[j..].trim_end()), "net changed [assumptions]");
+    assert!(after.contains(record[k..].trim_end()), "net changed what came after [net]");
     let n = Design::parse(&after).unwrap().net.unwrap();
     // The stated rules: Rb = 50 ohm / 0.01, code 8, LSB 4 % of I_ref, no C_BE.
     assert_eq!((n.rb_ohm, n.code_nominal, n.cbe_pf), (5000.0, 8, 0.0));
     assert!((n.ilsb_ua / n.iref_ua - 0.04).abs() < 1e-3);
 }
 
-const MIRROR_TOL: f64 = 0.01;
-/// I_C(Q1) against m x I_ref: the base currents of Q1 and Qref, (m + 1) / beta
-/// of I_ref, come out of I_ref, for want of a follower (src/net.rs says why).
-/// Measured: 3.9 % at typ, 1.9 % at fast, 8.6 % at slow, where beta is lowest.
-/// The trim restores the bias; the tolerance is 10 %.
-const BASE_SHARE_TOL: f64 = 0.10;
+/// I_C(Q1) against k x I_C(Qref). Two effects remain when the drops match: a
+/// 2-stripe reference against 10-stripe units (Ropt x Nx spreads 2.3 % in the
+/// size study for the same reason), and the emitter wires' resistance, modelled
+/// at its 1.4 GHz value of 0.15 ohm/mm, which Q1 sees and Qref does not
+/// (24 mohm, 0.17 mV at 7 mA, 0.85 % of I_C at -40 C). Measured: 0.985 at fast,
+/// 0.994 at typ. The tolerance is 2 %.
+const MIRROR_TOL: f64 = 0.02;
+/// I_C(Q1) against k x I_ref: the base currents of Q1 and Qref come out of
+/// I_ref, for want of a follower (src/net.rs says why): about (m + 0.2) / (0.2
+/// beta) of it with a 2-stripe reference for 10-stripe units. Measured: 3.0 %
+/// at fast, 6.0 % at typ, 12.9 % at slow, where beta is lowest. The trim
+/// restores the bias; the tolerance is 15 %.
+const BASE_SHARE_TOL: f64 = 0.15;
 
 fn mirror_at(d: &Design, n: &sura::design::Net, corner: &spice::Corner, tag: &str) -> (f64, f64, f64) {
     let kit = Kit::open("ihp-sg13g2").unwrap();
@@ -121,13 +130,14 @@ fn mirror_at(d: &Design, n: &sura::design::Net, corner: &spice::Corner, tag: &st
     (v.get("ic_q1_a").unwrap(), v.get("ic_ref_a").unwrap(), v.get("iref_a").unwrap())
 }
 
-/// Review F3: Q1 carries m x I_C(Qref) at typ, fast and slow, and again with
+/// Review F3: Q1 carries k x I_C(Qref), k = m Nx / ref_nx, at typ, fast and slow, and again with
 /// Rb doubled, because the two base-current drops match.
 #[test]
 fn the_mirror_holds_at_three_corners_and_with_rb_doubled() {
     let d = design();
     let n = d.net.clone().unwrap();
-    let m = d.size.m as f64;
+    // The mirror ratio: m units of Nx stripes against a reference of ref_nx.
+    let m = (d.size.m * d.size.nx) as f64 / n.ref_nx as f64;
     let mut doubled = n.clone();
     doubled.rb_ohm *= 2.0;
     for c in spice::corners(&limits()).unwrap() {
@@ -135,8 +145,8 @@ fn the_mirror_holds_at_three_corners_and_with_rb_doubled() {
             let (ic1, icr, iref) = mirror_at(&d, nn, &c, tag);
             let ratio = ic1 / (m * icr);
             let share = 1.0 - ic1 / (m * iref);
-            println!("{} {tag}: I_C(Q1) {:.4} mA, m x I_C(Qref) {:.4} mA, ratio {ratio:.5}; m x I_ref {:.4} mA, base share {:.4}", c.name, ic1 * 1e3, m * icr * 1e3, m * iref * 1e3, share);
-            assert!((ratio - 1.0).abs() < MIRROR_TOL, "{} {tag}: I_C(Q1) / (m I_C(Qref)) = {ratio}", c.name);
+            println!("{} {tag}: I_C(Q1) {:.4} mA, k x I_C(Qref) {:.4} mA, ratio {ratio:.5}; k x I_ref {:.4} mA, base share {:.4}", c.name, ic1 * 1e3, m * icr * 1e3, m * iref * 1e3, share);
+            assert!((ratio - 1.0).abs() < MIRROR_TOL, "{} {tag}: I_C(Q1) / (k I_C(Qref)) = {ratio}", c.name);
             assert!(share > 0.0 && share < BASE_SHARE_TOL, "{} {tag}: base share {share}", c.name);
         }
     }
@@ -148,10 +158,10 @@ fn the_mirror_holds_at_three_corners_and_with_rb_doubled() {
 fn an_unmatched_drop_breaks_the_mirror() {
     let d = design();
     let n = d.net.clone().unwrap();
-    let m = d.size.m as f64;
+    let m = (d.size.m * d.size.nx) as f64 / n.ref_nx as f64;
     let c = spice::corners(&limits()).unwrap().into_iter().find(|c| c.name == "typ").unwrap();
     let deck = net::mirror_deck(&d, &n, &c).unwrap();
-    // Short m x Rb: every XRBR resistor becomes one of 1 ohm.
+    // Short the reference's Rb chain: every XRBR resistor becomes one of 1 ohm.
     let (w, l) = net::rppd_geometry(n.rb_ohm).unwrap();
     let from = format!("rppd w={:.3}u l={:.3}u", w, (l * 200.0).round() / 200.0);
     let shorted: String = deck

@@ -40,9 +40,9 @@ fn committed_record_holds_what_size_computes() {
 fn the_current_limit_binds_and_its_cost_is_stated() {
     let sw = size::load_sweeps(&sweeps()).unwrap();
     let free = size::size(&sw, 50.0, 100.0).unwrap();
-    // idd 4 mA leaves (4 - 1) / 1.1 = 2.727 mA for the core.
+    // idd 4 mA leaves (4 - 0.5) / 1.1 = 3.182 mA for the core.
     let s = size::size(&sw, 50.0, 4.0).unwrap();
-    assert!((s.core_limit_ma - 3.0 / 1.1).abs() < 1e-9);
+    assert!((s.core_limit_ma - 3.5 / 1.1).abs() < 1e-9);
     assert!(s.core_ma <= s.core_limit_ma, "{} mA over {} mA", s.core_ma, s.core_limit_ma);
     assert!(s.m_cost_db > 0.0, "a binding limit must cost M: {}", s.m_cost_db);
     // The cost is M at the limit less M without one.
