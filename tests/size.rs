@@ -23,14 +23,18 @@ fn committed_record_holds_what_size_computes() {
     let d = Design::load(&Path::new(ROOT).join("lna.toml")).unwrap();
     let s = size::size_at(&sw, 50.0, size::idd_limit_ma(&limits()).unwrap(), d.size.jc_set_ma_um2).unwrap();
     let z = &d.size;
-    assert_eq!((z.nx, z.m), (s.nx, s.m), "lna.toml [size] is stale: run `sura size --rsopt 50`");
+    assert_eq!((z.nx, z.m), (s.nx, s.m), "lna.toml [size] is stale: run `sura size --rsopt 50` with its jc_set_ma_um2");
     let close = |a: Option<f64>, b: f64, tol: f64, name: &str| {
         let a = a.unwrap_or_else(|| panic!("lna.toml [size] has no {name}"));
         assert!((a - b).abs() <= tol, "{name}: lna.toml {a}, size {b}");
     };
     close(z.jc_ma_um2, s.jc_ma_um2, 1e-6, "jc_ma_um2");
     close(z.ropt_ohm, s.ropt_ohm, 1e-3, "ropt_ohm");
-    close(z.m_db, s.m_db, 1e-5, "m_db");
+    // M is written only where it is defined.
+    assert_eq!(z.m_db.is_some(), s.m_db.is_finite(), "m_db in lna.toml against size's");
+    if s.m_db.is_finite() {
+        close(z.m_db, s.m_db, 1e-5, "m_db");
+    }
     close(z.le_nh, s.le_nh, 1e-4, "le_nh");
     close(z.lb_nh, s.lb_nh, 1e-3, "lb_nh");
     assert_eq!(z.le_wires, Some(s.wires.count));
