@@ -6,7 +6,7 @@ SURA := target/release/sura
 DESIGN := lna.toml
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build layout lef sweep size net test signoff clean
+.PHONY: all build layout lef sweep size net venv test signoff clean
 
 all: layout
 
@@ -37,7 +37,15 @@ lef: layout
 	mkdir -p lef
 	cp build/lef/npn_array.lef lef/npn_array.lef
 
-test:
+# scikit-rf for the stab bench's second reading (tests/rf.rs).
+VENV := build/venv
+venv: $(VENV)/bin/python
+$(VENV)/bin/python: tests/requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r tests/requirements.txt
+	touch $@
+
+test: venv
 	cargo test --release --locked
 
 signoff: layout

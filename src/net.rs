@@ -613,7 +613,10 @@ print idd_code0_ma idd_code15_ma
 }
 
 /// The sp bench's figures from S_1_1, S_2_1 and NF over the band and the
-/// circuit temperature temp_c: NF referred to 290 K (review F1).
+/// circuit temperature in kelvin in the variable tkel: NF referred to 290 K
+/// (review F1). tkel is a variable, not a vector: a vector set before the sp
+/// analysis is not seen in the sp plot, where a node of the same name would
+/// read its AC voltage instead.
 pub const SP_FIGURES: &str = "let s11_db = real(db(S_1_1))
 let s21_db = real(db(S_2_1))
 let s11_max_db = vecmax(s11_db)
@@ -621,7 +624,7 @@ let s21_min_db = vecmin(s21_db)
 * ngspice's nf is in dB and referred to the circuit temperature T:
 * F290 = 1 + (F_T - 1) T / 290 K.
 let f_t = 10^(real(NF) / 10)
-let f290 = 1 + (f_t - 1) * (temp_c + 273.15) / 290
+let f290 = 1 + (f_t - 1) * $tkel / 290
 let nf290_db = real(10 * log10(f290))
 let nf_max_db = vecmax(nf290_db)
 print nf_max_db s11_max_db s21_min_db
@@ -631,10 +634,10 @@ print nf_max_db s11_max_db s21_min_db
 pub fn sp_bench(d: &Design, n: &Net) -> Result<String> {
     let mut s = bench_head(d, n, "sp bench of lna_core", "NF (referred to 290 K), S11 and S21 from 1.2 to 1.6 GHz, 10 MHz steps.", true)?;
     s += &bits_of(n.code_nominal);
-    s += "* The circuit temperature, for the NF reference.\nbtemp temp_c 0 v = temper\nrtemp temp_c 0 1g\n";
+    s += "* The circuit temperature, for the NF reference.\nbtemp tnode 0 v = temper\nrtemp tnode 0 1g\n";
     let _ = write!(
         s,
-        ".control\nop\nlet temp_c = v(temp_c)\nsp lin 41 1.2e9 1.6e9 1\n{SP_FIGURES}let trim_code = {}\nprint trim_code\n.endc\n.end\n",
+        ".control\nop\nlet tk = v(tnode) + 273.15\nset tkel = $&tk\nsp lin 41 1.2e9 1.6e9 1\n{SP_FIGURES}let trim_code = {}\nprint trim_code\n.endc\n.end\n",
         n.code_nominal
     );
     Ok(s)

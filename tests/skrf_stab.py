@@ -1,0 +1,27 @@
+"""K and mu of a Touchstone file by scikit-rf: the stab bench's second reading.
+
+    python tests/skrf_stab.py FILE.s2p      prints k_min = ..., mu_min = ...
+
+scikit-rf reads the S data and gives K (Network.stability). mu has no
+scikit-rf function, so it is computed here from the S matrix scikit-rf read:
+mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|), D = det S.
+"""
+import sys
+
+import numpy as np
+import skrf
+
+if len(sys.argv) != 2:
+    sys.exit("usage: skrf_stab.py FILE.s2p")
+n = skrf.Network(sys.argv[1])
+if n.nports != 2 or len(n.f) == 0:
+    sys.exit(f"{sys.argv[1]}: not a two-port with data")
+s = n.s
+k = n.stability
+d = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+mu = (1 - np.abs(s[:, 0, 0]) ** 2) / (np.abs(s[:, 1, 1] - d * np.conj(s[:, 0, 0])) + np.abs(s[:, 0, 1] * s[:, 1, 0]))
+if not (np.all(np.isfinite(k)) and np.all(np.isfinite(mu))):
+    sys.exit("K or mu is not finite")
+print(f"k_min = {np.min(k):.9e}")
+print(f"mu_min = {np.min(mu):.9e}")
+print(f"points = {len(n.f)}")
