@@ -39,8 +39,8 @@ lef: layout
 
 # scikit-rf for the stab bench's second reading (tests/rf.rs).
 VENV := build/venv
-venv: $(VENV)/bin/python
-$(VENV)/bin/python: tests/requirements.txt
+venv: $(VENV)/installed
+$(VENV)/installed: tests/requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r tests/requirements.txt
 	touch $@
