@@ -134,10 +134,10 @@ MACRO npn_array
             RECT 48.325 16.760 66.825 18.315 ; 
             RECT 70.775 16.760 89.275 18.315 ; 
         LAYER Metal4 ;
-            RECT 24.225 6.135 25.425 19.855 ; 
-            RECT 46.675 6.135 47.875 19.855 ; 
-            RECT 69.125 6.135 70.325 19.855 ; 
-            RECT 91.575 6.135 92.775 19.855 ; 
+            RECT 22.375 6.135 25.425 19.855 ; 
+            RECT 44.825 6.135 47.875 19.855 ; 
+            RECT 67.275 6.135 70.325 19.855 ; 
+            RECT 89.725 6.135 92.775 19.855 ; 
             RECT 25.875 4.340 44.375 5.895 ; 
             RECT 48.325 4.340 66.825 5.895 ; 
             RECT 70.775 4.340 89.275 5.895 ; 

@@ -242,8 +242,11 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         let (bx0, bx1) = col_b(j);
         let spine_b = Rect::new(bx0, bar_b.y1, bx1, r_top * py + rail_b.y1);
         add(M3, spine_b);
-        let (cx0, cx1) = col_c(j);
-        add(M4, Rect::new(cx0, rail_c.y0, cx1, bar_c.y0));
+        // The collector spine on Metal4 takes the whole gap: Metal4 there holds
+        // nothing else, and an inner spine carries a unit's current from every
+        // row (2.5 mA at 8 mA in 3 rows; Metal4 takes 2 mA/um).
+        let (_, cx1) = col_c(j);
+        add(M4, Rect::new(gap_l(j) + COL_MARGIN, rail_c.y0, cx1, bar_c.y0));
         straps.base_spine = (spine_b.h(), spine_b.w());
     }
     straps.spines = per_row + 1;
