@@ -25,9 +25,10 @@ sweep: build
 	$(SWEEP) --nx 2 --out sweep_nx2.toml --run-dir build/sweep_nx2
 	$(SWEEP) --nx 5 --out sweep_nx5.toml --run-dir build/sweep_nx5
 
-# Nx, m and bias into lna.toml's [size], from the sweeps.
+# Nx, m and bias into lna.toml's [size], from the sweeps, at the density the
+# design sets (docs/sizing.md).
 size: build
-	$(SURA) size --rsopt 50
+	$(SURA) size --rsopt 50 --jc 1.123
 
 # Schematics and benches from lna.toml.
 net: build

@@ -415,9 +415,10 @@ pub fn report(s: &Sizing) -> String {
         s.core_limit_ma,
         TRIM_HEADROOM * 100.0
     );
+    let m_text = if s.m_db.is_finite() { format!("{:.4} dB", s.m_db) } else { "undefined".to_string() };
     r += &format!(
-        "chosen: m = {}, jc = {:.4} mA/um^2, I_C = {:.4} mA a unit, {:.3} mA in all; Ropt = {:.1} ohm for rsopt = {:.1} ohm; Fmin {:.4} dB, M {:.4} dB\n",
-        s.m, s.jc_ma_um2, s.ic_unit_ma, s.core_ma, s.ropt_ohm, s.rsopt_ohm, s.fmin_db, s.m_db
+        "chosen: m = {}, jc = {:.4} mA/um^2, I_C = {:.4} mA a unit, {:.3} mA in all; Ropt = {:.1} ohm for rsopt = {:.1} ohm; Fmin {:.4} dB, M {m_text}\n",
+        s.m, s.jc_ma_um2, s.ic_unit_ma, s.core_ma, s.ropt_ohm, s.rsopt_ohm, s.fmin_db
     );
     if s.ropt_reached {
         r += &format!("  Ropt reached: within {:.0} % of rsopt\n", TOL_ROPT * 100.0);
@@ -436,13 +437,13 @@ pub fn report(s: &Sizing) -> String {
     if !s.m_db.is_finite() {
         r += "  M is undefined there: one common-emitter unit is potentially unstable from rsopt + j Xopt, so its cost is not stated\n";
     }
+    let cost = if s.m_cost_db.is_finite() { format!("the choice costs {:.4} dB of M", s.m_cost_db) } else { "the choice's cost in M is not stated".to_string() };
     r += &format!(
-        "without the current limit: m = {}, jc = {:.4} mA/um^2, {:.3} mA, M {:.4} dB; the choice costs {:.4} dB of M\n",
+        "without the current limit: m = {}, jc = {:.4} mA/um^2, {:.3} mA, M {:.4} dB; {cost}\n",
         s.free.m,
         s.free_jc,
         s.free.core_ma,
         noise::db(s.free.m_lin),
-        s.m_cost_db
     );
     let e = &s.extracted;
     r += &format!(

@@ -8,7 +8,7 @@ The design record is `lna.toml`. The specification is `signoff/lna.limits.toml`,
 
     sura sweep --kit ihp-sg13g2 --device npn13G2 --freq 1.4e9 --vcb 0.5
                               noise parameters of one unit over J_C; writes sweep.toml with the bias of least noise measure
-    sura size --rsopt 50      Nx, m and bias from the sweeps, first-cut L_E and LB, into lna.toml's [size]
+    sura size --rsopt 50 [--jc J]   Nx, m and bias from the sweeps (at a set density with --jc), first-cut L_E and LB, into [size]
     sura net lna.toml         the lna_core and npn_array schematics, the dc and dac benches; derives [net] where absent
     sura tile lna.toml        draws npn_array: the leaf from the kit's PCell, then the Rust tiler (GDS and LEF in build/)
     sura trim | check         not built yet: each exits 2 and keeps its row in signoff/pending
@@ -36,6 +36,7 @@ Pass the tests:
 
 - docs/sweep.md: the noise-parameter sweep, its checks against ngspice's own noise parameters, and its speed.
 - docs/sizing.md: Nx, m and bias, the parallel-units study, the first-cut L_E and LB.
+- docs/design.md: the RF design on the schematic at three corners: margins, damping, second readings.
 - docs/net.md: the LNA core's circuit, its bias and trim, the dc and dac benches at three corners.
 - docs/npn_array.md: the tiled HBT array, its strap resistance counted by hand, sizes and times.
 - docs/design-review.md: where each finding of the plan's design review stands.

@@ -15,33 +15,33 @@ The tiled npn13G2 array of the LNA's input device. `sura tile lna.toml` draws it
 
 ## Strap resistance, counted by hand (review F7)
 
-Magic extracts no wire resistance to an npn13G2 (signoff's pex note), so this count stands in until the lna_core sign-off on an own extracted netlist. Geometry is what `sura tile lna.toml` printed for the sized design (m = 28 in 7 rows of 4, from `sura size --rsopt 50`):
+Magic extracts no wire resistance to an npn13G2 (signoff's pex note), so this count stands in until the lna_core sign-off on an own extracted netlist. Geometry is what `sura tile lna.toml` printed for the committed design (m = 9 in 3 rows of 3, from `sura size --rsopt 50 --jc 1.123`; docs/sizing.md):
 
-    npn_array: 28 units, 14 dummies, 137.60 x 48.70 um
+    npn_array: 9 units, 6 dummies, 115.15 x 23.86 um
     emitter stack a unit: Via2 135, Via3 135, Via4 135, TopVia1 44 cuts
-    base straps: Metal2 rails 92.85 x 1.00 um, 5 Metal3 spines 38.36 x 1.20 um, Metal3 bar 91.00 x 3.00 um
+    base straps: Metal2 rails 70.40 x 1.00 um, 4 Metal3 spines 13.52 x 1.20 um, Metal3 bar 68.55 x 3.00 um
 
 Sheet and cut resistances are the typical values of the SG13G2 Process Specification (Rev. 1.2), sections 2.13 and 2.14: Metal2 to Metal5 88 mohm/sq, TopMetal1 18 mohm/sq, Via1 to Via4 9 ohm a cut, TopVia1 2.2 ohm a cut. The PCell's own metal inside a unit is not counted.
 
-Emitter, a unit: 3 x 9 ohm / 135 + 2.2 ohm / 44 = 0.200 + 0.050 = 0.25 ohm. 28 stacks in parallel: 0.009 ohm. The TopMetal1 plate is two bands, rows 0 to 3 (87.05 x 21.4 um, 4.1 squares end to end, 0.073 ohm) and rows 4 to 6 (87.05 x 15.2 um, 5.7 squares, 0.10 ohm), joined by an 8 um bar at each end. With the current spread evenly along a band and taken off at its ends, a band adds at most a third of its end-to-end figure, 0.034 ohm. The emitter strap is about 0.04 ohm in all. A unit's own re at 0.22 mA is 116 ohm, so the spread between units is well under 0.1 % of it. In the input impedance an emitter resistance appears multiplied by about 1 + wT/w, near 21 at 1.4 GHz (fT 27.9 GHz from `sura size`): under 1 ohm against 50 ohm.
+Emitter, a unit: 3 x 9 ohm / 135 + 2.2 ohm / 44 = 0.200 + 0.050 = 0.25 ohm. Nine stacks in parallel: 0.028 ohm. The TopMetal1 plate is one band over the three rows, about 65 x 15 um, 4.3 squares end to end, 0.077 ohm; with the current spread evenly and taken off at one end it adds a third of that, 0.026 ohm. The emitter strap is about 0.05 ohm in all. A unit's own re at 0.71 mA is 37 ohm, so the spread between units is under 0.2 % of it. In the input impedance an emitter resistance appears multiplied by about 1 + wT/w, near 55 at 1.4 GHz (fT 76 GHz from `sura size`): about 3 ohm against 50 ohm. That is part of the input match that docs/design.md sets with the emitter wires; the schematic leaves it out, so the extracted sign-off of lna_core must carry it.
 
-Base: the noise of a distributed strap is that of one series resistance r = sum of R_k (I_k / I)^2 over its pieces, with I the array's base current. Units carry I/28 each.
+Base: the noise of a distributed strap is that of one series resistance r = sum of R_k (I_k / I)^2 over its pieces, with I the array's base current. Units carry I/9 each.
 
 | piece | count | R a piece | current | r |
 |---|---|---|---|---|
-| Via1 row on each base bar | 28 rows of 45 cuts | 0.20 ohm | I/28 | 0.007 ohm |
-| Metal2 rail over a bar, fed from both ends | 56 halves of 9.3 x 1.0 um | 0.82 ohm | 0 to I/56, even | 0.005 ohm |
-| Via2 landings, rail to spine | 21 inner, 14 outer, 6 cuts | 1.5 ohm | I/28, I/56 | 0.047 ohm |
-| Metal3 spines, 6.21 um a row step | 3 inner, 2 outer, 6 steps | 0.46 ohm a step | 6 to 1 units (inner) | 0.185 ohm |
-| Metal3 bar, 22.45 um between spines, fed at its middle | 4 pieces | 0.66 ohm | 6/16 I, 2/16 I | 0.21 ohm |
+| Via1 row on each base bar | 9 rows of 45 cuts | 0.20 ohm | I/9 | 0.022 ohm |
+| Metal2 rail over a bar, fed from both ends | 18 halves of 9.3 x 1.0 um | 0.82 ohm | 0 to I/18, even | 0.015 ohm |
+| Via2 landings, rail to spine | 6 inner, 6 outer, 6 cuts | 1.5 ohm | I/9, I/18 | 0.139 ohm |
+| Metal3 spines, 6.21 um a row step | 2 inner, 2 outer, 2 steps | 0.46 ohm a step | 2 and 1 units (inner) | 0.070 ohm |
+| Metal3 bar, 22.45 um between spines, fed at its middle | 3 pieces, the middle one split | 0.66 ohm | I/2 (middle halves), I/6 | 0.20 ohm |
 
-Sum: 0.45 ohm with the bar fed at its middle. Fed at one end, the bar's pieces carry 14/16, 10/16, 6/16 and 2/16 of I and give 0.86 ohm, so 1.11 ohm in all. Against a 50 ohm source a series resistance R adds R / 50 ohm to F: 0.009 (0.04 dB) fed at the middle, 0.022 (0.10 dB) fed at one end. The lna_core layout must feed pin b at its middle. The same count for the first drawing, 16 units in 4 rows, gave 0.40 and 1.06 ohm. Seven rows of four were chosen over four rows of seven: the same count gives 0.51 and 1.64 ohm there, because the bar grows with the units a row.
+Sum: 0.45 ohm with the bar fed at its middle. Fed at one end, the bar's pieces carry 5/6, 1/2 and 1/6 of I and give 0.64 ohm, so 0.89 ohm in all. Against a 50 ohm source a series resistance R adds R / 50 ohm to F: 0.009 (0.04 dB) fed at the middle, 0.018 (0.08 dB) fed at one end. The lna_core layout must feed pin b at its middle. For the earlier sizings the same count gave 0.40 and 1.06 ohm (16 units in 4 rows) and 0.45 and 1.11 ohm (28 units in 7 rows).
 
 The first drawing had a 0.7 um base bar, a 0.7 um collector bar and landings of 4 cuts. The same count gave about 3.9 ohm at one-end feed. The collector bar then ran at 10 mA/um at 7 mA. Metal4's limit is 2 mA/um (section 2.15, 11 years at 105 C). Both bars were widened: base 3.0 um, collector 4.0 um, which holds 8 mA, the idd limit.
 
-Electromigration at 8 mA, 0.29 mA a unit (section 2.15): collector bar 2.0 mA/um; an inner collector spine (1.2 um) carries one unit a row, 2.0 mA over 7 rows, 1.7 mA/um; a collector landing holds 9 Via2 and 9 Via3 cuts, 3.6 mA; a unit's emitter stack holds 135 cuts a via level and 44 TopVia1 cuts, far above 0.29 mA.
+Electromigration at 8 mA, 0.89 mA a unit (section 2.15): collector bar 2.0 mA/um. An inner collector spine carries one unit a row, 2.7 mA over 3 rows; at 1.2 um that was 2.2 mA/um, over the limit, so the Metal4 spine now takes the whole gap between units, 3.05 um: 0.87 mA/um. A collector landing holds 9 Via2 and 9 Via3 cuts, 3.6 mA. A unit's emitter stack holds 135 cuts a via level and 44 TopVia1 cuts, 54 mA and 62 mA.
 
-TopMetal1 wider than 30 um needs slits (Slt.c). Between the rows' TopVia1 arrays there is no room for a 2.8 um slit with 1 um to each TopVia1 (Slt.a, Slt.h3): the gap is 4.65 um. So past four rows the plate is bands of up to four rows, under 25 um tall and 3.46 um apart (TM1.b asks 1.64 um), with the end bars.
+TopMetal1 wider than 30 um needs slits (Slt.c). Between the rows' TopVia1 arrays there is no room for a 2.8 um slit with 1 um to each TopVia1 (Slt.a, Slt.h3): the gap is 4.65 um. So past four rows the plate is bands of up to four rows, under 25 um tall and 3.46 um apart (TM1.b asks 1.64 um), joined by an 8 um bar at each end. Three rows need one band.
 
 ## Size and time
 
@@ -49,12 +49,12 @@ From `sura tile` on this machine (8 cores, one klayout run):
 
 | design | units, dummies | size | leaf | tiling |
 |---|---|---|---|---|
-| lna.toml, m = 28, 7 rows | 28, 14 | 137.60 x 48.70 um | 2.33 s | 0.010 s |
-| m = 64, 8 rows (lna.toml with m and rows changed) | 64, 16 | 227.40 x 54.91 um | 2.56 s | 0.034 s |
+| lna.toml, m = 9, 3 rows | 9, 6 | 115.15 x 23.86 um | 2.18 s | 0.006 s |
+| m = 64, 8 rows (an older lna.toml with m and rows changed) | 64, 16 | 227.40 x 54.91 um | 2.32 s | 0.036 s |
 
 The leaf is klayout starting and running the kit's PCell library. The tiling is the Rust part: placing, straps, GDS and LEF.
 
-`signoff run signoff/lna.toml` (signoff 1.6c) on the sized design: drc, lvs, pex, lef, rebuilt and faults pass; area figure npn_array.area_um2 = 6700.4.
+`signoff run signoff/lna.toml` (signoff 1.6c) on the committed design: drc, lvs, pex, lef, rebuilt and faults pass; area figure npn_array.area_um2 = 2746.9.
 
 ## What the tests hold
 

@@ -3,7 +3,7 @@
     sura sweep --kit ihp-sg13g2 --device npn13G2 --freq 1.4e9 --vcb 0.5 --nx N --out sweep_nxN.toml   (N = 1, 2, 5; sweep.toml is Nx = 10)
     sura size --rsopt 50 --out lna.toml
 
-`make sweep` and `sura size --rsopt 50` made the committed sweep files and lna.toml's [size]. All figures below are from those runs (typ, 27 C, VCB = 0.5 V, 1.4 GHz, ngspice 45), unless a line names another.
+`make sweep` made the committed sweep files. The sections below down to "Beside the thesis" show `sura size --rsopt 50`, the bias of least noise measure (typ, 27 C, VCB = 0.5 V, 1.4 GHz, ngspice 45). lna.toml's [size] holds `sura size --rsopt 50 --jc 1.123` instead: the density is set for the RF rows, as the last section says.
 
 ## The rule
 
@@ -72,3 +72,26 @@ The m rule holds to the fit's resolution. Ropt x Nx holds to 5.4 %: a stripe of 
 ## Beside the thesis
 
 The thesis (chapter on implementation and results, design and simulation) needed 14 transistors of 0.12 x 18 um in IBM BiCMOS8HP for Ropt near 50 ohm at 1.4 GHz: 252 um of emitter in all. It found fT = 25.49 GHz and L_E = 0.312 nH, and matched with LB = 5 nH. Here 28 units of 10 stripes of 0.07 x 0.9 um hold the same 252 um of emitter, at fT = 27.94 GHz and L_E = 0.285 nH. LB differs by a factor 3: the thesis tuned the reactive part of Zopt and fine-tuned S11 by simulation, and its process has other capacitances. This first cut tunes out C_pi as the issue asks.
+
+## The committed size: the density set for the RF rows
+
+The least-M bias (28 units at 0.355 mA/um^2) left fT near 28 GHz, and with it neither S11 at fast and slow nor S21 at slow could be met on the schematic (docs/design.md). `sura size --rsopt 50 --jc 1.123` takes the sweep point at 1.123 mA/um^2 and the m there whose Ropt lies nearest rsopt within the current limit. Run on the committed sweeps (the `make size` target runs it with the committed record's density):
+
+    core current limit: 6.818 mA (idd limit less 0.5 mA of bias branch, over 10 % trim headroom)
+    chosen: m = 9, jc = 1.1234 mA/um^2, I_C = 0.7077 mA a unit, 6.369 mA in all; Ropt = 133.7 ohm for rsopt = 50.0 ohm; Fmin 0.2360 dB, M undefined
+      Ropt NOT reached: 133.7 ohm is 167 % from rsopt 50.0 ohm; no m within 6.818 mA reaches it
+    m units at the chosen bias: C_pi 294.4 fF, C_mu 159.5 fF, gm 217.2 mS, r_b 2.44 ohm, fT 76.16 GHz
+
+Fmin rises from 0.207 to 0.236 dB. M is undefined there: one common-emitter unit from rsopt + j Xopt of 9 units is potentially unstable (|Gamma_out| >= 1), so the M cost of this choice is not stated; the sweep's own M at the least-F source (-12.52 dB at 1.123 mA/um^2 against -13.09 dB at the least-M point) shows the order, 0.57 dB. Ropt of 9 units is 134 ohm, not 50: the noise match is given up for fT, and the NF row (1.8 dB) has the room: 1.00 dB at typ and 1.36 dB at slow on the schematic (docs/design.md).
+
+The bias-branch reserve is 0.5 mA (a reference unit of 2 stripes at the array's density, 0.15 mA, the 0.1 mA vcas divider and the DAC). The first cut of L_E and LB that `size` prints here (0.104 nH, 36.8 nH) is far from the built ones (0.294 nH, 4.7 nH, with C_BE 1.0 pF and shunt feedback): at this density C_pi is small and the first cut's formula, which tunes out C_pi alone, is no guide. The built values are in lna.toml [net], found by docs/studies/input_match.py and docs/studies/rf_explore.py.
+
+The parallel-units study at this density (`sura size --rsopt 50 --jc 1.123`):
+
+| spread | measured | tolerance |
+|---|---|---|
+| Fmin over m = 1, 2, 4, 8, 16 | 0.0001 dB | 0.05 dB |
+| Ropt x m | 0.249 % | 2 % |
+| Fmin over Nx = 1, 2, 5, 10 | 0.0033 dB | 0.05 dB |
+| Ropt x Nx | 2.34 % | 10 % |
+
