@@ -211,23 +211,8 @@ fn main() -> ExitCode {
                 print!("{}", size::report(&s));
                 if !no_study {
                     let chosen = sw.iter().find(|f| f.nx == s.nx).unwrap();
-                    let base = SweepOptions {
-                        kit: chosen.kit.clone(),
-                        device: chosen.device.clone(),
-                        nx: s.nx,
-                        units: 1,
-                        freq_hz: chosen.freq,
-                        vcb_v: chosen.vcb,
-                        corner: chosen.corner.clone(),
-                        temp_c: Some(chosen.temp),
-                        points: 1,
-                        jc_min_ma_um2: s.jc_ma_um2,
-                        jc_max_ma_um2: s.jc_ma_um2,
-                        limits: limits.clone(),
-                        run_dir: run_dir.clone(),
-                        workers: workers.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get())),
-                        progress: false,
-                    };
+                    let w = workers.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
+                    let base = size::study_options(chosen, &s, &limits, &run_dir, w);
                     let st = size::run_study(&base, s.nx, s.jc_ma_um2, &[1, 2, 4, 8, 16], &[1, 2, 5, 10])?;
                     let sp = size::spreads(&st)?;
                     print!("{}", size::study_report(&st, &sp));

@@ -526,6 +526,28 @@ pub struct Spreads {
     pub ropt_nx: f64,
 }
 
+/// Sweep options for the study: the chosen sweep's kit, device, corner, VCB,
+/// frequency and temperature, at the chosen density.
+pub fn study_options(chosen: &SweepFile, s: &Sizing, limits: &Path, run_dir: &Path, workers: usize) -> SweepOptions {
+    SweepOptions {
+        kit: chosen.kit.clone(),
+        device: chosen.device.clone(),
+        nx: s.nx,
+        units: 1,
+        freq_hz: chosen.freq,
+        vcb_v: chosen.vcb,
+        corner: chosen.corner.clone(),
+        temp_c: Some(chosen.temp),
+        points: 1,
+        jc_min_ma_um2: s.jc_ma_um2,
+        jc_max_ma_um2: s.jc_ma_um2,
+        limits: limits.to_path_buf(),
+        run_dir: run_dir.to_path_buf(),
+        workers,
+        progress: false,
+    }
+}
+
 pub fn run_study(base: &SweepOptions, nx: u32, jc: f64, ms: &[u32], nxs: &[u32]) -> Result<Study> {
     let one = |units: u32, nx: u32| -> Result<(f64, f64)> {
         let o = SweepOptions {

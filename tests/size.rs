@@ -5,7 +5,6 @@
 use std::path::{Path, PathBuf};
 use sura::design::Design;
 use sura::size;
-use sura::sweep::SweepOptions;
 
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");
 
@@ -136,23 +135,7 @@ fn parallel_units_study_holds_its_tolerances() {
     let s = size::size(&sw, 50.0, 8.0).unwrap();
     let chosen = sw.iter().find(|f| f.nx == s.nx).unwrap();
     let dir = tempfile::tempdir().unwrap();
-    let base = SweepOptions {
-        kit: chosen.kit.clone(),
-        device: chosen.device.clone(),
-        nx: s.nx,
-        units: 1,
-        freq_hz: chosen.freq,
-        vcb_v: chosen.vcb,
-        corner: chosen.corner.clone(),
-        temp_c: Some(chosen.temp),
-        points: 1,
-        jc_min_ma_um2: s.jc_ma_um2,
-        jc_max_ma_um2: s.jc_ma_um2,
-        limits: limits(),
-        run_dir: dir.path().to_path_buf(),
-        workers: 2,
-        progress: false,
-    };
+    let base = size::study_options(chosen, &s, &limits(), dir.path(), 2);
     let st = size::run_study(&base, s.nx, s.jc_ma_um2, &[1, 2, 4, 8, 16], &[1, 2, 5, 10]).unwrap();
     let sp = size::spreads(&st).unwrap();
     println!("{}", size::study_report(&st, &sp));
