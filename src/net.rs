@@ -9,14 +9,17 @@
 //!
 //! The circuit (the plan, section 1; review F3 and F9; second review case 1):
 //! - Q1 (npn_array, m units) common-emitter from rf_in through Cin, emitters on
-//!   emit; Q2 (npn_array) common-base on vcas; RL (rsil) from vdd; Cout to rf_out.
-//! - Bias: a reference unit Qref, its collector on the bias node vb, its base
-//!   fed from vb through m x Rb of the same rppd as Q1's Rb. The base-current
-//!   drops then match, so Q1 carries m x I_C(Qref). No follower: at 1.8 V a
-//!   follower or beta helper puts Qref's collector at two VBE, 1.6 to 1.8 V,
-//!   over the 1.5 V VCE limit and out of the DAC's headroom. The base
-//!   currents of Q1 and Qref come out of the reference current, (m + 1) / beta
-//!   of it, which the trim absorbs.
+//!   emit, with an optional base-emitter MIM; Q2 (npn_array) common-base on
+//!   vcas; RL (rsil) from vdd; Cout to rf_out; optional shunt feedback (rppd and
+//!   MIM from Q2's collector to Q1's base) and rf_out termination.
+//! - Bias: a reference unit Qref of ref_nx stripes, its collector on the bias
+//!   node vb, its base fed from vb through k = m Nx / ref_nx of the same rppd
+//!   as Q1's Rb in series. The base-current drops then match, so Q1 carries
+//!   k x I_C(Qref). No follower: at 1.8 V a follower or beta helper puts
+//!   Qref's collector at two VBE, 1.6 to 1.8 V, over the 1.5 V VCE limit and
+//!   out of the DAC's headroom. The base currents of Q1 and Qref come out of
+//!   the reference current, about (m + ref_nx / Nx) / (beta ref_nx / Nx) of
+//!   it, which the trim absorbs.
 //! - Reference current into vb: Rfix from vdd, and a 4-bit DAC of unit legs
 //!   1:2:4:8, each unit an sg13_hv_pmos switch from vdd and an rppd. The
 //!   switches see vdd and t0..t3 is 1.8 V logic, so every MOS is thick-oxide
@@ -257,7 +260,7 @@ pub fn lna_core(d: &Design, n: &Net, probes: Probes) -> Result<Subckt> {
         rsil(&mut s, "XRSN", "rf_out", "snub", n.rsnub_ohm)?;
         cmim(&mut s, "XCSN", "snub", "vss", n.csnub_pf)?;
     }
-    // Bias: Q1's base from vb through Rb; Qref's base through m x Rb.
+    // Bias: Q1's base from vb through Rb; Qref's base through k = m Nx / ref_nx of them.
     rppd(&mut s, "XRB", "vb", "b1", n.rb_ohm)?;
     let qref_c = if probes.on { "qref_c" } else { "vb" };
     s.add("XQREF", &[qref_c, "bref", "vss", "vss"], "npn13G2", &[("Nx", n.ref_nx.to_string())]);
@@ -364,16 +367,14 @@ pub fn derive(d: &Design, op: UnitOp) -> Result<Net> {
     let rl_ohm = (RL_DROP_V / (m * ic_ma * 1e-3)).round();
     let rb_ohm = (50.0 / RB_NOISE_SHARE).round();
     let ib_a = ic_ma * 1e-3 / op.beta;
-    // Qref: ref_nx stripes at the array's density; the ratio is m Nx / ref_nx.
+    // Qref: ref_nx stripes at the array's density, so it carries `share` of a
+    // unit's current. vb: Qref's VBE and the drop of its base current over
+    // k = m / share Rb in series, the same as Q1's m x I_B over one Rb.
     let ref_nx = REF_NX.min(z.nx) as f64;
     let share = ref_nx / z.nx as f64;
-    let ratio = m / share;
-    // vb: Qref's VBE and the drop of its base current over ratio x Rb, the
-    // same as Q1's m x I_B over Rb.
     let vb_v = op.vbe_v + ib_a * m * rb_ohm;
     // Into vb: Qref's collector and base current and Q1's base current.
     let iref_total_a = share * ic_ma * 1e-3 + (m + share) * ib_a;
-    let _ = ratio;
     let ilsb_a = LSB_SHARE * iref_total_a;
     let rfix_ohm = ((VDD_V - vb_v) / (iref_total_a - CODE_NOMINAL as f64 * ilsb_a)).round();
     let rleg_ohm = ((VDD_V - vb_v) / ilsb_a).round();

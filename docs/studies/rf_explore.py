@@ -9,8 +9,8 @@ Prints one line a variant. Run from the project root, after `make build`:
     python3 docs/studies/rf_explore.py 'cbe_pf=1.0,lb_nh=6' 'cbe_pf=1.5,lb_nh=5'
     python3 docs/studies/rf_explore.py --search 200 1      (200 random variants, seed 1; the best 10)
 
-A variant sets [net] keys (cbe_pf, lb_nh, rl_ohm, ...) and, with a size. prefix,
-[size] keys (size.le_wires, size.le_length_mm). Nothing in the tree changes.
+A variant sets [net] keys (cbe_pf, lb_nh, rl_ohm, le_length_mm, ...) and, with a
+size. prefix, [size] keys. Nothing in the tree changes.
 """
 import concurrent.futures as cf
 import os
