@@ -235,7 +235,7 @@ fn npn_op_whatever_pdk_the_parent_has() {
 fn signoff_corners_run_in_ngspice() {
     let cs = corners(&limits()).unwrap();
     let names: Vec<&str> = cs.iter().map(|c| c.name.as_str()).collect();
-    assert_eq!(names, ["typ", "fast", "slow"]);
+    assert_eq!(names, ["typ", "fast", "slow", "cold_slow", "hot_fast", "hot_mixed", "cold_mixed"]);
     let sections: Vec<[&str; 4]> = cs
         .iter()
         .map(|c| {
@@ -252,11 +252,15 @@ fn signoff_corners_run_in_ngspice() {
         [
             ["tt", "typ", "typ", "typ"],
             ["ff", "bcs", "bcs", "bcs"],
-            ["ss", "wcs", "wcs", "wcs"]
+            ["ss", "wcs", "wcs", "wcs"],
+            ["ss", "wcs", "wcs", "wcs"],
+            ["ff", "bcs", "bcs", "bcs"],
+            ["ff", "bcs", "wcs", "wcs"],
+            ["ss", "wcs", "bcs", "bcs"]
         ]
     );
     let temps: Vec<f64> = cs.iter().map(|c| c.temp_c).collect();
-    assert_eq!(temps, [27.0, -40.0, 85.0]);
+    assert_eq!(temps, [27.0, -40.0, 85.0, -40.0, 85.0, 85.0, -40.0]);
     assert!(cs.iter().all(|c| c.vdd == 1.8));
     assert!(cs[2].lib_lines().contains(".lib cornerMOSlv.lib mos_ss\n"));
     assert!(cs[2].lib_lines().ends_with(".temp 85\n"));

@@ -56,6 +56,17 @@ Then, in lna.toml [net] (values set by hand from the studies below, all through 
 
 Every binding row is met on the schematic at all three corners. The issue's design margins: S11 <= -12 dB at fast and slow is met, by 0.8 and 0.5 dB. mu >= 1.1 is not met (below). The dc bench at the same code (`signoff sim ... dc`): idd 6.55, 7.29 and 5.50 mA; VCE from 0.442 V (Q2, slow) to 0.854 V (docs/net.md has the dc and dac benches).
 
+The specification's four crossing corners, from the same benches at the same code (`signoff sim signoff/lna.toml sp --schematic` and `... stab --schematic`, each run at all seven corners), hold every RF row:
+
+| corner | NF dB | S11 dB | S21 dB | K | mu |
+|---|---|---|---|---|---|
+| cold_slow | 0.80 | -17.05 | 17.65 | 1.136 | 1.042 |
+| hot_fast | 1.15 | -14.52 | 17.52 | 1.168 | 1.043 |
+| hot_mixed | 1.12 | -14.04 | 17.35 | 1.179 | 1.040 |
+| cold_mixed | 0.83 | -14.96 | 17.67 | 1.127 | 1.047 |
+
+Their dc figures are in docs/net.md, where Q2's VCE misses the 0.4 V row at hot_fast and hot_mixed.
+
 These are at the nominal code 8. The rows hold at trimmed bias, and the sp bench does not yet run the trim search; that stays open (signoff/pending, bench:sp).
 
 ## mu >= 1.1: not met

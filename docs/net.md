@@ -38,29 +38,37 @@ Every MOS sees vdd or t0..t3, which are 1.8 V logic. The SG13G2 Process Specific
 | unit leg | (1.8 V - vb) / LSB | 163.7 kohm |
 | damping R | sqrt(1.5 nH / C), the supply wires' L | 12.2, 12.2, 17.3 ohm |
 
-The design of docs/design.md then set RL 120 ohm (from the derived 63 ohm, 0.40 V of headroom), vcas 1.298 V with its divider so that Q1 and Q2 keep equal VCE, C_BE, the feedback, the rf_out termination, Cout, LB and the emitter wires. `sura net` keeps every value that [net] holds.
+The design of docs/design.md then set RL 120 ohm (from the derived 63 ohm, 0.40 V of headroom), vcas 1.298 V with its divider so that Q1 and Q2 keep equal VCE, C_BE, the feedback, the rf_out termination, Cout, LB and the emitter wires. `sura net` keeps every value that [net] holds. [net] also records the [size] it was derived for (from_nx, from_m, from_ic_unit_ma), and `sura net` fails when [size] has moved since, because RL, Rb, I_ref and the mirror chain follow m, Nx and the unit current.
 
 Resistor lengths come from the kit's card with a factor read off ngspice at typ (src/net.rs, tested by hand: 5218 ohm for an rppd of 0.5 x 10 um). MIM sides from 1.503 fF/um^2 (3.758 pF for 50 x 50 um at typ).
 
-## dc and dac at three corners
+## dc and dac at seven corners
 
-`signoff sim signoff/lna.toml dc --corner C --schematic`, nominal code 8:
+`signoff sim signoff/lna.toml dc --schematic`, nominal code 8, every corner of the specification:
 
 | corner | idd mA | VCE Q1 V | VCE Q2 V | VCE Qref V |
 |---|---|---|---|---|
 | typ | 6.546 | 0.489 | 0.555 | 0.820 |
 | fast | 7.291 | 0.445 | 0.778 | 0.854 |
 | slow | 5.495 | 0.508 | 0.442 | 0.816 |
+| cold_slow | 5.630 | 0.423 | 0.789 | 0.884 |
+| hot_fast | 7.796 | 0.555 | 0.328 | 0.750 |
+| hot_mixed | 6.441 | 0.563 | 0.235 | 0.744 |
+| cold_mixed | 6.822 | 0.418 | 0.844 | 0.888 |
 
-All within idd <= 8 mA and 0.4 V <= VCE <= 1.5 V; the least margin is 0.042 V, Q2 at slow, where RL's 120 ohm takes the headroom that S21 needed. At typ, 30 mismatch samples gave idd from 6.04 to 7.27 mA (sigma 0.27 mA): one reference unit mirrors 45, and the trim, per sample, is there for that.
+At typ, fast and slow every figure lies within idd <= 8 mA and 0.4 V <= VCE <= 1.5 V, and the least margin is 0.042 V, Q2 at slow, where RL's 120 ohm takes the headroom that S21 needed. The crossing corners break the VCE row. With fast HBTs at 85 C, Q2's VCE falls to 0.328 V (hot_fast) and 0.235 V (hot_mixed, where the slow resistors also raise RL's drop), because Q2's VBE falls while the RL drop holds or grows. With slow HBTs at -40 C, Q1 keeps only 23 mV (cold_slow) and 18 mV (cold_mixed) above the row. The headroom is design work for a later issue and stays open in signoff/pending (lna:spec:vce_min*). At typ, 30 mismatch samples gave idd from 6.04 to 7.27 mA (sigma 0.27 mA): one reference unit mirrors 45, and the trim, per sample, is there for that.
 
-`signoff sim signoff/lna.toml dac --corner C --schematic`, all 16 codes:
+`signoff sim signoff/lna.toml dac --schematic`, all 16 codes:
 
 | corner | idd at code 0, mA | idd at code 15, mA | monotonic | DNL max, LSB |
 |---|---|---|---|---|
 | typ | 4.606 | 8.188 | 1 | 0.032 |
 | fast | 5.084 | 9.188 | 1 | 0.018 |
 | slow | 3.932 | 6.782 | 1 | 0.059 |
+| cold_slow | 3.953 | 7.056 | 1 | 0.028 |
+| hot_fast | 5.480 | 9.760 | 1 | 0.030 |
+| hot_mixed | 4.525 | 8.059 | 1 | 0.040 |
+| cold_mixed | 4.792 | 8.546 | 1 | 0.029 |
 
 In 30 mismatch samples at typ the DAC was monotonic in every one, with DNL from 0.022 to 0.042 LSB. Codes whose idd passes 8 mA (the top codes at typ and fast) will not be eligible to `trim`; no code was chosen here, since `trim` is not built.
 
