@@ -112,9 +112,35 @@ pub struct Net {
     pub le_wires: u32,
     pub le_length_mm: f64,
     pub le_pitch_um: f64,
+    /// The [size] these values were derived for.
+    pub from_nx: u32,
+    pub from_m: u32,
+    pub from_ic_unit_ma: f64,
 }
 
 impl Net {
+    /// Fails when [size] has moved since [net] was derived: RL, Rb, I_ref and
+    /// the mirror chain follow m, Nx and the unit current.
+    pub fn check_size(&self, s: &Size) -> Result<()> {
+        let ic = s.ic_unit_ma.unwrap_or(f64::NAN);
+        let same_ic = (ic - self.from_ic_unit_ma).abs() <= 1e-9 * self.from_ic_unit_ma.abs();
+        if self.from_nx == s.nx && self.from_m == s.m && same_ic {
+            return Ok(());
+        }
+        let now = match s.ic_unit_ma {
+            Some(ic) => format!("nx = {}, m = {}, ic_unit_ma = {ic}", s.nx, s.m),
+            None => format!("nx = {}, m = {} and no ic_unit_ma", s.nx, s.m),
+        };
+        bail!(
+            "[net] was derived for [size] nx = {}, m = {}, ic_unit_ma = {}, but [size] now holds {now}. \
+             Delete [net] so that `sura net` derives it for this size, or set from_nx, from_m and \
+             from_ic_unit_ma to [size]'s values to keep [net] as it is",
+            self.from_nx,
+            self.from_m,
+            self.from_ic_unit_ma
+        )
+    }
+
     pub fn validate(&self) -> Result<()> {
         let pos = [
             ("rl_ohm", self.rl_ohm),

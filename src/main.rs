@@ -1,7 +1,10 @@
 use clap::{Parser, Subcommand};
-use std::path::PathBuf;
+use std::io::{ErrorKind, Write};
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
+use std::sync::atomic::{AtomicBool, Ordering};
 use sura::design::Design;
+use sura::files;
 use sura::net;
 use sura::size;
 use sura::sweep::{self, SweepOptions};
@@ -18,6 +21,7 @@ struct Cli {
 #[derive(Subcommand)]
 enum Cmd {
     /// Noise parameters over collector current density; the bias of least noise measure.
+    #[command(allow_negative_numbers = true)]
     Sweep {
         #[arg(long, default_value = "ihp-sg13g2")]
         kit: String,
@@ -56,6 +60,7 @@ enum Cmd {
         out: PathBuf,
     },
     /// Emitter stripes Nx and unit count m from sweep.toml.
+    #[command(allow_negative_numbers = true)]
     Size {
         /// Source resistance to match Ropt to, ohm.
         #[arg(long)]
@@ -124,54 +129,116 @@ fn not_built(name: &str) -> ExitCode {
     ExitCode::from(2)
 }
 
+/// Prints to stdout. A reader that has gone away (`sura size | head -1`) ends
+/// the printing, not the run; any other write error fails it.
+fn say(text: &str) -> anyhow::Result<()> {
+    static GONE: AtomicBool = AtomicBool::new(false);
+    if GONE.load(Ordering::Relaxed) {
+        return Ok(());
+    }
+    let mut out = std::io::stdout().lock();
+    match out.write_all(text.as_bytes()).and_then(|_| out.flush()) {
+        Ok(()) => Ok(()),
+        Err(e) if e.kind() == ErrorKind::BrokenPipe => {
+            GONE.store(true, Ordering::Relaxed);
+            Ok(())
+        }
+        Err(e) => Err(anyhow::anyhow!("cannot write to stdout: {e}")),
+    }
+}
+
+fn workers_or_cores(workers: Option<usize>) -> usize {
+    workers.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()))
+}
+
+fn tile(design: PathBuf, out: PathBuf, leaf_script: PathBuf) -> anyhow::Result<()> {
+    let d = Design::load(&design)?;
+    let r = tile::run(&d, &TileOptions { out_dir: out, leaf_script })?;
+    let s = &r.array.straps;
+    let um = |v: i64| v as f64 / 1e3;
+    say(&format!(
+        "npn_array: {} units, {} dummies, {:.2} x {:.2} um\n\
+         emitter stack a unit: Via2 {}, Via3 {}, Via4 {}, TopVia1 {} cuts\n\
+         base straps: Metal2 rails {:.2} x {:.2} um, {} Metal3 spines {:.2} x {:.2} um, Metal3 bar {:.2} x {:.2} um\n\
+         wrote {} and {}\n\
+         time: leaf {:.2} s, tiling {:.3} s\n",
+        r.units,
+        r.dummies,
+        r.width_um,
+        r.height_um,
+        s.emitter_cuts_per_unit[0],
+        s.emitter_cuts_per_unit[1],
+        s.emitter_cuts_per_unit[2],
+        s.emitter_cuts_per_unit[3],
+        um(s.base_rail.0),
+        um(s.base_rail.1),
+        s.spines,
+        um(s.base_spine.0),
+        um(s.base_spine.1),
+        um(s.base_bar.0),
+        um(s.base_bar.1),
+        r.gds.display(),
+        r.lef.display(),
+        r.leaf_s,
+        r.tiling_s
+    ))
+}
+
+fn sweep(o: &SweepOptions, out: &Path) -> anyhow::Result<()> {
+    let t = std::time::Instant::now();
+    sweep::check_out(out)?;
+    let r = sweep::run(o)?;
+    sweep::write(out, &r.file)?;
+    say(&sweep::table(&r.file))?;
+    say(&format!("wrote {}\ntime: {:.1} s with {} workers\n", out.display(), t.elapsed().as_secs_f64(), o.workers))
+}
+
+struct SizeArgs {
+    rsopt: f64,
+    out: PathBuf,
+    sweeps: Vec<PathBuf>,
+    limits: PathBuf,
+    run_dir: PathBuf,
+    workers: Option<usize>,
+    no_study: bool,
+    jc: Option<f64>,
+}
+
+fn size(a: SizeArgs) -> anyhow::Result<()> {
+    Design::load(&a.out)?;
+    files::check_writable(&a.out)?;
+    let sw = size::load_sweeps(&a.sweeps)?;
+    let idd = size::idd_limit_ma(&a.limits)?;
+    let s = size::size_at(&sw, a.rsopt, idd, a.jc)?;
+    say(&size::report(&s))?;
+    if !a.no_study {
+        let chosen = sw.iter().find(|f| f.nx == s.nx).expect("size picks the Nx of one of its sweeps");
+        let base = size::study_options(chosen, &s, &a.limits, &a.run_dir, workers_or_cores(a.workers));
+        let st = size::run_study(&base, s.nx, s.jc_ma_um2, &[1, 2, 4, 8, 16], &[1, 2, 5, 10])?;
+        let sp = size::spreads(&st)?;
+        say(&size::study_report(&st, &sp))?;
+        size::check_spreads(&sp)?;
+    }
+    size::write_size(&a.out, &s)?;
+    say(&format!("wrote [size] of {}\n", a.out.display()))
+}
+
+fn net(design: PathBuf, limits: PathBuf, root: PathBuf, run_dir: PathBuf) -> anyhow::Result<()> {
+    let w = net::run(&net::NetOptions { design: design.clone(), root, limits, run_dir })?;
+    if w.derived {
+        say(&format!("derived [net] and wrote it into {}\n", design.display()))?;
+    }
+    for f in &w.files {
+        say(&format!("wrote {}\n", f.display()))?;
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
-    match cli.cmd {
-        Cmd::Tile { design, out, leaf_script } => {
-            let res = Design::load(&design).and_then(|d| tile::run(&d, &TileOptions { out_dir: out, leaf_script }));
-            match res {
-                Ok(r) => {
-                    println!(
-                        "npn_array: {} units, {} dummies, {:.2} x {:.2} um",
-                        r.units, r.dummies, r.width_um, r.height_um
-                    );
-                    let s = &r.array.straps;
-                    let um = |v: i64| v as f64 / 1e3;
-                    println!(
-                        "emitter stack a unit: Via2 {}, Via3 {}, Via4 {}, TopVia1 {} cuts",
-                        s.emitter_cuts_per_unit[0], s.emitter_cuts_per_unit[1], s.emitter_cuts_per_unit[2], s.emitter_cuts_per_unit[3]
-                    );
-                    println!(
-                        "base straps: Metal2 rails {:.2} x {:.2} um, {} Metal3 spines {:.2} x {:.2} um, Metal3 bar {:.2} x {:.2} um",
-                        um(s.base_rail.0), um(s.base_rail.1), s.spines, um(s.base_spine.0), um(s.base_spine.1),
-                        um(s.base_bar.0), um(s.base_bar.1)
-                    );
-                    println!("wrote {} and {}", r.gds.display(), r.lef.display());
-                    println!("time: leaf {:.2} s, tiling {:.3} s", r.leaf_s, r.tiling_s);
-                    ExitCode::SUCCESS
-                }
-                Err(e) => {
-                    eprintln!("sura tile: {e:#}");
-                    ExitCode::FAILURE
-                }
-            }
-        }
-        Cmd::Sweep {
-            kit,
-            device,
-            freq,
-            vcb,
-            nx,
-            corner,
-            temp,
-            points,
-            jc_min,
-            jc_max,
-            limits,
-            run_dir,
-            workers,
-            out,
-        } => {
+    let (name, res) = match cli.cmd {
+        Cmd::Tile { design, out, leaf_script } => ("tile", tile(design, out, leaf_script)),
+        Cmd::Sweep { kit, device, freq, vcb, nx, corner, temp, points, jc_min, jc_max, limits, run_dir, workers, out } => {
             let o = SweepOptions {
                 kit,
                 device,
@@ -186,68 +253,23 @@ fn main() -> ExitCode {
                 jc_max_ma_um2: jc_max,
                 limits,
                 run_dir,
-                workers: workers.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get())),
+                workers: workers_or_cores(workers),
                 progress: true,
             };
-            let t = std::time::Instant::now();
-            match sweep::run(&o).and_then(|r| sweep::write(&out, &r.file).map(|_| r)) {
-                Ok(r) => {
-                    print!("{}", sweep::table(&r.file));
-                    println!("wrote {}", out.display());
-                    println!("time: {:.1} s with {} workers", t.elapsed().as_secs_f64(), o.workers);
-                    ExitCode::SUCCESS
-                }
-                Err(e) => {
-                    eprintln!("sura sweep: {e:#}");
-                    ExitCode::FAILURE
-                }
-            }
+            ("sweep", sweep(&o, &out))
         }
         Cmd::Size { rsopt, out, sweeps, limits, run_dir, workers, no_study, jc } => {
-            let res = (|| -> anyhow::Result<()> {
-                let sw = size::load_sweeps(&sweeps)?;
-                let idd = size::idd_limit_ma(&limits)?;
-                let s = size::size_at(&sw, rsopt, idd, jc)?;
-                print!("{}", size::report(&s));
-                if !no_study {
-                    let chosen = sw.iter().find(|f| f.nx == s.nx).unwrap();
-                    let w = workers.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
-                    let base = size::study_options(chosen, &s, &limits, &run_dir, w);
-                    let st = size::run_study(&base, s.nx, s.jc_ma_um2, &[1, 2, 4, 8, 16], &[1, 2, 5, 10])?;
-                    let sp = size::spreads(&st)?;
-                    print!("{}", size::study_report(&st, &sp));
-                    size::check_spreads(&sp)?;
-                }
-                size::write_size(&out, &s)?;
-                println!("wrote [size] of {}", out.display());
-                Ok(())
-            })();
-            match res {
-                Ok(()) => ExitCode::SUCCESS,
-                Err(e) => {
-                    eprintln!("sura size: {e:#}");
-                    ExitCode::FAILURE
-                }
-            }
+            ("size", size(SizeArgs { rsopt, out, sweeps, limits, run_dir, workers, no_study, jc }))
         }
-        Cmd::Net { design, limits, root, run_dir } => {
-            match net::run(&net::NetOptions { design: design.clone(), root, limits, run_dir }) {
-                Ok(w) => {
-                    if w.derived {
-                        println!("derived [net] and wrote it into {}", design.display());
-                    }
-                    for f in &w.files {
-                        println!("wrote {}", f.display());
-                    }
-                    ExitCode::SUCCESS
-                }
-                Err(e) => {
-                    eprintln!("sura net: {e:#}");
-                    ExitCode::FAILURE
-                }
-            }
+        Cmd::Net { design, limits, root, run_dir } => ("net", net(design, limits, root, run_dir)),
+        Cmd::Trim { .. } => return not_built("trim"),
+        Cmd::Check { .. } => return not_built("check"),
+    };
+    match res {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("sura {name}: {e:#}");
+            ExitCode::FAILURE
         }
-        Cmd::Trim { .. } => not_built("trim"),
-        Cmd::Check { .. } => not_built("check"),
     }
 }

@@ -31,6 +31,7 @@
 //!   quiet ground (not named gnd: ngspice takes a node named gnd for ground).
 
 use crate::design::{Design, Net};
+use crate::files;
 use crate::kit::Kit;
 use crate::spice;
 use anyhow::{anyhow, bail, Context, Result};
@@ -418,27 +419,27 @@ pub fn derive(d: &Design, op: UnitOp) -> Result<Net> {
         le_length_mm: z.le_length_mm.ok_or_else(|| anyhow!("lna.toml [size] has no le_length_mm"))?,
         le_pitch_um: z.le_pitch_um.ok_or_else(|| anyhow!("lna.toml [size] has no le_pitch_um"))?,
         lb_nh: z.lb_nh.ok_or_else(|| anyhow!("lna.toml [size] has no lb_nh: run `sura size` first"))?,
+        from_nx: z.nx,
+        from_m: z.m,
+        from_ic_unit_ma: ic_ma,
     };
     n.validate()?;
     Ok(n)
 }
 
-/// Writes [net] of the design record and nothing else.
-pub fn write_net(design: &Path, n: &Net) -> Result<()> {
+/// The design record with [net] set to `n` and nothing else changed.
+pub fn record_with_net(design: &Path, n: &Net) -> Result<String> {
     let text = std::fs::read_to_string(design).with_context(|| format!("cannot read {}", design.display()))?;
     let mut doc: toml_edit::DocumentMut = text.parse().with_context(|| format!("{} does not parse", design.display()))?;
     let net_doc: toml_edit::DocumentMut = toml::to_string(n)?.parse()?;
     let mut t = net_doc.as_table().clone();
     t.decor_mut().set_prefix(
-        "\n# Written by `sura net` (src/net.rs) where lna.toml had no [net]: the values it\n# derived from [size] and one simulated unit. Edit a value and `sura net` keeps it.\n",
+        "\n# Written by `sura net` (src/net.rs) where lna.toml had no [net]: the values it\n# derived from [size] and one simulated unit. Edit a value and `sura net` keeps it.\n# from_nx, from_m and from_ic_unit_ma name the [size] it was derived for.\n",
     );
     doc["net"] = toml_edit::Item::Table(t);
     let out = doc.to_string();
     Design::parse(&out).context("the written record does not read back")?;
-    let part = design.with_extension("part");
-    std::fs::write(&part, &out)?;
-    std::fs::rename(&part, design)?;
-    Ok(())
+    Ok(out)
 }
 
 // ---------------------------------------------------------------- benches
@@ -516,6 +517,12 @@ fn bits_of(code: u32) -> String {
     format!(".param b0 = {} b1 = {} b2 = {} b3 = {}\n", code & 1, (code >> 1) & 1, (code >> 2) & 1, (code >> 3) & 1)
 }
 
+/// The code in force, read as logic levels at the chip's trim pins after an
+/// op, so a run that sets b0..b3 (or a corner's params) prints its own code.
+/// One expression: a vector made before an alterparam and reset is not seen
+/// in the next op's plot.
+pub const TRIM_CODE_FIGURE: &str = "let trim_code = (v(t0) gt v(vdd_b) / 2) + 2 * (v(t1) gt v(vdd_b) / 2) + 4 * (v(t2) gt v(vdd_b) / 2) + 8 * (v(t3) gt v(vdd_b) / 2)\n";
+
 /// dc: supply current and the VCE of every active HBT at the nominal code.
 pub fn dc_bench(d: &Design, n: &Net) -> Result<String> {
     let mut s = bench_head(d, n, "dc bench of lna_core", "idd over every branch; VCE of Q1, Q2 and Qref; the trim code.", false)?;
@@ -535,12 +542,10 @@ let vce_q2_v = vce[1]
 let vce_ref_v = vce[2]
 let vce_max_v = vecmax(vce)
 let vce_min_v = vecmin(vce)
-let trim_code = {code}
-print idd_ma vce_max_v vce_min_v trim_code vce_q1_v vce_q2_v vce_ref_v
+{TRIM_CODE_FIGURE}print idd_ma vce_max_v vce_min_v trim_code vce_q1_v vce_q2_v vce_ref_v
 .endc
 .end
-",
-        code = n.code_nominal
+"
     );
     Ok(s)
 }
@@ -638,8 +643,7 @@ pub fn sp_bench(d: &Design, n: &Net) -> Result<String> {
     s += "* The circuit temperature, for the NF reference.\nbtemp tnode 0 v = temper\nrtemp tnode 0 1g\n";
     let _ = write!(
         s,
-        ".control\nop\nlet tk = v(tnode) + 273.15\nset tkel = $&tk\nsp lin 41 1.2e9 1.6e9 1\n{SP_FIGURES}let trim_code = {}\nprint trim_code\n.endc\n.end\n",
-        n.code_nominal
+        ".control\nop\nlet tk = v(tnode) + 273.15\nset tkel = $&tk\n{TRIM_CODE_FIGURE}print trim_code\nsp lin 41 1.2e9 1.6e9 1\n{SP_FIGURES}.endc\n.end\n"
     );
     Ok(s)
 }
@@ -719,42 +723,65 @@ pub fn header(cmd: &str) -> String {
 
 pub fn run(o: &NetOptions) -> Result<Written> {
     let d = Design::load(&o.design)?;
+    let kit = Kit::open(&d.kit)?;
+    if d.assumptions.is_none() {
+        bail!("{} has no [assumptions]: the benches need the off-chip models", o.design.display());
+    }
+    if let Some(n) = &d.net {
+        n.check_size(&d.size).with_context(|| format!("in {}", o.design.display()))?;
+    }
+    let corners = spice::corners(&o.limits)?;
+    let typ = corners.iter().find(|c| c.name == "typ").ok_or_else(|| anyhow!("no corner typ in {}", o.limits.display()))?;
+
+    // Every output checked before the first simulation
+    let cells = o.root.join("cells");
+    let benches = o.root.join("benches");
+    let paths = [
+        cells.join("lna_core.spice"),
+        cells.join("npn_array.spice"),
+        benches.join("dc.sp"),
+        benches.join("dac.sp"),
+        benches.join("sp.sp"),
+        benches.join("stab.sp"),
+        o.root.join("build/net/lna_tb.spice"),
+    ];
+    for p in &paths {
+        files::check_creatable(p)?;
+    }
+    if d.net.is_none() {
+        files::check_writable(&o.design)?;
+    }
+
     let (n, derived) = match &d.net {
         Some(n) => (n.clone(), false),
         None => {
-            let kit = Kit::open(&d.kit)?;
+            let _lock = files::claim_run_folder(&o.run_dir, "net")?;
             let ic = d.size.ic_unit_ma.ok_or_else(|| anyhow!("lna.toml [size] has no ic_unit_ma: run `sura size` first"))?;
             let op = unit_op(&kit, &o.limits, d.size.nx, ic, &o.run_dir)?;
-            let n = derive(&d, op)?;
-            write_net(&o.design, &n)?;
-            (n, true)
+            (derive(&d, op)?, true)
         }
     };
+
+    // Every text before the first write
     let core = lna_core(&d, &n, Probes::default())?;
     let arr = npn_array(&d);
     arr.check()?;
     let core_text = format!("{}{}", header("sura net lna.toml"), core.spice());
     let arr_text = format!("{}{}", header("sura net lna.toml"), arr.spice());
-    let files = [
-        (o.root.join("cells/lna_core.spice"), core_text.clone()),
-        (o.root.join("cells/npn_array.spice"), arr_text.clone()),
-        (o.root.join("benches/dc.sp"), dc_bench(&d, &n)?),
-        (o.root.join("benches/dac.sp"), dac_bench(&d, &n)?),
-        (o.root.join("benches/sp.sp"), sp_bench(&d, &n)?),
-        (o.root.join("benches/stab.sp"), stab_bench(&d, &n)?),
-    ];
-    let corners = spice::corners(&o.limits)?;
-    let typ = corners.iter().find(|c| c.name == "typ").ok_or_else(|| anyhow!("no corner typ"))?;
     let tb = testbench(&d, &n, &typ.lib_lines(), &format!("{arr_text}{core_text}"))?;
+    let texts = [core_text, arr_text, dc_bench(&d, &n)?, dac_bench(&d, &n)?, sp_bench(&d, &n)?, stab_bench(&d, &n)?, tb];
+    let record = if derived { Some(record_with_net(&o.design, &n)?) } else { None };
+
     let mut written = vec![];
-    for (path, text) in files.iter().cloned().chain([(o.root.join("build/net/lna_tb.spice"), tb)]) {
+    for (path, text) in paths.iter().zip(&texts) {
         if let Some(dir) = path.parent() {
-            std::fs::create_dir_all(dir)?;
+            files::make_folder(dir)?;
         }
-        let part = path.with_extension("part");
-        std::fs::write(&part, &text).with_context(|| format!("cannot write {}", part.display()))?;
-        std::fs::rename(&part, &path)?;
-        written.push(path);
+        files::write_whole(path, text.as_bytes())?;
+        written.push(path.clone());
+    }
+    if let Some(text) = record {
+        files::write_whole(&o.design, text.as_bytes())?;
     }
     Ok(Written { files: written, derived })
 }

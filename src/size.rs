@@ -501,10 +501,7 @@ pub fn write_size(design: &Path, s: &Sizing) -> Result<()> {
     let out = doc.to_string();
     // The record must still read as a design.
     crate::design::Design::parse(&out).context("the written record does not read back")?;
-    let part = design.with_extension("part");
-    std::fs::write(&part, &out).with_context(|| format!("cannot write {}", part.display()))?;
-    std::fs::rename(&part, design).with_context(|| format!("cannot write {}", design.display()))?;
-    Ok(())
+    crate::files::write_whole(design, out.as_bytes())
 }
 
 /// The parallel-units study: m separate instances of one Nx at one density,
@@ -549,6 +546,7 @@ pub fn study_options(chosen: &SweepFile, s: &Sizing, limits: &Path, run_dir: &Pa
 }
 
 pub fn run_study(base: &SweepOptions, nx: u32, jc: f64, ms: &[u32], nxs: &[u32]) -> Result<Study> {
+    let _lock = crate::files::claim_run_folder(&base.run_dir, "size")?;
     let one = |units: u32, nx: u32| -> Result<(f64, f64)> {
         let o = SweepOptions {
             units,

@@ -427,6 +427,7 @@ pub fn run(kit: &Kit, folder: &Path, deck: &str, seed: u64) -> Result<Values> {
         .env("OMP_NUM_THREADS", "1")
         .stdin(Stdio::null());
     kit.env(&mut cmd);
+    crate::files::dies_with_parent(&mut cmd);
     let out = cmd
         .output()
         .context("ngspice did not start; it must be on PATH")?;

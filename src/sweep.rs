@@ -17,6 +17,7 @@
 //! collector at VCB. Chokes and blocks are ideal 1 H and 1 F: this is a bench,
 //! not a block.
 
+use crate::files;
 use crate::kit::Kit;
 use crate::noise::{self, NoiseParams};
 use crate::spice::{self, Corner, Values};
@@ -349,6 +350,7 @@ pub fn run_at(o: &SweepOptions, grid: &[f64]) -> Result<Sweep> {
         .ok_or_else(|| anyhow!("corner {:?} is not in {}", o.corner, o.limits.display()))?
         .clone();
     let temp_c = o.temp_c.unwrap_or(corner.temp_c);
+    let _lock = files::claim_run_folder(&o.run_dir, "sweep")?;
     // IE sets the bias; jc is reported from the measured IC.
     let ie: Vec<f64> = grid.iter().map(|j| j * o.area_um2() * 1e-3).collect();
 
@@ -456,14 +458,27 @@ pub fn table(f: &SweepFile) -> String {
     s
 }
 
+/// Fails unless `out` can take a sweep: a new file, or an earlier sweep that
+/// is replaced. A design record or any other file is left alone.
+pub fn check_out(out: &Path) -> Result<()> {
+    if out.is_file() {
+        let text = std::fs::read_to_string(out).with_context(|| format!("cannot read {}", out.display()))?;
+        if toml::from_str::<SweepFile>(&text).is_err() {
+            let table = toml::from_str::<toml::Table>(&text).unwrap_or_default();
+            if ["size", "layout", "net", "assumptions"].iter().any(|k| table.contains_key(*k)) {
+                bail!("--out {} holds a design record, not a sweep: name another --out", out.display());
+            }
+            bail!("--out {} exists and is no sweep file: sura sweep replaces only an earlier sweep", out.display());
+        }
+    }
+    files::check_writable(out)
+}
+
 pub fn write(path: &Path, f: &SweepFile) -> Result<()> {
     let text = format!(
         "# Written by `sura sweep` (src/sweep.rs). Noise parameters of one {} unit;\n# F referred to 290 K.\n{}",
         f.device,
         toml::to_string(f)?
     );
-    let part = path.with_extension("part");
-    std::fs::write(&part, text).with_context(|| format!("cannot write {}", part.display()))?;
-    std::fs::rename(&part, path).with_context(|| format!("cannot write {}", path.display()))?;
-    Ok(())
+    files::write_whole(path, text.as_bytes())
 }

@@ -235,3 +235,34 @@ fn dac_figures_against_hand_calculations() {
     b.reverse();
     assert!((dac_figures(&table(&a)).1 - dac_figures(&table(&b)).1).abs() < 1e-12);
 }
+
+/// A committed bench as a whole deck at typ, run at `code` in place of the
+/// code that lna.toml gives.
+fn bench_at_code(bench: &str, code: u32) -> spice::Values {
+    let text = std::fs::read_to_string(Path::new(ROOT).join(format!("benches/{bench}.sp"))).unwrap();
+    let bits = format!(".param b0 = {} b1 = {} b2 = {} b3 = {}", code & 1, (code >> 1) & 1, (code >> 2) & 1, (code >> 3) & 1);
+    let line = text.lines().find(|l| l.starts_with(".param b0 = ")).expect("the bench sets its code").to_string();
+    let body = text.split_once('\n').unwrap().1.replace(&line, &bits);
+    let typ = spice::corners(&limits()).unwrap().into_iter().find(|c| c.name == "typ").unwrap();
+    let cells = ["cells/npn_array.spice", "cells/lna_core.spice"]
+        .iter()
+        .map(|f| std::fs::read_to_string(Path::new(ROOT).join(f)).unwrap())
+        .collect::<String>();
+    let deck = format!("* {bench} at code {code}\n{}.param vdd={}\n{cells}{body}", typ.lib_lines(), typ.vdd);
+    let kit = Kit::open("ihp-sg13g2").unwrap();
+    let dir = tempfile::tempdir().unwrap();
+    spice::run(&kit, &dir.path().join(bench), &deck, 1).unwrap()
+}
+
+/// trim_inside is judged on the code the bench prints: that must be the code
+/// the run set, not lna.toml's nominal code.
+#[test]
+fn the_benches_print_the_code_in_force() {
+    let nominal = design().net.unwrap().code_nominal;
+    for (bench, code) in [("dc", 5), ("dc", 10), ("sp", 3)] {
+        assert_ne!(code, nominal);
+        let v = bench_at_code(bench, code);
+        assert_eq!(v.get("trim_code").unwrap(), code as f64, "{bench} at code {code}");
+    }
+    assert_eq!(bench_at_code("dc", nominal).get("trim_code").unwrap(), nominal as f64);
+}

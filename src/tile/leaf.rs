@@ -55,6 +55,13 @@ impl Leaf {
         Leaf::from_cell(cell).with_context(|| format!("in leaf {}", path.display()))
     }
 
+    /// The leaf from GDS bytes, as the leaf script wrote them.
+    pub fn from_bytes(bytes: Vec<u8>) -> Result<Leaf> {
+        let lib = GdsLibrary::from_bytes(bytes).map_err(|e| anyhow!("the leaf is no readable GDS: {e:?}"))?;
+        let cell = lib.structs.iter().find(|s| s.name == LEAF_CELL).cloned().ok_or_else(|| anyhow!("the leaf has no cell {LEAF_CELL}"))?;
+        Leaf::from_cell(cell)
+    }
+
     pub fn from_cell(cell: GdsStruct) -> Result<Leaf> {
         let mut shapes: Vec<(Layer, Rect, usize)> = vec![];
         let mut texts: Vec<(String, i64, i64)> = vec![];

@@ -1,6 +1,4 @@
 //! `sura tile`: the leaf from the kit's PCell, the array in Rust, GDS and LEF.
-//! Outputs are written to a temporary name and renamed, so a failed run leaves
-//! no half-written GDS or LEF.
 
 pub mod array;
 pub mod geom;
@@ -8,6 +6,7 @@ pub mod leaf;
 pub mod lef;
 
 use crate::design::Design;
+use crate::files;
 use crate::kit::Kit;
 use anyhow::{anyhow, bail, Context, Result};
 use array::{Array, Role};
@@ -15,7 +14,7 @@ use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructR
 use geom::*;
 use leaf::{Leaf, LEAF_CELL};
 use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::process::{Command, Stdio};
 use std::time::Instant;
 
 pub const TOP_CELL: &str = "npn_array";
@@ -57,21 +56,27 @@ pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
     let gds_dir = opts.out_dir.join("gds");
     let lef_dir = opts.out_dir.join("lef");
     let leaf_gds = gds_dir.join(format!("{LEAF_CELL}.gds"));
+    let gds = gds_dir.join(format!("{TOP_CELL}.gds"));
+    let lef_path = lef_dir.join(format!("{TOP_CELL}.lef"));
+    for p in [&leaf_gds, &gds, &lef_path] {
+        files::check_creatable(p)?;
+    }
 
     let t0 = Instant::now();
-    draw_leaf(&kit, &opts.leaf_script, design.size.nx, &leaf_gds)?;
-    let leaf = Leaf::load(&leaf_gds)?;
+    let leaf_bytes = draw_leaf(&kit, &opts.leaf_script, design.size.nx)?;
+    let leaf = Leaf::from_bytes(leaf_bytes.clone())?;
     let leaf_s = t0.elapsed().as_secs_f64();
 
     let t1 = Instant::now();
     let array = array::build(design, &leaf)?;
-    let lib = gds_library(&leaf, &array);
+    let mut gds_bytes = vec![];
+    gds_library(&leaf, &array).write(&mut gds_bytes).map_err(|e| anyhow!("cannot write the GDS of {TOP_CELL}: {e:?}"))?;
     let lef_text = lef::write(&leaf, &array)?;
-    let gds = gds_dir.join(format!("{TOP_CELL}.gds"));
-    let lef_path = lef_dir.join(format!("{TOP_CELL}.lef"));
-    std::fs::create_dir_all(&lef_dir)?;
-    write_atomic(&gds, |p| lib.save(p).map_err(|e| anyhow!("{e:?}")))?;
-    write_atomic(&lef_path, |p| Ok(std::fs::write(p, &lef_text)?))?;
+    files::make_folder(&gds_dir)?;
+    files::make_folder(&lef_dir)?;
+    files::write_whole(&leaf_gds, &leaf_bytes)?;
+    files::write_whole(&gds, &gds_bytes)?;
+    files::write_whole(&lef_path, lef_text.as_bytes())?;
     let tiling_s = t1.elapsed().as_secs_f64();
 
     Ok(TileReport {
@@ -87,18 +92,13 @@ pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
     })
 }
 
-fn draw_leaf(kit: &Kit, script: &Path, nx: u32, out: &Path) -> Result<()> {
-    // The kit's PCell library writes preprocessed modules under a fixed name in
-    // the temp folder; two klayout runs sharing it race and lose SG13_dev.
-    // Each run gets its own temp folder beside its leaf.
-    let tmp = out.with_extension("tmp");
-    std::fs::create_dir_all(&tmp).with_context(|| format!("cannot make {}", tmp.display()))?;
-    let res = draw_leaf_in(kit, script, nx, out, &tmp);
-    let _ = std::fs::remove_dir_all(&tmp);
-    res
-}
-
-fn draw_leaf_in(kit: &Kit, script: &Path, nx: u32, out: &Path, tmp: &Path) -> Result<()> {
+/// The leaf's GDS, drawn by klayout in a temporary folder of its own. The
+/// kit's PCell library writes preprocessed modules under a fixed name in the
+/// temp folder, and two klayout runs sharing it race and lose SG13_dev, so the
+/// run's TMPDIR is that folder too.
+fn draw_leaf(kit: &Kit, script: &Path, nx: u32) -> Result<Vec<u8>> {
+    let tmp = tempfile::Builder::new().prefix("sura-leaf-").tempdir().context("cannot make a temporary folder for klayout")?;
+    let out = tmp.path().join(format!("{LEAF_CELL}.gds"));
     let mut cmd = Command::new("klayout");
     cmd.arg("-zz")
         .arg("-rd")
@@ -108,8 +108,10 @@ fn draw_leaf_in(kit: &Kit, script: &Path, nx: u32, out: &Path, tmp: &Path) -> Re
         .arg("-r")
         .arg(script)
         .env("KLAYOUT_PATH", kit.klayout_path())
-        .env("TMPDIR", tmp);
+        .env("TMPDIR", tmp.path())
+        .stdin(Stdio::null());
     kit.env(&mut cmd);
+    files::dies_with_parent(&mut cmd);
     let res = cmd.output().map_err(|e| anyhow!("cannot run klayout for the leaf: {e}"))?;
     if !res.status.success() {
         bail!(
@@ -119,19 +121,10 @@ fn draw_leaf_in(kit: &Kit, script: &Path, nx: u32, out: &Path, tmp: &Path) -> Re
             String::from_utf8_lossy(&res.stderr).trim()
         );
     }
-    Ok(())
-}
-
-fn write_atomic(path: &Path, write: impl FnOnce(&Path) -> Result<()>) -> Result<()> {
-    if let Some(dir) = path.parent() {
-        std::fs::create_dir_all(dir)?;
+    if !out.is_file() {
+        bail!("leaf script {} wrote no {LEAF_CELL}.gds", script.display());
     }
-    let part = path.with_extension("part");
-    let res = write(&part).and_then(|_| Ok(std::fs::rename(&part, path)?));
-    if res.is_err() {
-        let _ = std::fs::remove_file(&part);
-    }
-    res.with_context(|| format!("cannot write {}", path.display()))
+    std::fs::read(&out).with_context(|| format!("cannot read the leaf {}", out.display()))
 }
 
 fn boundary(l: Layer, r: &Rect) -> GdsElement {

@@ -1,0 +1,255 @@
+//! Whole-file writes, run-folder locks and the child processes of a run.
+
+use anyhow::{anyhow, bail, Context, Result};
+use std::fs::{File, OpenOptions};
+use std::io::{ErrorKind, Read, Write};
+use std::os::fd::AsRawFd;
+use std::os::unix::fs::OpenOptionsExt;
+use std::os::unix::process::CommandExt;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::atomic::{AtomicU64, Ordering};
+
+fn folder_of(path: &Path) -> PathBuf {
+    match path.parent() {
+        Some(p) if !p.as_os_str().is_empty() => p.to_path_buf(),
+        _ => PathBuf::from("."),
+    }
+}
+
+/// An unnamed file in `dir` (O_TMPFILE): it has no name until it is linked,
+/// so a run killed while writing it leaves nothing behind.
+fn unnamed_in(dir: &Path) -> std::io::Result<File> {
+    OpenOptions::new().write(true).custom_flags(libc::O_TMPFILE).mode(0o644).open(dir)
+}
+
+static SERIAL: AtomicU64 = AtomicU64::new(0);
+
+fn temp_name(path: &Path) -> PathBuf {
+    let name = path.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_default();
+    let serial = SERIAL.fetch_add(1, Ordering::Relaxed);
+    folder_of(path).join(format!(".{name}.sura-{}-{serial}.tmp", std::process::id()))
+}
+
+fn link_unnamed(file: &File, to: &Path) -> std::io::Result<()> {
+    use std::os::unix::ffi::OsStrExt;
+    let from = std::ffi::CString::new(format!("/proc/self/fd/{}", file.as_raw_fd())).expect("no NUL in a number");
+    let to = std::ffi::CString::new(to.as_os_str().as_bytes()).map_err(|_| std::io::Error::new(ErrorKind::InvalidInput, "NUL in the path"))?;
+    // SAFETY: both are valid NUL-terminated strings that outlive the call.
+    let rc = unsafe { libc::linkat(libc::AT_FDCWD, from.as_ptr(), libc::AT_FDCWD, to.as_ptr(), libc::AT_SYMLINK_FOLLOW) };
+    if rc == 0 {
+        Ok(())
+    } else {
+        Err(std::io::Error::last_os_error())
+    }
+}
+
+/// Writes `bytes` to `path` whole or not at all. The data goes into an unnamed
+/// file in the target's folder, which is then linked under a temporary name and
+/// renamed over the target. A write that fails removes what it made; a run
+/// killed during the write leaves no file, and one killed between the link and
+/// the rename leaves a hidden `.NAME.sura-PID-N.tmp`.
+pub fn write_whole(path: &Path, bytes: &[u8]) -> Result<()> {
+    let fail = |e: std::io::Error| anyhow!("cannot write {}: {e}", path.display());
+    if path.is_dir() {
+        bail!("cannot write {}: it is a folder", path.display());
+    }
+    let dir = folder_of(path);
+    let temp = temp_name(path);
+    match unnamed_in(&dir) {
+        Ok(mut file) => {
+            file.write_all(bytes).map_err(fail)?;
+            link_unnamed(&file, &temp).map_err(fail)?;
+        }
+        // A file system without O_TMPFILE: a named file, removed on failure.
+        Err(e) if matches!(e.raw_os_error(), Some(libc::EOPNOTSUPP) | Some(libc::EISDIR) | Some(libc::EINVAL)) => {
+            let res = File::create(&temp).and_then(|mut f| f.write_all(bytes));
+            if let Err(e) = res {
+                let _ = std::fs::remove_file(&temp);
+                return Err(fail(e));
+            }
+        }
+        Err(e) => return Err(fail(e)),
+    }
+    if let Err(e) = std::fs::rename(&temp, path) {
+        let _ = std::fs::remove_file(&temp);
+        return Err(fail(e));
+    }
+    Ok(())
+}
+
+/// Fails, naming `path`, unless a file can be written there: its folder exists
+/// and takes a new file, and the path is no folder. Leaves nothing behind.
+pub fn check_writable(path: &Path) -> Result<()> {
+    if path.is_dir() {
+        bail!("cannot write {}: it is a folder", path.display());
+    }
+    let dir = folder_of(path);
+    if !dir.is_dir() {
+        bail!("cannot write {}: {} is no folder", path.display(), dir.display());
+    }
+    match unnamed_in(&dir) {
+        Ok(_) => Ok(()),
+        Err(e) if matches!(e.raw_os_error(), Some(libc::EOPNOTSUPP) | Some(libc::EISDIR) | Some(libc::EINVAL)) => {
+            let probe = temp_name(path);
+            let res = File::create(&probe);
+            let _ = std::fs::remove_file(&probe);
+            res.map(|_| ()).map_err(|e| anyhow!("cannot write {}: {e}", path.display()))
+        }
+        Err(e) => bail!("cannot write {}: {e}", path.display()),
+    }
+}
+
+/// As check_writable, for a file whose folders the run makes: the nearest
+/// folder that exists must take new entries, and no part of the path may be a
+/// file.
+pub fn check_creatable(path: &Path) -> Result<()> {
+    let mut missing = PathBuf::new();
+    let mut at = folder_of(path);
+    loop {
+        if at.is_dir() {
+            break;
+        }
+        if at.exists() {
+            bail!("cannot write {}: {} is a file, not a folder", path.display(), at.display());
+        }
+        missing = at.clone();
+        at = folder_of(&at);
+    }
+    if missing.as_os_str().is_empty() {
+        check_writable(path)
+    } else {
+        check_writable(&missing).map_err(|e| anyhow!("cannot write {}: {e:#}", path.display()))
+    }
+}
+
+/// The folder, made where missing, with its name in the error.
+pub fn make_folder(dir: &Path) -> Result<()> {
+    std::fs::create_dir_all(dir).with_context(|| format!("cannot make folder {}", dir.display()))
+}
+
+/// Holds a run folder for one run: a second sura run that claims the same
+/// folder fails while this one lives. The lock goes with the process, so a
+/// killed run leaves no stale claim.
+#[derive(Debug)]
+pub struct RunLock {
+    _file: File,
+}
+
+pub const LOCK_FILE: &str = "sura.lock";
+
+pub fn claim_run_folder(dir: &Path, what: &str) -> Result<RunLock> {
+    make_folder(dir)?;
+    let path = dir.join(LOCK_FILE);
+    let mut file = OpenOptions::new()
+        .read(true)
+        .write(true)
+        .create(true)
+        .truncate(false)
+        .open(&path)
+        .with_context(|| format!("cannot open {}", path.display()))?;
+    match file.try_lock() {
+        Ok(()) => {}
+        Err(std::fs::TryLockError::WouldBlock) => {
+            let mut holder = String::new();
+            let _ = file.read_to_string(&mut holder);
+            let holder = holder.trim();
+            let holder = if holder.is_empty() { "another sura run".to_string() } else { holder.to_string() };
+            bail!(
+                "run folder {} is in use by {holder}: two runs in one folder overwrite each other's decks; give this run its own --run-dir",
+                dir.display()
+            );
+        }
+        Err(std::fs::TryLockError::Error(e)) => bail!("cannot lock {}: {e}", path.display()),
+    }
+    file.set_len(0).and_then(|_| file.write_all(format!("sura {what} (pid {})\n", std::process::id()).as_bytes()))
+        .with_context(|| format!("cannot write {}", path.display()))?;
+    Ok(RunLock { _file: file })
+}
+
+/// The child gets SIGKILL when this thread ends, so a killed run leaves no
+/// klayout or ngspice behind. The signal follows the thread that spawned the
+/// child: spawn and wait in one thread.
+pub fn dies_with_parent(cmd: &mut Command) {
+    let parent = std::process::id() as libc::pid_t;
+    // SAFETY: prctl and getppid are async-signal-safe, and the closure
+    // allocates nothing.
+    unsafe {
+        cmd.pre_exec(move || {
+            if libc::prctl(libc::PR_SET_PDEATHSIG, libc::SIGKILL as libc::c_ulong, 0, 0, 0) != 0 {
+                return Err(std::io::Error::last_os_error());
+            }
+            // The parent died before the prctl took hold.
+            if libc::getppid() != parent {
+                return Err(std::io::Error::from_raw_os_error(libc::ESRCH));
+            }
+            Ok(())
+        });
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn leftovers(dir: &Path) -> Vec<String> {
+        std::fs::read_dir(dir)
+            .unwrap()
+            .map(|e| e.unwrap().file_name().to_string_lossy().into_owned())
+            .filter(|n| n.contains("sura-") || n.ends_with(".part"))
+            .collect()
+    }
+
+    #[test]
+    fn a_whole_write_replaces_the_file() {
+        let tmp = tempfile::tempdir().unwrap();
+        let p = tmp.path().join("a.toml");
+        std::fs::write(&p, "old").unwrap();
+        write_whole(&p, b"new").unwrap();
+        assert_eq!(std::fs::read_to_string(&p).unwrap(), "new");
+        assert!(leftovers(tmp.path()).is_empty());
+    }
+
+    #[test]
+    fn a_failed_write_names_the_file_and_leaves_nothing() {
+        let tmp = tempfile::tempdir().unwrap();
+        // Target is a folder.
+        let d = tmp.path().join("sub");
+        std::fs::create_dir(&d).unwrap();
+        let e = format!("{:#}", write_whole(&d, b"x").unwrap_err());
+        assert!(e.contains(&d.display().to_string()) && e.contains("folder"), "{e}");
+        // Target inside a folder that is not there.
+        let p = tmp.path().join("nosuch/a.toml");
+        let e = format!("{:#}", write_whole(&p, b"x").unwrap_err());
+        assert!(e.contains(&p.display().to_string()), "{e}");
+        // Rename onto a non-empty folder fails after the data is written.
+        let full = tmp.path().join("full");
+        std::fs::create_dir(&full).unwrap();
+        std::fs::write(full.join("x"), "x").unwrap();
+        assert!(write_whole(&full, b"x").is_err());
+        assert!(leftovers(tmp.path()).is_empty(), "{:?}", leftovers(tmp.path()));
+    }
+
+    #[test]
+    fn writable_checks_name_the_path() {
+        let tmp = tempfile::tempdir().unwrap();
+        check_writable(&tmp.path().join("new.toml")).unwrap();
+        let e = format!("{:#}", check_writable(&tmp.path().join("nosuch/new.toml")).unwrap_err());
+        assert!(e.contains("nosuch/new.toml"), "{e}");
+        check_creatable(&tmp.path().join("a/b/new.toml")).unwrap();
+        std::fs::write(tmp.path().join("file"), "").unwrap();
+        let e = format!("{:#}", check_creatable(&tmp.path().join("file/b/new.toml")).unwrap_err());
+        assert!(e.contains("is a file"), "{e}");
+        assert!(leftovers(tmp.path()).is_empty());
+    }
+
+    #[test]
+    fn a_claimed_run_folder_is_refused_until_released() {
+        let tmp = tempfile::tempdir().unwrap();
+        let first = claim_run_folder(tmp.path(), "sweep").unwrap();
+        let e = format!("{:#}", claim_run_folder(tmp.path(), "sweep").unwrap_err());
+        assert!(e.contains("is in use by sura sweep (pid"), "{e}");
+        drop(first);
+        claim_run_folder(tmp.path(), "sweep").unwrap();
+    }
+}

@@ -9,9 +9,12 @@ The design record is `lna.toml`. The specification is `signoff/lna.limits.toml`,
     sura sweep --kit ihp-sg13g2 --device npn13G2 --freq 1.4e9 --vcb 0.5
                               noise parameters of one unit over J_C; writes sweep.toml with the bias of least noise measure
     sura size --rsopt 50 [--jc J]   Nx, m and bias from the sweeps (at a set density with --jc), first-cut L_E and LB, into [size]
-    sura net lna.toml         the lna_core and npn_array schematics, the dc and dac benches; derives [net] where absent
+    sura net lna.toml         the lna_core and npn_array schematics and the dc, dac, sp and stab benches; derives [net]
+                              where absent, and refuses a [net] derived for another [size]
     sura tile lna.toml        draws npn_array: the leaf from the kit's PCell, then the Rust tiler (GDS and LEF in build/)
     sura trim | check         not built yet: each exits 2 and keeps its row in signoff/pending
+
+Every command checks its inputs and outputs before its first simulation and writes each file whole or not at all. A run folder (`--run-dir`) serves one run at a time: a second run that names a folder in use fails at once. `sura sweep --out` replaces only an earlier sweep file, never a design record.
 
 Make targets: `sweep` (the four committed sweeps), `size`, `net`, `layout` (build and `sura tile lna.toml`), `lef` (copy the built LEF to lef/ for a commit), `test`, `signoff`.
 
@@ -36,7 +39,7 @@ Pass the tests:
 
 - docs/sweep.md: the noise-parameter sweep, its checks against ngspice's own noise parameters, and its speed.
 - docs/sizing.md: Nx, m and bias, the parallel-units study, the first-cut L_E and LB.
-- docs/design.md: the RF design on the schematic at three corners: margins, damping, second readings.
-- docs/net.md: the LNA core's circuit, its bias and trim, the dc and dac benches at three corners.
+- docs/design.md: the RF design on the schematic at the seven corners: margins, damping, second readings.
+- docs/net.md: the LNA core's circuit, its bias and trim, the dc and dac benches at the seven corners.
 - docs/npn_array.md: the tiled HBT array, its strap resistance counted by hand, sizes and times.
-- docs/design-review.md: where each finding of the plan's design review stands.
+- doc/design_review.rst: every finding of the reviews, its fix and the test or run that shows it.
