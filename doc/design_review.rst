@@ -1,54 +1,292 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-Cases of the second review of the plan (issue 8) that held for the plan. The
-project's review table of the first review's findings F1 to F9 is
-docs/design-review.md.
+We keep every fault that review has found in SURA and in the LNA in this one
+table, with its fix and the test or run that shows the fix. F1 to F9 come from
+the plan's design review, held before any work was filed. C1 and C2 are the two
+cases of the second review of the plan (issue 8). R1 to R4 come from the
+plan's review of its changed version and stay open until the trim and the
+match are rebuilt. P1 to P8 come from the third review, a review of the landed
+tree, which fed bad inputs to the commands and ran the dc bench at the
+crossing corners.
 
-Case 1: trim DAC switches on thin oxide at 1.8 V
-------------------------------------------------
+The figures in the failing-case column of the F and R rows are from the
+reviewers' own ngspice runs on the kit, as the plan's review records them.
+Every figure in the last column comes from the test or run named beside it. A
+fault is rated high when it lets a wrong figure pass sign-off or stops every
+run, and medium or low when it costs margin or convenience.
 
-The plan switches the DAC legs with sg13_lv_nmos and sg13_lv_pmos from 1.8 V
-logic. The SG13G2 Process Specification (Rev. 1.2, sections 2.1 and 2.2) rates
-these at VGS <= 1.65 V. A held code puts 1.8 V on a gate.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
 
-Run: docs/studies/lv_switch_overstress.sp (mos_tt, 27 C, ngspice 45) holds each
-lv switch at abs(VGS) = 1.8 V. It exits 0 with no warning. The PSP cards carry
-VGS_MAX = 1.6 V behind an SOA switch, SWSOA, that is off as shipped. With
-SWSOA = 1 the run prints "Vgs=1.8 has exceeded Vgs_max=1.6", still with exit 0.
-No simulated row sees the overstress, so the device choice must prevent it.
+   * - id
+     - failing case
+     - severity
+     - fix (or the reason for none)
+     - test or run
+   * - F1
+     - ngspice's ``.sp ... donoise`` refers NF to the circuit temperature, so
+       an LNA of exactly 1.80 dB reads 1.51 dB at 85 C and passes.
+     - high
+     - Fixed (issues 3 and 6). The sweep and the sp bench give
+       F290 = 1 + (F_T - 1) T / 290 K. The NF test also found the sp bench
+       referring NF to 273 K, which is fixed.
+     - ``cargo test --release --locked --test sweep`` holds the fit within 1 %
+       of ngspice at 27 C and 85 C (measured 0.5 % or less).
+       ``cargo test --release --locked --test rf nf_`` reads
+       F290 - 1 = 0.330162 against 0.330166 by ``.noise`` at 1.4 GHz and 85 C.
+   * - F2
+     - The machine sets PDK=sky130A, so the kit's .spiceinit finds no
+       cornerHBT.lib and ngspice exits 1 at ``sura sweep``'s first point and
+       in every ngspice test.
+     - high
+     - Fixed (issue 3). ``sura::spice::run`` gives every ngspice child
+       PDK=ihp-sg13g2 and PDK_ROOT.
+     - ``cargo test --release --locked --test spice``,
+       npn_op_whatever_pdk_the_parent_has, with PDK=sky130A in the parent and
+       with PDK unset. It fails when the child's environment is not set.
+   * - F3
+     - Q1's base current drops across Rb and the reference's does not. With
+       Rb = 3 kohm the core ran at 0.58 m I_ref.
+     - medium
+     - Fixed (issue 5) with equal base-current drops. There is no follower
+       because it does not fit the headroom at 1.8 V.
+     - ``cargo test --release --locked --test net the_mirror``. The ratio to
+       m x I_C(Qref) is 0.992 to 0.999 at typ, fast and slow and with Rb
+       doubled, and 0.468 with the drops unmatched.
+   * - F4
+     - ``size`` compares Fmin exactly and picks Nx = 1 with m = 270 a side.
+     - medium
+     - Fixed (issue 4). Fmin within 0.05 dB is a tie, and ties go to the
+       larger Nx, so ``sura size --rsopt 50`` takes Nx = 10.
+     - ``cargo test --release --locked --lib size``
+   * - F5
+     - ``tile`` wrote lef/ directly, so the rebuilt check compared a file with
+       itself.
+     - high
+     - Fixed (issue 2). ``sura tile`` writes build/lef/ only and ``make lef``
+       copies it to lef/ for a commit.
+     - ``signoff run signoff/lna.toml --only rebuilt`` (signoff 1.6c) passes on
+       the tree and gives SIGNOFF FAIL on a copy with one line added to the
+       committed LEF.
+   * - F6
+     - Six admittances on one ring gave Rn 0.0016 ohm and Ropt 23.8 ohm for a
+       device of 20 ohm and 1351 ohm, with no error.
+     - high
+     - Fixed (issue 3). The sweep places the centre and two rings of different
+       radius, and the fit fails above a condition bound of 1e3. The sweep's
+       condition numbers lie from 18 to 43.
+     - ``cargo test --release --locked --lib noise``. Six points on one circle
+       and six on one line must fail.
+   * - F7
+     - Magic extracts no wire resistance to an npn13G2. A 600 um emitter strap
+       (about 2.6 ohm) moved S11 from -17.1 to -8.5 dB yet would reach
+       sign-off at 0 ohm.
+     - high
+     - Strap count done (issues 2 and 4). Sign-off on our own netlist
+       extracted with resistance stays open until the lna_core layout (build
+       order step 5, no issue filed yet).
+     - Hand count from the geometry that ``sura tile lna.toml`` prints (m = 9
+       in 3 rows): emitter about 0.05 ohm, base 0.45 ohm fed at the middle of
+       pin b and 0.89 ohm fed at one end.
+   * - F8
+     - With the rf_in wire, pads and Cin in the bench, no fixed LB held S11 at
+       fast and slow (12 nH gave -7.7 dB at slow and -7.3 dB at fast).
+     - medium
+     - Fixed on the schematic (issue 6). ``sura size`` counts the pad, wire
+       and DC block in LB, and the design adds C_BE 1.0 pF and shunt feedback
+       with LB 4.7 nH. The trim search in the bench is open.
+     - ``signoff sim signoff/lna.toml sp --corner C --schematic`` at the
+       nominal code gives S11 -15.70, -12.80 and -12.48 dB worst over 1.2 to
+       1.6 GHz at typ, fast and slow.
+   * - F9
+     - 20 pF of decoupling behind the supply wires gave K down to -0.73 at
+       0.93 GHz at typ.
+     - medium
+     - Fixed on the schematic (issues 5 and 6). ``sura net`` puts an rsil of
+       sqrt(1.5 nH / C) in series with each decoupling MIM, returned on
+       gnd_dec. The mu >= 1.1 margin is not met (pending row
+       ``lna:spec:mu*``).
+     - ``signoff sim ... stab`` gives least K 1.157, 1.122 and 1.208 and least
+       mu 1.043, 1.053 and 1.043 over 0.1 to 20 GHz at typ, fast and slow.
+       Without the damping, ``python3 docs/studies/rf_margins.py`` gives K
+       0.960, 0.757 and 1.119. ``signoff run signoff/lna.toml --only faults``
+       catches decap_undamped by spec:s11 (-7.50 dB at fast).
+   * - C1
+     - The trim DAC switches are thin-oxide MOS on 1.8 V logic. Their cards
+       hold VGS_MAX 1.6 V behind SWSOA, which is off as shipped, so the
+       overstress passes with exit 0 and no warning.
+     - high
+     - Fixed (issue 5). Every DAC MOS is sg13_hv_nmos or sg13_hv_pmos, and
+       cornerMOShv.lib is loaded beside cornerMOSlv.lib at each corner.
+     - Study docs/studies/lv_switch_overstress.sp. The dac bench prints the
+       largest abs(VGS), abs(VGD) and abs(VDS) over the 16 codes, 1.8 V each at
+       typ, fast and slow.
+   * - C2
+     - Parallel emitter wires counted as L/n. Two 1 mm wires have
+       M = 0.419 nH at 100 um pitch, and three give 0.586 nH against
+       L/3 = 0.333 nH.
+     - high
+     - Fixed in ``sura size`` (issue 4). L_E comes from wire count, length and
+       pitch through sura::bondwire, and the pitch is written to lna.toml.
+     - ``cargo test --release --locked bondwire``
+   * - R1
+     - M at 1.4 GHz falls at every code step at all seven corners, so a trim
+       that ranks codes by it stops at an eligibility edge. At cold_slow it
+       picks 15 and trim_inside fails, and at the other six it passes while
+       saturated.
+     - high
+     - Open, carried by issue 15 (``sura trim``).
+     - None until issue 15.
+   * - R2
+     - A code trimmed at one temperature and held at another breaks idd and
+       VCE (tt trimmed at 27 C to code 14, then run at 85 C, gives idd 8.02 mA
+       and Q2 VCE 0.186 V).
+     - high
+     - Open, carried by issue 15.
+     - Rows idd_held, vce_min_held and vce_max_held are in the specification
+       and pending until issue 15.
+   * - R3
+     - Q2's VCE falls under 0.4 V at the hot crossing corners.
+     - high
+     - Open, see row P7.
+     - See row P7.
+   * - R4
+     - The match, not the transistor, sets the noise. The best variant that
+       held every row reached 1.22 dB at slow.
+     - medium
+     - Open, carried by issue 16.
+     - None until issue 16.
+   * - P1
+     - Two ``sura sweep`` runs with different --nx in one run folder shared
+       run folders. One of ten wrote a wrong sweep file with exit 0, and the
+       others failed with misleading device-physics messages.
+     - high
+     - Fixed. A run claims its run folder through a lock file (sura.lock)
+       that is released when the process ends. A second sweep, size study or
+       net derivation in a held folder fails at once, naming the holder.
+     - ``cargo test --release --locked --test safe_writes a_sweep_into_a_run_folder_in_use``. Before the fix the refused
+       sweep ran and wrote its file.
+   * - P2
+     - ``sura sweep --out lna.toml`` replaced the design record.
+     - high
+     - Fixed. ``sura sweep`` replaces only an earlier sweep file, and
+       checks that --out can be written before the first simulation.
+     - ``cargo test --release --locked --test safe_writes sweep_``, two cases. Before the fix the record was replaced,
+       and an out in a missing folder failed only after every run.
+   * - P3
+     - A failed ``sura net`` (lna.toml without [assumptions]) still wrote
+       [net] into lna.toml.
+     - medium
+     - Fixed. ``sura net`` checks the kit, [assumptions], [net] against
+       [size] and every output folder, and builds every text, before its
+       first write. The record is written last.
+     - ``cargo test --release --locked --test safe_writes a_net_``, two cases (no [assumptions]; a file named benches).
+       Before the fix [net] was written, and cells/ was written before the
+       error, which named no file.
+   * - P4
+     - ``sura net`` accepted kit = "nokit" and wrote every cell and bench.
+     - medium
+     - Fixed. ``sura net`` opens the kit by name, as ``sura tile`` does.
+     - ``cargo test --release --locked --test safe_writes net_refuses_an_unknown_kit``
+   * - P5
+     - After ``sura size --rsopt 50 --out lna.toml`` moved m from 9 to 28,
+       ``sura net`` wrote cells with the old [net] values and said nothing.
+     - high
+     - Fixed. [net] records the [size] it was derived for (from_nx,
+       from_m, from_ic_unit_ma). ``sura net`` fails when [size] has moved,
+       and says how to re-derive [net] or keep it.
+     - ``cargo test --release --locked --test safe_writes net_refuses_a_net_derived_for_another_size`` (m 9 to 28)
+   * - P6
+     - The sp and dc benches printed trim_code = 8 whatever code the run set,
+       so trim_inside was judged on a constant.
+     - high
+     - Fixed. Both benches print the code read as logic levels at the
+       trim pins after the op. trim_inside stays pending until the trim
+       search of issue 15.
+     - ``cargo test --release --locked --test net the_benches_print``, dc at
+       codes 5 and 10 and sp at code 3. Before the fix dc read 8 at code 5.
+   * - P7
+     - At code 8 on the schematic, Q2's VCE is 0.235 V at hot_mixed and
+       0.328 V at hot_fast, against the 0.4 V row. Q1's VCE is 0.423 V at
+       cold_slow and 0.418 V at cold_mixed, just above it.
+     - high
+     - Open. The four corners and the held-code rows are in the
+       specification, and the headroom is design work (the plan's build
+       order, step 4). Pending row ``lna:spec:vce_min*``.
+     - ``signoff sim signoff/lna.toml dc --schematic``, seven corners.
+   * - P8
+     - Smaller faults of the probe. ``sura size | head -1`` panicked on the
+       closed pipe. Write errors named no file, a failed write could leave a
+       .part file, and a killed ``sura tile`` left its klayout child running.
+       ``sura size`` read lna.toml only after its report, and
+       ``--freq -1.4e9`` reached clap as an unknown flag.
+     - low
+     - Fixed. Output ends quietly on a closed pipe. Files are written whole
+       through an unnamed file that is renamed into place. klayout and ngspice
+       children get SIGKILL when sura ends. ``size`` reads its record first,
+       and sweep and size take negative numbers.
+     - ``cargo test --release --locked --test safe_writes``: size_exits_quietly_on_a_closed_pipe,
+       size_reads_the_record_before_the_report,
+       a_killed_tile_leaves_no_klayout_and_no_file and
+       a_negative_number_gets_the_options_own_message all failed before the
+       fix. ``cargo test --release --locked --lib files`` tests the whole writes
+       and the write checks.
 
-The case held. Rule: every MOS that sees vdd or t0..t3 is sg13_hv_nmos or
-sg13_hv_pmos (sections 2.4 and 2.5: VGS <= 3.3 V for LG >= 0.6 um n, 0.5 um p),
-with cornerMOShv.lib loaded beside cornerMOSlv.lib at each corner. The kit's
-cornerMOShv.lib has the same section names (mos_tt, mos_ss, mos_ff, mos_sf,
-mos_fs). Status: fixed in issue 5. Every MOS of the trim DAC is sg13_hv_nmos
-or sg13_hv_pmos (cells/lna_core.spice); signoff's bench decks and SURA's runner
-load cornerMOShv.lib at each corner; the dac bench prints the largest
-abs(VGS), abs(VGD) and abs(VDS) of any DAC MOS over the 16 codes, 1.8 V each at
-typ, fast and slow (docs/net.md).
+Second review, case notes
+-------------------------
 
-The hv card sets VDB_MAX = VSB_MAX = 1.6 V, below its own 3.3 V rating, so
-with SWSOA = 1 it flags an hv drain at 1.8 V too. A DAC bench that turns SWSOA
-on must read that flag against the process specification, not the card.
+C1, trim DAC switches on thin oxide at 1.8 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Case 2: parallel emitter bond wires without mutual inductance
--------------------------------------------------------------
+The plan switched the DAC legs with sg13_lv_nmos and sg13_lv_pmos from 1.8 V
+logic, and a held code puts 1.8 V on a gate. The SG13G2 Process Specification
+(Rev. 1.2, sections 2.1 and 2.2) rates these devices at VGS <= 1.65 V.
 
-The plan counts n parallel emitter wires as L/n. Parallel wires couple. By
-Grover's formula two 1 mm wires have M = 0.419 nH at 100 um pitch and 0.299 nH
-at 200 um.
+The study docs/studies/lv_switch_overstress.sp (mos_tt, 27 C, ngspice 45) holds
+each lv switch at abs(VGS) = 1.8 V and exits 0 with no warning. The PSP cards
+carry VGS_MAX = 1.6 V behind the SOA switch SWSOA, which is off as shipped.
+With SWSOA = 1 the run prints "Vgs=1.8 has exceeded Vgs_max=1.6", still with
+exit 0. No simulated row sees the overstress, so the device choice must
+prevent it.
 
-Run: ``cargo test --release --locked bondwire``. Three 1 mm wires at 100 um
-pitch with 1 nH/mm give 0.586 nH with equal currents (sura::bondwire) and
-0.584 nH when ngspice 45 splits the current over the coupled wires
-(tests/bondwire_ngspice.rs). L/3 is 0.333 nH, 43 % low. The equal-current
-figure is 0.34 % high at three wires.
+Every MOS that sees vdd or t0..t3 is therefore sg13_hv_nmos or sg13_hv_pmos,
+rated at VGS <= 3.3 V for L >= 0.6 um (n) and 0.5 um (p) in sections 2.4 and
+2.5 of the same specification. cornerMOShv.lib is loaded beside
+cornerMOSlv.lib at each corner, and the kit's cornerMOShv.lib has the same
+section names (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs). This is built in the
+lna_core netlist of issue 5, and both signoff's bench decks and SURA's runner
+load the hv library. The dac bench reads 1.8 V for each of abs(VGS), abs(VGD)
+and abs(VDS) at typ, fast and slow, as recorded in "lna_core: the netlist, its
+bias and its trim", section Thick-oxide switches.
 
-The case held. The review's estimate of the gain cost, about 2.6 dB, was not
-simulated here. Rule: L_E from wire count, length and pitch through
-sura::bondwire, never L/n, with the pitch in lna.toml and the datasheet.
-Status: fixed in `sura size` (issue 4): it realises L_E = 0.285 nH as 4 wires
-of 0.63 mm at 100 um pitch, 0.286 nH with mutual inductance, and writes count,
-length and pitch into lna.toml (docs/sizing.md). The sp and stab benches and
-the datasheet are not built yet; their pending rows hold the rule.
+Note that the hv card sets VDB_MAX = VSB_MAX = 1.6 V, below its own 3.3 V
+rating, so with SWSOA = 1 it flags an hv drain at 1.8 V as well. A DAC bench
+that turns SWSOA on must read that flag against the process specification,
+not the card.
+
+C2, parallel emitter bond wires without mutual inductance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan counted n parallel emitter wires as L/n, but parallel wires couple.
+By Grover's formula two 1 mm wires have M = 0.419 nH at 100 um pitch and
+0.299 nH at 200 um.
+
+``cargo test --release --locked bondwire`` takes three 1 mm wires at 100 um
+pitch with 1 nH/mm. They give 0.586 nH with equal currents (sura::bondwire)
+and 0.584 nH when ngspice 45 splits the current over the coupled wires
+(tests/bondwire_ngspice.rs). L/3 is 0.333 nH, 43 % low, and the equal-current
+figure is 0.34 % high at three wires. The review's estimate of the gain cost,
+about 2.6 dB, has not been simulated.
+
+The rule is that L_E comes from wire count, length and pitch through
+sura::bondwire, never from L/n, with the pitch in lna.toml and the datasheet.
+For the first cut at the least-M size, ``sura size`` (issue 4) realises
+L_E = 0.285 nH as 4 wires of 0.63 mm at 100 um pitch, 0.286 nH with mutual
+inductance, and writes count, length and pitch into lna.toml ("Sizing: Nx, m
+and bias", section First-cut L_E and LB). The committed design sets 4 wires of
+0.644 mm at 100 um pitch, 0.294 nH, which would read 0.161 nH as L/n. Every
+bench carries these wires coupled through the K elements of sura::bondwire's
+inductance matrix ("The LNA on the schematic", section The application
+circuit).
