@@ -394,6 +394,24 @@ guard_ring_width_um = 1.0
     }
 
     #[test]
+    fn a_net_for_another_size_fails_and_its_own_passes() {
+        let d = Design::load(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/lna.toml"))).unwrap();
+        let n = d.net.clone().unwrap();
+        n.check_size(&d.size).unwrap();
+        let mut s = d.size.clone();
+        s.m += 1;
+        assert!(format!("{:#}", n.check_size(&s).unwrap_err()).contains(&format!("m = {}", s.m)));
+        let mut s = d.size.clone();
+        s.nx -= 1;
+        assert!(n.check_size(&s).is_err());
+        let mut s = d.size.clone();
+        s.ic_unit_ma = s.ic_unit_ma.map(|i| i * (1.0 + 1e-6));
+        assert!(n.check_size(&s).is_err(), "a unit current 1 ppm off passed");
+        s.ic_unit_ma = None;
+        assert!(format!("{:#}", n.check_size(&s).unwrap_err()).contains("no ic_unit_ma"));
+    }
+
+    #[test]
     fn guard_ring_just_too_narrow_fails() {
         let e = err_of(&GOOD.replace("guard_ring_width_um = 1.0", "guard_ring_width_um = 0.49"));
         assert!(e.contains("guard_ring_width_um = 0.49"), "{e}");

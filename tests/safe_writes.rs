@@ -300,3 +300,20 @@ fn a_killed_tile_leaves_no_klayout_and_no_file() {
     assert!(gone, "klayout (pid {pid}) outlived the killed sura tile");
     assert!(files_under(&out).is_empty(), "left behind: {:?}", files_under(&out));
 }
+
+/// An earlier sweep is replaced; a design record, any other file or a folder
+/// is not.
+#[test]
+fn sweep_out_takes_only_an_earlier_sweep() {
+    let tmp = tempfile::tempdir().unwrap();
+    let earlier = tmp.path().join("sweep.toml");
+    std::fs::copy(root("sweep_nx2.toml"), &earlier).unwrap();
+    sura::sweep::check_out(&earlier).unwrap();
+    sura::sweep::check_out(&tmp.path().join("new.toml")).unwrap();
+    let other = tmp.path().join("notes.toml");
+    std::fs::write(&other, "title = \"not a sweep\"\n").unwrap();
+    let e = format!("{:#}", sura::sweep::check_out(&other).unwrap_err());
+    assert!(e.contains("is no sweep file"), "{e}");
+    let e = format!("{:#}", sura::sweep::check_out(tmp.path()).unwrap_err());
+    assert!(e.contains("is a folder"), "{e}");
+}
