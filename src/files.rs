@@ -23,6 +23,11 @@ fn unnamed_in(dir: &Path) -> std::io::Result<File> {
     OpenOptions::new().write(true).custom_flags(libc::O_TMPFILE).mode(0o644).open(dir)
 }
 
+/// The error of a file system or kernel without O_TMPFILE.
+fn lacks_tmpfile(e: &std::io::Error) -> bool {
+    matches!(e.raw_os_error(), Some(libc::EOPNOTSUPP) | Some(libc::EISDIR) | Some(libc::EINVAL))
+}
+
 static SERIAL: AtomicU64 = AtomicU64::new(0);
 
 fn temp_name(path: &Path) -> PathBuf {
@@ -62,7 +67,7 @@ pub fn write_whole(path: &Path, bytes: &[u8]) -> Result<()> {
             link_unnamed(&file, &temp).map_err(fail)?;
         }
         // A file system without O_TMPFILE: a named file, removed on failure.
-        Err(e) if matches!(e.raw_os_error(), Some(libc::EOPNOTSUPP) | Some(libc::EISDIR) | Some(libc::EINVAL)) => {
+        Err(e) if lacks_tmpfile(&e) => {
             let res = File::create(&temp).and_then(|mut f| f.write_all(bytes));
             if let Err(e) = res {
                 let _ = std::fs::remove_file(&temp);
@@ -90,7 +95,7 @@ pub fn check_writable(path: &Path) -> Result<()> {
     }
     match unnamed_in(&dir) {
         Ok(_) => Ok(()),
-        Err(e) if matches!(e.raw_os_error(), Some(libc::EOPNOTSUPP) | Some(libc::EISDIR) | Some(libc::EINVAL)) => {
+        Err(e) if lacks_tmpfile(&e) => {
             let probe = temp_name(path);
             let res = File::create(&probe);
             let _ = std::fs::remove_file(&probe);

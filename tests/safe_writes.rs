@@ -43,11 +43,14 @@ fn files_under(dir: &Path) -> Vec<String> {
 
 // SWEEP
 
-fn sweep_args<'a>(out: &'a str, runs: &'a str, limits: &'a str) -> Vec<&'a str> {
-    vec![
-        "sweep", "--points", "2", "--jc-min", "0.35", "--jc-max", "0.5", "--workers", "2", "--run-dir", runs, "--out", out,
-        "--limits", limits,
-    ]
+/// A two-point sweep with its run folder at dir/runs.
+fn sura_sweep(dir: &Path, out: &Path, extra: &[&str]) -> Output {
+    let runs = dir.join("runs");
+    let limits = root("signoff/lna.limits.toml");
+    let mut args = vec!["sweep", "--points", "2", "--jc-min", "0.35", "--jc-max", "0.5", "--workers", "2"];
+    args.extend(["--run-dir", runs.to_str().unwrap(), "--out", out.to_str().unwrap(), "--limits", limits.to_str().unwrap()]);
+    args.extend(extra);
+    sura(&args, dir)
 }
 
 /// Two sweeps in one run folder overwrote each other's decks: the second is
@@ -60,8 +63,7 @@ fn a_sweep_into_a_run_folder_in_use_is_refused() {
     let held = std::fs::File::create(runs.join("sura.lock")).unwrap();
     held.try_lock().unwrap();
     let out = tmp.path().join("s.toml");
-    let limits = root("signoff/lna.limits.toml");
-    let o = sura(&sweep_args(out.to_str().unwrap(), runs.to_str().unwrap(), limits.to_str().unwrap()), tmp.path());
+    let o = sura_sweep(tmp.path(), &out, &[]);
     let e = stderr(&o);
     assert!(!o.status.success() && e.contains("is in use"), "{e}");
     assert!(!out.exists());
@@ -74,8 +76,7 @@ fn sweep_refuses_an_out_that_holds_a_design_record() {
     let rec = tmp.path().join("lna.toml");
     std::fs::write(&rec, record()).unwrap();
     let runs = tmp.path().join("runs");
-    let limits = root("signoff/lna.limits.toml");
-    let o = sura(&sweep_args(rec.to_str().unwrap(), runs.to_str().unwrap(), limits.to_str().unwrap()), tmp.path());
+    let o = sura_sweep(tmp.path(), &rec, &[]);
     let e = stderr(&o);
     assert!(!o.status.success() && e.contains("design record"), "{e}");
     assert_eq!(std::fs::read_to_string(&rec).unwrap(), record());
@@ -87,8 +88,7 @@ fn sweep_checks_its_out_before_the_first_simulation() {
     let tmp = tempfile::tempdir().unwrap();
     let out = tmp.path().join("nosuch/s.toml");
     let runs = tmp.path().join("runs");
-    let limits = root("signoff/lna.limits.toml");
-    let o = sura(&sweep_args(out.to_str().unwrap(), runs.to_str().unwrap(), limits.to_str().unwrap()), tmp.path());
+    let o = sura_sweep(tmp.path(), &out, &[]);
     let e = stderr(&o);
     assert!(!o.status.success() && e.contains("nosuch/s.toml"), "{e}");
     assert!(!runs.exists(), "the run simulated before it found its out unwritable");
@@ -100,10 +100,7 @@ fn a_negative_number_gets_the_options_own_message() {
     let tmp = tempfile::tempdir().unwrap();
     let out = tmp.path().join("s.toml");
     let runs = tmp.path().join("runs");
-    let limits = root("signoff/lna.limits.toml");
-    let mut args = sweep_args(out.to_str().unwrap(), runs.to_str().unwrap(), limits.to_str().unwrap());
-    args.extend(["--freq", "-1.4e9"]);
-    let o = sura(&args, tmp.path());
+    let o = sura_sweep(tmp.path(), &out, &["--freq", "-1.4e9"]);
     let e = stderr(&o);
     assert!(!o.status.success() && e.contains("freq = -1400000000"), "{e}");
     assert!(!runs.exists());

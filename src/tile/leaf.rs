@@ -43,16 +43,8 @@ impl Leaf {
         if !path.is_file() {
             bail!("leaf {} not found: the leaf script did not write it", path.display());
         }
-        let lib = GdsLibrary::load(path)
-            .map_err(|e| anyhow!("{e:?}"))
-            .with_context(|| format!("leaf {} is no readable GDS", path.display()))?;
-        let cell = lib
-            .structs
-            .iter()
-            .find(|s| s.name == LEAF_CELL)
-            .cloned()
-            .ok_or_else(|| anyhow!("leaf {} has no cell {LEAF_CELL}", path.display()))?;
-        Leaf::from_cell(cell).with_context(|| format!("in leaf {}", path.display()))
+        let bytes = std::fs::read(path).with_context(|| format!("cannot read leaf {}", path.display()))?;
+        Leaf::from_bytes(bytes).with_context(|| format!("in leaf {}", path.display()))
     }
 
     /// The leaf from GDS bytes, as the leaf script wrote them.
