@@ -1,5 +1,6 @@
-//! Two-port noise algebra: noise figure from ngspice output, Lane's fit of the four noise
-//! parameters, available gain and noise measure. Pure functions, no I/O.
+//! Two-port noise algebra: noise figure from ngspice output or from input-referred noise sources,
+//! Lane's fit of the four noise parameters, available gain, noise measure and Friis' cascade.
+//! Pure functions, no I/O.
 //!
 //! `sura sweep` runs `.noise` at several source admittances Ys about one bias point, turns each
 //! input-referred noise density into F, fits Fmin, Rn and Yopt, takes S-parameters from `.sp`,
@@ -91,6 +92,103 @@ pub fn f_from_input_noise(inoise_v_per_rthz: f64, rs_ohm: f64) -> Result<f64> {
 /// excess noise temperature (F_T - 1) T is the two-port's own, so F290 = 1 + (F_T - 1) T / T0.
 pub fn f290_from_circuit_temp(f_t: f64, t_kelvin: f64) -> f64 {
     1.0 + (f_t - 1.0) * t_kelvin / T0_K
+}
+
+/// A noisy two-port as its input-referred sources: En (V/sqrt(Hz)) in series, In (A/sqrt(Hz))
+/// in shunt, and their correlation c, so that S_EnIn = c sqrt(S_En S_In). The formulas are those
+/// of the lecture notes "Two-port Noise Parameters" (ECE 145B / 218B, notes set 5, UCSB),
+/// sections "Calculating Noise Figure" and "Minimum Noise Figure", referred to T0 = 290 K.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct NoiseSources {
+    en_v_per_rthz: f64,
+    in_a_per_rthz: f64,
+    correlation: Complex64,
+}
+
+impl NoiseSources {
+    pub fn new(en_v_per_rthz: f64, in_a_per_rthz: f64, correlation: Complex64) -> Result<Self> {
+        if !en_v_per_rthz.is_finite() || en_v_per_rthz <= 0.0 {
+            bail!("noise sources: En must be finite and above 0 V/sqrt(Hz), got {en_v_per_rthz}");
+        }
+        if !in_a_per_rthz.is_finite() || in_a_per_rthz <= 0.0 {
+            bail!("noise sources: In must be finite and above 0 A/sqrt(Hz), got {in_a_per_rthz}");
+        }
+        if !correlation.re.is_finite() || !correlation.im.is_finite() {
+            bail!("noise sources: correlation c = {correlation} is not finite");
+        }
+        if correlation.norm() > 1.0 {
+            bail!(
+                "noise sources: correlation |c| = {} is above 1",
+                correlation.norm()
+            );
+        }
+        Ok(Self {
+            en_v_per_rthz,
+            in_a_per_rthz,
+            correlation,
+        })
+    }
+
+    fn s_en(&self) -> f64 {
+        self.en_v_per_rthz.powi(2)
+    }
+
+    fn s_in(&self) -> f64 {
+        self.in_a_per_rthz.powi(2)
+    }
+
+    fn s_en_in(&self) -> Complex64 {
+        self.correlation * self.en_v_per_rthz * self.in_a_per_rthz
+    }
+
+    /// S_En S_In - Im(S_EnIn)^2, written as S_En S_In (1 - Im(c)^2) so that it cannot round
+    /// below 0 at |c| = 1.
+    fn uncorrelated_product(&self) -> f64 {
+        self.s_en() * self.s_in() * (1.0 - self.correlation.im.powi(2))
+    }
+
+    /// F = 1 + (S_En + |Zs|^2 S_In + 2 Re(Zs* S_EnIn)) / (4 k T0 Rs) with Zs = 1/Ys.
+    pub fn f_at(&self, ys: Complex64) -> Result<f64> {
+        if !ys.re.is_finite() || !ys.im.is_finite() {
+            bail!("noise sources: Ys = {ys} S is not finite");
+        }
+        if ys.re <= 0.0 {
+            bail!("noise sources: Gs must be above 0 S, got Ys = {ys} S");
+        }
+        let zs = 1.0 / ys;
+        let total = self.s_en() + zs.norm_sqr() * self.s_in() + 2.0 * (zs.conj() * self.s_en_in()).re;
+        Ok(1.0 + total / (4.0 * K_BOLTZMANN * T0_K * zs.re))
+    }
+
+    /// Fmin = 1 + [2 sqrt(S_En S_In - Im(S_EnIn)^2) + 2 Re(S_EnIn)] / (4 k T0).
+    pub fn fmin(&self) -> f64 {
+        1.0 + (2.0 * self.uncorrelated_product().sqrt() + 2.0 * self.s_en_in().re)
+            / (4.0 * K_BOLTZMANN * T0_K)
+    }
+
+    /// Zopt = sqrt(S_En/S_In - (Im(S_EnIn)/S_In)^2) - j Im(S_EnIn)/S_In.
+    pub fn zopt_ohm(&self) -> Complex64 {
+        Complex64::new(
+            self.uncorrelated_product().sqrt() / self.s_in(),
+            -self.s_en_in().im / self.s_in(),
+        )
+    }
+
+    /// Rn = S_En / (4 k T0).
+    pub fn rn_ohm(&self) -> f64 {
+        self.s_en() / (4.0 * K_BOLTZMANN * T0_K)
+    }
+
+    /// The four noise parameters, Yopt = 1/Zopt.
+    pub fn params(&self) -> NoiseParams {
+        let yopt = 1.0 / self.zopt_ohm();
+        NoiseParams {
+            fmin: self.fmin(),
+            rn_ohm: self.rn_ohm(),
+            gopt_s: yopt.re,
+            bopt_s: yopt.im,
+        }
+    }
 }
 
 /// Lane's matrix, one row per point: 1, Gs + Bs^2/Gs, 1/Gs, Bs/Gs.
@@ -310,6 +408,30 @@ pub fn noise_measure(f: f64, ga: f64) -> Result<f64> {
         bail!("noise measure: GA must be finite and above 1, got {ga}");
     }
     Ok((f - 1.0) / (1.0 - 1.0 / ga))
+}
+
+/// Noise figure of a cascade, stages as (F, GA) linear from the input on:
+/// F1 + (F2 - 1)/GA1 + (F3 - 1)/(GA1 GA2) + ... (Friis). GA may be below 1 for a lossy stage.
+/// GA of the last stage does not enter the sum, but it is checked like the others.
+pub fn friis_cascade(stages: &[(f64, f64)]) -> Result<f64> {
+    if stages.is_empty() {
+        bail!("Friis cascade: no stages");
+    }
+    for (i, &(f, ga)) in stages.iter().enumerate() {
+        if !f.is_finite() || f < 1.0 {
+            bail!("Friis cascade: stage {}: F must be finite and at least 1, got {f}", i + 1);
+        }
+        if !ga.is_finite() || ga <= 0.0 {
+            bail!("Friis cascade: stage {}: GA must be finite and above 0, got {ga}", i + 1);
+        }
+    }
+    let mut total = stages[0].0;
+    let mut gain = stages[0].1;
+    for &(f, ga) in &stages[1..] {
+        total += (f - 1.0) / gain;
+        gain *= ga;
+    }
+    Ok(total)
 }
 
 /// Index of the least value; the first of equal ones.
@@ -633,6 +755,114 @@ mod tests {
         assert!(f_from_input_noise(inoise, 0.0).is_err());
         assert!(f_from_input_noise(inoise, f64::NAN).is_err());
         assert!(f_from_input_noise(f64::NAN, rs).is_err());
+    }
+
+    fn sources(en: f64, inoise: f64, correlation: Complex64) -> NoiseSources {
+        NoiseSources::new(en, inoise, correlation).unwrap()
+    }
+
+    const FOUR_K_T0: f64 = 4.0 * K_BOLTZMANN * T0_K; // 1.6016e-20 J
+
+    #[test]
+    fn uncorrelated_sources_hand_calculation() {
+        // En = 1 nV, In = 2 pA, c = 0: Fmin - 1 = 2 En In / 4kT0 = 0.24976, Zopt = En/In = 500 ohm,
+        // Rn = S_En / 4kT0 = 62.44 ohm. At Zopt, F - 1 = 2e-18 / (4kT0 x 500) = Fmin - 1.
+        let two_port = sources(1e-9, 2e-12, c(0.0, 0.0));
+        assert_rel(two_port.fmin() - 1.0, 4e-21 / FOUR_K_T0, 1e-12, "Fmin - 1");
+        assert_rel(two_port.rn_ohm(), 1e-18 / FOUR_K_T0, 1e-12, "Rn");
+        assert_rel(two_port.zopt_ohm().re, 500.0, 1e-12, "Ropt");
+        assert_eq!(two_port.zopt_ohm().im, 0.0);
+        assert_rel(two_port.f_at(c(2e-3, 0.0)).unwrap(), two_port.fmin(), 1e-12, "F at Zopt");
+
+        // 50 ohm: F - 1 = (1e-18 + 2500 x 4e-24) / (4kT0 x 50).
+        assert_rel(
+            two_port.f_at(c(20e-3, 0.0)).unwrap() - 1.0,
+            1.01e-18 / (FOUR_K_T0 * 50.0),
+            1e-12,
+            "F - 1 at 50 ohm",
+        );
+    }
+
+    #[test]
+    fn imaginary_correlation_hand_calculation() {
+        // En = 1 nV, In = 2 pA, c = j0.6: S_EnIn = j1.2e-21. Fmin - 1 = 2 sqrt(4e-42 - 1.44e-42) / 4kT0
+        // = 3.2e-21 / 4kT0; Zopt = sqrt(250000 - 300^2) - j300 = 400 - j300 ohm.
+        let two_port = sources(1e-9, 2e-12, c(0.0, 0.6));
+        assert_rel(two_port.fmin() - 1.0, 3.2e-21 / FOUR_K_T0, 1e-12, "Fmin - 1");
+        let zopt = two_port.zopt_ohm();
+        assert_rel(zopt.re, 400.0, 1e-12, "Ropt");
+        assert_rel(zopt.im, -300.0, 1e-12, "Xopt");
+        let yopt = 1.0 / zopt;
+        assert_rel(two_port.f_at(yopt).unwrap(), two_port.fmin(), 1e-12, "F at Zopt");
+    }
+
+    #[test]
+    fn real_correlation_hand_calculation() {
+        // c = -0.5: S_EnIn = -1e-21, Fmin - 1 = (2 x 2e-21 - 2e-21) / 4kT0, Zopt stays 500 ohm.
+        let two_port = sources(1e-9, 2e-12, c(-0.5, 0.0));
+        assert_rel(two_port.fmin() - 1.0, 2e-21 / FOUR_K_T0, 1e-12, "Fmin - 1");
+        assert_rel(two_port.zopt_ohm().re, 500.0, 1e-12, "Ropt");
+        assert_eq!(two_port.zopt_ohm().im, 0.0);
+    }
+
+    #[test]
+    fn sources_and_parameters_give_one_noise_figure() {
+        // The closed forms put into F = Fmin + Rn/Gs |Ys - Yopt|^2 must give the sources' own F
+        // everywhere, and no Ys does better than Yopt.
+        let two_port = sources(0.6e-9, 4e-12, Complex64::from_polar(0.9, -1.75));
+        let params = two_port.params();
+        let yopt = c(params.gopt_s, params.bopt_s);
+        for ys in [c(20e-3, 0.0), c(1e-3, -8e-3), c(5e-3, 4e-3), yopt + c(0.1e-3, -0.1e-3)] {
+            let f = two_port.f_at(ys).unwrap();
+            assert_rel(f, params.f_at(ys), 1e-12, "F");
+            assert!(f > two_port.fmin(), "F {f} at {ys} S");
+        }
+    }
+
+    #[test]
+    fn noise_sources_limits() {
+        let zero = c(0.0, 0.0);
+        assert!(NoiseSources::new(0.0, 2e-12, zero).is_err());
+        assert!(NoiseSources::new(-1e-9, 2e-12, zero).is_err());
+        assert!(NoiseSources::new(f64::NAN, 2e-12, zero).is_err());
+        assert!(NoiseSources::new(f64::INFINITY, 2e-12, zero).is_err());
+        assert!(NoiseSources::new(1e-9, 0.0, zero).is_err());
+        assert!(NoiseSources::new(1e-9, -2e-12, zero).is_err());
+        assert!(NoiseSources::new(1e-9, f64::NAN, zero).is_err());
+        assert!(NoiseSources::new(1e-9, 1e-300, zero).is_ok());
+
+        // |c| = 1 is allowed; just above fails.
+        assert!(NoiseSources::new(1e-9, 2e-12, c(1.0, 0.0)).is_ok());
+        assert!(NoiseSources::new(1e-9, 2e-12, c(0.0, -1.0)).is_ok());
+        let err = NoiseSources::new(1e-9, 2e-12, c(1.0 + 1e-9, 0.0)).unwrap_err();
+        assert!(err.to_string().contains("above 1"), "{err}");
+        assert!(NoiseSources::new(1e-9, 2e-12, c(0.0, -1.0 - 1e-9)).is_err());
+        assert!(NoiseSources::new(1e-9, 2e-12, c(f64::NAN, 0.0)).is_err());
+
+        // F needs Gs > 0 and a finite Ys.
+        let two_port = sources(1e-9, 2e-12, zero);
+        assert!(two_port.f_at(c(0.0, 1e-3)).is_err());
+        assert!(two_port.f_at(c(-1e-12, 1e-3)).is_err());
+        assert!(two_port.f_at(c(1e-12, 1e-3)).is_ok());
+        assert!(two_port.f_at(c(f64::NAN, 1e-3)).is_err());
+        assert!(two_port.f_at(c(1e-3, f64::INFINITY)).is_err());
+    }
+
+    #[test]
+    fn friis_hand_calculation_and_limits() {
+        // 2 + (3 - 1)/10 + (6 - 1)/(10 x 5) = 2.3; a lone stage is its own F.
+        let three = [(2.0, 10.0), (3.0, 5.0), (6.0, 0.5)];
+        assert_rel(friis_cascade(&three).unwrap(), 2.3, 1e-12, "F total");
+        assert_eq!(friis_cascade(&three[..1]).unwrap(), 2.0);
+
+        assert!(friis_cascade(&[]).is_err());
+        assert!(friis_cascade(&[(1.0, 10.0), (1.0, 1e-12)]).is_ok());
+        let err = friis_cascade(&[(2.0, 10.0), (1.0 - 1e-12, 5.0)]).unwrap_err();
+        assert!(err.to_string().contains("stage 2"), "{err}");
+        assert!(friis_cascade(&[(2.0, 10.0), (3.0, 0.0)]).is_err());
+        assert!(friis_cascade(&[(2.0, -10.0), (3.0, 5.0)]).is_err());
+        assert!(friis_cascade(&[(f64::NAN, 10.0)]).is_err());
+        assert!(friis_cascade(&[(2.0, f64::INFINITY)]).is_err());
     }
 
     #[test]

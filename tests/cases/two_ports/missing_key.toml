@@ -1,0 +1,4 @@
+en_nv_per_rthz = 0.6
+correlation_magnitude = 0.4
+correlation_phase_deg = -120.0
+source_admittances_ms = [[5.0, -2.0], [3.0, -2.0], [7.0, -2.0], [5.0, 0.0], [5.0, -4.0], [2.0, 1.0], [9.0, -6.0]]
