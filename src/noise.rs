@@ -143,7 +143,7 @@ impl NoiseSources {
 
     /// S_En S_In - Im(S_EnIn)^2, written as S_En S_In (1 - Im(c)^2) so that it cannot round
     /// below 0 at |c| = 1.
-    fn uncorrelated_product(&self) -> f64 {
+    fn radicand(&self) -> f64 {
         self.s_en() * self.s_in() * (1.0 - self.correlation.im.powi(2))
     }
 
@@ -156,20 +156,21 @@ impl NoiseSources {
             bail!("noise sources: Gs must be above 0 S, got Ys = {ys} S");
         }
         let zs = 1.0 / ys;
-        let total = self.s_en() + zs.norm_sqr() * self.s_in() + 2.0 * (zs.conj() * self.s_en_in()).re;
+        let total =
+            self.s_en() + zs.norm_sqr() * self.s_in() + 2.0 * (zs.conj() * self.s_en_in()).re;
         Ok(1.0 + total / (4.0 * K_BOLTZMANN * T0_K * zs.re))
     }
 
     /// Fmin = 1 + [2 sqrt(S_En S_In - Im(S_EnIn)^2) + 2 Re(S_EnIn)] / (4 k T0).
     pub fn fmin(&self) -> f64 {
-        1.0 + (2.0 * self.uncorrelated_product().sqrt() + 2.0 * self.s_en_in().re)
+        1.0 + (2.0 * self.radicand().sqrt() + 2.0 * self.s_en_in().re)
             / (4.0 * K_BOLTZMANN * T0_K)
     }
 
     /// Zopt = sqrt(S_En/S_In - (Im(S_EnIn)/S_In)^2) - j Im(S_EnIn)/S_In.
     pub fn zopt_ohm(&self) -> Complex64 {
         Complex64::new(
-            self.uncorrelated_product().sqrt() / self.s_in(),
+            self.radicand().sqrt() / self.s_in(),
             -self.s_en_in().im / self.s_in(),
         )
     }
@@ -419,10 +420,16 @@ pub fn friis_cascade(stages: &[(f64, f64)]) -> Result<f64> {
     }
     for (i, &(f, ga)) in stages.iter().enumerate() {
         if !f.is_finite() || f < 1.0 {
-            bail!("Friis cascade: stage {}: F must be finite and at least 1, got {f}", i + 1);
+            bail!(
+                "Friis cascade: stage {}: F must be finite and at least 1, got {f}",
+                i + 1
+            );
         }
         if !ga.is_finite() || ga <= 0.0 {
-            bail!("Friis cascade: stage {}: GA must be finite and above 0, got {ga}", i + 1);
+            bail!(
+                "Friis cascade: stage {}: GA must be finite and above 0, got {ga}",
+                i + 1
+            );
         }
     }
     let mut total = stages[0].0;
@@ -772,7 +779,12 @@ mod tests {
         assert_rel(two_port.rn_ohm(), 1e-18 / FOUR_K_T0, 1e-12, "Rn");
         assert_rel(two_port.zopt_ohm().re, 500.0, 1e-12, "Ropt");
         assert_eq!(two_port.zopt_ohm().im, 0.0);
-        assert_rel(two_port.f_at(c(2e-3, 0.0)).unwrap(), two_port.fmin(), 1e-12, "F at Zopt");
+        assert_rel(
+            two_port.f_at(c(2e-3, 0.0)).unwrap(),
+            two_port.fmin(),
+            1e-12,
+            "F at Zopt",
+        );
 
         // 50 ohm: F - 1 = (1e-18 + 2500 x 4e-24) / (4kT0 x 50).
         assert_rel(
@@ -785,15 +797,26 @@ mod tests {
 
     #[test]
     fn imaginary_correlation_hand_calculation() {
-        // En = 1 nV, In = 2 pA, c = j0.6: S_EnIn = j1.2e-21. Fmin - 1 = 2 sqrt(4e-42 - 1.44e-42) / 4kT0
-        // = 3.2e-21 / 4kT0; Zopt = sqrt(250000 - 300^2) - j300 = 400 - j300 ohm.
+        // En = 1 nV, In = 2 pA, c = j0.6: S_EnIn = j1.2e-21.
+        // Fmin - 1 = 2 sqrt(4e-42 - 1.44e-42) / 4kT0 = 3.2e-21 / 4kT0.
+        // Zopt = sqrt(250000 - 300^2) - j300 = 400 - j300 ohm.
         let two_port = sources(1e-9, 2e-12, c(0.0, 0.6));
-        assert_rel(two_port.fmin() - 1.0, 3.2e-21 / FOUR_K_T0, 1e-12, "Fmin - 1");
+        assert_rel(
+            two_port.fmin() - 1.0,
+            3.2e-21 / FOUR_K_T0,
+            1e-12,
+            "Fmin - 1",
+        );
         let zopt = two_port.zopt_ohm();
         assert_rel(zopt.re, 400.0, 1e-12, "Ropt");
         assert_rel(zopt.im, -300.0, 1e-12, "Xopt");
         let yopt = 1.0 / zopt;
-        assert_rel(two_port.f_at(yopt).unwrap(), two_port.fmin(), 1e-12, "F at Zopt");
+        assert_rel(
+            two_port.f_at(yopt).unwrap(),
+            two_port.fmin(),
+            1e-12,
+            "F at Zopt",
+        );
     }
 
     #[test]
@@ -812,7 +835,12 @@ mod tests {
         let two_port = sources(0.6e-9, 4e-12, Complex64::from_polar(0.9, -1.75));
         let params = two_port.params();
         let yopt = c(params.gopt_s, params.bopt_s);
-        for ys in [c(20e-3, 0.0), c(1e-3, -8e-3), c(5e-3, 4e-3), yopt + c(0.1e-3, -0.1e-3)] {
+        for ys in [
+            c(20e-3, 0.0),
+            c(1e-3, -8e-3),
+            c(5e-3, 4e-3),
+            yopt + c(0.1e-3, -0.1e-3),
+        ] {
             let f = two_port.f_at(ys).unwrap();
             assert_rel(f, params.f_at(ys), 1e-12, "F");
             assert!(f > two_port.fmin(), "F {f} at {ys} S");

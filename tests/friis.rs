@@ -6,7 +6,7 @@ use sura::noise;
 
 const PAIRS: [&str; 3] = ["plain", "lower_figure_higher_measure", "equal"];
 
-// Hand totals are given to 4 decimals
+// The file gives its totals to 4 decimals
 const TOTAL_TOLERANCE_DB: f64 = 1e-4;
 
 #[derive(Debug, Deserialize)]
@@ -49,7 +49,9 @@ impl Stage {
 }
 
 fn path(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases")
+        .join(name)
 }
 
 fn read(name: &str) -> Result<File> {
@@ -103,16 +105,27 @@ fn stage_of_lower_noise_measure_leads() {
             noise::db(total_ba)
         );
 
-        // Hand figures
-        for (got, want, order) in [(total_ab, pair.total_ab_db, "A then B"), (total_ba, pair.total_ba_db, "B then A")] {
+        // Totals of the file
+        for (got, want, order) in [
+            (total_ab, pair.total_ab_db, "A then B"),
+            (total_ba, pair.total_ba_db, "B then A"),
+        ] {
             assert!(
                 (noise::db(got) - want).abs() <= TOTAL_TOLERANCE_DB,
-                "{name}: {order} {:.5} dB, hand figure {want} dB",
+                "{name}: {order} {:.5} dB, file says {want} dB",
                 noise::db(got)
             );
         }
-        assert_eq!(label_of_least(a, b, |s| s.0), pair.lower_figure, "{name}: stage of lower F");
-        assert_eq!(label_of_least(a, b, measure), pair.lower_measure, "{name}: stage of lower M");
+        assert_eq!(
+            label_of_least(a, b, |s| s.0),
+            pair.lower_figure,
+            "{name}: stage of lower F"
+        );
+        assert_eq!(
+            label_of_least(a, b, measure),
+            pair.lower_measure,
+            "{name}: stage of lower M"
+        );
 
         // Order by M, then by F, from either listing
         for listing in [[a, b], [b, a]] {
@@ -155,7 +168,10 @@ fn garbled_or_missing_friis_file_fails() {
         Ok(file) => panic!("friis_garbled.toml read as {file:?}; it must fail"),
         Err(e) => {
             let message = format!("{e:#}");
-            assert!(message.contains("friis_garbled.toml") && message.contains("invalid type"), "{message}");
+            assert!(
+                message.contains("friis_garbled.toml") && message.contains("invalid type"),
+                "{message}"
+            );
         }
     }
     let message = format!("{:#}", read("no_such_friis.toml").unwrap_err());

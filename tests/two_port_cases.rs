@@ -14,7 +14,7 @@ const GOOD: [&str; 3] = [
 
 // Files that must not read, and a phrase their error must contain
 const GARBLED: [(&str, &str); 3] = [
-    ("garbled_number.toml", "en_nv_per_rthz"),
+    ("garbled_number.toml", "invalid type: string \"0.6 nV\", expected f64"),
     ("missing_key.toml", "missing field `in_pa_per_rthz`"),
     ("unknown_key.toml", "unknown field `temperature_k`"),
 ];
@@ -77,7 +77,12 @@ fn zopt_of(p: &NoiseParams) -> Complex64 {
 }
 
 fn ohm(z: Complex64) -> String {
-    format!("{:.4} {} j{:.4}", z.re, if z.im < 0.0 { "-" } else { "+" }, z.im.abs())
+    format!(
+        "{:.4} {} j{:.4}",
+        z.re,
+        if z.im < 0.0 { "-" } else { "+" },
+        z.im.abs()
+    )
 }
 
 /// Relative errors of the fit on Fmin - 1, Rn and Zopt.
@@ -133,7 +138,8 @@ fn good_cases_fit_the_closed_forms() {
         let (two_port, result) = fit(&case).unwrap_or_else(|e| panic!("{name}: {e:#}"));
         let fitted = result.params;
         println!(
-            "{name}: Fmin {:.6} dB closed form, {:.6} dB fitted; Zopt {} ohm closed form, {} ohm fitted; Rn {:.4} ohm; cond {:.1}; errors {:.1e}",
+            "{name}: Fmin {:.6} dB closed form, {:.6} dB fitted; \
+             Zopt {} ohm closed form, {} ohm fitted; Rn {:.4} ohm; cond {:.1}; errors {:.1e}",
             noise::db(two_port.fmin()),
             fitted.fmin_db(),
             ohm(two_port.zopt_ohm()),
@@ -153,25 +159,54 @@ fn tolerance_catches_a_factor_of_two_and_a_flipped_bopt() {
         let case = read(name).unwrap_or_else(|e| panic!("{e:#}"));
         let two_port = sources(&case).unwrap();
         let exact = two_port.params();
-        assert!(misses(name, &two_port, &exact).is_empty(), "{name}: closed form misses itself");
+        assert!(
+            misses(name, &two_port, &exact).is_empty(),
+            "{name}: closed form misses itself"
+        );
 
-        let doubled_fmin = NoiseParams { fmin: 1.0 + 2.0 * (exact.fmin - 1.0), ..exact };
-        let doubled_rn = NoiseParams { rn_ohm: 2.0 * exact.rn_ohm, ..exact };
-        let doubled_zopt = NoiseParams { gopt_s: exact.gopt_s / 2.0, bopt_s: exact.bopt_s / 2.0, ..exact };
-        for (wrong, phrase) in [(doubled_fmin, "Fmin - 1 off"), (doubled_rn, "Rn off"), (doubled_zopt, "Zopt off")] {
+        let doubled_fmin = NoiseParams {
+            fmin: 1.0 + 2.0 * (exact.fmin - 1.0),
+            ..exact
+        };
+        let doubled_rn = NoiseParams {
+            rn_ohm: 2.0 * exact.rn_ohm,
+            ..exact
+        };
+        let doubled_zopt = NoiseParams {
+            gopt_s: exact.gopt_s / 2.0,
+            bopt_s: exact.bopt_s / 2.0,
+            ..exact
+        };
+        for (wrong, phrase) in [
+            (doubled_fmin, "Fmin - 1 off"),
+            (doubled_rn, "Rn off"),
+            (doubled_zopt, "Zopt off"),
+        ] {
             let found = misses(name, &two_port, &wrong);
-            assert!(found.len() == 1 && found[0].contains(phrase), "{name}: {found:?}, want {phrase}");
+            assert!(
+                found.len() == 1 && found[0].contains(phrase),
+                "{name}: {found:?}, want {phrase}"
+            );
         }
 
         // A flipped Bopt moves Zopt by 2 |Bopt| / |Yopt|, which is 0 in the uncorrelated case.
         if case.correlation_magnitude == 0.0 {
             continue;
         }
-        let flipped = NoiseParams { bopt_s: -exact.bopt_s, ..exact };
+        let flipped = NoiseParams {
+            bopt_s: -exact.bopt_s,
+            ..exact
+        };
         let shift = (zopt_of(&flipped) - two_port.zopt_ohm()).norm() / two_port.zopt_ohm().norm();
-        assert!(shift > 1e4 * TOLERANCE, "{name}: flipped Bopt moves Zopt by only {shift:.3e}");
+        assert!(
+            shift > 1e4 * TOLERANCE,
+            "{name}: flipped Bopt moves Zopt by only {shift:.3e}"
+        );
         let found = misses(name, &two_port, &flipped);
-        assert!(found.len() == 1 && found[0].contains("Zopt off"), "{name}: {found:?}");
+        assert!(
+            found.len() == 1 && found[0].contains("Zopt off"),
+            "{name}: {found:?}"
+        );
     }
 }
 
@@ -184,7 +219,10 @@ fn garbled_case_files_fail() {
             Err(e) => {
                 let message = format!("{e:#}");
                 println!("{message}");
-                assert!(message.contains(name) && message.contains(phrase), "{name}: {message}");
+                assert!(
+                    message.contains(name) && message.contains(phrase),
+                    "{name}: {message}"
+                );
             }
         }
     }
@@ -221,10 +259,16 @@ fn every_case_file_is_listed() {
     let mut present = Vec::new();
     for entry in std::fs::read_dir(folder()).unwrap() {
         let name = entry.unwrap().file_name().into_string().unwrap();
-        assert!(listed.contains(&name.as_str()), "{name} is in the folder but not listed");
+        assert!(
+            listed.contains(&name.as_str()),
+            "{name} is in the folder but not listed"
+        );
         present.push(name);
     }
     for name in listed {
-        assert!(present.iter().any(|p| p == name), "{name} is listed but missing");
+        assert!(
+            present.iter().any(|p| p == name),
+            "{name} is listed but missing"
+        );
     }
 }
