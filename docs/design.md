@@ -81,6 +81,20 @@ The spec row asks mu > 1, which holds with the margins above. The 1.1 target of 
 
 The same design with the damping resistors taken out (the planted fault decap_undamped: each decoupling MIM straight to gnd_dec), `python3 docs/studies/rf_margins.py` on a patched copy: K 0.960 at typ (1.11 GHz), 0.757 at fast (1.18 GHz), 1.119 at slow; mu 0.947, 0.699 and 1.040; S11 at fast -7.50 dB. With the damping: K 1.157, 1.122 and 1.208. `signoff run signoff/lna.toml --only faults` catches the fault by spec:s11 on the schematic: -7.50 dB at fast. With the damping left at 1.5 ohm (`rdec_*_ohm=1.5`, rf_explore): K 1.105 at fast and S11 -9.99 dB there.
 
+## Planted faults of the core
+
+Three faults of the specification are planted in the core and held against its rows. Each patch is in tests/cases/faults/. The figures are from `signoff run signoff/lna.toml --only faults` (signoff 1.6c) on the schematic at the seven corners.
+
+| fault | what the patch does | held against | worst figure with the fault | caught |
+|---|---|---|---|---|
+| halve_units | m = 4 in lna.toml, so Q1 and Q2 each have four units | s11 | -6.64 dB at slow | yes |
+| halve_units_nf | the same patch | nf | 1.689 dB at slow | no |
+| shrink_cascode | Q2 drawn as one unit of Nx = 10 | s21 | 15.63 dB at slow | no |
+| shrink_cascode_k | the same patch | k | 0.743 at slow | yes |
+| double_mirror_ratio | Qref drawn with ref_nx / 2 stripes | idd | 10.81 mA at fast | yes |
+
+The two misses stay in signoff/pending. With four units the noise figure moves from 1.36 to 1.69 dB at slow, inside the 1.8 dB row, while S11 and S21 (12.57 dB at slow) fail. Q2 of one unit runs at nine times Q1's density and costs 0.46 dB of S21 at slow. K falls to 0.743 there, so the k row catches it. With Q2 as one Nx = 2 device instead (`signoff run signoff/lna.toml --only spec` on a patched copy), S21 fell to 13.84 dB at slow.
+
 ## Second readings
 
 - K and mu (tests/rf.rs): the stab bench's figure lines on a two-port worked by hand give K 1.909515 and mu 1.523570 to 1e-5, and 0.99941 and 0.99951 for a two-port just past the edge. The stab bench at typ writes its S data to Touchstone (wrs2p, 461 points from 0.1 to 20 GHz); scikit-rf 2.3.0 reads it: K 1.1571877 against the deck's 1.1571900, mu 1.0430645 against 1.0430650. The tolerance is 1e-4 relative, set by the 7 digits of ngspice's Touchstone.
