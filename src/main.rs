@@ -160,8 +160,9 @@ fn tile(design: PathBuf, out: PathBuf, leaf_script: PathBuf) -> anyhow::Result<(
         "npn_array: {} units, {} dummies, {:.2} x {:.2} um\n\
          emitter stack a unit: Via2 {}, Via3 {}, Via4 {}, TopVia1 {} cuts\n\
          base straps: Metal2 rails {:.2} x {:.2} um, {} Metal3 spines {:.2} x {:.2} um, Metal3 bar {:.2} x {:.2} um\n\
+         guard ring closed on Activ, pSD and Metal1 around every HBT, contacts on every side (read back)\n\
          wrote {} and {}\n\
-         time: leaf {:.2} s, tiling {:.3} s\n",
+         time: leaf {:.2} s, tiling {:.3} s, ring check {:.3} s\n",
         r.units,
         r.dummies,
         r.width_um,
@@ -180,7 +181,8 @@ fn tile(design: PathBuf, out: PathBuf, leaf_script: PathBuf) -> anyhow::Result<(
         r.gds.display(),
         r.lef.display(),
         r.leaf_s,
-        r.tiling_s
+        r.tiling_s,
+        r.check_s
     ))
 }
 

@@ -2,7 +2,7 @@
 //! straps, the guard ring closed, sizes at the edges, and failures that leave
 //! nothing behind. Each test tiles into its own temporary folder.
 
-use gds21::{GdsElement, GdsLibrary};
+use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use sura::design::Design;
@@ -179,46 +179,9 @@ fn check_wiring(f: &Flat, lf: &sura::tile::leaf::Leaf, units: usize) {
     assert_eq!(active, units, "units wired to c, b and e");
 }
 
-/// The guard ring: Activ, pSD and Metal1 cover its whole centre line, and each
-/// side holds contacts.
-fn check_ring_closed(f: &Flat) -> Result<(), String> {
-    let act: Vec<Rect> = f.shapes.iter().filter(|(l, _)| *l == ACTIV).map(|(_, r)| *r).collect();
-    let outer = act.iter().copied().reduce(|a, r| a.union(&r)).unwrap();
-    let w = 1000; // guard_ring_width_um of these records
-    let line = outer.grow(-w / 2);
-    let mut pts = vec![];
-    let step = 100;
-    let mut x = line.x0;
-    while x <= line.x1 {
-        pts.push((x, line.y0));
-        pts.push((x, line.y1));
-        x += step;
-    }
-    let mut y = line.y0;
-    while y <= line.y1 {
-        pts.push((line.x0, y));
-        pts.push((line.x1, y));
-        y += step;
-    }
-    for layer in [ACTIV, PSD, M1] {
-        for &(x, y) in &pts {
-            if !f.shapes.iter().any(|(l, r)| *l == layer && r.contains_point(x, y)) {
-                return Err(format!("guard ring open on layer {layer:?} at {x}, {y}"));
-            }
-        }
-    }
-    let sides = [
-        Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + w),
-        Rect::new(outer.x0, outer.y1 - w, outer.x1, outer.y1),
-        Rect::new(outer.x0, outer.y0, outer.x0 + w, outer.y1),
-        Rect::new(outer.x1 - w, outer.y0, outer.x1, outer.y1),
-    ];
-    for s in sides {
-        if !f.shapes.iter().any(|(l, r)| *l == CONT && s.intersect(r) == Some(*r)) {
-            return Err(format!("guard ring side {s:?} has no contact"));
-        }
-    }
-    Ok(())
+/// The product's check on the GDS as written, with the records' 1.0 um ring.
+fn check_ring(gds: &Path) -> Result<(), String> {
+    tile::ring::check_gds(gds, "npn_array", 1000).map_err(|e| format!("{e:#}"))
 }
 
 #[test]
@@ -245,7 +208,8 @@ fn default_design_reads_back_with_units_and_dummies_at_pitch() {
     let want: Vec<usize> = (0..rows_n).map(|i| m / rows_n + usize::from(i < m % rows_n) + 2).collect();
     assert_eq!(rows, want, "units and two dummies a row");
     check_wiring(&f, &leaf(), m);
-    check_ring_closed(&f).unwrap();
+    let width = (d.layout.guard_ring_width_um * 1000.0).round() as i64;
+    tile::ring::check_gds(&r.gds, "npn_array", width).unwrap();
     check_extent(&f, &r);
     // LEF: reads back with lef21, four pins, the size of the GDS.
     let lef = lef21::LefLibrary::open(&r.lef).unwrap();
@@ -264,27 +228,161 @@ fn check_extent(f: &Flat, r: &tile::TileReport) {
     assert_eq!((all.x0, all.y0, all.x1, all.y1), (0, 0, size.0, size.1), "drawn extent against the reported size");
 }
 
-#[test]
-fn guard_ring_check_catches_a_gap() {
-    // The check itself: one side cut in two must fail.
-    let out = tempfile::tempdir().unwrap();
-    let r = tile_into(out.path(), &record(10, 2, 1, 22.45));
-    let mut f = flatten(&r.gds);
-    assert!(check_ring_closed(&f).is_ok());
-    let act = f.shapes.iter().filter(|(l, _)| *l == ACTIV).map(|(_, r)| *r).reduce(|a, r| a.union(&r)).unwrap();
-    let cut = Rect::new(act.x1 - 1000, act.y0 + 3000, act.x1, act.y0 + 3300);
-    let mut cut_shapes = vec![];
-    for (l, s) in f.shapes.drain(..) {
-        if l == ACTIV && s.intersect(&cut).is_some() && s.x0 >= cut.x0 {
-            cut_shapes.push((l, Rect::new(s.x0, s.y0, s.x1, cut.y0)));
-            cut_shapes.push((l, Rect::new(s.x0, cut.y1, s.x1, s.y1)));
-        } else {
-            cut_shapes.push((l, s));
+/// A copy of the GDS, named `name` beside it, with its top cell edited.
+fn rewrite(gds: &Path, name: &str, edit: impl FnOnce(&mut GdsStruct)) -> PathBuf {
+    let mut lib = GdsLibrary::load(gds).unwrap();
+    edit(lib.structs.iter_mut().find(|s| s.name == "npn_array").unwrap());
+    let to = gds.with_file_name(name);
+    lib.save(&to).unwrap();
+    to
+}
+
+/// Top-level boundaries passed through `cut`, which gives the rectangles to
+/// draw in place of one.
+fn recut(top: &mut GdsStruct, cut: impl Fn(Layer, Rect) -> Vec<Rect>) {
+    let elems = std::mem::take(&mut top.elems);
+    for e in elems {
+        match &e {
+            GdsElement::GdsBoundary(b) if b.xy.len() == 5 => {
+                let l = Layer(b.layer, b.datatype);
+                for r in cut(l, rect_of(&b.xy)) {
+                    let pts = [(r.x0, r.y0), (r.x1, r.y0), (r.x1, r.y1), (r.x0, r.y1), (r.x0, r.y0)];
+                    let xy = pts.iter().map(|&(x, y)| GdsPoint::new(x as i32, y as i32)).collect();
+                    top.elems.push(GdsElement::GdsBoundary(gds21::GdsBoundary { xy, ..b.clone() }));
+                }
+            }
+            _ => top.elems.push(e),
         }
     }
-    f.shapes = cut_shapes;
-    let e = check_ring_closed(&f).unwrap_err();
-    assert!(e.contains("open on layer"), "{e}");
+}
+
+/// The guard ring's outer edge: the outline of all Activ.
+fn ring_outer(f: &Flat) -> Rect {
+    f.shapes.iter().filter(|(l, _)| *l == ACTIV).map(|(_, r)| *r).reduce(|a, r| a.union(&r)).unwrap()
+}
+
+fn two_units() -> (tempfile::TempDir, PathBuf, Rect) {
+    let out = tempfile::tempdir().unwrap();
+    let r = tile_into(out.path(), &record(10, 2, 1, 22.45));
+    let outer = ring_outer(&flatten(&r.gds));
+    (out, r.gds, outer)
+}
+
+#[test]
+fn guard_ring_check_catches_a_gap() {
+    // The top side cut at its middle: 1 nm apart fails on each layer, 0 nm passes.
+    let (_out, gds, outer) = two_units();
+    assert_eq!(check_ring(&gds), Ok(()));
+    let (x, y) = (snap((outer.x0 + outer.x1) / 2), outer.y1 - 500);
+    for (layer, name) in [(ACTIV, "Activ"), (PSD, "pSD"), (M1, "Metal1")] {
+        for gap in [1, 0] {
+            let cut = rewrite(&gds, &format!("cut_{name}_{gap}.gds"), |top| {
+                recut(top, |l, r| {
+                    if l == layer && r.contains_point(x, y) {
+                        vec![Rect::new(r.x0, r.y0, x, r.y1), Rect::new(x + gap, r.y0, r.x1, r.y1)]
+                    } else {
+                        vec![r]
+                    }
+                })
+            });
+            let res = check_ring(&cut);
+            if gap == 0 {
+                assert_eq!(res, Ok(()), "{name} in two abutting pieces");
+                continue;
+            }
+            let want = format!(
+                "npn_array: guard ring open on {name}, top side, x {:.3} to {:.3} um ({})",
+                x as f64 / 1e3,
+                (x + 1) as f64 / 1e3,
+                cut.display()
+            );
+            assert_eq!(res, Err(want));
+        }
+    }
+}
+
+#[test]
+fn guard_ring_missing_fails() {
+    let (_out, gds, outer) = two_units();
+    let inner = outer.grow(-1000);
+    let bare = rewrite(&gds, "bare.gds", |top| {
+        recut(top, |l, r| {
+            let ring = [ACTIV, PSD, CONT, M1].contains(&l) && inner.intersect(&r) != Some(r);
+            if ring {
+                vec![]
+            } else {
+                vec![r]
+            }
+        })
+    });
+    let e = check_ring(&bare).unwrap_err();
+    assert!(e.starts_with("npn_array: no guard ring around every HBT, 4 of 4 instances"), "{e}");
+}
+
+#[test]
+fn guard_ring_side_without_contacts_fails() {
+    let (_out, gds, outer) = two_units();
+    let bare = rewrite(&gds, "no_left_contacts.gds", |top| {
+        recut(top, |l, r| if l == CONT && r.x1 <= outer.x0 + 1000 { vec![] } else { vec![r] })
+    });
+    let e = check_ring(&bare).unwrap_err();
+    assert_eq!(e, format!("npn_array: guard ring has no contact on its left side ({})", bare.display()));
+}
+
+#[test]
+fn hbt_outside_the_guard_ring_fails() {
+    let (_out, gds, outer) = two_units();
+    let x = outer.x1 + 5000;
+    let stray = rewrite(&gds, "stray.gds", |top| {
+        top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: "npn_unit".into(),
+            xy: GdsPoint::new(x as i32, 10_000),
+            ..Default::default()
+        }))
+    });
+    let e = check_ring(&stray).unwrap_err();
+    let want = format!("npn_array: no guard ring around every HBT, 1 of 5 instances reach into the 1.000 um frame inside the outer Activ edge, the first placed at x {:.3}, y 10.000 um", x as f64 / 1e3);
+    assert!(e.starts_with(&want), "{e}");
+}
+
+#[test]
+fn ring_check_of_a_missing_garbled_or_foreign_gds_fails() {
+    let (out, gds, _) = two_units();
+    let e = check_ring(&out.path().join("gds/none.gds")).unwrap_err();
+    assert!(e.contains("npn_array: cannot read") && e.contains("none.gds"), "{e}");
+    let bytes = std::fs::read(&gds).unwrap();
+    let half = out.path().join("gds/half.gds");
+    std::fs::write(&half, &bytes[..bytes.len() / 2]).unwrap();
+    let e = check_ring(&half).unwrap_err();
+    assert!(e.contains("half.gds is no readable GDS"), "{e}");
+    let renamed = rewrite(&gds, "renamed.gds", |top| top.name = "other".into());
+    let e = check_ring(&renamed).unwrap_err();
+    assert!(e.contains("no cell npn_array"), "{e}");
+}
+
+#[test]
+fn tile_failing_the_ring_check_keeps_the_gds_and_writes_no_lef() {
+    // A leaf with Activ 2 um left of its tie ring: the left dummy's Activ lies
+    // outside the guard ring. A LEF of an earlier run must go.
+    let dir = tempfile::tempdir().unwrap();
+    let design = dir.path().join("lna.toml");
+    std::fs::write(&design, record(10, 2, 1, 22.45)).unwrap();
+    let lef = dir.path().join("build/lef/npn_array.lef");
+    std::fs::create_dir_all(lef.parent().unwrap()).unwrap();
+    std::fs::write(&lef, "stale").unwrap();
+    let out = Command::new(env!("CARGO_BIN_EXE_sura"))
+        .args(["tile", design.to_str().unwrap(), "--out", dir.path().join("build").to_str().unwrap()])
+        .args(["--leaf-script", "tests/cases/stray_activ_leaf.py"])
+        .current_dir(ROOT)
+        .output()
+        .unwrap();
+    let e = String::from_utf8_lossy(&out.stderr);
+    assert!(!out.status.success(), "sura tile should fail: {e}");
+    assert!(e.contains("sura tile: npn_array: no guard ring around every HBT, 1 of 4 instances"), "{e}");
+    assert!(e.contains("npn_array.gds failed the guard ring check: it is kept for inspection, no LEF was written"), "{e}");
+    assert!(e.contains("the LEF of an earlier run"), "{e}");
+    assert!(dir.path().join("build/gds/npn_array.gds").is_file());
+    assert!(!lef.exists(), "stale LEF left beside a GDS that failed");
 }
 
 #[test]
@@ -294,7 +392,7 @@ fn one_unit_builds() {
     assert_eq!((r.units, r.dummies), (1, 2));
     let f = flatten(&r.gds);
     check_wiring(&f, &leaf(), 1);
-    check_ring_closed(&f).unwrap();
+    check_ring(&r.gds).unwrap();
 }
 
 #[test]
@@ -304,7 +402,7 @@ fn sixty_four_units_build() {
     assert_eq!((r.units, r.dummies), (64, 16));
     let f = flatten(&r.gds);
     check_wiring(&f, &leaf(), 64);
-    check_ring_closed(&f).unwrap();
+    check_ring(&r.gds).unwrap();
     check_extent(&f, &r);
 }
 
@@ -316,7 +414,7 @@ fn uneven_rows_build() {
     assert_eq!(r.array.row_units, vec![3, 2, 2]);
     let f = flatten(&r.gds);
     check_wiring(&f, &leaf(), 7);
-    check_ring_closed(&f).unwrap();
+    check_ring(&r.gds).unwrap();
 }
 
 #[test]

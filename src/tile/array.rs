@@ -37,7 +37,7 @@ const CONT_SIZE: i64 = 160; // Cnt.a
 const CONT_SPACE: i64 = 200; // Cnt.b1 (0.20 for large arrays; 0.18 otherwise)
 const ACT_CONT: i64 = 70; // Cnt.c
 const PSD_OVER_ACTIV: i64 = 200; // npnG2.c
-const MN_WIDE_SPACE: i64 = 240; // Mn.e: a line wider than 0.3 um
+const MN_WIDE_SPACE: i64 = 240; // Mn.e: a line wider than 0.39 um over a run of 1 um
 
 // Strap dimensions, in nm.
 const RAIL_B_W: i64 = 1000; // base rail (Metal2) height

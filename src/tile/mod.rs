@@ -4,6 +4,7 @@ pub mod array;
 pub mod geom;
 pub mod leaf;
 pub mod lef;
+pub mod ring;
 
 use crate::design::Design;
 use crate::files;
@@ -41,6 +42,7 @@ pub struct TileReport {
     pub lef: PathBuf,
     pub leaf_s: f64,
     pub tiling_s: f64,
+    pub check_s: f64,
     pub units: usize,
     pub dummies: usize,
     pub width_um: f64,
@@ -76,20 +78,41 @@ pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
     files::make_folder(&lef_dir)?;
     files::write_whole(&leaf_gds, &leaf_bytes)?;
     files::write_whole(&gds, &gds_bytes)?;
-    files::write_whole(&lef_path, lef_text.as_bytes())?;
     let tiling_s = t1.elapsed().as_secs_f64();
+
+    // Guard ring, read back from disk
+    let t2 = Instant::now();
+    let ring_width = array::um_to_nm(design.layout.guard_ring_width_um);
+    if let Err(e) = ring::check_gds(&gds, TOP_CELL, ring_width) {
+        return Err(ring_failed(e, &gds, &lef_path));
+    }
+    let check_s = t2.elapsed().as_secs_f64();
+    files::write_whole(&lef_path, lef_text.as_bytes())?;
 
     Ok(TileReport {
         gds,
         lef: lef_path,
         leaf_s,
         tiling_s,
+        check_s,
         units: array.placements.iter().filter(|p| p.role == Role::Unit).count(),
         dummies: array.placements.iter().filter(|p| p.role == Role::Dummy).count(),
         width_um: array.bbox.w() as f64 / 1e3,
         height_um: array.bbox.h() as f64 / 1e3,
         array,
     })
+}
+
+/// The GDS stays where it was written, so the designer can open it at the
+/// failing spot. The LEF of an earlier run is removed to avoid leaving an
+/// abstract beside a GDS that it no longer matches.
+fn ring_failed(e: anyhow::Error, gds: &Path, lef: &Path) -> anyhow::Error {
+    let stale = match std::fs::remove_file(lef) {
+        Ok(()) => format!(", and the LEF of an earlier run, {}, was removed", lef.display()),
+        Err(err) if err.kind() == std::io::ErrorKind::NotFound => String::new(),
+        Err(err) => format!(", and the LEF of an earlier run, {}, could not be removed: {err}", lef.display()),
+    };
+    anyhow!("{e:#}\n{} failed the guard ring check: it is kept for inspection, no LEF was written{stale}", gds.display())
 }
 
 /// The leaf's GDS, drawn by klayout in a temporary folder of its own. The
