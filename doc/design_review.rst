@@ -234,6 +234,82 @@ run, and medium or low when it costs margin or convenience.
        fix. ``cargo test --release --locked --lib files`` tests the whole writes
        and the write checks.
 
+Proofs of the built parts
+-------------------------
+
+The specification names a proof for each built part of SURA and the core.
+Each proof below has its case and the run that covers it. The planted faults
+are patches in tests/cases/faults/, applied by signoff to a copy of the tree.
+Two of them are not caught by the row they are held against, and both stay in
+signoff/pending with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - proof
+     - case
+     - run and result
+   * - Lane's fit against closed forms
+     - Three two-ports in tests/cases/two_ports/ by En, In and their
+       correlation c: uncorrelated, abs(c) = 0.4 at -120 degrees and
+       abs(c) = 0.9 at -100 degrees, each with 8 source admittances. F comes
+       from the notes' formula, and Fmin, Rn and Zopt from the closed forms
+       of "Two-port Noise Parameters", section Minimum Noise Figure.
+     - ``cargo test --release --locked --test two_port_cases``. The fit
+       holds Fmin - 1, Rn and Zopt within 1e-6 relative (largest error
+       5.8e-15). Fmin 0.630, 0.667 and 0.382 dB, Zopt 200, 187.6 + j69.3 and
+       69.5 + j132.9 ohm. A flipped Bopt moves Zopt by 0.69 and 1.77 of its
+       magnitude in the correlated cases.
+   * - Bad case files
+     - A garbled number, a missing key, an unknown key, three distinct
+       admittances in five points and abs(c) = 1.05.
+     - Same test. Each fails with the file name or the reason, and a case
+       file that the test does not list fails.
+   * - Friis and noise measure
+     - tests/cases/friis.toml, two stages in both orders: a plain pair, a
+       pair where the stage of lower F has the higher M (A 1.5 dB at GA
+       5 dB, B 2.0 dB at GA 20 dB) and two equal stages.
+     - ``cargo test --release --locked --test friis``. The stage of lower M
+       first gives the lower total. B first gives 2.0113 dB against
+       2.0344 dB, so ordering by F loses. Equal stages give 1.2657 dB in
+       either order.
+   * - fitter_bopt_sign
+     - Bopt = D/2B in ``lane_fit``.
+     - ``signoff run signoff/lna.toml``, faults. two_port_cases fails with
+       "Zopt off" for the two correlated cases.
+   * - Guard ring, in the product
+     - ``sura tile`` reads build/gds/npn_array.gds back. A 1 nm gap on
+       Activ, pSD or Metal1, no ring, a side without contacts, an HBT
+       outside the ring and a missing or cut-short GDS fail.
+     - ``cargo test --release --locked --test tile`` and
+       ``cargo test --release --locked --lib tile::ring``.
+   * - guard_ring_open, guard_ring_deleted
+     - The ring's top side opened on Activ and Metal1, and no ring drawn.
+     - ``make layout`` fails with "guard ring open" and with "no guard ring
+       around every HBT" (signoff, faults).
+   * - base_emitter_short
+     - A Metal2 tab from a base rail to an emitter plate in one unit.
+     - lvs:npn_array fails: the ports b and e are shorted (signoff, faults).
+   * - strap_spacing_cut
+     - A base-rail tab 0.18 um from an emitter plate on Metal2.
+     - drc:npn_array fails on M2.b (0.21 um), and LVS of the patched copy
+       stays clean. The kit's deck does not report Mn.e for the tab.
+   * - halve_units
+     - m = 4 in lna.toml where sizing gave 9, so Q1 and Q2 each have four
+       units.
+     - spec:s11 fails, -6.64 dB at slow (signoff, faults). Held against
+       spec:nf (halve_units_nf) it is not caught: 1.689 dB at slow against
+       1.8 dB. Pending row ``lna:faults:halve_units_nf``.
+   * - shrink_cascode
+     - Q2 drawn as one npn13G2 unit of Nx = 10 instead of the array.
+     - Not caught by spec:s21, 15.63 dB at slow against 15 dB. Pending row
+       ``lna:faults:shrink_cascode``. Held against spec:k
+       (shrink_cascode_k) it is caught, K 0.743 at slow.
+   * - double_mirror_ratio
+     - Qref drawn with ref_nx / 2 stripes, so the mirror ratio doubles.
+     - spec:idd fails, 10.81 mA at fast (signoff, faults).
+
 Second review, case notes
 -------------------------
 

@@ -11,6 +11,7 @@ The tiled npn13G2 array of the LNA's input device. `sura tile lna.toml` draws it
 - Collector: a Metal2 rail along each row, Metal4 spines in the gaps, a Metal4 bar over the top row. The bar is pin c.
 - Emitter: each unit's Metal2 plate goes straight up by the same stack (Via2, Via3, Via4 arrays on Metal3 to Metal5 pads of the plate's size, then TopVia1) to one TopMetal1 plate over the array. The plate is pin e. Every unit sees the same stack, and no unit's current flows through another unit's strap: the equal path that the plan asks for. The only unequal part is the spread along the TopMetal1 plate, below.
 - A substrate guard ring, 1.0 um wide: Activ, pSD (0.2 um over Activ, npnG2.c), Cont and Metal1, closed, round every tie ring. It is pin vss. Issue 2 named it gnd; it was renamed because ngspice takes any node named gnd, a subcircuit port too, for ground (docs/net.md).
+- After writing the GDS, `sura tile` reads build/gds/npn_array.gds back and checks the ring. The frame of guard_ring_width_um inside the outline of all Activ must enclose the Activ of every instance, Activ, pSD and Metal1 must cover its centre line exactly (a 1 nm gap fails), and each side must hold a contact. On a failure the GDS is kept for inspection, no LEF is written, an earlier LEF is removed and `sura tile` exits non-zero.
 - Via arrays use 0.22 um space up to 3 x 3 cuts and 0.29 um in one direction past that (V1.b1 and Vn.b1, note 1 of each).
 
 ## Strap resistance, counted by hand (review F7)
@@ -61,13 +62,23 @@ The leaf is klayout starting and running the kit's PCell library. The tiling is 
 `cargo test --release --locked` (tests/tile.rs) reads the GDS back with gds21 and flattens it:
 - the default design holds its m units and a dummy at each row end, at the pitch, with the lower rows taking any extra unit;
 - every unit's collector, base and emitter reach pins c, b and e, every dummy's terminals reach vss, and the four nets are distinct (a union of touching metal and cuts);
-- the guard ring covers its centre line on Activ, pSD and Metal1, and each side has contacts; a ring cut in two fails the same check;
+- the default design passes the ring check; a 1 nm gap on Activ, pSD or Metal1 fails it and the same cut with no gap passes; a missing ring, a side without contacts, an HBT outside the ring, and a missing, cut-short or foreign GDS fail; a leaf with Activ outside its tie ring makes `sura tile` fail, keep the GDS and write no LEF;
 - everything drawn lies in the size that the LEF states;
 - m = 1, m = 64 in 8 rows and 7 units in 3 uneven rows build;
 - a pitch 0.01 um below the window and one 0.01 um above it fail;
 - a missing leaf script, a leaf script that fails, a garbled lna.toml, a missing lna.toml, m = 0 and kit "nokit" fail with a message and leave no GDS, LEF or .part file.
 
-Two planted faults run under signoff: unit_emitter_open (one unit off the emitter strap; LVS must fail) and guard_ring_open (the ring opened on its top side; the test above must fail with "guard ring open").
+Five planted faults of npn_array run under signoff, each a patch in tests/cases/faults/:
+
+| fault | what the patch draws | caught by |
+|---|---|---|
+| unit_emitter_open | one unit off the emitter strap | LVS |
+| base_emitter_short | a Metal2 tab from a base rail to an emitter plate | LVS, ports b and e shorted |
+| strap_spacing_cut | a base-rail tab 0.18 um from an emitter plate | DRC, M2.b |
+| guard_ring_open | the ring opened on its top side | `make layout`, "guard ring open" |
+| guard_ring_deleted | no guard ring | `make layout`, "no guard ring around every HBT" |
+
+The tab of strap_spacing_cut is also under Mn.e's 0.24 um for a wide line, but the kit's deck reports only M2.b for it. In a small KLayout run the deck's Mn.e did flag a separate 0.2 um line 0.22 um from a wide line. Why it passes the tab was not found.
 
 ## Known defects met on the way
 

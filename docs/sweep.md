@@ -45,6 +45,10 @@ GA at Yopt is checked against the Y-parameter form of the available gain, a seco
 
 The fit's own tests (src/noise.rs): exact recovery of known parameters; six points on one circle and six on one line fail on the condition bound; the bound is held from both sides; fewer than 4 distinct admittances fail; C/B < Bopt^2 fails; GA = 1 fails in M; the least of unequal values is found in both orders.
 
+Closed-form two-ports (tests/two_port_cases.rs): three two-ports given by En, In and their correlation c, in tests/cases/two_ports/, are uncorrelated, abs(c) = 0.4 and abs(c) = 0.9. F at 8 source admittances comes from the formula of the lecture notes on two-port noise parameters ("Calculating Noise Figure"), and the fit is held against the closed-form Fmin, Rn and Zopt of the same notes ("Minimum Noise Figure") to 1e-6 relative. `cargo test --release --locked --test two_port_cases` gave a largest error of 5.8e-15. A flipped Bopt moves Zopt by 0.69 and 1.77 of its magnitude in the two correlated cases, and the planted fault fitter_bopt_sign is caught that way. A garbled file and one with three distinct admittances fail.
+
+tests/friis.rs orders two stages both ways (tests/cases/friis.toml). The stage of lower M first gives the lower total F, including a pair where the stage of lower F has the higher M (B first gives 2.0113 dB, A first 2.0344 dB).
+
 Each ngspice child gets PDK=ihp-sg13g2 and PDK_ROOT. tests/spice.rs runs an npn13G2 deck with PDK=sky130A in the parent and again with PDK unset (design review F2). A run fails on a non-zero exit, an ngspice error line, a singular matrix, a missing or garbled value, or nan.
 
 ## Speed
