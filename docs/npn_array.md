@@ -55,7 +55,7 @@ From `sura tile` on this machine (8 cores, one klayout run):
 
 The leaf is klayout starting and running the kit's PCell library. The tiling is the Rust part: placing, straps, GDS and LEF.
 
-`signoff run signoff/lna.toml` (signoff 1.6c) on the committed design: drc, lvs, pex, lef, rebuilt and faults pass; area figure npn_array.area_um2 = 2746.9.
+`signoff run signoff/lna.toml` (signoff 1.6c) on the committed design: drc, lvs, pex, lef and rebuilt pass, and the five faults of npn_array below are caught; area figure npn_array.area_um2 = 2746.9.
 
 ## What the tests hold
 
