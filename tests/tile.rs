@@ -208,7 +208,7 @@ fn default_design_reads_back_with_units_and_dummies_at_pitch() {
     let want: Vec<usize> = (0..rows_n).map(|i| m / rows_n + usize::from(i < m % rows_n) + 2).collect();
     assert_eq!(rows, want, "units and two dummies a row");
     check_wiring(&f, &leaf(), m);
-    let width = (d.layout.guard_ring_width_um * 1000.0).round() as i64;
+    let width = tile::array::um_to_nm(d.layout.guard_ring_width_um);
     tile::ring::check_gds(&r.gds, "npn_array", width).unwrap();
     check_extent(&f, &r);
     // LEF: reads back with lef21, four pins, the size of the GDS.

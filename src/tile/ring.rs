@@ -2,7 +2,7 @@
 
 use super::geom::*;
 use anyhow::{anyhow, bail, Context, Result};
-use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct};
+use gds21::{GdsElement, GdsLibrary, GdsStruct};
 use std::path::Path;
 
 const RING_LAYERS: [(Layer, &str); 3] = [(ACTIV, "Activ"), (PSD, "pSD"), (M1, "Metal1")];
@@ -63,91 +63,49 @@ pub enum Finding {
 
 // PLACEMENT
 
-/// A quarter-turn placement: mirror about x first, then turn, then shift.
+/// Where an instance puts its cell's origin. The tiler places every cell
+/// unturned and unmirrored, one instance at a time, so anything else is refused.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
-struct Trans {
-    reflect: bool,
-    quarter: u8,
+struct Offset {
     dx: i64,
     dy: i64,
 }
 
-impl Trans {
-    const IDENTITY: Trans = Trans { reflect: false, quarter: 0, dx: 0, dy: 0 };
+impl Offset {
+    const ZERO: Offset = Offset { dx: 0, dy: 0 };
 
     fn apply(&self, (x, y): (i64, i64)) -> (i64, i64) {
-        let y = if self.reflect { -y } else { y };
-        let (x, y) = match self.quarter {
-            0 => (x, y),
-            1 => (-y, x),
-            2 => (-x, -y),
-            _ => (y, -x),
-        };
         (x + self.dx, y + self.dy)
     }
 
-    /// This placement inside `outer`.
-    fn within(&self, outer: &Trans) -> Trans {
-        let quarter = if outer.reflect { (4 + outer.quarter - self.quarter) % 4 } else { (outer.quarter + self.quarter) % 4 };
-        let (dx, dy) = outer.apply((self.dx, self.dy));
-        Trans { reflect: self.reflect ^ outer.reflect, quarter, dx, dy }
+    fn within(&self, outer: &Offset) -> Offset {
+        Offset { dx: self.dx + outer.dx, dy: self.dy + outer.dy }
     }
 }
 
-fn placement(strans: &Option<GdsStrans>, at: &GdsPoint, what: &str) -> Result<Trans> {
-    let mut t = Trans { dx: at.x as i64, dy: at.y as i64, ..Trans::IDENTITY };
-    let Some(s) = strans else {
-        return Ok(t);
-    };
-    if s.abs_mag || s.abs_angle {
-        bail!("{what} has an absolute magnification or angle, which the ring check does not read");
-    }
-    if let Some(m) = s.mag {
-        if (m - 1.0).abs() > 1e-9 {
-            bail!("{what} is magnified {m}, which the ring check does not read");
-        }
-    }
-    let angle = s.angle.unwrap_or(0.0);
-    let quarters = angle / 90.0;
-    if !quarters.is_finite() || (quarters - quarters.round()).abs() > 1e-9 {
-        bail!("{what} is turned {angle} degrees; the ring check reads quarter turns only");
-    }
-    t.quarter = (quarters.round() as i64).rem_euclid(4) as u8;
-    t.reflect = s.reflected;
-    Ok(t)
-}
-
-/// The cell an element places and every placement of it, or None for a shape.
-fn instances(el: &GdsElement) -> Result<Option<(&str, Vec<Trans>)>> {
+/// The cell an element places and where, or None for a shape.
+fn instance(el: &GdsElement) -> Result<Option<(&str, Offset)>> {
     match el {
         GdsElement::GdsStructRef(r) => {
-            let what = format!("instance of {} at {}, {}", r.name, r.xy.x, r.xy.y);
-            Ok(Some((&r.name, vec![placement(&r.strans, &r.xy, &what)?])))
+            if let Some(s) = &r.strans {
+                let plain = !s.reflected
+                    && !s.abs_mag
+                    && !s.abs_angle
+                    && s.mag.map_or(true, |m| m == 1.0)
+                    && s.angle.map_or(true, |a| a == 0.0);
+                if !plain {
+                    bail!(
+                        "the instance of {} at {}, {} is turned, mirrored or magnified, which the ring check does not read",
+                        r.name,
+                        r.xy.x,
+                        r.xy.y
+                    );
+                }
+            }
+            Ok(Some((&r.name, Offset { dx: r.xy.x as i64, dy: r.xy.y as i64 })))
         }
         GdsElement::GdsArrayRef(a) => {
-            let what = format!("array of {} at {}, {}", a.name, a.xy[0].x, a.xy[0].y);
-            let (cols, rows) = (a.cols as i64, a.rows as i64);
-            if cols <= 0 || rows <= 0 {
-                bail!("{what} has {cols} columns and {rows} rows");
-            }
-            let origin = (a.xy[0].x as i64, a.xy[0].y as i64);
-            let step = |p: &GdsPoint, n: i64| -> Result<(i64, i64)> {
-                let (sx, sy) = (p.x as i64 - origin.0, p.y as i64 - origin.1);
-                if sx % n != 0 || sy % n != 0 {
-                    bail!("{what} has a pitch off the database grid");
-                }
-                Ok((sx / n, sy / n))
-            };
-            let (col, row) = (step(&a.xy[1], cols)?, step(&a.xy[2], rows)?);
-            let base = placement(&a.strans, &a.xy[0], &what)?;
-            let mut all = vec![];
-            for j in 0..rows {
-                for i in 0..cols {
-                    let (dx, dy) = (i * col.0 + j * row.0, i * col.1 + j * row.1);
-                    all.push(Trans { dx: base.dx + dx, dy: base.dy + dy, ..base });
-                }
-            }
-            Ok(Some((&a.name, all)))
+            bail!("an array of {} is placed, which the ring check does not read", a.name)
         }
         _ => Ok(None),
     }
@@ -159,7 +117,7 @@ fn find_cell<'a>(lib: &'a GdsLibrary, name: &str) -> Result<&'a GdsStruct> {
     lib.structs.iter().find(|s| s.name == name).ok_or_else(|| anyhow!("no cell {name}"))
 }
 
-fn add_shape(el: &GdsElement, t: &Trans, cell: &str, shapes: &mut Vec<(Layer, Polygon)>) -> Result<()> {
+fn add_shape(el: &GdsElement, t: &Offset, cell: &str, shapes: &mut Vec<(Layer, Polygon)>) -> Result<()> {
     let (layer, xy) = match el {
         GdsElement::GdsBoundary(b) => (Layer(b.layer, b.datatype), &b.xy[..]),
         GdsElement::GdsBox(b) => (Layer(b.layer, b.boxtype), &b.xy[..]),
@@ -182,17 +140,15 @@ fn add_shape(el: &GdsElement, t: &Trans, cell: &str, shapes: &mut Vec<(Layer, Po
     Ok(())
 }
 
-fn add_cell(lib: &GdsLibrary, cell: &GdsStruct, t: &Trans, depth: usize, shapes: &mut Vec<(Layer, Polygon)>) -> Result<()> {
+fn add_cell(lib: &GdsLibrary, cell: &GdsStruct, t: &Offset, depth: usize, shapes: &mut Vec<(Layer, Polygon)>) -> Result<()> {
     if depth > MAX_DEPTH {
         bail!("instances nest deeper than {MAX_DEPTH} levels under cell {}", cell.name);
     }
     for el in &cell.elems {
-        match instances(el)? {
-            Some((name, placements)) => {
+        match instance(el)? {
+            Some((name, at)) => {
                 let child = find_cell(lib, name).with_context(|| format!("placed in cell {}", cell.name))?;
-                for p in placements {
-                    add_cell(lib, child, &p.within(t), depth + 1, shapes)?;
-                }
+                add_cell(lib, child, &at.within(t), depth + 1, shapes)?;
             }
             None => add_shape(el, t, &cell.name, shapes)?,
         }
@@ -214,22 +170,20 @@ pub fn flatten(lib: &GdsLibrary, cell: &str) -> Result<Flat> {
     let top = find_cell(lib, cell)?;
     let mut flat = Flat::default();
     for el in &top.elems {
-        let Some((name, placements)) = instances(el)? else {
-            add_shape(el, &Trans::IDENTITY, cell, &mut flat.shapes)?;
+        let Some((name, at)) = instance(el)? else {
+            add_shape(el, &Offset::ZERO, cell, &mut flat.shapes)?;
             continue;
         };
         let child = find_cell(lib, name).with_context(|| format!("placed in cell {cell}"))?;
-        for p in placements {
-            let first = flat.shapes.len();
-            add_cell(lib, child, &p, 1, &mut flat.shapes)?;
-            let activ = flat.shapes[first..]
-                .iter()
-                .filter(|(l, _)| *l == ACTIV)
-                .map(|(_, s)| bbox(s))
-                .reduce(|a, r| a.union(&r))
-                .ok_or_else(|| anyhow!("the instance of {name} at {}, {} holds no Activ", p.dx, p.dy))?;
-            flat.hbts.push(Hbt { x: p.dx, y: p.dy, activ });
-        }
+        let first = flat.shapes.len();
+        add_cell(lib, child, &at, 1, &mut flat.shapes)?;
+        let activ = flat.shapes[first..]
+            .iter()
+            .filter(|(l, _)| *l == ACTIV)
+            .map(|(_, s)| bbox(s))
+            .reduce(|a, r| a.union(&r))
+            .ok_or_else(|| anyhow!("the instance of {name} at {}, {} holds no Activ", at.dx, at.dy))?;
+        flat.hbts.push(Hbt { x: at.dx, y: at.dy, activ });
     }
     Ok(flat)
 }
@@ -327,7 +281,7 @@ pub fn findings(flat: &Flat, width: i64) -> Vec<Finding> {
     };
 
     // Every HBT inside the frame's inner edge
-    let inner = Rect { x0: outer.x0 + width, y0: outer.y0 + width, x1: outer.x1 - width, y1: outer.y1 - width };
+    let inner = outer.grow(-width);
     let outside: Vec<&Hbt> = flat.hbts.iter().filter(|h| !inside(&inner, &h.activ)).collect();
     if let Some(first) = outside.first() {
         return vec![Finding::Outside { count: outside.len(), total: flat.hbts.len(), x: first.x, y: first.y, width }];
@@ -403,7 +357,7 @@ pub fn check_gds(path: &Path, cell: &str, width: i64) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use gds21::{GdsArrayRef, GdsBoundary, GdsPath, GdsStructRef};
+    use gds21::{GdsArrayRef, GdsBoundary, GdsPath, GdsPoint, GdsStrans, GdsStructRef};
 
     const W: i64 = 1000;
 
@@ -565,22 +519,6 @@ mod tests {
         assert_eq!(findings(&f, W), vec![Finding::NoActiv]);
     }
 
-    #[test]
-    fn placement_turns_then_shifts() {
-        for reflect in [false, true] {
-            for q1 in 0..4 {
-                for q2 in 0..4 {
-                    let inner = Trans { reflect, quarter: q1, dx: 7, dy: -3 };
-                    let outer = Trans { reflect: !reflect, quarter: q2, dx: 100, dy: 50 };
-                    let p = (11, 5);
-                    assert_eq!(inner.within(&outer).apply(p), outer.apply(inner.apply(p)), "{reflect} {q1} {q2}");
-                }
-            }
-        }
-        let t = placement(&Some(GdsStrans { angle: Some(90.0), ..Default::default() }), &GdsPoint::new(10, 0), "x").unwrap();
-        assert_eq!(t.apply((1, 0)), (10, 1));
-    }
-
     fn boundary(l: Layer, r: Rect) -> GdsElement {
         let mut xy: Vec<GdsPoint> = rect(r).iter().map(|&(x, y)| GdsPoint::new(x as i32, y as i32)).collect();
         xy.push(xy[0].clone());
@@ -604,19 +542,11 @@ mod tests {
     }
 
     #[test]
-    fn flatten_places_instances_and_arrays() {
-        let turned = Some(GdsStrans { angle: Some(180.0), ..Default::default() });
-        let aref = GdsElement::GdsArrayRef(GdsArrayRef {
-            name: "npn_unit".into(),
-            xy: [GdsPoint::new(0, 1000), GdsPoint::new(600, 1000), GdsPoint::new(0, 1400)],
-            cols: 3,
-            rows: 2,
-            ..Default::default()
-        });
-        let f = flatten(&library(vec![sref(1000, 0, turned), aref]), "npn_array").unwrap();
-        assert_eq!(f.hbts.len(), 7);
-        assert_eq!(f.hbts[0].activ, Rect::new(900, -50, 1000, 0));
-        assert_eq!(f.hbts[6].activ, Rect::new(400, 1200, 500, 1250));
+    fn flatten_places_instances() {
+        let f = flatten(&library(vec![sref(1000, 0, None), sref(-200, 700, None)]), "npn_array").unwrap();
+        assert_eq!(f.hbts.len(), 2);
+        assert_eq!(f.hbts[0].activ, Rect::new(1000, 0, 1100, 50));
+        assert_eq!(f.hbts[1].activ, Rect::new(-200, 700, -100, 750));
         assert!(f.shapes.iter().all(|(l, _)| READ_LAYERS.contains(l)), "Metal2 is not read");
     }
 
@@ -631,10 +561,23 @@ mod tests {
         assert!(err(lib).contains("no cell npn_unit"));
         let path = GdsElement::GdsPath(GdsPath { layer: 8, datatype: 0, xy: vec![GdsPoint::new(0, 0), GdsPoint::new(9, 0)], width: Some(4), ..Default::default() });
         assert!(err(library(vec![path])).contains("path on layer 8/0"));
-        let big = Some(GdsStrans { mag: Some(2.0), ..Default::default() });
-        assert!(err(library(vec![sref(0, 0, big)])).contains("magnified"));
-        let skew = Some(GdsStrans { angle: Some(45.0), ..Default::default() });
-        assert!(err(library(vec![sref(0, 0, skew)])).contains("quarter turns"));
+        for strans in [
+            GdsStrans { mag: Some(2.0), ..Default::default() },
+            GdsStrans { angle: Some(90.0), ..Default::default() },
+            GdsStrans { reflected: true, ..Default::default() },
+        ] {
+            assert!(err(library(vec![sref(0, 0, Some(strans))])).contains("turned, mirrored or magnified"));
+        }
+        let plain = GdsStrans { angle: Some(0.0), mag: Some(1.0), ..Default::default() };
+        assert!(flatten(&library(vec![sref(0, 0, Some(plain))]), "npn_array").is_ok());
+        let aref = GdsElement::GdsArrayRef(GdsArrayRef {
+            name: "npn_unit".into(),
+            xy: [GdsPoint::new(0, 1000), GdsPoint::new(600, 1000), GdsPoint::new(0, 1400)],
+            cols: 3,
+            rows: 2,
+            ..Default::default()
+        });
+        assert!(err(library(vec![aref])).contains("an array of npn_unit"));
         let mut lib = library(vec![sref(0, 0, None)]);
         lib.structs[0].elems.remove(0);
         assert!(err(lib).contains("holds no Activ"));
