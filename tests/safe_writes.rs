@@ -70,40 +70,34 @@ fn a_sweep_into_a_run_folder_in_use_is_refused() {
     assert_eq!(files_under(&runs), ["sura.lock"], "the refused run simulated");
 }
 
+/// A sweep that must fail with `says` before its first simulation.
+fn sweep_refused(dir: &Path, out: &Path, extra: &[&str], says: &str) {
+    let o = sura_sweep(dir, out, extra);
+    let e = stderr(&o);
+    assert!(!o.status.success() && e.contains(says), "{e}");
+    assert!(!dir.join("runs").exists(), "the refused run simulated");
+}
+
 #[test]
 fn sweep_refuses_an_out_that_holds_a_design_record() {
     let tmp = tempfile::tempdir().unwrap();
     let rec = tmp.path().join("lna.toml");
     std::fs::write(&rec, record()).unwrap();
-    let runs = tmp.path().join("runs");
-    let o = sura_sweep(tmp.path(), &rec, &[]);
-    let e = stderr(&o);
-    assert!(!o.status.success() && e.contains("design record"), "{e}");
+    sweep_refused(tmp.path(), &rec, &[], "design record");
     assert_eq!(std::fs::read_to_string(&rec).unwrap(), record());
-    assert!(!runs.exists(), "the refused run simulated");
 }
 
 #[test]
 fn sweep_checks_its_out_before_the_first_simulation() {
     let tmp = tempfile::tempdir().unwrap();
-    let out = tmp.path().join("nosuch/s.toml");
-    let runs = tmp.path().join("runs");
-    let o = sura_sweep(tmp.path(), &out, &[]);
-    let e = stderr(&o);
-    assert!(!o.status.success() && e.contains("nosuch/s.toml"), "{e}");
-    assert!(!runs.exists(), "the run simulated before it found its out unwritable");
+    sweep_refused(tmp.path(), &tmp.path().join("nosuch/s.toml"), &[], "nosuch/s.toml");
 }
 
 /// `--freq -1.4e9` reached clap as an unknown flag `-1`.
 #[test]
 fn a_negative_number_gets_the_options_own_message() {
     let tmp = tempfile::tempdir().unwrap();
-    let out = tmp.path().join("s.toml");
-    let runs = tmp.path().join("runs");
-    let o = sura_sweep(tmp.path(), &out, &["--freq", "-1.4e9"]);
-    let e = stderr(&o);
-    assert!(!o.status.success() && e.contains("freq = -1400000000"), "{e}");
-    assert!(!runs.exists());
+    sweep_refused(tmp.path(), &tmp.path().join("s.toml"), &["--freq", "-1.4e9"], "freq = -1400000000");
 
     let rec = tmp.path().join("lna.toml");
     std::fs::write(&rec, record()).unwrap();
@@ -253,7 +247,9 @@ fn process_gone(pid: u32) -> bool {
 }
 
 /// The leaf script writes klayout's pid and then blocks on a FIFO that no one
-/// opens, so sura is killed while its klayout child runs.
+/// opens, so sura is killed while its klayout child runs. A SIGKILL gives sura
+/// no chance to remove klayout's temporary folder, so the run gets a TMPDIR
+/// inside the test's own folder to avoid leaving one in /tmp.
 #[test]
 fn a_killed_tile_leaves_no_klayout_and_no_file() {
     let tmp = tempfile::tempdir().unwrap();
@@ -268,6 +264,7 @@ fn a_killed_tile_leaves_no_klayout_and_no_file() {
         .args(["tile", rec.to_str().unwrap(), "--out", out.to_str().unwrap(), "--leaf-script", script.to_str().unwrap()])
         .env("SURA_TEST_PID_FILE", &pid_file)
         .env("SURA_TEST_FIFO", &fifo)
+        .env("TMPDIR", tmp.path())
         .stdout(Stdio::null())
         .stderr(Stdio::null())
         .spawn()
