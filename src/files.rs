@@ -49,26 +49,91 @@ fn link_unnamed(file: &File, to: &Path) -> std::io::Result<()> {
     }
 }
 
+/// Where a write to a path lands, and the mode of the file it replaces.
+struct Target {
+    path: PathBuf,
+    mode: Option<u32>,
+}
+
+/// The file a write to `path` replaces, or `path` itself where nothing is
+/// there yet. A link is followed to the file it names, so the write lands
+/// there and the link stays a link; a dangling link is refused. An existing
+/// target must be a regular file that is not read-only (which holds for root
+/// too, who could write it all the same).
+fn target_of(path: &Path) -> Result<Target> {
+    use std::os::unix::fs::{FileTypeExt, PermissionsExt};
+    let meta = match std::fs::symlink_metadata(path) {
+        Ok(m) => m,
+        Err(e) if e.kind() == ErrorKind::NotFound => return Ok(Target { path: path.to_path_buf(), mode: None }),
+        Err(e) => bail!("cannot write {}: {e}", path.display()),
+    };
+    let (at, meta, it_is) = if meta.file_type().is_symlink() {
+        let real = match std::fs::canonicalize(path) {
+            Ok(r) => r,
+            Err(e) if e.kind() == ErrorKind::NotFound => {
+                let to = std::fs::read_link(path).map(|t| t.display().to_string()).unwrap_or_else(|_| "?".into());
+                bail!("cannot write {}: it is a link to {to}, which leads to no file", path.display());
+            }
+            Err(e) => bail!("cannot write {}: {e}", path.display()),
+        };
+        let meta = std::fs::metadata(&real).map_err(|e| anyhow!("cannot write {}: {e}", path.display()))?;
+        let it_is = format!("it links to {}, which is", real.display());
+        (real, meta, it_is)
+    } else {
+        (path.to_path_buf(), meta, "it is".to_string())
+    };
+    let t = meta.file_type();
+    if t.is_dir() {
+        bail!("cannot write {}: {it_is} a folder", path.display());
+    }
+    if !t.is_file() {
+        let kind = if t.is_fifo() {
+            "a FIFO"
+        } else if t.is_char_device() {
+            "a character device"
+        } else if t.is_block_device() {
+            "a block device"
+        } else if t.is_socket() {
+            "a socket"
+        } else {
+            "something"
+        };
+        bail!("cannot write {}: {it_is} {kind}, not a regular file", path.display());
+    }
+    let mode = meta.permissions().mode() & 0o7777;
+    if meta.permissions().readonly() {
+        bail!("cannot write {}: {it_is} read-only (mode {mode:04o})", path.display());
+    }
+    Ok(Target { path: at, mode: Some(mode) })
+}
+
 /// Writes `bytes` to `path` whole or not at all. The data goes into an unnamed
 /// file in the target's folder, which is then linked under a temporary name and
 /// renamed over the target. A write that fails removes what it made; a run
 /// killed during the write leaves no file, and one killed between the link and
 /// the rename leaves a hidden `.NAME.sura-PID-N.tmp`.
+///
+/// A link is written at the file it names (the link stays); a dangling link,
+/// a folder, a FIFO, device or socket and a read-only file are refused. The
+/// new file takes the mode of the one it replaces.
 pub fn write_whole(path: &Path, bytes: &[u8]) -> Result<()> {
+    use std::os::unix::fs::PermissionsExt;
     let fail = |e: std::io::Error| anyhow!("cannot write {}: {e}", path.display());
-    if path.is_dir() {
-        bail!("cannot write {}: it is a folder", path.display());
-    }
-    let dir = folder_of(path);
-    let temp = temp_name(path);
+    let target = target_of(path)?;
+    let dir = folder_of(&target.path);
+    let temp = temp_name(&target.path);
+    let keep_mode = |f: &File| match target.mode {
+        Some(m) => f.set_permissions(std::fs::Permissions::from_mode(m)),
+        None => Ok(()),
+    };
     match unnamed_in(&dir) {
         Ok(mut file) => {
-            file.write_all(bytes).map_err(fail)?;
+            file.write_all(bytes).and_then(|_| keep_mode(&file)).map_err(fail)?;
             link_unnamed(&file, &temp).map_err(fail)?;
         }
         // A file system without O_TMPFILE: a named file, removed on failure.
         Err(e) if lacks_tmpfile(&e) => {
-            let res = File::create(&temp).and_then(|mut f| f.write_all(bytes));
+            let res = File::create(&temp).and_then(|mut f| f.write_all(bytes).and_then(|_| keep_mode(&f)));
             if let Err(e) = res {
                 let _ = std::fs::remove_file(&temp);
                 return Err(fail(e));
@@ -76,27 +141,26 @@ pub fn write_whole(path: &Path, bytes: &[u8]) -> Result<()> {
         }
         Err(e) => return Err(fail(e)),
     }
-    if let Err(e) = std::fs::rename(&temp, path) {
+    if let Err(e) = std::fs::rename(&temp, &target.path) {
         let _ = std::fs::remove_file(&temp);
         return Err(fail(e));
     }
     Ok(())
 }
 
-/// Fails, naming `path`, unless a file can be written there: its folder exists
-/// and takes a new file, and the path is no folder. Leaves nothing behind.
+/// Fails, naming `path`, unless write_whole could write there: its folder
+/// exists and takes a new file, and the path (after links) is nothing yet or
+/// a regular file that is not read-only. Leaves nothing behind.
 pub fn check_writable(path: &Path) -> Result<()> {
-    if path.is_dir() {
-        bail!("cannot write {}: it is a folder", path.display());
-    }
-    let dir = folder_of(path);
+    let target = target_of(path)?;
+    let dir = folder_of(&target.path);
     if !dir.is_dir() {
         bail!("cannot write {}: {} is no folder", path.display(), dir.display());
     }
     match unnamed_in(&dir) {
         Ok(_) => Ok(()),
         Err(e) if lacks_tmpfile(&e) => {
-            let probe = temp_name(path);
+            let probe = temp_name(&target.path);
             let res = File::create(&probe);
             let _ = std::fs::remove_file(&probe);
             res.map(|_| ()).map_err(|e| anyhow!("cannot write {}: {e}", path.display()))
@@ -129,8 +193,18 @@ pub fn check_creatable(path: &Path) -> Result<()> {
 }
 
 /// The folder, made where missing, with its name in the error.
+/// A file on the way (`--run-dir afile`) is named as such, not as "File exists".
 pub fn make_folder(dir: &Path) -> Result<()> {
-    std::fs::create_dir_all(dir).with_context(|| format!("cannot make folder {}", dir.display()))
+    let Err(e) = std::fs::create_dir_all(dir) else { return Ok(()) };
+    let blocking = dir.ancestors().find(|a| !a.as_os_str().is_empty() && a.symlink_metadata().is_ok() && !a.is_dir());
+    if let Some(at) = blocking {
+        let what = if at.exists() { "a file, not a folder" } else { "a link that leads nowhere" };
+        if at == dir {
+            bail!("cannot make folder {}: it is {what}", dir.display());
+        }
+        bail!("cannot make folder {}: {} is {what}", dir.display(), at.display());
+    }
+    Err(e).with_context(|| format!("cannot make folder {}", dir.display()))
 }
 
 /// Holds a run folder for one run: a second sura run that claims the same
@@ -227,7 +301,7 @@ mod tests {
         let p = tmp.path().join("nosuch/a.toml");
         let e = format!("{:#}", write_whole(&p, b"x").unwrap_err());
         assert!(e.contains(&p.display().to_string()), "{e}");
-        // Rename onto a non-empty folder fails after the data is written.
+        // A non-empty folder is refused as well, before any data is written.
         let full = tmp.path().join("full");
         std::fs::create_dir(&full).unwrap();
         std::fs::write(full.join("x"), "x").unwrap();
@@ -246,6 +320,131 @@ mod tests {
         let e = format!("{:#}", check_creatable(&tmp.path().join("file/b/new.toml")).unwrap_err());
         assert!(e.contains("is a file"), "{e}");
         assert!(leftovers(tmp.path()).is_empty());
+    }
+
+    fn mkfifo(path: &Path) {
+        use std::os::unix::ffi::OsStrExt;
+        let c = std::ffi::CString::new(path.as_os_str().as_bytes()).unwrap();
+        // SAFETY: a valid NUL-terminated path that outlives the call.
+        assert_eq!(unsafe { libc::mkfifo(c.as_ptr(), 0o644) }, 0, "{}", std::io::Error::last_os_error());
+    }
+
+    fn mode(path: &Path) -> u32 {
+        use std::os::unix::fs::PermissionsExt;
+        std::fs::metadata(path).unwrap().permissions().mode() & 0o7777
+    }
+
+    fn set_mode(path: &Path, mode: u32) {
+        use std::os::unix::fs::PermissionsExt;
+        std::fs::set_permissions(path, std::fs::Permissions::from_mode(mode)).unwrap();
+    }
+
+    /// link/a.toml -> ../real/a.toml: the record is written, the link stays.
+    #[test]
+    fn a_link_is_written_at_the_file_it_names() {
+        let tmp = tempfile::tempdir().unwrap();
+        let (real, link) = (tmp.path().join("real"), tmp.path().join("link"));
+        std::fs::create_dir(&real).unwrap();
+        std::fs::create_dir(&link).unwrap();
+        std::fs::write(real.join("a.toml"), "old").unwrap();
+        let p = link.join("a.toml");
+        std::os::unix::fs::symlink("../real/a.toml", &p).unwrap();
+        check_writable(&p).unwrap();
+        write_whole(&p, b"new").unwrap();
+        assert!(std::fs::symlink_metadata(&p).unwrap().file_type().is_symlink(), "the link became a file");
+        assert_eq!(std::fs::read_link(&p).unwrap(), Path::new("../real/a.toml"));
+        assert_eq!(std::fs::read_to_string(real.join("a.toml")).unwrap(), "new");
+        // A link to a link.
+        let twice = tmp.path().join("twice.toml");
+        std::os::unix::fs::symlink(&p, &twice).unwrap();
+        write_whole(&twice, b"newer").unwrap();
+        assert!(std::fs::symlink_metadata(&twice).unwrap().file_type().is_symlink());
+        assert_eq!(std::fs::read_to_string(real.join("a.toml")).unwrap(), "newer");
+        assert!(leftovers(&real).is_empty() && leftovers(&link).is_empty() && leftovers(tmp.path()).is_empty());
+    }
+
+    #[test]
+    fn a_dangling_link_is_refused_by_its_name() {
+        let tmp = tempfile::tempdir().unwrap();
+        let p = tmp.path().join("a.toml");
+        std::os::unix::fs::symlink("gone.toml", &p).unwrap();
+        for e in [check_writable(&p).unwrap_err(), write_whole(&p, b"x").unwrap_err()] {
+            let e = format!("{e:#}");
+            assert!(e.contains(&p.display().to_string()) && e.contains("gone.toml"), "{e}");
+        }
+        assert!(!tmp.path().join("gone.toml").exists());
+        assert!(std::fs::symlink_metadata(&p).unwrap().file_type().is_symlink());
+        assert!(leftovers(tmp.path()).is_empty());
+    }
+
+    /// A FIFO, and a link to one, stay what they are. (No test writes at a
+    /// device: the FIFO stands for them all.)
+    #[test]
+    fn a_target_that_is_no_regular_file_is_refused() {
+        let tmp = tempfile::tempdir().unwrap();
+        let fifo = tmp.path().join("fifo");
+        mkfifo(&fifo);
+        let link = tmp.path().join("tofifo");
+        std::os::unix::fs::symlink(&fifo, &link).unwrap();
+        for p in [&fifo, &link] {
+            for e in [check_writable(p).unwrap_err(), write_whole(p, b"x").unwrap_err()] {
+                let e = format!("{e:#}");
+                assert!(e.contains(&p.display().to_string()) && e.contains("not a regular file"), "{e}");
+            }
+        }
+        use std::os::unix::fs::FileTypeExt;
+        assert!(std::fs::metadata(&fifo).unwrap().file_type().is_fifo());
+        assert!(std::fs::symlink_metadata(&link).unwrap().file_type().is_symlink());
+        assert!(leftovers(tmp.path()).is_empty());
+    }
+
+    /// Mode 0444 refuses the write, for root too; a link to such a file as well.
+    #[test]
+    fn a_read_only_target_is_refused() {
+        let tmp = tempfile::tempdir().unwrap();
+        let p = tmp.path().join("a.toml");
+        std::fs::write(&p, "old").unwrap();
+        set_mode(&p, 0o444);
+        let link = tmp.path().join("link.toml");
+        std::os::unix::fs::symlink(&p, &link).unwrap();
+        for q in [&p, &link] {
+            for e in [check_writable(q).unwrap_err(), write_whole(q, b"new").unwrap_err()] {
+                let e = format!("{e:#}");
+                assert!(e.contains(&q.display().to_string()) && e.contains("read-only"), "{e}");
+            }
+        }
+        assert_eq!(std::fs::read_to_string(&p).unwrap(), "old");
+        assert_eq!(mode(&p), 0o444);
+        assert!(leftovers(tmp.path()).is_empty());
+    }
+
+    #[test]
+    fn a_replaced_file_keeps_its_mode() {
+        let tmp = tempfile::tempdir().unwrap();
+        for m in [0o600, 0o640, 0o664] {
+            let p = tmp.path().join(format!("a{m:o}.toml"));
+            std::fs::write(&p, "old").unwrap();
+            set_mode(&p, m);
+            write_whole(&p, b"new").unwrap();
+            assert_eq!(std::fs::read_to_string(&p).unwrap(), "new");
+            assert_eq!(mode(&p), m, "mode {m:o} became {:o}", mode(&p));
+        }
+        assert!(leftovers(tmp.path()).is_empty());
+    }
+
+    /// `--run-dir afile`: "File exists (os error 17)" said nothing of a file.
+    #[test]
+    fn a_folder_where_a_file_is_names_the_file() {
+        let tmp = tempfile::tempdir().unwrap();
+        let f = tmp.path().join("afile");
+        std::fs::write(&f, "").unwrap();
+        let e = format!("{:#}", make_folder(&f).unwrap_err());
+        assert!(e.contains(&f.display().to_string()) && e.contains("it is a file, not a folder"), "{e}");
+        let below = f.join("runs/x");
+        let e = format!("{:#}", make_folder(&below).unwrap_err());
+        assert!(e.contains(&below.display().to_string()) && e.contains(&format!("{} is a file, not a folder", f.display())), "{e}");
+        make_folder(&tmp.path().join("a/b")).unwrap();
+        assert!(tmp.path().join("a/b").is_dir());
     }
 
     #[test]

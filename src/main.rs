@@ -124,8 +124,14 @@ enum Cmd {
     },
 }
 
+/// Prints a line to stderr. A stderr that is closed or full loses the line but
+/// not the exit code (eprintln! would panic and exit 101).
+fn tell(line: std::fmt::Arguments) {
+    let _ = writeln!(std::io::stderr().lock(), "{line}");
+}
+
 fn not_built(name: &str) -> ExitCode {
-    eprintln!("sura {name}: not built yet (signoff/pending keeps its row)");
+    tell(format_args!("sura {name}: not built yet (signoff/pending keeps its row)"));
     ExitCode::from(2)
 }
 
@@ -207,6 +213,10 @@ struct SizeArgs {
 }
 
 fn size(a: SizeArgs) -> anyhow::Result<()> {
+    // Before the record is read or the report printed, not at the study.
+    if a.workers == Some(0) {
+        anyhow::bail!("workers = 0: at least one ngspice run at a time");
+    }
     Design::load(&a.out)?;
     files::check_writable(&a.out)?;
     let sw = size::load_sweeps(&a.sweeps)?;
@@ -270,7 +280,7 @@ fn main() -> ExitCode {
     match res {
         Ok(()) => ExitCode::SUCCESS,
         Err(e) => {
-            eprintln!("sura {name}: {e:#}");
+            tell(format_args!("sura {name}: {e:#}"));
             ExitCode::FAILURE
         }
     }

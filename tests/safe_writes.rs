@@ -41,6 +41,117 @@ fn files_under(dir: &Path) -> Vec<String> {
     found
 }
 
+// ERRORS
+
+/// Runs sura with stderr on `err`; stdout is dropped.
+fn sura_err(args: &[&str], cwd: &Path, err: Stdio) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_sura")).args(args).current_dir(cwd).stdin(Stdio::null()).stdout(Stdio::null()).stderr(err).output().unwrap()
+}
+
+/// /dev/full takes no byte: every write fails with ENOSPC. Opened for writing
+/// it stays what it is.
+fn full() -> Stdio {
+    std::fs::OpenOptions::new().write(true).open("/dev/full").unwrap().into()
+}
+
+/// A pipe whose reader has gone: every write fails with EPIPE.
+fn gone() -> Stdio {
+    let (reader, writer) = std::io::pipe().unwrap();
+    drop(reader);
+    writer.into()
+}
+
+/// The error print panicked on a stderr that takes nothing (exit 101): not
+/// built stays 2, a failure 1.
+#[test]
+fn a_stderr_that_takes_nothing_keeps_the_exit_code() {
+    let tmp = tempfile::tempdir().unwrap();
+    let missing = tmp.path().join("nosuch.toml");
+    for (err, on) in [(full as fn() -> Stdio, "/dev/full"), (gone, "a closed pipe")] {
+        for (args, code) in [
+            (vec!["trim", "lna.toml"], 2),
+            (vec!["check", "lna.toml"], 2),
+            (vec!["net", missing.to_str().unwrap()], 1),
+        ] {
+            let o = sura_err(&args, tmp.path(), err());
+            assert_eq!(o.status.code(), Some(code), "sura {args:?} with stderr on {on}: {:?}", o.status);
+        }
+    }
+}
+
+/// `size --workers 0` was refused only at the study, after the report.
+#[test]
+fn size_refuses_no_workers_before_the_record_and_the_report() {
+    let tmp = tempfile::tempdir().unwrap();
+    let rec = tmp.path().join("lna.toml");
+    std::fs::write(&rec, record()).unwrap();
+    let runs = tmp.path().join("runs");
+    let mut args: Vec<String> = size_args("50", rec.to_str().unwrap()).into_iter().filter(|a| a != "--no-study").collect();
+    args.extend(["--workers".into(), "0".into(), "--run-dir".into(), runs.display().to_string()]);
+    let o = Command::new(env!("CARGO_BIN_EXE_sura")).args(&args).current_dir(tmp.path()).output().unwrap();
+    let e = stderr(&o);
+    assert!(!o.status.success() && e.contains("workers = 0"), "{e}");
+    assert!(o.stdout.is_empty(), "size printed first:\n{}", String::from_utf8_lossy(&o.stdout));
+    assert_eq!(std::fs::read_to_string(&rec).unwrap(), record());
+    assert!(!runs.exists(), "the refused run made its run folder");
+    // Before the record is read: a missing one is not what it reports.
+    std::fs::remove_file(&rec).unwrap();
+    let o = Command::new(env!("CARGO_BIN_EXE_sura")).args(&args).current_dir(tmp.path()).output().unwrap();
+    let e = stderr(&o);
+    assert!(!o.status.success() && e.contains("workers = 0"), "{e}");
+}
+
+/// link/lna.toml -> ../real/lna.toml: size turned the link into a file and
+/// left the real record as it was.
+#[test]
+fn size_writes_a_linked_record_at_its_file() {
+    let tmp = tempfile::tempdir().unwrap();
+    let (real, link) = (tmp.path().join("real"), tmp.path().join("link"));
+    std::fs::create_dir(&real).unwrap();
+    std::fs::create_dir(&link).unwrap();
+    let moved = record().replacen("\nm = 9\n", "\nm = 28\n", 1);
+    std::fs::write(real.join("lna.toml"), &moved).unwrap();
+    let rec = link.join("lna.toml");
+    std::os::unix::fs::symlink("../real/lna.toml", &rec).unwrap();
+    let o = sura_size("50", &rec, Stdio::null());
+    assert!(o.status.success(), "{}", stderr(&o));
+    assert!(std::fs::symlink_metadata(&rec).unwrap().file_type().is_symlink(), "the link became a file");
+    let after = std::fs::read_to_string(real.join("lna.toml")).unwrap();
+    assert!(after.contains("\n[size]\nnx = 10\nm = 9\n"), "the real record kept its [size]");
+    assert_eq!(files_under(tmp.path()), ["link/lna.toml", "real/lna.toml"]);
+}
+
+/// A read-only record is refused before the report, for root too, and stays.
+#[test]
+fn size_refuses_a_read_only_record() {
+    use std::os::unix::fs::PermissionsExt;
+    let tmp = tempfile::tempdir().unwrap();
+    let rec = tmp.path().join("lna.toml");
+    std::fs::write(&rec, record()).unwrap();
+    std::fs::set_permissions(&rec, std::fs::Permissions::from_mode(0o444)).unwrap();
+    let o = sura_size("50", &rec, Stdio::piped());
+    let e = stderr(&o);
+    assert!(!o.status.success() && e.contains("lna.toml") && e.contains("read-only"), "{e}");
+    assert!(o.stdout.is_empty(), "size printed first:\n{}", String::from_utf8_lossy(&o.stdout));
+    assert_eq!(std::fs::metadata(&rec).unwrap().permissions().mode() & 0o777, 0o444);
+}
+
+/// `sweep --out fifo` (and a link to it) replaced the FIFO with a file. A
+/// FIFO stands for every device: no test writes at one.
+#[test]
+fn sweep_refuses_an_out_that_is_no_regular_file() {
+    use std::os::unix::fs::FileTypeExt;
+    let tmp = tempfile::tempdir().unwrap();
+    let fifo = tmp.path().join("fifo");
+    assert!(Command::new("mkfifo").arg(&fifo).status().unwrap().success());
+    let link = tmp.path().join("tofifo");
+    std::os::unix::fs::symlink(&fifo, &link).unwrap();
+    sweep_refused(tmp.path(), &fifo, &[], "a FIFO, not a regular file");
+    sweep_refused(tmp.path(), &link, &[], "a FIFO, not a regular file");
+    assert!(std::fs::metadata(&fifo).unwrap().file_type().is_fifo());
+    assert!(std::fs::symlink_metadata(&link).unwrap().file_type().is_symlink());
+}
+
 // SWEEP
 
 /// A two-point sweep with its run folder at dir/runs.
