@@ -246,10 +246,50 @@ fn process_gone(pid: u32) -> bool {
     }
 }
 
+/// The names in `dir`, not below it.
+fn names_in(dir: &Path) -> Vec<String> {
+    let mut names: Vec<String> = std::fs::read_dir(dir).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
+    names.sort();
+    names
+}
+
+/// `sura tile` into `out` with `leaf`, a script in tests/cases/, and TMPDIR
+/// set to `tmpdir`.
+fn sura_tile(rec: &Path, out: &Path, leaf: &str, tmpdir: &Path) -> Command {
+    let mut cmd = Command::new(env!("CARGO_BIN_EXE_sura"));
+    let script = root(&format!("tests/cases/{leaf}"));
+    cmd.args(["tile", rec.to_str().unwrap(), "--out", out.to_str().unwrap(), "--leaf-script", script.to_str().unwrap()])
+        .current_dir(ROOT)
+        .env("TMPDIR", tmpdir)
+        .stdin(Stdio::null());
+    cmd
+}
+
+/// Two tile runs into one --out left the GDS of one design beside the LEF of
+/// the other, and the first one's ring check read the second one's GDS: the
+/// second is refused while the first holds OUT.
+#[test]
+fn a_tile_into_an_out_in_use_is_refused() {
+    let tmp = tempfile::tempdir().unwrap();
+    let rec = tmp.path().join("lna.toml");
+    std::fs::write(&rec, record()).unwrap();
+    let out = tmp.path().join("build");
+    std::fs::create_dir(&out).unwrap();
+    let held = std::fs::File::create(out.join("sura.lock")).unwrap();
+    held.try_lock().unwrap();
+    let o = sura(&["tile", rec.to_str().unwrap(), "--out", out.to_str().unwrap()], Path::new(ROOT));
+    let e = stderr(&o);
+    assert!(!o.status.success() && e.contains(&format!("run folder {} is in use", out.display())), "{e}");
+    assert_eq!(files_under(&out), ["sura.lock"], "the refused run wrote into OUT");
+    assert_eq!(names_in(&out), ["sura.lock"], "the refused run made a folder in OUT");
+}
+
 /// The leaf script writes klayout's pid and then blocks on a FIFO that no one
 /// opens, so sura is killed while its klayout child runs. A SIGKILL gives sura
-/// no chance to remove klayout's temporary folder, so the run gets a TMPDIR
-/// inside the test's own folder to avoid leaving one in /tmp.
+/// no chance to remove klayout's folder, so that folder lies inside OUT, where
+/// the next tile run into OUT removes it. TMPDIR is the test's own folder,
+/// which must hold afterwards only what the test put there: the run made
+/// nothing in the temp folder.
 #[test]
 fn a_killed_tile_leaves_no_klayout_and_no_file() {
     let tmp = tempfile::tempdir().unwrap();
@@ -259,12 +299,9 @@ fn a_killed_tile_leaves_no_klayout_and_no_file() {
     assert!(Command::new("mkfifo").arg(&fifo).status().unwrap().success());
     let pid_file = tmp.path().join("klayout.pid");
     let out = tmp.path().join("build");
-    let script = root("tests/cases/blocking_leaf.py");
-    let mut child = Command::new(env!("CARGO_BIN_EXE_sura"))
-        .args(["tile", rec.to_str().unwrap(), "--out", out.to_str().unwrap(), "--leaf-script", script.to_str().unwrap()])
+    let mut child = sura_tile(&rec, &out, "blocking_leaf.py", tmp.path())
         .env("SURA_TEST_PID_FILE", &pid_file)
         .env("SURA_TEST_FIFO", &fifo)
-        .env("TMPDIR", tmp.path())
         .stdout(Stdio::null())
         .stderr(Stdio::null())
         .spawn()
@@ -292,7 +329,22 @@ fn a_killed_tile_leaves_no_klayout_and_no_file() {
         let _ = Command::new("kill").arg("-9").arg(pid.to_string()).status();
     }
     assert!(gone, "klayout (pid {pid}) outlived the killed sura tile");
-    assert!(files_under(&out).is_empty(), "left behind: {:?}", files_under(&out));
+    let ours = ["block.fifo", "build", "klayout.pid", "lna.toml"];
+    assert_eq!(names_in(tmp.path()), ours, "the killed run left something in its TMPDIR");
+    // In OUT: the lock file and the killed run's klayout folder, nothing else;
+    // no gds/ or lef/, and no file outside that folder.
+    let names = names_in(&out);
+    assert!(names.len() == 2 && names[0].starts_with(".leaf-") && names[1] == "sura.lock", "left in OUT: {names:?}");
+    let stray: Vec<String> = files_under(&out).into_iter().filter(|f| f != "sura.lock" && !f.starts_with(&format!("{}/", names[0]))).collect();
+    assert!(stray.is_empty(), "left in OUT: {stray:?}");
+
+    // The next run into OUT removes the killed run's folder, and its own.
+    let o = sura_tile(&rec, &out, "failing_leaf.py", tmp.path()).output().unwrap();
+    let e = stderr(&o);
+    assert!(!o.status.success() && e.contains("failing_leaf.py failed"), "{e}");
+    assert_eq!(names_in(&out), ["sura.lock"]);
+    assert_eq!(files_under(&out), ["sura.lock"]);
+    assert_eq!(names_in(tmp.path()), ours, "the second run left something in its TMPDIR");
 }
 
 /// An earlier sweep is replaced; a design record, any other file or a folder

@@ -468,6 +468,24 @@ fn broken_leaf_script_fails_cleanly() {
     assert!(e.contains("failed"), "{e}");
 }
 
+/// The error named neither the script nor the file: "the leaf is no readable
+/// GDS: RecordLen(28271)". The file stays for inspection until the next run
+/// into OUT removes it.
+#[test]
+fn junk_leaf_names_the_script_and_the_file() {
+    let dir = tempfile::tempdir().unwrap();
+    let e = sura_fails(dir.path(), Some(&record(10, 16, 4, 22.45)), &["--leaf-script", "tests/cases/junk_leaf.py"]);
+    let at = e.find(" wrote ").and_then(|i| e[i..].find(", kept").map(|j| (i + 7, i + j))).unwrap_or_else(|| panic!("{e}"));
+    let kept = PathBuf::from(&e[at.0..at.1]);
+    assert!(e.contains("sura tile: leaf script tests/cases/junk_leaf.py wrote ") && e.contains("the leaf is no readable GDS"), "{e}");
+    assert!(kept.starts_with(dir.path().join("build")) && kept.ends_with("npn_unit.gds"), "{e}");
+    assert_eq!(std::fs::read_to_string(&kept).unwrap(), "not a GDS stream\n");
+    assert!(!dir.path().join("build/gds").exists(), "the junk leaf was written as the product's");
+    // The next run removes it, whether it draws a leaf or not.
+    sura_fails(dir.path(), None, &["--leaf-script", "tests/cases/failing_leaf.py"]);
+    assert!(!kept.parent().unwrap().exists(), "{} outlived the next run", kept.display());
+}
+
 #[test]
 fn garbled_record_fails_cleanly() {
     let dir = tempfile::tempdir().unwrap();

@@ -63,10 +63,13 @@ pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
     for p in [&leaf_gds, &gds, &lef_path] {
         files::check_creatable(p)?;
     }
+    // One tile run at a time in OUT, until this one returns: two runs there
+    // left a GDS of one design beside the LEF of the other.
+    let _lock = files::claim_run_folder(&opts.out_dir, "tile")?;
+    remove_stale_leaf_folders(&opts.out_dir)?;
 
     let t0 = Instant::now();
-    let leaf_bytes = draw_leaf(&kit, &opts.leaf_script, design.size.nx)?;
-    let leaf = Leaf::from_bytes(leaf_bytes.clone())?;
+    let (leaf_bytes, leaf) = draw_leaf(&kit, &opts.leaf_script, design.size.nx, &opts.out_dir)?;
     let leaf_s = t0.elapsed().as_secs_f64();
 
     let t1 = Instant::now();
@@ -115,12 +118,37 @@ fn ring_failed(e: anyhow::Error, gds: &Path, lef: &Path) -> anyhow::Error {
     anyhow!("{e:#}\n{} failed the guard ring check: it is kept for inspection, no LEF was written{stale}", gds.display())
 }
 
-/// The leaf's GDS, drawn by klayout in a temporary folder of its own. The
-/// kit's PCell library writes preprocessed modules under a fixed name in the
-/// temp folder, and two klayout runs sharing it race and lose SG13_dev, so the
-/// run's TMPDIR is that folder too.
-fn draw_leaf(kit: &Kit, script: &Path, nx: u32) -> Result<Vec<u8>> {
-    let tmp = tempfile::Builder::new().prefix("sura-leaf-").tempdir().context("cannot make a temporary folder for klayout")?;
+/// Prefix of the folders in OUT where klayout draws the leaf.
+const LEAF_FOLDER: &str = ".leaf-";
+
+/// The leaf folders that a killed run left in `out_dir`. Only with the run
+/// folder claimed: then no other tile run can be using them.
+fn remove_stale_leaf_folders(out_dir: &Path) -> Result<()> {
+    let entries = std::fs::read_dir(out_dir).with_context(|| format!("cannot read folder {}", out_dir.display()))?;
+    for e in entries {
+        let e = e.with_context(|| format!("cannot read folder {}", out_dir.display()))?;
+        let stale = e.file_name().to_string_lossy().starts_with(LEAF_FOLDER) && e.file_type().is_ok_and(|t| t.is_dir());
+        if stale {
+            let p = e.path();
+            std::fs::remove_dir_all(&p).with_context(|| format!("cannot remove {}, left by an earlier sura tile", p.display()))?;
+        }
+    }
+    Ok(())
+}
+
+/// The leaf, drawn by klayout in a folder of its own inside the claimed
+/// `out_dir` (OUT/.leaf-XXXX), so that a killed run leaves it where the next
+/// run removes it. The kit's PCell library writes preprocessed modules under a
+/// fixed name in the temp folder, and two klayout runs sharing it race and
+/// lose SG13_dev, so the run's TMPDIR is that folder too. A leaf that does not
+/// read stays there for inspection until the next run.
+fn draw_leaf(kit: &Kit, script: &Path, nx: u32, out_dir: &Path) -> Result<(Vec<u8>, Leaf)> {
+    // Absolute: klayout takes it as TMPDIR.
+    let base = std::path::absolute(out_dir).with_context(|| format!("cannot resolve {}", out_dir.display()))?;
+    let tmp = tempfile::Builder::new()
+        .prefix(LEAF_FOLDER)
+        .tempdir_in(&base)
+        .with_context(|| format!("cannot make a folder for klayout in {}", out_dir.display()))?;
     let out = tmp.path().join(format!("{LEAF_CELL}.gds"));
     let mut cmd = Command::new("klayout");
     cmd.arg("-zz")
@@ -147,7 +175,19 @@ fn draw_leaf(kit: &Kit, script: &Path, nx: u32) -> Result<Vec<u8>> {
     if !out.is_file() {
         bail!("leaf script {} wrote no {LEAF_CELL}.gds", script.display());
     }
-    std::fs::read(&out).with_context(|| format!("cannot read the leaf {}", out.display()))
+    let bytes = std::fs::read(&out).with_context(|| format!("cannot read the leaf {}", out.display()))?;
+    match Leaf::from_bytes(bytes.clone()) {
+        Ok(leaf) => Ok((bytes, leaf)),
+        Err(e) => {
+            let kept = tmp.keep().join(format!("{LEAF_CELL}.gds"));
+            Err(e.context(format!(
+                "leaf script {} wrote {}, kept until the next sura tile into {}",
+                script.display(),
+                kept.display(),
+                out_dir.display()
+            )))
+        }
+    }
 }
 
 fn boundary(l: Layer, r: &Rect) -> GdsElement {
