@@ -235,7 +235,7 @@ pub fn claim_run_folder(dir: &Path, what: &str) -> Result<RunLock> {
             let holder = holder.trim();
             let holder = if holder.is_empty() { "another sura run".to_string() } else { holder.to_string() };
             bail!(
-                "run folder {} is in use by {holder}: two runs in one folder overwrite each other's decks; give this run its own --run-dir",
+                "run folder {} is in use by {holder}: two runs in one folder overwrite each other's files; give this run a folder of its own",
                 dir.display()
             );
         }
