@@ -242,6 +242,60 @@ pub struct Size {
     pub jc_set_ma_um2: Option<f64>,
 }
 
+impl Size {
+    /// The figures `sura size` wrote, where present: each a finite number; the
+    /// physical ones above 0; the unit current at most Nx x the npn13G2's
+    /// ICMAX, the densities at most its density (sura::sweep::JC_MAX_MA_UM2);
+    /// 1 to 8 emitter wires as in [net]. m_db and m_cost_db take either sign.
+    pub fn validate(&self) -> Result<()> {
+        use crate::sweep::{IC_MAX_STRIPE_MA, JC_MAX_MA_UM2};
+        let ic_max = self.nx as f64 * IC_MAX_STRIPE_MA;
+        let capped = [
+            ("ic_unit_ma", self.ic_unit_ma, ic_max, "mA, Nx stripes at the npn13G2's ICMAX of 3.5 mA a stripe"),
+            ("jc_ma_um2", self.jc_ma_um2, JC_MAX_MA_UM2, "mA/um^2, the npn13G2's ICMAX over one stripe's emitter"),
+            ("jc_set_ma_um2", self.jc_set_ma_um2, JC_MAX_MA_UM2, "mA/um^2, the npn13G2's ICMAX over one stripe's emitter"),
+        ];
+        for (k, v, max, why) in capped {
+            if let Some(v) = v {
+                if !(v.is_finite() && v > 0.0 && v <= max) {
+                    bail!("size.{k} = {v}: must lie above 0 and at most {max:.4} {why}");
+                }
+            }
+        }
+        let positive = [
+            ("rsopt_ohm", self.rsopt_ohm),
+            ("ropt_ohm", self.ropt_ohm),
+            ("fmin_db", self.fmin_db),
+            ("le_nh", self.le_nh),
+            ("le_length_mm", self.le_length_mm),
+            ("le_pitch_um", self.le_pitch_um),
+            ("lb_nh", self.lb_nh),
+            ("tol_fmin_db", self.tol_fmin_db),
+            ("tol_ropt", self.tol_ropt),
+        ];
+        for (k, v) in positive {
+            if let Some(v) = v {
+                if !(v.is_finite() && v > 0.0) {
+                    bail!("size.{k} = {v}: must be a number above 0");
+                }
+            }
+        }
+        for (k, v) in [("m_db", self.m_db), ("m_cost_db", self.m_cost_db)] {
+            if let Some(v) = v {
+                if !v.is_finite() {
+                    bail!("size.{k} = {v}: must be a finite number");
+                }
+            }
+        }
+        if let Some(w) = self.le_wires {
+            if !(1..=8).contains(&w) {
+                bail!("size.le_wires = {w}: 1 to 8 wires");
+            }
+        }
+        Ok(())
+    }
+}
+
 /// Settings of the npn_array tile.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -283,6 +337,7 @@ impl Design {
         if s.m > 1024 {
             bail!("size.m = {}: more than 1024 units is no LNA array", s.m);
         }
+        s.validate()?;
         if let Some(n) = &self.net {
             n.validate()?;
         }
@@ -409,6 +464,70 @@ guard_ring_width_um = 1.0
         assert!(n.check_size(&s).is_err(), "a unit current 1 ppm off passed");
         s.ic_unit_ma = None;
         assert!(format!("{:#}", n.check_size(&s).unwrap_err()).contains("no ic_unit_ma"));
+    }
+
+    /// GOOD with [size] holding what `sura size` writes, as the committed record does.
+    fn sized() -> String {
+        GOOD.replace(
+            "m = 16\n",
+            "m = 16\njc_ma_um2 = 1.123365\nic_unit_ma = 0.70772\nrsopt_ohm = 50.0\nropt_ohm = 133.737\nropt_reached = false\n\
+             fmin_db = 0.236\nm_db = -3.5\nm_cost_db = 0.01\nle_nh = 0.1038\nle_wires = 4\nle_length_mm = 0.28\nle_pitch_um = 100.0\n\
+             lb_nh = 36.782\ntol_fmin_db = 0.05\ntol_ropt = 0.1\njc_set_ma_um2 = 1.123\n",
+        )
+    }
+
+    /// [size]'s figures were taken as written: a negative or NaN unit current
+    /// reached ngspice in `sura net`. A value just past each bound fails, naming
+    /// its key; the bounds themselves pass.
+    #[test]
+    fn a_size_figure_just_past_its_bound_fails() {
+        Design::parse(&sized()).unwrap();
+        let jc_max = crate::sweep::JC_MAX_MA_UM2;
+        // Nx = 10 stripes of 3.5 mA: a unit carries at most 35 mA.
+        let edges = [
+            ("ic_unit_ma = 0.70772", "ic_unit_ma = 35".to_string()),
+            ("jc_ma_um2 = 1.123365", format!("jc_ma_um2 = {jc_max}")),
+            ("jc_set_ma_um2 = 1.123", format!("jc_set_ma_um2 = {jc_max}")),
+            ("le_wires = 4", "le_wires = 1".to_string()),
+            ("le_wires = 4", "le_wires = 8".to_string()),
+            ("m_db = -3.5", "m_db = 3.5".to_string()),
+            ("m_cost_db = 0.01", "m_cost_db = -0.01".to_string()),
+        ];
+        for (from, to) in edges {
+            Design::parse(&sized().replace(from, &to)).unwrap_or_else(|e| panic!("{to}: {e:#}"));
+        }
+        let past = [
+            ("ic_unit_ma = 0.70772", "ic_unit_ma = -0.70772"),
+            ("ic_unit_ma = 0.70772", "ic_unit_ma = 0"),
+            ("ic_unit_ma = 0.70772", "ic_unit_ma = nan"),
+            ("ic_unit_ma = 0.70772", "ic_unit_ma = 1e6"),
+            ("ic_unit_ma = 0.70772", "ic_unit_ma = 35.0001"),
+            ("jc_ma_um2 = 1.123365", "jc_ma_um2 = -1e-9"),
+            ("jc_ma_um2 = 1.123365", "jc_ma_um2 = 55.6"),
+            ("jc_set_ma_um2 = 1.123", "jc_set_ma_um2 = 0"),
+            ("jc_set_ma_um2 = 1.123", "jc_set_ma_um2 = inf"),
+            ("rsopt_ohm = 50.0", "rsopt_ohm = 0"),
+            ("ropt_ohm = 133.737", "ropt_ohm = -133.737"),
+            ("fmin_db = 0.236", "fmin_db = 0"),
+            ("m_db = -3.5", "m_db = nan"),
+            ("m_cost_db = 0.01", "m_cost_db = -inf"),
+            ("le_nh = 0.1038", "le_nh = 0"),
+            ("le_wires = 4", "le_wires = 0"),
+            ("le_wires = 4", "le_wires = 9"),
+            ("le_length_mm = 0.28", "le_length_mm = -0.28"),
+            ("le_pitch_um = 100.0", "le_pitch_um = 0"),
+            ("lb_nh = 36.782", "lb_nh = nan"),
+            ("lb_nh = 36.782", "lb_nh = -1e-9"),
+            ("tol_fmin_db = 0.05", "tol_fmin_db = 0"),
+            ("tol_ropt = 0.1", "tol_ropt = -0.1"),
+        ];
+        for (from, to) in past {
+            let text = sized().replace(from, to);
+            assert_ne!(text, sized(), "{from} is not in the record");
+            let key = to.split(" = ").next().unwrap();
+            let e = err_of(&text);
+            assert!(e.contains(&format!("size.{key} = ")), "{to}: {e}");
+        }
     }
 
     #[test]

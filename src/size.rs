@@ -60,6 +60,9 @@ pub fn load_sweep(path: &Path) -> Result<SweepFile> {
     if f.units != 1 {
         bail!("sweep {} is of {} units in parallel, not one unit", path.display(), f.units);
     }
+    // Every figure before any is used: a negative current or a NaN would
+    // otherwise pass into [size] (SweepFile::check gives each field's bound).
+    f.check().with_context(|| format!("sweep {}", path.display()))?;
     Ok(f)
 }
 

@@ -30,6 +30,43 @@ use std::path::{Path, PathBuf};
 /// Drawn emitter of one stripe of npn13G2: le x we = 0.9 um x 0.07 um, the
 /// PCell's only size (kit/ihp-sg13g2/npn_unit.py draws the same).
 pub const STRIPE_AREA_UM2: f64 = 0.9 * 0.07;
+/// Largest collector current of one stripe, 3.5 mA at AE = 0.07 x 0.9 um^2:
+/// NPN13G2_ICMAX of the SG13G2 Process Specification (Rev. 1.2), section 3.1
+/// (npn13g2). A unit of Nx stripes carries at most Nx times as much.
+pub const IC_MAX_STRIPE_MA: f64 = 3.5;
+/// The largest collector current density, about 55.6 mA/um^2 of drawn emitter.
+pub const JC_MAX_MA_UM2: f64 = IC_MAX_STRIPE_MA / STRIPE_AREA_UM2;
+/// The temperatures the kit's models are specified for, in C: the SG13G2
+/// Process Specification (Rev. 1.2), section 1.2 (Process Control), extracts
+/// the coefficients of the temperature behaviour for -40 C < T < 125 C, and
+/// its measurement conditions A.ad and A.af measure "in the range -40 C to
+/// 125 C". The ends are taken in: the specification's corners sit at -40 C.
+pub const TEMP_MIN_C: f64 = -40.0;
+pub const TEMP_MAX_C: f64 = 125.0;
+
+/// Fails unless `temp_c` lies in the temperature range of the kit's models.
+pub fn check_temp(temp_c: f64) -> Result<()> {
+    if !(temp_c.is_finite() && (TEMP_MIN_C..=TEMP_MAX_C).contains(&temp_c)) {
+        bail!(
+            "temp = {temp_c} C: must lie from {TEMP_MIN_C} to {TEMP_MAX_C} C, the range the SG13G2 process \
+             specification (section 1.2) gives the models' temperature behaviour for"
+        );
+    }
+    Ok(())
+}
+
+/// Fails unless `jc` (mA/um^2 of drawn emitter) is a density one unit may carry:
+/// above 0 and at most JC_MAX_MA_UM2.
+pub fn check_jc(what: &str, jc: f64) -> Result<()> {
+    if !(jc.is_finite() && jc > 0.0 && jc <= JC_MAX_MA_UM2) {
+        bail!(
+            "{what} = {jc} mA/um^2: must lie above 0 and at most {JC_MAX_MA_UM2:.2} mA/um^2, the npn13G2's \
+             largest collector current of {IC_MAX_STRIPE_MA} mA a stripe (process specification, section 3.1)"
+        );
+    }
+    Ok(())
+}
+
 /// Port and load impedance of the sp run.
 pub const Z0_OHM: f64 = 50.0;
 /// Admittance circles about ngspice's Yopt, as fractions of its Gopt: both stay
@@ -78,6 +115,9 @@ impl SweepOptions {
         }
         if self.workers == 0 {
             bail!("workers = 0: at least one ngspice run at a time");
+        }
+        if let Some(t) = self.temp_c {
+            check_temp(t)?;
         }
         Ok(())
     }
@@ -129,6 +169,52 @@ impl Point {
     pub fn params(&self) -> NoiseParams {
         NoiseParams { fmin: 10f64.powf(self.fmin_db / 10.0), rn_ohm: self.rn_ohm, gopt_s: self.gopt_s, bopt_s: self.bopt_s }
     }
+
+    /// Fails, naming the field, unless every figure is a number within the
+    /// bounds a sweep of `stripes` emitter stripes (Nx times units) can give:
+    /// - jc_ma_um2: above 0, at most JC_MAX_MA_UM2 (the npn13G2's ICMAX);
+    /// - ic_ma: above 0, at most `stripes` x IC_MAX_STRIPE_MA;
+    /// - fmin_db: above 0 dB (a transistor's Fmin is above 1);
+    /// - rn_ohm, gopt_s: above 0 (the Lane fit refuses any other);
+    /// - ga_db: above 0 dB (the sweep takes M only where GA at Yopt is above 1);
+    /// - cond: from 1 (no condition number is less) to noise::COND_MAX (the fit's bound);
+    /// - bopt_s, m_db and the S parameters: finite, either sign.
+    pub fn check(&self, stripes: u32) -> Result<()> {
+        let ic_max = stripes as f64 * IC_MAX_STRIPE_MA;
+        let above_0 = "must be a number above 0";
+        let bounded: [(&str, f64, bool, String); 7] = [
+            ("jc_ma_um2", self.jc_ma_um2, self.jc_ma_um2 > 0.0 && self.jc_ma_um2 <= JC_MAX_MA_UM2, format!("must lie above 0 and at most {JC_MAX_MA_UM2:.2} mA/um^2 (the npn13G2's ICMAX)")),
+            ("ic_ma", self.ic_ma, self.ic_ma > 0.0 && self.ic_ma <= ic_max, format!("must lie above 0 and at most {ic_max} mA ({stripes} stripes of {IC_MAX_STRIPE_MA} mA, the npn13G2's ICMAX)")),
+            ("fmin_db", self.fmin_db, self.fmin_db > 0.0, format!("{above_0} dB: a transistor's Fmin is above 1")),
+            ("rn_ohm", self.rn_ohm, self.rn_ohm > 0.0, format!("{above_0} ohm")),
+            ("gopt_s", self.gopt_s, self.gopt_s > 0.0, format!("{above_0} S")),
+            ("ga_db", self.ga_db, self.ga_db > 0.0, format!("{above_0} dB: the sweep takes M only where GA is above 1")),
+            ("cond", self.cond, (1.0..=noise::COND_MAX).contains(&self.cond), format!("must lie from 1 to {}, the Lane fit's bound", noise::COND_MAX)),
+        ];
+        for (k, v, ok, why) in bounded {
+            if !(v.is_finite() && ok) {
+                bail!("{k} = {v}: {why}");
+            }
+        }
+        let finite = [
+            ("bopt_s", self.bopt_s),
+            ("m_db", self.m_db),
+            ("s11_re", self.s11_re),
+            ("s11_im", self.s11_im),
+            ("s12_re", self.s12_re),
+            ("s12_im", self.s12_im),
+            ("s21_re", self.s21_re),
+            ("s21_im", self.s21_im),
+            ("s22_re", self.s22_re),
+            ("s22_im", self.s22_im),
+        ];
+        for (k, v) in finite {
+            if !v.is_finite() {
+                bail!("{k} = {v}: must be a finite number");
+            }
+        }
+        Ok(())
+    }
 }
 
 /// ngspice's own figures at a point, from `.sp ... donoise`, for the second
@@ -157,6 +243,36 @@ pub struct SweepFile {
     pub point: Vec<Point>,
     pub best: Point,
     pub least_f: Point,
+}
+
+impl SweepFile {
+    /// Fails, naming the field and the point, unless the file describes a sweep
+    /// `sura sweep` could have made: Nx of 1 to 10, units 1 to 64, a frequency
+    /// above 0, VCB from 0 to 1.5 V, a temperature inside the models' range,
+    /// and every point (each [[point]], best and least_f) within Point::check.
+    pub fn check(&self) -> Result<()> {
+        if !(1..=10).contains(&self.nx) {
+            bail!("nx = {}: npn13G2 has 1 to 10 emitter stripes", self.nx);
+        }
+        if !(1..=64).contains(&self.units) {
+            bail!("units = {}: 1 to 64 instances in parallel", self.units);
+        }
+        if !(self.freq.is_finite() && self.freq > 0.0) {
+            bail!("freq = {}: must be a frequency above 0 Hz", self.freq);
+        }
+        if !(self.vcb.is_finite() && (0.0..=1.5).contains(&self.vcb)) {
+            bail!("vcb = {} V: must lie from 0 to 1.5 V", self.vcb);
+        }
+        check_temp(self.temp)?;
+        let stripes = self.nx * self.units;
+        let n = self.point.len();
+        for (i, p) in self.point.iter().enumerate() {
+            p.check(stripes).with_context(|| format!("[[point]] {} of {n}", i + 1))?;
+        }
+        self.best.check(stripes).context("[best]")?;
+        self.least_f.check(stripes).context("[least_f]")?;
+        Ok(())
+    }
 }
 
 /// Admittance from a reflection coefficient on z0.
@@ -332,6 +448,7 @@ pub fn run(o: &SweepOptions) -> Result<Sweep> {
     if !(a.is_finite() && b.is_finite() && a > 0.0 && b > a) {
         bail!("jc range {a} to {b} mA/um^2: needs 0 < min < max");
     }
+    check_jc("jc-max", b)?;
     run_at(o, &o.grid())
 }
 
@@ -339,8 +456,11 @@ pub fn run(o: &SweepOptions) -> Result<Sweep> {
 /// drawn emitter), in that order.
 pub fn run_at(o: &SweepOptions, grid: &[f64]) -> Result<Sweep> {
     o.validate()?;
-    if grid.is_empty() || grid.iter().any(|j| !(j.is_finite() && *j > 0.0)) {
-        bail!("current densities {grid:?}: need at least one, each above 0");
+    if grid.is_empty() {
+        bail!("no current density: a sweep needs at least one");
+    }
+    for j in grid {
+        check_jc("jc", *j)?;
     }
     let kit = Kit::open(&o.kit)?;
     let corners = spice::corners(&o.limits)?;
@@ -350,6 +470,7 @@ pub fn run_at(o: &SweepOptions, grid: &[f64]) -> Result<Sweep> {
         .ok_or_else(|| anyhow!("corner {:?} is not in {}", o.corner, o.limits.display()))?
         .clone();
     let temp_c = o.temp_c.unwrap_or(corner.temp_c);
+    check_temp(temp_c).with_context(|| format!("corner {}", corner.name))?;
     let _lock = files::claim_run_folder(&o.run_dir, "sweep")?;
     // IE sets the bias; jc is reported from the measured IC.
     let ie: Vec<f64> = grid.iter().map(|j| j * o.area_um2() * 1e-3).collect();

@@ -108,6 +108,101 @@ fn net_derives_what_the_record_lacks() {
     assert!((n.ilsb_ua / n.iref_ua - 0.04).abs() < 1e-3);
 }
 
+/// The committed record without [net] and its comment block.
+fn bare_record() -> String {
+    let record = std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap();
+    let i = record.find("\n# Written by `sura net`").expect("the committed record has a [net] from sura net");
+    let t = record[i..].find("\n[net]\n").map(|k| i + k).expect("a [net] table after its comment");
+    let k = record[t + 1..].find("\n[").map(|k| t + 1 + k).unwrap_or(record.len());
+    let k = record[t + 1..k].find("\n#").map(|c| t + 1 + c).unwrap_or(k);
+    let bare = format!("{}{}", &record[..i], &record[k..]);
+    assert!(!bare.contains("[net]"));
+    bare
+}
+
+/// A run that finds ROOT/build/net held by another is refused before it
+/// simulates: no run folder, no cell, no bench, the record as it was.
+#[test]
+fn net_refuses_an_output_folder_in_use_before_simulating() {
+    let dir = tempfile::tempdir().unwrap();
+    let out = dir.path().join("build/net");
+    std::fs::create_dir_all(&out).unwrap();
+    let held = std::fs::File::create(out.join("sura.lock")).unwrap();
+    held.try_lock().unwrap();
+    let rec = dir.path().join("lna.toml");
+    let bare = bare_record();
+    std::fs::write(&rec, &bare).unwrap();
+    let o = net::NetOptions { design: rec.clone(), root: dir.path().to_path_buf(), limits: limits(), run_dir: dir.path().join("runs") };
+    let e = format!("{:#}", net::run(&o).err().expect("a run into a held output folder passed"));
+    assert!(e.contains("is in use"), "{e}");
+    assert!(!dir.path().join("runs").exists(), "the refused run simulated");
+    assert!(!dir.path().join("cells").exists() && !dir.path().join("benches").exists());
+    assert_eq!(std::fs::read_to_string(&rec).unwrap(), bare);
+    drop(held);
+    // Released, the same run goes through.
+    assert!(net::run(&o).unwrap().derived);
+}
+
+/// --run-dir may name the output folder itself (here through `.`): the run
+/// holds it once, not twice against itself.
+#[test]
+fn a_run_dir_that_is_the_output_folder_is_claimed_once() {
+    let dir = tempfile::tempdir().unwrap();
+    let rec = dir.path().join("lna.toml");
+    std::fs::write(&rec, bare_record()).unwrap();
+    let o = net::NetOptions { design: rec, root: dir.path().to_path_buf(), limits: limits(), run_dir: dir.path().join("build/./net") };
+    let w = net::run(&o).unwrap();
+    assert!(w.derived);
+    assert!(dir.path().join("build/net/unit_op_0").is_dir(), "the unit's runs are not in the output folder");
+}
+
+/// `sura net RECORD` in a fresh folder (its --root and its cwd, so the default
+/// run folder is build/net/runs there); the run, and the folder.
+fn sura_net(text: &str, name: &str) -> (std::process::Output, tempfile::TempDir, PathBuf) {
+    let dir = tempfile::tempdir().unwrap();
+    let rec = dir.path().join(name);
+    std::fs::write(&rec, text).unwrap();
+    let lim = limits();
+    let args = ["net", rec.to_str().unwrap(), "--root", dir.path().to_str().unwrap(), "--limits", lim.to_str().unwrap()];
+    let o = std::process::Command::new(env!("CARGO_BIN_EXE_sura")).args(args).current_dir(dir.path()).output().unwrap();
+    assert_eq!(std::fs::read_to_string(&rec).unwrap(), text, "a refused net run changed the record");
+    (o, dir, rec)
+}
+
+/// A record without [net] whose [size] lacks a key the derivation needs is
+/// refused before the unit's two runs, and the message names the record that
+/// lacks it, not lna.toml.
+#[test]
+fn a_size_without_a_key_net_needs_is_refused_before_simulating() {
+    let bare = bare_record();
+    for key in ["ic_unit_ma", "le_wires", "le_length_mm", "le_pitch_um", "lb_nh"] {
+        let line = bare.lines().find(|l| l.starts_with(&format!("{key} = "))).unwrap_or_else(|| panic!("no {key} in [size]")).to_string();
+        let text = bare.replacen(&format!("{line}\n"), "", 1);
+        let (o, dir, rec) = sura_net(&text, "other.toml");
+        let e = String::from_utf8_lossy(&o.stderr);
+        assert!(!o.status.success(), "{key}: passed");
+        assert!(e.contains(&format!("{} [size] has no {key}", rec.display())), "{key}: {e}");
+        assert!(!e.contains("lna.toml"), "{key}: {e}");
+        assert!(!dir.path().join("build").exists(), "{key}: the refused run simulated or claimed a folder");
+    }
+}
+
+/// ic_unit_ma that no unit carries was refused only after ngspice ran the unit:
+/// now when the record is read.
+#[test]
+fn a_unit_current_out_of_range_is_refused_before_simulating() {
+    let bare = bare_record();
+    assert!(bare.contains("\nic_unit_ma = 0.70772\n"));
+    // Nx = 10 stripes of 3.5 mA: 35 mA is the most, 35.001 just past it.
+    for bad in ["-0.70772", "0", "nan", "1e6", "35.001", "-inf"] {
+        let text = bare.replace("\nic_unit_ma = 0.70772\n", &format!("\nic_unit_ma = {bad}\n"));
+        let (o, dir, _) = sura_net(&text, "lna.toml");
+        let e = String::from_utf8_lossy(&o.stderr);
+        assert!(!o.status.success() && e.contains("size.ic_unit_ma = "), "{bad}: {e}");
+        assert!(!dir.path().join("build").exists(), "{bad}: the refused run simulated");
+    }
+}
+
 /// I_C(Q1) against k x I_C(Qref). Two effects remain when the drops match: a
 /// 2-stripe reference against 10-stripe units (Ropt x Nx spreads 2.3 % in the
 /// size study for the same reason), and the emitter wires' resistance, modelled

@@ -236,6 +236,30 @@ fn a_net_write_error_names_the_file_and_writes_nothing() {
     assert_eq!(left, ["benches", "lna.toml"]);
 }
 
+/// Two net runs into one --root left benches of two records (dc.sp at one
+/// code, sp.sp and stab.sp at another). A run is refused while another holds
+/// ROOT/build/net, before it writes or simulates anything; with or without
+/// [net] to derive.
+#[test]
+fn a_net_into_an_output_folder_in_use_is_refused() {
+    let bare = without_table(&record(), "net");
+    for text in [record(), bare] {
+        let mut held = None;
+        let (o, after, left) = net_on(&text, |dir| {
+            let out = dir.join("build/net");
+            std::fs::create_dir_all(&out).unwrap();
+            let f = std::fs::File::create(out.join("sura.lock")).unwrap();
+            f.try_lock().unwrap();
+            held = Some(f);
+        });
+        drop(held);
+        let e = stderr(&o);
+        assert!(!o.status.success() && e.contains("is in use") && e.contains("--root"), "{e}");
+        assert_eq!(after, text, "the refused run wrote into the record");
+        assert_eq!(left, ["build/net/sura.lock", "lna.toml"], "the refused run wrote under cells/ or benches/");
+    }
+}
+
 // TILE
 
 fn process_gone(pid: u32) -> bool {

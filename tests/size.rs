@@ -145,3 +145,54 @@ fn parallel_units_study_holds_its_tolerances() {
     let r16 = st.by_m[4].2;
     assert!((r1 / 16.0 / r16 - 1.0).abs() < size::TOL_STUDY_ROPT_M);
 }
+
+fn case(name: &str) -> PathBuf {
+    Path::new(ROOT).join("tests/cases/sweeps").join(name)
+}
+
+/// A sweep file's figures were taken as written: negative ic_ma values went
+/// into [size] as a negative ic_unit_ma. Each case under tests/cases/sweeps/ is
+/// nx2_short.toml (three points of sweep_nx2.toml) with one value just past
+/// its bound, or NaN or infinite; each fails naming the file, the point and
+/// the field. The committed sweeps and the unchanged case load.
+#[test]
+fn a_sweep_figure_past_its_bound_fails_naming_file_point_and_field() {
+    for s in sweeps() {
+        size::load_sweep(&s).unwrap_or_else(|e| panic!("{}: {e:#}", s.display()));
+    }
+    let base = size::load_sweep(&case("nx2_short.toml")).unwrap();
+    assert_eq!(base.point.len(), 3);
+    for (file, point, field) in [
+        ("ic_ma_negative.toml", "[[point]] 2 of 3", "ic_ma = -0.2238"),
+        ("ic_ma_zero.toml", "[[point]] 1 of 3", "ic_ma = 0"),
+        ("ic_ma_past_icmax.toml", "[[point]] 3 of 3", "ic_ma = 7.000001"),
+        ("jc_negative.toml", "[[point]] 3 of 3", "jc_ma_um2 = -0.000000001"),
+        ("jc_past_icmax.toml", "[[point]] 1 of 3", "jc_ma_um2 = 55.6"),
+        ("fmin_zero.toml", "[[point]] 2 of 3", "fmin_db = 0"),
+        ("rn_zero.toml", "[[point]] 1 of 3", "rn_ohm = 0"),
+        ("gopt_negative.toml", "[[point]] 3 of 3", "gopt_s = -0.000000000001"),
+        ("ga_zero.toml", "[[point]] 2 of 3", "ga_db = 0"),
+        ("cond_below_1.toml", "[[point]] 1 of 3", "cond = 0.999"),
+        ("cond_past_max.toml", "[[point]] 3 of 3", "cond = 1000.001"),
+        ("m_db_nan.toml", "[[point]] 2 of 3", "m_db = NaN"),
+        ("s21_inf.toml", "[[point]] 3 of 3", "s21_re = inf"),
+        ("bopt_nan.toml", "[[point]] 1 of 3", "bopt_s = NaN"),
+        ("best_ic_negative.toml", "[best]", "ic_ma = -0.03049341"),
+        ("least_f_fmin_nan.toml", "[least_f]", "fmin_db = NaN"),
+    ] {
+        let path = case(file);
+        let e = format!("{:#}", size::load_sweep(&path).err().unwrap_or_else(|| panic!("{file} loaded")));
+        assert!(e.contains(&path.display().to_string()), "{file}: {e}");
+        assert!(e.contains(point) && e.contains(field), "{file}: {e}");
+    }
+}
+
+/// The probe's case through the binary: a sweep with a negative ic_ma is
+/// refused and the record keeps its [size].
+#[test]
+fn size_refuses_a_sweep_with_a_negative_current() {
+    let s: Vec<String> = sweeps().iter().map(|p| p.display().to_string()).collect();
+    let bad = case("ic_ma_negative.toml").display().to_string();
+    let (ok, err) = sura_size(&["--sweep", &s[0], "--sweep", &bad, "--sweep", &s[2], "--sweep", &s[3]]);
+    assert!(!ok && err.contains("ic_ma = -0.2238") && err.contains("ic_ma_negative.toml"), "{err}");
+}

@@ -162,6 +162,18 @@ fn wrong_kit_and_bad_options_fail_and_write_nothing() {
         (vec!["--corner", "nocorner"], "corner \"nocorner\""),
         (vec!["--jc-min", "2", "--jc-max", "1"], "needs 0 < min < max"),
         (vec!["--vcb", "1.6"], "vcb = 1.6"),
+        // Outside the -40 to 125 C of the process specification, section 1.2;
+        // ngspice failed on these only after simulating.
+        (vec!["--temp", "nan"], "temp = NaN C"),
+        (vec!["--temp", "1e6"], "temp = 1000000 C"),
+        (vec!["--temp", "-300"], "temp = -300 C"),
+        (vec!["--temp", "-40.001"], "temp = -40.001 C"),
+        (vec!["--temp", "125.001"], "temp = 125.001 C"),
+        // Past the npn13G2's ICMAX, 3.5 mA a stripe of 0.063 um^2 (55.56 mA/um^2):
+        // the sweep failed at point 1 after simulating.
+        (vec!["--jc-max", "1e6"], "jc-max = 1000000 mA/um^2"),
+        (vec!["--jc-max", "55.6"], "jc-max = 55.6 mA/um^2"),
+        (vec!["--jc-max", "inf"], "needs 0 < min < max"),
     ] {
         let mut args: Vec<&str> = base.to_vec();
         args.extend(extra.iter());
@@ -169,10 +181,32 @@ fn wrong_kit_and_bad_options_fail_and_write_nothing() {
         assert!(!ok, "{extra:?} passed");
         assert!(err.contains(says), "{extra:?}: {err}");
         assert!(!dir.path().join("sweep.toml").exists(), "{extra:?} wrote sweep.toml");
+        assert!(!dir.path().join("build").exists(), "{extra:?}: the refused run simulated");
     }
     // A points count of 1 is refused too.
     let (ok, err) = sura(&["sweep", "--limits", &limits, "--points", "1"], dir.path());
     assert!(!ok && err.contains("points = 1"), "{err}");
+}
+
+/// The ends of the models' temperature range and the largest density pass
+/// the checks; just past each a run is refused before its run folder exists.
+#[test]
+fn temperature_and_density_bounds_hold_at_their_edges() {
+    for t in [sweep::TEMP_MIN_C, 27.0, sweep::TEMP_MAX_C] {
+        sweep::check_temp(t).unwrap();
+    }
+    sweep::check_jc("jc", sweep::JC_MAX_MA_UM2).unwrap();
+    assert!((sweep::JC_MAX_MA_UM2 - 3.5 / 0.063).abs() < 1e-9);
+    let dir = tempfile::tempdir().unwrap();
+    let runs = dir.path().join("runs");
+    for t in [sweep::TEMP_MIN_C - 1e-3, sweep::TEMP_MAX_C + 1e-3, f64::NAN, f64::INFINITY] {
+        let e = format!("{:#}", sweep::run(&options(&runs, Some(t))).err().expect("a temperature out of range passed"));
+        assert!(e.contains("temp = "), "{t}: {e}");
+    }
+    let past = sweep::JC_MAX_MA_UM2 * (1.0 + 1e-9);
+    let e = format!("{:#}", sweep::run_at(&options(&runs, None), &[0.5, past]).err().expect("a density past ICMAX passed"));
+    assert!(e.contains("jc = "), "{e}");
+    assert!(!runs.exists(), "a refused run simulated");
 }
 
 /// The committed sweep.toml is what the README's sweep command makes now.
