@@ -8,7 +8,8 @@ cases of the second review of the plan (issue 8). R1 to R4 come from the
 plan's review of its changed version and stay open until the trim and the
 match are rebuilt. P1 to P8 come from the third review, a review of the landed
 tree, which fed bad inputs to the commands and ran the dc bench at the
-crossing corners.
+crossing corners. B1 to B12 come from a second bad-input probe of 53 cases,
+run on the repaired tree at 03fb89c.
 
 The figures in the failing-case column of the F and R rows are from the
 reviewers' own ngspice runs on the kit, as the plan's review records them.
@@ -233,6 +234,107 @@ run, and medium or low when it costs margin or convenience.
        a_negative_number_gets_the_options_own_message all failed before the
        fix. ``cargo test --release --locked --lib files`` tests the whole writes
        and the write checks.
+   * - B1
+     - Two ``sura tile`` runs into one --out (nx = 10, then nx = 3) both
+       exited 0 with the GDS of one design beside the LEF of the other. The
+       first run's ring check read back the second run's GDS.
+     - medium
+     - Fixed. ``sura tile`` holds its --out folder (OUT/sura.lock) for the
+       whole run, as sweep holds its run folder.
+     - ``cargo test --release --locked --test safe_writes a_tile_into_an_out_in_use_is_refused``
+   * - B2
+     - Two ``sura net`` runs into one --root both exited 0. benches/dc.sp
+       held code 5 and sp.sp and stab.sp code 8.
+     - medium
+     - Fixed. ``sura net`` holds ROOT/build/net from its checks to its last
+       write, and claims --run-dir once where both are one folder.
+     - ``cargo test --release --locked --test safe_writes a_net_into_an_output_folder_in_use_is_refused``
+       and ``--test net`` (net_refuses_an_output_folder_in_use_before_simulating,
+       a_run_dir_that_is_the_output_folder_is_claimed_once).
+   * - B3
+     - ``sura size --out link/lna.toml``, a symlink, replaced the link by a
+       plain file and left the real record as it was.
+     - medium
+     - Fixed. A link is written at the file it resolves to and stays a link.
+       A dangling link is refused by name.
+     - ``cargo test --release --locked --lib files`` (a_link_is_written_at_the_file_it_names,
+       a_dangling_link_is_refused_by_its_name) and ``--test safe_writes size_writes_a_linked_record_at_its_file``.
+   * - B4
+     - ``sura sweep --out`` on a FIFO, or on a link to a device, exited 0 and
+       put a regular file in its place.
+     - medium
+     - Fixed. An existing target that is not a regular file, after links,
+       is refused before the first simulation.
+     - ``cargo test --release --locked --lib files a_target_that_is_no_regular_file``
+       and ``--test safe_writes sweep_refuses_an_out_that_is_no_regular_file``.
+   * - B5
+     - ``sura size`` took a sweep whose currents were negative and wrote
+       ic_unit_ma = -0.2238 into [size].
+     - medium
+     - Fixed. Every figure of every sweep point is checked on load, each
+       within its bound (the current at most Nx times the npn13G2's ICMAX of
+       3.5 mA a stripe, SG13G2 Process Specification, section 3.1).
+     - ``cargo test --release --locked --test size`` on the 16 cases in
+       tests/cases/sweeps/, one just past each bound, NaN and infinity.
+   * - B6
+     - With stderr full or closed, every error path panicked and exited 101,
+       ``sura trim`` included.
+     - low
+     - Fixed. The last message is written without a panic, so a failure
+       exits 1 and an unbuilt command 2.
+     - ``cargo test --release --locked --test safe_writes a_stderr_that_takes_nothing_keeps_the_exit_code``
+   * - B7
+     - A killed ``sura tile`` left its klayout folder /tmp/sura-leaf-XXXX,
+       and so did every test run.
+     - low
+     - Fixed. klayout draws in OUT/.leaf-XXXX, and the next run into OUT
+       removes what a killed run left. A SIGKILL cannot be caught, so the
+       folder stays until then.
+     - ``cargo test --release --locked --test safe_writes a_killed_tile_leaves_no_klayout_and_no_file``
+   * - B8
+     - ``sweep --temp nan``, ``--temp 1e6``, ``--jc-max 1e6`` and a [size]
+       with ic_unit_ma of 0, NaN or -0.7 or without le_wires failed only
+       after an ngspice run, the last naming lna.toml whatever the record.
+     - low
+     - Fixed. The temperature must lie from -40 to 125 C (the SG13G2 Process
+       Specification, section 1.2), a density at most 55.6 mA/um^2, and every
+       [size] figure is range-checked on load. ``sura net`` looks up every
+       [size] key it derives from before simulating, naming the record.
+     - ``cargo test --release --locked --test sweep temperature_and_density_bounds``
+       and ``--test net`` (a_size_without_a_key_net_needs_is_refused_before_simulating,
+       a_unit_current_out_of_range_is_refused_before_simulating).
+   * - B9
+     - [net] has no upper bounds. cbe_pf = 1e9 gave a MIM 815 mm on a side
+       with exit 0.
+     - low
+     - Open. The bounds that matter are the core's area and the die's,
+       which come with the lna_core layout.
+     - None yet.
+   * - B10
+     - A record of mode 0444 was replaced by ``size`` and ``net``, and came
+       back as 0644.
+     - low
+     - Fixed. A read-only target is refused, for root too, and a replaced
+       file keeps its mode.
+     - ``cargo test --release --locked --lib files`` (a_read_only_target_is_refused,
+       a_replaced_file_keeps_its_mode) and ``--test safe_writes size_refuses_a_read_only_record``.
+   * - B11
+     - A run that fails on its seventh file (a file-size limit) leaves six
+       new files beside an old seventh. Each file is whole.
+     - low
+     - Open. Seven files in three folders cannot be replaced in one step.
+       A rerun writes the whole set again, as the probe's rerun did.
+     - None.
+   * - B12
+     - Smaller cases. A run killed between link and rename leaves a hidden
+       ``.NAME.sura-PID-N.tmp`` that no later run removes. A reused run folder
+       keeps an earlier sweep's point folders. ``--nx -2`` gets clap's range
+       message. ``sura trim`` and ``sura check`` exit 2 both when not built
+       and on a usage error. With stdout full, sweep, net and tile write
+       their files and then fail.
+     - low
+     - Open, each noted here. None lets a wrong figure pass.
+     - None.
 
 Proofs of the built parts
 -------------------------

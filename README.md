@@ -14,7 +14,7 @@ The design record is `lna.toml`. The specification is `signoff/lna.limits.toml`,
     sura tile lna.toml        draws npn_array: the leaf from the kit's PCell, then the Rust tiler (GDS and LEF in build/)
     sura trim | check         not built yet: each exits 2 and keeps its row in signoff/pending
 
-Every command checks its inputs and outputs before its first simulation and writes each file whole or not at all. A run folder (`--run-dir`) serves one run at a time: a second run that names a folder in use fails at once. `sura sweep --out` replaces only an earlier sweep file, never a design record.
+Every command checks its inputs and outputs before its first simulation and writes each file whole or not at all. A file reached through a link is written where the link leads, and a read-only file, a FIFO or a device is refused. A run folder (`--run-dir`), the build folder of `sura tile` (`--out`) and ROOT/build/net of `sura net` serve one run at a time: a second run that names a folder in use fails at once. `sura sweep --out` replaces only an earlier sweep file, never a design record.
 
 Make targets: `sweep` (the four committed sweeps), `size`, `net`, `layout` (build and `sura tile lna.toml`), `lef` (copy the built LEF to lef/ for a commit), `test`, `signoff`.
 
