@@ -90,38 +90,42 @@ fn a_garbled_record_or_a_negative_value_fails_clearly() {
 /// Where lna.toml has no [net], net derives it and writes only that section.
 #[test]
 fn net_derives_what_the_record_lacks() {
-    let record = std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap();
-    let i = record.find("\n# Written by `sura net`").expect("the committed record has a [net] from sura net");
-    let t = record[i..].find("\n[net]\n").map(|k| i + k).expect("a [net] table after its comment");
-    let k = record[t + 1..].find("\n[").map(|k| t + 1 + k).unwrap_or(record.len());
-    let k = record[t + 1..k].find("\n#").map(|c| t + 1 + c).unwrap_or(k);
-    let bare = format!("{}{}", &record[..i], &record[k..]);
-    let (dir, r) = net_into(&bare);
+    let (before, rest) = around_net();
+    let (dir, r) = net_into(&bare_record());
     assert!(r.unwrap().derived);
     let after = std::fs::read_to_string(dir.path().join("lna.toml")).unwrap();
     // Everything that was there is still there, word for word.
-    assert!(after.starts_with(&record[..i]), "net changed what came before [net]");
-    assert!(after.contains(record[k..].trim_end()), "net changed what came after [net]");
+    assert!(after.starts_with(&before), "net changed what came before [net]");
+    assert!(after.contains(rest.trim_end()), "net changed what came after [net]");
     let n = Design::parse(&after).unwrap().net.unwrap();
     // The stated rules: Rb = 50 ohm / 0.01, code 8, LSB 4 % of I_ref, no C_BE.
     assert_eq!((n.rb_ohm, n.code_nominal, n.cbe_pf), (5000.0, 8, 0.0));
     assert!((n.ilsb_ua / n.iref_ua - 0.04).abs() < 1e-3);
 }
 
-/// The committed record without [net] and its comment block.
-fn bare_record() -> String {
+/// The committed record around its [net] and the comment block above it:
+/// what comes before, and what comes after.
+fn around_net() -> (String, String) {
     let record = std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap();
     let i = record.find("\n# Written by `sura net`").expect("the committed record has a [net] from sura net");
     let t = record[i..].find("\n[net]\n").map(|k| i + k).expect("a [net] table after its comment");
     let k = record[t + 1..].find("\n[").map(|k| t + 1 + k).unwrap_or(record.len());
     let k = record[t + 1..k].find("\n#").map(|c| t + 1 + c).unwrap_or(k);
-    let bare = format!("{}{}", &record[..i], &record[k..]);
+    (record[..i].to_string(), record[k..].to_string())
+}
+
+/// The committed record without [net] and its comment block.
+fn bare_record() -> String {
+    let (before, after) = around_net();
+    let bare = format!("{before}{after}");
     assert!(!bare.contains("[net]"));
     bare
 }
 
 /// A run that finds ROOT/build/net held by another is refused before it
-/// simulates: no run folder, no cell, no bench, the record as it was.
+/// simulates: no run folder, no cell, no bench, the record as it was. The
+/// lock is not released and retried here, because another test's child can
+/// hold a copy of it between its fork and exec.
 #[test]
 fn net_refuses_an_output_folder_in_use_before_simulating() {
     let dir = tempfile::tempdir().unwrap();
@@ -138,9 +142,6 @@ fn net_refuses_an_output_folder_in_use_before_simulating() {
     assert!(!dir.path().join("runs").exists(), "the refused run simulated");
     assert!(!dir.path().join("cells").exists() && !dir.path().join("benches").exists());
     assert_eq!(std::fs::read_to_string(&rec).unwrap(), bare);
-    drop(held);
-    // Released, the same run goes through.
-    assert!(net::run(&o).unwrap().derived);
 }
 
 /// --run-dir may name the output folder itself (here through `.`): the run
