@@ -67,6 +67,27 @@ pub fn check_jc(what: &str, jc: f64) -> Result<()> {
     Ok(())
 }
 
+/// Bounds of a sweep's set-up, for the options of a run and for a sweep file
+/// read back.
+fn check_set_up(nx: u32, units: u32, freq_hz: f64, vcb_v: f64, temp_c: Option<f64>) -> Result<()> {
+    if !(1..=10).contains(&nx) {
+        bail!("nx = {nx}: npn13G2 has 1 to 10 emitter stripes");
+    }
+    if !(1..=64).contains(&units) {
+        bail!("units = {units}: 1 to 64 instances in parallel");
+    }
+    if !(freq_hz.is_finite() && freq_hz > 0.0) {
+        bail!("freq = {freq_hz}: must be a frequency above 0 Hz");
+    }
+    if !(vcb_v.is_finite() && (0.0..=1.5).contains(&vcb_v)) {
+        bail!("vcb = {vcb_v} V: must lie from 0 to 1.5 V");
+    }
+    if let Some(t) = temp_c {
+        check_temp(t)?;
+    }
+    Ok(())
+}
+
 /// Port and load impedance of the sp run.
 pub const Z0_OHM: f64 = 50.0;
 /// Admittance circles about ngspice's Yopt, as fractions of its Gopt: both stay
@@ -101,23 +122,9 @@ impl SweepOptions {
         if self.device != crate::design::DEVICE {
             bail!("device {:?}: SURA sweeps only {}", self.device, crate::design::DEVICE);
         }
-        if !(1..=10).contains(&self.nx) {
-            bail!("nx = {}: npn13G2 has 1 to 10 emitter stripes", self.nx);
-        }
-        if !(1..=64).contains(&self.units) {
-            bail!("units = {}: 1 to 64 instances in parallel", self.units);
-        }
-        if !(self.freq_hz.is_finite() && self.freq_hz > 0.0) {
-            bail!("freq = {}: must be a frequency above 0 Hz", self.freq_hz);
-        }
-        if !(self.vcb_v.is_finite() && (0.0..=1.5).contains(&self.vcb_v)) {
-            bail!("vcb = {} V: must lie from 0 to 1.5 V", self.vcb_v);
-        }
+        check_set_up(self.nx, self.units, self.freq_hz, self.vcb_v, self.temp_c)?;
         if self.workers == 0 {
             bail!("workers = 0: at least one ngspice run at a time");
-        }
-        if let Some(t) = self.temp_c {
-            check_temp(t)?;
         }
         Ok(())
     }
@@ -251,19 +258,7 @@ impl SweepFile {
     /// above 0, VCB from 0 to 1.5 V, a temperature inside the models' range,
     /// and every point (each [[point]], best and least_f) within Point::check.
     pub fn check(&self) -> Result<()> {
-        if !(1..=10).contains(&self.nx) {
-            bail!("nx = {}: npn13G2 has 1 to 10 emitter stripes", self.nx);
-        }
-        if !(1..=64).contains(&self.units) {
-            bail!("units = {}: 1 to 64 instances in parallel", self.units);
-        }
-        if !(self.freq.is_finite() && self.freq > 0.0) {
-            bail!("freq = {}: must be a frequency above 0 Hz", self.freq);
-        }
-        if !(self.vcb.is_finite() && (0.0..=1.5).contains(&self.vcb)) {
-            bail!("vcb = {} V: must lie from 0 to 1.5 V", self.vcb);
-        }
-        check_temp(self.temp)?;
+        check_set_up(self.nx, self.units, self.freq, self.vcb, Some(self.temp))?;
         let stripes = self.nx * self.units;
         let n = self.point.len();
         for (i, p) in self.point.iter().enumerate() {

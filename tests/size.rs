@@ -146,44 +146,65 @@ fn parallel_units_study_holds_its_tolerances() {
     assert!((r1 / 16.0 / r16 - 1.0).abs() < size::TOL_STUDY_ROPT_M);
 }
 
-fn case(name: &str) -> PathBuf {
-    Path::new(ROOT).join("tests/cases/sweeps").join(name)
+/// nx2_short.toml, points 13 to 15 of sweep_nx2.toml with its [best] and
+/// [least_f], with one value set: `at` is a point's index, or "best" or
+/// "least_f". Written into `dir` as NAME.toml.
+fn sweep_case(dir: &Path, name: &str, at: &str, field: &str, value: f64) -> PathBuf {
+    let base = Path::new(ROOT).join("tests/cases/sweeps/nx2_short.toml");
+    let mut doc: toml_edit::DocumentMut = std::fs::read_to_string(base).unwrap().parse().unwrap();
+    let table = match at.parse::<usize>() {
+        Ok(i) => doc["point"].as_array_of_tables_mut().unwrap().get_mut(i).unwrap(),
+        Err(_) => doc[at].as_table_mut().unwrap(),
+    };
+    assert!(table.contains_key(field), "{at} has no {field}");
+    table[field] = toml_edit::value(value);
+    let path = dir.join(format!("{name}.toml"));
+    std::fs::write(&path, doc.to_string()).unwrap();
+    path
 }
 
 /// A sweep file's figures were taken as written: negative ic_ma values went
-/// into [size] as a negative ic_unit_ma. Each case under tests/cases/sweeps/ is
-/// nx2_short.toml (three points of sweep_nx2.toml) with one value just past
-/// its bound, or NaN or infinite; each fails naming the file, the point and
-/// the field. The committed sweeps and the unchanged case load.
+/// into [size] as a negative ic_unit_ma. Each case sets one value of
+/// nx2_short.toml just past its bound, or to NaN or infinity, and fails naming
+/// the file, the point and the field. The bounds themselves load, as do the
+/// committed sweeps.
 #[test]
 fn a_sweep_figure_past_its_bound_fails_naming_file_point_and_field() {
     for s in sweeps() {
         size::load_sweep(&s).unwrap_or_else(|e| panic!("{}: {e:#}", s.display()));
     }
-    let base = size::load_sweep(&case("nx2_short.toml")).unwrap();
+    let dir = tempfile::tempdir().unwrap();
+    let base = size::load_sweep(&Path::new(ROOT).join("tests/cases/sweeps/nx2_short.toml")).unwrap();
     assert_eq!(base.point.len(), 3);
-    for (file, point, field) in [
-        ("ic_ma_negative.toml", "[[point]] 2 of 3", "ic_ma = -0.2238"),
-        ("ic_ma_zero.toml", "[[point]] 1 of 3", "ic_ma = 0"),
-        ("ic_ma_past_icmax.toml", "[[point]] 3 of 3", "ic_ma = 7.000001"),
-        ("jc_negative.toml", "[[point]] 3 of 3", "jc_ma_um2 = -0.000000001"),
-        ("jc_past_icmax.toml", "[[point]] 1 of 3", "jc_ma_um2 = 55.6"),
-        ("fmin_zero.toml", "[[point]] 2 of 3", "fmin_db = 0"),
-        ("rn_zero.toml", "[[point]] 1 of 3", "rn_ohm = 0"),
-        ("gopt_negative.toml", "[[point]] 3 of 3", "gopt_s = -0.000000000001"),
-        ("ga_zero.toml", "[[point]] 2 of 3", "ga_db = 0"),
-        ("cond_below_1.toml", "[[point]] 1 of 3", "cond = 0.999"),
-        ("cond_past_max.toml", "[[point]] 3 of 3", "cond = 1000.001"),
-        ("m_db_nan.toml", "[[point]] 2 of 3", "m_db = NaN"),
-        ("s21_inf.toml", "[[point]] 3 of 3", "s21_re = inf"),
-        ("bopt_nan.toml", "[[point]] 1 of 3", "bopt_s = NaN"),
-        ("best_ic_negative.toml", "[best]", "ic_ma = -0.03049341"),
-        ("least_f_fmin_nan.toml", "[least_f]", "fmin_db = NaN"),
+
+    // Nx = 2: at most 2 stripes x 3.5 mA, and the fit's condition bound of 1e3.
+    for (at, field, value) in [("0", "ic_ma", 7.0), ("1", "jc_ma_um2", sura::sweep::JC_MAX_MA_UM2), ("2", "cond", 1e3), ("0", "cond", 1.0)] {
+        let path = sweep_case(dir.path(), "edge", at, field, value);
+        size::load_sweep(&path).unwrap_or_else(|e| panic!("{field} = {value} at {at}: {e:#}"));
+    }
+
+    for (name, at, field, value, says) in [
+        ("ic_ma_negative", "1", "ic_ma", -0.2238, "[[point]] 2 of 3"),
+        ("ic_ma_zero", "0", "ic_ma", 0.0, "[[point]] 1 of 3"),
+        ("ic_ma_past_icmax", "2", "ic_ma", 7.000001, "[[point]] 3 of 3"),
+        ("jc_negative", "2", "jc_ma_um2", -1e-9, "[[point]] 3 of 3"),
+        ("jc_past_icmax", "0", "jc_ma_um2", 55.6, "[[point]] 1 of 3"),
+        ("fmin_zero", "1", "fmin_db", 0.0, "[[point]] 2 of 3"),
+        ("rn_zero", "0", "rn_ohm", 0.0, "[[point]] 1 of 3"),
+        ("gopt_negative", "2", "gopt_s", -1e-12, "[[point]] 3 of 3"),
+        ("ga_zero", "1", "ga_db", 0.0, "[[point]] 2 of 3"),
+        ("cond_below_1", "0", "cond", 0.999, "[[point]] 1 of 3"),
+        ("cond_past_max", "2", "cond", 1000.001, "[[point]] 3 of 3"),
+        ("m_db_nan", "1", "m_db", f64::NAN, "[[point]] 2 of 3"),
+        ("s21_inf", "2", "s21_re", f64::INFINITY, "[[point]] 3 of 3"),
+        ("bopt_nan", "0", "bopt_s", f64::NAN, "[[point]] 1 of 3"),
+        ("best_ic_negative", "best", "ic_ma", -0.03049341, "[best]"),
+        ("least_f_fmin_nan", "least_f", "fmin_db", f64::NAN, "[least_f]"),
     ] {
-        let path = case(file);
-        let e = format!("{:#}", size::load_sweep(&path).err().unwrap_or_else(|| panic!("{file} loaded")));
-        assert!(e.contains(&path.display().to_string()), "{file}: {e}");
-        assert!(e.contains(point) && e.contains(field), "{file}: {e}");
+        let path = sweep_case(dir.path(), name, at, field, value);
+        let e = format!("{:#}", size::load_sweep(&path).err().unwrap_or_else(|| panic!("{name} loaded")));
+        assert!(e.contains(&path.display().to_string()), "{name}: {e}");
+        assert!(e.contains(says) && e.contains(&format!("{field} = ")), "{name}: {e}");
     }
 }
 
@@ -191,8 +212,9 @@ fn a_sweep_figure_past_its_bound_fails_naming_file_point_and_field() {
 /// refused and the record keeps its [size].
 #[test]
 fn size_refuses_a_sweep_with_a_negative_current() {
+    let dir = tempfile::tempdir().unwrap();
     let s: Vec<String> = sweeps().iter().map(|p| p.display().to_string()).collect();
-    let bad = case("ic_ma_negative.toml").display().to_string();
+    let bad = sweep_case(dir.path(), "ic_ma_negative", "1", "ic_ma", -0.2238).display().to_string();
     let (ok, err) = sura_size(&["--sweep", &s[0], "--sweep", &bad, "--sweep", &s[2], "--sweep", &s[3]]);
     assert!(!ok && err.contains("ic_ma = -0.2238") && err.contains("ic_ma_negative.toml"), "{err}");
 }

@@ -1,5 +1,5 @@
 # A case of tests/size.rs: points 13 to 15 of sweep_nx2.toml (the 2nd is its best),
-# with its [best] and [least_f].
+# with its [best] and [least_f]. The test sets one value at a time.
 kit = "ihp-sg13g2"
 device = "npn13G2"
 nx = 2
