@@ -274,8 +274,9 @@ run, and medium or low when it costs margin or convenience.
      - Fixed. Every figure of every sweep point is checked on load, each
        within its bound (the current at most Nx times the npn13G2's ICMAX of
        3.5 mA a stripe, SG13G2 Process Specification, section 3.1).
-     - ``cargo test --release --locked --test size`` on the 16 cases in
-       tests/cases/sweeps/, one just past each bound, NaN and infinity.
+     - ``cargo test --release --locked --test size``. Sixteen cases set one
+       value of tests/cases/sweeps/nx2_short.toml just past its bound, or to
+       NaN or infinity, and the bounds themselves load.
    * - B6
      - With stderr full or closed, every error path panicked and exited 101,
        ``sura trim`` included.
