@@ -43,8 +43,7 @@ pub fn mutual_inductance_nh(length_mm: f64, distance_um: f64) -> Result<f64> {
     check_positive("distance", "um", distance_um)?;
     let l = length_mm;
     let d = distance_um * 1e-3;
-    let bracket =
-        (l / d + (1.0 + (l / d).powi(2)).sqrt()).ln() - (1.0 + (d / l).powi(2)).sqrt() + d / l;
+    let bracket = (l / d + (1.0 + (l / d).powi(2)).sqrt()).ln() - (1.0 + (d / l).powi(2)).sqrt() + d / l;
     Ok(MU0_OVER_2PI_NH_PER_MM * l * bracket)
 }
 
@@ -77,11 +76,7 @@ pub fn inductance_matrix_nh(
     let mut matrix = vec![vec![0.0; n_wires]; n_wires];
     for (i, row) in matrix.iter_mut().enumerate() {
         for (j, l_ij) in row.iter_mut().enumerate() {
-            *l_ij = if i == j {
-                self_nh
-            } else {
-                mutual_inductance_nh(length_mm, pitch_um * i.abs_diff(j) as f64)?
-            };
+            *l_ij = if i == j { self_nh } else { mutual_inductance_nh(length_mm, pitch_um * i.abs_diff(j) as f64)? };
         }
     }
     Ok(matrix)
@@ -89,12 +84,7 @@ pub fn inductance_matrix_nh(
 
 /// Effective inductance, in nH, of `n_wires` equal wires at equal `pitch_um` fed together:
 /// (1/n^2) sum_ij L_ij, the equal-current approximation (see the module text).
-pub fn effective_inductance_nh(
-    n_wires: usize,
-    length_mm: f64,
-    pitch_um: f64,
-    self_nh_per_mm: f64,
-) -> Result<f64> {
+pub fn effective_inductance_nh(n_wires: usize, length_mm: f64, pitch_um: f64, self_nh_per_mm: f64) -> Result<f64> {
     let matrix = inductance_matrix_nh(n_wires, length_mm, pitch_um, self_nh_per_mm)?;
     let sum: f64 = matrix.iter().flatten().sum();
     Ok(sum / (n_wires * n_wires) as f64)
@@ -110,14 +100,8 @@ mod tests {
 
     #[test]
     fn one_wire_is_its_self_inductance() {
-        assert_eq!(
-            effective_inductance_nh(1, 1.0, 100.0, SELF_NH_PER_MM).unwrap(),
-            1.0
-        );
-        assert_eq!(
-            effective_inductance_nh(1, 0.8, 100.0, SELF_NH_PER_MM).unwrap(),
-            0.8
-        );
+        assert_eq!(effective_inductance_nh(1, 1.0, 100.0, SELF_NH_PER_MM).unwrap(), 1.0);
+        assert_eq!(effective_inductance_nh(1, 0.8, 100.0, SELF_NH_PER_MM).unwrap(), 0.8);
         assert_eq!(effective_inductance_nh(1, 1.5, 100.0, 0.9).unwrap(), 1.35);
     }
 
@@ -149,35 +133,19 @@ mod tests {
         // counted as L/3 it would be 0.333 nH.
         let l = effective_inductance_nh(3, 1.0, 100.0, SELF_NH_PER_MM).unwrap();
         assert!(close(l, 0.58574, 1e-4), "three wires: {l} nH");
-        assert!(
-            close(l, 0.587, 5e-3),
-            "three wires: {l} nH against the review's 0.587 nH"
-        );
-        assert!(
-            l - 1.0 / 3.0 > 0.25,
-            "three wires: {l} nH is near the naive L/3"
-        );
+        assert!(close(l, 0.587, 5e-3), "three wires: {l} nH against the review's 0.587 nH");
+        assert!(l - 1.0 / 3.0 > 0.25, "three wires: {l} nH is near the naive L/3");
     }
 
     /// Holds that the nearer of two pitches, given in either order, couples more.
     fn nearer_couples_more(a_um: f64, b_um: f64) {
-        let (near, far) = if a_um < b_um {
-            (a_um, b_um)
-        } else {
-            (b_um, a_um)
-        };
+        let (near, far) = if a_um < b_um { (a_um, b_um) } else { (b_um, a_um) };
         let m_near = mutual_inductance_nh(1.0, near).unwrap();
         let m_far = mutual_inductance_nh(1.0, far).unwrap();
-        assert!(
-            m_near > m_far,
-            "M at {near} um = {m_near} nH, at {far} um = {m_far} nH"
-        );
+        assert!(m_near > m_far, "M at {near} um = {m_near} nH, at {far} um = {m_far} nH");
         let l_near = effective_inductance_nh(3, 1.0, near, SELF_NH_PER_MM).unwrap();
         let l_far = effective_inductance_nh(3, 1.0, far, SELF_NH_PER_MM).unwrap();
-        assert!(
-            l_near > l_far,
-            "L_eff at {near} um = {l_near} nH, at {far} um = {l_far} nH"
-        );
+        assert!(l_near > l_far, "L_eff at {near} um = {l_near} nH, at {far} um = {l_far} nH");
     }
 
     #[test]
@@ -188,10 +156,7 @@ mod tests {
         nearer_couples_more(400.0, 50.0);
         // Far apart the wires decouple and L_eff tends to L/n.
         let far = effective_inductance_nh(3, 1.0, 1e6, SELF_NH_PER_MM).unwrap();
-        assert!(
-            close(far, 1.0 / 3.0, 1e-3),
-            "three wires at 1 m pitch: {far} nH"
-        );
+        assert!(close(far, 1.0 / 3.0, 1e-3), "three wires at 1 m pitch: {far} nH");
     }
 
     #[test]
@@ -211,9 +176,8 @@ mod tests {
             (3, 1.0, 100.0, 0.3, "too low"),
         ];
         for (n, length, pitch, per_mm, word) in cases {
-            let err = effective_inductance_nh(n, length, pitch, per_mm).expect_err(&format!(
-                "n {n}, {length} mm, {pitch} um, {per_mm} nH/mm passed"
-            ));
+            let err = effective_inductance_nh(n, length, pitch, per_mm)
+                .expect_err(&format!("n {n}, {length} mm, {pitch} um, {per_mm} nH/mm passed"));
             let text = err.to_string();
             assert!(text.contains(word), "error for {word}: {text}");
         }

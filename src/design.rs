@@ -57,7 +57,9 @@ impl Assumptions {
                 bail!("assumptions.{k} = {v}: must be a number above 0");
             }
         }
-        for (k, v) in [("vdd_wires", self.vdd_wires), ("vss_wires", self.vss_wires), ("gnd_dec_wires", self.gnd_dec_wires)] {
+        for (k, v) in
+            [("vdd_wires", self.vdd_wires), ("vss_wires", self.vss_wires), ("gnd_dec_wires", self.gnd_dec_wires)]
+        {
             if !(1..=8).contains(&v) {
                 bail!("assumptions.{k} = {v}: 1 to 8 wires");
             }
@@ -170,22 +172,37 @@ impl Net {
                 bail!("net.{k} = {v}: must be a number above 0");
             }
         }
-        for (k, v) in [("cbe_pf", self.cbe_pf), ("rfb_ohm", self.rfb_ohm), ("cfb_pf", self.cfb_pf), ("rout_ohm", self.rout_ohm)] {
+        for (k, v) in
+            [("cbe_pf", self.cbe_pf), ("rfb_ohm", self.rfb_ohm), ("cfb_pf", self.cfb_pf), ("rout_ohm", self.rout_ohm)]
+        {
             if !(v.is_finite() && v >= 0.0) {
                 bail!("net.{k} = {v}: 0 (none) or a value above 0");
             }
         }
         if !(self.rsnub_ohm >= 0.0 && self.csnub_pf >= 0.0) || (self.rsnub_ohm > 0.0) != (self.csnub_pf > 0.0) {
-            bail!("net.rsnub_ohm = {} and net.csnub_pf = {}: the snubber needs both or neither", self.rsnub_ohm, self.csnub_pf);
+            bail!(
+                "net.rsnub_ohm = {} and net.csnub_pf = {}: the snubber needs both or neither",
+                self.rsnub_ohm,
+                self.csnub_pf
+            );
         }
         if (self.rfb_ohm > 0.0) != (self.cfb_pf > 0.0) {
-            bail!("net.rfb_ohm = {} and net.cfb_pf = {}: the feedback needs both or neither", self.rfb_ohm, self.cfb_pf);
+            bail!(
+                "net.rfb_ohm = {} and net.cfb_pf = {}: the feedback needs both or neither",
+                self.rfb_ohm,
+                self.cfb_pf
+            );
         }
         if !(1..=10).contains(&self.ref_nx) {
             bail!("net.ref_nx = {}: npn13G2 has 1 to 10 emitter stripes", self.ref_nx);
         }
         if !(1..=8).contains(&self.le_wires) || !(self.le_length_mm > 0.0 && self.le_pitch_um > 0.0) {
-            bail!("net.le_wires = {}, le_length_mm = {}, le_pitch_um = {}: 1 to 8 wires of positive length and pitch", self.le_wires, self.le_length_mm, self.le_pitch_um);
+            bail!(
+                "net.le_wires = {}, le_length_mm = {}, le_pitch_um = {}: 1 to 8 wires of positive length and pitch",
+                self.le_wires,
+                self.le_length_mm,
+                self.le_pitch_um
+            );
         }
         if self.code_nominal > 15 {
             bail!("net.code_nominal = {}: a 4-bit code is 0 to 15", self.code_nominal);
@@ -253,7 +270,12 @@ impl Size {
         let capped = [
             ("ic_unit_ma", self.ic_unit_ma, ic_max, "mA, Nx stripes at the npn13G2's ICMAX of 3.5 mA a stripe"),
             ("jc_ma_um2", self.jc_ma_um2, JC_MAX_MA_UM2, "mA/um^2, the npn13G2's ICMAX over one stripe's emitter"),
-            ("jc_set_ma_um2", self.jc_set_ma_um2, JC_MAX_MA_UM2, "mA/um^2, the npn13G2's ICMAX over one stripe's emitter"),
+            (
+                "jc_set_ma_um2",
+                self.jc_set_ma_um2,
+                JC_MAX_MA_UM2,
+                "mA/um^2, the npn13G2's ICMAX over one stripe's emitter",
+            ),
         ];
         for (k, v, max, why) in capped {
             if let Some(v) = v {

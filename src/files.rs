@@ -39,9 +39,11 @@ fn temp_name(path: &Path) -> PathBuf {
 fn link_unnamed(file: &File, to: &Path) -> std::io::Result<()> {
     use std::os::unix::ffi::OsStrExt;
     let from = std::ffi::CString::new(format!("/proc/self/fd/{}", file.as_raw_fd())).expect("no NUL in a number");
-    let to = std::ffi::CString::new(to.as_os_str().as_bytes()).map_err(|_| std::io::Error::new(ErrorKind::InvalidInput, "NUL in the path"))?;
+    let to = std::ffi::CString::new(to.as_os_str().as_bytes())
+        .map_err(|_| std::io::Error::new(ErrorKind::InvalidInput, "NUL in the path"))?;
     // SAFETY: both are valid NUL-terminated strings that outlive the call.
-    let rc = unsafe { libc::linkat(libc::AT_FDCWD, from.as_ptr(), libc::AT_FDCWD, to.as_ptr(), libc::AT_SYMLINK_FOLLOW) };
+    let rc =
+        unsafe { libc::linkat(libc::AT_FDCWD, from.as_ptr(), libc::AT_FDCWD, to.as_ptr(), libc::AT_SYMLINK_FOLLOW) };
     if rc == 0 {
         Ok(())
     } else {
@@ -241,7 +243,8 @@ pub fn claim_run_folder(dir: &Path, what: &str) -> Result<RunLock> {
         }
         Err(std::fs::TryLockError::Error(e)) => bail!("cannot lock {}: {e}", path.display()),
     }
-    file.set_len(0).and_then(|_| file.write_all(format!("sura {what} (pid {})\n", std::process::id()).as_bytes()))
+    file.set_len(0)
+        .and_then(|_| file.write_all(format!("sura {what} (pid {})\n", std::process::id()).as_bytes()))
         .with_context(|| format!("cannot write {}", path.display()))?;
     Ok(RunLock { _file: file })
 }
@@ -442,7 +445,10 @@ mod tests {
         assert!(e.contains(&f.display().to_string()) && e.contains("it is a file, not a folder"), "{e}");
         let below = f.join("runs/x");
         let e = format!("{:#}", make_folder(&below).unwrap_err());
-        assert!(e.contains(&below.display().to_string()) && e.contains(&format!("{} is a file, not a folder", f.display())), "{e}");
+        assert!(
+            e.contains(&below.display().to_string()) && e.contains(&format!("{} is a file, not a folder", f.display())),
+            "{e}"
+        );
         make_folder(&tmp.path().join("a/b")).unwrap();
         assert!(tmp.path().join("a/b").is_dir());
     }

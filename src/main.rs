@@ -250,7 +250,22 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let (name, res) = match cli.cmd {
         Cmd::Tile { design, out, leaf_script } => ("tile", tile(design, out, leaf_script)),
-        Cmd::Sweep { kit, device, freq, vcb, nx, corner, temp, points, jc_min, jc_max, limits, run_dir, workers, out } => {
+        Cmd::Sweep {
+            kit,
+            device,
+            freq,
+            vcb,
+            nx,
+            corner,
+            temp,
+            points,
+            jc_min,
+            jc_max,
+            limits,
+            run_dir,
+            workers,
+            out,
+        } => {
             let o = SweepOptions {
                 kit,
                 device,

@@ -231,8 +231,14 @@ pub fn lna_core(d: &Design, n: &Net, probes: Probes) -> Result<Subckt> {
     let mut s = Subckt::new("lna_core", &PORTS);
     s.note = vec![
         "lna_core: inductively degenerated cascode LNA core, 1.4 GHz, IHP SG13G2.".into(),
-        format!("Q1, Q2: npn_array of m = {m} npn13G2 Nx = {}; RL {} ohm; Rb {} ohm; bias by a", d.size.nx, n.rl_ohm, n.rb_ohm),
-        format!("reference unit of Nx = {} with m Nx / {} x Rb; I_ref {:.2} uA at code {}, LSB {:.3} uA.", n.ref_nx, n.ref_nx, n.iref_ua, n.code_nominal, n.ilsb_ua),
+        format!(
+            "Q1, Q2: npn_array of m = {m} npn13G2 Nx = {}; RL {} ohm; Rb {} ohm; bias by a",
+            d.size.nx, n.rl_ohm, n.rb_ohm
+        ),
+        format!(
+            "reference unit of Nx = {} with m Nx / {} x Rb; I_ref {:.2} uA at code {}, LSB {:.3} uA.",
+            n.ref_nx, n.ref_nx, n.iref_ua, n.code_nominal, n.ilsb_ua
+        ),
     ];
     let (q1c, vb_feed) = if probes.on { ("q1c_p", "vb_p") } else { ("q1c", "vb") };
     // Signal path.
@@ -290,10 +296,25 @@ pub fn lna_core(d: &Design, n: &Net, probes: Probes) -> Result<Subckt> {
         let tb = format!("tb{k}");
         let leg = format!("leg{k}");
         // Inverter: a bit of 1 pulls tb low and turns the leg's switch on.
-        s.add(&format!("XINVP{k}"), &[&tb, &t, "vdd", "vdd"], "sg13_hv_pmos", &[("w", um(2.0)), ("l", um(0.5)), ("ng", "1".into()), ("m", "1".into())]);
-        s.add(&format!("XINVN{k}"), &[&tb, &t, "vss", "vss"], "sg13_hv_nmos", &[("w", um(1.0)), ("l", um(0.6)), ("ng", "1".into()), ("m", "1".into())]);
+        s.add(
+            &format!("XINVP{k}"),
+            &[&tb, &t, "vdd", "vdd"],
+            "sg13_hv_pmos",
+            &[("w", um(2.0)), ("l", um(0.5)), ("ng", "1".into()), ("m", "1".into())],
+        );
+        s.add(
+            &format!("XINVN{k}"),
+            &[&tb, &t, "vss", "vss"],
+            "sg13_hv_nmos",
+            &[("w", um(1.0)), ("l", um(0.6)), ("ng", "1".into()), ("m", "1".into())],
+        );
         let units = (1u32 << k).to_string();
-        s.add(&format!("XSW{k}"), &[&leg, &tb, "vdd", "vdd"], "sg13_hv_pmos", &[("w", um(w_sw)), ("l", um(l_sw)), ("ng", "1".into()), ("m", units.clone())]);
+        s.add(
+            &format!("XSW{k}"),
+            &[&leg, &tb, "vdd", "vdd"],
+            "sg13_hv_pmos",
+            &[("w", um(w_sw)), ("l", um(l_sw)), ("ng", "1".into()), ("m", units.clone())],
+        );
         let (w, l) = rppd_geometry(n.rleg_ohm)?;
         s.add(&format!("XRLEG{k}"), &[&leg, vb_feed, "vss"], "rppd", &[("w", um(w)), ("l", um(l)), ("m", units)]);
     }
@@ -301,7 +322,11 @@ pub fn lna_core(d: &Design, n: &Net, probes: Probes) -> Result<Subckt> {
     rppd(&mut s, "XRCT", "vdd", "vcas", n.rcas_top_ohm)?;
     rppd(&mut s, "XRCB", "vcas", "vss", n.rcas_bot_ohm)?;
     // Damped decoupling on gnd_dec.
-    for (node, c, r) in [("vdd", n.cdec_vdd_pf, n.rdec_vdd_ohm), ("vcas", n.cdec_vcas_pf, n.rdec_vcas_ohm), ("vb", n.cdec_vb_pf, n.rdec_vb_ohm)] {
+    for (node, c, r) in [
+        ("vdd", n.cdec_vdd_pf, n.rdec_vdd_ohm),
+        ("vcas", n.cdec_vcas_pf, n.rdec_vcas_ohm),
+        ("vb", n.cdec_vb_pf, n.rdec_vb_ohm),
+    ] {
         let mid = format!("dec_{node}");
         rsil(&mut s, &format!("XRD_{}", node.to_uppercase()), node, &mid, r)?;
         cmim(&mut s, &format!("XCD_{}", node.to_uppercase()), &mid, "gnd_dec", c)?;
@@ -323,7 +348,8 @@ pub struct UnitOp {
 /// ammeter in its base, at the typical corner of the specification.
 pub fn unit_op(kit: &Kit, limits: &Path, nx: u32, ic_ma: f64, folder: &Path) -> Result<UnitOp> {
     let corners = spice::corners(limits)?;
-    let typ = corners.iter().find(|c| c.name == "typ").ok_or_else(|| anyhow!("no corner typ in {}", limits.display()))?;
+    let typ =
+        corners.iter().find(|c| c.name == "typ").ok_or_else(|| anyhow!("no corner typ in {}", limits.display()))?;
     // I into the collector is I_C + I_B; one fixed-point step brings I_C to
     // ic_ma well within a part in 1e4 at beta near 800.
     let mut i_total = ic_ma * 1e-3;
@@ -455,7 +481,8 @@ pub fn derive(d: &Design, f: &FromSize, op: UnitOp) -> Result<Net> {
 /// The design record with [net] set to `n` and nothing else changed.
 pub fn record_with_net(design: &Path, n: &Net) -> Result<String> {
     let text = std::fs::read_to_string(design).with_context(|| format!("cannot read {}", design.display()))?;
-    let mut doc: toml_edit::DocumentMut = text.parse().with_context(|| format!("{} does not parse", design.display()))?;
+    let mut doc: toml_edit::DocumentMut =
+        text.parse().with_context(|| format!("{} does not parse", design.display()))?;
     let net_doc: toml_edit::DocumentMut = toml::to_string(n)?.parse()?;
     let mut t = net_doc.as_table().clone();
     t.decor_mut().set_prefix(
@@ -476,7 +503,10 @@ pub fn record_with_net(design: &Path, n: &Net) -> Result<String> {
 /// board sources through their wires. With `ports`, .sp ports on the board
 /// side of LB and of the rf_out wire; without, 50 ohm to ground there.
 fn app_circuit(d: &Design, n: &Net, ports: bool) -> Result<String> {
-    let a = d.assumptions.as_ref().ok_or_else(|| anyhow!("lna.toml has no [assumptions]: the benches need the off-chip models"))?;
+    let a = d
+        .assumptions
+        .as_ref()
+        .ok_or_else(|| anyhow!("lna.toml has no [assumptions]: the benches need the off-chip models"))?;
     let (wires, len, pitch) = (n.le_wires as usize, n.le_length_mm, n.le_pitch_um);
     let pad = format!("{}f", a.pad_ff);
     let wire = |n_wires: u32| -> Result<(f64, f64)> {
@@ -492,7 +522,9 @@ fn app_circuit(d: &Design, n: &Net, ports: bool) -> Result<String> {
     );
     // Supplies and grounds; node 0 is the board ground.
     let _ = writeln!(s, "vvdd vdd_b 0 {{vdd}}");
-    for (pin, board, count) in [("vdd", "vdd_b", a.vdd_wires), ("vss", "0", a.vss_wires), ("gnd_dec", "0", a.gnd_dec_wires)] {
+    for (pin, board, count) in
+        [("vdd", "vdd_b", a.vdd_wires), ("vss", "0", a.vss_wires), ("gnd_dec", "0", a.gnd_dec_wires)]
+    {
         let (l, r) = wire(count)?;
         let _ = writeln!(s, "lw_{pin} {board} w_{pin} {l:.6}n\nrw_{pin} w_{pin} {pin} {r:.6}");
         if pin != "vss" {
@@ -526,7 +558,8 @@ fn app_circuit(d: &Design, n: &Net, ports: bool) -> Result<String> {
     }
     let _ = writeln!(s, "lb p1 lb_m {}n\nrlb lb_m lb_o {r_lb:.6}", n.lb_nh);
     let _ = writeln!(s, "lw_rf_in lb_o w_rf_in {lw:.6}n\nrw_rf_in w_rf_in rf_in {rw:.6}\ncp_rf_in rf_in vss {pad}");
-    let _ = writeln!(s, "cp_rf_out rf_out vss {pad}\nrw_rf_out rf_out w_rf_out {rw:.6}\nlw_rf_out w_rf_out p2 {lw:.6}n");
+    let _ =
+        writeln!(s, "cp_rf_out rf_out vss {pad}\nrw_rf_out rf_out w_rf_out {rw:.6}\nlw_rf_out w_rf_out p2 {lw:.6}n");
     let _ = writeln!(s, "Xdut rf_in rf_out emit vdd vss gnd_dec t0 t1 t2 t3 lna_core");
     Ok(s)
 }
@@ -550,7 +583,13 @@ pub const TRIM_CODE_FIGURE: &str = "let trim_code = (v(t0) gt v(vdd_b) / 2) + 2 
 
 /// dc: supply current and the VCE of every active HBT at the nominal code.
 pub fn dc_bench(d: &Design, n: &Net) -> Result<String> {
-    let mut s = bench_head(d, n, "dc bench of lna_core", "idd over every branch; VCE of Q1, Q2 and Qref; the trim code.", false)?;
+    let mut s = bench_head(
+        d,
+        n,
+        "dc bench of lna_core",
+        "idd over every branch; VCE of Q1, Q2 and Qref; the trim code.",
+        false,
+    )?;
     s += &bits_of(n.code_nominal);
     let _ = write!(
         s,
@@ -588,7 +627,13 @@ print monotonic dnl_max_lsb
 
 /// dac: all 16 codes, the supply current at each.
 pub fn dac_bench(d: &Design, n: &Net) -> Result<String> {
-    let mut s = bench_head(d, n, "dac bench of lna_core", "idd at each of the 16 trim codes; monotonic and DNL of the trim.", false)?;
+    let mut s = bench_head(
+        d,
+        n,
+        "dac bench of lna_core",
+        "idd at each of the 16 trim codes; monotonic and DNL of the trim.",
+        false,
+    )?;
     s += &bits_of(0);
     let mut mos = String::new();
     for k in 0..4 {
@@ -637,7 +682,8 @@ print mos_vgs_max_v mos_vgd_max_v mos_vds_max_v
 let idd_code0_ma = idd[0]
 let idd_code15_ma = idd[15]
 print idd_code0_ma idd_code15_ma
-".replace("{MOS_LINES}", &mos);
+"
+    .replace("{MOS_LINES}", &mos);
     s += DAC_FIGURES;
     s += ".endc\n.end\n";
     Ok(s)
@@ -663,7 +709,13 @@ print nf_max_db s11_max_db s21_min_db
 
 /// sp: NF, S11 and S21 from 1.2 to 1.6 GHz in 10 MHz steps at the nominal code.
 pub fn sp_bench(d: &Design, n: &Net) -> Result<String> {
-    let mut s = bench_head(d, n, "sp bench of lna_core", "NF (referred to 290 K), S11 and S21 from 1.2 to 1.6 GHz, 10 MHz steps.", true)?;
+    let mut s = bench_head(
+        d,
+        n,
+        "sp bench of lna_core",
+        "NF (referred to 290 K), S11 and S21 from 1.2 to 1.6 GHz, 10 MHz steps.",
+        true,
+    )?;
     s += &bits_of(n.code_nominal);
     s += "* The circuit temperature, for the NF reference.\nbtemp tnode 0 v = temper\nrtemp tnode 0 1g\n";
     let _ = write!(
@@ -687,7 +739,13 @@ print k_min mu_min
 
 /// stab: K and mu from 0.1 to 20 GHz, 200 points a decade, every bond wire in.
 pub fn stab_bench(d: &Design, n: &Net) -> Result<String> {
-    let mut s = bench_head(d, n, "stab bench of lna_core", "K and mu from 0.1 to 20 GHz, 200 points a decade, with every bond wire.", true)?;
+    let mut s = bench_head(
+        d,
+        n,
+        "stab bench of lna_core",
+        "K and mu from 0.1 to 20 GHz, 200 points a decade, with every bond wire.",
+        true,
+    )?;
     s += &bits_of(n.code_nominal);
     let _ = write!(
         s,
@@ -765,7 +823,8 @@ pub fn run(o: &NetOptions) -> Result<Written> {
         n.check_size(&d.size).with_context(|| format!("in {}", o.design.display()))?;
     }
     let corners = spice::corners(&o.limits)?;
-    let typ = corners.iter().find(|c| c.name == "typ").ok_or_else(|| anyhow!("no corner typ in {}", o.limits.display()))?;
+    let typ =
+        corners.iter().find(|c| c.name == "typ").ok_or_else(|| anyhow!("no corner typ in {}", o.limits.display()))?;
 
     // Every [size] key the derivation needs, before the first simulation.
     let from = match &d.net {
@@ -804,7 +863,11 @@ pub fn run(o: &NetOptions) -> Result<Written> {
         (None, Some(from)) => {
             // A --run-dir that is the output folder is held already: a second
             // claim by this process would refuse it (flock is per open file).
-            let _lock = if same_folder(&o.run_dir, &out_dir) { None } else { Some(files::claim_run_folder(&o.run_dir, "net")?) };
+            let _lock = if same_folder(&o.run_dir, &out_dir) {
+                None
+            } else {
+                Some(files::claim_run_folder(&o.run_dir, "net")?)
+            };
             let op = unit_op(&kit, &o.limits, d.size.nx, from.ic_unit_ma, &o.run_dir)?;
             (derive(&d, &from, op)?, true)
         }
@@ -818,7 +881,8 @@ pub fn run(o: &NetOptions) -> Result<Written> {
     let core_text = format!("{}{}", header("sura net lna.toml"), core.spice());
     let arr_text = format!("{}{}", header("sura net lna.toml"), arr.spice());
     let tb = testbench(&d, &n, &typ.lib_lines(), &format!("{arr_text}{core_text}"))?;
-    let texts = [core_text, arr_text, dc_bench(&d, &n)?, dac_bench(&d, &n)?, sp_bench(&d, &n)?, stab_bench(&d, &n)?, tb];
+    let texts =
+        [core_text, arr_text, dc_bench(&d, &n)?, dac_bench(&d, &n)?, sp_bench(&d, &n)?, stab_bench(&d, &n)?, tb];
     let record = if derived { Some(record_with_net(&o.design, &n)?) } else { None };
 
     let mut written = vec![];

@@ -117,16 +117,9 @@ impl NoiseSources {
             bail!("noise sources: correlation c = {correlation} is not finite");
         }
         if correlation.norm() > 1.0 {
-            bail!(
-                "noise sources: correlation |c| = {} is above 1",
-                correlation.norm()
-            );
+            bail!("noise sources: correlation |c| = {} is above 1", correlation.norm());
         }
-        Ok(Self {
-            en_v_per_rthz,
-            in_a_per_rthz,
-            correlation,
-        })
+        Ok(Self { en_v_per_rthz, in_a_per_rthz, correlation })
     }
 
     fn s_en(&self) -> f64 {
@@ -156,23 +149,18 @@ impl NoiseSources {
             bail!("noise sources: Gs must be above 0 S, got Ys = {ys} S");
         }
         let zs = 1.0 / ys;
-        let total =
-            self.s_en() + zs.norm_sqr() * self.s_in() + 2.0 * (zs.conj() * self.s_en_in()).re;
+        let total = self.s_en() + zs.norm_sqr() * self.s_in() + 2.0 * (zs.conj() * self.s_en_in()).re;
         Ok(1.0 + total / (4.0 * K_BOLTZMANN * T0_K * zs.re))
     }
 
     /// Fmin = 1 + [2 sqrt(S_En S_In - Im(S_EnIn)^2) + 2 Re(S_EnIn)] / (4 k T0).
     pub fn fmin(&self) -> f64 {
-        1.0 + (2.0 * self.radicand().sqrt() + 2.0 * self.s_en_in().re)
-            / (4.0 * K_BOLTZMANN * T0_K)
+        1.0 + (2.0 * self.radicand().sqrt() + 2.0 * self.s_en_in().re) / (4.0 * K_BOLTZMANN * T0_K)
     }
 
     /// Zopt = sqrt(S_En/S_In - (Im(S_EnIn)/S_In)^2) - j Im(S_EnIn)/S_In.
     pub fn zopt_ohm(&self) -> Complex64 {
-        Complex64::new(
-            self.radicand().sqrt() / self.s_in(),
-            -self.s_en_in().im / self.s_in(),
-        )
+        Complex64::new(self.radicand().sqrt() / self.s_in(), -self.s_en_in().im / self.s_in())
     }
 
     /// Rn = S_En / (4 k T0).
@@ -183,12 +171,7 @@ impl NoiseSources {
     /// The four noise parameters, Yopt = 1/Zopt.
     pub fn params(&self) -> NoiseParams {
         let yopt = 1.0 / self.zopt_ohm();
-        NoiseParams {
-            fmin: self.fmin(),
-            rn_ohm: self.rn_ohm(),
-            gopt_s: yopt.re,
-            bopt_s: yopt.im,
-        }
+        NoiseParams { fmin: self.fmin(), rn_ohm: self.rn_ohm(), gopt_s: yopt.re, bopt_s: yopt.im }
     }
 }
 
@@ -259,10 +242,7 @@ pub fn lane_fit(points: &[(Complex64, f64)]) -> Result<Fit> {
         }
     }
     if distinct.len() < 4 {
-        bail!(
-            "Lane fit needs at least 4 distinct admittances for 4 unknowns, got {}",
-            distinct.len()
-        );
+        bail!("Lane fit needs at least 4 distinct admittances for 4 unknowns, got {}", distinct.len());
     }
 
     let admittances: Vec<Complex64> = points.iter().map(|p| p.0).collect();
@@ -279,9 +259,7 @@ pub fn lane_fit(points: &[(Complex64, f64)]) -> Result<Fit> {
         );
     }
     let f_values = DVector::from_iterator(points.len(), points.iter().map(|p| p.1));
-    let scaled = svd
-        .solve(&f_values, 0.0)
-        .map_err(|e| anyhow::anyhow!("Lane fit: {e}"))?;
+    let scaled = svd.solve(&f_values, 0.0).map_err(|e| anyhow::anyhow!("Lane fit: {e}"))?;
     let [a, b, c, d] = [0, 1, 2, 3].map(|j| scaled[j] / norms[j]);
 
     if b.is_nan() || b <= 0.0 {
@@ -290,11 +268,7 @@ pub fn lane_fit(points: &[(Complex64, f64)]) -> Result<Fit> {
     let bopt = -d / (2.0 * b);
     let gopt_sq = c / b - bopt * bopt;
     if gopt_sq.is_nan() || gopt_sq <= 0.0 {
-        bail!(
-            "Lane fit: C/B = {:.4e} S^2 is below Bopt^2 = {:.4e} S^2, no real Gopt",
-            c / b,
-            bopt * bopt
-        );
+        bail!("Lane fit: C/B = {:.4e} S^2 is below Bopt^2 = {:.4e} S^2, no real Gopt", c / b, bopt * bopt);
     }
     let gopt = gopt_sq.sqrt();
     let fmin = a + 2.0 * b * gopt;
@@ -302,27 +276,14 @@ pub fn lane_fit(points: &[(Complex64, f64)]) -> Result<Fit> {
     if fmin < 1.0 {
         bail!("Lane fit: Fmin = {fmin} is below 1");
     }
-    Ok(Fit {
-        params: NoiseParams {
-            fmin,
-            rn_ohm: b,
-            gopt_s: gopt,
-            bopt_s: bopt,
-        },
-        cond,
-    })
+    Ok(Fit { params: NoiseParams { fmin, rn_ohm: b, gopt_s: gopt, bopt_s: bopt }, cond })
 }
 
 /// Source admittances for Lane's fit: the centre, `per_circle` points on a circle of `r_inner`
 /// about it, and `per_circle` on a circle of `r_outer`, turned half a step from the inner one.
 /// Two radii keep the points off any one circle, and the half step puts each point on its own
 /// ray from the centre. All in S.
-pub fn admittance_set(
-    centre: Complex64,
-    r_inner: f64,
-    r_outer: f64,
-    per_circle: usize,
-) -> Result<Vec<Complex64>> {
+pub fn admittance_set(centre: Complex64, r_inner: f64, r_outer: f64, per_circle: usize) -> Result<Vec<Complex64>> {
     admittance_set_stretched(centre, r_inner, r_outer, per_circle, 1.0)
 }
 
@@ -340,11 +301,7 @@ pub fn admittance_set_stretched(
     if !(b_stretch.is_finite() && b_stretch >= 1.0) {
         bail!("admittance set: b_stretch {b_stretch} must be finite and at least 1");
     }
-    if !centre.re.is_finite()
-        || !centre.im.is_finite()
-        || !r_inner.is_finite()
-        || !r_outer.is_finite()
-    {
+    if !centre.re.is_finite() || !centre.im.is_finite() || !r_inner.is_finite() || !r_outer.is_finite() {
         bail!("admittance set: non-finite centre {centre} S or radii {r_inner}, {r_outer} S");
     }
     if r_inner <= 0.0 || r_inner >= r_outer {
@@ -390,13 +347,9 @@ pub fn available_gain(s: [[Complex64; 2]; 2], ys: Complex64, z0: f64) -> Result<
     let input_term = Complex64::new(1.0, 0.0) - s11 * gamma_s;
     let gamma_out = s22 + s12 * s21 * gamma_s / input_term;
     if !finite(gamma_out) || gamma_out.norm() >= 1.0 {
-        bail!(
-            "available gain: |Gamma_out| = {:.6} is not below 1, GA is undefined",
-            gamma_out.norm()
-        );
+        bail!("available gain: |Gamma_out| = {:.6} is not below 1, GA is undefined", gamma_out.norm());
     }
-    Ok(s21.norm_sqr() * (1.0 - gamma_s.norm_sqr())
-        / (input_term.norm_sqr() * (1.0 - gamma_out.norm_sqr())))
+    Ok(s21.norm_sqr() * (1.0 - gamma_s.norm_sqr()) / (input_term.norm_sqr() * (1.0 - gamma_out.norm_sqr())))
 }
 
 /// Noise measure M = (F - 1)/(1 - 1/GA), F and GA linear.
@@ -420,16 +373,10 @@ pub fn friis_cascade(stages: &[(f64, f64)]) -> Result<f64> {
     }
     for (i, &(f, ga)) in stages.iter().enumerate() {
         if !f.is_finite() || f < 1.0 {
-            bail!(
-                "Friis cascade: stage {}: F must be finite and at least 1, got {f}",
-                i + 1
-            );
+            bail!("Friis cascade: stage {}: F must be finite and at least 1, got {f}", i + 1);
         }
         if !ga.is_finite() || ga <= 0.0 {
-            bail!(
-                "Friis cascade: stage {}: GA must be finite and above 0, got {ga}",
-                i + 1
-            );
+            bail!("Friis cascade: stage {}: GA must be finite and above 0, got {ga}", i + 1);
         }
     }
     let mut total = stages[0].0;
@@ -467,12 +414,7 @@ mod tests {
     }
 
     /// The device of the brief: Fmin = 1.05, Rn = 20 ohm, Yopt = 2 - j1.5 mS.
-    const TRUTH: NoiseParams = NoiseParams {
-        fmin: 1.05,
-        rn_ohm: 20.0,
-        gopt_s: 2e-3,
-        bopt_s: -1.5e-3,
-    };
+    const TRUTH: NoiseParams = NoiseParams { fmin: 1.05, rn_ohm: 20.0, gopt_s: 2e-3, bopt_s: -1.5e-3 };
 
     fn yopt() -> Complex64 {
         c(TRUTH.gopt_s, TRUTH.bopt_s)
@@ -480,13 +422,7 @@ mod tests {
 
     /// Radii of 1/4 and 1/2 of Gopt about Yopt, 6 points a circle, times `scale`.
     fn placement(scale: f64) -> Vec<Complex64> {
-        admittance_set(
-            yopt(),
-            scale * 0.25 * TRUTH.gopt_s,
-            scale * 0.5 * TRUTH.gopt_s,
-            6,
-        )
-        .unwrap()
+        admittance_set(yopt(), scale * 0.25 * TRUTH.gopt_s, scale * 0.5 * TRUTH.gopt_s, 6).unwrap()
     }
 
     fn with_true_f(set: &[Complex64]) -> Vec<(Complex64, f64)> {
@@ -494,10 +430,7 @@ mod tests {
     }
 
     fn assert_rel(got: f64, want: f64, tol: f64, what: &str) {
-        assert!(
-            ((got - want) / want).abs() <= tol,
-            "{what}: got {got}, want {want}"
-        );
+        assert!(((got - want) / want).abs() <= tol, "{what}: got {got}, want {want}");
     }
 
     fn fails_on_condition(points: &[(Complex64, f64)]) -> bool {
@@ -541,18 +474,14 @@ mod tests {
     #[test]
     fn six_points_on_one_circle_fail() {
         // Finding F6: F from the true parameters, so only the condition bound can catch it.
-        let circle: Vec<_> = (0..6)
-            .map(|k| yopt() + Complex64::from_polar(0.7e-3, 0.3 + k as f64))
-            .collect();
+        let circle: Vec<_> = (0..6).map(|k| yopt() + Complex64::from_polar(0.7e-3, 0.3 + k as f64)).collect();
         assert!(scaled_condition(&circle) > 1e15);
         assert!(fails_on_condition(&with_true_f(&circle)));
     }
 
     #[test]
     fn six_points_on_one_line_fail() {
-        let line: Vec<_> = (0..6)
-            .map(|k| c(1.1e-3 + 0.3e-3 * k as f64, -2.7e-3 + 0.5e-3 * k as f64))
-            .collect();
+        let line: Vec<_> = (0..6).map(|k| c(1.1e-3 + 0.3e-3 * k as f64, -2.7e-3 + 0.5e-3 * k as f64)).collect();
         assert!(scaled_condition(&line) > 1e15);
         assert!(fails_on_condition(&with_true_f(&line)));
     }
@@ -586,9 +515,7 @@ mod tests {
         let delta = 1e-6;
         let mut seed: u64 = 1;
         let mut draw = move || {
-            seed = seed
-                .wrapping_mul(6364136223846793005)
-                .wrapping_add(1442695040888963407);
+            seed = seed.wrapping_mul(6364136223846793005).wrapping_add(1442695040888963407);
             (seed >> 11) as f64 / (1u64 << 53) as f64 * 2.0 - 1.0
         };
         for scale in [1.0, 0.3] {
@@ -596,20 +523,17 @@ mod tests {
             let cond = scaled_condition(&set);
             let (mut rn_err, mut fmin_err) = (0.0f64, 0.0f64);
             for _ in 0..100 {
-                let points: Vec<_> = set
-                    .iter()
-                    .map(|&y| (y, TRUTH.f_at(y) * (1.0 + delta * draw())))
-                    .collect();
+                let points: Vec<_> = set.iter().map(|&y| (y, TRUTH.f_at(y) * (1.0 + delta * draw()))).collect();
                 let p = lane_fit(&points).unwrap().params;
                 rn_err = rn_err.max((p.rn_ohm / TRUTH.rn_ohm - 1.0).abs());
                 fmin_err = fmin_err.max(((p.fmin - 1.0) / (TRUTH.fmin - 1.0) - 1.0).abs());
             }
-            println!("scale {scale}: cond {cond:.1}, Rn error {:.2} cond delta, Fmin-1 error {:.1} delta",
-                rn_err / (cond * delta), fmin_err / delta);
-            assert!(
-                rn_err < 3.0 * cond * delta,
-                "Rn error {rn_err:.3e} at cond {cond:.1}"
+            println!(
+                "scale {scale}: cond {cond:.1}, Rn error {:.2} cond delta, Fmin-1 error {:.1} delta",
+                rn_err / (cond * delta),
+                fmin_err / delta
             );
+            assert!(rn_err < 3.0 * cond * delta, "Rn error {rn_err:.3e} at cond {cond:.1}");
             assert!(fmin_err < 30.0 * delta, "Fmin - 1 error {fmin_err:.3e}");
         }
     }
@@ -630,12 +554,7 @@ mod tests {
         let (a, b, cc, d) = (1.0, 20.0, 2e-5, 0.06);
         let points: Vec<_> = placement(1.0)
             .iter()
-            .map(|&y| {
-                (
-                    y,
-                    a + b * (y.re + y.im * y.im / y.re) + cc / y.re + d * y.im / y.re,
-                )
-            })
+            .map(|&y| (y, a + b * (y.re + y.im * y.im / y.re) + cc / y.re + d * y.im / y.re))
             .collect();
         let err = lane_fit(&points).unwrap_err().to_string();
         assert!(err.contains("no real Gopt"), "{err}");
@@ -687,17 +606,9 @@ mod tests {
         // = 16/(1 - 0.16) = 19.047619...
         let s = [
             [Complex64::from_polar(0.5, -1.0), c(0.0, 0.0)],
-            [
-                Complex64::from_polar(4.0, 2.0),
-                Complex64::from_polar(0.4, -0.5),
-            ],
+            [Complex64::from_polar(4.0, 2.0), Complex64::from_polar(0.4, -0.5)],
         ];
-        assert_rel(
-            available_gain(s, c(0.02, 0.0), 50.0).unwrap(),
-            16.0 / 0.84,
-            1e-12,
-            "GA",
-        );
+        assert_rel(available_gain(s, c(0.02, 0.0), 50.0).unwrap(), 16.0 / 0.84, 1e-12, "GA");
     }
 
     #[test]
@@ -709,8 +620,7 @@ mod tests {
         let s12 = Complex64::from_polar(0.03, 57f64.to_radians());
         let s22 = Complex64::from_polar(0.73, (-54f64).to_radians());
         let delta = s11 * s22 - s12 * s21;
-        let k =
-            (1.0 - s11.norm_sqr() - s22.norm_sqr() + delta.norm_sqr()) / (2.0 * (s12 * s21).norm());
+        let k = (1.0 - s11.norm_sqr() - s22.norm_sqr() + delta.norm_sqr()) / (2.0 * (s12 * s21).norm());
         assert!(k > 1.0 && delta.norm() < 1.0);
         let b1 = 1.0 + s11.norm_sqr() - s22.norm_sqr() - delta.norm_sqr();
         let c1 = s11 - delta * s22.conj();
@@ -744,12 +654,7 @@ mod tests {
     #[test]
     fn f290_from_85_c() {
         // 0.1 x 358.15 K / 290 K = 0.1235, 23.5 % more excess noise at 85 C.
-        assert_rel(
-            f290_from_circuit_temp(1.1, 358.15) - 1.0,
-            0.1235,
-            1e-12,
-            "F290 - 1",
-        );
+        assert_rel(f290_from_circuit_temp(1.1, 358.15) - 1.0, 0.1235, 1e-12, "F290 - 1");
         assert_eq!(f290_from_circuit_temp(1.1, 290.0), 1.1);
     }
 
@@ -779,12 +684,7 @@ mod tests {
         assert_rel(two_port.rn_ohm(), 1e-18 / FOUR_K_T0, 1e-12, "Rn");
         assert_rel(two_port.zopt_ohm().re, 500.0, 1e-12, "Ropt");
         assert_eq!(two_port.zopt_ohm().im, 0.0);
-        assert_rel(
-            two_port.f_at(c(2e-3, 0.0)).unwrap(),
-            two_port.fmin(),
-            1e-12,
-            "F at Zopt",
-        );
+        assert_rel(two_port.f_at(c(2e-3, 0.0)).unwrap(), two_port.fmin(), 1e-12, "F at Zopt");
 
         // 50 ohm: F - 1 = (1e-18 + 2500 x 4e-24) / (4kT0 x 50).
         assert_rel(
@@ -801,22 +701,12 @@ mod tests {
         // Fmin - 1 = 2 sqrt(4e-42 - 1.44e-42) / 4kT0 = 3.2e-21 / 4kT0.
         // Zopt = sqrt(250000 - 300^2) - j300 = 400 - j300 ohm.
         let two_port = sources(1e-9, 2e-12, c(0.0, 0.6));
-        assert_rel(
-            two_port.fmin() - 1.0,
-            3.2e-21 / FOUR_K_T0,
-            1e-12,
-            "Fmin - 1",
-        );
+        assert_rel(two_port.fmin() - 1.0, 3.2e-21 / FOUR_K_T0, 1e-12, "Fmin - 1");
         let zopt = two_port.zopt_ohm();
         assert_rel(zopt.re, 400.0, 1e-12, "Ropt");
         assert_rel(zopt.im, -300.0, 1e-12, "Xopt");
         let yopt = 1.0 / zopt;
-        assert_rel(
-            two_port.f_at(yopt).unwrap(),
-            two_port.fmin(),
-            1e-12,
-            "F at Zopt",
-        );
+        assert_rel(two_port.f_at(yopt).unwrap(), two_port.fmin(), 1e-12, "F at Zopt");
     }
 
     #[test]
@@ -835,12 +725,7 @@ mod tests {
         let two_port = sources(0.6e-9, 4e-12, Complex64::from_polar(0.9, -1.75));
         let params = two_port.params();
         let yopt = c(params.gopt_s, params.bopt_s);
-        for ys in [
-            c(20e-3, 0.0),
-            c(1e-3, -8e-3),
-            c(5e-3, 4e-3),
-            yopt + c(0.1e-3, -0.1e-3),
-        ] {
+        for ys in [c(20e-3, 0.0), c(1e-3, -8e-3), c(5e-3, 4e-3), yopt + c(0.1e-3, -0.1e-3)] {
             let f = two_port.f_at(ys).unwrap();
             assert_rel(f, params.f_at(ys), 1e-12, "F");
             assert!(f > two_port.fmin(), "F {f} at {ys} S");

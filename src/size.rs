@@ -71,12 +71,17 @@ pub fn load_sweeps(paths: &[PathBuf]) -> Result<Vec<SweepFile>> {
     let sweeps: Vec<SweepFile> = paths.iter().map(|p| load_sweep(p)).collect::<Result<_>>()?;
     let first = sweeps.first().ok_or_else(|| anyhow!("no sweep given"))?;
     for (s, p) in sweeps.iter().zip(paths) {
-        if (s.kit.as_str(), s.device.as_str(), s.corner.as_str()) != (first.kit.as_str(), first.device.as_str(), first.corner.as_str())
+        if (s.kit.as_str(), s.device.as_str(), s.corner.as_str())
+            != (first.kit.as_str(), first.device.as_str(), first.corner.as_str())
             || s.freq != first.freq
             || s.vcb != first.vcb
             || s.temp != first.temp
         {
-            bail!("sweep {} differs from {} in kit, device, corner, frequency, VCB or temperature", p.display(), paths[0].display());
+            bail!(
+                "sweep {} differs from {} in kit, device, corner, frequency, VCB or temperature",
+                p.display(),
+                paths[0].display()
+            );
         }
     }
     for nx in NX_REQUIRED {
@@ -106,7 +111,8 @@ pub fn pick_nx(cands: &[(u32, f64)], tol_db: f64) -> Result<u32> {
 pub fn idd_limit_ma(limits: &Path) -> Result<f64> {
     let text = std::fs::read_to_string(limits).with_context(|| format!("cannot read {}", limits.display()))?;
     let v: toml::Value = toml::from_str(&text).with_context(|| format!("{} does not parse", limits.display()))?;
-    let rows = v.get("spec").and_then(|s| s.as_array()).ok_or_else(|| anyhow!("{} has no [[spec]]", limits.display()))?;
+    let rows =
+        v.get("spec").and_then(|s| s.as_array()).ok_or_else(|| anyhow!("{} has no [[spec]]", limits.display()))?;
     let row = rows
         .iter()
         .find(|r| r.get("name").and_then(|n| n.as_str()) == Some("idd"))
@@ -201,11 +207,13 @@ pub fn choose_at(points: &[Point], i: usize, rsopt: f64, limit_ma: f64) -> Resul
         bail!("one unit at {:.4} mA/um^2 draws {:.3} mA, over the {limit_ma:.3} mA limit", p.jc_ma_um2, p.ic_ma);
     }
     let ropt = zopt_unit(p).re;
-    let m = (1..=m_max.min(M_MAX)).min_by(|a, b| {
-        let da = (ropt / *a as f64 / rsopt).ln().abs();
-        let db = (ropt / *b as f64 / rsopt).ln().abs();
-        da.total_cmp(&db)
-    }).unwrap();
+    let m = (1..=m_max.min(M_MAX))
+        .min_by(|a, b| {
+            let da = (ropt / *a as f64 / rsopt).ln().abs();
+            let db = (ropt / *b as f64 / rsopt).ln().abs();
+            da.total_cmp(&db)
+        })
+        .unwrap();
     let m_lin = array_m(p, m, rsopt)?.unwrap_or(f64::NAN);
     Ok(Choice { point: i, m, m_lin, core_ma: m as f64 * p.ic_ma, ropt_ohm: ropt / m as f64 })
 }
@@ -286,7 +294,8 @@ pub fn emitter_wires(target_nh: f64) -> Result<Wires> {
         // A bonder sets length to 10 um.
         let length_mm = (0.5 * (lo + hi) * 100.0).round() / 100.0;
         let w = Wires { count: n as u32, length_mm, pitch_um: LE_PITCH_UM, le_nh: l_of(n, length_mm)? };
-        if best.as_ref().is_none_or(|b| (w.length_mm - LE_LENGTH_AIM_MM).abs() < (b.length_mm - LE_LENGTH_AIM_MM).abs()) {
+        if best.as_ref().is_none_or(|b| (w.length_mm - LE_LENGTH_AIM_MM).abs() < (b.length_mm - LE_LENGTH_AIM_MM).abs())
+        {
             best = Some(w);
         }
     }
@@ -333,7 +342,10 @@ pub fn point_at(points: &[Point], jc: f64) -> Result<usize> {
     }
     let i = noise::index_of_least(&points.iter().map(|p| (p.jc_ma_um2 / jc).ln().abs()).collect::<Vec<_>>())?;
     if ((points[i].jc_ma_um2 / jc) - 1.0).abs() > 0.05 {
-        bail!("density {jc} mA/um^2: the nearest sweep point is {:.4} mA/um^2, more than 5 % away", points[i].jc_ma_um2);
+        bail!(
+            "density {jc} mA/um^2: the nearest sweep point is {:.4} mA/um^2, more than 5 % away",
+            points[i].jc_ma_um2
+        );
     }
     Ok(i)
 }
@@ -440,7 +452,11 @@ pub fn report(s: &Sizing) -> String {
     if !s.m_db.is_finite() {
         r += "  M is undefined there: one common-emitter unit is potentially unstable from rsopt + j Xopt, so its cost is not stated\n";
     }
-    let cost = if s.m_cost_db.is_finite() { format!("the choice costs {:.4} dB of M", s.m_cost_db) } else { "the choice's cost in M is not stated".to_string() };
+    let cost = if s.m_cost_db.is_finite() {
+        format!("the choice costs {:.4} dB of M", s.m_cost_db)
+    } else {
+        "the choice's cost in M is not stated".to_string()
+    };
     r += &format!(
         "without the current limit: m = {}, jc = {:.4} mA/um^2, {:.3} mA, M {:.4} dB; {cost}\n",
         s.free.m,
@@ -469,7 +485,8 @@ pub fn report(s: &Sizing) -> String {
 /// their comments stay as they are.
 pub fn write_size(design: &Path, s: &Sizing) -> Result<()> {
     let text = std::fs::read_to_string(design).with_context(|| format!("cannot read {}", design.display()))?;
-    let mut doc: toml_edit::DocumentMut = text.parse().with_context(|| format!("{} does not parse", design.display()))?;
+    let mut doc: toml_edit::DocumentMut =
+        text.parse().with_context(|| format!("{} does not parse", design.display()))?;
     let round = |v: f64, d: i32| (v * 10f64.powi(d)).round() / 10f64.powi(d);
     let mut t = toml_edit::Table::new();
     t.decor_mut().set_prefix(
@@ -629,7 +646,10 @@ pub fn study_report(s: &Study, sp: &Spreads) -> String {
         r += &format!("  m = {m:>2} instances: Fmin {f:.4} dB, Ropt {ro:.2} ohm, Ropt x m {:.1} ohm\n", ro * *m as f64);
     }
     for (n, f, ro) in &s.by_nx {
-        r += &format!("  Nx = {n:>2}, one unit: Fmin {f:.4} dB, Ropt {ro:.2} ohm, Ropt x Nx {:.1} ohm\n", ro * *n as f64);
+        r += &format!(
+            "  Nx = {n:>2}, one unit: Fmin {f:.4} dB, Ropt {ro:.2} ohm, Ropt x Nx {:.1} ohm\n",
+            ro * *n as f64
+        );
     }
     r += &format!(
         "  spreads: Fmin over m {:.4} dB (tol {TOL_STUDY_FMIN_DB}), Ropt x m {:.3} % (tol {:.0} %), Fmin over Nx {:.4} dB (tol {TOL_STUDY_FMIN_DB}), Ropt x Nx {:.2} % (tol {:.0} %)\n",
@@ -697,7 +717,11 @@ mod tests {
     #[test]
     fn spreads_by_hand() {
         // Ropt x m: 100 x 1 and 51 x 2 = 102: (102 - 100) / 100 = 2 %.
-        let s = Study { jc_ma_um2: 0.3, by_m: vec![(1, 0.20, 100.0), (2, 0.21, 51.0)], by_nx: vec![(1, 0.2, 1000.0), (2, 0.2, 500.0)] };
+        let s = Study {
+            jc_ma_um2: 0.3,
+            by_m: vec![(1, 0.20, 100.0), (2, 0.21, 51.0)],
+            by_nx: vec![(1, 0.2, 1000.0), (2, 0.2, 500.0)],
+        };
         let sp = spreads(&s).unwrap();
         assert!((sp.ropt_m - 0.02).abs() < 1e-12);
         assert!((sp.fmin_m_db - 0.01).abs() < 1e-12);
@@ -715,7 +739,8 @@ mod tests {
         assert!((w.le_nh - 0.32).abs() < 0.005, "{w:?}");
         // The count is the one whose length lies nearest the aim; each count's
         // length is checked against bondwire directly.
-        let l = bondwire::effective_inductance_nh(w.count as usize, w.length_mm, LE_PITCH_UM, bondwire::SELF_NH_PER_MM).unwrap();
+        let l = bondwire::effective_inductance_nh(w.count as usize, w.length_mm, LE_PITCH_UM, bondwire::SELF_NH_PER_MM)
+            .unwrap();
         assert!((l - w.le_nh).abs() < 1e-12);
         // Counted as L/n, n wires of this L_E would be n x 0.32 mm long: the
         // coupling makes the true length shorter.

@@ -84,13 +84,7 @@ impl Corner {
 
     fn check(&self) -> Result<()> {
         let fields = [
-            (
-                "process",
-                &self.process,
-                MOS_SECTIONS,
-                "cornerMOSlv.lib",
-                "mos_",
-            ),
+            ("process", &self.process, MOS_SECTIONS, "cornerMOSlv.lib", "mos_"),
             ("hbt", &self.hbt, HBT_SECTIONS, "cornerHBT.lib", "hbt_"),
             ("res", &self.res, RES_SECTIONS, "cornerRES.lib", "res_"),
             ("cap", &self.cap, CAP_SECTIONS, "cornerCAP.lib", "cap_"),
@@ -109,11 +103,7 @@ impl Corner {
             bail!("corner {}: vdd = {} V is not a supply", self.name, self.vdd);
         }
         if !self.temp_c.is_finite() {
-            bail!(
-                "corner {}: temp = {} C is not a temperature",
-                self.name,
-                self.temp_c
-            );
+            bail!("corner {}: temp = {} C is not a temperature", self.name, self.temp_c);
         }
         Ok(())
     }
@@ -121,8 +111,7 @@ impl Corner {
 
 /// The corners of a limits file (signoff/lna.limits.toml). Its other tables are not read here.
 pub fn corners(limits: &Path) -> Result<Vec<Corner>> {
-    let text = fs::read_to_string(limits)
-        .with_context(|| format!("cannot read limits file {}", limits.display()))?;
+    let text = fs::read_to_string(limits).with_context(|| format!("cannot read limits file {}", limits.display()))?;
     corners_from_str(&text).map_err(|e| anyhow!("limits file {}: {e:#}", limits.display()))
 }
 
@@ -193,26 +182,17 @@ impl Values {
                 }
             }
         }
-        Values {
-            source: source.to_string(),
-            entries,
-        }
+        Values { source: source.to_string(), entries }
     }
 
     /// A real value. Fails on a missing name, a complex or garbled value, nan or inf.
     pub fn get(&self, name: &str) -> Result<f64> {
         match self.entry(name)? {
             Entry::Real(v) if v.is_finite() => Ok(*v),
-            Entry::Real(_) => bail!(
-                "{name} is not finite in {}: \"{}\"",
-                self.source,
-                self.line(name)
-            ),
-            Entry::Complex(..) => bail!(
-                "{name} is complex in {}: \"{}\"; ask get_complex",
-                self.source,
-                self.line(name)
-            ),
+            Entry::Real(_) => bail!("{name} is not finite in {}: \"{}\"", self.source, self.line(name)),
+            Entry::Complex(..) => {
+                bail!("{name} is complex in {}: \"{}\"; ask get_complex", self.source, self.line(name))
+            }
             Entry::Bad(why) => bail!("{name} is not a number in {}: {why}", self.source),
         }
     }
@@ -225,11 +205,7 @@ impl Values {
             Entry::Bad(why) => bail!("{name} is not a number in {}: {why}", self.source),
         };
         if !re.is_finite() || !im.is_finite() {
-            bail!(
-                "{name} is not finite in {}: \"{}\"",
-                self.source,
-                self.line(name)
-            );
+            bail!("{name} is not finite in {}: \"{}\"", self.source, self.line(name));
         }
         Ok((re, im))
     }
@@ -244,20 +220,13 @@ impl Values {
             Some((e, _)) => Ok(e),
             None => {
                 let known: Vec<&str> = self.names().collect();
-                bail!(
-                    "{} printed no value {name} (it printed: {})",
-                    self.source,
-                    known.join(", ")
-                )
+                bail!("{} printed no value {name} (it printed: {})", self.source, known.join(", "))
             }
         }
     }
 
     fn line(&self, name: &str) -> &str {
-        self.entries
-            .get(name)
-            .map(|(_, l)| l.as_str())
-            .unwrap_or("")
+        self.entries.get(name).map(|(_, l)| l.as_str()).unwrap_or("")
     }
 
     /// The line of the first nan or inf value, if any.
@@ -270,9 +239,7 @@ impl Values {
     }
 
     fn has_numbers(&self) -> bool {
-        self.entries
-            .values()
-            .any(|(e, _)| !matches!(e, Entry::Bad(_)))
+        self.entries.values().any(|(e, _)| !matches!(e, Entry::Bad(_)))
     }
 }
 
@@ -285,8 +252,7 @@ fn value_line(line: &str) -> Option<(&str, Entry)> {
     if name.is_empty() || name.contains(char::is_whitespace) {
         return None;
     }
-    let entry = value_of(text.trim())
-        .unwrap_or_else(|| Entry::Bad(format!("\"{}\" is not a number", line.trim())));
+    let entry = value_of(text.trim()).unwrap_or_else(|| Entry::Bad(format!("\"{}\" is not a number", line.trim())));
     Some((name, entry))
 }
 
@@ -299,9 +265,7 @@ fn value_of(text: &str) -> Option<Entry> {
         && tail.chunks(2).all(|kv| {
             kv[0].ends_with('=')
                 && kv[0].len() > 1
-                && kv[0][..kv[0].len() - 1]
-                    .chars()
-                    .all(|c| c.is_ascii_alphabetic())
+                && kv[0][..kv[0].len() - 1].chars().all(|c| c.is_ascii_alphabetic())
                 && kv[1].parse::<f64>().is_ok()
         });
     if !interval {
@@ -360,9 +324,8 @@ const ERROR_TEXTS: &[&str] = &[
 
 fn is_error_line(line: &str) -> bool {
     let l = line.trim().to_ascii_lowercase();
-    let starts_error = l
-        .strip_prefix("error")
-        .is_some_and(|rest| !rest.starts_with(|c: char| c.is_ascii_alphanumeric() || c == '_'));
+    let starts_error =
+        l.strip_prefix("error").is_some_and(|rest| !rest.starts_with(|c: char| c.is_ascii_alphanumeric() || c == '_'));
     starts_error || ERROR_TEXTS.iter().any(|t| l.contains(t))
 }
 
@@ -371,12 +334,7 @@ fn is_error_line(line: &str) -> bool {
 fn error_line(text: &str) -> Option<String> {
     let lines: Vec<&str> = text.lines().collect();
     let at = lines.iter().position(|l| is_error_line(l))?;
-    let quoted: Vec<&str> = lines[at..]
-        .iter()
-        .take(3)
-        .take_while(|l| !l.trim().is_empty())
-        .map(|l| l.trim())
-        .collect();
+    let quoted: Vec<&str> = lines[at..].iter().take(3).take_while(|l| !l.trim().is_empty()).map(|l| l.trim()).collect();
     Some(quoted.join(" | "))
 }
 
@@ -417,38 +375,24 @@ pub fn run(kit: &Kit, folder: &Path, deck: &str, seed: u64) -> Result<Values> {
     let spiceinit = kit.dir().join("libs.tech/ngspice/.spiceinit");
     fs::copy(&spiceinit, folder.join(".spiceinit"))
         .with_context(|| format!("cannot copy {} into {at}", spiceinit.display()))?;
-    fs::write(folder.join("deck.sp"), &deck)
-        .with_context(|| format!("cannot write {at}/deck.sp"))?;
+    fs::write(folder.join("deck.sp"), &deck).with_context(|| format!("cannot write {at}/deck.sp"))?;
 
     let mut cmd = Command::new("ngspice");
-    cmd.arg("-b")
-        .arg("deck.sp")
-        .current_dir(folder)
-        .env("OMP_NUM_THREADS", "1")
-        .stdin(Stdio::null());
+    cmd.arg("-b").arg("deck.sp").current_dir(folder).env("OMP_NUM_THREADS", "1").stdin(Stdio::null());
     kit.env(&mut cmd);
     crate::files::dies_with_parent(&mut cmd);
-    let out = cmd
-        .output()
-        .context("ngspice did not start; it must be on PATH")?;
+    let out = cmd.output().context("ngspice did not start; it must be on PATH")?;
     let stdout = String::from_utf8_lossy(&out.stdout);
     let stderr = String::from_utf8_lossy(&out.stderr);
     fs::write(
         folder.join("ngspice.log"),
-        format!(
-            "# ngspice -b deck.sp: {}\n# stdout\n{stdout}\n# stderr\n{stderr}",
-            out.status
-        ),
+        format!("# ngspice -b deck.sp: {}\n# stdout\n{stdout}\n# stderr\n{stderr}", out.status),
     )
     .with_context(|| format!("cannot write {at}/ngspice.log"))?;
 
     let error = error_line(&stderr).or_else(|| error_line(&stdout));
     if !out.status.success() {
-        let last = stderr
-            .lines()
-            .rev()
-            .find(|l| !l.trim().is_empty())
-            .unwrap_or("");
+        let last = stderr.lines().rev().find(|l| !l.trim().is_empty()).unwrap_or("");
         bail!(
             "ngspice run {at}: {}: \"{}\" (ngspice.log there has the whole output)",
             out.status,
@@ -485,10 +429,7 @@ pub fn run_all(kit: &Kit, jobs: Vec<Job>, workers: usize, progress: bool) -> Vec
     let mut first_of: HashMap<&Path, usize> = HashMap::new();
     for (i, job) in jobs.iter().enumerate() {
         if let Some(&j) = first_of.get(job.folder.as_path()) {
-            results[i] = Some(Err(anyhow!(
-                "job {i} has the run folder {} of job {j}",
-                job.folder.display()
-            )));
+            results[i] = Some(Err(anyhow!("job {i} has the run folder {} of job {j}", job.folder.display())));
         } else {
             first_of.insert(&job.folder, i);
         }
@@ -496,8 +437,8 @@ pub fn run_all(kit: &Kit, jobs: Vec<Job>, workers: usize, progress: bool) -> Vec
     let todo: Vec<usize> = (0..jobs.len()).filter(|&i| results[i].is_none()).collect();
 
     let bar = if progress {
-        let style = ProgressStyle::with_template("{bar:40} {pos}/{len} ngspice runs, {elapsed}")
-            .expect("a fixed template");
+        let style =
+            ProgressStyle::with_template("{bar:40} {pos}/{len} ngspice runs, {elapsed}").expect("a fixed template");
         ProgressBar::new(todo.len() as u64).with_style(style)
     } else {
         ProgressBar::hidden()
@@ -526,10 +467,7 @@ pub fn run_all(kit: &Kit, jobs: Vec<Job>, workers: usize, progress: bool) -> Vec
         }
     });
     bar.finish_and_clear();
-    results
-        .into_iter()
-        .map(|r| r.expect("every job ran or was refused"))
-        .collect()
+    results.into_iter().map(|r| r.expect("every job ran or was refused")).collect()
 }
 
 #[cfg(test)]
@@ -576,8 +514,7 @@ mod tests {
     #[test]
     fn meas_interval_is_not_the_value() {
         // As ngspice 45 prints `meas ac gavg avg vdb(out) from=1e6 to=1e9`.
-        let v =
-            values("gavg                =  -7.829419e+00 from=  1.000000e+06 to=  1.000000e+09\n");
+        let v = values("gavg                =  -7.829419e+00 from=  1.000000e+06 to=  1.000000e+09\n");
         assert_eq!(v.get("gavg").unwrap(), -7.829419);
         assert!(values("g = 1 2 3\n").get("g").is_err());
     }
@@ -630,12 +567,11 @@ mod tests {
         ] {
             assert!(!is_error_line(line), "{line}");
         }
-        let quoted = error_line("x\nError on line 4 or its substitute:\n  .foo bar\n unimplemented dot command '.foo'\nnext\n");
+        let quoted =
+            error_line("x\nError on line 4 or its substitute:\n  .foo bar\n unimplemented dot command '.foo'\nnext\n");
         assert_eq!(
             quoted.as_deref(),
-            Some(
-                "Error on line 4 or its substitute: | .foo bar | unimplemented dot command '.foo'"
-            )
+            Some("Error on line 4 or its substitute: | .foo bar | unimplemented dot command '.foo'")
         );
     }
 
@@ -647,13 +583,9 @@ mod tests {
             let e = seeded("t\n.end\n", seed).unwrap_err().to_string();
             assert!(e.contains(&format!("seed {seed} is outside")), "{e}");
         }
-        let e = seeded(".lib cornerHBT.lib hbt_typ\n.end\n", 1)
-            .unwrap_err()
-            .to_string();
+        let e = seeded(".lib cornerHBT.lib hbt_typ\n.end\n", 1).unwrap_err().to_string();
         assert!(e.contains("title"), "{e}");
-        let e = seeded("t\n.option seed=3\n.end\n", 1)
-            .unwrap_err()
-            .to_string();
+        let e = seeded("t\n.option seed=3\n.end\n", 1).unwrap_err().to_string();
         assert!(e.contains("its own seed"), "{e}");
     }
 
@@ -674,27 +606,13 @@ mod tests {
     #[test]
     fn corner_faults_fail_by_name() {
         let base = "[[corner]]\nname = \"odd\"\nvdd = 1.8\ntemp = 27\n";
-        let e = corners_from_str(&format!("{base}process = \"xx\"\n"))
-            .unwrap_err()
-            .to_string();
-        assert!(
-            e.contains("process = \"xx\"") && e.contains("mos_tt"),
-            "{e}"
-        );
-        let e = corners_from_str(&format!("{base}process = \"tt\"\nhbt = \"best\"\n"))
-            .unwrap_err()
-            .to_string();
-        assert!(
-            e.contains("hbt = \"best\"") && e.contains("cornerHBT.lib"),
-            "{e}"
-        );
-        let e = corners_from_str(&format!("{base}process = \"tt\"\ntmp = 3\n"))
-            .unwrap_err()
-            .to_string();
+        let e = corners_from_str(&format!("{base}process = \"xx\"\n")).unwrap_err().to_string();
+        assert!(e.contains("process = \"xx\"") && e.contains("mos_tt"), "{e}");
+        let e = corners_from_str(&format!("{base}process = \"tt\"\nhbt = \"best\"\n")).unwrap_err().to_string();
+        assert!(e.contains("hbt = \"best\"") && e.contains("cornerHBT.lib"), "{e}");
+        let e = corners_from_str(&format!("{base}process = \"tt\"\ntmp = 3\n")).unwrap_err().to_string();
         assert!(e.contains("tmp"), "{e}");
-        let e = corners_from_str("kit = \"ihp-sg13g2\"\n")
-            .unwrap_err()
-            .to_string();
+        let e = corners_from_str("kit = \"ihp-sg13g2\"\n").unwrap_err().to_string();
         assert!(e.contains("no [[corner]]"), "{e}");
         let twice = format!("{base}process = \"tt\"\n{base}process = \"ff\"\n");
         let e = corners_from_str(&twice).unwrap_err().to_string();

@@ -170,11 +170,19 @@ pub struct Point {
 impl Point {
     pub fn s(&self) -> [[Complex64; 2]; 2] {
         let c = Complex64::new;
-        [[c(self.s11_re, self.s11_im), c(self.s12_re, self.s12_im)], [c(self.s21_re, self.s21_im), c(self.s22_re, self.s22_im)]]
+        [
+            [c(self.s11_re, self.s11_im), c(self.s12_re, self.s12_im)],
+            [c(self.s21_re, self.s21_im), c(self.s22_re, self.s22_im)],
+        ]
     }
 
     pub fn params(&self) -> NoiseParams {
-        NoiseParams { fmin: 10f64.powf(self.fmin_db / 10.0), rn_ohm: self.rn_ohm, gopt_s: self.gopt_s, bopt_s: self.bopt_s }
+        NoiseParams {
+            fmin: 10f64.powf(self.fmin_db / 10.0),
+            rn_ohm: self.rn_ohm,
+            gopt_s: self.gopt_s,
+            bopt_s: self.bopt_s,
+        }
     }
 
     /// Fails, naming the field, unless every figure is a number within the

@@ -64,11 +64,7 @@ fn run_ngspice(dir: &Path, deck_text: &str) -> Result<f64> {
     if !out.status.success() {
         bail!("ngspice exited with {}\n{stdout}\n{stderr}", out.status);
     }
-    if let Some(line) = stdout
-        .lines()
-        .chain(stderr.lines())
-        .find(|l| l.to_ascii_lowercase().contains("error"))
-    {
+    if let Some(line) = stdout.lines().chain(stderr.lines()).find(|l| l.to_ascii_lowercase().contains("error")) {
         bail!("ngspice reported an error: {line}\n{stdout}\n{stderr}");
     }
     let line = stdout
@@ -76,9 +72,7 @@ fn run_ngspice(dir: &Path, deck_text: &str) -> Result<f64> {
         .find(|l| l.trim_start().starts_with("leff_nh ="))
         .with_context(|| format!("no `leff_nh = ` line in ngspice output\n{stdout}\n{stderr}"))?;
     let text = line.split('=').nth(1).unwrap_or("").trim();
-    let value: f64 = text
-        .parse()
-        .with_context(|| format!("leff_nh is not a number: {text:?}"))?;
+    let value: f64 = text.parse().with_context(|| format!("leff_nh is not a number: {text:?}"))?;
     if !value.is_finite() {
         bail!("leff_nh is {value}");
     }
@@ -94,47 +88,23 @@ fn bondwire_inductance_against_ngspice() {
     let spice_2 = run_ngspice(dir.path(), &deck(2).unwrap()).unwrap();
     let rust_2 = effective_inductance_nh(2, LENGTH_MM, PITCH_UM, SELF_NH_PER_MM).unwrap();
     let gap_2 = (rust_2 - spice_2) / spice_2;
-    println!(
-        "two wires: ngspice {spice_2:.6} nH, sura::bondwire {rust_2:.6} nH, gap {:.4} %",
-        100.0 * gap_2
-    );
-    assert!(
-        gap_2.abs() < 1e-5,
-        "two wires differ by {:.4} %",
-        100.0 * gap_2
-    );
+    println!("two wires: ngspice {spice_2:.6} nH, sura::bondwire {rust_2:.6} nH, gap {:.4} %", 100.0 * gap_2);
+    assert!(gap_2.abs() < 1e-5, "two wires differ by {:.4} %", 100.0 * gap_2);
 
     // Three wires, the second review's case: within 1 %. The outer wires carry more current in
     // ngspice's exact split, so the equal-current figure reads a little high.
     let spice_3 = run_ngspice(dir.path(), &deck(3).unwrap()).unwrap();
     let rust_3 = effective_inductance_nh(3, LENGTH_MM, PITCH_UM, SELF_NH_PER_MM).unwrap();
     let gap_3 = (rust_3 - spice_3) / spice_3;
-    println!(
-        "three wires: ngspice {spice_3:.6} nH, sura::bondwire {rust_3:.6} nH, gap {:.3} %",
-        100.0 * gap_3
-    );
-    assert!(
-        gap_3.abs() < 0.01,
-        "three wires differ by {:.3} %",
-        100.0 * gap_3
-    );
-    assert!(
-        gap_3 >= 0.0,
-        "the equal-current figure must bound the exact one from above"
-    );
+    println!("three wires: ngspice {spice_3:.6} nH, sura::bondwire {rust_3:.6} nH, gap {:.3} %", 100.0 * gap_3);
+    assert!(gap_3.abs() < 0.01, "three wires differ by {:.3} %", 100.0 * gap_3);
+    assert!(gap_3 >= 0.0, "the equal-current figure must bound the exact one from above");
 
     // The naive count L/n, 0.333 nH, misses the coupled wires by far more than the tolerance.
     let naive_3 = SELF_NH_PER_MM * LENGTH_MM / 3.0;
     let naive_gap = (spice_3 - naive_3) / spice_3;
-    println!(
-        "three wires counted as L/3: {naive_3:.6} nH, {:.1} % below ngspice",
-        100.0 * naive_gap
-    );
-    assert!(
-        naive_gap > 0.30,
-        "L/3 is only {:.1} % below ngspice",
-        100.0 * naive_gap
-    );
+    println!("three wires counted as L/3: {naive_3:.6} nH, {:.1} % below ngspice", 100.0 * naive_gap);
+    assert!(naive_gap > 0.30, "L/3 is only {:.1} % below ngspice", 100.0 * naive_gap);
 }
 
 #[test]

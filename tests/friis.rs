@@ -49,15 +49,12 @@ impl Stage {
 }
 
 fn path(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-        .join("tests/cases")
-        .join(name)
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
 }
 
 fn read(name: &str) -> Result<File> {
     let path = path(name);
-    let text = std::fs::read_to_string(&path)
-        .with_context(|| format!("cannot read Friis cases {}", path.display()))?;
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read Friis cases {}", path.display()))?;
     toml::from_str(&text).with_context(|| format!("Friis cases {} are garbled", path.display()))
 }
 
@@ -106,26 +103,15 @@ fn stage_of_lower_noise_measure_leads() {
         );
 
         // Totals of the file
-        for (got, want, order) in [
-            (total_ab, pair.total_ab_db, "A then B"),
-            (total_ba, pair.total_ba_db, "B then A"),
-        ] {
+        for (got, want, order) in [(total_ab, pair.total_ab_db, "A then B"), (total_ba, pair.total_ba_db, "B then A")] {
             assert!(
                 (noise::db(got) - want).abs() <= TOTAL_TOLERANCE_DB,
                 "{name}: {order} {:.5} dB, file says {want} dB",
                 noise::db(got)
             );
         }
-        assert_eq!(
-            label_of_least(a, b, |s| s.0),
-            pair.lower_figure,
-            "{name}: stage of lower F"
-        );
-        assert_eq!(
-            label_of_least(a, b, measure),
-            pair.lower_measure,
-            "{name}: stage of lower M"
-        );
+        assert_eq!(label_of_least(a, b, |s| s.0), pair.lower_figure, "{name}: stage of lower F");
+        assert_eq!(label_of_least(a, b, measure), pair.lower_measure, "{name}: stage of lower M");
 
         // Order by M, then by F, from either listing
         for listing in [[a, b], [b, a]] {
@@ -168,10 +154,7 @@ fn garbled_or_missing_friis_file_fails() {
         Ok(file) => panic!("friis_garbled.toml read as {file:?}; it must fail"),
         Err(e) => {
             let message = format!("{e:#}");
-            assert!(
-                message.contains("friis_garbled.toml") && message.contains("invalid type"),
-                "{message}"
-            );
+            assert!(message.contains("friis_garbled.toml") && message.contains("invalid type"), "{message}");
         }
     }
     let message = format!("{:#}", read("no_such_friis.toml").unwrap_err());

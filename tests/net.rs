@@ -22,7 +22,12 @@ fn net_into(record: &str) -> (tempfile::TempDir, Result<net::Written, String>) {
     let dir = tempfile::tempdir().unwrap();
     let rec = dir.path().join("lna.toml");
     std::fs::write(&rec, record).unwrap();
-    let o = net::NetOptions { design: rec, root: dir.path().to_path_buf(), limits: limits(), run_dir: dir.path().join("runs") };
+    let o = net::NetOptions {
+        design: rec,
+        root: dir.path().to_path_buf(),
+        limits: limits(),
+        run_dir: dir.path().join("runs"),
+    };
     let r = net::run(&o).map_err(|e| format!("{e:#}"));
     (dir, r)
 }
@@ -136,7 +141,12 @@ fn net_refuses_an_output_folder_in_use_before_simulating() {
     let rec = dir.path().join("lna.toml");
     let bare = bare_record();
     std::fs::write(&rec, &bare).unwrap();
-    let o = net::NetOptions { design: rec.clone(), root: dir.path().to_path_buf(), limits: limits(), run_dir: dir.path().join("runs") };
+    let o = net::NetOptions {
+        design: rec.clone(),
+        root: dir.path().to_path_buf(),
+        limits: limits(),
+        run_dir: dir.path().join("runs"),
+    };
     let e = format!("{:#}", net::run(&o).err().expect("a run into a held output folder passed"));
     assert!(e.contains("is in use"), "{e}");
     assert!(!dir.path().join("runs").exists(), "the refused run simulated");
@@ -151,7 +161,12 @@ fn a_run_dir_that_is_the_output_folder_is_claimed_once() {
     let dir = tempfile::tempdir().unwrap();
     let rec = dir.path().join("lna.toml");
     std::fs::write(&rec, bare_record()).unwrap();
-    let o = net::NetOptions { design: rec, root: dir.path().to_path_buf(), limits: limits(), run_dir: dir.path().join("build/./net") };
+    let o = net::NetOptions {
+        design: rec,
+        root: dir.path().to_path_buf(),
+        limits: limits(),
+        run_dir: dir.path().join("build/./net"),
+    };
     let w = net::run(&o).unwrap();
     assert!(w.derived);
     assert!(dir.path().join("build/net/unit_op_0").is_dir(), "the unit's runs are not in the output folder");
@@ -164,7 +179,8 @@ fn sura_net(text: &str, name: &str) -> (std::process::Output, tempfile::TempDir,
     let rec = dir.path().join(name);
     std::fs::write(&rec, text).unwrap();
     let lim = limits();
-    let args = ["net", rec.to_str().unwrap(), "--root", dir.path().to_str().unwrap(), "--limits", lim.to_str().unwrap()];
+    let args =
+        ["net", rec.to_str().unwrap(), "--root", dir.path().to_str().unwrap(), "--limits", lim.to_str().unwrap()];
     let o = std::process::Command::new(env!("CARGO_BIN_EXE_sura")).args(args).current_dir(dir.path()).output().unwrap();
     assert_eq!(std::fs::read_to_string(&rec).unwrap(), text, "a refused net run changed the record");
     (o, dir, rec)
@@ -177,7 +193,11 @@ fn sura_net(text: &str, name: &str) -> (std::process::Output, tempfile::TempDir,
 fn a_size_without_a_key_net_needs_is_refused_before_simulating() {
     let bare = bare_record();
     for key in ["ic_unit_ma", "le_wires", "le_length_mm", "le_pitch_um", "lb_nh"] {
-        let line = bare.lines().find(|l| l.starts_with(&format!("{key} = "))).unwrap_or_else(|| panic!("no {key} in [size]")).to_string();
+        let line = bare
+            .lines()
+            .find(|l| l.starts_with(&format!("{key} = ")))
+            .unwrap_or_else(|| panic!("no {key} in [size]"))
+            .to_string();
         let text = bare.replacen(&format!("{line}\n"), "", 1);
         let (o, dir, rec) = sura_net(&text, "other.toml");
         let e = String::from_utf8_lossy(&o.stderr);
@@ -278,7 +298,8 @@ fn an_unmatched_drop_breaks_the_mirror() {
 fn dac_figures(idd: &[f64; 16]) -> (f64, f64) {
     let kit = Kit::open("ihp-sg13g2").unwrap();
     let dir = tempfile::tempdir().unwrap();
-    let mut deck = String::from("* dac figures on a made-up table\nr1 a 0 1\nv1 a 0 0\n.control\nop\nlet idd = vector(16)\n");
+    let mut deck =
+        String::from("* dac figures on a made-up table\nr1 a 0 1\nv1 a 0 0\n.control\nop\nlet idd = vector(16)\n");
     for (i, v) in idd.iter().enumerate() {
         deck += &format!("let idd[{i}] = {v:.12e}\n");
     }
@@ -336,7 +357,8 @@ fn dac_figures_against_hand_calculations() {
 /// code that lna.toml gives.
 fn bench_at_code(bench: &str, code: u32) -> spice::Values {
     let text = std::fs::read_to_string(Path::new(ROOT).join(format!("benches/{bench}.sp"))).unwrap();
-    let bits = format!(".param b0 = {} b1 = {} b2 = {} b3 = {}", code & 1, (code >> 1) & 1, (code >> 2) & 1, (code >> 3) & 1);
+    let bits =
+        format!(".param b0 = {} b1 = {} b2 = {} b3 = {}", code & 1, (code >> 1) & 1, (code >> 2) & 1, (code >> 3) & 1);
     let line = text.lines().find(|l| l.starts_with(".param b0 = ")).expect("the bench sets its code").to_string();
     let body = text.split_once('\n').unwrap().1.replace(&line, &bits);
     let typ = spice::corners(&limits()).unwrap().into_iter().find(|c| c.name == "typ").unwrap();

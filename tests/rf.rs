@@ -12,7 +12,11 @@ use sura::spice::{self, Corner, Values};
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");
 
 fn corner(name: &str) -> Corner {
-    spice::corners(&Path::new(ROOT).join("signoff/lna.limits.toml")).unwrap().into_iter().find(|c| c.name == name).unwrap()
+    spice::corners(&Path::new(ROOT).join("signoff/lna.limits.toml"))
+        .unwrap()
+        .into_iter()
+        .find(|c| c.name == name)
+        .unwrap()
 }
 
 /// A committed bench as a whole deck: the corner's models, the cells, the
@@ -62,7 +66,9 @@ fn stab_figures_against_a_hand_two_port() {
 }
 
 fn python() -> PathBuf {
-    let p = std::env::var_os("SURA_PYTHON").map(PathBuf::from).unwrap_or_else(|| Path::new(ROOT).join("build/venv/bin/python"));
+    let p = std::env::var_os("SURA_PYTHON")
+        .map(PathBuf::from)
+        .unwrap_or_else(|| Path::new(ROOT).join("build/venv/bin/python"));
     assert!(p.exists(), "{} is missing: run `make venv` (scikit-rf for the stab cross-check)", p.display());
     p
 }
@@ -112,15 +118,29 @@ fn nf_referred_to_290_k_against_noise_at_85_c() {
     assert!((v.get("tk_sp").unwrap() - 358.15).abs() < 1e-6, "the bench's temperature {:?}", v.get("tk_sp"));
 
     // The same circuit with the ports replaced: a noiseless 50 ohm source and load.
-    let deck = bench_deck("sp", &c, ".control\nnoise v(p2) vs lin 1 1.4e9 1.4e9\nlet inoise = inoise_spectrum\nprint inoise\n.endc\n.end\n")
-        .replace("v1 p1 0 dc 0 ac 1 portnum 1 z0 50", "vs s0 0 dc 0 ac 1\nrs s0 p1 50 noisy=0")
-        .replace("v2 p2 0 dc 0 ac 0 portnum 2 z0 50", "rl2 p2 0 50 noisy=0");
-    assert!(deck.contains("rs s0 p1 50 noisy=0") && deck.contains("rl2 p2 0 50 noisy=0"), "the ports were not replaced");
+    let deck = bench_deck(
+        "sp",
+        &c,
+        ".control\nnoise v(p2) vs lin 1 1.4e9 1.4e9\nlet inoise = inoise_spectrum\nprint inoise\n.endc\n.end\n",
+    )
+    .replace("v1 p1 0 dc 0 ac 1 portnum 1 z0 50", "vs s0 0 dc 0 ac 1\nrs s0 p1 50 noisy=0")
+    .replace("v2 p2 0 dc 0 ac 0 portnum 2 z0 50", "rl2 p2 0 50 noisy=0");
+    assert!(
+        deck.contains("rs s0 p1 50 noisy=0") && deck.contains("rl2 p2 0 50 noisy=0"),
+        "the ports were not replaced"
+    );
     let n = run(&deck, &dir.path().join("noise"));
     let f_noise = sura::noise::f_from_input_noise(n.get("inoise").unwrap(), 50.0).unwrap();
     let rel = (f290 - 1.0) / (f_noise - 1.0) - 1.0;
     let rel_t = (f_t - 1.0) / (f_noise - 1.0) - 1.0;
-    println!("85 C, 1.4 GHz: F290 - 1 {:.6} (sp, referred), {:.6} (.noise); F_T - 1 {:.6}: {:.2} % and {:.2} %", f290 - 1.0, f_noise - 1.0, f_t - 1.0, rel * 100.0, rel_t * 100.0);
+    println!(
+        "85 C, 1.4 GHz: F290 - 1 {:.6} (sp, referred), {:.6} (.noise); F_T - 1 {:.6}: {:.2} % and {:.2} %",
+        f290 - 1.0,
+        f_noise - 1.0,
+        f_t - 1.0,
+        rel * 100.0,
+        rel_t * 100.0
+    );
     assert!(rel.abs() < 0.01, "F290 - 1 differs by {:.3} %", rel * 100.0);
     assert!((rel_t + 0.19).abs() < 0.02, "unconverted, F_T - 1 should read about 19 % low: {:.2} %", rel_t * 100.0);
 }

@@ -45,7 +45,14 @@ fn files_under(dir: &Path) -> Vec<String> {
 
 /// Runs sura with stderr on `err`; stdout is dropped.
 fn sura_err(args: &[&str], cwd: &Path, err: Stdio) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_sura")).args(args).current_dir(cwd).stdin(Stdio::null()).stdout(Stdio::null()).stderr(err).output().unwrap()
+    Command::new(env!("CARGO_BIN_EXE_sura"))
+        .args(args)
+        .current_dir(cwd)
+        .stdin(Stdio::null())
+        .stdout(Stdio::null())
+        .stderr(err)
+        .output()
+        .unwrap()
 }
 
 /// /dev/full takes no byte: every write fails with ENOSPC. Opened for writing
@@ -68,11 +75,9 @@ fn a_stderr_that_takes_nothing_keeps_the_exit_code() {
     let tmp = tempfile::tempdir().unwrap();
     let missing = tmp.path().join("nosuch.toml");
     for (err, on) in [(full as fn() -> Stdio, "/dev/full"), (gone, "a closed pipe")] {
-        for (args, code) in [
-            (vec!["trim", "lna.toml"], 2),
-            (vec!["check", "lna.toml"], 2),
-            (vec!["net", missing.to_str().unwrap()], 1),
-        ] {
+        for (args, code) in
+            [(vec!["trim", "lna.toml"], 2), (vec!["check", "lna.toml"], 2), (vec!["net", missing.to_str().unwrap()], 1)]
+        {
             let o = sura_err(&args, tmp.path(), err());
             assert_eq!(o.status.code(), Some(code), "sura {args:?} with stderr on {on}: {:?}", o.status);
         }
@@ -86,7 +91,8 @@ fn size_refuses_no_workers_before_the_record_and_the_report() {
     let rec = tmp.path().join("lna.toml");
     std::fs::write(&rec, record()).unwrap();
     let runs = tmp.path().join("runs");
-    let mut args: Vec<String> = size_args("50", rec.to_str().unwrap()).into_iter().filter(|a| a != "--no-study").collect();
+    let mut args: Vec<String> =
+        size_args("50", rec.to_str().unwrap()).into_iter().filter(|a| a != "--no-study").collect();
     args.extend(["--workers".into(), "0".into(), "--run-dir".into(), runs.display().to_string()]);
     let o = Command::new(env!("CARGO_BIN_EXE_sura")).args(&args).current_dir(tmp.path()).output().unwrap();
     let e = stderr(&o);
@@ -159,7 +165,14 @@ fn sura_sweep(dir: &Path, out: &Path, extra: &[&str]) -> Output {
     let runs = dir.join("runs");
     let limits = root("signoff/lna.limits.toml");
     let mut args = vec!["sweep", "--points", "2", "--jc-min", "0.35", "--jc-max", "0.5", "--workers", "2"];
-    args.extend(["--run-dir", runs.to_str().unwrap(), "--out", out.to_str().unwrap(), "--limits", limits.to_str().unwrap()]);
+    args.extend([
+        "--run-dir",
+        runs.to_str().unwrap(),
+        "--out",
+        out.to_str().unwrap(),
+        "--limits",
+        limits.to_str().unwrap(),
+    ]);
     args.extend(extra);
     sura(&args, dir)
 }
@@ -220,7 +233,8 @@ fn a_negative_number_gets_the_options_own_message() {
 // SIZE
 
 fn size_args(rsopt: &str, out: &str) -> Vec<String> {
-    let mut a: Vec<String> = ["size", "--rsopt", rsopt, "--no-study", "--jc", "1.123", "--out", out].iter().map(|s| s.to_string()).collect();
+    let mut a: Vec<String> =
+        ["size", "--rsopt", rsopt, "--no-study", "--jc", "1.123", "--out", out].iter().map(|s| s.to_string()).collect();
     for s in ["sweep_nx1.toml", "sweep_nx2.toml", "sweep_nx5.toml", "sweep.toml"] {
         a.push("--sweep".into());
         a.push(root(s).display().to_string());
@@ -232,7 +246,12 @@ fn size_args(rsopt: &str, out: &str) -> Vec<String> {
 
 fn sura_size(rsopt: &str, out: &Path, stdout: Stdio) -> Output {
     let args = size_args(rsopt, out.to_str().unwrap());
-    Command::new(env!("CARGO_BIN_EXE_sura")).args(&args).current_dir(out.parent().unwrap()).stdout(stdout).output().unwrap()
+    Command::new(env!("CARGO_BIN_EXE_sura"))
+        .args(&args)
+        .current_dir(out.parent().unwrap())
+        .stdout(stdout)
+        .output()
+        .unwrap()
 }
 
 /// `sura size | head -1`: the reader goes away before size prints.
@@ -383,7 +402,8 @@ fn process_gone(pid: u32) -> bool {
 
 /// The names in `dir`, not below it.
 fn names_in(dir: &Path) -> Vec<String> {
-    let mut names: Vec<String> = std::fs::read_dir(dir).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
+    let mut names: Vec<String> =
+        std::fs::read_dir(dir).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
     names.sort();
     names
 }
@@ -393,10 +413,17 @@ fn names_in(dir: &Path) -> Vec<String> {
 fn sura_tile(rec: &Path, out: &Path, leaf: &str, tmpdir: &Path) -> Command {
     let mut cmd = Command::new(env!("CARGO_BIN_EXE_sura"));
     let script = root(&format!("tests/cases/{leaf}"));
-    cmd.args(["tile", rec.to_str().unwrap(), "--out", out.to_str().unwrap(), "--leaf-script", script.to_str().unwrap()])
-        .current_dir(ROOT)
-        .env("TMPDIR", tmpdir)
-        .stdin(Stdio::null());
+    cmd.args([
+        "tile",
+        rec.to_str().unwrap(),
+        "--out",
+        out.to_str().unwrap(),
+        "--leaf-script",
+        script.to_str().unwrap(),
+    ])
+    .current_dir(ROOT)
+    .env("TMPDIR", tmpdir)
+    .stdin(Stdio::null());
     cmd
 }
 
@@ -470,7 +497,10 @@ fn a_killed_tile_leaves_no_klayout_and_no_file() {
     // no gds/ or lef/, and no file outside that folder.
     let names = names_in(&out);
     assert!(names.len() == 2 && names[0].starts_with(".leaf-") && names[1] == "sura.lock", "left in OUT: {names:?}");
-    let stray: Vec<String> = files_under(&out).into_iter().filter(|f| f != "sura.lock" && !f.starts_with(&format!("{}/", names[0]))).collect();
+    let stray: Vec<String> = files_under(&out)
+        .into_iter()
+        .filter(|f| f != "sura.lock" && !f.starts_with(&format!("{}/", names[0])))
+        .collect();
     assert!(stray.is_empty(), "left in OUT: {stray:?}");
 
     // The next run into OUT removes the killed run's folder, and its own.

@@ -9,7 +9,10 @@ use sura::size;
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");
 
 fn sweeps() -> Vec<PathBuf> {
-    ["sweep_nx1.toml", "sweep_nx2.toml", "sweep_nx5.toml", "sweep.toml"].iter().map(|f| Path::new(ROOT).join(f)).collect()
+    ["sweep_nx1.toml", "sweep_nx2.toml", "sweep_nx5.toml", "sweep.toml"]
+        .iter()
+        .map(|f| Path::new(ROOT).join(f))
+        .collect()
 }
 
 fn limits() -> PathBuf {
@@ -98,9 +101,11 @@ fn sura_size(args: &[&str]) -> (bool, String) {
     std::fs::copy(Path::new(ROOT).join("lna.toml"), &rec).unwrap();
     let before = std::fs::read_to_string(&rec).unwrap();
     let lim = limits();
-    let mut all = vec!["size", "--rsopt", "50", "--no-study", "--out", rec.to_str().unwrap(), "--limits", lim.to_str().unwrap()];
+    let mut all =
+        vec!["size", "--rsopt", "50", "--no-study", "--out", rec.to_str().unwrap(), "--limits", lim.to_str().unwrap()];
     all.extend(args);
-    let out = std::process::Command::new(env!("CARGO_BIN_EXE_sura")).args(&all).current_dir(dir.path()).output().unwrap();
+    let out =
+        std::process::Command::new(env!("CARGO_BIN_EXE_sura")).args(&all).current_dir(dir.path()).output().unwrap();
     assert_eq!(std::fs::read_to_string(&rec).unwrap(), before, "a failed size run changed the record");
     (out.status.success(), String::from_utf8_lossy(&out.stderr).to_string())
 }
@@ -114,13 +119,15 @@ fn missing_garbled_or_short_sweeps_fail_clearly() {
     let dir = tempfile::tempdir().unwrap();
     let garbled = dir.path().join("garbled.toml");
     std::fs::write(&garbled, std::fs::read_to_string(&s[3]).unwrap().replace("fmin_db = ", "fmin_db = x")).unwrap();
-    let (ok, err) = sura_size(&["--sweep", &s[0], "--sweep", &s[1], "--sweep", &s[2], "--sweep", garbled.to_str().unwrap()]);
+    let (ok, err) =
+        sura_size(&["--sweep", &s[0], "--sweep", &s[1], "--sweep", &s[2], "--sweep", garbled.to_str().unwrap()]);
     assert!(!ok && err.contains("does not parse"), "{err}");
 
     let (ok, err) = sura_size(&["--sweep", &s[0], "--sweep", &s[1], "--sweep", &s[3]]);
     assert!(!ok && err.contains("no sweep of Nx = 5"), "{err}");
 
-    let (ok, err) = sura_size(&["--sweep", &s[0], "--sweep", &s[1], "--sweep", &s[2], "--sweep", &s[3], "--sweep", &s[3]]);
+    let (ok, err) =
+        sura_size(&["--sweep", &s[0], "--sweep", &s[1], "--sweep", &s[2], "--sweep", &s[3], "--sweep", &s[3]]);
     assert!(!ok && err.contains("two sweeps of one Nx"), "{err}");
 
     let (ok, err) = sura_size(&["--rsopt", "0"]);
@@ -178,7 +185,9 @@ fn a_sweep_figure_past_its_bound_fails_naming_file_point_and_field() {
     assert_eq!(base.point.len(), 3);
 
     // Nx = 2: at most 2 stripes x 3.5 mA, and the fit's condition bound of 1e3.
-    for (at, field, value) in [("0", "ic_ma", 7.0), ("1", "jc_ma_um2", sura::sweep::JC_MAX_MA_UM2), ("2", "cond", 1e3), ("0", "cond", 1.0)] {
+    for (at, field, value) in
+        [("0", "ic_ma", 7.0), ("1", "jc_ma_um2", sura::sweep::JC_MAX_MA_UM2), ("2", "cond", 1e3), ("0", "cond", 1.0)]
+    {
         let path = sweep_case(dir.path(), "edge", at, field, value);
         size::load_sweep(&path).unwrap_or_else(|e| panic!("{field} = {value} at {at}: {e:#}"));
     }

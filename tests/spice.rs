@@ -39,10 +39,7 @@ fn divider_gives_half_the_supply() {
     println!("divider: vout = {vout} V (run {})", folder.display());
     assert!((vout - 0.5).abs() < 1e-9, "vout = {vout} V");
     for file in ["deck.sp", ".spiceinit", "ngspice.log"] {
-        assert!(
-            folder.join(file).is_file(),
-            "{file} missing in the run folder"
-        );
+        assert!(folder.join(file).is_file(), "{file} missing in the run folder");
     }
     let log = std::fs::read_to_string(folder.join("ngspice.log")).unwrap();
     assert!(log.contains("vout = 5.000000e-01"), "{log}");
@@ -55,10 +52,7 @@ fn run_error(name: &str, deck: &str) -> String {
     let e = run(&kit(), &folder, deck, 1).unwrap_err();
     let e = format!("{e:#}");
     println!("{name}: {e}");
-    assert!(
-        e.contains(&folder.display().to_string()),
-        "the error does not name the folder: {e}"
-    );
+    assert!(e.contains(&folder.display().to_string()), "the error does not name the folder: {e}");
     e
 }
 
@@ -68,17 +62,11 @@ fn syntax_error_fails() {
     // vout = 0; the run must not take that zero.
     let deck = DIVIDER.replace("r1 in out 1k", "r1 in out");
     let e = run_error("syntax", &deck);
-    assert!(
-        e.contains("'r1 in out' is not a valid resistor instance line"),
-        "{e}"
-    );
+    assert!(e.contains("'r1 in out' is not a valid resistor instance line"), "{e}");
 
     let deck = DIVIDER.replace("r2 out 0 1k", "r2 out 0 {1k*(2}");
     let e = run_error("paren", &deck);
-    assert!(
-        e.contains("exit status: 1") && e.contains("Closing \")\" not found"),
-        "{e}"
-    );
+    assert!(e.contains("exit status: 1") && e.contains("Closing \")\" not found"), "{e}");
 }
 
 #[test]
@@ -149,14 +137,8 @@ fn one_seed_gives_one_draw() {
     let again = draw("seed5_b", 5);
     let other = draw("seed7", 7);
     assert_eq!(first, again, "one seed, two draws");
-    assert_ne!(
-        first.0, other.0,
-        "the netlist value did not change with the seed"
-    );
-    assert_ne!(
-        first.1, other.1,
-        "the control value did not change with the seed"
-    );
+    assert_ne!(first.0, other.0, "the netlist value did not change with the seed");
+    assert_ne!(first.1, other.1, "the control value did not change with the seed");
 }
 
 const NPN_OP: &str = "\
@@ -203,31 +185,18 @@ fn npn_op_whatever_pdk_the_parent_has() {
     let me = std::env::current_exe().unwrap();
     for parent_pdk in [Some("sky130A"), None] {
         let mut child = Command::new(&me);
-        child.args([
-            "npn_op_in_this_environment",
-            "--exact",
-            "--nocapture",
-            "--test-threads=1",
-        ]);
+        child.args(["npn_op_in_this_environment", "--exact", "--nocapture", "--test-threads=1"]);
         match parent_pdk {
             Some(pdk) => child.env("PDK", pdk).env("SURA_SPICE_PARENT_PDK", pdk),
-            None => child
-                .env_remove("PDK")
-                .env("SURA_SPICE_PARENT_PDK", "unset"),
+            None => child.env_remove("PDK").env("SURA_SPICE_PARENT_PDK", "unset"),
         };
         let out = child.output().unwrap();
         let stdout = String::from_utf8_lossy(&out.stdout);
         let stderr = String::from_utf8_lossy(&out.stderr);
         println!("parent PDK {parent_pdk:?}:\n{stdout}");
-        assert!(
-            out.status.success(),
-            "parent PDK {parent_pdk:?}:\n{stdout}\n{stderr}"
-        );
+        assert!(out.status.success(), "parent PDK {parent_pdk:?}:\n{stdout}\n{stderr}");
         // The filter must have found the test: a run of no test also succeeds.
-        assert!(
-            stdout.contains("1 passed"),
-            "parent PDK {parent_pdk:?}:\n{stdout}"
-        );
+        assert!(stdout.contains("1 passed"), "parent PDK {parent_pdk:?}:\n{stdout}");
     }
 }
 
@@ -236,17 +205,8 @@ fn signoff_corners_run_in_ngspice() {
     let cs = corners(&limits()).unwrap();
     let names: Vec<&str> = cs.iter().map(|c| c.name.as_str()).collect();
     assert_eq!(names, ["typ", "fast", "slow", "cold_slow", "hot_fast", "hot_mixed", "cold_mixed"]);
-    let sections: Vec<[&str; 4]> = cs
-        .iter()
-        .map(|c| {
-            [
-                c.process.as_str(),
-                c.hbt.as_str(),
-                c.res.as_str(),
-                c.cap.as_str(),
-            ]
-        })
-        .collect();
+    let sections: Vec<[&str; 4]> =
+        cs.iter().map(|c| [c.process.as_str(), c.hbt.as_str(), c.res.as_str(), c.cap.as_str()]).collect();
     assert_eq!(
         sections,
         [
@@ -277,12 +237,7 @@ fn signoff_corners_run_in_ngspice() {
         .collect();
     for (c, r) in cs.iter().zip(run_all(&kit(), jobs, 2, false)) {
         let ic = r.unwrap().get("ic_a").unwrap();
-        println!(
-            "corner {} ({} C): npn13G2 Nx=1 at Vbe 0.85 V gives Ic = {:.4} mA",
-            c.name,
-            c.temp_c,
-            ic * 1e3
-        );
+        println!("corner {} ({} C): npn13G2 Nx=1 at Vbe 0.85 V gives Ic = {:.4} mA", c.name, c.temp_c, ic * 1e3);
         assert!(ic > 0.0, "corner {}: Ic = {ic} A", c.name);
     }
 }
@@ -291,11 +246,7 @@ fn signoff_corners_run_in_ngspice() {
 fn corner_with_unknown_process_fails() {
     let tmp = tempfile::tempdir().unwrap();
     let path = tmp.path().join("limits.toml");
-    std::fs::write(
-        &path,
-        "[[corner]]\nname = \"odd\"\nprocess = \"xx\"\nvdd = 1.8\ntemp = 27\n",
-    )
-    .unwrap();
+    std::fs::write(&path, "[[corner]]\nname = \"odd\"\nprocess = \"xx\"\nvdd = 1.8\ntemp = 27\n").unwrap();
     let e = corners(&path).unwrap_err().to_string();
     assert!(e.contains("process = \"xx\""), "{e}");
 }
@@ -304,11 +255,7 @@ fn corner_with_unknown_process_fails() {
 fn limits_without_corner_fail() {
     let tmp = tempfile::tempdir().unwrap();
     let path = tmp.path().join("limits.toml");
-    std::fs::write(
-        &path,
-        "kit = \"ihp-sg13g2\"\n[[spec]]\nname = \"nf\"\nmax = 1.8\n",
-    )
-    .unwrap();
+    std::fs::write(&path, "kit = \"ihp-sg13g2\"\n[[spec]]\nname = \"nf\"\nmax = 1.8\n").unwrap();
     let e = corners(&path).unwrap_err().to_string();
     assert!(e.contains("no [[corner]] table"), "{e}");
 }
@@ -325,13 +272,8 @@ fn run_all_keeps_job_order() {
              .control\nop\n{tran}{print}let job = {k}\nprint job\n.endc\n.end\n"
         )
     };
-    let jobs: Vec<Job> = (0..4)
-        .map(|k| Job {
-            folder: tmp.path().join(format!("job{k}")),
-            deck: deck(k),
-            seed: 1,
-        })
-        .collect();
+    let jobs: Vec<Job> =
+        (0..4).map(|k| Job { folder: tmp.path().join(format!("job{k}")), deck: deck(k), seed: 1 }).collect();
     let results = run_all(&kit(), jobs, 2, true);
     assert_eq!(results.len(), 4);
     let ended = |k: usize| {
@@ -339,10 +281,7 @@ fn run_all_keeps_job_order() {
         std::fs::metadata(log).unwrap().modified().unwrap()
     };
     // The order check means something only if job 0 ended last.
-    assert!(
-        (1..4).all(|k| ended(0) > ended(k)),
-        "job 0 did not end last"
-    );
+    assert!((1..4).all(|k| ended(0) > ended(k)), "job 0 did not end last");
     for (k, r) in results.iter().enumerate() {
         match (k, r) {
             (2, Err(e)) => assert!(e.to_string().contains("job2"), "{e}"),
@@ -355,11 +294,7 @@ fn run_all_keeps_job_order() {
 #[test]
 fn run_all_refuses_a_shared_folder() {
     let tmp = tempfile::tempdir().unwrap();
-    let job = Job {
-        folder: tmp.path().join("one"),
-        deck: DIVIDER.to_string(),
-        seed: 1,
-    };
+    let job = Job { folder: tmp.path().join("one"), deck: DIVIDER.to_string(), seed: 1 };
     let results = run_all(&kit(), vec![job.clone(), job], 2, false);
     assert_eq!(results[0].as_ref().unwrap().get("vout").unwrap(), 0.5);
     let e = results[1].as_ref().unwrap_err().to_string();

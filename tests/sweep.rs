@@ -141,11 +141,7 @@ fn sweep_file_holds_the_table_and_both_least_points() {
 }
 
 fn sura(args: &[&str], dir: &Path) -> (bool, String) {
-    let out = std::process::Command::new(env!("CARGO_BIN_EXE_sura"))
-        .args(args)
-        .current_dir(dir)
-        .output()
-        .unwrap();
+    let out = std::process::Command::new(env!("CARGO_BIN_EXE_sura")).args(args).current_dir(dir).output().unwrap();
     (out.status.success(), String::from_utf8_lossy(&out.stderr).to_string())
 }
 
@@ -204,7 +200,8 @@ fn temperature_and_density_bounds_hold_at_their_edges() {
         assert!(e.contains("temp = "), "{t}: {e}");
     }
     let past = sweep::JC_MAX_MA_UM2 * (1.0 + 1e-9);
-    let e = format!("{:#}", sweep::run_at(&options(&runs, None), &[0.5, past]).err().expect("a density past ICMAX passed"));
+    let e =
+        format!("{:#}", sweep::run_at(&options(&runs, None), &[0.5, past]).err().expect("a density past ICMAX passed"));
     assert!(e.contains("jc = "), "{e}");
     assert!(!runs.exists(), "a refused run simulated");
 }
@@ -219,8 +216,17 @@ fn committed_sweep_matches_a_fresh_run() {
     let committed: sweep::SweepFile = toml::from_str(&text).unwrap();
     assert_eq!(committed.point.len(), fresh.point.len());
     for (a, b) in committed.point.iter().zip(&fresh.point) {
-        for (name, x, y) in [("fmin_db", a.fmin_db, b.fmin_db), ("rn_ohm", a.rn_ohm, b.rn_ohm), ("gopt_s", a.gopt_s, b.gopt_s), ("m_db", a.m_db, b.m_db)] {
-            assert!((x - y).abs() <= 1e-9 * y.abs().max(1e-12), "{name} at jc {}: committed {x}, fresh {y}: run `make sweep`", a.jc_ma_um2);
+        for (name, x, y) in [
+            ("fmin_db", a.fmin_db, b.fmin_db),
+            ("rn_ohm", a.rn_ohm, b.rn_ohm),
+            ("gopt_s", a.gopt_s, b.gopt_s),
+            ("m_db", a.m_db, b.m_db),
+        ] {
+            assert!(
+                (x - y).abs() <= 1e-9 * y.abs().max(1e-12),
+                "{name} at jc {}: committed {x}, fresh {y}: run `make sweep`",
+                a.jc_ma_um2
+            );
         }
     }
     assert_eq!(committed.best.jc_ma_um2, fresh.best.jc_ma_um2);

@@ -47,7 +47,12 @@ struct Flat {
 fn rect_of(xy: &[gds21::GdsPoint]) -> Rect {
     let xs: Vec<i64> = xy.iter().map(|p| p.x as i64).collect();
     let ys: Vec<i64> = xy.iter().map(|p| p.y as i64).collect();
-    Rect::new(*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap())
+    Rect::new(
+        *xs.iter().min().unwrap(),
+        *ys.iter().min().unwrap(),
+        *xs.iter().max().unwrap(),
+        *ys.iter().max().unwrap(),
+    )
 }
 
 fn flatten(gds: &Path) -> Flat {
@@ -379,7 +384,10 @@ fn tile_failing_the_ring_check_keeps_the_gds_and_writes_no_lef() {
     let e = String::from_utf8_lossy(&out.stderr);
     assert!(!out.status.success(), "sura tile should fail: {e}");
     assert!(e.contains("sura tile: npn_array: no guard ring around every HBT, 1 of 4 instances"), "{e}");
-    assert!(e.contains("npn_array.gds failed the guard ring check: it is kept for inspection, no LEF was written"), "{e}");
+    assert!(
+        e.contains("npn_array.gds failed the guard ring check: it is kept for inspection, no LEF was written"),
+        "{e}"
+    );
     assert!(e.contains("the LEF of an earlier run"), "{e}");
     assert!(dir.path().join("build/gds/npn_array.gds").is_file());
     assert!(!lef.exists(), "stale LEF left beside a GDS that failed");
@@ -445,7 +453,9 @@ fn sura_fails(dir: &Path, record_text: Option<&str>, extra: &[&str]) -> String {
         .output()
         .unwrap();
     assert!(!out.status.success(), "sura tile should fail");
-    for f in ["build/gds/npn_array.gds", "build/lef/npn_array.lef", "build/gds/npn_array.part", "build/lef/npn_array.part"] {
+    for f in
+        ["build/gds/npn_array.gds", "build/lef/npn_array.lef", "build/gds/npn_array.part", "build/lef/npn_array.part"]
+    {
         assert!(!dir.join(f).exists(), "{f} left behind");
     }
     String::from_utf8_lossy(&out.stderr).to_string()
@@ -454,7 +464,8 @@ fn sura_fails(dir: &Path, record_text: Option<&str>, extra: &[&str]) -> String {
 #[test]
 fn missing_leaf_script_fails_cleanly() {
     let dir = tempfile::tempdir().unwrap();
-    let e = sura_fails(dir.path(), Some(&record(10, 16, 4, 22.45)), &["--leaf-script", "kit/ihp-sg13g2/no_such_leaf.py"]);
+    let e =
+        sura_fails(dir.path(), Some(&record(10, 16, 4, 22.45)), &["--leaf-script", "kit/ihp-sg13g2/no_such_leaf.py"]);
     assert!(e.contains("leaf script kit/ihp-sg13g2/no_such_leaf.py not found"), "{e}");
 }
 
@@ -475,9 +486,14 @@ fn broken_leaf_script_fails_cleanly() {
 fn junk_leaf_names_the_script_and_the_file() {
     let dir = tempfile::tempdir().unwrap();
     let e = sura_fails(dir.path(), Some(&record(10, 16, 4, 22.45)), &["--leaf-script", "tests/cases/junk_leaf.py"]);
-    let at = e.find(" wrote ").and_then(|i| e[i..].find(", kept").map(|j| (i + 7, i + j))).unwrap_or_else(|| panic!("{e}"));
+    let at =
+        e.find(" wrote ").and_then(|i| e[i..].find(", kept").map(|j| (i + 7, i + j))).unwrap_or_else(|| panic!("{e}"));
     let kept = PathBuf::from(&e[at.0..at.1]);
-    assert!(e.contains("sura tile: leaf script tests/cases/junk_leaf.py wrote ") && e.contains("the leaf is no readable GDS"), "{e}");
+    assert!(
+        e.contains("sura tile: leaf script tests/cases/junk_leaf.py wrote ")
+            && e.contains("the leaf is no readable GDS"),
+        "{e}"
+    );
     assert!(kept.starts_with(dir.path().join("build")) && kept.ends_with("npn_unit.gds"), "{e}");
     assert_eq!(std::fs::read_to_string(&kept).unwrap(), "not a GDS stream\n");
     assert!(!dir.path().join("build/gds").exists(), "the junk leaf was written as the product's");

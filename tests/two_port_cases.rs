@@ -6,11 +6,7 @@ use serde::Deserialize;
 use sura::noise::{self, Fit, NoiseParams, NoiseSources};
 
 // CASE FILES
-const GOOD: [&str; 3] = [
-    "uncorrelated.toml",
-    "partly_correlated.toml",
-    "strongly_correlated.toml",
-];
+const GOOD: [&str; 3] = ["uncorrelated.toml", "partly_correlated.toml", "strongly_correlated.toml"];
 
 // Files that must not read, and a phrase their error must contain
 const GARBLED: [(&str, &str); 3] = [
@@ -45,21 +41,14 @@ fn folder() -> PathBuf {
 
 fn read(name: &str) -> Result<Case> {
     let path = folder().join(name);
-    let text = std::fs::read_to_string(&path)
-        .with_context(|| format!("cannot read two-port case {}", path.display()))?;
+    let text =
+        std::fs::read_to_string(&path).with_context(|| format!("cannot read two-port case {}", path.display()))?;
     toml::from_str(&text).with_context(|| format!("two-port case {} is garbled", path.display()))
 }
 
 fn sources(case: &Case) -> Result<NoiseSources> {
-    let correlation = Complex64::from_polar(
-        case.correlation_magnitude,
-        case.correlation_phase_deg.to_radians(),
-    );
-    NoiseSources::new(
-        case.en_nv_per_rthz * 1e-9,
-        case.in_pa_per_rthz * 1e-12,
-        correlation,
-    )
+    let correlation = Complex64::from_polar(case.correlation_magnitude, case.correlation_phase_deg.to_radians());
+    NoiseSources::new(case.en_nv_per_rthz * 1e-9, case.in_pa_per_rthz * 1e-12, correlation)
 }
 
 fn fit(case: &Case) -> Result<(NoiseSources, Fit)> {
@@ -77,12 +66,7 @@ fn zopt_of(p: &NoiseParams) -> Complex64 {
 }
 
 fn ohm(z: Complex64) -> String {
-    format!(
-        "{:.4} {} j{:.4}",
-        z.re,
-        if z.im < 0.0 { "-" } else { "+" },
-        z.im.abs()
-    )
+    format!("{:.4} {} j{:.4}", z.re, if z.im < 0.0 { "-" } else { "+" }, z.im.abs())
 }
 
 /// Relative errors of the fit on Fmin - 1, Rn and Zopt.
@@ -159,54 +143,25 @@ fn tolerance_catches_a_factor_of_two_and_a_flipped_bopt() {
         let case = read(name).unwrap_or_else(|e| panic!("{e:#}"));
         let two_port = sources(&case).unwrap();
         let exact = two_port.params();
-        assert!(
-            misses(name, &two_port, &exact).is_empty(),
-            "{name}: closed form misses itself"
-        );
+        assert!(misses(name, &two_port, &exact).is_empty(), "{name}: closed form misses itself");
 
-        let doubled_fmin = NoiseParams {
-            fmin: 1.0 + 2.0 * (exact.fmin - 1.0),
-            ..exact
-        };
-        let doubled_rn = NoiseParams {
-            rn_ohm: 2.0 * exact.rn_ohm,
-            ..exact
-        };
-        let doubled_zopt = NoiseParams {
-            gopt_s: exact.gopt_s / 2.0,
-            bopt_s: exact.bopt_s / 2.0,
-            ..exact
-        };
-        for (wrong, phrase) in [
-            (doubled_fmin, "Fmin - 1 off"),
-            (doubled_rn, "Rn off"),
-            (doubled_zopt, "Zopt off"),
-        ] {
+        let doubled_fmin = NoiseParams { fmin: 1.0 + 2.0 * (exact.fmin - 1.0), ..exact };
+        let doubled_rn = NoiseParams { rn_ohm: 2.0 * exact.rn_ohm, ..exact };
+        let doubled_zopt = NoiseParams { gopt_s: exact.gopt_s / 2.0, bopt_s: exact.bopt_s / 2.0, ..exact };
+        for (wrong, phrase) in [(doubled_fmin, "Fmin - 1 off"), (doubled_rn, "Rn off"), (doubled_zopt, "Zopt off")] {
             let found = misses(name, &two_port, &wrong);
-            assert!(
-                found.len() == 1 && found[0].contains(phrase),
-                "{name}: {found:?}, want {phrase}"
-            );
+            assert!(found.len() == 1 && found[0].contains(phrase), "{name}: {found:?}, want {phrase}");
         }
 
         // A flipped Bopt moves Zopt by 2 |Bopt| / |Yopt|, which is 0 in the uncorrelated case.
         if case.correlation_magnitude == 0.0 {
             continue;
         }
-        let flipped = NoiseParams {
-            bopt_s: -exact.bopt_s,
-            ..exact
-        };
+        let flipped = NoiseParams { bopt_s: -exact.bopt_s, ..exact };
         let shift = (zopt_of(&flipped) - two_port.zopt_ohm()).norm() / two_port.zopt_ohm().norm();
-        assert!(
-            shift > 1e4 * TOLERANCE,
-            "{name}: flipped Bopt moves Zopt by only {shift:.3e}"
-        );
+        assert!(shift > 1e4 * TOLERANCE, "{name}: flipped Bopt moves Zopt by only {shift:.3e}");
         let found = misses(name, &two_port, &flipped);
-        assert!(
-            found.len() == 1 && found[0].contains("Zopt off"),
-            "{name}: {found:?}"
-        );
+        assert!(found.len() == 1 && found[0].contains("Zopt off"), "{name}: {found:?}");
     }
 }
 
@@ -219,10 +174,7 @@ fn garbled_case_files_fail() {
             Err(e) => {
                 let message = format!("{e:#}");
                 println!("{message}");
-                assert!(
-                    message.contains(name) && message.contains(phrase),
-                    "{name}: {message}"
-                );
+                assert!(message.contains(name) && message.contains(phrase), "{name}: {message}");
             }
         }
     }
@@ -250,25 +202,15 @@ fn missing_case_file_fails() {
 
 #[test]
 fn every_case_file_is_listed() {
-    let listed: Vec<&str> = GOOD
-        .iter()
-        .copied()
-        .chain(GARBLED.iter().map(|g| g.0))
-        .chain(REFUSED.iter().map(|r| r.0))
-        .collect();
+    let listed: Vec<&str> =
+        GOOD.iter().copied().chain(GARBLED.iter().map(|g| g.0)).chain(REFUSED.iter().map(|r| r.0)).collect();
     let mut present = Vec::new();
     for entry in std::fs::read_dir(folder()).unwrap() {
         let name = entry.unwrap().file_name().into_string().unwrap();
-        assert!(
-            listed.contains(&name.as_str()),
-            "{name} is in the folder but not listed"
-        );
+        assert!(listed.contains(&name.as_str()), "{name} is in the folder but not listed");
         present.push(name);
     }
     for name in listed {
-        assert!(
-            present.iter().any(|p| p == name),
-            "{name} is listed but missing"
-        );
+        assert!(present.iter().any(|p| p == name), "{name} is listed but missing");
     }
 }

@@ -44,9 +44,9 @@ const RAIL_B_W: i64 = 1000; // base rail (Metal2) height
 const RAIL_C_W: i64 = 1200; // collector rail (Metal2) height
 const COL_MARGIN: i64 = 400; // gap edge to a column
 const COL_W: i64 = 1200; // spine width
-// The collector bar may carry the whole collector current from one end: at the
-// plan's 8 mA and Metal4's 2 mA/um (process spec 2.15) it needs 4 um. The base
-// bar is wide for its resistance, whose thermal noise adds to rbb'.
+                         // The collector bar may carry the whole collector current from one end: at the
+                         // plan's 8 mA and Metal4's 2 mA/um (process spec 2.15) it needs 4 um. The base
+                         // bar is wide for its resistance, whose thermal noise adds to rbb'.
 const BAR_B_H: i64 = 3000; // base bar, Metal3
 const BAR_C_H: i64 = 4000; // collector bar, Metal4
 const BAR_GAP: i64 = 100;
@@ -173,18 +173,8 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
     let mut add = |l: Layer, r: Rect| shapes.push((l, r));
 
     // Rails, in unit coordinates.
-    let rail_b = Rect::new(
-        leaf.b.x0,
-        leaf.e.y0 - MN_WIDE_SPACE - RAIL_B_W,
-        leaf.b.x1,
-        leaf.e.y0 - MN_WIDE_SPACE,
-    );
-    let rail_c = Rect::new(
-        leaf.c.x0,
-        leaf.e.y1 + MN_WIDE_SPACE,
-        leaf.c.x1,
-        leaf.e.y1 + MN_WIDE_SPACE + RAIL_C_W,
-    );
+    let rail_b = Rect::new(leaf.b.x0, leaf.e.y0 - MN_WIDE_SPACE - RAIL_B_W, leaf.b.x1, leaf.e.y0 - MN_WIDE_SPACE);
+    let rail_c = Rect::new(leaf.c.x0, leaf.e.y1 + MN_WIDE_SPACE, leaf.c.x1, leaf.e.y1 + MN_WIDE_SPACE + RAIL_C_W);
     let via_b = cut_array(&leaf.b.intersect(&rail_b).unwrap_or(leaf.b), V_SIZE, V_SPACE, 100, 20);
     let via_c = cut_array(&leaf.c.intersect(&rail_c).unwrap_or(leaf.c), V_SIZE, V_SPACE, 100, 20);
     if via_b.is_empty() || via_c.is_empty() || leaf.b.intersect(&rail_b).is_none() {
@@ -223,18 +213,9 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
 
     // Spines and bars.
     let top = (rows - 1) as i64 * py;
-    let bar_b = Rect::new(
-        col_b(0).0,
-        rail_b.y0 - BAR_GAP - BAR_B_H,
-        col_b(per_row as i64).1,
-        rail_b.y0 - BAR_GAP,
-    );
-    let bar_c = Rect::new(
-        col_c(0).0,
-        top + rail_c.y1 + BAR_GAP,
-        col_c(per_row as i64).1,
-        top + rail_c.y1 + BAR_GAP + BAR_C_H,
-    );
+    let bar_b = Rect::new(col_b(0).0, rail_b.y0 - BAR_GAP - BAR_B_H, col_b(per_row as i64).1, rail_b.y0 - BAR_GAP);
+    let bar_c =
+        Rect::new(col_c(0).0, top + rail_c.y1 + BAR_GAP, col_c(per_row as i64).1, top + rail_c.y1 + BAR_GAP + BAR_C_H);
     let mut straps = Straps::default();
     for j in 0..=per_row as i64 {
         // Highest row whose units reach this gap.
@@ -307,11 +288,7 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
     }
 
     // Units and dummies placed; the guard ring encloses every tie ring.
-    let inner = placements
-        .iter()
-        .map(|p| leaf.tie.shift(p.x, p.y))
-        .reduce(|a, r| a.union(&r))
-        .unwrap();
+    let inner = placements.iter().map(|p| leaf.tie.shift(p.x, p.y)).reduce(|a, r| a.union(&r)).unwrap();
     let outer = inner.grow(ring_w);
 
     // Dummies: collector, base and emitter shorted by a Metal1 strip on the
@@ -397,10 +374,8 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
     let (dx, dy) = (-bbox.x0, -bbox.y0);
     let shapes = shapes.into_iter().map(|(l, r)| (l, r.shift(dx, dy))).collect();
     let placements = placements.into_iter().map(|p| Placement { x: p.x + dx, y: p.y + dy, ..p }).collect();
-    let pins = pins
-        .into_iter()
-        .map(|p| Pin { rects: p.rects.iter().map(|r| r.shift(dx, dy)).collect(), ..p })
-        .collect();
+    let pins =
+        pins.into_iter().map(|p| Pin { rects: p.rects.iter().map(|r| r.shift(dx, dy)).collect(), ..p }).collect();
     Ok(Array { placements, shapes, pins, bbox: bbox.shift(dx, dy), row_units, straps })
 }
 

@@ -23,14 +23,8 @@ pub const TV1: Layer = Layer(125, 0);
 pub const TM1: Layer = Layer(126, 0);
 
 /// Routing metals, bottom up, with their LEF names.
-pub const METALS: &[(Layer, &str)] = &[
-    (M1, "Metal1"),
-    (M2, "Metal2"),
-    (M3, "Metal3"),
-    (M4, "Metal4"),
-    (M5, "Metal5"),
-    (TM1, "TopMetal1"),
-];
+pub const METALS: &[(Layer, &str)] =
+    &[(M1, "Metal1"), (M2, "Metal2"), (M3, "Metal3"), (M4, "Metal4"), (M5, "Metal5"), (TM1, "TopMetal1")];
 
 /// The pin (datatype 2) and label (datatype 25) layers of a metal.
 pub fn pin_of(metal: Layer) -> Layer {
@@ -71,12 +65,7 @@ impl Rect {
         Rect::new(self.x0.min(o.x0), self.y0.min(o.y0), self.x1.max(o.x1), self.y1.max(o.y1))
     }
     pub fn intersect(&self, o: &Rect) -> Option<Rect> {
-        let r = Rect {
-            x0: self.x0.max(o.x0),
-            y0: self.y0.max(o.y0),
-            x1: self.x1.min(o.x1),
-            y1: self.y1.min(o.y1),
-        };
+        let r = Rect { x0: self.x0.max(o.x0), y0: self.y0.max(o.y0), x1: self.x1.min(o.x1), y1: self.y1.min(o.y1) };
         (r.x0 < r.x1 && r.y0 < r.y1).then_some(r)
     }
     /// Shares area or an edge with `o`.
@@ -104,12 +93,7 @@ pub fn cut_array(region: &Rect, size: i64, space: i64, mx: i64, my: i64) -> Vec<
 
 /// As `cut_array`, with its own space along x and along y.
 pub fn cut_array_xy(region: &Rect, size: i64, space: (i64, i64), mx: i64, my: i64) -> Vec<Rect> {
-    let inner = Rect {
-        x0: region.x0 + mx,
-        y0: region.y0 + my,
-        x1: region.x1 - mx,
-        y1: region.y1 - my,
-    };
+    let inner = Rect { x0: region.x0 + mx, y0: region.y0 + my, x1: region.x1 - mx, y1: region.y1 - my };
     if inner.w() < size || inner.h() < size {
         return vec![];
     }

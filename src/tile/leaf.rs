@@ -50,7 +50,12 @@ impl Leaf {
     /// The leaf from GDS bytes, as the leaf script wrote them.
     pub fn from_bytes(bytes: Vec<u8>) -> Result<Leaf> {
         let lib = GdsLibrary::from_bytes(bytes).map_err(|e| anyhow!("the leaf is no readable GDS: {e:?}"))?;
-        let cell = lib.structs.iter().find(|s| s.name == LEAF_CELL).cloned().ok_or_else(|| anyhow!("the leaf has no cell {LEAF_CELL}"))?;
+        let cell = lib
+            .structs
+            .iter()
+            .find(|s| s.name == LEAF_CELL)
+            .cloned()
+            .ok_or_else(|| anyhow!("the leaf has no cell {LEAF_CELL}"))?;
         Leaf::from_cell(cell)
     }
 
@@ -87,13 +92,10 @@ impl Leaf {
                 _ => {}
             }
         }
-        let pin_m1: Vec<Rect> =
-            shapes.iter().filter(|(l, _, _)| *l == pin_of(M1)).map(|(_, r, _)| *r).collect();
+        let pin_m1: Vec<Rect> = shapes.iter().filter(|(l, _, _)| *l == pin_of(M1)).map(|(_, r, _)| *r).collect();
         let labelled = |name: &str| -> Result<Rect> {
-            let (_, x, y) = texts
-                .iter()
-                .find(|(s, _, _)| s == name)
-                .ok_or_else(|| anyhow!("no {name} label on the TEXT layer"))?;
+            let (_, x, y) =
+                texts.iter().find(|(s, _, _)| s == name).ok_or_else(|| anyhow!("no {name} label on the TEXT layer"))?;
             pin_m1
                 .iter()
                 .copied()
@@ -102,8 +104,7 @@ impl Leaf {
         };
         let c = labelled("C")?;
         let b = labelled("B")?;
-        let e_shapes: Vec<Rect> =
-            shapes.iter().filter(|(l, _, _)| *l == M2).map(|(_, r, _)| *r).collect();
+        let e_shapes: Vec<Rect> = shapes.iter().filter(|(l, _, _)| *l == M2).map(|(_, r, _)| *r).collect();
         if e_shapes.len() != 1 {
             bail!("expected one Metal2 emitter plate, found {}", e_shapes.len());
         }
@@ -114,16 +115,10 @@ impl Leaf {
             .map(|(_, r, _)| *r)
             .ok_or_else(|| anyhow!("no TRANS marker"))?;
         let (tie, tie_width) = tie.ok_or_else(|| anyhow!("no substrate-tie ring on Activ"))?;
-        let metal_shapes: Vec<(Layer, Rect)> = shapes
-            .iter()
-            .filter(|(l, _, _)| METALS.iter().any(|(m, _)| m == l))
-            .map(|(l, r, _)| (*l, *r))
-            .collect();
-        let metal = metal_shapes
-            .iter()
-            .map(|(_, r)| *r)
-            .reduce(|a, r| a.union(&r))
-            .ok_or_else(|| anyhow!("no metal"))?;
+        let metal_shapes: Vec<(Layer, Rect)> =
+            shapes.iter().filter(|(l, _, _)| METALS.iter().any(|(m, _)| m == l)).map(|(l, r, _)| (*l, *r)).collect();
+        let metal =
+            metal_shapes.iter().map(|(_, r)| *r).reduce(|a, r| a.union(&r)).ok_or_else(|| anyhow!("no metal"))?;
         let bbox = shapes.iter().map(|(_, r, _)| *r).reduce(|a, r| a.union(&r)).unwrap();
         if !(c.y0 > e.y1 && b.y1 < e.y0) {
             bail!("expected the collector bar above and the base bar below the emitter plate");

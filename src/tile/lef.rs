@@ -73,11 +73,7 @@ pub fn write(leaf: &Leaf, array: &Array) -> Result<String> {
             macro_.obs.push(geometries(*m, &rects));
         }
     }
-    let lib = LefLibrary {
-        macros: vec![macro_],
-        version: Some(LefDecimal::new(58, 1)),
-        ..Default::default()
-    };
+    let lib = LefLibrary { macros: vec![macro_], version: Some(LefDecimal::new(58, 1)), ..Default::default() };
     let text = lib.to_string().map_err(|e| anyhow!("LEF of {TOP_CELL}: {e:?}"))?;
     // lef21 0.2.0 writes "MACRO name ;", which is no LEF (the statement takes no
     // semicolon) and which lef21's own reader refuses.

@@ -29,10 +29,7 @@ pub struct TileOptions {
 
 impl Default for TileOptions {
     fn default() -> Self {
-        TileOptions {
-            out_dir: PathBuf::from("build"),
-            leaf_script: PathBuf::from("kit/ihp-sg13g2/npn_unit.py"),
-        }
+        TileOptions { out_dir: PathBuf::from("build"), leaf_script: PathBuf::from("kit/ihp-sg13g2/npn_unit.py") }
     }
 }
 
@@ -75,7 +72,9 @@ pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
     let t1 = Instant::now();
     let array = array::build(design, &leaf)?;
     let mut gds_bytes = vec![];
-    gds_library(&leaf, &array).write(&mut gds_bytes).map_err(|e| anyhow!("cannot write the GDS of {TOP_CELL}: {e:?}"))?;
+    gds_library(&leaf, &array)
+        .write(&mut gds_bytes)
+        .map_err(|e| anyhow!("cannot write the GDS of {TOP_CELL}: {e:?}"))?;
     let lef_text = lef::write(&leaf, &array)?;
     files::make_folder(&gds_dir)?;
     files::make_folder(&lef_dir)?;
@@ -115,7 +114,10 @@ fn ring_failed(e: anyhow::Error, gds: &Path, lef: &Path) -> anyhow::Error {
         Err(err) if err.kind() == std::io::ErrorKind::NotFound => String::new(),
         Err(err) => format!(", and the LEF of an earlier run, {}, could not be removed: {err}", lef.display()),
     };
-    anyhow!("{e:#}\n{} failed the guard ring check: it is kept for inspection, no LEF was written{stale}", gds.display())
+    anyhow!(
+        "{e:#}\n{} failed the guard ring check: it is kept for inspection, no LEF was written{stale}",
+        gds.display()
+    )
 }
 
 /// Prefix of the folders in OUT where klayout draws the leaf.
@@ -130,7 +132,8 @@ fn remove_stale_leaf_folders(out_dir: &Path) -> Result<()> {
         let stale = e.file_name().to_string_lossy().starts_with(LEAF_FOLDER) && e.file_type().is_ok_and(|t| t.is_dir());
         if stale {
             let p = e.path();
-            std::fs::remove_dir_all(&p).with_context(|| format!("cannot remove {}, left by an earlier sura tile", p.display()))?;
+            std::fs::remove_dir_all(&p)
+                .with_context(|| format!("cannot remove {}, left by an earlier sura tile", p.display()))?;
         }
     }
     Ok(())

@@ -140,7 +140,13 @@ fn add_shape(el: &GdsElement, t: &Offset, cell: &str, shapes: &mut Vec<(Layer, P
     Ok(())
 }
 
-fn add_cell(lib: &GdsLibrary, cell: &GdsStruct, t: &Offset, depth: usize, shapes: &mut Vec<(Layer, Polygon)>) -> Result<()> {
+fn add_cell(
+    lib: &GdsLibrary,
+    cell: &GdsStruct,
+    t: &Offset,
+    depth: usize,
+    shapes: &mut Vec<(Layer, Polygon)>,
+) -> Result<()> {
     if depth > MAX_DEPTH {
         bail!("instances nest deeper than {MAX_DEPTH} levels under cell {}", cell.name);
     }
@@ -274,8 +280,7 @@ pub fn findings(flat: &Flat, width: i64) -> Vec<Finding> {
     if flat.hbts.is_empty() {
         return vec![Finding::NoHbt];
     }
-    let Some(outer) =
-        flat.shapes.iter().filter(|(l, _)| *l == ACTIV).map(|(_, s)| bbox(s)).reduce(|a, r| a.union(&r))
+    let Some(outer) = flat.shapes.iter().filter(|(l, _)| *l == ACTIV).map(|(_, s)| bbox(s)).reduce(|a, r| a.union(&r))
     else {
         return vec![Finding::NoActiv];
     };
@@ -333,7 +338,9 @@ pub fn message(f: &Finding, cell: &str, file: &Path) -> String {
             um(*from),
             um(*to)
         ),
-        Finding::NoContact { side } => format!("{cell}: guard ring has no contact on its {} side ({file})", side.name()),
+        Finding::NoContact { side } => {
+            format!("{cell}: guard ring has no contact on its {} side ({file})", side.name())
+        }
     }
 }
 
@@ -341,7 +348,8 @@ pub fn message(f: &Finding, cell: &str, file: &Path) -> String {
 /// of `width` nm around every HBT.
 pub fn check_gds(path: &Path, cell: &str, width: i64) -> Result<()> {
     let bytes = std::fs::read(path).with_context(|| format!("{cell}: cannot read {}", path.display()))?;
-    let lib = GdsLibrary::from_bytes(bytes).map_err(|e| anyhow!("{cell}: {} is no readable GDS: {e:?}", path.display()))?;
+    let lib =
+        GdsLibrary::from_bytes(bytes).map_err(|e| anyhow!("{cell}: {} is no readable GDS: {e:?}", path.display()))?;
     let flat = flatten(&lib, cell).with_context(|| format!("{cell}: cannot read the ring of {}", path.display()))?;
     let found = findings(&flat, width);
     if found.is_empty() {
@@ -538,7 +546,12 @@ mod tests {
     }
 
     fn sref(x: i32, y: i32, strans: Option<GdsStrans>) -> GdsElement {
-        GdsElement::GdsStructRef(GdsStructRef { name: "npn_unit".into(), xy: GdsPoint::new(x, y), strans, ..Default::default() })
+        GdsElement::GdsStructRef(GdsStructRef {
+            name: "npn_unit".into(),
+            xy: GdsPoint::new(x, y),
+            strans,
+            ..Default::default()
+        })
     }
 
     #[test]
@@ -559,7 +572,13 @@ mod tests {
         let mut lib = library(vec![sref(0, 0, None)]);
         lib.structs.remove(0);
         assert!(err(lib).contains("no cell npn_unit"));
-        let path = GdsElement::GdsPath(GdsPath { layer: 8, datatype: 0, xy: vec![GdsPoint::new(0, 0), GdsPoint::new(9, 0)], width: Some(4), ..Default::default() });
+        let path = GdsElement::GdsPath(GdsPath {
+            layer: 8,
+            datatype: 0,
+            xy: vec![GdsPoint::new(0, 0), GdsPoint::new(9, 0)],
+            width: Some(4),
+            ..Default::default()
+        });
         assert!(err(library(vec![path])).contains("path on layer 8/0"));
         for strans in [
             GdsStrans { mag: Some(2.0), ..Default::default() },
@@ -602,7 +621,11 @@ mod tests {
         let missing = dir.path().join("npn_array.gds");
         let e = format!("{:#}", check_gds(&missing, "npn_array", W).unwrap_err());
         assert!(e.contains("npn_array: cannot read"), "{e}");
-        for (name, bytes) in [("empty.gds", vec![]), ("text.gds", b"not a GDS file\n".to_vec()), ("noise.gds", (0..4096u32).map(|i| (i * 7919 % 251) as u8).collect())] {
+        for (name, bytes) in [
+            ("empty.gds", vec![]),
+            ("text.gds", b"not a GDS file\n".to_vec()),
+            ("noise.gds", (0..4096u32).map(|i| (i * 7919 % 251) as u8).collect()),
+        ] {
             let p = dir.path().join(name);
             std::fs::write(&p, bytes).unwrap();
             let e = format!("{:#}", check_gds(&p, "npn_array", W).unwrap_err());
