@@ -8,7 +8,7 @@ use std::os::unix::fs::OpenOptionsExt;
 use std::os::unix::process::CommandExt;
 use std::path::{Path, PathBuf};
 use std::process::Command;
-use std::sync::atomic::{AtomicU64, Ordering};
+use std::sync::atomic::{AtomicBool, AtomicU64, Ordering};
 
 fn folder_of(path: &Path) -> PathBuf {
     match path.parent() {
@@ -268,6 +268,29 @@ pub fn dies_with_parent(cmd: &mut Command) {
             Ok(())
         });
     }
+}
+
+/// Prints to stdout. A reader that has gone away (`sura size | head -1`) ends
+/// the printing, not the run; any other write error fails it.
+pub fn say(text: &str) -> Result<()> {
+    static GONE: AtomicBool = AtomicBool::new(false);
+    if GONE.load(Ordering::Relaxed) {
+        return Ok(());
+    }
+    let mut out = std::io::stdout().lock();
+    match out.write_all(text.as_bytes()).and_then(|_| out.flush()) {
+        Ok(()) => Ok(()),
+        Err(e) if e.kind() == ErrorKind::BrokenPipe => {
+            GONE.store(true, Ordering::Relaxed);
+            Ok(())
+        }
+        Err(e) => Err(anyhow!("cannot write to stdout: {e}")),
+    }
+}
+
+/// The ngspice runs at once: as given, or the machine's cores.
+pub fn workers_or_cores(workers: Option<usize>) -> usize {
+    workers.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()))
 }
 
 #[cfg(test)]

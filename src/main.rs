@@ -1,12 +1,11 @@
 use clap::{Parser, Subcommand};
-use std::io::{ErrorKind, Write};
-use std::path::{Path, PathBuf};
+use std::io::Write;
+use std::path::PathBuf;
 use std::process::ExitCode;
-use std::sync::atomic::{AtomicBool, Ordering};
 use sura::design::Design;
-use sura::files;
-use sura::net;
-use sura::size;
+use sura::files::{self, say};
+use sura::net::{self, DeckOptions, NetOptions};
+use sura::size::{self, SizeOptions};
 use sura::sweep::{self, SweepOptions};
 use sura::tile::{self, TileOptions};
 
@@ -50,7 +49,7 @@ enum Cmd {
         /// The specification, for the corners.
         #[arg(long, default_value = "signoff/lna.limits.toml")]
         limits: PathBuf,
-        /// Run folders, one a ngspice run.
+        /// Run folders, one per ngspice run.
         #[arg(long, default_value = "build/sweep")]
         run_dir: PathBuf,
         /// ngspice runs at once (default: the machine's cores).
@@ -68,7 +67,7 @@ enum Cmd {
         /// The design record; only its [size] is written.
         #[arg(long, default_value = "lna.toml")]
         out: PathBuf,
-        /// Sweeps of one unit, one a Nx (1, 2, 5 and 10 at least).
+        /// Sweeps of one unit, one per Nx (1, 2, 5 and 10 at least).
         #[arg(long = "sweep", default_values = ["sweep_nx1.toml", "sweep_nx2.toml", "sweep_nx5.toml", "sweep.toml"])]
         sweeps: Vec<PathBuf>,
         /// The specification, for the idd limit and the corners.
@@ -99,6 +98,24 @@ enum Cmd {
         /// Run folders of the unit's operating point.
         #[arg(long, default_value = "build/net/runs")]
         run_dir: PathBuf,
+    },
+    /// One bench at one corner as a deck that ngspice runs on its own, or its figures.
+    Deck {
+        /// dc, dac, sp or stab.
+        bench: String,
+        #[arg(long, default_value = "lna.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "typ")]
+        corner: String,
+        /// Trim code in place of the nominal one (not for dac).
+        #[arg(long)]
+        code: Option<u32>,
+        /// The specification, for the corners.
+        #[arg(long, default_value = "signoff/lna.limits.toml")]
+        limits: PathBuf,
+        /// Run the deck in this folder and print its `name = value` figures.
+        #[arg(long)]
+        run_dir: Option<PathBuf>,
     },
     /// The npn13G2 leaf from the kit's PCell, the tiled array, its GDS and LEF.
     Tile {
@@ -135,110 +152,15 @@ fn not_built(name: &str) -> ExitCode {
     ExitCode::from(2)
 }
 
-/// Prints to stdout. A reader that has gone away (`sura size | head -1`) ends
-/// the printing, not the run; any other write error fails it.
-fn say(text: &str) -> anyhow::Result<()> {
-    static GONE: AtomicBool = AtomicBool::new(false);
-    if GONE.load(Ordering::Relaxed) {
-        return Ok(());
-    }
-    let mut out = std::io::stdout().lock();
-    match out.write_all(text.as_bytes()).and_then(|_| out.flush()) {
-        Ok(()) => Ok(()),
-        Err(e) if e.kind() == ErrorKind::BrokenPipe => {
-            GONE.store(true, Ordering::Relaxed);
-            Ok(())
-        }
-        Err(e) => Err(anyhow::anyhow!("cannot write to stdout: {e}")),
-    }
-}
-
-fn workers_or_cores(workers: Option<usize>) -> usize {
-    workers.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()))
-}
-
-fn tile(design: PathBuf, out: PathBuf, leaf_script: PathBuf) -> anyhow::Result<()> {
+fn tile(design: PathBuf, out_dir: PathBuf, leaf_script: PathBuf) -> anyhow::Result<()> {
     let d = Design::load(&design)?;
-    let r = tile::run(&d, &TileOptions { out_dir: out, leaf_script })?;
-    let s = &r.array.straps;
-    let um = |v: i64| v as f64 / 1e3;
-    say(&format!(
-        "npn_array: {} units, {} dummies, {:.2} x {:.2} um\n\
-         emitter stack a unit: Via2 {}, Via3 {}, Via4 {}, TopVia1 {} cuts\n\
-         base straps: Metal2 rails {:.2} x {:.2} um, {} Metal3 spines {:.2} x {:.2} um, Metal3 bar {:.2} x {:.2} um\n\
-         guard ring closed on Activ, pSD and Metal1 around every HBT, contacts on every side (read back)\n\
-         wrote {} and {}\n\
-         time: leaf {:.2} s, tiling {:.3} s, ring check {:.3} s\n",
-        r.units,
-        r.dummies,
-        r.width_um,
-        r.height_um,
-        s.emitter_cuts_per_unit[0],
-        s.emitter_cuts_per_unit[1],
-        s.emitter_cuts_per_unit[2],
-        s.emitter_cuts_per_unit[3],
-        um(s.base_rail.0),
-        um(s.base_rail.1),
-        s.spines,
-        um(s.base_spine.0),
-        um(s.base_spine.1),
-        um(s.base_bar.0),
-        um(s.base_bar.1),
-        r.gds.display(),
-        r.lef.display(),
-        r.leaf_s,
-        r.tiling_s,
-        r.check_s
-    ))
+    say(&tile::report(&tile::run(&d, &TileOptions { out_dir, leaf_script })?))
 }
 
-fn sweep(o: &SweepOptions, out: &Path) -> anyhow::Result<()> {
-    let t = std::time::Instant::now();
-    sweep::check_out(out)?;
-    let r = sweep::run(o)?;
-    sweep::write(out, &r.file)?;
-    say(&sweep::table(&r.file))?;
-    say(&format!("wrote {}\ntime: {:.1} s with {} workers\n", out.display(), t.elapsed().as_secs_f64(), o.workers))
-}
-
-struct SizeArgs {
-    rsopt: f64,
-    out: PathBuf,
-    sweeps: Vec<PathBuf>,
-    limits: PathBuf,
-    run_dir: PathBuf,
-    workers: Option<usize>,
-    no_study: bool,
-    jc: Option<f64>,
-}
-
-fn size(a: SizeArgs) -> anyhow::Result<()> {
-    // Before the record is read or the report printed, not at the study.
-    if a.workers == Some(0) {
-        anyhow::bail!("workers = 0: at least one ngspice run at a time");
-    }
-    Design::load(&a.out)?;
-    files::check_writable(&a.out)?;
-    let sw = size::load_sweeps(&a.sweeps)?;
-    let idd = size::idd_limit_ma(&a.limits)?;
-    let s = size::size_at(&sw, a.rsopt, idd, a.jc)?;
-    say(&size::report(&s))?;
-    if !a.no_study {
-        let chosen = sw.iter().find(|f| f.nx == s.nx).expect("size picks the Nx of one of its sweeps");
-        let base = size::study_options(chosen, &s, &a.limits, &a.run_dir, workers_or_cores(a.workers));
-        let st = size::run_study(&base, s.nx, s.jc_ma_um2, &[1, 2, 4, 8, 16], &[1, 2, 5, 10])?;
-        let sp = size::spreads(&st)?;
-        say(&size::study_report(&st, &sp))?;
-        size::check_spreads(&sp)?;
-    }
-    size::write_size(&a.out, &s)?;
-    say(&format!("wrote [size] of {}\n", a.out.display()))
-}
-
-fn net(design: PathBuf, limits: PathBuf, root: PathBuf, run_dir: PathBuf) -> anyhow::Result<()> {
-    let w = net::run(&net::NetOptions { design: design.clone(), root, limits, run_dir })?;
+fn net(o: NetOptions) -> anyhow::Result<()> {
+    let w = net::run(&o)?;
     if w.derived {
-        say(&format!("derived [net] and wrote it into {}\n", design.display()))?;
+        say(&format!("derived [net] and wrote it into {}\n", o.design.display()))?;
     }
     for f in &w.files {
         say(&format!("wrote {}\n", f.display()))?;
@@ -280,15 +202,19 @@ fn main() -> ExitCode {
                 jc_max_ma_um2: jc_max,
                 limits,
                 run_dir,
-                workers: workers_or_cores(workers),
+                workers: files::workers_or_cores(workers),
                 progress: true,
             };
-            ("sweep", sweep(&o, &out))
+            ("sweep", sweep::command(&o, &out))
         }
         Cmd::Size { rsopt, out, sweeps, limits, run_dir, workers, no_study, jc } => {
-            ("size", size(SizeArgs { rsopt, out, sweeps, limits, run_dir, workers, no_study, jc }))
+            ("size", size::command(&SizeOptions { rsopt, out, sweeps, limits, run_dir, workers, no_study, jc }))
         }
-        Cmd::Net { design, limits, root, run_dir } => ("net", net(design, limits, root, run_dir)),
+        Cmd::Net { design, limits, root, run_dir } => ("net", net(NetOptions { design, root, limits, run_dir })),
+        Cmd::Deck { bench, design, corner, code, limits, run_dir } => {
+            let o = DeckOptions { design, bench, corner, code, limits, run_dir };
+            ("deck", net::deck_command(&o).and_then(|text| say(&text)))
+        }
         Cmd::Trim { .. } => return not_built("trim"),
         Cmd::Check { .. } => return not_built("check"),
     };

@@ -13,6 +13,8 @@
 //! The source is rsopt with its reactance tuned to Xopt by LB: Zs = rsopt + j Xopt.
 
 use crate::bondwire;
+use crate::design::Design;
+use crate::files::{self, say};
 use crate::noise;
 use crate::sweep::{Point, SweepFile, SweepOptions};
 use anyhow::{anyhow, bail, Context, Result};
@@ -661,6 +663,42 @@ pub fn study_report(s: &Study, sp: &Spreads) -> String {
         TOL_STUDY_ROPT_NX * 100.0
     );
     r
+}
+
+/// What `sura size` is given.
+pub struct SizeOptions {
+    pub rsopt: f64,
+    pub out: PathBuf,
+    pub sweeps: Vec<PathBuf>,
+    pub limits: PathBuf,
+    pub run_dir: PathBuf,
+    pub workers: Option<usize>,
+    pub no_study: bool,
+    pub jc: Option<f64>,
+}
+
+/// `sura size`: the report, the parallel-units study unless left out, then [size].
+pub fn command(o: &SizeOptions) -> Result<()> {
+    // Before the record is read or the report printed, not at the study.
+    if o.workers == Some(0) {
+        bail!("workers = 0: at least one ngspice run at a time");
+    }
+    Design::load(&o.out)?;
+    files::check_writable(&o.out)?;
+    let sweeps = load_sweeps(&o.sweeps)?;
+    let idd = idd_limit_ma(&o.limits)?;
+    let s = size_at(&sweeps, o.rsopt, idd, o.jc)?;
+    say(&report(&s))?;
+    if !o.no_study {
+        let chosen = sweeps.iter().find(|f| f.nx == s.nx).expect("size picks the Nx of one of its sweeps");
+        let base = study_options(chosen, &s, &o.limits, &o.run_dir, files::workers_or_cores(o.workers));
+        let study = run_study(&base, s.nx, s.jc_ma_um2, &[1, 2, 4, 8, 16], &[1, 2, 5, 10])?;
+        let spread = spreads(&study)?;
+        say(&study_report(&study, &spread))?;
+        check_spreads(&spread)?;
+    }
+    write_size(&o.out, &s)?;
+    say(&format!("wrote [size] of {}\n", o.out.display()))
 }
 
 #[cfg(test)]

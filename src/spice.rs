@@ -210,6 +210,11 @@ impl Values {
         Ok((re, im))
     }
 
+    /// The `name = value` lines read, one per name, in name order.
+    pub fn lines(&self) -> impl Iterator<Item = &str> {
+        self.entries.values().map(|(_, line)| line.as_str())
+    }
+
     /// Every name read, garbled ones too.
     pub fn names(&self) -> impl Iterator<Item = &str> {
         self.entries.keys().map(String::as_str)

@@ -17,7 +17,7 @@
 //! collector at VCB. Chokes and blocks are ideal 1 H and 1 F: this is a bench,
 //! not a block.
 
-use crate::files;
+use crate::files::{self, say};
 use crate::kit::Kit;
 use crate::noise::{self, NoiseParams};
 use crate::spice::{self, Corner, Values};
@@ -605,4 +605,13 @@ pub fn write(path: &Path, f: &SweepFile) -> Result<()> {
         toml::to_string(f)?
     );
     files::write_whole(path, text.as_bytes())
+}
+/// `sura sweep`: the sweep, its table and the file.
+pub fn command(o: &SweepOptions, out: &Path) -> Result<()> {
+    let t = std::time::Instant::now();
+    check_out(out)?;
+    let r = run(o)?;
+    write(out, &r.file)?;
+    say(&table(&r.file))?;
+    say(&format!("wrote {}\ntime: {:.1} s with {} workers\n", out.display(), t.elapsed().as_secs_f64(), o.workers))
 }

@@ -353,20 +353,11 @@ fn dac_figures_against_hand_calculations() {
     assert!((dac_figures(&table(&a)).1 - dac_figures(&table(&b)).1).abs() < 1e-12);
 }
 
-/// A committed bench as a whole deck at typ, run at `code` in place of the
-/// code that lna.toml gives.
+/// A bench of lna.toml at typ, run at `code` in place of its nominal code.
 fn bench_at_code(bench: &str, code: u32) -> spice::Values {
-    let text = std::fs::read_to_string(Path::new(ROOT).join(format!("benches/{bench}.sp"))).unwrap();
-    let bits =
-        format!(".param b0 = {} b1 = {} b2 = {} b3 = {}", code & 1, (code >> 1) & 1, (code >> 2) & 1, (code >> 3) & 1);
-    let line = text.lines().find(|l| l.starts_with(".param b0 = ")).expect("the bench sets its code").to_string();
-    let body = text.split_once('\n').unwrap().1.replace(&line, &bits);
+    let d = design();
     let typ = spice::corners(&limits()).unwrap().into_iter().find(|c| c.name == "typ").unwrap();
-    let cells = ["cells/npn_array.spice", "cells/lna_core.spice"]
-        .iter()
-        .map(|f| std::fs::read_to_string(Path::new(ROOT).join(f)).unwrap())
-        .collect::<String>();
-    let deck = format!("* {bench} at code {code}\n{}.param vdd={}\n{cells}{body}", typ.lib_lines(), typ.vdd);
+    let deck = net::deck(&d, d.net.as_ref().unwrap(), bench, &typ, Some(code)).unwrap();
     let kit = Kit::open("ihp-sg13g2").unwrap();
     let dir = tempfile::tempdir().unwrap();
     spice::run(&kit, &dir.path().join(bench), &deck, 1).unwrap()
@@ -383,4 +374,57 @@ fn the_benches_print_the_code_in_force() {
         assert_eq!(v.get("trim_code").unwrap(), code as f64, "{bench} at code {code}");
     }
     assert_eq!(bench_at_code("dc", nominal).get("trim_code").unwrap(), nominal as f64);
+}
+
+fn sura_deck(args: &[&str]) -> std::process::Output {
+    std::process::Command::new(env!("CARGO_BIN_EXE_sura")).arg("deck").args(args).current_dir(ROOT).output().unwrap()
+}
+
+#[test]
+fn deck_prints_a_bench_at_a_corner_with_its_models_and_cells() {
+    let out = sura_deck(&["sp", "--corner", "slow"]);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    let text = String::from_utf8(out.stdout).unwrap();
+    let slow = spice::corners(&limits()).unwrap().into_iter().find(|c| c.name == "slow").unwrap();
+    assert!(text.starts_with("* sp bench of lna_core at corner slow\n"), "{}", &text[..80]);
+    assert!(text.contains(&slow.lib_lines()), "the slow corner's model lines");
+    assert!(text.contains(".param vdd=1.8\n"));
+    assert!(text.contains(".subckt npn_array ") && text.contains(".subckt lna_core "));
+    let bench = std::fs::read_to_string(Path::new(ROOT).join("benches/sp.sp")).unwrap();
+    assert!(text.ends_with(bench.split_once('\n').unwrap().1), "the committed bench follows the cells");
+}
+
+#[test]
+fn deck_refuses_what_it_cannot_build() {
+    for (args, says) in [
+        (&["noise"][..], "no bench named \"noise\""),
+        (&["sp", "--corner", "nokit"][..], "no corner nokit"),
+        (&["sp", "--code", "16"][..], "trim code 16"),
+        (&["dac", "--code", "3"][..], "takes no --code"),
+        (&["sp", "--design", "tests/cases/no_such_record.toml"][..], "no_such_record.toml"),
+    ] {
+        let out = sura_deck(args);
+        let err = String::from_utf8_lossy(&out.stderr);
+        assert!(!out.status.success() && err.contains(says), "{args:?}: {err}");
+        assert!(out.stdout.is_empty(), "{args:?} printed a deck");
+    }
+    let dir = tempfile::tempdir().unwrap();
+    let bare = dir.path().join("lna.toml");
+    std::fs::write(&bare, bare_record()).unwrap();
+    let out = sura_deck(&["dc", "--design", bare.to_str().unwrap()]);
+    assert!(!out.status.success() && String::from_utf8_lossy(&out.stderr).contains("has no [net]"));
+}
+
+/// The run folder form gives the bench's figures; at code 5 the dc bench says 5.
+#[test]
+fn deck_runs_a_bench_and_prints_its_figures() {
+    let dir = tempfile::tempdir().unwrap();
+    let run = dir.path().join("dc");
+    let out = sura_deck(&["dc", "--code", "5", "--run-dir", run.to_str().unwrap()]);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    let v = spice::Values::parse(&String::from_utf8(out.stdout).unwrap(), "sura deck");
+    assert_eq!(v.get("trim_code").unwrap(), 5.0);
+    let idd = v.get("idd_ma").unwrap();
+    assert!(idd > 1.0 && idd < 20.0, "idd {idd} mA");
+    assert!(run.join("deck.sp").exists() && run.join("ngspice.log").exists());
 }

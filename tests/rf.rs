@@ -5,6 +5,7 @@
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use sura::design::Design;
 use sura::kit::Kit;
 use sura::net;
 use sura::spice::{self, Corner, Values};
@@ -19,17 +20,12 @@ fn corner(name: &str) -> Corner {
         .unwrap()
 }
 
-/// A committed bench as a whole deck: the corner's models, the cells, the
-/// bench's body with its .control block replaced by `control`.
+/// A bench of lna.toml as a whole deck at one corner, its .control block
+/// replaced by `control`.
 fn bench_deck(bench: &str, c: &Corner, control: &str) -> String {
-    let body = std::fs::read_to_string(Path::new(ROOT).join(format!("benches/{bench}.sp"))).unwrap();
-    let body = body.split_once('\n').unwrap().1;
-    let body = &body[..body.find(".control").expect("the bench has a .control block")];
-    let cells = ["cells/npn_array.spice", "cells/lna_core.spice"]
-        .iter()
-        .map(|f| std::fs::read_to_string(Path::new(ROOT).join(f)).unwrap())
-        .collect::<String>();
-    format!("* {bench} at {}\n{}.param vdd={}\n{cells}{body}{control}", c.name, c.lib_lines(), c.vdd)
+    let d = Design::load(&Path::new(ROOT).join("lna.toml")).unwrap();
+    let deck = net::deck(&d, d.net.as_ref().unwrap(), bench, c, None).unwrap();
+    format!("{}{control}", &deck[..deck.find(".control").expect("the bench has a .control block")])
 }
 
 fn run(deck: &str, dir: &Path) -> Values {

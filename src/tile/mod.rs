@@ -108,6 +108,40 @@ pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
 /// The GDS stays where it was written, so the designer can open it at the
 /// failing spot. The LEF of an earlier run is removed to avoid leaving an
 /// abstract beside a GDS that it no longer matches.
+/// What `sura tile` prints: sizes, straps, the ring check, the files and times.
+pub fn report(r: &TileReport) -> String {
+    let s = &r.array.straps;
+    let um = |v: i64| v as f64 / 1e3;
+    format!(
+        "npn_array: {} units, {} dummies, {:.2} x {:.2} um\n\
+         emitter stack a unit: Via2 {}, Via3 {}, Via4 {}, TopVia1 {} cuts\n\
+         base straps: Metal2 rails {:.2} x {:.2} um, {} Metal3 spines {:.2} x {:.2} um, Metal3 bar {:.2} x {:.2} um\n\
+         guard ring closed on Activ, pSD and Metal1 around every HBT, contacts on every side (read back)\n\
+         wrote {} and {}\n\
+         time: leaf {:.2} s, tiling {:.3} s, ring check {:.3} s\n",
+        r.units,
+        r.dummies,
+        r.width_um,
+        r.height_um,
+        s.emitter_cuts_per_unit[0],
+        s.emitter_cuts_per_unit[1],
+        s.emitter_cuts_per_unit[2],
+        s.emitter_cuts_per_unit[3],
+        um(s.base_rail.0),
+        um(s.base_rail.1),
+        s.spines,
+        um(s.base_spine.0),
+        um(s.base_spine.1),
+        um(s.base_bar.0),
+        um(s.base_bar.1),
+        r.gds.display(),
+        r.lef.display(),
+        r.leaf_s,
+        r.tiling_s,
+        r.check_s
+    )
+}
+
 fn ring_failed(e: anyhow::Error, gds: &Path, lef: &Path) -> anyhow::Error {
     let stale = match std::fs::remove_file(lef) {
         Ok(()) => format!(", and the LEF of an earlier run, {}, was removed", lef.display()),

@@ -1,0 +1,148 @@
+use super::devices::{cmim, rppd, rppd_geometry, rsil, um};
+use super::netlist::Subckt;
+use super::PORTS;
+use crate::design::{Design, Net};
+use anyhow::{bail, Result};
+
+/// The array as LVS sees it: m units, and the dummies of the tiled layout
+/// (one at each row end), every terminal of a dummy on vss.
+pub fn npn_array(d: &Design) -> Subckt {
+    let mut s = Subckt::new("npn_array", &["c", "b", "e", "vss"]);
+    let dummies = 2 * d.layout.rows * d.layout.dummies_per_row_end;
+    s.note = vec![
+        format!(
+            "npn_array: m = {} npn13G2 units of Nx = {} in parallel, and the {dummies} dummies of the tiled",
+            d.size.m, d.size.nx
+        ),
+        format!(
+            "layout ({} rows, {} dummy at each row end) as LVS sees them: every terminal of a dummy on vss.",
+            d.layout.rows, d.layout.dummies_per_row_end
+        ),
+        "The substrate (bn) of every device is vss.".into(),
+    ];
+    let nx = d.size.nx.to_string();
+    for i in 1..=d.size.m {
+        s.add(&format!("XQ{i}"), &["c", "b", "e", "vss"], "npn13G2", &[("Nx", nx.clone())]);
+    }
+    for i in 1..=dummies {
+        s.add(&format!("XD{i}"), &["vss", "vss", "vss", "vss"], "npn13G2", &[("Nx", nx.clone())]);
+    }
+    s
+}
+
+/// Test-only probes: 0 V sources in series with Q1's collector, Qref's
+/// collector and the reference current's path into vb, so a deck can read
+/// I_C(Q1), I_C(Qref) and I_ref. Never in the signed-off schematic.
+#[derive(Debug, Clone, Copy, Default)]
+pub struct Probes {
+    pub on: bool,
+}
+
+pub fn lna_core(d: &Design, n: &Net, probes: Probes) -> Result<Subckt> {
+    let m = d.size.m;
+    let mut s = Subckt::new("lna_core", &PORTS);
+    s.note = vec![
+        "lna_core: inductively degenerated cascode LNA core, 1.4 GHz, IHP SG13G2.".into(),
+        format!(
+            "Q1, Q2: npn_array of m = {m} npn13G2 Nx = {}; RL {} ohm; Rb {} ohm; bias by a",
+            d.size.nx, n.rl_ohm, n.rb_ohm
+        ),
+        format!(
+            "reference unit of Nx = {} with m Nx / {} x Rb; I_ref {:.2} uA at code {}, LSB {:.3} uA.",
+            n.ref_nx, n.ref_nx, n.iref_ua, n.code_nominal, n.ilsb_ua
+        ),
+    ];
+    let (q1c, vb_feed) = if probes.on { ("q1c_p", "vb_p") } else { ("q1c", "vb") };
+    // Signal path.
+    cmim(&mut s, "XCin", "rf_in", "b1", n.cin_pf)?;
+    s.add("XQ1", &[q1c, "b1", "emit", "vss"], "npn_array", &[]);
+    if n.cbe_pf > 0.0 {
+        // Lowers the input Q (thesis, the base-emitter capacitor).
+        cmim(&mut s, "XCBE", "b1", "emit", n.cbe_pf)?;
+    }
+    if probes.on {
+        s.add("VPQ1", &["q1c", "q1c_p"], "dc 0", &[]);
+    }
+    s.add("XQ2", &["outc", "vcas", "q1c", "vss"], "npn_array", &[]);
+    rsil(&mut s, "XRL", "vdd", "outc", n.rl_ohm)?;
+    cmim(&mut s, "XCout", "outc", "rf_out", n.cout_pf)?;
+    if n.rfb_ohm > 0.0 {
+        // Shunt feedback: lowers the input Q over the band and the gain below it.
+        rppd(&mut s, "XRFB", "outc", "fb", n.rfb_ohm)?;
+        cmim(&mut s, "XCFB", "fb", "b1", n.cfb_pf)?;
+    }
+    if n.rout_ohm > 0.0 {
+        // Terminates rf_out where Cout no longer passes: |S22| and mu at low frequency.
+        rppd(&mut s, "XROUT", "rf_out", "vss", n.rout_ohm)?;
+    }
+    if n.rsnub_ohm > 0.0 {
+        rsil(&mut s, "XRSN", "rf_out", "snub", n.rsnub_ohm)?;
+        cmim(&mut s, "XCSN", "snub", "vss", n.csnub_pf)?;
+    }
+    // Bias: Q1's base from vb through Rb; Qref's base through k = m Nx / ref_nx of them.
+    rppd(&mut s, "XRB", "vb", "b1", n.rb_ohm)?;
+    let qref_c = if probes.on { "qref_c" } else { "vb" };
+    s.add("XQREF", &[qref_c, "bref", "vss", "vss"], "npn13G2", &[("Nx", n.ref_nx.to_string())]);
+    if probes.on {
+        s.add("VPQREF", &["vb", "qref_c"], "dc 0", &[]);
+    }
+    // Qref's base current is m Nx / ref_nx times less than Q1's: as many Rb in series.
+    let stripes = m * d.size.nx;
+    if stripes % n.ref_nx != 0 {
+        bail!("m Nx = {stripes} is no multiple of net.ref_nx = {}: the mirror needs a whole count of Rb", n.ref_nx);
+    }
+    let chain = stripes / n.ref_nx;
+    for k in 1..=chain {
+        let a = if k == 1 { "vb".to_string() } else { format!("rbr{}", k - 1) };
+        let b = if k == chain { "bref".to_string() } else { format!("rbr{k}") };
+        rppd(&mut s, &format!("XRBR{k}"), &a, &b, n.rb_ohm)?;
+    }
+    // Reference current: Rfix and the DAC into vb (through the probe if any).
+    if probes.on {
+        s.add("VPREF", &["vb_p", "vb"], "dc 0", &[]);
+    }
+    rppd(&mut s, "XRFIX", "vdd", vb_feed, n.rfix_ohm)?;
+    let (w_sw, l_sw) = (4.0, 0.5);
+    for k in 0..4u32 {
+        let t = format!("t{k}");
+        let tb = format!("tb{k}");
+        let leg = format!("leg{k}");
+        // Inverter: a bit of 1 pulls tb low and turns the leg's switch on.
+        s.add(
+            &format!("XINVP{k}"),
+            &[&tb, &t, "vdd", "vdd"],
+            "sg13_hv_pmos",
+            &[("w", um(2.0)), ("l", um(0.5)), ("ng", "1".into()), ("m", "1".into())],
+        );
+        s.add(
+            &format!("XINVN{k}"),
+            &[&tb, &t, "vss", "vss"],
+            "sg13_hv_nmos",
+            &[("w", um(1.0)), ("l", um(0.6)), ("ng", "1".into()), ("m", "1".into())],
+        );
+        let units = (1u32 << k).to_string();
+        s.add(
+            &format!("XSW{k}"),
+            &[&leg, &tb, "vdd", "vdd"],
+            "sg13_hv_pmos",
+            &[("w", um(w_sw)), ("l", um(l_sw)), ("ng", "1".into()), ("m", units.clone())],
+        );
+        let (w, l) = rppd_geometry(n.rleg_ohm)?;
+        s.add(&format!("XRLEG{k}"), &[&leg, vb_feed, "vss"], "rppd", &[("w", um(w)), ("l", um(l)), ("m", units)]);
+    }
+    // vcas divider.
+    rppd(&mut s, "XRCT", "vdd", "vcas", n.rcas_top_ohm)?;
+    rppd(&mut s, "XRCB", "vcas", "vss", n.rcas_bot_ohm)?;
+    // Damped decoupling on gnd_dec.
+    for (node, c, r) in [
+        ("vdd", n.cdec_vdd_pf, n.rdec_vdd_ohm),
+        ("vcas", n.cdec_vcas_pf, n.rdec_vcas_ohm),
+        ("vb", n.cdec_vb_pf, n.rdec_vb_ohm),
+    ] {
+        let mid = format!("dec_{node}");
+        rsil(&mut s, &format!("XRD_{}", node.to_uppercase()), node, &mid, r)?;
+        cmim(&mut s, &format!("XCD_{}", node.to_uppercase()), &mid, "gnd_dec", c)?;
+    }
+    s.check()?;
+    Ok(s)
+}
