@@ -6,6 +6,7 @@ use sura::design::Design;
 use sura::files::{self, say};
 use sura::net::{self, DeckOptions, NetOptions};
 use sura::size::{self, SizeOptions};
+use sura::spice;
 use sura::sweep::{self, SweepOptions};
 use sura::tile::{self, TileOptions};
 
@@ -117,6 +118,15 @@ enum Cmd {
         #[arg(long)]
         run_dir: Option<PathBuf>,
     },
+    /// Runs a deck in ngspice in its own folder and prints its `name = value` figures;
+    /// fails on any ngspice error line or exit status.
+    Spice {
+        deck: PathBuf,
+        #[arg(long)]
+        run_dir: PathBuf,
+        #[arg(long, default_value = "ihp-sg13g2")]
+        kit: String,
+    },
     /// The npn13G2 leaf from the kit's PCell, the tiled array, its GDS and LEF.
     Tile {
         design: PathBuf,
@@ -214,6 +224,9 @@ fn main() -> ExitCode {
         Cmd::Deck { bench, design, corner, code, limits, run_dir } => {
             let o = DeckOptions { design, bench, corner, code, limits, run_dir };
             ("deck", net::deck_command(&o).and_then(|text| say(&text)))
+        }
+        Cmd::Spice { deck, run_dir, kit } => {
+            ("spice", spice::command(&deck, &run_dir, &kit).and_then(|text| say(&text)))
         }
         Cmd::Trim { .. } => return not_built("trim"),
         Cmd::Check { .. } => return not_built("check"),

@@ -417,6 +417,15 @@ pub fn run(kit: &Kit, folder: &Path, deck: &str, seed: u64) -> Result<Values> {
     Ok(values)
 }
 
+/// `sura spice`: a deck file run in `folder`, its figures as `name = value` lines.
+pub fn command(deck: &Path, folder: &Path, kit: &str) -> Result<String> {
+    let text = fs::read_to_string(deck).with_context(|| format!("cannot read deck {}", deck.display()))?;
+    let kit = Kit::open(kit)?;
+    let _lock = crate::files::claim_run_folder(folder, "spice")?;
+    let values = run(&kit, folder, &text, 1)?;
+    Ok(values.lines().map(|l| format!("{l}\n")).collect())
+}
+
 /// One run for run_all.
 #[derive(Debug, Clone)]
 pub struct Job {

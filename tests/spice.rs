@@ -7,7 +7,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use sura::kit::Kit;
-use sura::spice::{corners, run, run_all, Job};
+use sura::spice::{corners, run, run_all, Job, Values};
 
 fn kit() -> Kit {
     Kit::open("ihp-sg13g2").expect("ihp-sg13g2 under $PDK_ROOT")
@@ -299,4 +299,37 @@ fn run_all_refuses_a_shared_folder() {
     assert_eq!(results[0].as_ref().unwrap().get("vout").unwrap(), 0.5);
     let e = results[1].as_ref().unwrap_err().to_string();
     assert!(e.contains("of job 0"), "{e}");
+}
+
+fn sura_spice(deck: &str, name: &str) -> (std::process::Output, tempfile::TempDir) {
+    let dir = tempfile::tempdir().unwrap();
+    let file = dir.path().join(name);
+    if !deck.is_empty() {
+        std::fs::write(&file, deck).unwrap();
+    }
+    let out = std::process::Command::new(env!("CARGO_BIN_EXE_sura"))
+        .args(["spice", file.to_str().unwrap(), "--run-dir"])
+        .arg(dir.path().join("run"))
+        .output()
+        .unwrap();
+    (out, dir)
+}
+
+#[test]
+fn sura_spice_prints_figures_and_fails_on_an_error() {
+    let (out, _d) = sura_spice(
+        "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet half = v(b)\nprint half\n.endc\n.end\n",
+        "ok.sp",
+    );
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    let v = Values::parse(&String::from_utf8(out.stdout).unwrap(), "sura spice");
+    assert!((v.get("half").unwrap() - 1.0).abs() < 1e-9);
+    // A vector that does not exist: ngspice goes on with exit status 0.
+    let (out, _d) = sura_spice(
+        "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet half = v(nowhere)\nprint half\n.endc\n.end\n",
+        "bad.sp",
+    );
+    assert!(!out.status.success() && out.stdout.is_empty());
+    let (out, _d) = sura_spice("", "missing.sp");
+    assert!(!out.status.success() && String::from_utf8_lossy(&out.stderr).contains("cannot read deck"));
 }
