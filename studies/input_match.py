@@ -1,73 +1,82 @@
 #!/usr/bin/env python3
-"""Input match by construction, on the schematic at typ, then the three corners.
+"""Input match by construction for one C_BE: the emitter-wire length, then LB.
 
-For a given record (LNA_TOML, default lna.toml) and C_BE, finds the emitter-wire
-length that puts Re(Zin) at the rf_in pin on a target at 1.4 GHz, then the LB
-that tunes out Im(Zin) with the rf_in wire, and runs the sp and stab benches at
-typ, fast and slow (docs/studies/rf_explore.py does the runs).
+Finds the emitter-wire length that puts Re(Zin) at the rf_in pin on a target at
+1.4 GHz at typ, then the LB that tunes out Im(Zin) together with the rf_in wire,
+and runs and scores the result as rf_explore.py does. Run after `cargo build
+--release --locked`:
 
-    LNA_TOML=lna.toml python3 docs/studies/input_match.py 0.6 50   (C_BE in pF, target ohm)
+    python3 studies/input_match.py 0.6 50                (C_BE in pF, target in ohm)
+    python3 studies/input_match.py 0.6 50 le_wires=3     (with more [net] edits)
+
+LNA_TOML names another record. The run folders are kept when a run fails.
 """
-import os
+import math
 import re
 import shutil
-import subprocess
 import sys
+import tempfile
+from pathlib import Path
 
-sys.path.insert(0, os.path.dirname(__file__))
-import rf_explore as rx  # noqa: E402
+import rf_explore
+import sura_run as sr
 
-TYP = next(c for c in rx.CORNERS if c["name"] == "typ")
-W = 2 * 3.141592653589793 * 1.4e9
-
-
-def zin_pin(spec, folder):
-    """Zin at the rf_in pin (LB and the rf_in wire shorted) at 1.4 GHz, typ."""
-    text = open(os.environ.get("LNA_TOML", "lna.toml")).read()
-    for kv in filter(None, spec.split(",")):
-        k, v = kv.split("=")
-        section, key = ("size", k[5:]) if k.startswith("size.") else ("net", k)
-        text = rx.set_key(text, section, key, v)
-    os.makedirs(folder, exist_ok=True)
-    open(f"{folder}/lna.toml", "w").write(text)
-    subprocess.run([f"{rx.ROOT}/target/release/sura", "net", f"{folder}/lna.toml", "--root", folder,
-                    "--limits", f"{rx.ROOT}/signoff/lna.limits.toml", "--run-dir", f"{folder}/runs"],
-                   check=True, capture_output=True)
-    cells = open(f"{folder}/cells/npn_array.spice").read() + open(f"{folder}/cells/lna_core.spice").read()
-    body = open(f"{folder}/benches/sp.sp").read().split("\n", 1)[1]
-    body = body[: body.index(".control")]
-    for name, a, b in (("lb", "p1", "lb_m"), ("lw_rf_in", "lb_o", "w_rf_in")):
-        body = re.sub(rf"(?m)^{name} {a} {b} .*$", f"{name} {a} {b} 1e-15", body)
-    for name, a, b in (("rlb", "lb_m", "lb_o"), ("rw_rf_in", "w_rf_in", "rf_in")):
-        body = re.sub(rf"(?m)^{name} {a} {b} .*$", f"{name} {a} {b} 1e-6", body)
-    ctl = ".control\nsp lin 1 1.4e9 1.4e9 1\nlet zr = real(50*(1+S_1_1)/(1-S_1_1))\nlet zx = imag(50*(1+S_1_1)/(1-S_1_1))\nprint zr zx\n.endc\n.end\n"
-    shutil.copy(f"{rx.PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    open(f"{folder}/z.sp", "w").write(rx.header(TYP) + cells + body + ctl)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=rx.PDK_ROOT, OMP_NUM_THREADS="1")
-    r = subprocess.run(["ngspice", "-b", "z.sp"], cwd=folder, capture_output=True, text=True, env=env)
-    v = dict(re.findall(r"(?m)^(z[rx]) = (\S+)$", r.stdout))
-    return float(v["zr"].split(",")[0]), float(v["zx"].split(",")[0])
+FREQ_HZ = 1.4e9
+SHORTED = {"lb": "1e-15", "lw_rf_in": "1e-15", "rlb": "1e-6", "rw_rf_in": "1e-6"}  # LB and the rf_in wire
 
 
-def design(cbe, target, extra="", folder="/tmp/input_match"):
+def zin_at_pin(edits, folder):
+    """Re and Im of Zin at the rf_in pin at typ, and the rf_in wire's inductance in nH."""
+    record = sr.variant(edits, folder)
+    text = sr.deck("sp", "typ", record)
+    wire_nh = float(re.search(r"(?m)^lw_rf_in \S+ \S+ (\S+)n$", text).group(1))
+    z0 = re.search(r"(?m)^v1 p1 .* z0 (\S+)$", text).group(1)
+    for name, value in SHORTED.items():
+        text, count = re.subn(rf"(?m)^({name} \S+ \S+) \S+$", rf"\g<1> {value}", text)
+        if count != 1:
+            raise sr.SuraError(f"the sp deck has no single line {name}")
+
+    text = sr.before_endc(text, f"let zin = {z0} * (1 + S_1_1) / (1 - S_1_1)\nwrdata zin.txt zin\n")
+    sr.spice(text, folder / "zin")
+    freq, real, imag = min(sr.read_wrdata(folder / "zin/zin.txt"), key=lambda point: abs(point[0] - FREQ_HZ))
+    if abs(freq - FREQ_HZ) > 1e-6 * FREQ_HZ:
+        raise sr.SuraError(f"the sp sweep has no point at {FREQ_HZ} Hz")
+    return real, imag, wire_nh
+
+
+def design(cbe, target, extra, folder):
     """Wire length for Re(Zin) = target by bisection (10 steps), then LB."""
-    lo, hi = 0.2, 3.0
-    for i in range(10):
-        mid = 0.5 * (lo + hi)
-        zr, zx = zin_pin(f"cbe_pf={cbe},le_length_mm={mid:.4f}{extra}", f"{folder}/b{i}")
-        if zr < target:
-            lo = mid
-        else:
-            hi = mid
-    length = 0.5 * (lo + hi)
-    zr, zx = zin_pin(f"cbe_pf={cbe},le_length_mm={length:.4f}{extra}", f"{folder}/final")
-    wire_nh = 1.0
-    lb = (-zx / W) * 1e9 - wire_nh
-    return length, zr, zx, lb
+    low, high = 0.2, 3.0  # mm
+    for step in range(10):
+        middle = (low + high) / 2
+        real, _, _ = zin_at_pin(f"cbe_pf={cbe},le_length_mm={middle:.4f}{extra}", folder / f"b{step}")
+        low, high = (middle, high) if real < target else (low, middle)
+    length = (low + high) / 2
+    real, imag, wire_nh = zin_at_pin(f"cbe_pf={cbe},le_length_mm={length:.4f}{extra}", folder / "final")
+    lb_nh = -imag / (2 * math.pi * FREQ_HZ) * 1e9 - wire_nh
+    return length, real, imag, lb_nh
+
+
+def main():
+    if len(sys.argv) < 3:
+        raise SystemExit(__doc__)
+    cbe, target = float(sys.argv[1]), float(sys.argv[2])
+    extra = "".join("," + edit for edit in sys.argv[3:])
+    tmp = Path(tempfile.mkdtemp(prefix="input_match_"))
+
+    length, real, imag, lb_nh = design(cbe, target, extra, tmp)
+    print(f"C_BE {cbe} pF: emitter wires {length:.3f} mm give Zin {real:.1f} {imag:+.1f}j ohm at the pin; "
+          f"LB {lb_nh:.2f} nH")
+
+    values, refusal = rf_explore.measure(f"cbe_pf={cbe},le_length_mm={length:.4f},lb_nh={lb_nh:.2f}{extra}",
+                                         tmp / "result")
+    if values is None:
+        raise SystemExit(f"the result is refused: {refusal}")
+    print(f"score {rf_explore.score(values):.2f} (as rf_explore.py scores it)")
+    for corner in rf_explore.CORNERS:
+        print(f"{corner}: {sr.brief(values[corner], rf_explore.ROWS)}")
+    shutil.rmtree(tmp)
 
 
 if __name__ == "__main__":
-    cbe, target = float(sys.argv[1]), float(sys.argv[2])
-    extra = ("," + sys.argv[3]) if len(sys.argv) > 3 else ""
-    length, zr, zx, lb = design(cbe, target, extra, folder=f"/tmp/input_match_{os.getpid()}")
-    print(f"C_BE {cbe} pF: emitter wires {length:.3f} mm give Zin {zr:.1f} {zx:+.1f}j ohm at the pin; LB {lb:.2f} nH")
+    main()

@@ -1,110 +1,78 @@
 #!/usr/bin/env python3
-"""Design study of the LNA's input match and stability on the schematic.
+"""Input match, gain, noise and stability of lna.toml variants on the schematic.
 
-Writes lna.toml variants into run folders, runs `sura net` there to regenerate
-the cells and benches, and runs the sp and stab benches in ngspice at the three
-corners of signoff/lna.limits.toml, with the same model lines signoff uses.
-Prints one line a variant. Run from the project root, after `make build`:
+Prints one line a variant, best score first. Run after `cargo build --release --locked`:
 
-    python3 docs/studies/rf_explore.py 'cbe_pf=1.0,lb_nh=6' 'cbe_pf=1.5,lb_nh=5'
-    python3 docs/studies/rf_explore.py --search 200 1      (200 random variants, seed 1; the best 10)
+    python3 studies/rf_explore.py --workers 3 '' 'cbe_pf=1.5,lb_nh=5'
+    python3 studies/rf_explore.py --workers 3 --search 200 1    (200 random variants, seed 1; the best 10)
 
 A variant sets [net] keys (cbe_pf, lb_nh, rl_ohm, le_length_mm, ...) and, with a
-size. prefix, [size] keys. Nothing in the tree changes.
+size. prefix, [size] keys; '' is the record as it is. LNA_TOML names another
+record. Variants are written and run in a temporary folder, so the tree is not
+changed; the folder is kept when a run fails.
 """
+import argparse
 import concurrent.futures as cf
-import os
-import re
+import math
+import random
 import shutil
-import subprocess
-import sys
 import tempfile
 import tomllib
+from pathlib import Path
 
-ROOT = os.getcwd()
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
-CORNERS = tomllib.load(open("signoff/lna.limits.toml", "rb"))["corner"]
+import sura_run as sr
+
+CORNERS = ["typ", "fast", "slow"]  # the process extremes; rf_margins.py covers every corner
+SCALE = {"nf": 0.5, "s11": 1.0, "s21": 1.0, "k": 0.05, "mu": 0.05}  # one unit of score, in the row's unit
+
+# Design margins inside the spec's limits, in the row's unit: 2 dB inside the s11
+# row at fast and slow, 0.1 inside the mu row (the targets of issue 6). The spec's
+# rows hold on the extracted netlist, and these runs are of the schematic.
+INSIDE = {("s11", "fast"): 2.0, ("s11", "slow"): 2.0, ("mu", "typ"): 0.1, ("mu", "fast"): 0.1, ("mu", "slow"): 0.1}
+
+# trim_inside is not scored: the sp bench prints the nominal code, the same for every variant.
+ROWS = [row for row in sr.rows({"sp", "stab"}) if row["name"] in SCALE]
+BENCHES = sorted({row["bench"] for row in ROWS})
 
 
-def header(c):
-    hbt, res, cap = c.get("hbt", "typ"), c.get("res", "typ"), c.get("cap", "typ")
-    p = c["process"]
-    return (
-        f"* {c['name']}\n.lib {MODELS}/cornerMOSlv.lib mos_{p}\n.lib {MODELS}/cornerMOShv.lib mos_{p}\n"
-        f".lib {MODELS}/cornerRES.lib res_{res}\n.lib {MODELS}/cornerCAP.lib cap_{cap}\n"
-        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}\n.temp {c['temp']}\n.param vdd={c['vdd']}\n"
+def measure(edits, folder):
+    try:
+        record = sr.variant(edits, folder)
+    except sr.SuraError as e:
+        # A variant that `sura net` refuses (a MIM too small, say) scores nothing.
+        return None, str(e).splitlines()[-1]
+    values = {corner: {} for corner in CORNERS}
+    for corner in CORNERS:
+        for bench in BENCHES:
+            values[corner] |= sr.figures(bench, corner, folder / f"{bench}_{corner}", record)
+    return values, ""
+
+
+def score(values):
+    """The least margin over the rows and corners, each in units of its row's SCALE."""
+    if values is None:
+        return -math.inf
+    return min(
+        sr.margin(row, values[corner][row["key"]], INSIDE.get((row["name"], corner), 0.0)) / SCALE[row["name"]]
+        for corner in CORNERS
+        for row in ROWS
     )
 
 
-def set_key(text, section, key, value):
-    head = f"\n[{section}]\n"
-    i = text.index(head) + 1
-    j = text.find("\n[", i + 1)
-    j = len(text) if j < 0 else j
-    body = text[i:j]
-    new, n = re.subn(rf"(?m)^{key} = .*$", f"{key} = {value}", body)
-    if n != 1:
-        raise SystemExit(f"no key {key} in [{section}]")
-    return text[:i] + new + text[j:]
-
-
-def variant(spec, folder):
-    text = open(os.environ.get("LNA_TOML", "lna.toml")).read()
-    for kv in filter(None, spec.split(",")):
-        k, v = kv.split("=")
-        section, key = ("size", k[5:]) if k.startswith("size.") else ("net", k)
-        text = set_key(text, section, key, v)
-    os.makedirs(folder, exist_ok=True)
-    open(f"{folder}/lna.toml", "w").write(text)
-    r = subprocess.run(
-        [f"{ROOT}/target/release/sura", "net", f"{folder}/lna.toml", "--root", folder,
-         "--limits", f"{ROOT}/signoff/lna.limits.toml", "--run-dir", f"{folder}/runs"],
-        capture_output=True, text=True)
-    if r.returncode != 0:
-        # A variant that `sura net` refuses (a MIM too small, say) scores nothing.
-        return {"net_error": r.stderr.strip()}
-    cells = open(f"{folder}/cells/npn_array.spice").read() + open(f"{folder}/cells/lna_core.spice").read()
-    out = {}
-    for c in CORNERS:
-        for bench in ("sp", "stab"):
-            body = open(f"{folder}/benches/{bench}.sp").read().split("\n", 1)[1]
-            run = f"{folder}/{bench}_{c['name']}"
-            os.makedirs(run, exist_ok=True)
-            shutil.copy(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", run)
-            open(f"{run}/run.sp", "w").write(header(c) + cells + body)
-            env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
-            r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True, env=env)
-            for m in re.finditer(r"(?m)^(\w+) = (\S+)$", r.stdout):
-                out[f"{c['name']}.{m.group(1)}"] = float(m.group(2).split(",")[0])
-    return out
-
-
-LIMITS = {"typ": -10.0, "fast": -12.0, "slow": -12.0}
-
-
-def score(r):
-    """The least margin of a variant over the corners, in units of each row's scale:
-    S11 under -12 dB at fast and slow and -10 dB at typ (1 dB), S21 over 15 dB (1 dB),
-    NF under 1.8 dB (0.5 dB), K over 1 and mu over 1.1 (0.05)."""
-    worst = float("inf")
-    for c, lim in LIMITS.items():
-        g = lambda k: r.get(f"{c}.{k}", float("nan"))
-        for m in ((lim - g("s11_max_db")), (g("s21_min_db") - 15.0), (1.8 - g("nf_max_db")) / 0.5,
-                  (g("k_min") - 1.0) / 0.05, (g("mu_min") - 1.1) / 0.05):
-            worst = min(worst, m if m == m else -1e9)
-    return worst
-
-
-def random_specs(n, seed):
-    """Variants drawn from fixed ranges with a fixed seed. RL moves vcas with it, so
-    that Q1 and Q2 keep equal VCE (the rule of src/net.rs)."""
-    import random
+def random_variants(count, seed):
+    """Variants drawn from fixed ranges. vcas follows RL so that Q1 and Q2 keep equal VCE:
+    Q1 has vcas - VBE and Q2 has vdd - RL I_C - (vcas - VBE), with vdd from the typ
+    corner, I_C = m I_C,unit from [size], VBE from [net] and the divider current of [net]."""
+    record = tomllib.loads(sr.RECORD.read_text())
+    size, net = record["size"], record["net"]
+    vdd = sr.corner_supply("typ")
+    collector_a = size["m"] * size["ic_unit_ma"] * 1e-3
+    divider_a = vdd / (net["rcas_top_ohm"] + net["rcas_bot_ohm"])
     rng = random.Random(seed)
     out = []
-    for _ in range(n):
+    for _ in range(count):
         rl = round(rng.uniform(50, 90))
-        vcas = round((1.8 - 6.27e-3 * rl + 2 * 0.7482) / 2, 3)
+        vcas = round((vdd - rl * collector_a + 2 * net["vbe_v"]) / 2, 3)
         out.append(",".join([
             f"le_wires={rng.choice([2, 3, 4])}",
             f"le_length_mm={rng.uniform(0.5, 2.5):.2f}",
@@ -112,34 +80,36 @@ def random_specs(n, seed):
             f"lb_nh={rng.uniform(1.0, 12.0):.2f}",
             f"rl_ohm={rl}",
             f"vcas_v={vcas}",
-            f"rcas_top_ohm={round((1.8 - vcas) / 100e-6)}",
-            f"rcas_bot_ohm={round(vcas / 100e-6)}",
+            f"rcas_top_ohm={round((vdd - vcas) / divider_a)}",
+            f"rcas_bot_ohm={round(vcas / divider_a)}",
             f"cout_pf={rng.uniform(1.0, 10.0):.2f}",
         ]))
     return out
 
 
 def main():
-    tmp = tempfile.mkdtemp(prefix="rf_explore_")
-    args = sys.argv[1:]
-    if args[:1] == ["--search"]:
-        specs = random_specs(int(args[1]), int(args[2]))
-    else:
-        specs = args or [""]
-    with cf.ThreadPoolExecutor(max_workers=os.cpu_count()) as ex:
-        results = list(ex.map(lambda a: variant(a[1], f"{tmp}/v{a[0]}"), enumerate(specs)))
-    ranked = sorted(zip(specs, results), key=lambda x: -score(x[1]))
-    if args[:1] == ["--search"]:
+    parser = argparse.ArgumentParser(description="lna.toml variants at typ, fast and slow")
+    parser.add_argument("variants", nargs="*", default=[""])
+    parser.add_argument("--search", nargs=2, type=int, metavar=("COUNT", "SEED"))
+    parser.add_argument("--workers", type=int, default=1, help="variants run at once")
+    args = parser.parse_args()
+    if set(SCALE) != {row["name"] for row in ROWS}:
+        raise SystemExit(f"the spec has no sp or stab row for some of {sorted(SCALE)}")
+    variants = random_variants(*args.search) if args.search else args.variants
+
+    tmp = Path(tempfile.mkdtemp(prefix="rf_explore_"))
+    with cf.ThreadPoolExecutor(max_workers=args.workers) as pool:
+        results = list(pool.map(lambda item: measure(item[1], tmp / f"v{item[0]}"), enumerate(variants)))
+    ranked = sorted(zip(variants, results), key=lambda item: -score(item[1][0]))
+    if args.search:
         ranked = ranked[:10]
-    for spec, r in ranked:
-        row = [f"score {score(r):.2f}"]
-        for c in ("typ", "fast", "slow"):
-            row.append(
-                f"{c}: NF {r.get(c + '.nf_max_db', float('nan')):.2f} S11 {r.get(c + '.s11_max_db', float('nan')):6.2f} "
-                f"S21 {r.get(c + '.s21_min_db', float('nan')):5.2f} K {r.get(c + '.k_min', float('nan')):.3f} "
-                f"mu {r.get(c + '.mu_min', float('nan')):.3f}"
-            )
-        print(f"{spec or 'as is'} | " + " | ".join(row))
+
+    for edits, (values, refusal) in ranked:
+        if values is None:
+            print(f"{edits or 'as is'} | refused: {refusal}")
+            continue
+        corners = [f"{corner}: {sr.brief(values[corner], ROWS)}" for corner in CORNERS]
+        print(f"{edits or 'as is'} | score {score(values):.2f} | " + " | ".join(corners))
     shutil.rmtree(tmp)
 
 

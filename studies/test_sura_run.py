@@ -1,0 +1,33 @@
+#!/usr/bin/env python3
+"""Checks of sura_run's parsing and failure path. Needs target/release/sura and ngspice:
+
+    python3 studies/test_sura_run.py
+"""
+import tempfile
+from pathlib import Path
+
+import sura_run as sr
+
+
+def fails(call, *args):
+    try:
+        call(*args)
+    except sr.SuraError as e:
+        return str(e)
+    raise AssertionError(f"{call.__name__}{args} did not fail")
+
+
+# PARSING
+assert sr.parse("nf_max_db = 1.001783e+00\n\nk_min = 1.15\n") == {"nf_max_db": 1.001783, "k_min": 1.15}
+for garbled in ["s11_max_db = -1.5.2", "s_1_1 = 9.97e-01,-4.98e-02", "k_min = nan", "two words = 1", "no value"]:
+    fails(sr.parse, garbled)
+
+# RUNS
+with tempfile.TemporaryDirectory() as folder:
+    divider = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n"
+    assert sr.spice(divider, Path(folder) / "good") == {"vb": 0.5}
+    broken = divider.replace("r2 b 0 1k", "x2 b 0 no_such_cell")
+    message = fails(sr.spice, broken, Path(folder) / "broken")
+    assert "sura spice" in message and "exited 1" in message, message
+
+print("sura_run: parsing and failure checks pass")
