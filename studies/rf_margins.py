@@ -19,14 +19,15 @@ from pathlib import Path
 
 import sura_run as sr
 
-# Rows whose figure is not a vecmax or vecmin over the sweep (trim_inside) have no worst point.
+# Rows whose figure is not a vecmax or vecmin over the sweep (trim_inside) have no
+# worst point; they are named under the table.
 REDUCTION = re.compile(r"(?m)^let (\w+) = vec(max|min)\((.+)\)$")
 
 
-def worst_points(bench, corner, rows, folder):
+def worst_points(bench, corner, bench_rows, folder):
     text = sr.deck(bench, corner)
     sweeps = {m.group(1): (m.group(2), m.group(3)) for m in REDUCTION.finditer(text)}
-    rows = [row for row in rows if row["key"] in sweeps]
+    rows = [row for row in bench_rows if row["key"] in sweeps]
     lines = "".join(f"wrdata {row['key']}.txt {sweeps[row['key']][1]}\n" for row in rows)
     printed = sr.spice(sr.before_endc(text, lines), folder)
 
@@ -42,7 +43,7 @@ def worst_points(bench, corner, rows, folder):
         if not math.isclose(value, printed[row["key"]], rel_tol=1e-5, abs_tol=1e-9):
             raise sr.SuraError(f"{row['key']}: worst point {value} but the deck printed {printed[row['key']]}")
         out.append((row, value, freq))
-    return out
+    return out, [row for row in bench_rows if row["key"] not in sweeps]
 
 
 def main():
@@ -54,13 +55,18 @@ def main():
     tmp = Path(tempfile.mkdtemp(prefix="rf_margins_"))
     print("| corner | row | worst | at GHz | limit | margin |")
     print("|---|---|---|---|---|---|")
+    unswept = {}
     for corner in args.corners.split(","):
         for bench in sorted({row["bench"] for row in rows}):
             bench_rows = [row for row in rows if row["bench"] == bench]
-            for row, value, freq in worst_points(bench, corner, bench_rows, tmp / f"{bench}_{corner}"):
+            points, others = worst_points(bench, corner, bench_rows, tmp / f"{bench}_{corner}")
+            for row, value, freq in points:
                 unit = f" {row['unit']}" if "unit" in row else ""
                 print(f"| {corner} | {row['name']} | {value:.3f}{unit} | {freq / 1e9:.3f} | {sr.limit_text(row)} "
                       f"| {sr.margin(row, value):.3f}{unit} |")
+            unswept |= {row["name"]: row["figure"] for row in others}
+    if unswept:
+        print("\nNot swept over frequency: " + ", ".join(f"{name} ({figure})" for name, figure in unswept.items()))
     shutil.rmtree(tmp)
 
 
