@@ -26,8 +26,8 @@ CORNERS = ["typ", "fast", "slow"]  # the process extremes; rf_margins.py covers 
 SCALE = {"nf": 0.5, "s11": 1.0, "s21": 1.0, "k": 0.05, "mu": 0.05}  # one unit of score, in the row's unit
 
 # Design margins inside the spec's limits, in the row's unit: 2 dB inside the s11
-# row at fast and slow, 0.1 inside the mu row (the targets of issue 6). The spec's
-# rows hold on the extracted netlist, and these runs are of the schematic.
+# row at fast and slow, 0.1 inside the mu row. The spec's rows hold on the extracted
+# netlist, and these runs are of the schematic.
 INSIDE = {("s11", "fast"): 2.0, ("s11", "slow"): 2.0, ("mu", "typ"): 0.1, ("mu", "fast"): 0.1, ("mu", "slow"): 0.1}
 
 # trim_inside is not scored: the sp bench prints the nominal code, the same for every variant.
