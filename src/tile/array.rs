@@ -1,33 +1,9 @@
-//! npn_array: m npn13G2 units in rows at a fixed pitch, a dummy at each row end,
-//! straps on separate metals and a closed substrate guard ring.
-//!
-//! Per unit the PCell gives a collector bar (Metal1, top), a base bar (Metal1,
-//! bottom) and an emitter plate (Metal2, middle). Around them:
-//! - base: a Metal2 rail along each row over the base bars (Via1 row on each bar),
-//!   Metal3 spines in the gaps between units (Via2 to the rail), joined by a
-//!   Metal3 bar under the bottom row: pin b.
-//! - collector: a Metal2 rail along each row over the collector bars, Metal3
-//!   landings and Metal4 spines in the gaps, joined by a Metal4 bar over the top
-//!   row: pin c.
-//! - emitter: each unit's plate goes straight up by the same via stack
-//!   (Via2, Via3, Via4, TopVia1 arrays on pads of the plate's size) to one
-//!   TopMetal1 plate over the array: pin e. Past four rows the plate is bands
-//!   of rows joined by a bar at each end (Slt.c). Every unit sees the same stack, and
-//!   no unit's emitter current flows through another unit's strap.
-//! - dummies: collector, base and emitter shorted on the unit's outer side and
-//!   tied by Metal1 to the guard ring: net vss.
-//! - guard ring: Activ, pSD, Cont and Metal1, closed, abutting the units' own
-//!   substrate-tie rings: pin vss (not gnd: ngspice takes a node named gnd,
-//!   a subcircuit port too, for ground).
-//!
-//! Gaps between units hold a base column (left) and a collector column (right).
-
 use super::geom::*;
 use super::leaf::Leaf;
 use crate::design::Design;
 use anyhow::{bail, Result};
 
-// Rules of SG13G2 (layout rules rev. 0.4) used below, in nm.
+// RULES (SG13G2 layout rules rev. 0.4), nm
 const V_SIZE: i64 = 190; // V1.a, Vn.a
 const V_SPACE_ARRAY: i64 = 290; // V1.b1, Vn.b1: arrays of more than 3 x 3
 const V_SPACE: i64 = 220; // V1.b, Vn.b
@@ -39,14 +15,16 @@ const ACT_CONT: i64 = 70; // Cnt.c
 const PSD_OVER_ACTIV: i64 = 200; // npnG2.c
 const MN_WIDE_SPACE: i64 = 240; // Mn.e: a line wider than 0.39 um over a run of 1 um
 
-// Strap dimensions, in nm.
+// STRAPS, nm
 const RAIL_B_W: i64 = 1000; // base rail (Metal2) height
 const RAIL_C_W: i64 = 1200; // collector rail (Metal2) height
 const COL_MARGIN: i64 = 400; // gap edge to a column
 const COL_W: i64 = 1200; // spine width
-                         // The collector bar may carry the whole collector current from one end: at the
-                         // plan's 8 mA and Metal4's 2 mA/um (process spec 2.15) it needs 4 um. The base
-                         // bar is wide for its resistance, whose thermal noise adds to rbb'.
+
+// The collector bar may carry the whole collector current from one end: at the
+// idd limit of 8 mA and Metal4's 2 mA/um (process specification, section 2.15)
+// it needs 4 um. The base bar is wide for its resistance, whose thermal noise
+// adds to rbb'.
 const BAR_B_H: i64 = 3000; // base bar, Metal3
 const BAR_C_H: i64 = 4000; // collector bar, Metal4
 const BAR_GAP: i64 = 100;
@@ -57,9 +35,9 @@ const PLATE_MARGIN: i64 = 600; // TopMetal1 plate beyond the emitter pads
 const PLATE_BAND_MAX: i64 = 25_000; // a TopMetal1 band, under Slt.c's 30 um
 const PLATE_END_BAR_W: i64 = 8_000; // TopMetal1 bars joining the bands
 
-/// Via1 to Via4 cuts filling a region: 0.22 um apart, unless that makes an
-/// array of more than 3 x 3, where V1.b1 and Vn.b1 ask 0.29 um in one direction
-/// (note 1 of each rule); then the direction that keeps more cuts.
+// Via1 to Via4 cuts are 0.22 um apart, unless that makes an array of more than
+// 3 x 3, where V1.b1 and Vn.b1 ask 0.29 um in one direction (note 1 of each
+// rule). The direction that keeps more cuts is then spread.
 fn via_cuts(region: &Rect, mx: i64, my: i64) -> Vec<Rect> {
     let tight = cut_array(region, V_SIZE, V_SPACE, mx, my);
     let cols = |c: &[Rect]| c.iter().filter(|r| r.y0 == c[0].y0).count();
@@ -74,6 +52,8 @@ fn via_cuts(region: &Rect, mx: i64, my: i64) -> Vec<Rect> {
         b
     }
 }
+
+// ARRAY
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Role {
@@ -104,8 +84,7 @@ pub struct Array {
     pub shapes: Vec<(Layer, Rect)>,
     pub pins: Vec<Pin>,
     pub bbox: Rect,
-    /// Units a row, bottom row first.
-    pub row_units: Vec<usize>,
+    pub row_units: Vec<usize>, // bottom row first
     pub straps: Straps,
 }
 
@@ -124,6 +103,7 @@ pub fn um_to_nm(v: f64) -> i64 {
 }
 
 pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
+    // Design
     let m = design.size.m as usize;
     let rows = design.layout.rows as usize;
     let dummies = design.layout.dummies_per_row_end as i64;
@@ -132,7 +112,7 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
     let ring_w = um_to_nm(design.layout.guard_ring_width_um);
 
     // The units' substrate-tie rings must touch or overlap (npnG2.f allows the
-    // overlap); a gap between them would be a thin Activ or pSD slot.
+    // overlap), because a gap between them would be a thin Activ or pSD slot.
     let tw = leaf.tie_width;
     for (name, p, size) in [("pitch_x_um", px, leaf.tie.w()), ("pitch_y_um", py, leaf.tie.h())] {
         if p < size - tw || p > size {
@@ -145,6 +125,8 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
             );
         }
     }
+
+    // Room for the straps between units
     let gap = px - leaf.metal.w();
     let need = 2 * COL_MARGIN + 2 * COL_W + MN_WIDE_SPACE;
     if gap < need {
@@ -156,10 +138,11 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         );
     }
 
-    // Units a row: the lower rows take one more where m does not divide.
+    // Units a row, the lower rows taking the extra ones
     let per_row = m.div_ceil(rows);
     let row_units: Vec<usize> = (0..rows).map(|r| m / rows + usize::from(r < m % rows)).collect();
 
+    // Placements, a dummy at each row end
     let mut placements = vec![];
     for (r, &k) in row_units.iter().enumerate() {
         let y = r as i64 * py;
@@ -172,7 +155,7 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
     let mut shapes: Vec<(Layer, Rect)> = vec![];
     let mut add = |l: Layer, r: Rect| shapes.push((l, r));
 
-    // Rails, in unit coordinates.
+    // Rails in unit coordinates
     let rail_b = Rect::new(leaf.b.x0, leaf.e.y0 - MN_WIDE_SPACE - RAIL_B_W, leaf.b.x1, leaf.e.y0 - MN_WIDE_SPACE);
     let rail_c = Rect::new(leaf.c.x0, leaf.e.y1 + MN_WIDE_SPACE, leaf.c.x1, leaf.e.y1 + MN_WIDE_SPACE + RAIL_C_W);
     let via_b = cut_array(&leaf.b.intersect(&rail_b).unwrap_or(leaf.b), V_SIZE, V_SPACE, 100, 20);
@@ -180,17 +163,17 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
     if via_b.is_empty() || via_c.is_empty() || leaf.b.intersect(&rail_b).is_none() {
         bail!("the base or collector bar of this leaf leaves no room for a Via1 row under its rail");
     }
-    // Gap left of column j: between the metal of columns j-1 and j.
+    // Gap j lies between the metal of columns j-1 and j. It holds a base column
+    // at its left and a collector column at its right.
     let gap_l = |j: i64| (j - 1) * px + leaf.metal.x1;
     let gap_r = |j: i64| j * px + leaf.metal.x0;
     let col_b = |j: i64| (gap_l(j) + COL_MARGIN, gap_l(j) + COL_MARGIN + COL_W);
     let col_c = |j: i64| (gap_r(j) - COL_MARGIN - COL_W, gap_r(j) - COL_MARGIN);
 
+    // Rails and landings, each row
     for (r, &k) in row_units.iter().enumerate() {
         let y = r as i64 * py;
         let k = k as i64;
-        // Rails run from the base column left of the first unit to the collector
-        // column right of the last one.
         let x0 = col_b(0).0;
         let x1 = col_c(k).1;
         add(M2, Rect::new(x0, rail_b.y0 + y, x1, rail_b.y1 + y));
@@ -211,7 +194,7 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         }
     }
 
-    // Spines and bars.
+    // Spines and bars
     let top = (rows - 1) as i64 * py;
     let bar_b = Rect::new(col_b(0).0, rail_b.y0 - BAR_GAP - BAR_B_H, col_b(per_row as i64).1, rail_b.y0 - BAR_GAP);
     let bar_c =
@@ -223,9 +206,9 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         let (bx0, bx1) = col_b(j);
         let spine_b = Rect::new(bx0, bar_b.y1, bx1, r_top * py + rail_b.y1);
         add(M3, spine_b);
-        // The collector spine on Metal4 takes the whole gap: Metal4 there holds
-        // nothing else, and an inner spine carries a unit's current from every
-        // row (2.5 mA at 8 mA in 3 rows; Metal4 takes 2 mA/um).
+        // The Metal4 collector spine takes the whole gap, which holds no other
+        // Metal4, because an inner spine carries a unit's current from every row
+        // (2.5 mA at 8 mA in 3 rows, with Metal4 at 2 mA/um).
         let (_, cx1) = col_c(j);
         add(M4, Rect::new(gap_l(j) + COL_MARGIN, rail_c.y0, cx1, bar_c.y0));
         straps.base_spine = (spine_b.h(), spine_b.w());
@@ -234,7 +217,9 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
     straps.base_rail = (col_c(per_row as i64).1 - col_b(0).0, RAIL_B_W);
     straps.base_bar = (bar_b.w(), bar_b.h());
 
-    // Emitter stacks: the same on every unit.
+    // Emitter stacks, the same on every unit. Each unit's plate goes straight up
+    // to TopMetal1, so no unit's emitter current flows through another unit's
+    // strap.
     let v_e = via_cuts(&leaf.e, 100, 100);
     let tv_e = cut_array(&leaf.e, TV1_SIZE, TV1_SPACE, 100, 100);
     if v_e.is_empty() || tv_e.is_empty() {
@@ -262,11 +247,12 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         add(M5, e);
         row_pads[p.row] = Some(row_pads[p.row].map_or(e, |pl| pl.union(&e)));
     }
-    // The TopMetal1 plate: TopMetal1 wider than 30 um needs slits (Slt.c), and
-    // between the rows' TopVia1 arrays there is no room for a slit with its
-    // 1 um clearance (Slt.h3). So the plate is bands of whole rows, each less
-    // than PLATE_BAND_MAX tall, spaced more than TM1.b apart, joined by a bar
-    // down each end. The bars lie over the end units: all of it is net e.
+
+    // The TopMetal1 plate is drawn as bands of whole rows, each less than
+    // PLATE_BAND_MAX tall and spaced more than TM1.b apart, joined by a bar down
+    // each end. TopMetal1 wider than 30 um needs slits (Slt.c), and between the
+    // rows' TopVia1 arrays there is no room for a slit and its 1 um clearance
+    // (Slt.h3). The bars lie over the end units, which are net e as well.
     let mut plate: Vec<Rect> = vec![];
     let mut band: Option<Rect> = None;
     for pad in row_pads.iter().flatten() {
@@ -287,13 +273,13 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         plate.push(Rect::new(plate_all.x1 - PLATE_END_BAR_W, plate_all.y0, plate_all.x1, plate_all.y1));
     }
 
-    // Units and dummies placed; the guard ring encloses every tie ring.
+    // Ring outline around every tie ring
     let inner = placements.iter().map(|p| leaf.tie.shift(p.x, p.y)).reduce(|a, r| a.union(&r)).unwrap();
     let outer = inner.grow(ring_w);
 
     // Dummies: collector, base and emitter shorted by a Metal1 strip on the
     // unit's outer side, and a Metal1 bar from the strip nearest the units out
-    // to the guard ring.
+    // to the guard ring (net vss).
     for p in placements.iter().filter(|p| p.role == Role::Dummy) {
         let left = p.col < 0;
         let (sx0, sx1) = if left {
@@ -319,7 +305,7 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         }
     }
 
-    // Guard ring: four sides.
+    // Guard ring sides
     let sides = [
         Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
         Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
@@ -357,6 +343,9 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
     for r in &plate {
         add(TM1, *r);
     }
+
+    // Pins. The ring's is vss, not gnd: ngspice takes a node named gnd, a
+    // subcircuit port too, for ground.
     let pins = vec![
         Pin { name: "c", metal: M4, rects: vec![bar_c] },
         Pin { name: "b", metal: M3, rects: vec![bar_b] },
@@ -364,7 +353,7 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         Pin { name: "vss", metal: M1, rects: sides.to_vec() },
     ];
 
-    // Move the lower left of everything drawn to 0, 0: the bars may reach past
+    // Move the lower left of everything drawn to 0, 0. The bars may reach past
     // the guard ring.
     let bbox = shapes
         .iter()

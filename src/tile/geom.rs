@@ -1,4 +1,4 @@
-//! Rectangles in database units (1 nm) and the SG13G2 layers the tiler draws.
+// LAYERS
 
 /// GDS layer and datatype.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -30,13 +30,16 @@ pub const METALS: &[(Layer, &str)] =
 pub fn pin_of(metal: Layer) -> Layer {
     Layer(metal.0, 2)
 }
+
 pub fn label_of(metal: Layer) -> Layer {
     Layer(metal.0, 25)
 }
 
-/// Manufacturing grid of SG13G2: 5 nm.
-pub const GRID: i64 = 5;
+// RECTANGLES
 
+pub const GRID: i64 = 5; // manufacturing grid of SG13G2, nm
+
+/// In database units of 1 nm.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Rect {
     pub x0: i64,
@@ -58,19 +61,24 @@ impl Rect {
     pub fn shift(&self, dx: i64, dy: i64) -> Rect {
         Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
     }
-    pub fn grow(&self, d: i64) -> Rect {
-        Rect::new(self.x0 - d, self.y0 - d, self.x1 + d, self.y1 + d)
+    pub fn grow(&self, by: i64) -> Rect {
+        Rect::new(self.x0 - by, self.y0 - by, self.x1 + by, self.y1 + by)
     }
-    pub fn union(&self, o: &Rect) -> Rect {
-        Rect::new(self.x0.min(o.x0), self.y0.min(o.y0), self.x1.max(o.x1), self.y1.max(o.y1))
+    pub fn union(&self, other: &Rect) -> Rect {
+        Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
     }
-    pub fn intersect(&self, o: &Rect) -> Option<Rect> {
-        let r = Rect { x0: self.x0.max(o.x0), y0: self.y0.max(o.y0), x1: self.x1.min(o.x1), y1: self.y1.min(o.y1) };
+    pub fn intersect(&self, other: &Rect) -> Option<Rect> {
+        let r = Rect {
+            x0: self.x0.max(other.x0),
+            y0: self.y0.max(other.y0),
+            x1: self.x1.min(other.x1),
+            y1: self.y1.min(other.y1),
+        };
         (r.x0 < r.x1 && r.y0 < r.y1).then_some(r)
     }
-    /// Shares area or an edge with `o`.
-    pub fn touches(&self, o: &Rect) -> bool {
-        self.x0 <= o.x1 && o.x0 <= self.x1 && self.y0 <= o.y1 && o.y0 <= self.y1
+    /// Shares area or an edge with `other`.
+    pub fn touches(&self, other: &Rect) -> bool {
+        self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1
     }
     pub fn contains_point(&self, x: i64, y: i64) -> bool {
         self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
@@ -80,9 +88,11 @@ impl Rect {
     }
 }
 
-pub fn snap(v: i64) -> i64 {
-    v.div_euclid(GRID) * GRID
+pub fn snap(value: i64) -> i64 {
+    value.div_euclid(GRID) * GRID
 }
+
+// CUT ARRAYS
 
 /// Square cuts of side `size` at pitch `size + space`, filling `region` shrunk
 /// by `mx` at its left and right and `my` at its bottom and top, centred on the
@@ -117,8 +127,8 @@ pub fn cut_array_xy(region: &Rect, size: i64, space: (i64, i64), mx: i64, my: i6
     cuts
 }
 
-fn ceil_grid(v: i64) -> i64 {
-    (v + GRID - 1).div_euclid(GRID) * GRID
+fn ceil_grid(value: i64) -> i64 {
+    (value + GRID - 1).div_euclid(GRID) * GRID
 }
 
 #[cfg(test)]

@@ -1,40 +1,27 @@
-//! The leaf: one npn13G2 unit as the kit's PCell drew it (kit/ihp-sg13g2/npn_unit.py).
-//! The tiler reads where the PCell put the collector, base and emitter metal, the
-//! TRANS marker and the substrate-tie ring, and draws everything else around them.
-
 use super::geom::*;
 use anyhow::{anyhow, bail, Context, Result};
 use gds21::{GdsElement, GdsLibrary, GdsStruct};
 use std::path::Path;
 
-pub const LEAF_CELL: &str = "npn_unit";
+pub const LEAF_CELL: &str = "npn_unit"; // drawn by kit/ihp-sg13g2/npn_unit.py
 
 #[derive(Debug, Clone)]
 pub struct Leaf {
     pub cell: GdsStruct,
-    /// Collector bar, Metal1.
-    pub c: Rect,
-    /// Base bar, Metal1.
-    pub b: Rect,
-    /// Emitter plate, Metal2.
-    pub e: Rect,
-    /// TRANS marker.
+    pub c: Rect, // collector bar, Metal1
+    pub b: Rect, // base bar, Metal1
+    pub e: Rect, // emitter plate, Metal2
     pub trans: Rect,
-    /// Outer edge of the PCell's substrate-tie ring (Activ).
-    pub tie: Rect,
-    /// Width of that ring.
+    pub tie: Rect, // outer edge of the substrate-tie ring (Activ)
     pub tie_width: i64,
-    /// Bounding box of all Metal1 and Metal2 of the unit.
-    pub metal: Rect,
-    /// Every metal shape of the unit, for the LEF obstructions.
+    pub metal: Rect, // bounding box of all Metal1 and Metal2
     pub metal_shapes: Vec<(Layer, Rect)>,
-    /// Bounding box of the whole unit.
     pub bbox: Rect,
 }
 
-fn bbox_of(pts: &[gds21::GdsPoint]) -> Rect {
-    let xs = pts.iter().map(|p| p.x as i64);
-    let ys = pts.iter().map(|p| p.y as i64);
+fn bbox_of(points: &[gds21::GdsPoint]) -> Rect {
+    let xs = points.iter().map(|p| p.x as i64);
+    let ys = points.iter().map(|p| p.y as i64);
     Rect::new(xs.clone().min().unwrap(), ys.clone().min().unwrap(), xs.max().unwrap(), ys.max().unwrap())
 }
 
@@ -47,7 +34,6 @@ impl Leaf {
         Leaf::from_bytes(bytes).with_context(|| format!("in leaf {}", path.display()))
     }
 
-    /// The leaf from GDS bytes, as the leaf script wrote them.
     pub fn from_bytes(bytes: Vec<u8>) -> Result<Leaf> {
         let lib = GdsLibrary::from_bytes(bytes).map_err(|e| anyhow!("the leaf is no readable GDS: {e:?}"))?;
         let cell = lib
@@ -60,6 +46,7 @@ impl Leaf {
     }
 
     pub fn from_cell(cell: GdsStruct) -> Result<Leaf> {
+        // Shapes, texts and the tie ring
         let mut shapes: Vec<(Layer, Rect, usize)> = vec![];
         let mut texts: Vec<(String, i64, i64)> = vec![];
         let mut tie: Option<(Rect, i64)> = None;
@@ -92,6 +79,8 @@ impl Leaf {
                 _ => {}
             }
         }
+
+        // Terminals by their labels
         let pin_m1: Vec<Rect> = shapes.iter().filter(|(l, _, _)| *l == pin_of(M1)).map(|(_, r, _)| *r).collect();
         let labelled = |name: &str| -> Result<Rect> {
             let (_, x, y) =
@@ -109,6 +98,8 @@ impl Leaf {
             bail!("expected one Metal2 emitter plate, found {}", e_shapes.len());
         }
         let e = e_shapes[0];
+
+        // Marker, tie ring and extents
         let trans = shapes
             .iter()
             .find(|(l, _, _)| *l == TRANS)

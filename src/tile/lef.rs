@@ -1,6 +1,3 @@
-//! The LEF abstract of npn_array: its size, each pin on its own net's metal, and
-//! obstructions over every other piece of metal.
-
 use super::array::{Array, Pin};
 use super::geom::*;
 use super::leaf::Leaf;
@@ -12,12 +9,13 @@ fn dec(nm: i64) -> LefDecimal {
     LefDecimal::new(nm, 3)
 }
 
-fn rect(r: &Rect) -> LefGeometry {
-    LefGeometry::Shape(LefShape::Rect(LefPoint::new(dec(r.x0), dec(r.y0)), LefPoint::new(dec(r.x1), dec(r.y1))))
+fn rect(rect: &Rect) -> LefGeometry {
+    let (lower, upper) = (LefPoint::new(dec(rect.x0), dec(rect.y0)), LefPoint::new(dec(rect.x1), dec(rect.y1)));
+    LefGeometry::Shape(LefShape::Rect(lower, upper))
 }
 
-fn layer_name(l: Layer) -> &'static str {
-    METALS.iter().find(|(m, _)| *m == l).map(|(_, n)| *n).expect("a routing metal")
+fn layer_name(layer: Layer) -> &'static str {
+    METALS.iter().find(|(m, _)| *m == layer).map(|(_, n)| *n).expect("a routing metal")
 }
 
 fn geometries(metal: Layer, rects: &[Rect]) -> LefLayerGeometries {
@@ -28,15 +26,15 @@ fn geometries(metal: Layer, rects: &[Rect]) -> LefLayerGeometries {
     }
 }
 
-fn pin(p: &Pin) -> LefPin {
-    let (direction, use_) = match p.name {
+fn pin(pin: &Pin) -> LefPin {
+    let (direction, use_) = match pin.name {
         "vss" => (LefPinDirection::Inout, LefPinUse::Ground),
         "b" => (LefPinDirection::Input, LefPinUse::Analog),
         _ => (LefPinDirection::Inout, LefPinUse::Analog),
     };
     LefPin {
-        name: p.name.into(),
-        ports: vec![LefPort { class: None, layers: vec![geometries(p.metal, &p.rects)] }],
+        name: pin.name.into(),
+        ports: vec![LefPort { class: None, layers: vec![geometries(pin.metal, &pin.rects)] }],
         direction: Some(direction),
         use_: Some(use_),
         ..Default::default()
@@ -44,8 +42,8 @@ fn pin(p: &Pin) -> LefPin {
 }
 
 pub fn write(leaf: &Leaf, array: &Array) -> Result<String> {
+    // Obstructions: unit outlines per metal
     let mut obs: Vec<(Layer, Rect)> = vec![];
-    // Each placed unit's own metal, as its outline on each metal.
     for p in &array.placements {
         for (m, _) in METALS {
             let r = leaf.metal_shapes.iter().filter(|(l, _)| l == m).map(|(_, r)| *r).reduce(|a, r| a.union(&r));
@@ -54,7 +52,8 @@ pub fn write(leaf: &Leaf, array: &Array) -> Result<String> {
             }
         }
     }
-    // Drawn metal that is not a pin shape.
+
+    // Obstructions: drawn metal off the pins
     for (l, r) in &array.shapes {
         let is_metal = METALS.iter().any(|(m, _)| m == l);
         let is_pin = array.pins.iter().any(|p| p.metal == *l && p.rects.contains(r));
@@ -62,6 +61,8 @@ pub fn write(leaf: &Leaf, array: &Array) -> Result<String> {
             obs.push((*l, *r));
         }
     }
+
+    // Macro
     let mut macro_ = LefMacro::new(TOP_CELL);
     macro_.class = Some(LefMacroClass::Block { tp: None });
     macro_.origin = Some(LefPoint::new(dec(0), dec(0)));
@@ -73,10 +74,11 @@ pub fn write(leaf: &Leaf, array: &Array) -> Result<String> {
             macro_.obs.push(geometries(*m, &rects));
         }
     }
+
     let lib = LefLibrary { macros: vec![macro_], version: Some(LefDecimal::new(58, 1)), ..Default::default() };
     let text = lib.to_string().map_err(|e| anyhow!("LEF of {TOP_CELL}: {e:?}"))?;
-    // lef21 0.2.0 writes "MACRO name ;", which is no LEF (the statement takes no
-    // semicolon) and which lef21's own reader refuses.
+    // Drop the semicolon that lef21 0.2.0 writes in "MACRO name ;". LEF has none
+    // there, and lef21's own reader refuses it.
     let bad = format!("MACRO {TOP_CELL} ; ");
     if !text.contains(&bad) {
         return Err(anyhow!("LEF of {TOP_CELL}: no MACRO line in what lef21 wrote"));

@@ -1,5 +1,3 @@
-//! `sura tile`: the leaf from the kit's PCell, the array in Rust, GDS and LEF.
-
 pub mod array;
 pub mod geom;
 pub mod leaf;
@@ -22,8 +20,7 @@ pub const TOP_CELL: &str = "npn_array";
 
 #[derive(Debug, Clone)]
 pub struct TileOptions {
-    /// build/ by default: GDS goes to OUT/gds, LEF to OUT/lef.
-    pub out_dir: PathBuf,
+    pub out_dir: PathBuf, // GDS to OUT/gds, LEF to OUT/lef
     pub leaf_script: PathBuf,
 }
 
@@ -48,6 +45,7 @@ pub struct TileReport {
 }
 
 pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
+    // Kit, script and output paths
     let kit = Kit::open(&design.kit)?;
     if !opts.leaf_script.is_file() {
         bail!("leaf script {} not found", opts.leaf_script.display());
@@ -60,15 +58,17 @@ pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
     for p in [&leaf_gds, &gds, &lef_path] {
         files::check_creatable(p)?;
     }
-    // One tile run at a time in OUT, until this one returns: two runs there
-    // left a GDS of one design beside the LEF of the other.
+    // Claim OUT until this run returns: two runs there left the GDS of one
+    // design beside the LEF of the other.
     let _lock = files::claim_run_folder(&opts.out_dir, "tile")?;
     remove_stale_leaf_folders(&opts.out_dir)?;
 
+    // Leaf
     let t0 = Instant::now();
     let (leaf_bytes, leaf) = draw_leaf(&kit, &opts.leaf_script, design.size.nx, &opts.out_dir)?;
     let leaf_s = t0.elapsed().as_secs_f64();
 
+    // Array, GDS and LEF text
     let t1 = Instant::now();
     let array = array::build(design, &leaf)?;
     let mut gds_bytes = vec![];
@@ -82,7 +82,7 @@ pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
     files::write_whole(&gds, &gds_bytes)?;
     let tiling_s = t1.elapsed().as_secs_f64();
 
-    // Guard ring, read back from disk
+    // Ring check on the written GDS, then the LEF
     let t2 = Instant::now();
     let ring_width = array::um_to_nm(design.layout.guard_ring_width_um);
     if let Err(e) = ring::check_gds(&gds, TOP_CELL, ring_width) {
@@ -105,12 +105,8 @@ pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
     })
 }
 
-/// The GDS stays where it was written, so the designer can open it at the
-/// failing spot. The LEF of an earlier run is removed to avoid leaving an
-/// abstract beside a GDS that it no longer matches.
-/// What `sura tile` prints: sizes, straps, the ring check, the files and times.
-pub fn report(r: &TileReport) -> String {
-    let s = &r.array.straps;
+pub fn report(tile: &TileReport) -> String {
+    let s = &tile.array.straps;
     let um = |v: i64| v as f64 / 1e3;
     format!(
         "npn_array: {} units, {} dummies, {:.2} x {:.2} um\n\
@@ -119,10 +115,10 @@ pub fn report(r: &TileReport) -> String {
          guard ring closed on Activ, pSD and Metal1 around every HBT, contacts on every side (read back)\n\
          wrote {} and {}\n\
          time: leaf {:.2} s, tiling {:.3} s, ring check {:.3} s\n",
-        r.units,
-        r.dummies,
-        r.width_um,
-        r.height_um,
+        tile.units,
+        tile.dummies,
+        tile.width_um,
+        tile.height_um,
         s.emitter_cuts_per_unit[0],
         s.emitter_cuts_per_unit[1],
         s.emitter_cuts_per_unit[2],
@@ -134,31 +130,31 @@ pub fn report(r: &TileReport) -> String {
         um(s.base_spine.1),
         um(s.base_bar.0),
         um(s.base_bar.1),
-        r.gds.display(),
-        r.lef.display(),
-        r.leaf_s,
-        r.tiling_s,
-        r.check_s
+        tile.gds.display(),
+        tile.lef.display(),
+        tile.leaf_s,
+        tile.tiling_s,
+        tile.check_s
     )
 }
 
-fn ring_failed(e: anyhow::Error, gds: &Path, lef: &Path) -> anyhow::Error {
+// The GDS is kept for inspection at the failing spot. An earlier run's LEF
+// is removed to avoid leaving an abstract beside a GDS it no longer matches.
+fn ring_failed(error: anyhow::Error, gds: &Path, lef: &Path) -> anyhow::Error {
     let stale = match std::fs::remove_file(lef) {
         Ok(()) => format!(", and the LEF of an earlier run, {}, was removed", lef.display()),
         Err(err) if err.kind() == std::io::ErrorKind::NotFound => String::new(),
         Err(err) => format!(", and the LEF of an earlier run, {}, could not be removed: {err}", lef.display()),
     };
     anyhow!(
-        "{e:#}\n{} failed the guard ring check: it is kept for inspection, no LEF was written{stale}",
+        "{error:#}\n{} failed the guard ring check: it is kept for inspection, no LEF was written{stale}",
         gds.display()
     )
 }
 
-/// Prefix of the folders in OUT where klayout draws the leaf.
-const LEAF_FOLDER: &str = ".leaf-";
+const LEAF_FOLDER: &str = ".leaf-"; // klayout's folders in OUT
 
-/// The leaf folders that a killed run left in `out_dir`. Only with the run
-/// folder claimed: then no other tile run can be using them.
+// Call only with OUT claimed, so that no other tile run is using these folders.
 fn remove_stale_leaf_folders(out_dir: &Path) -> Result<()> {
     let entries = std::fs::read_dir(out_dir).with_context(|| format!("cannot read folder {}", out_dir.display()))?;
     for e in entries {
@@ -173,20 +169,21 @@ fn remove_stale_leaf_folders(out_dir: &Path) -> Result<()> {
     Ok(())
 }
 
-/// The leaf, drawn by klayout in a folder of its own inside the claimed
-/// `out_dir` (OUT/.leaf-XXXX), so that a killed run leaves it where the next
-/// run removes it. The kit's PCell library writes preprocessed modules under a
-/// fixed name in the temp folder, and two klayout runs sharing it race and
-/// lose SG13_dev, so the run's TMPDIR is that folder too. A leaf that does not
-/// read stays there for inspection until the next run.
+// klayout draws in a folder of its own inside the claimed OUT (OUT/.leaf-XXXX),
+// so a killed run leaves it where the next run removes it. The folder is also
+// klayout's TMPDIR: the kit's PCell library writes preprocessed modules under a
+// fixed name in the temp folder, and two klayout runs sharing it race and lose
+// SG13_dev.
 fn draw_leaf(kit: &Kit, script: &Path, nx: u32, out_dir: &Path) -> Result<(Vec<u8>, Leaf)> {
-    // Absolute: klayout takes it as TMPDIR.
+    // Made absolute because klayout gets it as TMPDIR.
     let base = std::path::absolute(out_dir).with_context(|| format!("cannot resolve {}", out_dir.display()))?;
     let tmp = tempfile::Builder::new()
         .prefix(LEAF_FOLDER)
         .tempdir_in(&base)
         .with_context(|| format!("cannot make a folder for klayout in {}", out_dir.display()))?;
     let out = tmp.path().join(format!("{LEAF_CELL}.gds"));
+
+    // klayout run
     let mut cmd = Command::new("klayout");
     cmd.arg("-zz")
         .arg("-rd")
@@ -212,6 +209,8 @@ fn draw_leaf(kit: &Kit, script: &Path, nx: u32, out_dir: &Path) -> Result<(Vec<u
     if !out.is_file() {
         bail!("leaf script {} wrote no {LEAF_CELL}.gds", script.display());
     }
+
+    // Read back, kept until the next run if garbled
     let bytes = std::fs::read(&out).with_context(|| format!("cannot read the leaf {}", out.display()))?;
     match Leaf::from_bytes(bytes.clone()) {
         Ok(leaf) => Ok((bytes, leaf)),
@@ -227,11 +226,11 @@ fn draw_leaf(kit: &Kit, script: &Path, nx: u32, out_dir: &Path) -> Result<(Vec<u
     }
 }
 
-fn boundary(l: Layer, r: &Rect) -> GdsElement {
-    let pts = [(r.x0, r.y0), (r.x1, r.y0), (r.x1, r.y1), (r.x0, r.y1), (r.x0, r.y0)];
+fn boundary(layer: Layer, rect: &Rect) -> GdsElement {
+    let pts = [(rect.x0, rect.y0), (rect.x1, rect.y0), (rect.x1, rect.y1), (rect.x0, rect.y1), (rect.x0, rect.y0)];
     GdsElement::GdsBoundary(GdsBoundary {
-        layer: l.0,
-        datatype: l.1,
+        layer: layer.0,
+        datatype: layer.1,
         xy: pts.iter().map(|&(x, y)| GdsPoint::new(x as i32, y as i32)).collect(),
         ..Default::default()
     })
@@ -239,6 +238,8 @@ fn boundary(l: Layer, r: &Rect) -> GdsElement {
 
 fn gds_library(leaf: &Leaf, array: &Array) -> GdsLibrary {
     let mut top = GdsStruct::new(TOP_CELL);
+
+    // Units and dummies
     for p in &array.placements {
         top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
             name: LEAF_CELL.into(),
@@ -246,9 +247,13 @@ fn gds_library(leaf: &Leaf, array: &Array) -> GdsLibrary {
             ..Default::default()
         }));
     }
+
+    // Straps and ring
     for (l, r) in &array.shapes {
         top.elems.push(boundary(*l, r));
     }
+
+    // Pins and labels
     for pin in &array.pins {
         for r in &pin.rects {
             top.elems.push(boundary(pin_of(pin.metal), r));
@@ -263,6 +268,7 @@ fn gds_library(leaf: &Leaf, array: &Array) -> GdsLibrary {
             ..Default::default()
         }));
     }
+
     let mut lib = GdsLibrary::new("sura");
     lib.structs.push(leaf.cell.clone());
     lib.structs.push(top);

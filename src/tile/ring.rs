@@ -1,5 +1,3 @@
-//! The guard ring of npn_array, judged on the GDS as it was written to disk.
-
 use super::geom::*;
 use anyhow::{anyhow, bail, Context, Result};
 use gds21::{GdsElement, GdsLibrary, GdsStruct};
@@ -7,13 +5,13 @@ use std::path::Path;
 
 const RING_LAYERS: [(Layer, &str); 3] = [(ACTIV, "Activ"), (PSD, "pSD"), (M1, "Metal1")];
 const READ_LAYERS: [Layer; 4] = [ACTIV, PSD, CONT, M1];
-const MAX_DEPTH: usize = 32;
-const MAX_LINES: usize = 12;
+const MAX_DEPTH: usize = 32; // instance nesting
+const MAX_LINES: usize = 12; // findings in one error
 
 pub type Polygon = Vec<(i64, i64)>;
 
-/// The top cell flattened: polygons on the layers of the ring, and each instance
-/// placed in the top cell (an HBT) with the extent of its Activ.
+/// The top cell flattened: polygons on the ring's layers, and each instance of
+/// the top cell (an HBT) with the extent of its Activ.
 #[derive(Debug, Clone, Default)]
 pub struct Flat {
     pub shapes: Vec<(Layer, Polygon)>,
@@ -63,8 +61,8 @@ pub enum Finding {
 
 // PLACEMENT
 
-/// Where an instance puts its cell's origin. The tiler places every cell
-/// unturned and unmirrored, one instance at a time, so anything else is refused.
+// Offsets only: the tiler places every cell unturned and unmirrored, one
+// instance at a time, so any other placement is refused.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 struct Offset {
     dx: i64,
@@ -83,9 +81,9 @@ impl Offset {
     }
 }
 
-/// The cell an element places and where, or None for a shape.
-fn instance(el: &GdsElement) -> Result<Option<(&str, Offset)>> {
-    match el {
+// The cell an instance places and where, or None for a shape
+fn instance(element: &GdsElement) -> Result<Option<(&str, Offset)>> {
+    match element {
         GdsElement::GdsStructRef(r) => {
             if let Some(s) = &r.strans {
                 let plain = !s.reflected
@@ -117,8 +115,8 @@ fn find_cell<'a>(lib: &'a GdsLibrary, name: &str) -> Result<&'a GdsStruct> {
     lib.structs.iter().find(|s| s.name == name).ok_or_else(|| anyhow!("no cell {name}"))
 }
 
-fn add_shape(el: &GdsElement, t: &Offset, cell: &str, shapes: &mut Vec<(Layer, Polygon)>) -> Result<()> {
-    let (layer, xy) = match el {
+fn add_shape(element: &GdsElement, offset: &Offset, cell: &str, shapes: &mut Vec<(Layer, Polygon)>) -> Result<()> {
+    let (layer, xy) = match element {
         GdsElement::GdsBoundary(b) => (Layer(b.layer, b.datatype), &b.xy[..]),
         GdsElement::GdsBox(b) => (Layer(b.layer, b.boxtype), &b.xy[..]),
         GdsElement::GdsPath(p) if READ_LAYERS.contains(&Layer(p.layer, p.datatype)) => {
@@ -129,7 +127,7 @@ fn add_shape(el: &GdsElement, t: &Offset, cell: &str, shapes: &mut Vec<(Layer, P
     if !READ_LAYERS.contains(&layer) {
         return Ok(());
     }
-    let mut poly: Polygon = xy.iter().map(|p| t.apply((p.x as i64, p.y as i64))).collect();
+    let mut poly: Polygon = xy.iter().map(|p| offset.apply((p.x as i64, p.y as i64))).collect();
     if poly.len() > 1 && poly.first() == poly.last() {
         poly.pop();
     }
@@ -143,7 +141,7 @@ fn add_shape(el: &GdsElement, t: &Offset, cell: &str, shapes: &mut Vec<(Layer, P
 fn add_cell(
     lib: &GdsLibrary,
     cell: &GdsStruct,
-    t: &Offset,
+    offset: &Offset,
     depth: usize,
     shapes: &mut Vec<(Layer, Polygon)>,
 ) -> Result<()> {
@@ -154,9 +152,9 @@ fn add_cell(
         match instance(el)? {
             Some((name, at)) => {
                 let child = find_cell(lib, name).with_context(|| format!("placed in cell {}", cell.name))?;
-                add_cell(lib, child, &at.within(t), depth + 1, shapes)?;
+                add_cell(lib, child, &at.within(offset), depth + 1, shapes)?;
             }
-            None => add_shape(el, t, &cell.name, shapes)?,
+            None => add_shape(el, offset, &cell.name, shapes)?,
         }
     }
     Ok(())
@@ -270,9 +268,11 @@ fn side_gaps(polys: &[&Polygon], outer: &Rect, width: i64, side: Side) -> Vec<(f
     merge(open).into_iter().map(|(a, b)| (a / 2.0, b / 2.0)).collect()
 }
 
-fn inside(outer: &Rect, r: &Rect) -> bool {
-    outer.x0 <= r.x0 && r.x1 <= outer.x1 && outer.y0 <= r.y0 && r.y1 <= outer.y1
+fn inside(outer: &Rect, rect: &Rect) -> bool {
+    outer.x0 <= rect.x0 && rect.x1 <= outer.x1 && outer.y0 <= rect.y0 && rect.y1 <= outer.y1
 }
+
+// FINDINGS
 
 /// What keeps the frame of `width` nm inside the outer Activ edge from being a
 /// closed guard ring around every HBT. Empty when it is one.
@@ -285,7 +285,7 @@ pub fn findings(flat: &Flat, width: i64) -> Vec<Finding> {
         return vec![Finding::NoActiv];
     };
 
-    // Every HBT inside the frame's inner edge
+    // HBTs inside the inner edge
     let inner = outer.grow(-width);
     let outside: Vec<&Hbt> = flat.hbts.iter().filter(|h| !inside(&inner, &h.activ)).collect();
     if let Some(first) = outside.first() {
@@ -318,10 +318,10 @@ pub fn findings(flat: &Flat, width: i64) -> Vec<Finding> {
     out
 }
 
-pub fn message(f: &Finding, cell: &str, file: &Path) -> String {
+pub fn message(finding: &Finding, cell: &str, file: &Path) -> String {
     let file = file.display();
     let um = |nm: f64| nm / 1e3;
-    match f {
+    match finding {
         Finding::NoHbt => format!("{cell}: no HBT is placed, so no guard ring around every HBT ({file})"),
         Finding::NoActiv => format!("{cell}: no guard ring around every HBT, the cell holds no Activ ({file})"),
         Finding::Outside { count, total, x, y, width } => format!(
