@@ -1,5 +1,3 @@
-//! Whole-file writes, run-folder locks and the child processes of a run.
-
 use anyhow::{anyhow, bail, Context, Result};
 use std::fs::{File, OpenOptions};
 use std::io::{ErrorKind, Read, Write};
@@ -17,15 +15,15 @@ fn folder_of(path: &Path) -> PathBuf {
     }
 }
 
-/// An unnamed file in `dir` (O_TMPFILE): it has no name until it is linked,
-/// so a run killed while writing it leaves nothing behind.
+// An unnamed file (O_TMPFILE) has no name until it is linked, so a run killed
+// while writing it leaves nothing behind.
 fn unnamed_in(dir: &Path) -> std::io::Result<File> {
     OpenOptions::new().write(true).custom_flags(libc::O_TMPFILE).mode(0o644).open(dir)
 }
 
-/// The error of a file system or kernel without O_TMPFILE.
-fn lacks_tmpfile(e: &std::io::Error) -> bool {
-    matches!(e.raw_os_error(), Some(libc::EOPNOTSUPP) | Some(libc::EISDIR) | Some(libc::EINVAL))
+// The error of a file system or kernel without O_TMPFILE
+fn lacks_tmpfile(error: &std::io::Error) -> bool {
+    matches!(error.raw_os_error(), Some(libc::EOPNOTSUPP) | Some(libc::EISDIR) | Some(libc::EINVAL))
 }
 
 static SERIAL: AtomicU64 = AtomicU64::new(0);
@@ -51,17 +49,15 @@ fn link_unnamed(file: &File, to: &Path) -> std::io::Result<()> {
     }
 }
 
-/// Where a write to a path lands, and the mode of the file it replaces.
+// Where a write to a path lands, and the mode of the file it replaces
 struct Target {
     path: PathBuf,
     mode: Option<u32>,
 }
 
-/// The file a write to `path` replaces, or `path` itself where nothing is
-/// there yet. A link is followed to the file it names, so the write lands
-/// there and the link stays a link; a dangling link is refused. An existing
-/// target must be a regular file that is not read-only (which holds for root
-/// too, who could write it all the same).
+// A link is followed to the file it names, so the write lands there and the
+// link stays a link. A read-only target is refused for root too, who could
+// write it all the same.
 fn target_of(path: &Path) -> Result<Target> {
     use std::os::unix::fs::{FileTypeExt, PermissionsExt};
     let meta = match std::fs::symlink_metadata(path) {
@@ -69,6 +65,8 @@ fn target_of(path: &Path) -> Result<Target> {
         Err(e) if e.kind() == ErrorKind::NotFound => return Ok(Target { path: path.to_path_buf(), mode: None }),
         Err(e) => bail!("cannot write {}: {e}", path.display()),
     };
+
+    // Links
     let (at, meta, it_is) = if meta.file_type().is_symlink() {
         let real = match std::fs::canonicalize(path) {
             Ok(r) => r,
@@ -84,6 +82,8 @@ fn target_of(path: &Path) -> Result<Target> {
     } else {
         (path.to_path_buf(), meta, "it is".to_string())
     };
+
+    // Regular and writable
     let t = meta.file_type();
     if t.is_dir() {
         bail!("cannot write {}: {it_is} a folder", path.display());
@@ -109,11 +109,9 @@ fn target_of(path: &Path) -> Result<Target> {
     Ok(Target { path: at, mode: Some(mode) })
 }
 
-/// Writes `bytes` to `path` whole or not at all. The data goes into an unnamed
-/// file in the target's folder, which is then linked under a temporary name and
-/// renamed over the target. A write that fails removes what it made; a run
-/// killed during the write leaves no file, and one killed between the link and
-/// the rename leaves a hidden `.NAME.sura-PID-N.tmp`.
+/// Writes `bytes` to `path` whole or not at all. A run killed during the write
+/// leaves no file, and one killed between the link and the rename leaves a
+/// hidden `.NAME.sura-PID-N.tmp`.
 ///
 /// A link is written at the file it names (the link stays); a dangling link,
 /// a folder, a FIFO, device or socket and a read-only file are refused. The
@@ -128,6 +126,8 @@ pub fn write_whole(path: &Path, bytes: &[u8]) -> Result<()> {
         Some(m) => f.set_permissions(std::fs::Permissions::from_mode(m)),
         None => Ok(()),
     };
+
+    // Unnamed file, linked under a temporary name
     match unnamed_in(&dir) {
         Ok(mut file) => {
             file.write_all(bytes).and_then(|_| keep_mode(&file)).map_err(fail)?;
@@ -143,6 +143,8 @@ pub fn write_whole(path: &Path, bytes: &[u8]) -> Result<()> {
         }
         Err(e) => return Err(fail(e)),
     }
+
+    // Rename over the target
     if let Err(e) = std::fs::rename(&temp, &target.path) {
         let _ = std::fs::remove_file(&temp);
         return Err(fail(e));
@@ -150,9 +152,8 @@ pub fn write_whole(path: &Path, bytes: &[u8]) -> Result<()> {
     Ok(())
 }
 
-/// Fails, naming `path`, unless write_whole could write there: its folder
-/// exists and takes a new file, and the path (after links) is nothing yet or
-/// a regular file that is not read-only. Leaves nothing behind.
+/// Fails, naming `path`, unless write_whole could write there. Leaves nothing
+/// behind.
 pub fn check_writable(path: &Path) -> Result<()> {
     let target = target_of(path)?;
     let dir = folder_of(&target.path);
@@ -194,8 +195,8 @@ pub fn check_creatable(path: &Path) -> Result<()> {
     }
 }
 
-/// The folder, made where missing, with its name in the error.
-/// A file on the way (`--run-dir afile`) is named as such, not as "File exists".
+/// The folder, made where missing. A file on the way (`--run-dir afile`) is
+/// named as such, not as "File exists".
 pub fn make_folder(dir: &Path) -> Result<()> {
     let Err(e) = std::fs::create_dir_all(dir) else { return Ok(()) };
     let blocking = dir.ancestors().find(|a| !a.as_os_str().is_empty() && a.symlink_metadata().is_ok() && !a.is_dir());
@@ -219,6 +220,7 @@ pub struct RunLock {
 
 pub const LOCK_FILE: &str = "sura.lock";
 
+/// The lock file holds the claiming command and pid, for the refusal message.
 pub fn claim_run_folder(dir: &Path, what: &str) -> Result<RunLock> {
     make_folder(dir)?;
     let path = dir.join(LOCK_FILE);
@@ -250,8 +252,8 @@ pub fn claim_run_folder(dir: &Path, what: &str) -> Result<RunLock> {
 }
 
 /// The child gets SIGKILL when this thread ends, so a killed run leaves no
-/// klayout or ngspice behind. The signal follows the thread that spawned the
-/// child: spawn and wait in one thread.
+/// klayout or ngspice behind. Spawn and wait in one thread, because the signal
+/// follows the thread that spawned the child.
 pub fn dies_with_parent(cmd: &mut Command) {
     let parent = std::process::id() as libc::pid_t;
     // SAFETY: prctl and getppid are async-signal-safe, and the closure
@@ -365,7 +367,7 @@ mod tests {
         std::fs::set_permissions(path, std::fs::Permissions::from_mode(mode)).unwrap();
     }
 
-    /// link/a.toml -> ../real/a.toml: the record is written, the link stays.
+    /// link/a.toml -> ../real/a.toml
     #[test]
     fn a_link_is_written_at_the_file_it_names() {
         let tmp = tempfile::tempdir().unwrap();
@@ -403,8 +405,7 @@ mod tests {
         assert!(leftovers(tmp.path()).is_empty());
     }
 
-    /// A FIFO, and a link to one, stay what they are. (No test writes at a
-    /// device: the FIFO stands for them all.)
+    /// The FIFO stands for every device: no test writes at one.
     #[test]
     fn a_target_that_is_no_regular_file_is_refused() {
         let tmp = tempfile::tempdir().unwrap();
@@ -424,7 +425,7 @@ mod tests {
         assert!(leftovers(tmp.path()).is_empty());
     }
 
-    /// Mode 0444 refuses the write, for root too; a link to such a file as well.
+    /// Refused for root too
     #[test]
     fn a_read_only_target_is_refused() {
         let tmp = tempfile::tempdir().unwrap();
@@ -458,7 +459,6 @@ mod tests {
         assert!(leftovers(tmp.path()).is_empty());
     }
 
-    /// `--run-dir afile`: "File exists (os error 17)" said nothing of a file.
     #[test]
     fn a_folder_where_a_file_is_names_the_file() {
         let tmp = tempfile::tempdir().unwrap();

@@ -1,7 +1,3 @@
-//! The process kit. SURA knows one kit, ihp-sg13g2, found under $PDK_ROOT.
-//! Every child process gets PDK and PDK_ROOT from here: the kit's own start-up
-//! files read $PDK_ROOT/$PDK, and a machine may export another kit in PDK.
-
 use anyhow::{bail, Result};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -11,8 +7,7 @@ pub const KNOWN: &[&str] = &["ihp-sg13g2"];
 #[derive(Debug, Clone)]
 pub struct Kit {
     pub name: String,
-    /// $PDK_ROOT
-    pub pdk_root: PathBuf,
+    pub pdk_root: PathBuf, // $PDK_ROOT
 }
 
 impl Kit {
@@ -45,7 +40,9 @@ impl Kit {
         self.dir().join("libs.tech/klayout")
     }
 
-    /// The kit's environment on a child process.
+    /// PDK and PDK_ROOT on a child process. Every child must get them, because the
+    /// kit's own start-up files read $PDK_ROOT/$PDK and a machine may export another
+    /// kit in PDK.
     pub fn env(&self, cmd: &mut Command) {
         cmd.env("PDK", &self.name).env("PDK_ROOT", &self.pdk_root);
     }

@@ -1,4 +1,3 @@
-//! SURA: sizing and array tiling for SiGe HBT low-noise amplifiers on IHP SG13G2.
 pub mod bondwire;
 pub mod design;
 pub mod files;

@@ -151,8 +151,8 @@ enum Cmd {
     },
 }
 
-/// Prints a line to stderr. A stderr that is closed or full loses the line but
-/// not the exit code (eprintln! would panic and exit 101).
+// A stderr that is closed or full loses the line but not the exit code, where
+// eprintln! would panic and exit 101.
 fn tell(line: std::fmt::Arguments) {
     let _ = writeln!(std::io::stderr().lock(), "{line}");
 }
@@ -167,12 +167,12 @@ fn tile(design: PathBuf, out_dir: PathBuf, leaf_script: PathBuf) -> anyhow::Resu
     say(&tile::report(&tile::run(&d, &TileOptions { out_dir, leaf_script })?))
 }
 
-fn net(o: NetOptions) -> anyhow::Result<()> {
-    let w = net::run(&o)?;
-    if w.derived {
-        say(&format!("derived [net] and wrote it into {}\n", o.design.display()))?;
+fn net(options: NetOptions) -> anyhow::Result<()> {
+    let written = net::run(&options)?;
+    if written.derived {
+        say(&format!("derived [net] and wrote it into {}\n", options.design.display()))?;
     }
-    for f in &w.files {
+    for f in &written.files {
         say(&format!("wrote {}\n", f.display()))?;
     }
     Ok(())

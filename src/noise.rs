@@ -1,51 +1,26 @@
-//! Two-port noise algebra: noise figure from ngspice output or from input-referred noise sources,
-//! Lane's fit of the four noise parameters, available gain, noise measure and Friis' cascade.
-//! Pure functions, no I/O.
-//!
-//! `sura sweep` runs `.noise` at several source admittances Ys about one bias point, turns each
-//! input-referred noise density into F, fits Fmin, Rn and Yopt, takes S-parameters from `.sp`,
-//! and keeps the bias of least noise measure M = (F - 1)/(1 - 1/GA).
-//!
-//! Lane's fit (R. Q. Lane, "The determination of device noise parameters", Proc. IEEE, 1969)
-//! writes the noise figure as a sum that is linear in four unknowns:
-//!
-//!   F = A + B (Gs + Bs^2/Gs) + C/Gs + D Bs/Gs
-//!
-//! with A = Fmin - 2 Rn Gopt, B = Rn, C = Rn |Yopt|^2, D = -2 Rn Bopt. Admittances on one circle
-//! |Ys - Yc| = r make the four columns dependent: multiply the circle's equation by 1/Gs and it
-//! reads col2 - 2 Gc col1 - 2 Bc col4 + (|Yc|^2 - r^2) col3 = 0. A line a Gs + b Bs = c does the
-//! same to col1, col3 and col4. The least-squares solution is then one of a family, and F values
-//! alone cannot tell which (design review, finding F6). The fit therefore bounds the condition
-//! number of the column-scaled matrix, which depends on the admittances only.
-
 use anyhow::{bail, Result};
 use nalgebra::{DMatrix, DVector};
 use num_complex::Complex64;
 
-pub const K_BOLTZMANN: f64 = 1.380649e-23;
+pub const K_BOLTZMANN: f64 = 1.380649e-23; // J/K
 pub const T0_K: f64 = 290.0;
 
-/// Bound on the condition number of Lane's matrix with each column scaled to unit 2-norm.
+/// Bound on the condition number of Lane's matrix with each column scaled to unit 2-norm,
+/// which depends on the shape of the admittances about Yopt only.
 ///
-/// The bound is set by what the F values can carry. With F perturbed by delta relative, Rn moves
-/// by up to about 2 cond delta, while Fmin - 1 moves by about 16 delta whatever the condition
-/// (test `rn_error_follows_condition`: Rn errors of 2.0 and 1.6 cond delta at cond 61 and 710).
-/// With F to six significant digits (delta = 1e-6), a bound of 1e3 keeps Rn within about 0.2 %.
-///
-/// Column scaling removes the scale of the admittances, so the figure depends only on their shape
-/// about Yopt. The placement of `admittance_set` about Yopt = 2 - j1.5 mS, radii of 1/4 and 1/2
-/// of Gopt, 6 points a circle, measures 61: a margin of 16. The figure grows about as the inverse
-/// square of the radii; the same shape at 0.253 times those radii crosses 1e3 (test
-/// `condition_just_past_cond_max`). Six points on one circle or one line measure above 1e15
-/// (tests below); nalgebra's SVD returns 0 for their smallest singular value, so the figure is
-/// infinite.
+/// With F perturbed by delta relative, Rn moves by up to about 2 cond delta, while Fmin - 1
+/// moves by about 16 delta whatever the condition (test `rn_error_follows_condition`). With F
+/// to six significant digits, a bound of 1e3 keeps Rn within about 0.2 %. The placement of
+/// `admittance_set` about Yopt = 2 - j1.5 mS, radii of 1/4 and 1/2 of Gopt, 6 points a
+/// circle, measures 61, a margin of 16. The figure grows about as the inverse square of the
+/// radii, and the same shape at 0.253 times those radii crosses 1e3 (test
+/// `condition_just_past_cond_max`). Six points on one circle or one line measure above 1e15.
 pub const COND_MAX: f64 = 1e3;
 
 /// The four noise parameters of a two-port, referred to T0 = 290 K.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct NoiseParams {
-    /// Least noise figure, linear.
-    pub fmin: f64,
+    pub fmin: f64, // linear
     pub rn_ohm: f64,
     pub gopt_s: f64,
     pub bopt_s: f64,
@@ -221,8 +196,20 @@ fn scaled_condition(admittances: &[Complex64]) -> f64 {
     condition(&nalgebra::SVD::new(matrix, false, false).singular_values)
 }
 
-/// Lane's least-squares fit of the four noise parameters to (Ys in S, F linear) pairs.
+/// Lane's least-squares fit of the four noise parameters to (Ys in S, F linear) pairs
+/// (R. Q. Lane, "The determination of device noise parameters", Proc. IEEE, 1969). F is
+/// linear in four unknowns:
+///
+///   F = A + B (Gs + Bs^2/Gs) + C/Gs + D Bs/Gs
+///
+/// with A = Fmin - 2 Rn Gopt, B = Rn, C = Rn |Yopt|^2 and D = -2 Rn Bopt.
+///
+/// Admittances on one circle |Ys - Yc| = r make the four columns dependent: multiplied by 1/Gs,
+/// the circle's equation reads col2 - 2 Gc col1 - 2 Bc col4 + (|Yc|^2 - r^2) col3 = 0. A line
+/// a Gs + b Bs = c does the same to col1, col3 and col4. The least-squares solution is then
+/// one of a family that the F values cannot tell apart, so the fit fails above COND_MAX.
 pub fn lane_fit(points: &[(Complex64, f64)]) -> Result<Fit> {
+    // Points
     for &(ys, f) in points {
         if !ys.re.is_finite() || !ys.im.is_finite() || !f.is_finite() {
             bail!("Lane fit: non-finite point Ys = {ys} S, F = {f}");
@@ -230,7 +217,6 @@ pub fn lane_fit(points: &[(Complex64, f64)]) -> Result<Fit> {
         if ys.re <= 0.0 {
             bail!("Lane fit: Gs must be above 0 S, got Ys = {ys} S");
         }
-        // No two-port fed from a passive source has F below 1: such a value is garbled input.
         if f < 1.0 {
             bail!("Lane fit: F = {f} at Ys = {ys} S is below 1");
         }
@@ -245,6 +231,7 @@ pub fn lane_fit(points: &[(Complex64, f64)]) -> Result<Fit> {
         bail!("Lane fit needs at least 4 distinct admittances for 4 unknowns, got {}", distinct.len());
     }
 
+    // Column-scaled SVD
     let admittances: Vec<Complex64> = points.iter().map(|p| p.0).collect();
     let mut matrix = lane_matrix(&admittances);
     let Some(norms) = scale_columns(&mut matrix) else {
@@ -258,10 +245,11 @@ pub fn lane_fit(points: &[(Complex64, f64)]) -> Result<Fit> {
              near one circle or line, or too close together"
         );
     }
+
+    // A, B, C, D and the parameters
     let f_values = DVector::from_iterator(points.len(), points.iter().map(|p| p.1));
     let scaled = svd.solve(&f_values, 0.0).map_err(|e| anyhow::anyhow!("Lane fit: {e}"))?;
     let [a, b, c, d] = [0, 1, 2, 3].map(|j| scaled[j] / norms[j]);
-
     if b.is_nan() || b <= 0.0 {
         bail!("Lane fit: Rn = B = {b} ohm is not above 0");
     }
@@ -272,7 +260,7 @@ pub fn lane_fit(points: &[(Complex64, f64)]) -> Result<Fit> {
     }
     let gopt = gopt_sq.sqrt();
     let fmin = a + 2.0 * b * gopt;
-    // A least noise figure below 1 would win every comparison in `sweep` and means nothing.
+    // An Fmin below 1 means nothing, and it would win every comparison in `sweep`.
     if fmin < 1.0 {
         bail!("Lane fit: Fmin = {fmin} is below 1");
     }
@@ -328,8 +316,8 @@ pub fn admittance_set_stretched(
 
 /// Available gain from a source of admittance `ys` (S) into a two-port of S-parameters `s`
 /// referred to `z0` (ohm): power available at the output over power available from the source,
-/// as the lecture notes on two-port noise parameters define it (section on cascaded amplifier
-/// noise figure). Gamma_out is the output reflection of the two-port with the source attached.
+/// as the lecture notes "Two-port Noise Parameters" define it (section "Cascaded Amplifier
+/// Noise figure: Friis Formula").
 pub fn available_gain(s: [[Complex64; 2]; 2], ys: Complex64, z0: f64) -> Result<f64> {
     if !z0.is_finite() || z0 <= 0.0 {
         bail!("available gain: z0 must be finite and above 0 ohm, got {z0}");
@@ -341,6 +329,8 @@ pub fn available_gain(s: [[Complex64; 2]; 2], ys: Complex64, z0: f64) -> Result<
     if ys.re <= 0.0 {
         bail!("available gain: Gs must be above 0 S, got Ys = {ys} S");
     }
+
+    // Gamma_out is the output reflection with the source attached
     let y0 = 1.0 / z0;
     let gamma_s = (y0 - ys) / (y0 + ys);
     let [[s11, s12], [s21, s22]] = s;
@@ -357,7 +347,7 @@ pub fn noise_measure(f: f64, ga: f64) -> Result<f64> {
     if !f.is_finite() || f < 1.0 {
         bail!("noise measure: F must be finite and at least 1, got {f}");
     }
-    // At GA <= 1 the stage adds noise and no gain to hide it behind; M is meaningless there.
+    // M is meaningless at GA <= 1, where the stage adds noise and no gain to hide it behind.
     if !ga.is_finite() || ga <= 1.0 {
         bail!("noise measure: GA must be finite and above 1, got {ga}");
     }
@@ -413,7 +403,7 @@ mod tests {
         Complex64::new(re, im)
     }
 
-    /// The device of the brief: Fmin = 1.05, Rn = 20 ohm, Yopt = 2 - j1.5 mS.
+    /// The reference device: Fmin = 1.05, Rn = 20 ohm, Yopt = 2 - j1.5 mS.
     const TRUTH: NoiseParams = NoiseParams { fmin: 1.05, rn_ohm: 20.0, gopt_s: 2e-3, bopt_s: -1.5e-3 };
 
     fn yopt() -> Complex64 {
@@ -473,7 +463,7 @@ mod tests {
 
     #[test]
     fn six_points_on_one_circle_fail() {
-        // Finding F6: F from the true parameters, so only the condition bound can catch it.
+        // F from the true parameters, so only the condition bound can catch it.
         let circle: Vec<_> = (0..6).map(|k| yopt() + Complex64::from_polar(0.7e-3, 0.3 + k as f64)).collect();
         assert!(scaled_condition(&circle) > 1e15);
         assert!(fails_on_condition(&with_true_f(&circle)));

@@ -1,19 +1,3 @@
-//! ngspice runs, one run folder each, and the process corners they run at.
-//!
-//! A run folder holds the deck (deck.sp), a copy of the kit's .spiceinit and the log
-//! (ngspice.log: the exit status, stdout and stderr). ngspice reads .spiceinit from its
-//! current folder before the home folder, so the copy is the one it reads, and the child
-//! gets PDK and PDK_ROOT from the kit: the .spiceinit finds the OSDI models and the
-//! model folder through $PDK_ROOT/$PDK, and this machine exports PDK=sky130A.
-//!
-//! A run gives the `name = value` lines of stdout: `print` writes scalars that way, and a
-//! deck `echo`es its figures that way (`echo "sp.nf_max_db = $&nf_max_db"`).
-//!
-//! The seed goes in as `.option seed=N` after the title line. In ngspice 45 that one option
-//! seeds both the netlist's random functions (agauss, gauss, unif in .param) and the
-//! control language's (sgauss, sunif). `set rndseed=N` in .spiceinit seeds only the
-//! control language: .param values then still change from run to run.
-
 use anyhow::{anyhow, bail, Context, Result};
 use indicatif::{ProgressBar, ProgressStyle};
 use serde::Deserialize;
@@ -25,10 +9,9 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 
 use crate::kit::Kit;
 
-// ---------------------------------------------------------------------------------------
-// Corners
+// CORNERS
 
-/// Sections of the kit's corner files (libs.tech/ngspice/models/corner*.lib).
+// Sections of the kit's corner files (libs.tech/ngspice/models/corner*.lib)
 const MOS_SECTIONS: &[&str] = &["tt", "ss", "ff", "sf", "fs"];
 const HBT_SECTIONS: &[&str] = &["typ", "bcs", "wcs"];
 const RES_SECTIONS: &[&str] = &["typ", "bcs", "wcs"];
@@ -62,15 +45,15 @@ fn typ() -> String {
 }
 
 impl Corner {
-    /// The kit's corner sections and the temperature, as deck lines.
-    /// corners() has checked every section name against the kit's.
+    /// The kit's corner sections and the temperature, as deck lines. Only
+    /// corners() checks the section names against the kit's.
     pub fn lib_lines(&self) -> String {
         format!("{}.temp {}\n", self.lib_lines_without_temp(), self.temp_c)
     }
 
     /// The .lib lines alone, for a deck that sets another temperature. The
-    /// thick-oxide MOS library loads beside the thin one at the same corner:
-    /// the trim DAC's switches are sg13_hv (second review of the plan, case 1).
+    /// thick-oxide MOS library loads beside the thin one at the same corner,
+    /// because the trim DAC's switches are sg13_hv devices.
     pub fn lib_lines_without_temp(&self) -> String {
         format!(
             ".lib cornerHBT.lib hbt_{}\n\
@@ -136,8 +119,7 @@ fn corners_from_str(text: &str) -> Result<Vec<Corner>> {
     Ok(limits.corner)
 }
 
-// ---------------------------------------------------------------------------------------
-// Values
+// VALUES
 
 #[derive(Debug, Clone, PartialEq)]
 enum Entry {
@@ -149,18 +131,17 @@ enum Entry {
     Bad(String),
 }
 
-/// The `name = value` lines of one run's stdout.
+/// The `name = value` lines of one run's stdout, as `print` writes scalars and a
+/// deck echoes its figures (`echo "sp.nf_max_db = $&nf_max_db"`).
 ///
-/// A real value is `name = 1.5e-3`. A `.meas` line may carry its interval after the value
+/// A `.meas` line may carry its interval after the value
 /// (`gavg = -7.8e+00 from= 1.0e+06 to= 1.0e+09`); the value is the figure before it.
 /// A complex value (`s_1_1 = 9.97e-01,-4.98e-02`) is read by get_complex only: get fails on
 /// it, so the real part is never taken for the figure.
 #[derive(Debug, Clone, Default)]
 pub struct Values {
-    /// Where the values came from (the run folder), for the error messages.
-    source: String,
-    /// name -> (value, the line that gave it)
-    entries: BTreeMap<String, (Entry, String)>,
+    source: String,                             // the run folder, for errors
+    entries: BTreeMap<String, (Entry, String)>, // name -> (value, its line)
 }
 
 impl Values {
@@ -234,7 +215,6 @@ impl Values {
         self.entries.get(name).map(|(_, l)| l.as_str()).unwrap_or("")
     }
 
-    /// The line of the first nan or inf value, if any.
     fn first_non_finite(&self) -> Option<&str> {
         self.entries.values().find_map(|(e, line)| match e {
             Entry::Real(v) if !v.is_finite() => Some(line.as_str()),
@@ -248,9 +228,8 @@ impl Values {
     }
 }
 
-/// `name = value` with a name of one word. Lines such as
-/// `Doing analysis at TEMP = 27.000000 and TNOM = 27.000000` have spaces left of `=`
-/// and are not values.
+// The name must be one word: lines such as `Doing analysis at TEMP = 27.000000
+// and TNOM = 27.000000` have spaces left of `=` and are not values.
 fn value_line(line: &str) -> Option<(&str, Entry)> {
     let (name, text) = line.split_once('=')?;
     let name = name.trim();
@@ -282,27 +261,24 @@ fn value_of(text: &str) -> Option<Entry> {
     }
 }
 
-// ---------------------------------------------------------------------------------------
-// Runs
+// RUNS
 
-/// Texts that mark a failed run, lower case, matched anywhere in a line of stdout or
-/// stderr. Each was printed by this machine's ngspice 45 for a faulty deck, several with
-/// exit status 0, except "no such vector": the binary holds it (`Warning: no such vector
-/// %s.`), but no deck tried here printed it; a missing vector gave the checkvalid line.
-/// A line that begins with the word "error" fails too (is_error_line): `Error on line 4
-/// or its substitute:`, `ERROR, library file cornerHBT.lib, section definition hbt_x not
-/// found`, `Error opening osdi lib ...`.
+// Texts that fail a run, matched in lower case anywhere in a line of stdout or stderr,
+// beside any line that begins with the word "error" (is_error_line). Each was printed
+// by this machine's ngspice 45 for a faulty deck, several with exit status 0. The one
+// exception is "no such vector": the binary holds it, but a missing vector gave the
+// checkvalid line in every deck tried here.
 const ERROR_TEXTS: &[&str] = &[
     "error:",
     "fatal error",
-    // numparam's prefix for an error in a .param or {expression}: `Netlist line no. 3:`
-    // then `Closing ")" not found.` The fatal exit comes lines later and says less.
+    // numparam's prefix for an error in a .param or {expression}, followed by
+    // `Closing ")" not found.`. The fatal exit comes lines later and says less.
     "netlist line no.",
     "simulation interrupted",
-    // A floating node: ngspice warns "singular matrix", its gmin and source stepping fail,
+    // A floating node: ngspice warns "singular matrix", gmin and source stepping fail,
     // and it finds an op by a transient op whose voltages depend on gmin, not on the
-    // circuit. A "singular matrix" warning that gmin stepping then clears is no failure:
-    // the kit's npn13G2 prints one at 85 C (a NaN in its self-heating limiter during
+    // circuit. A "singular matrix" warning that gmin stepping then clears is no failure.
+    // The kit's npn13G2 prints one at 85 C (a NaN in its self-heating limiter during
     // Newton steps), and "Dynamic gmin stepping completed" follows with a proper op.
     "transient op started",
     "source stepping failed",
@@ -314,7 +290,7 @@ const ERROR_TEXTS: &[&str] = &[
     "no such command",
     // `Warning from checkvalid: vector foo is not available or has zero length.`
     "is not available or has zero length",
-    // `Warning: 'r1 in out' is not a valid resistor instance line, ignored!`: the line is
+    // `Warning: 'r1 in out' is not a valid resistor instance line, ignored!` The line is
     // dropped and the run goes on without it.
     "is not a valid",
     "can't find model",
@@ -322,7 +298,7 @@ const ERROR_TEXTS: &[&str] = &[
     "too few parameters",
     // `.meas tran x when v(in)=5 failed!`
     "failed!",
-    // `Warning: Cannot convert 'option seed=0' to seed value, skipped!`: the run would
+    // `Warning: Cannot convert 'option seed=0' to seed value, skipped!` The run would
     // not be repeatable.
     "to seed value",
 ];
@@ -334,8 +310,8 @@ fn is_error_line(line: &str) -> bool {
     starts_error || ERROR_TEXTS.iter().any(|t| l.contains(t))
 }
 
-/// The first error line of `text` with up to two lines after it, which often name the
-/// deck line and the cause.
+// The first error line with up to two lines after it, which often name the deck line
+// and the cause
 fn error_line(text: &str) -> Option<String> {
     let lines: Vec<&str> = text.lines().collect();
     let at = lines.iter().position(|l| is_error_line(l))?;
@@ -347,7 +323,10 @@ fn error_line(text: &str) -> Option<String> {
 /// skips the option and seeds from the clock.
 pub const SEED_MAX: u64 = i32::MAX as u64;
 
-/// The deck with `.option seed=N` after its title line.
+// The seed goes in as `.option seed=N` after the title line. In ngspice 45 that one
+// option seeds both the netlist's random functions (agauss, gauss, unif in .param)
+// and the control language's (sgauss, sunif). `set rndseed=N` in .spiceinit seeds
+// only the control language, and .param values then still change from run to run.
 fn seeded(deck: &str, seed: u64) -> Result<String> {
     if !(1..=SEED_MAX).contains(&seed) {
         bail!("seed {seed} is outside 1 to {SEED_MAX}, the seeds ngspice 45 takes");
@@ -370,6 +349,8 @@ fn seeded(deck: &str, seed: u64) -> Result<String> {
 }
 
 /// Runs `deck` in `folder` (made if missing; one folder per run) and reads its values.
+/// The folder keeps the deck (deck.sp), a copy of the kit's .spiceinit and the log
+/// (ngspice.log, with the exit status, stdout and stderr).
 ///
 /// Fails, naming the folder and quoting the line, on a non-zero exit, an ngspice error
 /// line (ERROR_TEXTS), a nan or inf value, or a deck that prints no `name = value` line.
@@ -377,11 +358,17 @@ pub fn run(kit: &Kit, folder: &Path, deck: &str, seed: u64) -> Result<Values> {
     let at = folder.display();
     let deck = seeded(deck, seed).map_err(|e| anyhow!("ngspice run {at}: {e}"))?;
     fs::create_dir_all(folder).with_context(|| format!("cannot make run folder {at}"))?;
+
+    // ngspice reads .spiceinit from its current folder before the home folder, so
+    // this copy is the one it reads.
     let spiceinit = kit.dir().join("libs.tech/ngspice/.spiceinit");
     fs::copy(&spiceinit, folder.join(".spiceinit"))
         .with_context(|| format!("cannot copy {} into {at}", spiceinit.display()))?;
     fs::write(folder.join("deck.sp"), &deck).with_context(|| format!("cannot write {at}/deck.sp"))?;
 
+    // The child gets PDK and PDK_ROOT from the kit. The .spiceinit finds the OSDI
+    // models and the model folder through $PDK_ROOT/$PDK, and this machine
+    // exports PDK=sky130A.
     let mut cmd = Command::new("ngspice");
     cmd.arg("-b").arg("deck.sp").current_dir(folder).env("OMP_NUM_THREADS", "1").stdin(Stdio::null());
     kit.env(&mut cmd);
@@ -395,6 +382,7 @@ pub fn run(kit: &Kit, folder: &Path, deck: &str, seed: u64) -> Result<Values> {
     )
     .with_context(|| format!("cannot write {at}/ngspice.log"))?;
 
+    // Exit status and error lines
     let error = error_line(&stderr).or_else(|| error_line(&stdout));
     if !out.status.success() {
         let last = stderr.lines().rev().find(|l| !l.trim().is_empty()).unwrap_or("");
@@ -407,6 +395,8 @@ pub fn run(kit: &Kit, folder: &Path, deck: &str, seed: u64) -> Result<Values> {
     if let Some(line) = error {
         bail!("ngspice run {at}: \"{line}\" (ngspice.log there has the whole output)");
     }
+
+    // Values
     let values = Values::parse(&stdout, &format!("ngspice run {at}"));
     if let Some(line) = values.first_non_finite() {
         bail!("ngspice run {at}: a value is not finite: \"{line}\"");
@@ -426,7 +416,6 @@ pub fn command(deck: &Path, folder: &Path, kit: &str) -> Result<String> {
     Ok(values.lines().map(|l| format!("{l}\n")).collect())
 }
 
-/// One run for run_all.
 #[derive(Debug, Clone)]
 pub struct Job {
     pub folder: PathBuf,
@@ -450,6 +439,7 @@ pub fn run_all(kit: &Kit, jobs: Vec<Job>, workers: usize, progress: bool) -> Vec
     }
     let todo: Vec<usize> = (0..jobs.len()).filter(|&i| results[i].is_none()).collect();
 
+    // Workers taking the next job
     let bar = if progress {
         let style =
             ProgressStyle::with_template("{bar:40} {pos}/{len} ngspice runs, {elapsed}").expect("a fixed template");

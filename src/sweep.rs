@@ -1,22 +1,3 @@
-//! `sura sweep`: noise parameters of one npn13G2 unit over collector current
-//! density, and the bias of least noise measure M = (F - 1)/(1 - 1/GA).
-//!
-//! The thesis picks the bias for least noise measure, not least F (its chapter
-//! on implementation, biasing of transistors), and so do the lecture notes on
-//! two-port noise parameters (design procedure). Each point of the grid takes two
-//! ngspice runs:
-//! - sp: the operating point and `.sp ... donoise` at the frequency: S with 50 ohm
-//!   ports, and ngspice's own NFmin, Rn and Sopt. Sopt only places the source
-//!   admittances of the next run; the fit never reads it.
-//! - noise: `.noise` at each source admittance of `noise::admittance_set` about
-//!   that Sopt, from a Thevenin source whose resistance is noiseless, so
-//!   F = 1 + inoise^2 / (4 k T0 Rs) with T0 = 290 K. Lane's fit gives Fmin, Rn,
-//!   Gopt, Bopt; GA at Yopt comes from S; M at Yopt.
-//!
-//! The unit: emitter fed by a DC current source and AC-grounded, base at 0 V DC,
-//! collector at VCB. Chokes and blocks are ideal 1 H and 1 F: this is a bench,
-//! not a block.
-
 use crate::files::{self, say};
 use crate::kit::Kit;
 use crate::noise::{self, NoiseParams};
@@ -27,24 +8,24 @@ use serde::{Deserialize, Serialize};
 use std::f64::consts::PI;
 use std::path::{Path, PathBuf};
 
-/// Drawn emitter of one stripe of npn13G2: le x we = 0.9 um x 0.07 um, the
-/// PCell's only size (kit/ihp-sg13g2/npn_unit.py draws the same).
+// DEVICE LIMITS
+
+/// Drawn emitter of one npn13G2 stripe, le x we = 0.9 um x 0.07 um. It is the
+/// PCell's only size, and kit/ihp-sg13g2/npn_unit.py draws the same.
 pub const STRIPE_AREA_UM2: f64 = 0.9 * 0.07;
-/// Largest collector current of one stripe, 3.5 mA at AE = 0.07 x 0.9 um^2:
-/// NPN13G2_ICMAX of the SG13G2 Process Specification (Rev. 1.2), section 3.1
-/// (npn13g2). A unit of Nx stripes carries at most Nx times as much.
+/// NPN13G2_ICMAX of a stripe, from the SG13G2 Process Specification (Rev. 1.2),
+/// section 3.1 (npn13g2). A unit of Nx stripes carries at most Nx times as much.
 pub const IC_MAX_STRIPE_MA: f64 = 3.5;
-/// The largest collector current density, about 55.6 mA/um^2 of drawn emitter.
-pub const JC_MAX_MA_UM2: f64 = IC_MAX_STRIPE_MA / STRIPE_AREA_UM2;
-/// The temperatures the kit's models are specified for, in C: the SG13G2
+pub const JC_MAX_MA_UM2: f64 = IC_MAX_STRIPE_MA / STRIPE_AREA_UM2; // about 55.6
+/// The temperatures the kit's models are specified for, in C. The SG13G2
 /// Process Specification (Rev. 1.2), section 1.2 (Process Control), extracts
 /// the coefficients of the temperature behaviour for -40 C < T < 125 C, and
 /// its measurement conditions A.ad and A.af measure "in the range -40 C to
-/// 125 C". The ends are taken in: the specification's corners sit at -40 C.
+/// 125 C". The ends are taken in, because the specification's corners sit at
+/// -40 C.
 pub const TEMP_MIN_C: f64 = -40.0;
 pub const TEMP_MAX_C: f64 = 125.0;
 
-/// Fails unless `temp_c` lies in the temperature range of the kit's models.
 pub fn check_temp(temp_c: f64) -> Result<()> {
     if !(temp_c.is_finite() && (TEMP_MIN_C..=TEMP_MAX_C).contains(&temp_c)) {
         bail!(
@@ -55,8 +36,7 @@ pub fn check_temp(temp_c: f64) -> Result<()> {
     Ok(())
 }
 
-/// Fails unless `jc` (mA/um^2 of drawn emitter) is a density one unit may carry:
-/// above 0 and at most JC_MAX_MA_UM2.
+/// `jc` in mA/um^2 of drawn emitter.
 pub fn check_jc(what: &str, jc: f64) -> Result<()> {
     if !(jc.is_finite() && jc > 0.0 && jc <= JC_MAX_MA_UM2) {
         bail!(
@@ -67,8 +47,7 @@ pub fn check_jc(what: &str, jc: f64) -> Result<()> {
     Ok(())
 }
 
-/// Bounds of a sweep's set-up, for the options of a run and for a sweep file
-/// read back.
+// Bounds for the options of a run and for a sweep file read back
 fn check_set_up(nx: u32, units: u32, freq_hz: f64, vcb_v: f64, temp_c: Option<f64>) -> Result<()> {
     if !(1..=10).contains(&nx) {
         bail!("nx = {nx}: npn13G2 has 1 to 10 emitter stripes");
@@ -88,9 +67,10 @@ fn check_set_up(nx: u32, units: u32, freq_hz: f64, vcb_v: f64, temp_c: Option<f6
     Ok(())
 }
 
-/// Port and load impedance of the sp run.
-pub const Z0_OHM: f64 = 50.0;
-/// Admittance circles about ngspice's Yopt, as fractions of its Gopt: both stay
+// SWEEP
+
+pub const Z0_OHM: f64 = 50.0; // ports and load of the sp run
+/// Admittance circles about ngspice's Yopt, as fractions of its Gopt. Both stay
 /// inside Gs > 0 and are far enough apart for a well-conditioned fit.
 pub const R_INNER: f64 = 0.3;
 pub const R_OUTER: f64 = 0.7;
@@ -101,7 +81,8 @@ pub struct SweepOptions {
     pub kit: String,
     pub device: String,
     pub nx: u32,
-    /// Units in parallel, each its own instance (the m study); 1 for a sweep.
+    /// Units in parallel, each its own instance (the parallel-units study of
+    /// `size`); 1 for a sweep.
     pub units: u32,
     pub freq_hz: f64,
     pub vcb_v: f64,
@@ -129,12 +110,12 @@ impl SweepOptions {
         Ok(())
     }
 
-    /// Drawn emitter area of all units, um^2.
+    /// Drawn emitter of all units.
     pub fn area_um2(&self) -> f64 {
         self.units as f64 * self.nx as f64 * STRIPE_AREA_UM2
     }
 
-    /// Log grid of collector current density, mA/um^2.
+    /// Log grid of collector current density.
     pub fn grid(&self) -> Vec<f64> {
         let n = self.points;
         let (l0, l1) = (self.jc_min_ma_um2.ln(), self.jc_max_ma_um2.ln());
@@ -153,7 +134,8 @@ pub struct Point {
     pub gopt_s: f64,
     pub bopt_s: f64,
     pub ga_db: f64,
-    pub m_db: f64,
+    #[serde(rename = "m_db")]
+    pub measure_db: f64, // noise measure at Yopt
     pub cond: f64,
     /// S of the unit at the point, 50 ohm: what `size` needs for GA at any
     /// source and for the Y and Z parameters of m units.
@@ -185,15 +167,8 @@ impl Point {
         }
     }
 
-    /// Fails, naming the field, unless every figure is a number within the
-    /// bounds a sweep of `stripes` emitter stripes (Nx times units) can give:
-    /// - jc_ma_um2: above 0, at most JC_MAX_MA_UM2 (the npn13G2's ICMAX);
-    /// - ic_ma: above 0, at most `stripes` x IC_MAX_STRIPE_MA;
-    /// - fmin_db: above 0 dB (a transistor's Fmin is above 1);
-    /// - rn_ohm, gopt_s: above 0 (the Lane fit refuses any other);
-    /// - ga_db: above 0 dB (the sweep takes M only where GA at Yopt is above 1);
-    /// - cond: from 1 (no condition number is less) to noise::COND_MAX (the fit's bound);
-    /// - bopt_s, m_db and the S parameters: finite, either sign.
+    /// Fails, naming the field, unless every figure lies within what a sweep of
+    /// `stripes` emitter stripes (Nx times units) can give.
     pub fn check(&self, stripes: u32) -> Result<()> {
         let ic_max = stripes as f64 * IC_MAX_STRIPE_MA;
         let above_0 = "must be a number above 0";
@@ -213,7 +188,7 @@ impl Point {
         }
         let finite = [
             ("bopt_s", self.bopt_s),
-            ("m_db", self.m_db),
+            ("m_db", self.measure_db),
             ("s11_re", self.s11_re),
             ("s11_im", self.s11_im),
             ("s12_re", self.s12_re),
@@ -233,7 +208,7 @@ impl Point {
 }
 
 /// ngspice's own figures at a point, from `.sp ... donoise`, for the second
-/// simulation. nf and nfmin are referred to the circuit temperature there.
+/// simulation. Note that ngspice refers nfmin and rn to the circuit temperature.
 #[derive(Debug, Clone)]
 pub struct SpPoint {
     pub ic_a: f64,
@@ -261,10 +236,8 @@ pub struct SweepFile {
 }
 
 impl SweepFile {
-    /// Fails, naming the field and the point, unless the file describes a sweep
-    /// `sura sweep` could have made: Nx of 1 to 10, units 1 to 64, a frequency
-    /// above 0, VCB from 0 to 1.5 V, a temperature inside the models' range,
-    /// and every point (each [[point]], best and least_f) within Point::check.
+    /// Fails, naming the field and the point, unless `sura sweep` could have
+    /// made the file.
     pub fn check(&self) -> Result<()> {
         check_set_up(self.nx, self.units, self.freq, self.vcb, Some(self.temp))?;
         let stripes = self.nx * self.units;
@@ -278,24 +251,29 @@ impl SweepFile {
     }
 }
 
+// DECKS
+
 /// Admittance from a reflection coefficient on z0.
 pub fn y_from_gamma(g: Complex64, z0: f64) -> Complex64 {
     (Complex64::new(1.0, 0.0) - g) / (Complex64::new(1.0, 0.0) + g) / z0
 }
 
-fn header(o: &SweepOptions, corner: &Corner, temp_c: f64, ie_a: f64) -> String {
+fn header(options: &SweepOptions, corner: &Corner, temp_c: f64, ie_a: f64) -> String {
     format!(
         "* sura sweep: {} x {} Nx={} at IE = {ie_a:.6e} A, VCB = {} V, {} Hz, corner {}, {temp_c} C\n{}.temp {temp_c}\n",
-        o.units,
-        o.device,
-        o.nx,
-        o.vcb_v,
-        o.freq_hz,
+        options.units,
+        options.device,
+        options.nx,
+        options.vcb_v,
+        options.freq_hz,
         corner.name,
         corner.lib_lines_without_temp(),
     )
 }
 
+// The unit: emitter fed by a DC current source and AC-grounded, base at 0 V DC,
+// collector at VCB. Chokes and blocks are ideal 1 H and 1 F, because this is a
+// bench, not a block.
 const DUT: &str = "\
 vcb cc 0 dc {vcb}
 lcc cc c 1
@@ -304,18 +282,19 @@ ce e 0 1
 lbb 0 b 1
 ";
 
-fn dut(o: &SweepOptions, ie_a: f64) -> String {
-    let mut s = DUT.replace("{vcb}", &format!("{}", o.vcb_v)).replace("{ie}", &format!("{ie_a:.9e}"));
-    // Separate instances, not m=: the m study must see m devices' noise.
-    for k in 1..=o.units {
-        s += &format!("X{k} c b e 0 npn13G2 Nx={}\n", o.nx);
+fn dut(options: &SweepOptions, ie_a: f64) -> String {
+    let mut s = DUT.replace("{vcb}", &format!("{}", options.vcb_v)).replace("{ie}", &format!("{ie_a:.9e}"));
+    // Separate instances, not m=, so that the parallel-units study sees the noise
+    // of each device.
+    for k in 1..=options.units {
+        s += &format!("X{k} c b e 0 npn13G2 Nx={}\n", options.nx);
     }
     s
 }
 
 /// The sp deck: operating point, S and ngspice's noise parameters.
-pub fn sp_deck(o: &SweepOptions, corner: &Corner, temp_c: f64, ie_a: f64) -> String {
-    let f = o.freq_hz;
+pub fn sp_deck(options: &SweepOptions, corner: &Corner, temp_c: f64, ie_a: f64) -> String {
+    let f = options.freq_hz;
     format!(
         "{}{}cbb b p1 1\nccc c p2 1\nv1 p1 0 dc 0 ac 1 portnum 1 z0 {Z0_OHM}\nv2 p2 0 dc 0 ac 0 portnum 2 z0 {Z0_OHM}\n\
 .control
@@ -340,24 +319,24 @@ print sopt_re sopt_im rn_sp nfmin_sp
 .endc
 .end
 ",
-        header(o, corner, temp_c, ie_a),
-        dut(o, ie_a)
+        header(options, corner, temp_c, ie_a),
+        dut(options, ie_a)
     )
 }
 
-pub fn parse_sp(v: &Values) -> Result<SpPoint> {
-    let c = |re: &str, im: &str| -> Result<Complex64> { Ok(Complex64::new(v.get(re)?, v.get(im)?)) };
+pub fn parse_sp(values: &Values) -> Result<SpPoint> {
+    let c = |re: &str, im: &str| -> Result<Complex64> { Ok(Complex64::new(values.get(re)?, values.get(im)?)) };
     let sopt = c("sopt_re", "sopt_im")?;
     Ok(SpPoint {
-        ic_a: v.get("ic_a")?,
+        ic_a: values.get("ic_a")?,
         s: [[c("s11_re", "s11_im")?, c("s12_re", "s12_im")?], [c("s21_re", "s21_im")?, c("s22_re", "s22_im")?]],
-        nfmin_t_db: v.get("nfmin_sp")?,
-        rn_t_ohm: v.get("rn_sp")?,
+        nfmin_t_db: values.get("nfmin_sp")?,
+        rn_t_ohm: values.get("rn_sp")?,
         yopt_s: y_from_gamma(sopt, Z0_OHM),
     })
 }
 
-/// Series L and C that give the reactance x at angular frequency w, exactly.
+// Series L and C that give the reactance x at angular frequency w, exactly
 fn series_lc(x: f64, w: f64) -> (f64, f64) {
     if x >= 0.0 {
         let c = 1.0;
@@ -370,12 +349,12 @@ fn series_lc(x: f64, w: f64) -> (f64, f64) {
 
 /// The noise deck: `.noise` at each source admittance, output across a
 /// noiseless 50 ohm load.
-pub fn noise_deck(o: &SweepOptions, corner: &Corner, temp_c: f64, ie_a: f64, ys: &[Complex64]) -> String {
-    let f = o.freq_hz;
+pub fn noise_deck(options: &SweepOptions, corner: &Corner, temp_c: f64, ie_a: f64, ys: &[Complex64]) -> String {
+    let f = options.freq_hz;
     let w = 2.0 * PI * f;
-    let mut s = header(o, corner, temp_c, ie_a);
-    s += &dut(o, ie_a);
-    // cs also blocks DC: a second block in series would leave a node with no DC
+    let mut s = header(options, corner, temp_c, ie_a);
+    s += &dut(options, ie_a);
+    // cs also blocks DC. A second block in series would leave a node with no DC
     // path, and ngspice would then fall back to a transient op with the unit off.
     s += "ccc c p2 1\nrl p2 0 50 noisy=0\nvs s0 0 dc 0 ac 1\nrs s0 s1 50 noisy=0\nls s1 s2 1n\ncs s2 b 1p\n";
     s += ".control\n";
@@ -392,34 +371,34 @@ pub fn noise_deck(o: &SweepOptions, corner: &Corner, temp_c: f64, ie_a: f64, ys:
 }
 
 /// F at each admittance from the noise run.
-pub fn parse_noise(v: &Values, ys: &[Complex64]) -> Result<Vec<(Complex64, f64)>> {
+pub fn parse_noise(values: &Values, ys: &[Complex64]) -> Result<Vec<(Complex64, f64)>> {
     ys.iter()
         .enumerate()
         .map(|(i, y)| {
             let rs = (1.0 / y).re;
-            let f = noise::f_from_input_noise(v.get(&format!("inoise_{i}"))?, rs)?;
+            let f = noise::f_from_input_noise(values.get(&format!("inoise_{i}"))?, rs)?;
             Ok((*y, f))
         })
         .collect()
 }
 
 /// The figures of one point from its two runs.
-pub fn point_of(o: &SweepOptions, sp: &SpPoint, fs: &[(Complex64, f64)]) -> Result<Point> {
-    let fit = noise::lane_fit(fs)?;
+pub fn point_of(options: &SweepOptions, sp: &SpPoint, noise_figures: &[(Complex64, f64)]) -> Result<Point> {
+    let fit = noise::lane_fit(noise_figures)?;
     let p: &NoiseParams = &fit.params;
     let yopt = Complex64::new(p.gopt_s, p.bopt_s);
     let ga = noise::available_gain(sp.s, yopt, Z0_OHM)?;
-    let m = noise::noise_measure(p.fmin, ga)?;
+    let measure = noise::noise_measure(p.fmin, ga)?;
     let ic_ma = sp.ic_a * 1e3;
     Ok(Point {
-        jc_ma_um2: ic_ma / o.area_um2(),
+        jc_ma_um2: ic_ma / options.area_um2(),
         ic_ma,
         fmin_db: noise::db(p.fmin),
         rn_ohm: p.rn_ohm,
         gopt_s: p.gopt_s,
         bopt_s: p.bopt_s,
         ga_db: noise::db(ga),
-        m_db: noise::db(m),
+        measure_db: noise::db(measure),
         cond: fit.cond,
         s11_re: sp.s[0][0].re,
         s11_im: sp.s[0][0].im,
@@ -432,9 +411,8 @@ pub fn point_of(o: &SweepOptions, sp: &SpPoint, fs: &[(Complex64, f64)]) -> Resu
     })
 }
 
-/// Where the two runs of point i live.
-fn folder(o: &SweepOptions, i: usize, kind: &str) -> PathBuf {
-    o.run_dir.join(format!("point_{i:02}_{kind}"))
+fn folder(options: &SweepOptions, i: usize, kind: &str) -> PathBuf {
+    options.run_dir.join(format!("point_{i:02}_{kind}"))
 }
 
 pub struct Sweep {
@@ -443,56 +421,60 @@ pub struct Sweep {
     pub sp: Vec<SpPoint>,
 }
 
-pub fn run(o: &SweepOptions) -> Result<Sweep> {
-    if o.points < 2 {
-        bail!("points = {}: a grid needs at least 2", o.points);
+pub fn run(options: &SweepOptions) -> Result<Sweep> {
+    if options.points < 2 {
+        bail!("points = {}: a grid needs at least 2", options.points);
     }
-    let (a, b) = (o.jc_min_ma_um2, o.jc_max_ma_um2);
+    let (a, b) = (options.jc_min_ma_um2, options.jc_max_ma_um2);
     if !(a.is_finite() && b.is_finite() && a > 0.0 && b > a) {
         bail!("jc range {a} to {b} mA/um^2: needs 0 < min < max");
     }
     check_jc("jc-max", b)?;
-    run_at(o, &o.grid())
+    run_at(options, &options.grid())
 }
 
 /// The sweep at given collector current densities (mA/um^2 of all units'
 /// drawn emitter), in that order.
-pub fn run_at(o: &SweepOptions, grid: &[f64]) -> Result<Sweep> {
-    o.validate()?;
+pub fn run_at(options: &SweepOptions, grid: &[f64]) -> Result<Sweep> {
+    options.validate()?;
     if grid.is_empty() {
         bail!("no current density: a sweep needs at least one");
     }
     for j in grid {
         check_jc("jc", *j)?;
     }
-    let kit = Kit::open(&o.kit)?;
-    let corners = spice::corners(&o.limits)?;
+    let kit = Kit::open(&options.kit)?;
+    let corners = spice::corners(&options.limits)?;
     let corner = corners
         .iter()
-        .find(|c| c.name == o.corner)
-        .ok_or_else(|| anyhow!("corner {:?} is not in {}", o.corner, o.limits.display()))?
+        .find(|c| c.name == options.corner)
+        .ok_or_else(|| anyhow!("corner {:?} is not in {}", options.corner, options.limits.display()))?
         .clone();
-    let temp_c = o.temp_c.unwrap_or(corner.temp_c);
+    let temp_c = options.temp_c.unwrap_or(corner.temp_c);
     check_temp(temp_c).with_context(|| format!("corner {}", corner.name))?;
-    let _lock = files::claim_run_folder(&o.run_dir, "sweep")?;
-    // IE sets the bias; jc is reported from the measured IC.
-    let ie: Vec<f64> = grid.iter().map(|j| j * o.area_um2() * 1e-3).collect();
+    let _lock = files::claim_run_folder(&options.run_dir, "sweep")?;
 
+    // IE sets the bias, and jc is reported from the measured IC.
+    let ie: Vec<f64> = grid.iter().map(|j| j * options.area_um2() * 1e-3).collect();
+
+    // sp runs
     let sp_jobs: Vec<spice::Job> = ie
         .iter()
         .enumerate()
         .map(|(i, &ie_a)| spice::Job {
-            folder: folder(o, i, "sp"),
-            deck: sp_deck(o, &corner, temp_c, ie_a),
+            folder: folder(options, i, "sp"),
+            deck: sp_deck(options, &corner, temp_c, ie_a),
             seed: 1 + i as u64,
         })
         .collect();
-    let sp: Vec<SpPoint> = spice::run_all(&kit, sp_jobs, o.workers, o.progress)
+    let sp: Vec<SpPoint> = spice::run_all(&kit, sp_jobs, options.workers, options.progress)
         .into_iter()
         .enumerate()
         .map(|(i, r)| r.and_then(|v| parse_sp(&v)).with_context(|| format!("sweep point {i}, sp run")))
         .collect::<Result<_>>()?;
 
+    // Admittance sets about ngspice's Yopt. Its Yopt only places them, and the fit
+    // never reads it.
     let mut ys_all = Vec::new();
     for (i, s) in sp.iter().enumerate() {
         let g = s.yopt_s.re;
@@ -502,35 +484,42 @@ pub fn run_at(o: &SweepOptions, grid: &[f64]) -> Result<Sweep> {
         let stretch = (s.yopt_s.norm() / g).max(1.0);
         ys_all.push(noise::admittance_set_stretched(s.yopt_s, R_INNER * g, R_OUTER * g, PER_CIRCLE, stretch)?);
     }
+
+    // noise runs
     let noise_jobs: Vec<spice::Job> = ie
         .iter()
         .enumerate()
         .map(|(i, &ie_a)| spice::Job {
-            folder: folder(o, i, "noise"),
-            deck: noise_deck(o, &corner, temp_c, ie_a, &ys_all[i]),
+            folder: folder(options, i, "noise"),
+            deck: noise_deck(options, &corner, temp_c, ie_a, &ys_all[i]),
             seed: 1001 + i as u64,
         })
         .collect();
-    let noise_runs = spice::run_all(&kit, noise_jobs, o.workers, o.progress);
+    let noise_runs = spice::run_all(&kit, noise_jobs, options.workers, options.progress);
 
+    // Fitted points
     let mut points = Vec::new();
     for (i, r) in noise_runs.into_iter().enumerate() {
         let p = r
             .and_then(|v| parse_noise(&v, &ys_all[i]))
-            .and_then(|fs| point_of(o, &sp[i], &fs))
+            .and_then(|noise_figures| point_of(options, &sp[i], &noise_figures))
             .with_context(|| format!("sweep point {i} (jc {:.4} mA/um^2)", grid[i]))?;
         points.push(p);
     }
-    let best = points[noise::index_of_least(&points.iter().map(|p| p.m_db).collect::<Vec<_>>())?].clone();
+
+    // The bias of least noise measure, not of least F, as the thesis (section
+    // 5.2.1) and the lecture notes "Two-port Noise Parameters" (section "LNA
+    // Design Procedure 1") choose it.
+    let best = points[noise::index_of_least(&points.iter().map(|p| p.measure_db).collect::<Vec<_>>())?].clone();
     let least_f = points[noise::index_of_least(&points.iter().map(|p| p.fmin_db).collect::<Vec<_>>())?].clone();
     Ok(Sweep {
         file: SweepFile {
             kit: kit.name.clone(),
-            device: o.device.clone(),
-            nx: o.nx,
-            units: o.units,
-            vcb: o.vcb_v,
-            freq: o.freq_hz,
+            device: options.device.clone(),
+            nx: options.nx,
+            units: options.units,
+            vcb: options.vcb_v,
+            freq: options.freq_hz,
             temp: temp_c,
             corner: corner.name.clone(),
             point: points,
@@ -541,15 +530,17 @@ pub fn run_at(o: &SweepOptions, grid: &[f64]) -> Result<Sweep> {
     })
 }
 
-pub fn table(f: &SweepFile) -> String {
+// FILES
+
+pub fn table(file: &SweepFile) -> String {
     let mut s = format!(
         "{} Nx={} VCB={} V {} GHz {} C (corner {})\n{:>10} {:>8} {:>8} {:>8} {:>10} {:>10} {:>7} {:>7} {:>7}\n",
-        f.device,
-        f.nx,
-        f.vcb,
-        f.freq / 1e9,
-        f.temp,
-        f.corner,
+        file.device,
+        file.nx,
+        file.vcb,
+        file.freq / 1e9,
+        file.temp,
+        file.corner,
         "jc mA/um2",
         "ic mA",
         "Fmin dB",
@@ -570,15 +561,15 @@ pub fn table(f: &SweepFile) -> String {
             p.gopt_s * 1e3,
             p.bopt_s * 1e3,
             p.ga_db,
-            p.m_db,
+            p.measure_db,
             p.cond
         )
     };
-    for p in &f.point {
+    for p in &file.point {
         s += &row(p);
         s.push('\n');
     }
-    s += &format!("least M: {}\nleast F: {}\n", row(&f.best), row(&f.least_f));
+    s += &format!("least M: {}\nleast F: {}\n", row(&file.best), row(&file.least_f));
     s
 }
 
@@ -598,20 +589,26 @@ pub fn check_out(out: &Path) -> Result<()> {
     files::check_writable(out)
 }
 
-pub fn write(path: &Path, f: &SweepFile) -> Result<()> {
+pub fn write(path: &Path, file: &SweepFile) -> Result<()> {
     let text = format!(
         "# Written by `sura sweep` (src/sweep.rs). Noise parameters of one {} unit;\n# F referred to 290 K.\n{}",
-        f.device,
-        toml::to_string(f)?
+        file.device,
+        toml::to_string(file)?
     );
     files::write_whole(path, text.as_bytes())
 }
+
 /// `sura sweep`: the sweep, its table and the file.
-pub fn command(o: &SweepOptions, out: &Path) -> Result<()> {
+pub fn command(options: &SweepOptions, out: &Path) -> Result<()> {
     let t = std::time::Instant::now();
     check_out(out)?;
-    let r = run(o)?;
+    let r = run(options)?;
     write(out, &r.file)?;
     say(&table(&r.file))?;
-    say(&format!("wrote {}\ntime: {:.1} s with {} workers\n", out.display(), t.elapsed().as_secs_f64(), o.workers))
+    say(&format!(
+        "wrote {}\ntime: {:.1} s with {} workers\n",
+        out.display(),
+        t.elapsed().as_secs_f64(),
+        options.workers
+    ))
 }

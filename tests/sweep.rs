@@ -1,7 +1,3 @@
-//! `sura sweep` against a second simulation and at its edges: the fitted noise
-//! parameters against ngspice's own `.sp ... donoise` at one bias, at 27 C and
-//! 85 C; a wrong kit and bad options fail.
-
 use std::path::{Path, PathBuf};
 use sura::noise;
 use sura::sweep::{self, SweepOptions};
@@ -28,8 +24,10 @@ fn options(run_dir: &Path, temp_c: Option<f64>) -> SweepOptions {
     }
 }
 
-/// Fitted against ngspice's sp noise at one bias; returns the relative
-/// differences (Fmin - 1, Rn, Gopt, Bopt) with ngspice's figures referred to 290 K.
+// SECOND SIMULATION
+
+/// Relative differences of the fit from ngspice's sp noise at one bias: Fmin - 1
+/// (ngspice's referred to 290 K), Rn (ngspice's at T), Gopt and Bopt.
 fn second_simulation(temp_c: f64) -> [f64; 4] {
     let dir = tempfile::tempdir().unwrap();
     let r = sweep::run(&options(dir.path(), Some(temp_c))).unwrap();
@@ -53,20 +51,19 @@ fn second_simulation(temp_c: f64) -> [f64; 4] {
     d
 }
 
-// ngspice refers nf, nfmin and rn to the circuit temperature T; the sweep's F
-// and Rn are referred to 290 K. F290 - 1 = (F_T - 1) T / 290 K, and likewise
-// Rn290 = Rn_T T / 290 K. Yopt does not depend on the reference. Measured on
-// this machine (ngspice 45, typ, VCB 0.5 V, jc 0.35 mA/um^2): Fmin - 1 within
-// 0.02 % at 27 C and 0.04 % at 85 C, Rn within 0.5 %, Gopt and Bopt within
-// 0.25 %. The tolerance is 1 %. Unconverted, Fmin - 1 at 85 C is 19 % low and Rn
-// 19 % low, so a missing or inverted conversion fails.
+// ngspice refers nf, nfmin and rn to the circuit temperature T, and the sweep
+// refers F and Rn to 290 K: F290 - 1 = (F_T - 1) T / 290 K, and likewise
+// Rn290 = Rn_T T / 290 K. Measured on this machine (ngspice 45, typ, VCB 0.5 V,
+// jc 0.35 mA/um^2): Fmin - 1 within 0.02 % at 27 C and 0.04 % at 85 C, Rn within
+// 0.5 %, Gopt and Bopt within 0.25 %. Unconverted, Fmin - 1 and Rn at 85 C are
+// 19 % low, so a missing or inverted conversion fails the 1 % tolerance.
 const TOL: f64 = 0.01;
 
 fn check_second_simulation(temp_c: f64) {
     let t = temp_c + 273.15;
     let d = second_simulation(temp_c);
     let rn = d[1];
-    // d[1] compares with ngspice's rn at T; refer it to 290 K.
+    // ngspice's Rn referred to 290 K
     let rn_290 = (1.0 + rn) / (t / 290.0) - 1.0;
     for (name, v) in [("Fmin - 1", d[0]), ("Rn", rn_290), ("Gopt", d[2]), ("Bopt", d[3])] {
         assert!(v.abs() < TOL, "{temp_c} C: {name} differs by {:.3} %", v * 100.0);
@@ -81,7 +78,8 @@ fn fit_against_ngspice_sp_noise_at_27_c() {
 #[test]
 fn fit_against_ngspice_sp_noise_at_85_c() {
     check_second_simulation(85.0);
-    // Without the conversion the two would differ by about 19 % of F - 1 here.
+
+    // Unconverted, about 19 % low
     let dir = tempfile::tempdir().unwrap();
     let r = sweep::run(&options(dir.path(), Some(85.0))).unwrap();
     let f_t = 10f64.powf(r.sp[0].nfmin_t_db / 10.0);
@@ -90,8 +88,7 @@ fn fit_against_ngspice_sp_noise_at_85_c() {
     assert!(unconverted < -0.15, "unconverted F_T - 1 differs by only {:.1} %", unconverted * 100.0);
 }
 
-/// GA at Yopt by the Y-parameter form, a second algebra:
-/// GA = |y21|^2 Gs / (|y11 + Ys|^2 Re(y22 - y12 y21 / (y11 + Ys))).
+/// GA = |y21|^2 Gs / (|y11 + Ys|^2 Re(y22 - y12 y21 / (y11 + Ys)))
 #[test]
 fn ga_against_the_y_parameter_form() {
     use num_complex::Complex64 as C;
@@ -111,11 +108,14 @@ fn ga_against_the_y_parameter_form() {
     let ga = y21.norm_sqr() * ys.re / ((y11 + ys).norm_sqr() * yout.re);
     let ga_db = 10.0 * ga.log10();
     assert!((ga_db - p.ga_db).abs() < 1e-6, "GA {ga_db} dB by Y against {} dB", p.ga_db);
-    // M from the point's own Fmin and GA.
+
+    // M from the point's own Fmin and GA
     let f = 10f64.powf(p.fmin_db / 10.0);
-    let m_db = 10.0 * ((f - 1.0) / (1.0 - 1.0 / ga)).log10();
-    assert!((m_db - p.m_db).abs() < 1e-6, "M {m_db} dB against {} dB", p.m_db);
+    let measure_db = 10.0 * ((f - 1.0) / (1.0 - 1.0 / ga)).log10();
+    assert!((measure_db - p.measure_db).abs() < 1e-6, "M {measure_db} dB against {} dB", p.measure_db);
 }
+
+// FILES
 
 #[test]
 fn sweep_file_holds_the_table_and_both_least_points() {
@@ -134,11 +134,13 @@ fn sweep_file_holds_the_table_and_both_least_points() {
             assert!(t.get(key).and_then(|x| x.as_float()).is_some(), "no {key}");
         }
     }
-    let m: Vec<f64> = points.iter().map(|p| p["m_db"].as_float().unwrap()).collect();
-    let least = if m[0] < m[1] { 0 } else { 1 };
-    assert_eq!(v["best"]["m_db"].as_float().unwrap(), m[least]);
+    let measures: Vec<f64> = points.iter().map(|p| p["m_db"].as_float().unwrap()).collect();
+    let least = if measures[0] < measures[1] { 0 } else { 1 };
+    assert_eq!(v["best"]["m_db"].as_float().unwrap(), measures[least]);
     assert!(!dir.path().join("sweep.part").exists());
 }
+
+// REFUSED RUNS
 
 fn sura(args: &[&str], dir: &Path) -> (bool, String) {
     let out = std::process::Command::new(env!("CARGO_BIN_EXE_sura")).args(args).current_dir(dir).output().unwrap();
@@ -158,15 +160,13 @@ fn wrong_kit_and_bad_options_fail_and_write_nothing() {
         (vec!["--corner", "nocorner"], "corner \"nocorner\""),
         (vec!["--jc-min", "2", "--jc-max", "1"], "needs 0 < min < max"),
         (vec!["--vcb", "1.6"], "vcb = 1.6"),
-        // Outside the -40 to 125 C of the process specification, section 1.2;
-        // ngspice failed on these only after simulating.
+        // Outside the -40 to 125 C of the process specification, section 1.2
         (vec!["--temp", "nan"], "temp = NaN C"),
         (vec!["--temp", "1e6"], "temp = 1000000 C"),
         (vec!["--temp", "-300"], "temp = -300 C"),
         (vec!["--temp", "-40.001"], "temp = -40.001 C"),
         (vec!["--temp", "125.001"], "temp = 125.001 C"),
-        // Past the npn13G2's ICMAX, 3.5 mA a stripe of 0.063 um^2 (55.56 mA/um^2):
-        // the sweep failed at point 1 after simulating.
+        // Past the npn13G2's ICMAX, 3.5 mA a stripe of 0.063 um^2 (55.56 mA/um^2)
         (vec!["--jc-max", "1e6"], "jc-max = 1000000 mA/um^2"),
         (vec!["--jc-max", "55.6"], "jc-max = 55.6 mA/um^2"),
         (vec!["--jc-max", "inf"], "needs 0 < min < max"),
@@ -179,13 +179,12 @@ fn wrong_kit_and_bad_options_fail_and_write_nothing() {
         assert!(!dir.path().join("sweep.toml").exists(), "{extra:?} wrote sweep.toml");
         assert!(!dir.path().join("build").exists(), "{extra:?}: the refused run simulated");
     }
-    // A points count of 1 is refused too.
+
+    // One point
     let (ok, err) = sura(&["sweep", "--limits", &limits, "--points", "1"], dir.path());
     assert!(!ok && err.contains("points = 1"), "{err}");
 }
 
-/// The ends of the models' temperature range and the largest density pass
-/// the checks; just past each a run is refused before its run folder exists.
 #[test]
 fn temperature_and_density_bounds_hold_at_their_edges() {
     for t in [sweep::TEMP_MIN_C, 27.0, sweep::TEMP_MAX_C] {
@@ -193,6 +192,8 @@ fn temperature_and_density_bounds_hold_at_their_edges() {
     }
     sweep::check_jc("jc", sweep::JC_MAX_MA_UM2).unwrap();
     assert!((sweep::JC_MAX_MA_UM2 - 3.5 / 0.063).abs() < 1e-9);
+
+    // Just past, refused before the run folder exists
     let dir = tempfile::tempdir().unwrap();
     let runs = dir.path().join("runs");
     for t in [sweep::TEMP_MIN_C - 1e-3, sweep::TEMP_MAX_C + 1e-3, f64::NAN, f64::INFINITY] {
@@ -220,7 +221,7 @@ fn committed_sweep_matches_a_fresh_run() {
             ("fmin_db", a.fmin_db, b.fmin_db),
             ("rn_ohm", a.rn_ohm, b.rn_ohm),
             ("gopt_s", a.gopt_s, b.gopt_s),
-            ("m_db", a.m_db, b.m_db),
+            ("m_db", a.measure_db, b.measure_db),
         ] {
             assert!(
                 (x - y).abs() <= 1e-9 * y.abs().max(1e-12),
