@@ -1,6 +1,3 @@
-//! Bad inputs and interrupted runs, as the sura binary sees them: what each
-//! command refuses before its first simulation, and what it leaves behind.
-
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output, Stdio};
 
@@ -43,7 +40,7 @@ fn files_under(dir: &Path) -> Vec<String> {
 
 // ERRORS
 
-/// Runs sura with stderr on `err`; stdout is dropped.
+/// Runs sura with stderr on `err` and stdout dropped
 fn sura_err(args: &[&str], cwd: &Path, err: Stdio) -> Output {
     Command::new(env!("CARGO_BIN_EXE_sura"))
         .args(args)
@@ -55,21 +52,19 @@ fn sura_err(args: &[&str], cwd: &Path, err: Stdio) -> Output {
         .unwrap()
 }
 
-/// /dev/full takes no byte: every write fails with ENOSPC. Opened for writing
-/// it stays what it is.
+/// Every write to /dev/full fails with ENOSPC.
 fn full() -> Stdio {
     std::fs::OpenOptions::new().write(true).open("/dev/full").unwrap().into()
 }
 
-/// A pipe whose reader has gone: every write fails with EPIPE.
+/// Every write to a pipe whose reader has gone fails with EPIPE.
 fn gone() -> Stdio {
     let (reader, writer) = std::io::pipe().unwrap();
     drop(reader);
     writer.into()
 }
 
-/// The error print panicked on a stderr that takes nothing (exit 101): not
-/// built stays 2, a failure 1.
+/// Not built stays 2 and a failure 1, where a panicking error print would exit 101.
 #[test]
 fn a_stderr_that_takes_nothing_keeps_the_exit_code() {
     let tmp = tempfile::tempdir().unwrap();
@@ -84,7 +79,6 @@ fn a_stderr_that_takes_nothing_keeps_the_exit_code() {
     }
 }
 
-/// `size --workers 0` was refused only at the study, after the report.
 #[test]
 fn size_refuses_no_workers_before_the_record_and_the_report() {
     let tmp = tempfile::tempdir().unwrap();
@@ -100,15 +94,15 @@ fn size_refuses_no_workers_before_the_record_and_the_report() {
     assert!(o.stdout.is_empty(), "size printed first:\n{}", String::from_utf8_lossy(&o.stdout));
     assert_eq!(std::fs::read_to_string(&rec).unwrap(), record());
     assert!(!runs.exists(), "the refused run made its run folder");
-    // Before the record is read: a missing one is not what it reports.
+
+    // Refused before the record is read, so a missing record is not what it reports
     std::fs::remove_file(&rec).unwrap();
     let o = Command::new(env!("CARGO_BIN_EXE_sura")).args(&args).current_dir(tmp.path()).output().unwrap();
     let e = stderr(&o);
     assert!(!o.status.success() && e.contains("workers = 0"), "{e}");
 }
 
-/// link/lna.toml -> ../real/lna.toml: size turned the link into a file and
-/// left the real record as it was.
+/// link/lna.toml -> ../real/lna.toml
 #[test]
 fn size_writes_a_linked_record_at_its_file() {
     let tmp = tempfile::tempdir().unwrap();
@@ -127,7 +121,7 @@ fn size_writes_a_linked_record_at_its_file() {
     assert_eq!(files_under(tmp.path()), ["link/lna.toml", "real/lna.toml"]);
 }
 
-/// A read-only record is refused before the report, for root too, and stays.
+/// Refused before the report, for root too
 #[test]
 fn size_refuses_a_read_only_record() {
     use std::os::unix::fs::PermissionsExt;
@@ -142,8 +136,7 @@ fn size_refuses_a_read_only_record() {
     assert_eq!(std::fs::metadata(&rec).unwrap().permissions().mode() & 0o777, 0o444);
 }
 
-/// `sweep --out fifo` (and a link to it) replaced the FIFO with a file. A
-/// FIFO stands for every device: no test writes at one.
+/// The FIFO stands for every device: no test writes at one.
 #[test]
 fn sweep_refuses_an_out_that_is_no_regular_file() {
     use std::os::unix::fs::FileTypeExt;
@@ -160,7 +153,7 @@ fn sweep_refuses_an_out_that_is_no_regular_file() {
 
 // SWEEP
 
-/// A two-point sweep with its run folder at dir/runs.
+/// A two-point sweep with its run folder at dir/runs
 fn sura_sweep(dir: &Path, out: &Path, extra: &[&str]) -> Output {
     let runs = dir.join("runs");
     let limits = root("signoff/lna.limits.toml");
@@ -177,8 +170,6 @@ fn sura_sweep(dir: &Path, out: &Path, extra: &[&str]) -> Output {
     sura(&args, dir)
 }
 
-/// Two sweeps in one run folder overwrote each other's decks: the second is
-/// refused while the first holds the folder.
 #[test]
 fn a_sweep_into_a_run_folder_in_use_is_refused() {
     let tmp = tempfile::tempdir().unwrap();
@@ -194,7 +185,7 @@ fn a_sweep_into_a_run_folder_in_use_is_refused() {
     assert_eq!(files_under(&runs), ["sura.lock"], "the refused run simulated");
 }
 
-/// A sweep that must fail with `says` before its first simulation.
+/// A sweep that must fail with `says` before its first simulation
 fn sweep_refused(dir: &Path, out: &Path, extra: &[&str], says: &str) {
     let o = sura_sweep(dir, out, extra);
     let e = stderr(&o);
@@ -217,12 +208,13 @@ fn sweep_checks_its_out_before_the_first_simulation() {
     sweep_refused(tmp.path(), &tmp.path().join("nosuch/s.toml"), &[], "nosuch/s.toml");
 }
 
-/// `--freq -1.4e9` reached clap as an unknown flag `-1`.
+/// clap takes `-1.4e9` for a flag unless the command allows negative numbers.
 #[test]
 fn a_negative_number_gets_the_options_own_message() {
     let tmp = tempfile::tempdir().unwrap();
     sweep_refused(tmp.path(), &tmp.path().join("s.toml"), &["--freq", "-1.4e9"], "freq = -1400000000");
 
+    // size --rsopt -50
     let rec = tmp.path().join("lna.toml");
     std::fs::write(&rec, record()).unwrap();
     let o = sura(&size_args("-50", rec.to_str().unwrap()), Path::new(ROOT));
@@ -254,7 +246,7 @@ fn sura_size(rsopt: &str, out: &Path, stdout: Stdio) -> Output {
         .unwrap()
 }
 
-/// `sura size | head -1`: the reader goes away before size prints.
+/// `sura size | head -1`, the reader gone before size prints
 #[test]
 fn size_exits_quietly_on_a_closed_pipe() {
     let tmp = tempfile::tempdir().unwrap();
@@ -269,9 +261,9 @@ fn size_exits_quietly_on_a_closed_pipe() {
     assert!(after.contains("\n[size]\nnx = 10\nm = 9\n"), "size did its work all the same");
 }
 
-/// A record that is missing or garbled is found before the report prints.
 #[test]
 fn size_reads_the_record_before_the_report() {
+    // Missing
     let tmp = tempfile::tempdir().unwrap();
     let missing = tmp.path().join("lna.toml");
     let o = sura_size("50", &missing, Stdio::piped());
@@ -279,6 +271,7 @@ fn size_reads_the_record_before_the_report() {
     assert!(o.stdout.is_empty(), "size printed its report first:\n{}", String::from_utf8_lossy(&o.stdout));
     assert!(stderr(&o).contains("lna.toml"), "{}", stderr(&o));
 
+    // Garbled
     std::fs::write(&missing, record().replace("[size]", "[size")).unwrap();
     let o = sura_size("50", &missing, Stdio::piped());
     assert!(!o.status.success() && o.stdout.is_empty(), "{}", stderr(&o));
@@ -300,7 +293,7 @@ fn net_args(rec: &Path, dir: &Path) -> Vec<String> {
 }
 
 /// Runs `sura net` on `text` in a fresh folder; returns the run, the record
-/// after it and every file the run left.
+/// after it and every file the run left outside runs/.
 fn net_on(text: &str, prepare: impl FnOnce(&Path)) -> (Output, String, Vec<String>) {
     let tmp = tempfile::tempdir().unwrap();
     let rec = tmp.path().join("lna.toml");
@@ -314,7 +307,7 @@ fn net_on(text: &str, prepare: impl FnOnce(&Path)) -> (Output, String, Vec<Strin
     (o, after, left)
 }
 
-/// The record with one table taken out, its comment block too.
+/// The record with one table taken out, its comment block too
 fn without_table(text: &str, table: &str) -> String {
     let head = format!("\n[{table}]\n");
     let at = text.find(&head).unwrap_or_else(|| panic!("no [{table}]"));
@@ -342,8 +335,7 @@ fn net_refuses_an_unknown_kit() {
     assert_eq!(left, ["lna.toml"]);
 }
 
-/// `sura size --rsopt 50 --out lna.toml` moves m from 9 to 28; [net] still
-/// holds the values derived for m = 9.
+/// [net] derived for m = 9 in a record whose [size] says m = 28
 #[test]
 fn net_refuses_a_net_derived_for_another_size() {
     let text = record();
@@ -356,8 +348,6 @@ fn net_refuses_a_net_derived_for_another_size() {
     assert_eq!(left, ["lna.toml"]);
 }
 
-/// A folder that cannot be written is found before anything is written, and
-/// named.
 #[test]
 fn a_net_write_error_names_the_file_and_writes_nothing() {
     let (o, _, left) = net_on(&record(), |dir| std::fs::write(dir.join("benches"), "a file, not a folder").unwrap());
@@ -366,10 +356,9 @@ fn a_net_write_error_names_the_file_and_writes_nothing() {
     assert_eq!(left, ["benches", "lna.toml"]);
 }
 
-/// Two net runs into one --root left benches of two records (dc.sp at one
-/// code, sp.sp and stab.sp at another). A run is refused while another holds
-/// ROOT/build/net, before it writes or simulates anything; with or without
-/// [net] to derive.
+/// Refused while another run holds ROOT/build/net, with or without [net] to
+/// derive. Two net runs into one --root left benches of two records (dc.sp at
+/// one code, sp.sp and stab.sp at another).
 #[test]
 fn a_net_into_an_output_folder_in_use_is_refused() {
     let bare = without_table(&record(), "net");
@@ -400,7 +389,7 @@ fn process_gone(pid: u32) -> bool {
     }
 }
 
-/// The names in `dir`, not below it.
+/// The names in `dir`, not below it
 fn names_in(dir: &Path) -> Vec<String> {
     let mut names: Vec<String> =
         std::fs::read_dir(dir).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
@@ -428,8 +417,7 @@ fn sura_tile(rec: &Path, out: &Path, leaf: &str, tmpdir: &Path) -> Command {
 }
 
 /// Two tile runs into one --out left the GDS of one design beside the LEF of
-/// the other, and the first one's ring check read the second one's GDS: the
-/// second is refused while the first holds OUT.
+/// the other, and the first one's ring check read the second one's GDS.
 #[test]
 fn a_tile_into_an_out_in_use_is_refused() {
     let tmp = tempfile::tempdir().unwrap();
@@ -448,10 +436,9 @@ fn a_tile_into_an_out_in_use_is_refused() {
 
 /// The leaf script writes klayout's pid and then blocks on a FIFO that no one
 /// opens, so sura is killed while its klayout child runs. A SIGKILL gives sura
-/// no chance to remove klayout's folder, so that folder lies inside OUT, where
-/// the next tile run into OUT removes it. TMPDIR is the test's own folder,
-/// which must hold afterwards only what the test put there: the run made
-/// nothing in the temp folder.
+/// no chance to remove klayout's folder, which is why that folder lies inside
+/// OUT, where the next tile run removes it. TMPDIR is the test's own folder and
+/// must hold only what the test put there afterwards.
 #[test]
 fn a_killed_tile_leaves_no_klayout_and_no_file() {
     let tmp = tempfile::tempdir().unwrap();
@@ -512,8 +499,6 @@ fn a_killed_tile_leaves_no_klayout_and_no_file() {
     assert_eq!(names_in(tmp.path()), ours, "the second run left something in its TMPDIR");
 }
 
-/// An earlier sweep is replaced; a design record, any other file or a folder
-/// is not.
 #[test]
 fn sweep_out_takes_only_an_earlier_sweep() {
     let tmp = tempfile::tempdir().unwrap();

@@ -1,8 +1,3 @@
-//! ngspice runs through sura::spice on this machine's ngspice 45 and the ihp-sg13g2 kit.
-//!
-//! The kit is found under $PDK_ROOT. The npn13G2 runs stand for design review F2: the
-//! run must work whatever PDK the parent process has, sky130A or none.
-
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -16,6 +11,8 @@ fn kit() -> Kit {
 fn limits() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/lna.limits.toml")
 }
+
+// RUNS AND ERRORS
 
 const DIVIDER: &str = "\
 resistor divider, 1 V across two 1 kohm
@@ -45,7 +42,7 @@ fn divider_gives_half_the_supply() {
     assert!(log.contains("vout = 5.000000e-01"), "{log}");
 }
 
-/// The run's error, which must name the run folder.
+/// The run's error, which must name the run folder
 fn run_error(name: &str, deck: &str) -> String {
     let tmp = tempfile::tempdir().unwrap();
     let folder = tmp.path().join(name);
@@ -58,8 +55,8 @@ fn run_error(name: &str, deck: &str) -> String {
 
 #[test]
 fn syntax_error_fails() {
-    // r1 lacks its value. ngspice 45 drops the line with a warning, exits 0 and reports
-    // vout = 0; the run must not take that zero.
+    // r1 without its value: ngspice 45 drops the line with a warning, exits 0 and
+    // reports vout = 0.
     let deck = DIVIDER.replace("r1 in out 1k", "r1 in out");
     let e = run_error("syntax", &deck);
     assert!(e.contains("'r1 in out' is not a valid resistor instance line"), "{e}");
@@ -71,7 +68,7 @@ fn syntax_error_fails() {
 
 #[test]
 fn missing_model_fails() {
-    // npn13G2 without the kit's cornerHBT.lib.
+    // npn13G2 without the kit's cornerHBT.lib
     let deck = "npn13G2 without its library\n\
                 vc c 0 1.2\nvb b 0 0.85\nx1 c b 0 0 npn13G2 Nx=1\n\
                 .control\nop\nprint i(vc)\n.endc\n.end\n";
@@ -108,8 +105,10 @@ fn floating_node_fails() {
     assert!(e.contains("Transient op started") || e.contains("source stepping failed"), "{e}");
 }
 
-/// A netlist random value (agauss in .param, through a resistor) and a control-language
-/// one (sgauss).
+// SEEDS
+
+// A netlist random value (agauss in .param, through a resistor) and a
+// control-language one (sgauss)
 const RANDOM: &str = "\
 random values
 .param p = agauss(0, 1, 1)
@@ -141,6 +140,8 @@ fn one_seed_gives_one_draw() {
     assert_ne!(first.1, other.1, "the control value did not change with the seed");
 }
 
+// KIT AND CORNERS
+
 const NPN_OP: &str = "\
 one npn13G2 at Vbe 0.85 V, Vce 1.2 V
 .lib cornerHBT.lib hbt_typ
@@ -155,9 +156,9 @@ print ic_a
 .end
 ";
 
-/// The npn13G2 op in this process's environment. npn_op_whatever_pdk_the_parent_has runs
-/// this test again in child processes with PDK=sky130A and with PDK removed; the child
-/// then first checks that it got that environment.
+/// npn_op_whatever_pdk_the_parent_has runs this test again in child processes with
+/// PDK=sky130A and with PDK removed, and the child first checks that it got that
+/// environment.
 #[test]
 fn npn_op_in_this_environment() {
     match std::env::var("SURA_SPICE_PARENT_PDK").as_deref() {
@@ -175,11 +176,13 @@ fn npn_op_in_this_environment() {
         std::env::var("PDK").ok(),
         folder.display()
     );
-    // Only a sanity bound: a forward-biased HBT conducts, and less than the 10 mA of a
-    // shorted 1.2 V supply across anything it would see here.
+    // Sanity bound only: a forward-biased HBT conducts, and less than the 10 mA of
+    // a shorted 1.2 V supply across anything it would see here.
     assert!(ic > 1e-6 && ic < 1e-2, "Ic = {ic} A");
 }
 
+/// The kit's .spiceinit reads $PDK_ROOT/$PDK, so the run must work whatever PDK the
+/// parent process has, sky130A or none.
 #[test]
 fn npn_op_whatever_pdk_the_parent_has() {
     let me = std::env::current_exe().unwrap();
@@ -225,7 +228,7 @@ fn signoff_corners_run_in_ngspice() {
     assert!(cs[2].lib_lines().contains(".lib cornerMOSlv.lib mos_ss\n"));
     assert!(cs[2].lib_lines().ends_with(".temp 85\n"));
 
-    // Each corner's lines load in ngspice and bias one npn13G2.
+    // Each corner's lines in ngspice, biasing one npn13G2
     let tmp = tempfile::tempdir().unwrap();
     let jobs: Vec<Job> = cs
         .iter()
@@ -260,11 +263,13 @@ fn limits_without_corner_fail() {
     assert!(e.contains("no [[corner]] table"), "{e}");
 }
 
+// PARALLEL RUNS
+
 #[test]
 fn run_all_keeps_job_order() {
     let tmp = tempfile::tempdir().unwrap();
     let deck = |k: usize| {
-        // Job 0 runs a long transient so that it ends after the others.
+        // Job 0 runs a long transient so that it ends after the others
         let tran = if k == 0 { "tran 1n 2m\n" } else { "" };
         let print = if k == 2 { "print v(nowhere)\n" } else { "" };
         format!(
@@ -301,6 +306,8 @@ fn run_all_refuses_a_shared_folder() {
     assert!(e.contains("of job 0"), "{e}");
 }
 
+// SURA SPICE
+
 fn sura_spice(deck: &str, name: &str) -> (std::process::Output, tempfile::TempDir) {
     let dir = tempfile::tempdir().unwrap();
     let file = dir.path().join(name);
@@ -324,12 +331,15 @@ fn sura_spice_prints_figures_and_fails_on_an_error() {
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
     let v = Values::parse(&String::from_utf8(out.stdout).unwrap(), "sura spice");
     assert!((v.get("half").unwrap() - 1.0).abs() < 1e-9);
-    // A vector that does not exist: ngspice goes on with exit status 0.
+
+    // A vector that does not exist, where ngspice goes on with exit status 0
     let (out, _d) = sura_spice(
         "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet half = v(nowhere)\nprint half\n.endc\n.end\n",
         "bad.sp",
     );
     assert!(!out.status.success() && out.stdout.is_empty());
+
+    // No deck
     let (out, _d) = sura_spice("", "missing.sp");
     assert!(!out.status.success() && String::from_utf8_lossy(&out.stderr).contains("cannot read deck"));
 }

@@ -1,7 +1,3 @@
-//! `sura tile` end to end: the GDS and LEF read back, every unit wired to its
-//! straps, the guard ring closed, sizes at the edges, and failures that leave
-//! nothing behind. Each test tiles into its own temporary folder.
-
 use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -10,6 +6,8 @@ use sura::tile::geom::*;
 use sura::tile::{self, TileOptions};
 
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");
+
+// RECORDS AND RUNS
 
 fn record(nx: u32, m: u32, rows: u32, pitch_x: f64) -> String {
     format!(
@@ -37,6 +35,8 @@ fn tile_into(out: &Path, text: &str) -> tile::TileReport {
     tile::run(&d, &opts(out)).unwrap()
 }
 
+// READING THE GDS
+
 /// Shapes of the top cell with every npn_unit instance flattened in.
 struct Flat {
     shapes: Vec<(Layer, Rect)>,
@@ -59,8 +59,7 @@ fn flatten(gds: &Path) -> Flat {
     let lib = GdsLibrary::load(gds).unwrap();
     let top = lib.structs.iter().find(|s| s.name == "npn_array").expect("top cell npn_array");
     let leaf = lib.structs.iter().find(|s| s.name == "npn_unit").expect("leaf cell npn_unit");
-    // Leaf shapes that are plain rectangles (metal, vias); polygons kept as boxes
-    // only where they are rectangles with five points.
+    // Leaf rectangles (metal, vias): boundaries of five points only
     let leaf_rects: Vec<(Layer, Rect)> = leaf
         .elems
         .iter()
@@ -138,6 +137,7 @@ fn nets(f: &Flat) -> (Vec<(Layer, Rect)>, Vec<usize>) {
             }
         }
     }
+
     let roots = (0..cond.len()).map(|i| find(&mut parent, i)).collect();
     (cond, roots)
 }
@@ -149,14 +149,13 @@ fn net_at(cond: &[(Layer, Rect)], roots: &[usize], layer: Layer, x: i64, y: i64)
 
 fn leaf() -> sura::tile::leaf::Leaf {
     let out = tempfile::tempdir().unwrap();
-    let r = tile_into(out.path(), &record(10, 1, 1, 22.45));
-    let _ = r;
+    tile_into(out.path(), &record(10, 1, 1, 22.45));
     sura::tile::leaf::Leaf::load(&out.path().join("gds/npn_unit.gds")).unwrap()
 }
 
 /// Every unit's collector, base and emitter reach pins c, b and e; every dummy's
-/// terminals reach gnd; the four pins are four nets.
-fn check_wiring(f: &Flat, lf: &sura::tile::leaf::Leaf, units: usize) {
+/// terminals reach vss; the four pins are four nets.
+fn check_wiring(f: &Flat, leaf: &sura::tile::leaf::Leaf, units: usize) {
     let (cond, roots) = nets(f);
     let pin = |name: &str| -> usize {
         let (l, _, x, y) = f.labels.iter().find(|(_, s, _, _)| s == name).unwrap_or_else(|| panic!("label {name}"));
@@ -169,9 +168,9 @@ fn check_wiring(f: &Flat, lf: &sura::tile::leaf::Leaf, units: usize) {
     assert_eq!(all.len(), 4, "c, b, e and gnd must be four nets");
     let mut active = 0;
     for &(x, y) in &f.units {
-        let (cx, cy) = lf.c.shift(x, y).centre();
-        let (bx, by) = lf.b.shift(x, y).centre();
-        let (ex, ey) = lf.e.shift(x, y).centre();
+        let (cx, cy) = leaf.c.shift(x, y).centre();
+        let (bx, by) = leaf.b.shift(x, y).centre();
+        let (ex, ey) = leaf.e.shift(x, y).centre();
         let nc = net_at(&cond, &roots, M1, cx, cy).unwrap();
         let nb = net_at(&cond, &roots, M1, bx, by).unwrap();
         let ne = net_at(&cond, &roots, M2, ex, ey).unwrap();
@@ -189,13 +188,16 @@ fn check_ring(gds: &Path) -> Result<(), String> {
     tile::ring::check_gds(gds, "npn_array", 1000).map_err(|e| format!("{e:#}"))
 }
 
+// BUILDS
+
 #[test]
 fn default_design_reads_back_with_units_and_dummies_at_pitch() {
     let out = tempfile::tempdir().unwrap();
     let text = std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap();
     let d = Design::parse(&text).unwrap();
     let r = tile::run(&d, &opts(out.path())).unwrap();
-    // The record's own m and rows (sura size writes m); one dummy at each row end.
+
+    // The record's own m and rows, a dummy at each row end
     let (m, rows_n) = (d.size.m as usize, d.layout.rows as usize);
     assert_eq!((r.units, r.dummies), (m, 2 * rows_n));
     let f = flatten(&r.gds);
@@ -209,14 +211,17 @@ fn default_design_reads_back_with_units_and_dummies_at_pitch() {
         assert_eq!((y - y0) % py, 0, "unit y {y} off the pitch");
         rows[((y - y0) / py) as usize] += 1;
     }
-    // Lower rows take the extra units.
+    // Lower rows take the extra units
     let want: Vec<usize> = (0..rows_n).map(|i| m / rows_n + usize::from(i < m % rows_n) + 2).collect();
     assert_eq!(rows, want, "units and two dummies a row");
+
+    // Wiring, ring and extent
     check_wiring(&f, &leaf(), m);
     let width = tile::array::um_to_nm(d.layout.guard_ring_width_um);
     tile::ring::check_gds(&r.gds, "npn_array", width).unwrap();
     check_extent(&f, &r);
-    // LEF: reads back with lef21, four pins, the size of the GDS.
+
+    // LEF read back with lef21, four pins, the size of the GDS
     let lef = lef21::LefLibrary::open(&r.lef).unwrap();
     let mac = &lef.macros[0];
     let names: Vec<&str> = mac.pins.iter().map(|p| p.name.as_str()).collect();
@@ -232,6 +237,8 @@ fn check_extent(f: &Flat, r: &tile::TileReport) {
     let size = ((r.width_um * 1e3).round() as i64, (r.height_um * 1e3).round() as i64);
     assert_eq!((all.x0, all.y0, all.x1, all.y1), (0, 0, size.0, size.1), "drawn extent against the reported size");
 }
+
+// GUARD RING
 
 /// A copy of the GDS, named `name` beside it, with its top cell edited.
 fn rewrite(gds: &Path, name: &str, edit: impl FnOnce(&mut GdsStruct)) -> PathBuf {
@@ -275,7 +282,7 @@ fn two_units() -> (tempfile::TempDir, PathBuf, Rect) {
 
 #[test]
 fn guard_ring_check_catches_a_gap() {
-    // The top side cut at its middle: 1 nm apart fails on each layer, 0 nm passes.
+    // The top side cut at its middle, 1 nm apart or abutting
     let (_out, gds, outer) = two_units();
     assert_eq!(check_ring(&gds), Ok(()));
     let (x, y) = (snap((outer.x0 + outer.x1) / 2), outer.y1 - 500);
@@ -367,8 +374,8 @@ fn ring_check_of_a_missing_garbled_or_foreign_gds_fails() {
 
 #[test]
 fn tile_failing_the_ring_check_keeps_the_gds_and_writes_no_lef() {
-    // A leaf with Activ 2 um left of its tie ring: the left dummy's Activ lies
-    // outside the guard ring. A LEF of an earlier run must go.
+    // A leaf with Activ 2 um left of its tie ring puts the left dummy's Activ
+    // outside the guard ring.
     let dir = tempfile::tempdir().unwrap();
     let design = dir.path().join("lna.toml");
     std::fs::write(&design, record(10, 2, 1, 22.45)).unwrap();
@@ -393,6 +400,8 @@ fn tile_failing_the_ring_check_keeps_the_gds_and_writes_no_lef() {
     assert!(!lef.exists(), "stale LEF left beside a GDS that failed");
 }
 
+// SIZES
+
 #[test]
 fn one_unit_builds() {
     let out = tempfile::tempdir().unwrap();
@@ -416,7 +425,6 @@ fn sixty_four_units_build() {
 
 #[test]
 fn uneven_rows_build() {
-    // 7 units in 3 rows: 3, 2, 2.
     let out = tempfile::tempdir().unwrap();
     let r = tile_into(out.path(), &record(10, 7, 3, 22.45));
     assert_eq!(r.array.row_units, vec![3, 2, 2]);
@@ -437,7 +445,9 @@ fn pitch_just_outside_the_tie_window_fails() {
     assert!(!out.path().join("lef/npn_array.lef").exists());
 }
 
-// The binary: failures name their cause, exit non-zero, and leave no GDS or LEF.
+// FAILURES OF THE BINARY
+
+/// Runs sura tile, which must fail and leave no GDS or LEF; returns stderr.
 fn sura_fails(dir: &Path, record_text: Option<&str>, extra: &[&str]) -> String {
     let design = dir.join("lna.toml");
     if let Some(t) = record_text {
@@ -471,7 +481,7 @@ fn missing_leaf_script_fails_cleanly() {
 
 #[test]
 fn broken_leaf_script_fails_cleanly() {
-    // A leaf script that exits without writing the leaf.
+    // Exits without writing the leaf
     let dir = tempfile::tempdir().unwrap();
     let script = dir.path().join("leaf.py");
     std::fs::write(&script, "import sys\nsys.exit(3)\n").unwrap();
@@ -479,9 +489,7 @@ fn broken_leaf_script_fails_cleanly() {
     assert!(e.contains("failed"), "{e}");
 }
 
-/// The error named neither the script nor the file: "the leaf is no readable
-/// GDS: RecordLen(28271)". The file stays for inspection until the next run
-/// into OUT removes it.
+/// The junk leaf stays for inspection until the next run into OUT removes it.
 #[test]
 fn junk_leaf_names_the_script_and_the_file() {
     let dir = tempfile::tempdir().unwrap();
@@ -497,7 +505,8 @@ fn junk_leaf_names_the_script_and_the_file() {
     assert!(kept.starts_with(dir.path().join("build")) && kept.ends_with("npn_unit.gds"), "{e}");
     assert_eq!(std::fs::read_to_string(&kept).unwrap(), "not a GDS stream\n");
     assert!(!dir.path().join("build/gds").exists(), "the junk leaf was written as the product's");
-    // The next run removes it, whether it draws a leaf or not.
+
+    // Removed by the next run, which draws no leaf
     sura_fails(dir.path(), None, &["--leaf-script", "tests/cases/failing_leaf.py"]);
     assert!(!kept.parent().unwrap().exists(), "{} outlived the next run", kept.display());
 }

@@ -6,6 +6,7 @@ use serde::Deserialize;
 use sura::noise::{self, Fit, NoiseParams, NoiseSources};
 
 // CASE FILES
+
 const GOOD: [&str; 3] = ["uncorrelated.toml", "partly_correlated.toml", "strongly_correlated.toml"];
 
 // Files that must not read, and a phrase their error must contain
@@ -109,6 +110,7 @@ fn misses(name: &str, two_port: &NoiseSources, fitted: &NoiseParams) -> Vec<Stri
 }
 
 // GOOD CASES
+
 #[test]
 fn good_cases_fit_the_closed_forms() {
     let mut found = Vec::new();
@@ -166,6 +168,7 @@ fn tolerance_catches_a_factor_of_two_and_a_flipped_bopt() {
 }
 
 // BAD CASES
+
 #[test]
 fn garbled_case_files_fail() {
     for (name, phrase) in GARBLED {
