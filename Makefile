@@ -1,7 +1,3 @@
-# SURA: build, layout, views and sign-off.
-# `make layout` draws the leaf from the kit's PCell and tiles npn_array into build/.
-# `make lef` copies the built LEF into lef/ for a commit; sign-off compares the two.
-
 SURA := target/release/sura
 DESIGN := lna.toml
 export OMP_NUM_THREADS := 1
@@ -10,14 +6,22 @@ export OMP_NUM_THREADS := 1
 
 all: layout
 
+# BUILD AND LAYOUT
+
 build:
 	cargo build --release --locked
 
 layout: build
 	$(SURA) tile $(DESIGN)
 
-# The noise-parameter sweeps of one unit, Nx = 10 and the Nx that `size`
-# compares; the files are committed.
+# lef/ is committed, and sign-off compares it with the built LEF
+lef: layout
+	mkdir -p lef
+	cp build/lef/npn_array.lef lef/npn_array.lef
+
+# SWEEPS AND SIZING
+
+# Committed sweeps of one unit, Nx = 10, 1, 2 and 5
 SWEEP := $(SURA) sweep --kit ihp-sg13g2 --device npn13G2 --freq 1.4e9 --vcb 0.5
 sweep: build
 	$(SWEEP)
@@ -25,20 +29,18 @@ sweep: build
 	$(SWEEP) --nx 2 --out sweep_nx2.toml --run-dir build/sweep_nx2
 	$(SWEEP) --nx 5 --out sweep_nx5.toml --run-dir build/sweep_nx5
 
-# Nx, m and bias into lna.toml's [size], from the sweeps, at the density the
-# design sets (docs/sizing.md).
+# [size] of lna.toml at the density of docs/sizing.md
 size: build
 	$(SURA) size --rsopt 50 --jc 1.123
 
-# Schematics and benches from lna.toml.
+# NETLISTS
+
 net: build
 	$(SURA) net $(DESIGN)
 
-lef: layout
-	mkdir -p lef
-	cp build/lef/npn_array.lef lef/npn_array.lef
+# TESTS AND SIGN-OFF
 
-# scikit-rf for the stab bench's second reading (tests/rf.rs).
+# scikit-rf for the stab bench's second reading (tests/rf.rs)
 VENV := build/venv
 venv: $(VENV)/installed
 $(VENV)/installed: tests/requirements.txt
