@@ -320,12 +320,12 @@ mod tests {
     #[test]
     fn a_failed_write_names_the_file_and_leaves_nothing() {
         let tmp = tempfile::tempdir().unwrap();
-        // Target is a folder.
+        // Target a folder
         let d = tmp.path().join("sub");
         std::fs::create_dir(&d).unwrap();
         let e = format!("{:#}", write_whole(&d, b"x").unwrap_err());
         assert!(e.contains(&d.display().to_string()) && e.contains("folder"), "{e}");
-        // Target inside a folder that is not there.
+        // Target in a missing folder
         let p = tmp.path().join("nosuch/a.toml");
         let e = format!("{:#}", write_whole(&p, b"x").unwrap_err());
         assert!(e.contains(&p.display().to_string()), "{e}");
@@ -382,7 +382,7 @@ mod tests {
         assert!(std::fs::symlink_metadata(&p).unwrap().file_type().is_symlink(), "the link became a file");
         assert_eq!(std::fs::read_link(&p).unwrap(), Path::new("../real/a.toml"));
         assert_eq!(std::fs::read_to_string(real.join("a.toml")).unwrap(), "new");
-        // A link to a link.
+        // A link to a link
         let twice = tmp.path().join("twice.toml");
         std::os::unix::fs::symlink(&p, &twice).unwrap();
         write_whole(&twice, b"newer").unwrap();

@@ -39,11 +39,10 @@ impl NoiseParams {
     }
 }
 
-/// A fit and the scaled condition number of its matrix.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Fit {
     pub params: NoiseParams,
-    pub cond: f64,
+    pub cond: f64, // scaled condition number of Lane's matrix
 }
 
 pub fn db(x: f64) -> f64 {
@@ -143,7 +142,6 @@ impl NoiseSources {
         self.s_en() / (4.0 * K_BOLTZMANN * T0_K)
     }
 
-    /// The four noise parameters, Yopt = 1/Zopt.
     pub fn params(&self) -> NoiseParams {
         let yopt = 1.0 / self.zopt_ohm();
         NoiseParams { fmin: self.fmin(), rn_ohm: self.rn_ohm(), gopt_s: yopt.re, bopt_s: yopt.im }
@@ -186,7 +184,6 @@ fn condition(singular_values: &DVector<f64>) -> f64 {
     }
 }
 
-/// Condition number of Lane's column-scaled matrix for these admittances (Gs > 0 assumed).
 #[cfg(test)]
 fn scaled_condition(admittances: &[Complex64]) -> f64 {
     let mut matrix = lane_matrix(admittances);

@@ -22,20 +22,14 @@ const CAP_SECTIONS: &[&str] = &["typ", "bcs", "wcs"];
 #[serde(deny_unknown_fields)]
 pub struct Corner {
     pub name: String,
-    /// MOS section of cornerMOSlv.lib: tt, ss, ff, sf or fs.
-    pub process: String,
-    /// Section of cornerHBT.lib: typ, bcs or wcs.
+    pub process: String, // section of cornerMOSlv.lib: tt, ss, ff, sf or fs
     #[serde(default = "typ")]
-    pub hbt: String,
-    /// Section of cornerRES.lib.
+    pub hbt: String, // section of cornerHBT.lib: typ, bcs or wcs
     #[serde(default = "typ")]
-    pub res: String,
-    /// Section of cornerCAP.lib.
+    pub res: String, // section of cornerRES.lib
     #[serde(default = "typ")]
-    pub cap: String,
-    /// Supply, V.
+    pub cap: String, // section of cornerCAP.lib
     pub vdd: f64,
-    /// Temperature, degrees C.
     #[serde(rename = "temp")]
     pub temp_c: f64,
 }
@@ -145,7 +139,7 @@ pub struct Values {
 }
 
 impl Values {
-    /// Reads every `name = value` line of `text`. `source` names the text in errors.
+    /// `source` names the text in errors.
     pub fn parse(text: &str, source: &str) -> Values {
         let mut entries: BTreeMap<String, (Entry, String)> = BTreeMap::new();
         for line in text.lines() {

@@ -87,8 +87,7 @@ pub struct SweepOptions {
     pub freq_hz: f64,
     pub vcb_v: f64,
     pub corner: String,
-    /// Overrides the corner's temperature, in C.
-    pub temp_c: Option<f64>,
+    pub temp_c: Option<f64>, // in place of the corner's
     pub points: usize,
     pub jc_min_ma_um2: f64,
     pub jc_max_ma_um2: f64,
@@ -110,12 +109,10 @@ impl SweepOptions {
         Ok(())
     }
 
-    /// Drawn emitter of all units.
     pub fn area_um2(&self) -> f64 {
         self.units as f64 * self.nx as f64 * STRIPE_AREA_UM2
     }
 
-    /// Log grid of collector current density.
     pub fn grid(&self) -> Vec<f64> {
         let n = self.points;
         let (l0, l1) = (self.jc_min_ma_um2.ln(), self.jc_max_ma_um2.ln());
@@ -224,8 +221,7 @@ pub struct SweepFile {
     pub kit: String,
     pub device: String,
     pub nx: u32,
-    /// Instances in parallel: 1 for a sweep of one unit.
-    pub units: u32,
+    pub units: u32, // instances in parallel
     pub vcb: f64,
     pub freq: f64,
     pub temp: f64,
@@ -253,7 +249,6 @@ impl SweepFile {
 
 // DECKS
 
-/// Admittance from a reflection coefficient on z0.
 pub fn y_from_gamma(g: Complex64, z0: f64) -> Complex64 {
     (Complex64::new(1.0, 0.0) - g) / (Complex64::new(1.0, 0.0) + g) / z0
 }
@@ -370,7 +365,6 @@ pub fn noise_deck(options: &SweepOptions, corner: &Corner, temp_c: f64, ie_a: f6
     s
 }
 
-/// F at each admittance from the noise run.
 pub fn parse_noise(values: &Values, ys: &[Complex64]) -> Result<Vec<(Complex64, f64)>> {
     ys.iter()
         .enumerate()
@@ -382,7 +376,6 @@ pub fn parse_noise(values: &Values, ys: &[Complex64]) -> Result<Vec<(Complex64, 
         .collect()
 }
 
-/// The figures of one point from its two runs.
 pub fn point_of(options: &SweepOptions, sp: &SpPoint, noise_figures: &[(Complex64, f64)]) -> Result<Point> {
     let fit = noise::lane_fit(noise_figures)?;
     let p: &NoiseParams = &fit.params;

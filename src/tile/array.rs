@@ -201,7 +201,7 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         Rect::new(col_c(0).0, top + rail_c.y1 + BAR_GAP, col_c(per_row as i64).1, top + rail_c.y1 + BAR_GAP + BAR_C_H);
     let mut straps = Straps::default();
     for j in 0..=per_row as i64 {
-        // Highest row whose units reach this gap.
+        // Highest row whose units reach this gap
         let r_top = row_units.iter().rposition(|&k| k as i64 >= j).unwrap() as i64;
         let (bx0, bx1) = col_b(j);
         let spine_b = Rect::new(bx0, bar_b.y1, bx1, r_top * py + rail_b.y1);
@@ -228,7 +228,7 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
     straps.emitter_cuts_per_unit = [v_e.len(), v_e.len(), v_e.len(), tv_e.len()];
     let mut row_pads: Vec<Option<Rect>> = vec![None; rows];
     for p in placements.iter().filter(|p| p.role == Role::Unit) {
-        // Base and collector bars up to their rails.
+        // Base and collector bars up to their rails
         for v in via_b.iter().chain(&via_c) {
             add(V1, v.shift(p.x, p.y));
         }
