@@ -7,7 +7,7 @@
 //! length and pitch, never as L/n.
 //!
 //! Self inductance per length is the plan's stated assumption (1 nH/mm for a 25 um gold wire), a
-//! parameter here so the assumption lives in one place. The mutual inductance of two parallel
+//! parameter here because lna.toml [assumptions] holds it. The mutual inductance of two parallel
 //! straight filaments of length l at distance d is Grover's formula:
 //!
 //!   M = (mu0 l / 2 pi) [ln(l/d + sqrt(1 + l^2/d^2)) - sqrt(1 + d^2/l^2) + d/l]
@@ -26,9 +26,6 @@ use anyhow::{bail, Result};
 
 /// mu0 / (2 pi) in nH/mm: 4 pi 1e-7 H/m / (2 pi) = 2e-7 H/m.
 const MU0_OVER_2PI_NH_PER_MM: f64 = 0.2;
-
-/// The plan's stated self inductance of a 25 um gold bond wire.
-pub const SELF_NH_PER_MM: f64 = 1.0;
 
 fn check_positive(name: &str, unit: &str, value: f64) -> Result<()> {
     if !value.is_finite() || value <= 0.0 {
@@ -93,6 +90,9 @@ pub fn effective_inductance_nh(n_wires: usize, length_mm: f64, pitch_um: f64, se
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// The wire of the hand calculations.
+    const SELF_NH_PER_MM: f64 = 1.0;
 
     fn close(a: f64, b: f64, rel: f64) -> bool {
         (a - b).abs() <= rel * b.abs()

@@ -6,6 +6,13 @@ use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 use std::path::Path;
 
+/// Most bond wires on one pad.
+pub const WIRES_MAX: u32 = 8;
+/// Emitter stripes of an npn13G2 unit.
+pub const NX_MAX: u32 = 10;
+/// Highest code of the 4-bit trim.
+pub const CODE_MAX: u32 = 15;
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Design {
@@ -32,12 +39,16 @@ pub struct Assumptions {
     pub wire_nh_per_mm: f64,
     pub wire_ohm_per_mm: f64,
     pub pad_ff: f64,
+    /// Pitch of wires on one pad, the emitter's too.
+    pub wire_pitch_um: f64,
     /// Length of every wire but the emitter's ([size] gives those), and the
     /// wire count on each supply pad.
     pub wire_mm: f64,
     pub vdd_wires: u32,
     pub vss_wires: u32,
     pub gnd_dec_wires: u32,
+    /// Input DC block (net.cin_pf where `sura net` derives it).
+    pub dc_block_pf: f64,
     /// Source and load.
     pub z0_ohm: f64,
 }
@@ -50,7 +61,9 @@ impl Assumptions {
             ("wire_nh_per_mm", self.wire_nh_per_mm),
             ("wire_ohm_per_mm", self.wire_ohm_per_mm),
             ("pad_ff", self.pad_ff),
+            ("wire_pitch_um", self.wire_pitch_um),
             ("wire_mm", self.wire_mm),
+            ("dc_block_pf", self.dc_block_pf),
             ("z0_ohm", self.z0_ohm),
         ] {
             if !(v.is_finite() && v > 0.0) {
@@ -60,11 +73,17 @@ impl Assumptions {
         for (k, v) in
             [("vdd_wires", self.vdd_wires), ("vss_wires", self.vss_wires), ("gnd_dec_wires", self.gnd_dec_wires)]
         {
-            if !(1..=8).contains(&v) {
-                bail!("assumptions.{k} = {v}: 1 to 8 wires");
+            if !(1..=WIRES_MAX).contains(&v) {
+                bail!("assumptions.{k} = {v}: 1 to {WIRES_MAX} wires");
             }
         }
         Ok(())
+    }
+
+    /// Inductance of `count` wires of wire_mm on one pad, nH, their mutual
+    /// inductance included (sura::bondwire).
+    pub fn wire_nh(&self, count: u32) -> Result<f64> {
+        crate::bondwire::effective_inductance_nh(count as usize, self.wire_mm, self.wire_pitch_um, self.wire_nh_per_mm)
     }
 }
 
@@ -193,22 +212,31 @@ impl Net {
                 self.cfb_pf
             );
         }
-        if !(1..=10).contains(&self.ref_nx) {
-            bail!("net.ref_nx = {}: npn13G2 has 1 to 10 emitter stripes", self.ref_nx);
+        if !(1..=NX_MAX).contains(&self.ref_nx) {
+            bail!("net.ref_nx = {}: npn13G2 has 1 to {NX_MAX} emitter stripes", self.ref_nx);
         }
-        if !(1..=8).contains(&self.le_wires) || !(self.le_length_mm > 0.0 && self.le_pitch_um > 0.0) {
+        if !(1..=WIRES_MAX).contains(&self.le_wires) || !(self.le_length_mm > 0.0 && self.le_pitch_um > 0.0) {
             bail!(
-                "net.le_wires = {}, le_length_mm = {}, le_pitch_um = {}: 1 to 8 wires of positive length and pitch",
+                "net.le_wires = {}, le_length_mm = {}, le_pitch_um = {}: 1 to {WIRES_MAX} wires of positive length and pitch",
                 self.le_wires,
                 self.le_length_mm,
                 self.le_pitch_um
             );
         }
-        if self.code_nominal > 15 {
-            bail!("net.code_nominal = {}: a 4-bit code is 0 to 15", self.code_nominal);
+        if self.code_nominal > CODE_MAX {
+            bail!("net.code_nominal = {}: a 4-bit code is 0 to {CODE_MAX}", self.code_nominal);
         }
-        if self.vcas_v >= 1.8 || self.vb_v >= 1.8 {
-            bail!("net.vcas_v = {} V, net.vb_v = {} V: both must lie below the 1.8 V supply", self.vcas_v, self.vb_v);
+        Ok(())
+    }
+
+    /// vcas and vb against the least supply of the specification's corners.
+    pub fn check_supply(&self, vdd_v: f64) -> Result<()> {
+        if !(self.vcas_v < vdd_v && self.vb_v < vdd_v) {
+            bail!(
+                "net.vcas_v = {} V, net.vb_v = {} V: both must lie below the least supply of the corners, {vdd_v} V",
+                self.vcas_v,
+                self.vb_v
+            );
         }
         Ok(())
     }
@@ -267,8 +295,9 @@ impl Size {
     pub fn validate(&self) -> Result<()> {
         use crate::sweep::{IC_MAX_STRIPE_MA, JC_MAX_MA_UM2};
         let ic_max = self.nx as f64 * IC_MAX_STRIPE_MA;
+        let ic_why = format!("mA, Nx stripes at the npn13G2's ICMAX of {IC_MAX_STRIPE_MA} mA a stripe");
         let capped = [
-            ("ic_unit_ma", self.ic_unit_ma, ic_max, "mA, Nx stripes at the npn13G2's ICMAX of 3.5 mA a stripe"),
+            ("ic_unit_ma", self.ic_unit_ma, ic_max, ic_why.as_str()),
             ("jc_ma_um2", self.jc_ma_um2, JC_MAX_MA_UM2, "mA/um^2, the npn13G2's ICMAX over one stripe's emitter"),
             (
                 "jc_set_ma_um2",
@@ -310,8 +339,8 @@ impl Size {
             }
         }
         if let Some(w) = self.le_wires {
-            if !(1..=8).contains(&w) {
-                bail!("size.le_wires = {w}: 1 to 8 wires");
+            if !(1..=WIRES_MAX).contains(&w) {
+                bail!("size.le_wires = {w}: 1 to {WIRES_MAX} wires");
             }
         }
         Ok(())
@@ -350,8 +379,8 @@ impl Design {
             bail!("device = {:?}: SURA tiles only {DEVICE}", self.device);
         }
         let s = &self.size;
-        if !(1..=10).contains(&s.nx) {
-            bail!("size.nx = {}: npn13G2 has 1 to 10 emitter stripes", s.nx);
+        if !(1..=NX_MAX).contains(&s.nx) {
+            bail!("size.nx = {}: npn13G2 has 1 to {NX_MAX} emitter stripes", s.nx);
         }
         if s.m == 0 {
             bail!("size.m = 0: an array needs at least one unit");
@@ -549,6 +578,26 @@ guard_ring_width_um = 1.0
             let key = to.split(" = ").next().unwrap();
             let e = err_of(&text);
             assert!(e.contains(&format!("size.{key} = ")), "{to}: {e}");
+        }
+    }
+
+    /// The DC block and the wire pitch of [assumptions]: missing, at 0, below
+    /// it or NaN fails naming the key; just above 0 passes.
+    #[test]
+    fn a_missing_or_garbled_assumption_fails() {
+        let record = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/lna.toml")).unwrap();
+        for key in ["dc_block_pf", "wire_pitch_um"] {
+            let line =
+                record.lines().find(|l| l.starts_with(&format!("{key} = "))).unwrap_or_else(|| panic!("no {key}"));
+            let e = err_of(&record.replace(&format!("{line}\n"), ""));
+            assert!(e.contains("missing field") && e.contains(key), "{e}");
+            for bad in ["0.0", "-100.0", "nan"] {
+                let e = err_of(&record.replace(line, &format!("{key} = {bad}")));
+                assert!(e.contains(&format!("assumptions.{key} = ")), "{key} = {bad}: {e}");
+            }
+            let e = err_of(&record.replace(line, &format!("{key} = \"ten\"")));
+            assert!(e.contains("invalid type") && e.contains(key), "{e}");
+            Design::parse(&record.replace(line, &format!("{key} = 1e-9"))).unwrap();
         }
     }
 

@@ -13,7 +13,7 @@
 //! The source is rsopt with its reactance tuned to Xopt by LB: Zs = rsopt + j Xopt.
 
 use crate::bondwire;
-use crate::design::Design;
+use crate::design::{Assumptions, Design};
 use crate::files::{self, say};
 use crate::noise;
 use crate::sweep::{Point, SweepFile, SweepOptions};
@@ -26,8 +26,10 @@ use std::path::{Path, PathBuf};
 pub const TOL_FMIN_DB: f64 = 0.05;
 /// Ropt of the array within this fraction of rsopt counts as reached.
 pub const TOL_ROPT: f64 = 0.10;
-/// The Nx values the choice needs in the sweeps.
+/// The Nx values the choice needs in the sweeps, and the study runs at one unit.
 pub const NX_REQUIRED: [u32; 4] = [1, 2, 5, 10];
+/// Instance counts of the parallel-units study.
+pub const STUDY_M: [u32; 5] = [1, 2, 4, 8, 16];
 /// Supply current kept for the bias branch: a reference unit of 2 stripes at
 /// the array's density, the vcas divider (0.1 mA) and the trim DAC's share
 /// (stated assumption; `net`'s dc bench measures them).
@@ -38,13 +40,7 @@ pub const TRIM_HEADROOM: f64 = 0.10;
 /// Largest m searched.
 pub const M_MAX: u32 = 256;
 
-/// Stated assumptions of the input network (the plan's second feasibility
-/// study): the rf_in bond wire, the input DC block, the pad.
-pub const RF_IN_WIRE_NH: f64 = 1.0;
-pub const C_IN_PF: f64 = 10.0;
-pub const PAD_FF: f64 = 60.0;
-/// Emitter bond wires: pitch, and the down-bond length aimed at.
-pub const LE_PITCH_UM: f64 = 100.0;
+/// Emitter bond wires: the down-bond length aimed at.
 pub const LE_LENGTH_AIM_MM: f64 = 0.8;
 pub const LE_WIRES_MAX: usize = 4;
 
@@ -129,8 +125,8 @@ pub fn idd_limit_ma(limits: &Path) -> Result<f64> {
 
 /// The current the core may draw: the idd limit less the bias branch, over the
 /// trim headroom.
-pub fn core_limit_ma(idd_ma: f64) -> f64 {
-    (idd_ma - BIAS_RESERVE_MA) / (1.0 + TRIM_HEADROOM)
+pub fn core_limit_ma(idd_limit_ma: f64) -> f64 {
+    (idd_limit_ma - BIAS_RESERVE_MA) / (1.0 + TRIM_HEADROOM)
 }
 
 /// Ropt and Xopt of one unit at a point, ohm.
@@ -274,11 +270,12 @@ pub struct Wires {
     pub le_nh: f64,
 }
 
-pub fn emitter_wires(target_nh: f64) -> Result<Wires> {
+pub fn emitter_wires(target_nh: f64, a: &Assumptions) -> Result<Wires> {
     if !(target_nh.is_finite() && target_nh > 0.0) {
         bail!("L_E target {target_nh} nH: must be above 0");
     }
-    let l_of = |n: usize, len: f64| bondwire::effective_inductance_nh(n, len, LE_PITCH_UM, bondwire::SELF_NH_PER_MM);
+    let pitch_um = a.wire_pitch_um;
+    let l_of = |n: usize, len: f64| bondwire::effective_inductance_nh(n, len, pitch_um, a.wire_nh_per_mm);
     let mut best: Option<Wires> = None;
     for n in 1..=LE_WIRES_MAX {
         let (mut lo, mut hi) = (0.05, 5.0);
@@ -295,13 +292,13 @@ pub fn emitter_wires(target_nh: f64) -> Result<Wires> {
         }
         // A bonder sets length to 10 um.
         let length_mm = (0.5 * (lo + hi) * 100.0).round() / 100.0;
-        let w = Wires { count: n as u32, length_mm, pitch_um: LE_PITCH_UM, le_nh: l_of(n, length_mm)? };
+        let w = Wires { count: n as u32, length_mm, pitch_um, le_nh: l_of(n, length_mm)? };
         if best.as_ref().is_none_or(|b| (w.length_mm - LE_LENGTH_AIM_MM).abs() < (b.length_mm - LE_LENGTH_AIM_MM).abs())
         {
             best = Some(w);
         }
     }
-    best.ok_or_else(|| anyhow!("no count of 1 to {LE_WIRES_MAX} wires at {LE_PITCH_UM} um pitch gives {target_nh} nH"))
+    best.ok_or_else(|| anyhow!("no count of 1 to {LE_WIRES_MAX} wires at {pitch_um} um pitch gives {target_nh} nH"))
 }
 
 /// What `size` writes into lna.toml's [size].
@@ -331,6 +328,10 @@ pub struct Sizing {
     pub lb_noise_nh: f64,
     /// Real part of the input with LB in place: r_b + wT L_E through the pad.
     pub rin_ohm: f64,
+    /// The input network LB is tuned against.
+    pub pad_ff: f64,
+    pub rf_in_wire_nh: f64,
+    pub dc_block_pf: f64,
     pub nx_fmin: Vec<(u32, f64)>,
     /// The density the designer set, if any.
     pub jc_set: Option<f64>,
@@ -352,20 +353,27 @@ pub fn point_at(points: &[Point], jc: f64) -> Result<usize> {
     Ok(i)
 }
 
-pub fn size(sweeps: &[SweepFile], rsopt: f64, idd_ma: f64) -> Result<Sizing> {
-    size_at(sweeps, rsopt, idd_ma, None)
+pub fn size(sweeps: &[SweepFile], rsopt: f64, idd_limit_ma: f64, a: &Assumptions) -> Result<Sizing> {
+    size_at(sweeps, rsopt, idd_limit_ma, None, a)
 }
 
 /// As `size`; with `jc` the density is the designer's (the nearest sweep
 /// point), and m is the one of least M there within the current limit. The M
-/// cost against the free least-M choice is reported either way.
-pub fn size_at(sweeps: &[SweepFile], rsopt: f64, idd_ma: f64, jc: Option<f64>) -> Result<Sizing> {
+/// cost against the free least-M choice is reported either way. The bond
+/// wires, the pad and the DC block are those of `a`.
+pub fn size_at(
+    sweeps: &[SweepFile],
+    rsopt: f64,
+    idd_limit_ma: f64,
+    jc: Option<f64>,
+    a: &Assumptions,
+) -> Result<Sizing> {
     let nx_fmin: Vec<(u32, f64)> = sweeps.iter().map(|s| (s.nx, s.best.fmin_db)).collect();
     let nx = pick_nx(&nx_fmin, TOL_FMIN_DB)?;
     let sw = sweeps.iter().find(|s| s.nx == nx).unwrap();
-    let limit = core_limit_ma(idd_ma);
+    let limit = core_limit_ma(idd_limit_ma);
     if !(limit > 0.0) {
-        bail!("idd {idd_ma} mA leaves no core current after {BIAS_RESERVE_MA} mA of bias branch");
+        bail!("idd {idd_limit_ma} mA leaves no core current after {BIAS_RESERVE_MA} mA of bias branch");
     }
     let c = match jc {
         None => choose(&sw.point, rsopt, Some(limit))?,
@@ -376,7 +384,7 @@ pub fn size_at(sweeps: &[SweepFile], rsopt: f64, idd_ma: f64, jc: Option<f64>) -
     let ex = extract(p, c.m, sw.freq)?;
     let w = 2.0 * PI * sw.freq;
     let le_target_nh = rsopt / (2.0 * PI * ex.ft_ghz * 1e9) * 1e9;
-    let wires = emitter_wires(le_target_nh)?;
+    let wires = emitter_wires(le_target_nh, a)?;
     // Series inductance that tunes out C_pi with the realised L_E (thesis,
     // input impedance of the inductively degenerated stage).
     let lb_total_nh = 1.0 / (w * w * ex.c_pi_ff * 1e-15) * 1e9 - wires.le_nh;
@@ -386,8 +394,9 @@ pub fn size_at(sweeps: &[SweepFile], rsopt: f64, idd_ma: f64, jc: Option<f64>) -
     let j = Complex64::new(0.0, 1.0);
     let wt = 2.0 * PI * ex.ft_ghz * 1e9;
     let z_dev = ex.rb_ohm + wt * wires.le_nh * 1e-9 + j * (w * wires.le_nh * 1e-9 - 1.0 / (w * ex.c_pi_ff * 1e-15));
-    let z_node = 1.0 / (1.0 / z_dev + j * w * PAD_FF * 1e-15);
-    let z_rest = z_node + j * w * RF_IN_WIRE_NH * 1e-9 - j / (w * C_IN_PF * 1e-12);
+    let rf_in_wire_nh = a.wire_nh(1)?;
+    let z_node = 1.0 / (1.0 / z_dev + j * w * a.pad_ff * 1e-15);
+    let z_rest = z_node + j * w * rf_in_wire_nh * 1e-9 - j / (w * a.dc_block_pf * 1e-12);
     let lb_nh = -z_rest.im / w * 1e9;
     let rin_ohm = z_node.re;
     let lb_noise_nh = (zopt_unit(p) / c.m as f64).im / w * 1e9 - wires.le_nh;
@@ -415,6 +424,9 @@ pub fn size_at(sweeps: &[SweepFile], rsopt: f64, idd_ma: f64, jc: Option<f64>) -
         lb_total_nh,
         lb_noise_nh,
         rin_ohm,
+        pad_ff: a.pad_ff,
+        rf_in_wire_nh,
+        dc_block_pf: a.dc_block_pf,
         nx_fmin,
         jc_set: jc,
     })
@@ -476,8 +488,8 @@ pub fn report(s: &Sizing) -> String {
         s.le_target_nh, s.wires.count, s.wires.length_mm, s.wires.pitch_um, s.le_nh
     );
     r += &format!(
-        "LB: 1/(w^2 C_pi) - L_E = {:.2} nH in series; with the {PAD_FF} fF pad, the {RF_IN_WIRE_NH} nH rf_in wire and the {C_IN_PF} pF DC block counted, LB = {:.2} nH off chip; Re(Zin) then {:.1} ohm (r_b + wT L_E through the pad)\n",
-        s.lb_total_nh, s.lb_nh, s.rin_ohm
+        "LB: 1/(w^2 C_pi) - L_E = {:.2} nH in series; with the {} fF pad, the {} nH rf_in wire and the {} pF DC block counted, LB = {:.2} nH off chip; Re(Zin) then {:.1} ohm (r_b + wT L_E through the pad)\n",
+        s.lb_total_nh, s.pad_ff, s.rf_in_wire_nh, s.dc_block_pf, s.lb_nh, s.rin_ohm
     );
     r += &format!("  for reference, Xopt of the array tuned by LB alone would ask {:.2} nH in series\n", s.lb_noise_nh);
     r
@@ -683,16 +695,19 @@ pub fn command(o: &SizeOptions) -> Result<()> {
     if o.workers == Some(0) {
         bail!("workers = 0: at least one ngspice run at a time");
     }
-    Design::load(&o.out)?;
+    let d = Design::load(&o.out)?;
+    let a = d.assumptions.as_ref().ok_or_else(|| {
+        anyhow!("{} has no [assumptions]: size needs the bond wire, pad and DC block models", o.out.display())
+    })?;
     files::check_writable(&o.out)?;
     let sweeps = load_sweeps(&o.sweeps)?;
     let idd = idd_limit_ma(&o.limits)?;
-    let s = size_at(&sweeps, o.rsopt, idd, o.jc)?;
+    let s = size_at(&sweeps, o.rsopt, idd, o.jc, a)?;
     say(&report(&s))?;
     if !o.no_study {
         let chosen = sweeps.iter().find(|f| f.nx == s.nx).expect("size picks the Nx of one of its sweeps");
         let base = study_options(chosen, &s, &o.limits, &o.run_dir, files::workers_or_cores(o.workers));
-        let study = run_study(&base, s.nx, s.jc_ma_um2, &[1, 2, 4, 8, 16], &[1, 2, 5, 10])?;
+        let study = run_study(&base, s.nx, s.jc_ma_um2, &STUDY_M, &NX_REQUIRED)?;
         let spread = spreads(&study)?;
         say(&study_report(&study, &spread))?;
         check_spreads(&spread)?;
@@ -771,22 +786,28 @@ mod tests {
         assert!(spreads(&bad).is_err());
     }
 
+    fn assumptions() -> Assumptions {
+        let d = Design::load(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/lna.toml"))).unwrap();
+        d.assumptions.unwrap()
+    }
+
     #[test]
     fn emitter_wires_meet_their_target_with_mutual_inductance() {
-        let w = emitter_wires(0.32).unwrap();
+        let a = assumptions();
+        let w = emitter_wires(0.32, &a).unwrap();
         assert!((w.le_nh - 0.32).abs() < 0.005, "{w:?}");
         // The count is the one whose length lies nearest the aim; each count's
         // length is checked against bondwire directly.
-        let l = bondwire::effective_inductance_nh(w.count as usize, w.length_mm, LE_PITCH_UM, bondwire::SELF_NH_PER_MM)
+        let l = bondwire::effective_inductance_nh(w.count as usize, w.length_mm, a.wire_pitch_um, a.wire_nh_per_mm)
             .unwrap();
         assert!((l - w.le_nh).abs() < 1e-12);
         // Counted as L/n, n wires of this L_E would be n x 0.32 mm long: the
         // coupling makes the true length shorter.
         if w.count > 1 {
-            assert!(w.length_mm < 0.32 * w.count as f64 / bondwire::SELF_NH_PER_MM, "{w:?}");
+            assert!(w.length_mm < 0.32 * w.count as f64 / a.wire_nh_per_mm, "{w:?}");
         }
-        assert!(emitter_wires(0.0).is_err());
-        assert!(emitter_wires(f64::NAN).is_err());
+        assert!(emitter_wires(0.0, &a).is_err());
+        assert!(emitter_wires(f64::NAN, &a).is_err());
     }
 
     #[test]

@@ -13,11 +13,12 @@ use std::path::Path;
 use std::process::Command;
 
 use anyhow::{bail, Context, Result};
-use sura::bondwire::{effective_inductance_nh, inductance_matrix_nh, SELF_NH_PER_MM};
+use sura::bondwire::{effective_inductance_nh, inductance_matrix_nh};
 
 const FREQ_HZ: f64 = 1.4e9;
 const LENGTH_MM: f64 = 1.0;
 const PITCH_UM: f64 = 100.0;
+const SELF_NH_PER_MM: f64 = 1.0;
 
 fn deck(n_wires: usize) -> Result<String> {
     let l = inductance_matrix_nh(n_wires, LENGTH_MM, PITCH_UM, SELF_NH_PER_MM)?;

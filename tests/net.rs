@@ -19,13 +19,17 @@ fn design() -> Design {
 
 /// Runs `sura net` on a copy of lna.toml into a fresh root.
 fn net_into(record: &str) -> (tempfile::TempDir, Result<net::Written, String>) {
+    net_into_with(record, &limits())
+}
+
+fn net_into_with(record: &str, limits: &Path) -> (tempfile::TempDir, Result<net::Written, String>) {
     let dir = tempfile::tempdir().unwrap();
     let rec = dir.path().join("lna.toml");
     std::fs::write(&rec, record).unwrap();
     let o = net::NetOptions {
         design: rec,
         root: dir.path().to_path_buf(),
-        limits: limits(),
+        limits: limits.to_path_buf(),
         run_dir: dir.path().join("runs"),
     };
     let r = net::run(&o).map_err(|e| format!("{e:#}"));
@@ -72,9 +76,9 @@ fn the_generated_deck_parses_and_runs_in_ngspice() {
     let deck = std::fs::read_to_string(dir.path().join("build/net/lna_tb.spice")).unwrap();
     let kit = Kit::open("ihp-sg13g2").unwrap();
     let v = spice::run(&kit, &dir.path().join("tb"), &deck, 1).unwrap();
-    let idd = v.get("idd_ma").unwrap();
+    let idd = v.get(net::IDD_MA).unwrap();
     assert!(idd > 1.0 && idd < 20.0, "idd {idd} mA");
-    assert!(v.get("vce_min_v").unwrap() > 0.0);
+    assert!(v.get(net::VCE_MIN_V).unwrap() > 0.0);
 }
 
 #[test]
@@ -243,7 +247,7 @@ fn mirror_at(d: &Design, n: &sura::design::Net, corner: &spice::Corner, tag: &st
     let dir = tempfile::tempdir().unwrap();
     let deck = net::mirror_deck(d, n, corner).unwrap();
     let v = spice::run(&kit, &dir.path().join(tag), &deck, 1).unwrap();
-    (v.get("ic_q1_a").unwrap(), v.get("ic_ref_a").unwrap(), v.get("iref_a").unwrap())
+    (v.get(net::IC_Q1_A).unwrap(), v.get(net::IC_REF_A).unwrap(), v.get(net::IREF_A).unwrap())
 }
 
 /// Review F3: Q1 carries k x I_C(Qref), k = m Nx / ref_nx, at typ, fast and slow, and again with
@@ -289,7 +293,7 @@ fn an_unmatched_drop_breaks_the_mirror() {
     let kit = Kit::open("ihp-sg13g2").unwrap();
     let dir = tempfile::tempdir().unwrap();
     let v = spice::run(&kit, dir.path(), &shorted, 1).unwrap();
-    let ratio = v.get("ic_q1_a").unwrap() / (m * v.get("ic_ref_a").unwrap());
+    let ratio = v.get(net::IC_Q1_A).unwrap() / (m * v.get(net::IC_REF_A).unwrap());
     println!("unmatched drop: ratio {ratio:.4}");
     assert!((ratio - 1.0).abs() > 3.0 * MIRROR_TOL, "ratio {ratio}");
 }
@@ -303,10 +307,10 @@ fn dac_figures(idd: &[f64; 16]) -> (f64, f64) {
     for (i, v) in idd.iter().enumerate() {
         deck += &format!("let idd[{i}] = {v:.12e}\n");
     }
-    deck += net::DAC_FIGURES;
+    deck += &net::dac_figures();
     deck += ".endc\n.end\n";
     let v = spice::run(&kit, dir.path(), &deck, 1).unwrap();
-    (v.get("monotonic").unwrap(), v.get("dnl_max_lsb").unwrap())
+    (v.get(net::MONOTONIC).unwrap(), v.get(net::DNL_MAX_LSB).unwrap())
 }
 
 fn table(steps: &[f64; 15]) -> [f64; 16] {
@@ -371,9 +375,9 @@ fn the_benches_print_the_code_in_force() {
     for (bench, code) in [("dc", 5), ("dc", 10), ("sp", 3)] {
         assert_ne!(code, nominal);
         let v = bench_at_code(bench, code);
-        assert_eq!(v.get("trim_code").unwrap(), code as f64, "{bench} at code {code}");
+        assert_eq!(v.get(net::TRIM_CODE).unwrap(), code as f64, "{bench} at code {code}");
     }
-    assert_eq!(bench_at_code("dc", nominal).get("trim_code").unwrap(), nominal as f64);
+    assert_eq!(bench_at_code("dc", nominal).get(net::TRIM_CODE).unwrap(), nominal as f64);
 }
 
 fn sura_deck(args: &[&str]) -> std::process::Output {
@@ -388,7 +392,7 @@ fn deck_prints_a_bench_at_a_corner_with_its_models_and_cells() {
     let slow = spice::corners(&limits()).unwrap().into_iter().find(|c| c.name == "slow").unwrap();
     assert!(text.starts_with("* sp bench of lna_core at corner slow\n"), "{}", &text[..80]);
     assert!(text.contains(&slow.lib_lines()), "the slow corner's model lines");
-    assert!(text.contains(".param vdd=1.8\n"));
+    assert!(text.contains(&format!(".param vdd={}\n", slow.vdd)));
     assert!(text.contains(".subckt npn_array ") && text.contains(".subckt lna_core "));
     let bench = std::fs::read_to_string(Path::new(ROOT).join("benches/sp.sp")).unwrap();
     assert!(text.ends_with(bench.split_once('\n').unwrap().1), "the committed bench follows the cells");
@@ -423,8 +427,120 @@ fn deck_runs_a_bench_and_prints_its_figures() {
     let out = sura_deck(&["dc", "--code", "5", "--run-dir", run.to_str().unwrap()]);
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
     let v = spice::Values::parse(&String::from_utf8(out.stdout).unwrap(), "sura deck");
-    assert_eq!(v.get("trim_code").unwrap(), 5.0);
-    let idd = v.get("idd_ma").unwrap();
+    assert_eq!(v.get(net::TRIM_CODE).unwrap(), 5.0);
+    let idd = v.get(net::IDD_MA).unwrap();
     assert!(idd > 1.0 && idd < 20.0, "idd {idd} mA");
     assert!(run.join("deck.sp").exists() && run.join("ngspice.log").exists());
+}
+
+/// The specification with the supply of corner `name` set to `vdd`, written into `dir`.
+fn limits_with_vdd(dir: &Path, name: &str, vdd: f64) -> PathBuf {
+    let mut doc: toml_edit::DocumentMut = std::fs::read_to_string(limits()).unwrap().parse().unwrap();
+    let corners = doc["corner"].as_array_of_tables_mut().unwrap();
+    let corner = corners.iter_mut().find(|c| c["name"].as_str() == Some(name)).unwrap();
+    corner["vdd"] = toml_edit::value(vdd);
+    let path = dir.join(format!("{name}_{vdd}.toml"));
+    std::fs::write(&path, doc.to_string()).unwrap();
+    path
+}
+
+/// vcas and vb must lie below the least supply of all corners. The record's
+/// vcas is 1.298 V: one corner at that supply is refused by net and deck, one
+/// at 1.299 V passes.
+#[test]
+fn vcas_and_vb_lie_below_the_least_supply_of_the_corners() {
+    let record = std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap();
+    assert!(record.contains("\nvcas_v = 1.298\n"));
+    let dir = tempfile::tempdir().unwrap();
+    let at = limits_with_vdd(dir.path(), "cold_mixed", 1.298);
+    let (_d, r) = net_into_with(&record, &at);
+    let e = r.err().expect("vcas at the supply passed");
+    assert!(e.contains("net.vcas_v = 1.298 V") && e.contains("corners, 1.298 V"), "{e}");
+    let out = sura_deck(&["dc", "--corner", "typ", "--limits", at.to_str().unwrap()]);
+    assert!(!out.status.success() && String::from_utf8_lossy(&out.stderr).contains("net.vcas_v = 1.298 V"));
+
+    let below = limits_with_vdd(dir.path(), "cold_mixed", 1.299);
+    net_into_with(&record, &below).1.unwrap();
+    assert!(sura_deck(&["dc", "--limits", below.to_str().unwrap()]).status.success());
+
+    let (_d, r) = net_into(&record.replace("\nvb_v = 0.82\n", "\nvb_v = 1.8\n"));
+    assert!(r.err().expect("vb at the supply passed").contains("net.vb_v = 1.8 V"));
+}
+
+/// derive takes vdd from the typical corner and Rb from the source
+/// resistance: typ at 2.0 V lifts vcas by 0.1 V, and 100 ohm doubles Rb.
+#[test]
+fn derive_follows_the_typical_supply_and_the_source_resistance() {
+    let (a, r) = net_into(&bare_record());
+    r.unwrap();
+    let dir = tempfile::tempdir().unwrap();
+    let typ = limits_with_vdd(dir.path(), "typ", 2.0);
+    let bare = bare_record().replace("\nz0_ohm = 50.0\n", "\nz0_ohm = 100.0\n");
+    assert_ne!(bare, bare_record());
+    let (b, r) = net_into_with(&bare, &typ);
+    r.unwrap();
+    let read = |d: &tempfile::TempDir| Design::load(&d.path().join("lna.toml")).unwrap().net.unwrap();
+    let (at_18, at_20) = (read(&a), read(&b));
+    assert!((at_20.vcas_v - at_18.vcas_v - 0.1).abs() < 1.5e-3, "{} V, {} V", at_18.vcas_v, at_20.vcas_v);
+    assert_eq!((at_18.rb_ohm, at_20.rb_ohm), (5000.0, 10000.0));
+}
+
+/// [size] placed its emitter wires at the pitch of [assumptions]: a pitch
+/// moved since is refused before the unit's runs.
+#[test]
+fn a_size_at_another_wire_pitch_is_refused_before_simulating() {
+    let bare = bare_record();
+    let text = bare.replace("\nwire_pitch_um = 100.0 ", "\nwire_pitch_um = 120.0 ");
+    assert_ne!(text, bare);
+    let (o, dir, _) = sura_net(&text, "lna.toml");
+    let e = String::from_utf8_lossy(&o.stderr);
+    assert!(!o.status.success() && e.contains("le_pitch_um = 100 but [assumptions] wire_pitch_um = 120"), "{e}");
+    assert!(!dir.path().join("build").exists(), "the refused run simulated");
+}
+
+/// Each figure a bench prints is named in src/net/benches.rs alone; other
+/// Rust and Python files take its constants. Comment lines aside.
+#[test]
+fn each_figure_name_is_written_in_one_file() {
+    let d = design();
+    let n = d.net.as_ref().unwrap();
+    let typ = spice::corners(&limits()).unwrap().into_iter().find(|c| c.name == "typ").unwrap();
+    let mut texts: Vec<String> = net::BENCHES.iter().map(|b| net::bench(&d, n, b).unwrap()).collect();
+    texts.push(net::mirror_deck(&d, n, &typ).unwrap());
+    let names: std::collections::BTreeSet<String> = texts
+        .iter()
+        .flat_map(|t| t.lines())
+        .filter_map(|l| l.strip_prefix("print "))
+        .flat_map(|l| l.split_whitespace().map(String::from))
+        .collect();
+    assert!(names.contains(net::NF_MAX_DB) && names.len() >= 20, "{names:?}");
+
+    let mut files = vec![];
+    let mut folders = vec![Path::new(ROOT).join("src"), Path::new(ROOT).join("tests")];
+    while let Some(folder) = folders.pop() {
+        for entry in std::fs::read_dir(folder).unwrap() {
+            let path = entry.unwrap().path();
+            if path.is_dir() {
+                folders.push(path);
+            } else if path.extension().is_some_and(|e| e == "rs" || e == "py") {
+                files.push(path);
+            }
+        }
+    }
+    let word = |c: Option<char>| c.is_some_and(|c| c.is_ascii_alphanumeric() || c == '_');
+    let mut found = vec![];
+    for path in files.iter().filter(|p| !p.ends_with("src/net/benches.rs")) {
+        let text = std::fs::read_to_string(path).unwrap();
+        for line in text.lines().filter(|l| !l.trim_start().starts_with("//") && !l.trim_start().starts_with('#')) {
+            for name in &names {
+                let whole = line
+                    .match_indices(name.as_str())
+                    .any(|(i, _)| !word(line[..i].chars().next_back()) && !word(line[i + name.len()..].chars().next()));
+                if whole {
+                    found.push(format!("{}: {name}", path.display()));
+                }
+            }
+        }
+    }
+    assert!(found.is_empty(), "bench figure names written outside src/net/benches.rs: {found:#?}");
 }

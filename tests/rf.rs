@@ -20,12 +20,27 @@ fn corner(name: &str) -> Corner {
         .unwrap()
 }
 
-/// A bench of lna.toml as a whole deck at one corner, its .control block
-/// replaced by `control`.
+fn design() -> Design {
+    Design::load(&Path::new(ROOT).join("lna.toml")).unwrap()
+}
+
+/// A bench of lna.toml as a whole deck at one corner.
+fn whole_deck(bench: &str, c: &Corner) -> String {
+    let d = design();
+    net::deck(&d, d.net.as_ref().unwrap(), bench, c, None).unwrap()
+}
+
+/// The deck with its .control block replaced by `control`.
 fn bench_deck(bench: &str, c: &Corner, control: &str) -> String {
-    let d = Design::load(&Path::new(ROOT).join("lna.toml")).unwrap();
-    let deck = net::deck(&d, d.net.as_ref().unwrap(), bench, c, None).unwrap();
+    let deck = whole_deck(bench, c);
     format!("{}{control}", &deck[..deck.find(".control").expect("the bench has a .control block")])
+}
+
+/// The deck with `lines` at the end of its .control block.
+fn bench_deck_adding(bench: &str, c: &Corner, lines: &str) -> String {
+    let deck = whole_deck(bench, c);
+    let end = deck.rfind(".endc\n").expect("the bench has a .control block");
+    format!("{}{lines}{}", &deck[..end], &deck[end..])
 }
 
 fn run(deck: &str, dir: &Path) -> Values {
@@ -45,18 +60,18 @@ fn stab_figures_against_a_hand_two_port() {
     let deck = |s21: &str| {
         format!(
             "* stab figures\nr1 a 0 1\nv1 a 0 0\n.control\nop\nlet s11 = 0.5 + j(0.2)\nlet s22 = 0.3 - j(0.1)\nlet s12 = 0.05 + j(0.01)\nlet s21 = {s21}\n{}.endc\n.end\n",
-            net::STAB_FIGURES
+            net::stab_figures()
         )
     };
     let dir = tempfile::tempdir().unwrap();
     let v = run(&deck("3 + j(1)"), &dir.path().join("a"));
-    assert!((v.get("k_min").unwrap() - 1.909515).abs() < 1e-5, "{:?}", v.get("k_min"));
-    assert!((v.get("mu_min").unwrap() - 1.523570).abs() < 1e-5, "{:?}", v.get("mu_min"));
+    assert!((v.get(net::K_MIN).unwrap() - 1.909515).abs() < 1e-5, "{:?}", v.get(net::K_MIN));
+    assert!((v.get(net::MU_MIN).unwrap() - 1.523570).abs() < 1e-5, "{:?}", v.get(net::MU_MIN));
     // Just past the edge, S21 = 6 + 2j: S12 S21 = 0.28 + 0.16j, |S12 S21| = sqrt(0.104)
     // = 0.322490; D = -0.11 - 0.15j, |D|^2 = 0.0346; K = 0.6446 / 0.644981 = 0.99941;
     // mu works out at 0.99951. Both just under 1.
     let v = run(&deck("6 + j(2)"), &dir.path().join("b"));
-    let (k, mu) = (v.get("k_min").unwrap(), v.get("mu_min").unwrap());
+    let (k, mu) = (v.get(net::K_MIN).unwrap(), v.get(net::MU_MIN).unwrap());
     assert!((k - 0.99941).abs() < 1e-5, "K {k}");
     assert!((mu - 0.99951).abs() < 1e-5, "mu {mu}");
 }
@@ -75,19 +90,16 @@ fn python() -> PathBuf {
 #[test]
 fn stab_bench_against_scikit_rf() {
     let c = corner("typ");
-    let control = format!(
-        ".control\nsp dec 200 1e8 2e10\nlet s11 = S_1_1\nlet s12 = S_1_2\nlet s21 = S_2_1\nlet s22 = S_2_2\n{}let Rbase = 50\nwrs2p stab.s2p\n.endc\n.end\n",
-        net::STAB_FIGURES
-    );
+    let z0 = design().assumptions.unwrap().z0_ohm;
     let dir = tempfile::tempdir().unwrap();
-    let v = run(&bench_deck("stab", &c, &control), dir.path());
+    let v = run(&bench_deck_adding("stab", &c, &format!("let Rbase = {z0}\nwrs2p stab.s2p\n")), dir.path());
     let s2p = dir.path().join("stab.s2p");
     let out = Command::new(python()).arg(Path::new(ROOT).join("tests/skrf_stab.py")).arg(&s2p).output().unwrap();
     assert!(out.status.success(), "scikit-rf: {}", String::from_utf8_lossy(&out.stderr));
     let text = String::from_utf8_lossy(&out.stdout).to_string();
     let sk = Values::parse(&text, "skrf_stab.py");
-    for name in ["k_min", "mu_min"] {
-        let (a, b) = (v.get(name).unwrap(), sk.get(name).unwrap());
+    for (name, own) in [(net::K_MIN, "least_k"), (net::MU_MIN, "least_mu")] {
+        let (a, b) = (v.get(name).unwrap(), sk.get(own).unwrap());
         println!("{name}: ngspice {a:.7}, scikit-rf {b:.7}");
         assert!(((a - b) / b).abs() < 1e-4, "{name}: ngspice {a}, scikit-rf {b}");
     }
@@ -104,29 +116,38 @@ fn nf_referred_to_290_k_against_noise_at_85_c() {
     let c = corner("slow");
     assert_eq!(c.temp_c, 85.0);
     let dir = tempfile::tempdir().unwrap();
-    // The bench's own figure lines, at one frequency.
-    let sp = format!(
-        ".control\nop\nlet tk = v(tnode) + 273.15\nset tkel = $&tk\nsp lin 1 1.4e9 1.4e9 1\n{}let f_t = real(10^(real(NF) / 10))\nlet f290 = real(10^(nf290_db / 10))\nlet tk_sp = $tkel\nprint f_t f290 tk_sp\n.endc\n.end\n",
-        net::SP_FIGURES
-    );
-    let v = run(&bench_deck("sp", &c, &sp), &dir.path().join("sp"));
+    // The bench's own lines, at one frequency.
+    let sp: String = bench_deck_adding(
+        "sp",
+        &c,
+        &format!(
+            "let f_t = real(10^(real(NF) / 10))\nlet f290 = real(10^({} / 10))\nlet tk_sp = $tkel\nprint f_t f290 tk_sp\n",
+            net::NF290_DB
+        ),
+    )
+    .lines()
+    .map(|l| if l.starts_with("sp lin ") { "sp lin 1 1.4e9 1.4e9 1\n".to_string() } else { format!("{l}\n") })
+    .collect();
+    assert!(sp.contains("\nsp lin 1 1.4e9 1.4e9 1\n"), "the sp bench has no `sp lin` line");
+    let v = run(&sp, &dir.path().join("sp"));
     let (f_t, f290) = (v.get("f_t").unwrap(), v.get("f290").unwrap());
     assert!((v.get("tk_sp").unwrap() - 358.15).abs() < 1e-6, "the bench's temperature {:?}", v.get("tk_sp"));
 
     // The same circuit with the ports replaced: a noiseless 50 ohm source and load.
+    let z0 = design().assumptions.unwrap().z0_ohm;
     let deck = bench_deck(
         "sp",
         &c,
         ".control\nnoise v(p2) vs lin 1 1.4e9 1.4e9\nlet inoise = inoise_spectrum\nprint inoise\n.endc\n.end\n",
     )
-    .replace("v1 p1 0 dc 0 ac 1 portnum 1 z0 50", "vs s0 0 dc 0 ac 1\nrs s0 p1 50 noisy=0")
-    .replace("v2 p2 0 dc 0 ac 0 portnum 2 z0 50", "rl2 p2 0 50 noisy=0");
+    .replace(&format!("v1 p1 0 dc 0 ac 1 portnum 1 z0 {z0}"), &format!("vs s0 0 dc 0 ac 1\nrs s0 p1 {z0} noisy=0"))
+    .replace(&format!("v2 p2 0 dc 0 ac 0 portnum 2 z0 {z0}"), &format!("rl2 p2 0 {z0} noisy=0"));
     assert!(
-        deck.contains("rs s0 p1 50 noisy=0") && deck.contains("rl2 p2 0 50 noisy=0"),
+        deck.contains(&format!("rs s0 p1 {z0} noisy=0")) && deck.contains(&format!("rl2 p2 0 {z0} noisy=0")),
         "the ports were not replaced"
     );
     let n = run(&deck, &dir.path().join("noise"));
-    let f_noise = sura::noise::f_from_input_noise(n.get("inoise").unwrap(), 50.0).unwrap();
+    let f_noise = sura::noise::f_from_input_noise(n.get("inoise").unwrap(), z0).unwrap();
     let rel = (f290 - 1.0) / (f_noise - 1.0) - 1.0;
     let rel_t = (f_t - 1.0) / (f_noise - 1.0) - 1.0;
     println!(

@@ -3,8 +3,9 @@
 //! binds when it should, and bad input fails.
 
 use std::path::{Path, PathBuf};
-use sura::design::Design;
-use sura::size;
+use std::process::{Command, Output};
+use sura::design::{Assumptions, Design};
+use sura::{net, size};
 
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");
 
@@ -19,11 +20,20 @@ fn limits() -> PathBuf {
     Path::new(ROOT).join("signoff/lna.limits.toml")
 }
 
+fn record() -> String {
+    std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap()
+}
+
+fn assumptions() -> Assumptions {
+    Design::parse(&record()).unwrap().assumptions.unwrap()
+}
+
 #[test]
 fn committed_record_holds_what_size_computes() {
     let sw = size::load_sweeps(&sweeps()).unwrap();
     let d = Design::load(&Path::new(ROOT).join("lna.toml")).unwrap();
-    let s = size::size_at(&sw, 50.0, size::idd_limit_ma(&limits()).unwrap(), d.size.jc_set_ma_um2).unwrap();
+    let a = d.assumptions.as_ref().unwrap();
+    let s = size::size_at(&sw, 50.0, size::idd_limit_ma(&limits()).unwrap(), d.size.jc_set_ma_um2, a).unwrap();
     let z = &d.size;
     assert_eq!((z.nx, z.m), (s.nx, s.m), "lna.toml [size] is stale: run `sura size --rsopt 50` with its jc_set_ma_um2");
     let close = |a: Option<f64>, b: f64, tol: f64, name: &str| {
@@ -45,9 +55,9 @@ fn committed_record_holds_what_size_computes() {
 #[test]
 fn the_current_limit_binds_and_its_cost_is_stated() {
     let sw = size::load_sweeps(&sweeps()).unwrap();
-    let free = size::size(&sw, 50.0, 100.0).unwrap();
+    let free = size::size(&sw, 50.0, 100.0, &assumptions()).unwrap();
     // idd 4 mA leaves (4 - 0.5) / 1.1 = 3.182 mA for the core.
-    let s = size::size(&sw, 50.0, 4.0).unwrap();
+    let s = size::size(&sw, 50.0, 4.0, &assumptions()).unwrap();
     assert!((s.core_limit_ma - 3.5 / 1.1).abs() < 1e-9);
     assert!(s.core_ma <= s.core_limit_ma, "{} mA over {} mA", s.core_ma, s.core_limit_ma);
     assert!(s.m_cost_db > 0.0, "a binding limit must cost M: {}", s.m_cost_db);
@@ -81,7 +91,7 @@ fn writing_size_leaves_the_rest_of_the_record_alone() {
     let before = std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap();
     std::fs::write(&rec, &before).unwrap();
     let sw = size::load_sweeps(&sweeps()).unwrap();
-    let s = size::size(&sw, 40.0, 8.0).unwrap();
+    let s = size::size(&sw, 40.0, 8.0, &assumptions()).unwrap();
     size::write_size(&rec, &s).unwrap();
     let after = std::fs::read_to_string(&rec).unwrap();
     let outside = |t: &str| -> String {
@@ -95,19 +105,86 @@ fn writing_size_leaves_the_rest_of_the_record_alone() {
     assert!(!dir.path().join("lna.part").exists());
 }
 
-fn sura_size(args: &[&str]) -> (bool, String) {
-    let dir = tempfile::tempdir().unwrap();
-    let rec = dir.path().join("lna.toml");
-    std::fs::copy(Path::new(ROOT).join("lna.toml"), &rec).unwrap();
-    let before = std::fs::read_to_string(&rec).unwrap();
+/// `sura size --rsopt 50 --no-study` on `text` as the record in `dir`.
+fn size_on(dir: &Path, text: &str, args: &[&str]) -> Output {
+    let rec = dir.join("lna.toml");
+    std::fs::write(&rec, text).unwrap();
     let lim = limits();
     let mut all =
         vec!["size", "--rsopt", "50", "--no-study", "--out", rec.to_str().unwrap(), "--limits", lim.to_str().unwrap()];
     all.extend(args);
-    let out =
-        std::process::Command::new(env!("CARGO_BIN_EXE_sura")).args(&all).current_dir(dir.path()).output().unwrap();
-    assert_eq!(std::fs::read_to_string(&rec).unwrap(), before, "a failed size run changed the record");
+    Command::new(env!("CARGO_BIN_EXE_sura")).args(&all).current_dir(dir).output().unwrap()
+}
+
+/// A size run on the committed record that must fail and leave the record as it was.
+fn sura_size(args: &[&str]) -> (bool, String) {
+    let dir = tempfile::tempdir().unwrap();
+    let out = size_on(dir.path(), &record(), args);
+    assert_eq!(
+        std::fs::read_to_string(dir.path().join("lna.toml")).unwrap(),
+        record(),
+        "a failed size run changed the record"
+    );
     (out.status.success(), String::from_utf8_lossy(&out.stderr).to_string())
+}
+
+fn committed_sweeps() -> Vec<String> {
+    sweeps().iter().flat_map(|p| ["--sweep".to_string(), p.display().to_string()]).collect()
+}
+
+#[test]
+fn size_refuses_a_record_without_assumptions() {
+    let record = record();
+    let i = record.find("\n[assumptions]\n").unwrap();
+    let start = record[..i].rfind("\n\n").unwrap() + 1;
+    let end = record[i + 1..].find("\n\n").map(|k| i + 2 + k).unwrap();
+    let bare = format!("{}{}", &record[..start], &record[end..]);
+    Design::parse(&bare).unwrap();
+    assert!(!bare.contains("wire_nh_per_mm"));
+
+    let dir = tempfile::tempdir().unwrap();
+    let sweeps = committed_sweeps();
+    let out = size_on(dir.path(), &bare, &sweeps.iter().map(|s| s.as_str()).collect::<Vec<_>>());
+    let err = String::from_utf8_lossy(&out.stderr);
+    assert!(!out.status.success() && err.contains("has no [assumptions]"), "{err}");
+    assert_eq!(std::fs::read_to_string(dir.path().join("lna.toml")).unwrap(), bare);
+}
+
+/// wire_nh_per_mm = 0.8 on a copy of the record: size places longer emitter
+/// wires for the same L_E, and every bench `sura net` writes has 0.8 nH/mm in
+/// its emitter and supply wires.
+#[test]
+fn a_lower_wire_inductance_reaches_size_and_the_benches() {
+    let record = record();
+    let text = record.replace("\nwire_nh_per_mm = 1.0 ", "\nwire_nh_per_mm = 0.8 ");
+    assert_ne!(text, record);
+    let d = Design::parse(&text).unwrap();
+    let jc = d.size.jc_set_ma_um2.unwrap().to_string();
+    let mut args = vec!["--jc", jc.as_str()];
+    let sweeps = committed_sweeps();
+    args.extend(sweeps.iter().map(|s| s.as_str()));
+    let dir = tempfile::tempdir().unwrap();
+    let out = size_on(dir.path(), &text, &args);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    let rec = dir.path().join("lna.toml");
+    let (was, now) = (&d.size, Design::load(&rec).unwrap().size);
+    assert_eq!(now.le_wires, was.le_wires);
+    assert!(now.le_length_mm.unwrap() > was.le_length_mm.unwrap() + 0.02, "{:?} mm", now.le_length_mm);
+    assert!((now.le_nh.unwrap() - was.le_nh.unwrap()).abs() < 0.005, "{:?} nH", now.le_nh);
+
+    let o =
+        net::NetOptions { design: rec, root: dir.path().into(), limits: limits(), run_dir: dir.path().join("runs") };
+    net::run(&o).unwrap();
+    let (n, a) = (d.net.unwrap(), d.assumptions.unwrap());
+    assert_eq!(a.vdd_wires, 1);
+    let le0 = format!("\nle0 0 we0 {:.6}n\n", 0.8 * n.le_length_mm);
+    let vdd = format!("\nlw_vdd vdd_b w_vdd {:.6}n\n", 0.8 * a.wire_mm);
+    for bench in net::BENCHES {
+        let text = std::fs::read_to_string(dir.path().join(format!("benches/{bench}.sp"))).unwrap();
+        assert!(text.contains(&le0) && text.contains(&vdd), "{bench}: no {le0:?} or {vdd:?}");
+        let committed = std::fs::read_to_string(Path::new(ROOT).join(format!("benches/{bench}.sp"))).unwrap();
+        assert!(!committed.contains(&le0) && !committed.contains(&vdd), "{bench}");
+    }
 }
 
 #[test]
@@ -139,11 +216,11 @@ fn missing_garbled_or_short_sweeps_fail_clearly() {
 #[test]
 fn parallel_units_study_holds_its_tolerances() {
     let sw = size::load_sweeps(&sweeps()).unwrap();
-    let s = size::size(&sw, 50.0, 8.0).unwrap();
+    let s = size::size(&sw, 50.0, 8.0, &assumptions()).unwrap();
     let chosen = sw.iter().find(|f| f.nx == s.nx).unwrap();
     let dir = tempfile::tempdir().unwrap();
     let base = size::study_options(chosen, &s, &limits(), dir.path(), 2);
-    let st = size::run_study(&base, s.nx, s.jc_ma_um2, &[1, 2, 4, 8, 16], &[1, 2, 5, 10]).unwrap();
+    let st = size::run_study(&base, s.nx, s.jc_ma_um2, &size::STUDY_M, &size::NX_REQUIRED).unwrap();
     let sp = size::spreads(&st).unwrap();
     println!("{}", size::study_report(&st, &sp));
     size::check_spreads(&sp).unwrap();

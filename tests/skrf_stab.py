@@ -1,6 +1,6 @@
 """K and mu of a Touchstone file by scikit-rf: the stab bench's second reading.
 
-    python tests/skrf_stab.py FILE.s2p      prints k_min = ..., mu_min = ...
+    python tests/skrf_stab.py FILE.s2p      prints least_k, least_mu and points
 
 scikit-rf reads the S data and gives K (Network.stability). mu has no
 scikit-rf function, so it is computed here from the S matrix scikit-rf read:
@@ -22,6 +22,6 @@ d = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
 mu = (1 - np.abs(s[:, 0, 0]) ** 2) / (np.abs(s[:, 1, 1] - d * np.conj(s[:, 0, 0])) + np.abs(s[:, 0, 1] * s[:, 1, 0]))
 if not (np.all(np.isfinite(k)) and np.all(np.isfinite(mu))):
     sys.exit("K or mu is not finite")
-print(f"k_min = {np.min(k):.9e}")
-print(f"mu_min = {np.min(mu):.9e}")
+print(f"least_k = {np.min(k):.9e}")
+print(f"least_mu = {np.min(mu):.9e}")
 print(f"points = {len(n.f)}")

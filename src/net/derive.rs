@@ -1,7 +1,6 @@
-use super::VDD_V;
 use crate::design::{Design, Net};
 use crate::kit::Kit;
-use crate::spice;
+use crate::spice::{self, Corner};
 use anyhow::{anyhow, bail, Context, Result};
 use std::path::Path;
 
@@ -14,10 +13,7 @@ pub struct UnitOp {
 
 /// VBE and beta of one unit carrying `ic_ma`, diode-connected through a 0 V
 /// ammeter in its base, at the typical corner of the specification.
-pub fn unit_op(kit: &Kit, limits: &Path, nx: u32, ic_ma: f64, folder: &Path) -> Result<UnitOp> {
-    let corners = spice::corners(limits)?;
-    let typ =
-        corners.iter().find(|c| c.name == "typ").ok_or_else(|| anyhow!("no corner typ in {}", limits.display()))?;
+pub fn unit_op(kit: &Kit, typ: &Corner, nx: u32, ic_ma: f64, folder: &Path) -> Result<UnitOp> {
     // I into the collector is I_C + I_B; one fixed-point step brings I_C to
     // ic_ma well within a part in 1e4 at beta near 800.
     let mut i_total = ic_ma * 1e-3;
@@ -47,7 +43,6 @@ pub const LSB_SHARE: f64 = 0.04; // DAC LSB as a share of I_ref
 pub const CODE_NOMINAL: u32 = 8; // mid-scale of 0 to 15
 pub const REF_NX: u32 = 2; // stripes of the reference unit: its current is m Nx / 2 times less than Q1's
 pub const DIVIDER_UA: f64 = 100.0; // vcas divider current
-pub const CIN_PF: f64 = crate::size::C_IN_PF;
 pub const COUT_PF: f64 = 5.0;
 pub const CDEC_VDD_PF: f64 = 10.0;
 pub const CDEC_VCAS_PF: f64 = 10.0;
@@ -67,25 +62,39 @@ pub struct FromSize {
 }
 
 /// Every [size] key `derive` needs, or an error that names the record at
-/// `record` and the missing key.
+/// `record` and the missing key. The emitter wires must be at the pitch of
+/// [assumptions].
 pub fn from_size(d: &Design, record: &Path) -> Result<FromSize> {
     let z = &d.size;
     let need = |key: &str| anyhow!("{} [size] has no {key}: run `sura size` first", record.display());
-    Ok(FromSize {
+    let f = FromSize {
         ic_unit_ma: z.ic_unit_ma.ok_or_else(|| need("ic_unit_ma"))?,
         le_wires: z.le_wires.ok_or_else(|| need("le_wires"))?,
         le_length_mm: z.le_length_mm.ok_or_else(|| need("le_length_mm"))?,
         le_pitch_um: z.le_pitch_um.ok_or_else(|| need("le_pitch_um"))?,
         lb_nh: z.lb_nh.ok_or_else(|| need("lb_nh"))?,
-    })
+    };
+    let a = d.assumptions.as_ref().ok_or_else(|| anyhow!("{} has no [assumptions]", record.display()))?;
+    if f.le_pitch_um != a.wire_pitch_um {
+        bail!(
+            "{} [size] le_pitch_um = {} but [assumptions] wire_pitch_um = {}: run `sura size` again",
+            record.display(),
+            f.le_pitch_um,
+            a.wire_pitch_um
+        );
+    }
+    Ok(f)
 }
 
-pub fn derive(d: &Design, f: &FromSize, op: UnitOp) -> Result<Net> {
+/// [net] from [size], [assumptions], the unit's operating point and the
+/// typical supply `vdd_v`.
+pub fn derive(d: &Design, f: &FromSize, op: UnitOp, vdd_v: f64) -> Result<Net> {
     let z = &d.size;
+    let a = d.assumptions.as_ref().ok_or_else(|| anyhow!("the record has no [assumptions]"))?;
     let ic_ma = f.ic_unit_ma;
     let m = z.m as f64;
     let rl_ohm = (RL_DROP_V / (m * ic_ma * 1e-3)).round();
-    let rb_ohm = (50.0 / RB_NOISE_SHARE).round();
+    let rb_ohm = (a.z0_ohm / RB_NOISE_SHARE).round();
     let ib_a = ic_ma * 1e-3 / op.beta;
     // Qref: ref_nx stripes at the array's density, so it carries `share` of a
     // unit's current. vb: Qref's VBE and the drop of its base current over
@@ -96,12 +105,12 @@ pub fn derive(d: &Design, f: &FromSize, op: UnitOp) -> Result<Net> {
     // Into vb: Qref's collector and base current and Q1's base current.
     let iref_total_a = share * ic_ma * 1e-3 + (m + share) * ib_a;
     let ilsb_a = LSB_SHARE * iref_total_a;
-    let rfix_ohm = ((VDD_V - vb_v) / (iref_total_a - CODE_NOMINAL as f64 * ilsb_a)).round();
-    let rleg_ohm = ((VDD_V - vb_v) / ilsb_a).round();
+    let rfix_ohm = ((vdd_v - vb_v) / (iref_total_a - CODE_NOMINAL as f64 * ilsb_a)).round();
+    let rleg_ohm = ((vdd_v - vb_v) / ilsb_a).round();
     // vcas sets Q1's VCE to vcas - VBE and Q2's to (vdd - RL drop) - (vcas - VBE):
     // equal at vcas = (vdd - drop + 2 VBE) / 2.
-    let vcas_v = ((VDD_V - RL_DROP_V + 2.0 * op.vbe_v) / 2.0 * 1000.0).round() / 1000.0;
-    let rcas_top_ohm = ((VDD_V - vcas_v) / (DIVIDER_UA * 1e-6)).round();
+    let vcas_v = ((vdd_v - RL_DROP_V + 2.0 * op.vbe_v) / 2.0 * 1000.0).round() / 1000.0;
+    let rcas_top_ohm = ((vdd_v - vcas_v) / (DIVIDER_UA * 1e-6)).round();
     let rcas_bot_ohm = (vcas_v / (DIVIDER_UA * 1e-6)).round();
     // Damping: the series R of each decoupling MIM at sqrt(L/C) of the supply wires.
     let damp = |c_pf: f64| ((L_SUPPLY_NH * 1e-9 / (c_pf * 1e-12)).sqrt() * 10.0).round() / 10.0;
@@ -119,7 +128,7 @@ pub fn derive(d: &Design, f: &FromSize, op: UnitOp) -> Result<Net> {
         vcas_v,
         rcas_top_ohm,
         rcas_bot_ohm,
-        cin_pf: CIN_PF,
+        cin_pf: a.dc_block_pf,
         cout_pf: COUT_PF,
         cdec_vdd_pf: CDEC_VDD_PF,
         rdec_vdd_ohm: damp(CDEC_VDD_PF),
