@@ -25,9 +25,9 @@ lef: layout
 SWEEP := $(SURA) sweep --kit ihp-sg13g2 --device npn13G2 --freq 1.4e9 --vcb 0.5
 sweep: build
 	$(SWEEP)
-	$(SWEEP) --nx 1 --out sweep_nx1.toml --run-dir build/sweep_nx1
-	$(SWEEP) --nx 2 --out sweep_nx2.toml --run-dir build/sweep_nx2
-	$(SWEEP) --nx 5 --out sweep_nx5.toml --run-dir build/sweep_nx5
+	$(SWEEP) --nx 1 --out sweeps/sweep_nx1.toml --run-dir build/sweep_nx1
+	$(SWEEP) --nx 2 --out sweeps/sweep_nx2.toml --run-dir build/sweep_nx2
+	$(SWEEP) --nx 5 --out sweeps/sweep_nx5.toml --run-dir build/sweep_nx5
 
 # [size] of lna.toml at the density of docs/sizing.md
 size: build
@@ -50,6 +50,7 @@ $(VENV)/installed: tests/requirements.txt
 
 test: venv
 	cargo test --release --locked
+	python3 studies/test_sura_run.py
 
 signoff: layout
 	signoff run signoff/lna.toml

@@ -69,7 +69,7 @@ enum Cmd {
         #[arg(long, default_value = "lna.toml")]
         out: PathBuf,
         /// Sweeps of one unit, one per Nx (1, 2, 5 and 10 at least).
-        #[arg(long = "sweep", default_values = ["sweep_nx1.toml", "sweep_nx2.toml", "sweep_nx5.toml", "sweep.toml"])]
+        #[arg(long = "sweep", default_values = ["sweeps/sweep_nx1.toml", "sweeps/sweep_nx2.toml", "sweeps/sweep_nx5.toml", "sweep.toml"])]
         sweeps: Vec<PathBuf>,
         /// The specification, for the idd limit and the corners.
         #[arg(long, default_value = "signoff/lna.limits.toml")]

@@ -227,7 +227,7 @@ fn a_negative_number_gets_the_options_own_message() {
 fn size_args(rsopt: &str, out: &str) -> Vec<String> {
     let mut a: Vec<String> =
         ["size", "--rsopt", rsopt, "--no-study", "--jc", "1.123", "--out", out].iter().map(|s| s.to_string()).collect();
-    for s in ["sweep_nx1.toml", "sweep_nx2.toml", "sweep_nx5.toml", "sweep.toml"] {
+    for s in ["sweeps/sweep_nx1.toml", "sweeps/sweep_nx2.toml", "sweeps/sweep_nx5.toml", "sweep.toml"] {
         a.push("--sweep".into());
         a.push(root(s).display().to_string());
     }
@@ -503,7 +503,7 @@ fn a_killed_tile_leaves_no_klayout_and_no_file() {
 fn sweep_out_takes_only_an_earlier_sweep() {
     let tmp = tempfile::tempdir().unwrap();
     let earlier = tmp.path().join("sweep.toml");
-    std::fs::copy(root("sweep_nx2.toml"), &earlier).unwrap();
+    std::fs::copy(root("sweeps/sweep_nx2.toml"), &earlier).unwrap();
     sura::sweep::check_out(&earlier).unwrap();
     sura::sweep::check_out(&tmp.path().join("new.toml")).unwrap();
     let other = tmp.path().join("notes.toml");

@@ -10,7 +10,7 @@ use sura::{net, size};
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");
 
 fn sweeps() -> Vec<PathBuf> {
-    ["sweep_nx1.toml", "sweep_nx2.toml", "sweep_nx5.toml", "sweep.toml"]
+    ["sweeps/sweep_nx1.toml", "sweeps/sweep_nx2.toml", "sweeps/sweep_nx5.toml", "sweep.toml"]
         .iter()
         .map(|f| Path::new(ROOT).join(f))
         .collect()
@@ -230,7 +230,7 @@ fn parallel_units_study_holds_its_tolerances() {
     assert!((r1 / 16.0 / r16 - 1.0).abs() < size::TOL_STUDY_ROPT_M);
 }
 
-/// nx2_short.toml, points 13 to 15 of sweep_nx2.toml with its [best] and
+/// nx2_short.toml, points 13 to 15 of sweeps/sweep_nx2.toml with its [best] and
 /// [least_f], with one value set: `at` is a point's index, or "best" or
 /// "least_f". Written into `dir` as NAME.toml.
 fn sweep_case(dir: &Path, name: &str, at: &str, field: &str, value: f64) -> PathBuf {

@@ -1,4 +1,4 @@
-# A case of tests/size.rs: points 13 to 15 of sweep_nx2.toml (the 2nd is its best),
+# A case of tests/size.rs: points 13 to 15 of sweeps/sweep_nx2.toml (the 2nd is its best),
 # with its [best] and [least_f]. The test sets one value at a time.
 kit = "ihp-sg13g2"
 device = "npn13G2"
