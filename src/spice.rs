@@ -511,8 +511,8 @@ mod tests {
 
     #[test]
     fn meas_interval_is_not_the_value() {
-        // As ngspice 45 prints `meas ac gavg avg vdb(out) from=1e6 to=1e9`.
-        let v = values("gavg                =  -7.829419e+00 from=  1.000000e+06 to=  1.000000e+09\n");
+        // ngspice's line for `meas ac gavg avg vdb(out) from=1e6 to=1e9`
+        let v = values(include_str!("../tests/fixtures/ngspice45/meas_line.txt"));
         assert_eq!(v.get("gavg").unwrap(), -7.829419);
         assert!(values("g = 1 2 3\n").get("g").is_err());
     }
@@ -534,35 +534,16 @@ mod tests {
 
     #[test]
     fn ngspice_error_lines_are_found() {
-        // Lines as ngspice 45 printed them on this machine.
-        for line in [
-            "Error: unknown subckt: x1 c c 0 0 npn13g2 nx=1",
-            "Error on line 4 or its substitute:",
-            "ERROR: fatal error in ngspice, exit(1)",
-            "ERROR, library file cornerHBT.lib, section definition hbt_nope not found",
-            "Error opening osdi lib \"/opt/pdk//libs.tech/ngspice/osdi/psp103.osdi\": No such file or directory!",
-            "    Simulation interrupted due to error!",
-            "Note: Transient op started",
-            "Warning: source stepping failed",
-            "doAnalyses: OP:  Timestep too small; cause unrecorded.",
-            "Warning from checkvalid: vector foo is not available or has zero length.",
-            "Warning: 'r1 in out' is not a valid resistor instance line, ignored!",
-            "frobnicate: no such command available in ngspice",
-            " .meas tran x when v(in)=5 failed!",
-            "Warning: Cannot convert 'option seed=0' to seed value, skipped!",
-            "Netlist line no. 3:",
-        ] {
+        let errors = include_str!("../tests/fixtures/ngspice45/error_lines.txt");
+        let good = include_str!("../tests/fixtures/ngspice45/good_run_lines.txt");
+        assert_eq!((errors.lines().count(), good.lines().count()), (15, 5), "a fixture lost lines");
+        for line in errors.lines() {
             assert!(is_error_line(line), "{line}");
         }
-        for line in [
-            "Note: Starting dynamic gmin stepping",
-            "Warning: singular matrix:  check node q.xdut.xq1.xd1.qnpn13g2#baseBI",
-            "Note: Dynamic gmin stepping completed",
-            "Warning: Dynamic gmin stepping failed",
-            "Note: Transient op finished successfully",
-            "error_db = 3",
-            "v(out) = 5.000000e-01",
-        ] {
+        for line in good.lines() {
+            assert!(!is_error_line(line), "{line}");
+        }
+        for line in ["error_db = 3", "v(out) = 5.000000e-01"] {
             assert!(!is_error_line(line), "{line}");
         }
         let quoted =

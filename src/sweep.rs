@@ -1,3 +1,4 @@
+use crate::design::NX_MAX;
 use crate::files::{self, say};
 use crate::kit::Kit;
 use crate::noise::{self, NoiseParams};
@@ -49,8 +50,8 @@ pub fn check_jc(what: &str, jc: f64) -> Result<()> {
 
 // Bounds for the options of a run and for a sweep file read back
 fn check_set_up(nx: u32, units: u32, freq_hz: f64, vcb_v: f64, temp_c: Option<f64>) -> Result<()> {
-    if !(1..=10).contains(&nx) {
-        bail!("nx = {nx}: npn13G2 has 1 to 10 emitter stripes");
+    if !(1..=NX_MAX).contains(&nx) {
+        bail!("nx = {nx}: npn13G2 has 1 to {NX_MAX} emitter stripes");
     }
     if !(1..=64).contains(&units) {
         bail!("units = {units}: 1 to 64 instances in parallel");
