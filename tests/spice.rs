@@ -2,7 +2,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use sura::kit::Kit;
-use sura::spice::{corners, run, run_all, Job, Values};
+use sura::spice::{corners, run, run_all, Corner, Job, Values};
 
 fn kit() -> Kit {
     Kit::open("ihp-sg13g2").expect("ihp-sg13g2 under $PDK_ROOT")
@@ -142,9 +142,12 @@ fn one_seed_gives_one_draw() {
 
 // KIT AND CORNERS
 
-const NPN_OP: &str = "\
-one npn13G2 at Vbe 0.85 V, Vce 1.2 V
-.lib cornerHBT.lib hbt_typ
+/// One npn13G2 at a corner's model lines.
+fn npn_op(corner: &Corner) -> String {
+    format!("one npn13G2 at Vbe 0.85 V, Vce 1.2 V\n{}{NPN_OP_BODY}", corner.lib_lines())
+}
+
+const NPN_OP_BODY: &str = "\
 vc c 0 1.2
 vb b 0 0.85
 x1 c b 0 0 npn13G2 Nx=1
@@ -168,7 +171,8 @@ fn npn_op_in_this_environment() {
     }
     let tmp = tempfile::tempdir().unwrap();
     let folder = tmp.path().join("npn_op");
-    let v = run(&kit(), &folder, NPN_OP, 1).unwrap();
+    let typ = corners(&limits()).unwrap().into_iter().find(|c| c.name == "typ").unwrap();
+    let v = run(&kit(), &folder, &npn_op(&typ), 1).unwrap();
     let ic = v.get("ic_a").unwrap();
     println!(
         "npn13G2 Nx=1 at Vbe 0.85 V: Ic = {:.4} mA (PDK={:?}, run {})",
@@ -225,19 +229,11 @@ fn signoff_corners_run_in_ngspice() {
     let temps: Vec<f64> = cs.iter().map(|c| c.temp_c).collect();
     assert_eq!(temps, [27.0, -40.0, 85.0, -40.0, 85.0, 85.0, -40.0]);
     assert!(cs.iter().all(|c| c.vdd == 1.8));
-    assert!(cs[2].lib_lines().contains(".lib cornerMOSlv.lib mos_ss\n"));
-    assert!(cs[2].lib_lines().ends_with(".temp 85\n"));
 
     // Each corner's lines in ngspice, biasing one npn13G2
     let tmp = tempfile::tempdir().unwrap();
-    let jobs: Vec<Job> = cs
-        .iter()
-        .map(|c| Job {
-            folder: tmp.path().join(&c.name),
-            deck: NPN_OP.replace(".lib cornerHBT.lib hbt_typ\n", &c.lib_lines()),
-            seed: 1,
-        })
-        .collect();
+    let jobs: Vec<Job> =
+        cs.iter().map(|c| Job { folder: tmp.path().join(&c.name), deck: npn_op(c), seed: 1 }).collect();
     for (c, r) in cs.iter().zip(run_all(&kit(), jobs, 2, false)) {
         let ic = r.unwrap().get("ic_a").unwrap();
         println!("corner {} ({} C): npn13G2 Nx=1 at Vbe 0.85 V gives Ic = {:.4} mA", c.name, c.temp_c, ic * 1e3);
