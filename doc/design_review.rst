@@ -2,20 +2,24 @@ Design review
 =============
 
 We keep every fault that review has found in SURA and in the LNA in this one
-table, with its fix and the test or run that shows the fix. F1 to F9 come from
-the plan's design review, held before any work was filed. C1 and C2 are the two
-cases of the second review of the plan (issue 8). R1 to R4 come from the
-plan's review of its changed version and stay open until the trim and the
-match are rebuilt. P1 to P8 come from the third review, a review of the landed
-tree, which fed bad inputs to the commands and ran the dc bench at the
-crossing corners. B1 to B12 come from a second bad-input probe of 53 cases,
-run on the repaired tree at 03fb89c.
+table, with its fix and the test or run that shows the fix.
 
-The figures in the failing-case column of the F and R rows are from the
-reviewers' own ngspice runs on the kit, as the plan's review records them.
-Every figure in the last column comes from the test or run named beside it. A
-fault is rated high when it lets a wrong figure pass sign-off or stops every
-run, and medium or low when it costs margin or convenience.
+- F1 to F9 come from a design review held before any work was filed.
+- C1 and C2 are the two cases of a second review of the design, on the trim
+  DAC's switches and on the emitter bond wires.
+- R1 to R4 come from a review of the changed design after the first landing.
+  They stay open until the trim and the match are rebuilt.
+- P1 to P8 come from a review of the landed tree, which fed bad inputs to the
+  commands and ran the dc bench at the crossing corners.
+- B1 to B12 come from a second bad-input probe of 53 cases, run on the
+  repaired tree at 03fb89c.
+
+The figures in the failing-case column of the F and R rows are from ngspice
+runs on the kit made in those reviews. Every figure in the last column comes
+from the test or run named beside it, and where the column names a note, the
+figures are in that note with their run. A fault is rated high when it lets a
+wrong figure pass sign-off or stops every run, and medium or low when it costs
+margin or convenience.
 
 .. list-table::
    :header-rows: 1
@@ -30,19 +34,20 @@ run, and medium or low when it costs margin or convenience.
      - ngspice's ``.sp ... donoise`` refers NF to the circuit temperature, so
        an LNA of exactly 1.80 dB reads 1.51 dB at 85 C and passes.
      - high
-     - Fixed (issues 3 and 6). The sweep and the sp bench give
+     - Fixed in the sweep and the sp bench, which give
        F290 = 1 + (F_T - 1) T / 290 K. The NF test also found the sp bench
        referring NF to 273 K, which is fixed.
      - ``cargo test --release --locked --test sweep`` holds the fit within 1 %
-       of ngspice at 27 C and 85 C (measured 0.5 % or less).
-       ``cargo test --release --locked --test rf nf_`` reads
-       F290 - 1 = 0.330162 against 0.330166 by ``.noise`` at 1.4 GHz and 85 C.
+       of ngspice at 27 C and 85 C ("Noise-parameter sweep", section
+       Checks). ``cargo test --release --locked --test rf nf_`` holds the sp
+       bench against ``.noise`` at 1.4 GHz and 85 C ("The LNA on the
+       schematic", section Second readings).
    * - F2
      - The machine sets PDK=sky130A, so the kit's .spiceinit finds no
        cornerHBT.lib and ngspice exits 1 at ``sura sweep``'s first point and
        in every ngspice test.
      - high
-     - Fixed (issue 3). ``sura::spice::run`` gives every ngspice child
+     - Fixed. ``sura::spice::run`` gives every ngspice child
        PDK=ihp-sg13g2 and PDK_ROOT.
      - ``cargo test --release --locked --test spice``,
        npn_op_whatever_pdk_the_parent_has, with PDK=sky130A in the parent and
@@ -51,22 +56,23 @@ run, and medium or low when it costs margin or convenience.
      - Q1's base current drops across Rb and the reference's does not. With
        Rb = 3 kohm the core ran at 0.58 m I_ref.
      - medium
-     - Fixed (issue 5) with equal base-current drops. There is no follower
-       because it does not fit the headroom at 1.8 V.
-     - ``cargo test --release --locked --test net the_mirror``. The ratio to
-       m x I_C(Qref) is 0.992 to 0.999 at typ, fast and slow and with Rb
-       doubled, and 0.468 with the drops unmatched.
+     - Fixed in ``sura net`` with equal base-current drops. There is no
+       follower because it does not fit the headroom at 1.8 V.
+     - ``cargo test --release --locked --test net the_mirror`` holds
+       I_C(Q1) within 2 % of k x I_C(Qref) at all seven corners and with Rb
+       doubled, and misses by far with the drops unmatched ("lna_core: the
+       netlist, its bias and its trim", section The mirror).
    * - F4
-     - ``size`` compares Fmin exactly and picks Nx = 1 with m = 270 a side.
+     - ``size`` compares Fmin exactly and picks Nx = 1 with m = 270 per side.
      - medium
-     - Fixed (issue 4). Fmin within 0.05 dB is a tie, and ties go to the
+     - Fixed in ``sura size``. Fmin within 0.05 dB is a tie, and ties go to the
        larger Nx, so ``sura size --rsopt 50`` takes Nx = 10.
      - ``cargo test --release --locked --lib size``
    * - F5
      - ``tile`` wrote lef/ directly, so the rebuilt check compared a file with
        itself.
      - high
-     - Fixed (issue 2). ``sura tile`` writes build/lef/ only and ``make lef``
+     - Fixed. ``sura tile`` writes build/lef/ only and ``make lef``
        copies it to lef/ for a commit.
      - ``signoff run signoff/lna.toml --only rebuilt`` (signoff 1.6c) passes on
        the tree and gives SIGNOFF FAIL on a copy with one line added to the
@@ -75,9 +81,9 @@ run, and medium or low when it costs margin or convenience.
      - Six admittances on one ring gave Rn 0.0016 ohm and Ropt 23.8 ohm for a
        device of 20 ohm and 1351 ohm, with no error.
      - high
-     - Fixed (issue 3). The sweep places the centre and two rings of different
+     - Fixed. The sweep places the centre and two rings of different
        radius, and the fit fails above a condition bound of 1e3. The sweep's
-       condition numbers lie from 18 to 43.
+       condition numbers are in "Noise-parameter sweep", section Result.
      - ``cargo test --release --locked --lib noise``. Six points on one circle
        and six on one line must fail.
    * - F7
@@ -85,51 +91,51 @@ run, and medium or low when it costs margin or convenience.
        (about 2.6 ohm) moved S11 from -17.1 to -8.5 dB yet would reach
        sign-off at 0 ohm.
      - high
-     - Strap count done (issues 2 and 4). Sign-off on our own netlist
-       extracted with resistance stays open until the lna_core layout (build
-       order step 5, no issue filed yet).
-     - Hand count from the geometry that ``sura tile lna.toml`` prints (m = 9
-       in 3 rows): emitter about 0.05 ohm, base 0.45 ohm fed at the middle of
-       pin b and 0.89 ohm fed at one end.
+     - The strap resistance is counted by hand from the drawn geometry.
+       Sign-off on our own netlist extracted with resistance stays open until
+       lna_core is laid out.
+     - Hand count from the geometry that ``sura tile lna.toml`` prints
+       ("npn_array", section Strap resistance, counted by hand).
    * - F8
      - With the rf_in wire, pads and Cin in the bench, no fixed LB held S11 at
        fast and slow (12 nH gave -7.7 dB at slow and -7.3 dB at fast).
      - medium
-     - Fixed on the schematic (issue 6). ``sura size`` counts the pad, wire
-       and DC block in LB, and the design adds C_BE 1.0 pF and shunt feedback
-       with LB 4.7 nH. The trim search in the bench is open.
-     - ``signoff sim signoff/lna.toml sp --corner C --schematic`` at the
-       nominal code gives S11 -15.70, -12.80 and -12.48 dB worst over 1.2 to
-       1.6 GHz at typ, fast and slow.
+     - Fixed on the schematic. ``sura size`` counts the pad, wire and DC
+       block in LB, and the design adds C_BE 1.0 pF and shunt feedback with
+       LB 4.7 nH. The trim search in the bench is open.
+     - ``signoff sim signoff/lna.toml sp --schematic`` at the nominal code
+       meets the s11 row at all seven corners, and -12 dB at fast and slow
+       ("The LNA on the schematic", section Results at the nominal trim
+       code).
    * - F9
      - 20 pF of decoupling behind the supply wires gave K down to -0.73 at
        0.93 GHz at typ.
      - medium
-     - Fixed on the schematic (issues 5 and 6). ``sura net`` puts an rsil of
-       sqrt(1.5 nH / C) in series with each decoupling MIM, returned on
-       gnd_dec. The mu >= 1.1 margin is not met (pending row
-       ``lna:spec:mu*``).
-     - ``signoff sim ... stab`` gives least K 1.157, 1.122 and 1.208 and least
-       mu 1.043, 1.053 and 1.043 over 0.1 to 20 GHz at typ, fast and slow.
-       Without the damping, ``python3 docs/studies/rf_margins.py`` gives K
-       0.960, 0.757 and 1.119. ``signoff run signoff/lna.toml --only faults``
-       catches decap_undamped by spec:s11 (-7.50 dB at fast).
+     - Fixed on the schematic. ``sura net`` puts an rsil of sqrt(1.5 nH / C)
+       in series with each decoupling MIM, returned on gnd_dec. The mu >= 1.1
+       margin is not met (pending row ``lna:spec:mu*``).
+     - ``signoff sim signoff/lna.toml stab --schematic`` meets the k and mu
+       rows over 0.1 to 20 GHz at all seven corners. The planted fault
+       decap_undamped fails spec:s11 at fast. Its patch no longer applies to
+       src/net.rs since commit 656102c and must be remade. Figures of both
+       runs are in "The LNA on the schematic", sections Results at the
+       nominal trim code and Damping of the decoupling.
    * - C1
      - The trim DAC switches are thin-oxide MOS on 1.8 V logic. Their cards
        hold VGS_MAX 1.6 V behind SWSOA, which is off as shipped, so the
        overstress passes with exit 0 and no warning.
      - high
-     - Fixed (issue 5). Every DAC MOS is sg13_hv_nmos or sg13_hv_pmos, and
-       cornerMOShv.lib is loaded beside cornerMOSlv.lib at each corner.
-     - Study docs/studies/lv_switch_overstress.sp. The dac bench prints the
-       largest abs(VGS), abs(VGD) and abs(VDS) over the 16 codes, 1.8 V each at
-       typ, fast and slow.
+     - Fixed in ``sura net``. Every DAC MOS is sg13_hv_nmos or sg13_hv_pmos,
+       and cornerMOShv.lib is loaded beside cornerMOSlv.lib at each corner.
+     - Study studies/lv_switch_overstress.sp. The dac bench prints the
+       largest abs(VGS), abs(VGD) and abs(VDS) over the 16 codes ("lna_core:
+       the netlist, its bias and its trim", section Thick-oxide switches).
    * - C2
      - Parallel emitter wires counted as L/n. Two 1 mm wires have
        M = 0.419 nH at 100 um pitch, and three give 0.586 nH against
        L/3 = 0.333 nH.
      - high
-     - Fixed in ``sura size`` (issue 4). L_E comes from wire count, length and
+     - Fixed in ``sura size``. L_E comes from wire count, length and
        pitch through sura::bondwire, and the pitch is written to lna.toml.
      - ``cargo test --release --locked bondwire``
    * - R1
@@ -138,16 +144,16 @@ run, and medium or low when it costs margin or convenience.
        picks 15 and trim_inside fails, and at the other six it passes while
        saturated.
      - high
-     - Open, carried by issue 15 (``sura trim``).
-     - None until issue 15.
+     - Open until ``sura trim`` is built.
+     - None until ``sura trim`` is built.
    * - R2
      - A code trimmed at one temperature and held at another breaks idd and
        VCE (tt trimmed at 27 C to code 14, then run at 85 C, gives idd 8.02 mA
        and Q2 VCE 0.186 V).
      - high
-     - Open, carried by issue 15.
+     - Open until ``sura trim`` is built.
      - Rows idd_held, vce_min_held and vce_max_held are in the specification
-       and pending until issue 15.
+       and pending until ``sura trim`` is built.
    * - R3
      - Q2's VCE falls under 0.4 V at the hot crossing corners.
      - high
@@ -157,8 +163,9 @@ run, and medium or low when it costs margin or convenience.
      - The match, not the transistor, sets the noise. The best variant that
        held every row reached 1.22 dB at slow.
      - medium
-     - Open, carried by issue 16.
-     - None until issue 16.
+     - Open. The intended fix is the thesis's bandwidth extension (section
+       4.7.1) in place of the resistive feedback, at the least-M bias.
+     - None yet.
    * - P1
      - Two ``sura sweep`` runs with different --nx in one run folder shared
        run folders. One of ten wrote a wrong sweep file with exit 0, and the
@@ -205,7 +212,7 @@ run, and medium or low when it costs margin or convenience.
      - high
      - Fixed. Both benches print the code read as logic levels at the
        trim pins after the op. trim_inside stays pending until the trim
-       search of issue 15.
+       search of ``sura trim``.
      - ``cargo test --release --locked --test net the_benches_print``, dc at
        codes 5 and 10 and sp at code 3. Before the fix dc read 8 at code 5.
    * - P7
@@ -214,8 +221,8 @@ run, and medium or low when it costs margin or convenience.
        cold_slow and 0.418 V at cold_mixed, just above it.
      - high
      - Open. The four corners and the held-code rows are in the
-       specification, and the headroom is design work (the plan's build
-       order, step 4). Pending row ``lna:spec:vce_min*``.
+       specification, and the headroom is design work still to do. Pending
+       row ``lna:spec:vce_min*``.
      - ``signoff sim signoff/lna.toml dc --schematic``, seven corners.
    * - P8
      - Smaller faults of the probe. ``sura size | head -1`` panicked on the
@@ -273,7 +280,7 @@ run, and medium or low when it costs margin or convenience.
      - medium
      - Fixed. Every figure of every sweep point is checked on load, each
        within its bound (the current at most Nx times the npn13G2's ICMAX of
-       3.5 mA a stripe, SG13G2 Process Specification, section 3.1).
+       3.5 mA per stripe, SG13G2 Process Specification, section 3.1).
      - ``cargo test --release --locked --test size``. Sixteen cases set one
        value of tests/cases/sweeps/nx2_short.toml just past its bound, or to
        NaN or infinity, and the bounds themselves load.
@@ -344,7 +351,11 @@ The specification names a proof for each built part of SURA and the core.
 Each proof below has its case and the run that covers it. The planted faults
 are patches in tests/cases/faults/, applied by signoff to a copy of the tree.
 Two of them are not caught by the row they are held against, and both stay in
-signoff/pending with their figures.
+signoff/pending with their figures. The figures of the core's faults are in
+"The LNA on the schematic", section Planted faults of the core, with their
+run. The patches of dac_leg_weight and decap_undamped no longer apply to
+src/net.rs since commit 656102c (cargo fmt over the tree), so the faults
+group of ``signoff run`` reports both as errors until they are remade.
 
 .. list-table::
    :header-rows: 1
@@ -357,13 +368,13 @@ signoff/pending with their figures.
      - Three two-ports in tests/cases/two_ports/ by En, In and their
        correlation c: uncorrelated, abs(c) = 0.4 at -120 degrees and
        abs(c) = 0.9 at -100 degrees, each with 8 source admittances. F comes
-       from the notes' formula, and Fmin, Rn and Zopt from the closed forms
-       of "Two-port Noise Parameters", section Minimum Noise Figure.
+       from the formula under "Calculating Noise Figure" in the two-port noise
+       notes, and Fmin, Rn and Zopt from the closed forms under "Minimum
+       Noise Figure" (doc/references.md).
      - ``cargo test --release --locked --test two_port_cases``. The fit
-       holds Fmin - 1, Rn and Zopt within 1e-6 relative (largest error
-       5.8e-15). Fmin 0.630, 0.667 and 0.382 dB, Zopt 200, 187.6 + j69.3 and
-       69.5 + j132.9 ohm. A flipped Bopt moves Zopt by 0.69 and 1.77 of its
-       magnitude in the correlated cases.
+       holds Fmin - 1, Rn and Zopt within 1e-6 relative, and a flipped Bopt
+       moves Zopt far past that in the correlated cases
+       ("Noise-parameter sweep", section Checks).
    * - Bad case files
      - A garbled number, a missing key, an unknown key, three distinct
        admittances in five points and abs(c) = 1.05.
@@ -374,9 +385,8 @@ signoff/pending with their figures.
        pair where the stage of lower F has the higher M (A 1.5 dB at GA
        5 dB, B 2.0 dB at GA 20 dB) and two equal stages.
      - ``cargo test --release --locked --test friis``. The stage of lower M
-       first gives the lower total. B first gives 2.0113 dB against
-       2.0344 dB, so ordering by F loses. Equal stages give 1.2657 dB in
-       either order.
+       first gives the lower total, so ordering by F loses in the second
+       pair ("Noise-parameter sweep", section Checks).
    * - fitter_bopt_sign
      - Bopt = D/2B in ``lane_fit``.
      - ``signoff run signoff/lna.toml``, faults. two_port_cases fails with
@@ -401,29 +411,28 @@ signoff/pending with their figures.
    * - halve_units
      - m = 4 in lna.toml where sizing gave 9, so Q1 and Q2 each have four
        units.
-     - spec:s11 fails, -6.64 dB at slow (signoff, faults). Held against
-       spec:nf (halve_units_nf) it is not caught: 1.689 dB at slow against
-       1.8 dB. Pending row ``lna:faults:halve_units_nf``.
+     - spec:s11 fails (signoff, faults). Held against spec:nf
+       (halve_units_nf) it is not caught. Pending row
+       ``lna:faults:halve_units_nf``.
    * - shrink_cascode
      - Q2 drawn as one npn13G2 unit of Nx = 10 instead of the array.
-     - Not caught by spec:s21, 15.63 dB at slow against 15 dB. Pending row
-       ``lna:faults:shrink_cascode``. Held against spec:k
-       (shrink_cascode_k) it is caught, K 0.743 at slow.
+     - Not caught by spec:s21. Pending row ``lna:faults:shrink_cascode``.
+       Held against spec:k (shrink_cascode_k) it is caught.
    * - double_mirror_ratio
      - Qref drawn with ref_nx / 2 stripes, so the mirror ratio doubles.
-     - spec:idd fails, 10.81 mA at fast (signoff, faults).
+     - spec:idd fails (signoff, faults).
 
-Second review, case notes
--------------------------
+Case notes, C1 and C2
+---------------------
 
 C1, trim DAC switches on thin oxide at 1.8 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The plan switched the DAC legs with sg13_lv_nmos and sg13_lv_pmos from 1.8 V
-logic, and a held code puts 1.8 V on a gate. The SG13G2 Process Specification
+DAC legs switched by sg13_lv_nmos and sg13_lv_pmos from 1.8 V logic put
+1.8 V on a gate whenever a code is held. The SG13G2 Process Specification
 (Rev. 1.2, sections 2.1 and 2.2) rates these devices at VGS <= 1.65 V.
 
-The study docs/studies/lv_switch_overstress.sp (mos_tt, 27 C, ngspice 45) holds
+The study studies/lv_switch_overstress.sp (mos_tt, 27 C, ngspice 45) holds
 each lv switch at abs(VGS) = 1.8 V and exits 0 with no warning. The PSP cards
 carry VGS_MAX = 1.6 V behind the SOA switch SWSOA, which is off as shipped.
 With SWSOA = 1 the run prints "Vgs=1.8 has exceeded Vgs_max=1.6", still with
@@ -435,10 +444,9 @@ rated at VGS <= 3.3 V for L >= 0.6 um (n) and 0.5 um (p) in sections 2.4 and
 2.5 of the same specification. cornerMOShv.lib is loaded beside
 cornerMOSlv.lib at each corner, and the kit's cornerMOShv.lib has the same
 section names (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs). This is built in the
-lna_core netlist of issue 5, and both signoff's bench decks and SURA's runner
-load the hv library. The dac bench reads 1.8 V for each of abs(VGS), abs(VGD)
-and abs(VDS) at typ, fast and slow, as recorded in "lna_core: the netlist, its
-bias and its trim", section Thick-oxide switches.
+lna_core netlist, and both signoff's bench decks and SURA's runner load the hv
+library. The dac bench's readings of abs(VGS), abs(VGD) and abs(VDS) are in
+"lna_core: the netlist, its bias and its trim", section Thick-oxide switches.
 
 Note that the hv card sets VDB_MAX = VSB_MAX = 1.6 V, below its own 3.3 V
 rating, so with SWSOA = 1 it flags an hv drain at 1.8 V as well. A DAC bench
@@ -448,7 +456,7 @@ not the card.
 C2, parallel emitter bond wires without mutual inductance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The plan counted n parallel emitter wires as L/n, but parallel wires couple.
+Counting n parallel emitter wires as L/n leaves out their coupling.
 By Grover's formula two 1 mm wires have M = 0.419 nH at 100 um pitch and
 0.299 nH at 200 um.
 
@@ -461,11 +469,8 @@ about 2.6 dB, has not been simulated.
 
 The rule is that L_E comes from wire count, length and pitch through
 sura::bondwire, never from L/n, with the pitch in lna.toml and the datasheet.
-For the first cut at the least-M size, ``sura size`` (issue 4) realises
-L_E = 0.285 nH as 4 wires of 0.63 mm at 100 um pitch, 0.286 nH with mutual
-inductance, and writes count, length and pitch into lna.toml ("Sizing: Nx, m
-and bias", section First-cut L_E and LB). The committed design sets 4 wires of
-0.644 mm at 100 um pitch, 0.294 nH, which would read 0.161 nH as L/n. Every
-bench carries these wires coupled through the K elements of sura::bondwire's
-inductance matrix ("The LNA on the schematic", section The application
-circuit).
+``sura size`` realises its first-cut L_E this way and writes count, length
+and pitch into lna.toml ("Sizing: Nx, m and bias", section First-cut L_E and
+LB). Every bench carries the committed design's emitter wires coupled through
+the K elements of sura::bondwire's inductance matrix ("The LNA on the
+schematic", section The application circuit).

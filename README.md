@@ -37,9 +37,10 @@ Pass the tests:
 
 ## Documents
 
-- docs/sweep.md: the noise-parameter sweep, its checks against ngspice's own noise parameters, and its speed.
-- docs/sizing.md: Nx, m and bias, the parallel-units study, the first-cut L_E and LB.
-- docs/design.md: the RF design on the schematic at the seven corners: margins, damping, second readings.
-- docs/net.md: the LNA core's circuit, its bias and trim, the dc and dac benches at the seven corners.
-- docs/npn_array.md: the tiled HBT array, its strap resistance counted by hand, sizes and times.
+- doc/sweep.md: the noise-parameter sweep of one unit, its checks and its speed.
+- doc/sizing.md: Nx, m and bias, the current limit, the first-cut L_E and LB, and the parallel-units study.
+- doc/design.md: the LNA on the schematic at the seven corners, with its margins, damping, planted faults and second readings.
+- doc/net.md: the LNA core's circuit, bias and trim, with the dc and dac benches at the seven corners.
+- doc/npn_array.md: the tiled HBT array, its strap resistance counted by hand, its current density, size and times.
+- doc/references.md: the two reference documents and the sections the notes cite.
 - doc/design_review.rst: every finding of the reviews, its fix and the test or run that shows it.

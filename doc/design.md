@@ -1,40 +1,48 @@
-# The LNA on the schematic: input match, gain and stability at three corners
+# The LNA on the schematic
 
-The schematic that `sura net lna.toml` writes, in its application circuit, at typ, fast and slow (signoff/lna.limits.toml), before any core layout. Every figure below names its run. The benches are benches/sp.sp and benches/stab.sp (written by `sura net` from lna.toml), read by `signoff sim signoff/lna.toml BENCH --corner C --schematic` (signoff 1.6c, ngspice 45) and by `python3 docs/studies/rf_margins.py`, which runs the same benches on the same cells with the same model lines and reports where each row is worst.
+The LNA core is a cascode of two arrays of m = 9 npn13G2 units at 1.123 mA/um^2 ("Sizing: Nx, m and bias", doc/sizing.md), with a base-emitter MIM on Q1, shunt feedback from Q2's collector to Q1's base and a resistive termination on rf_out. On the schematic that `sura net lna.toml` writes, in its application circuit, it meets every RF row of the specification (NF, S11, S21, K and mu) at all seven corners at the nominal trim code 8. There is no core layout yet. The circuit itself, its bias and its dc benches are in "lna_core: the netlist, its bias and its trim" (doc/net.md).
+
+## The design
+
+The values below are in lna.toml [net]. They were set by hand from the studies at the end of this note, and every bench takes them through `sura net`.
+
+| part | value | purpose |
+|---|---|---|
+| C_BE, base-emitter MIM on Q1 | 1.0 pF | More input capacitance lowers the input Q (thesis, sections 4.4.11 and 4.6). |
+| emitter wires (L_E) | 4 x 0.644 mm at 100 um pitch | They put Re(Zin) at the rf_in pin at 55 ohm at typ, between the fast and slow values. |
+| LB | 4.7 nH | With the 1 nH rf_in wire it tunes out Im(Zin) between the band edges at fast and slow. |
+| shunt feedback, Q2's collector to Q1's base | 1.0 kohm rppd in series with 2 pF MIM | It gives the input a real part that does not follow gm over temperature. |
+| RL | 120 ohm rsil | It sets the gain. |
+| vcas | 1.298 V | Q1 and Q2 share the headroom. |
+| rf_out termination | 500 ohm rppd to vss | It loads the output where Cout no longer passes. |
+| Cout | 12 pF MIM | It passes the output in band. |
+| reference unit | 2 stripes | Its 0.15 mA, against 0.71 mA for a full unit, leaves the current for the core. |
+| decoupling damping | 12.2, 12.2 and 17.3 ohm rsil | Each is sqrt(1.5 nH / C) for the 10, 10 and 5 pF MIMs of vdd, vcas and vb. |
+
+Notes on the values:
+
+- The shunt feedback costs about 0.5 dB of NF at typ. Without it (`rfb_ohm=0,cfb_pf=0` in studies/rf_explore.py) NF at typ is 0.54 dB, but S11 is -5.43 dB.
+- Without the rf_out termination (`rout_ohm=0`) K falls to 0.859 and mu to 0.981 at fast.
+- The density is set for fT. At the least-M bias (m = 28 units at 0.355 mA/um^2) fT is about 28 GHz and C_mu is 0.6 of C_pi. There, with LB tuned and a base-emitter capacitor, S11 at fast and slow stayed above -10 dB and S21 at slow below 15 dB (step 1 under "How the design was found"). The real part at the rf_in pin was 10 ohm against the 50 ohm that omega_T L_E promised. The gain for a given input Q is set by fT.
+- At 1.123 mA/um^2 fT is about 76 GHz, and 9 units fit in the current limit at 6.37 mA. Fmin is 0.236 dB against 0.207 dB at the least-M density, and Ropt of 9 units is 134 ohm, not 50 ohm. The NF row leaves room for that, but the S11 and S21 rows leave no room for the low-fT bias.
 
 ## The application circuit
 
 Off chip are only the specification's two stated assumptions, held in lna.toml [assumptions] and written into the benches by `sura net`:
-- the base inductor LB, Q 50 at 1.4 GHz, so a series R of 2 pi f L / 50;
-- bond wires of 1 nH/mm and 0.15 ohm/mm at 1.4 GHz, and a 60 fF pad from each pin to the chip's vss.
 
-Every pad has its wire in every bench: rf_in (1 mm, then LB), rf_out (1 mm), vdd (1 mm), vss (2 wires of 1 mm), gnd_dec (1 mm), t0..t3 (1 mm each), and emit. The emitter wires are L_E: 4 wires of 0.644 mm at 100 um pitch, coupled by their mutual inductance (the K elements come from sura::bondwire's inductance matrix). Their equal-current inductance is 0.294 nH; counted as L/n they would read 0.161 nH (second review, case 2).
+- the base inductor LB with Q 50 at 1.4 GHz, a series R of 2 pi f L / 50;
+- bond wires of 1 nH/mm and 0.15 ohm/mm at 1.4 GHz, with a 60 fF pad from each pin to the chip's vss.
 
-The chip's quiet ground is the port vss, not gnd: ngspice takes any node named gnd, a subcircuit port too, for ground, and the vss wire would drop out of every bench (docs/net.md).
+Every bench has a wire on every pad: rf_in (1 mm, then LB), rf_out (1 mm), vdd (1 mm), vss (2 wires of 1 mm), gnd_dec (1 mm), t0..t3 (1 mm each), and emit. The emitter wires are L_E, 4 wires of 0.644 mm at 100 um pitch coupled by their mutual inductance (K elements from sura::bondwire's inductance matrix). Their equal-current inductance is 0.294 nH, where L/n would read 0.161 nH.
 
-## The design
-
-The first cut, from the bias of least noise measure (m = 28 units at 0.355 mA/um^2, docs/sizing.md), did not come near: with LB tuned and a base-emitter capacitor, S11 at fast and slow stayed above -10 dB and S21 below 15 dB at slow (rf_explore runs; step 1 at the end). At that density fT is about 28 GHz, C_mu is 0.6 of C_pi, and the real part at the rf_in pin was 10 ohm against the 50 ohm that omega_T L_E promised. The gain for a given input Q is set by fT.
-
-So the density is the designer's: `sura size --rsopt 50 --jc 1.123` takes the sweep point at 1.123 mA/um^2, where fT is about 76 GHz (m units' Y and Z parameters, `sura size`), and 9 units within the current limit (6.37 mA). Fmin there is 0.236 dB against 0.207 dB at the least-M density; Ropt of 9 units is 134 ohm, not 50, and `size` says so ("Ropt NOT reached"). The noise-figure row (1.8 dB) leaves room for that; the input match and gain rows do not leave room for the low-fT bias.
-
-Then, in lna.toml [net] (values set by hand from the studies below, all through `sura net`):
-
-| part | value | why |
-|---|---|---|
-| C_BE, base-emitter MIM on Q1 | 1.0 pF | more input capacitance lowers the input Q (thesis, the base-emitter capacitor) |
-| emitter wires | 4 x 0.644 mm at 100 um | Re(Zin) at the pin of 55 ohm at typ, between the fast and slow values |
-| LB | 4.7 nH | tunes out Im(Zin) with the 1 nH rf_in wire; set between the two ends of the band at fast and slow |
-| shunt feedback, Q2's collector to Q1's base | 1.0 kohm rppd in series with 2 pF MIM | a real part at the input that does not follow gm over temperature; it costs about 0.5 dB of NF at typ (0.49 dB without it, with S11 at -5.4 dB) |
-| RL | 120 ohm rsil | gain; vcas moved to 1.298 V so Q1 and Q2 share the headroom |
-| rf_out termination | 500 ohm rppd to vss | output loaded where Cout no longer passes; without it K falls to 0.859 at fast (`rout_ohm=0` in rf_explore) |
-| Cout | 12 pF MIM | the output in band |
-| reference unit | 2 stripes | its 0.15 mA, not 0.71 mA, leaves the current for the core |
-| decoupling damping | 12.2, 12.2, 17.3 ohm rsil | sqrt(1.5 nH / C) for the 10, 10 and 5 pF MIMs of vdd, vcas and vb |
+The chip's quiet ground is the port vss, not gnd. ngspice takes any node named gnd, a subcircuit port too, for ground, and the vss wire would then drop out of every bench.
 
 ## Results at the nominal trim code
 
-`python3 docs/studies/rf_margins.py` on the committed tree (the same figures as `signoff sim ... sp|stab --corner C --schematic`):
+Two runs give the figures below on the committed tree, with benches/sp.sp and benches/stab.sp as `sura net` wrote them:
+
+- `signoff sim signoff/lna.toml sp stab --schematic` (signoff 1.6c, ngspice 45), at all seven corners;
+- `python3 studies/rf_margins.py`, which runs the same benches on the same cells with the same model lines and reports the frequency at which each row is worst. Its figures equal signoff's.
 
 | corner | row | worst | at GHz | limit | margin |
 |---|---|---|---|---|---|
@@ -54,9 +62,7 @@ Then, in lna.toml [net] (values set by hand from the studies below, all through 
 | slow | k | 1.208 | 14.5 | min 1 | 0.208 |
 | slow | mu | 1.043 | 20.0 | min 1 | 0.043 |
 
-Every binding row is met on the schematic at all three corners. The issue's design margins: S11 <= -12 dB at fast and slow is met, by 0.8 and 0.5 dB. mu >= 1.1 is not met (below). The dc bench at the same code (`signoff sim ... dc`): idd 6.55, 7.29 and 5.50 mA; VCE from 0.442 V (Q2, slow) to 0.854 V (docs/net.md has the dc and dac benches).
-
-The specification's four crossing corners, from the same benches at the same code (`signoff sim signoff/lna.toml sp --schematic` and `... stab --schematic`, each run at all seven corners), hold every RF row:
+The four crossing corners of the specification, from the same runs:
 
 | corner | NF dB | S11 dB | S21 dB | K | mu |
 |---|---|---|---|---|---|
@@ -65,25 +71,39 @@ The specification's four crossing corners, from the same benches at the same cod
 | hot_mixed | 1.12 | -14.04 | 17.35 | 1.179 | 1.040 |
 | cold_mixed | 0.83 | -14.96 | 17.67 | 1.127 | 1.047 |
 
-Their dc figures are in docs/net.md, where Q2's VCE misses the 0.4 V row at hot_fast and hot_mixed.
+Beyond the specification, the design aims at two margins on the schematic: S11 <= -12 dB at fast and slow, and mu >= 1.1. The S11 margin is met by 0.8 dB at fast and 0.5 dB at slow. The mu margin is not met (next section).
 
-These are at the nominal code 8. The rows hold at trimmed bias, and the sp bench does not yet run the trim search; that stays open (signoff/pending, bench:sp).
+The dc bench at the same code is in doc/net.md, where Q2's VCE misses the 0.4 V row at hot_fast and hot_mixed. The sp bench does not yet run the trim search, so every figure here is at code 8. The rows must hold at trimmed bias, which stays open in signoff/pending (bench:sp).
 
-## mu >= 1.1: not met
+## mu >= 1.1 is not met
 
-mu is least at 20 GHz, the top of the stab range, at every corner: 1.043 at typ and slow, 1.053 at fast. There the rf_in and rf_out wires and pads leave both ports reflecting: |S11| 0.995 and |S22| 0.93 at typ (a run of the stab bench at 10 points a decade that printed |S11| and |S22|, on the m = 9 design before the reference was cut to 2 stripes), and mu is then close to 1 / |S22|. Three attempts, each with `python3 docs/studies/rf_explore.py VARIANT ...` on the committed design (one line a variant, all three corners):
-1. The rf_out termination at 250 and 300 ohm in place of 500 ohm: mu 1.045 to 1.057; S21 at slow 0.3 to 0.5 dB lower.
-2. A series RC from rf_out to vss, 30 ohm with 0.5 pF and 80 ohm with 0.2 pF: mu 1.041 to 1.049; S11 at fast 0.8 to 1.3 dB worse.
-3. The shunt feedback at 600 ohm and 6 kohm: mu 1.041 to 1.056; at 600 ohm S11 at fast rises to -9.2 dB, at 6 kohm S11 rises to -6.0 dB at slow. Without the rf_out termination mu falls to 0.981 and K to 0.859 at fast.
-The spec row asks mu > 1, which holds with the margins above. The 1.1 target of issue 6 stays unmet, printed in signoff/pending under lna:spec:mu*.
+mu is least at the top of the stab range (19.95 GHz) at every corner. There the rf_in and rf_out wires and pads leave both ports almost fully reflecting. The stab bench at typ, with two print lines added for its last point, gives |S11| 0.994 and |S22| 0.933 there.
 
-## Damping (review F9)
+We tried three changes with `python3 studies/rf_explore.py VARIANT ...` on the committed design, which runs each variant at typ, fast and slow:
 
-The same design with the damping resistors taken out (the planted fault decap_undamped: each decoupling MIM straight to gnd_dec), `python3 docs/studies/rf_margins.py` on a patched copy: K 0.960 at typ (1.11 GHz), 0.757 at fast (1.18 GHz), 1.119 at slow; mu 0.947, 0.699 and 1.040; S11 at fast -7.50 dB. With the damping: K 1.157, 1.122 and 1.208. `signoff run signoff/lna.toml --only faults` catches the fault by spec:s11 on the schematic: -7.50 dB at fast. With the damping left at 1.5 ohm (`rdec_*_ohm=1.5`, rf_explore): K 1.105 at fast and S11 -9.99 dB there.
+1. The rf_out termination at 250 and 300 ohm in place of 500 ohm gives mu 1.045 to 1.057, and S21 at slow falls by 0.3 to 0.5 dB.
+2. A series RC from rf_out to vss (30 ohm with 0.5 pF, and 80 ohm with 0.2 pF) gives mu 1.041 to 1.049, and S11 at fast worsens by 0.8 to 1.3 dB.
+3. The shunt feedback at 600 ohm and 6 kohm gives mu 1.041 to 1.056. At 600 ohm S11 at fast rises to -9.2 dB, and at 6 kohm S11 at slow rises to -6.0 dB.
+
+The specification's row asks mu > 1, which holds with the margins above. The 1.1 target stays unmet and is listed in signoff/pending under lna:spec:mu*.
+
+## Damping of the decoupling
+
+The decoupling MIMs of vdd, vcas and vb sit behind bond wires, and without a series resistor they resonate with them. The planted fault decap_undamped takes the damping resistors out and puts each MIM straight on gnd_dec. Its figures come from the patch applied to a copy of the tree at c9f8fcd, the commit before 656102c, then `sura net`, `signoff sim signoff/lna.toml sp stab --schematic` and `python3 studies/rf_margins.py`:
+
+| corner | K | at GHz | mu | S11 dB |
+|---|---|---|---|---|
+| typ | 0.960 | 1.11 | 0.947 | -13.42 |
+| fast | 0.757 | 1.18 | 0.699 | -7.50 |
+| slow | 1.119 | 1.06 | 1.040 | -11.75 |
+
+With the damping in place K is 1.157, 1.122 and 1.208 (Results above), so the s11 row catches the fault at fast. With the damping resistors at 1.5 ohm (`rdec_vdd_ohm=1.5,rdec_vcas_ohm=1.5,rdec_vb_ohm=1.5` in rf_explore) K is 1.105 at fast and S11 -9.99 dB there.
+
+Note that commit 656102c (cargo fmt over the tree) reformatted src/net.rs, and the patches of decap_undamped and dac_leg_weight no longer apply to it. Until they are remade, `signoff run signoff/lna.toml --only faults` reports both faults as errors.
 
 ## Planted faults of the core
 
-Three faults of the specification are planted in the core and held against its rows. Each patch is in tests/cases/faults/. The figures are from `signoff run signoff/lna.toml --only faults` (signoff 1.6c) on the schematic at the seven corners.
+Three faults of the specification are planted in the core, as five entries held against its rows. Each patch is in tests/cases/faults/. The figures are from `signoff run signoff/lna.toml --only faults` (signoff 1.6c) on the schematic at the seven corners, and each is the worst over the corners.
 
 | fault | what the patch does | held against | worst figure with the fault | caught |
 |---|---|---|---|---|
@@ -93,20 +113,28 @@ Three faults of the specification are planted in the core and held against its r
 | shrink_cascode_k | the same patch | k | 0.743 at slow | yes |
 | double_mirror_ratio | Qref drawn with ref_nx / 2 stripes | idd | 10.81 mA at fast | yes |
 
-The two misses stay in signoff/pending. With four units the noise figure moves from 1.36 to 1.69 dB at slow, inside the 1.8 dB row, while S11 and S21 (12.57 dB at slow) fail. Q2 of one unit runs at nine times Q1's density and costs 0.46 dB of S21 at slow. K falls to 0.743 there, so the k row catches it. With Q2 as one Nx = 2 device instead (`signoff run signoff/lna.toml --only spec` on a patched copy), S21 fell to 13.84 dB at slow.
+The two misses stay in signoff/pending.
+
+- With four units the noise figure at slow moves from 1.36 to 1.69 dB, inside the 1.8 dB row, while S11 and S21 (12.57 dB at slow) fail.
+- Q2 of one unit runs at nine times Q1's density and costs 0.46 dB of S21 at slow. K falls to 0.743 there, so the k row catches it. With Q2 as one Nx = 2 device instead (`signoff run signoff/lna.toml --only spec` on a patched copy), S21 fell to 13.84 dB at slow.
 
 ## Second readings
 
-- K and mu (tests/rf.rs): the stab bench's figure lines on a two-port worked by hand give K 1.909515 and mu 1.523570 to 1e-5, and 0.99941 and 0.99951 for a two-port just past the edge. The stab bench at typ writes its S data to Touchstone (wrs2p, 461 points from 0.1 to 20 GHz); scikit-rf 2.3.0 reads it: K 1.1571877 against the deck's 1.1571900, mu 1.0430645 against 1.0430650. The tolerance is 1e-4 relative, set by the 7 digits of ngspice's Touchstone.
-- NF referred to 290 K (review F1, tests/rf.rs): the sp bench's own figure lines at 1.4 GHz at slow (85 C) give F290 - 1 = 0.330162; the same circuit with a noiseless 50 ohm source and load, by `.noise`, gives 0.330166. ngspice's unconverted F_T - 1, 0.267337, is 19.03 % lower: 1 - 290 / 358.15.
+K and mu (tests/rf.rs):
 
-## Found on the way
+- On a two-port worked by hand, the stab bench's figure lines give K 1.909515 and mu 1.523570 to 1e-5, and 0.99941 and 0.99951 for a two-port just past the edge.
+- The stab bench at typ writes its S data to Touchstone (wrs2p, 461 points from 0.1 to 20 GHz), which scikit-rf 2.3.0 reads. It gives K 1.1571877 against the deck's 1.1571900, and mu 1.0430645 against 1.0430650. The tolerance is 1e-4 relative, set by the 7 digits of ngspice's Touchstone.
 
-- The sp bench first referred NF to 290 K with the circuit temperature read from a vector named like the node that held it. In the sp plot that name read the node's AC voltage, 0, so every NF was referred to 273 K. The NF test above showed it; the bench now keeps the temperature in an ngspice variable. The NF figures above are after the fix; at slow the old reading was 1.07 dB against 1.36 dB now.
+NF referred to 290 K (tests/rf.rs). At 1.4 GHz and slow (85 C), the sp bench's figure lines give F290 - 1 = 0.330162. The same circuit with a noiseless 50 ohm source and load gives 0.330166 by `.noise`. ngspice's unconverted F_T - 1, 0.267337, is 19.03 % lower, which is 1 - 290 / 358.15.
 
 ## How the design was found
 
-`docs/studies/rf_explore.py` writes lna.toml variants into run folders, runs `sura net` there and the sp and stab benches at the three corners, and ranks variants by their least margin. `docs/studies/input_match.py` finds, for a C_BE, the emitter-wire length that puts Re(Zin) at the rf_in pin on a target at typ, and the LB that tunes out the rest. Neither changes the tree. The steps, each a run of those scripts:
-1. m = 28 at 0.355 mA/um^2, C_BE 0 to 3 pF, LB 1 to 12 nH, emitter wires 0.5 to 2.5 mm, RL 50 to 90 ohm (160 random variants, seed 1): best S11 at fast -7.7 dB, S21 at slow 10.4 dB.
-2. m = 10 to 16 at 0.63 to 1.12 mA/um^2 with the match built by input_match.py: S21 at slow up to 17 dB, S11 at fast and slow near -9 dB, stuck by Re(Zin) following gm over temperature (73 ohm at fast, 36 ohm at slow).
-3. Shunt feedback and the rf_out termination: S11 at fast and slow past -12 dB, S21 at slow 16 dB, with m = 9 at 1.12 mA/um^2.
+`studies/rf_explore.py` writes lna.toml variants into run folders, runs `sura net` there and the sp and stab benches at the three corners, and ranks the variants by their least margin. `studies/input_match.py` finds, for a given C_BE, the emitter-wire length that puts Re(Zin) at the rf_in pin on a target at typ, and the LB that tunes out the rest. Neither changes the tree. The steps, each a run of those scripts:
+
+1. m = 28 at 0.355 mA/um^2, with C_BE 0 to 3 pF, LB 1 to 12 nH, emitter wires 0.5 to 2.5 mm and RL 50 to 90 ohm (160 random variants, seed 1). The best S11 at fast was -7.7 dB and the best S21 at slow 10.4 dB.
+2. m = 10 to 16 at 0.63 to 1.12 mA/um^2, with the match built by input_match.py. S21 at slow reached 17 dB, but S11 at fast and slow stayed near -9 dB because Re(Zin) followed gm over temperature (73 ohm at fast, 36 ohm at slow).
+3. Shunt feedback and the rf_out termination, with m = 9 at 1.12 mA/um^2. S11 at fast and slow passed -12 dB and S21 at slow reached 16 dB.
+
+## Found on the way
+
+- The sp bench first read the circuit temperature for the 290 K conversion from a vector named like the node that held it. In the sp plot that name read the node's AC voltage, 0, so every NF was referred to 273 K. The NF test above found it, and the bench now keeps the temperature in an ngspice variable. At slow the old reading was 1.07 dB against 1.36 dB now.
