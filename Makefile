@@ -29,7 +29,7 @@ sweep: build
 	$(SWEEP) --nx 2 --out sweeps/sweep_nx2.toml --run-dir build/sweep_nx2
 	$(SWEEP) --nx 5 --out sweeps/sweep_nx5.toml --run-dir build/sweep_nx5
 
-# [size] of lna.toml at the density of docs/sizing.md
+# [size] of lna.toml at the density of doc/sizing.md
 size: build
 	$(SURA) size --rsopt 50 --jc 1.123
 

@@ -83,7 +83,7 @@ enum Cmd {
         #[arg(long)]
         no_study: bool,
         /// Collector current density set by the designer, mA/um^2 (the nearest
-        /// sweep point); m is then the one of least M there.
+        /// sweep point); m is then the one whose Ropt lies nearest rsopt.
         #[arg(long)]
         jc: Option<f64>,
     },

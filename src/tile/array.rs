@@ -208,7 +208,7 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         add(M3, spine_b);
         // The Metal4 collector spine takes the whole gap, which holds no other
         // Metal4, because an inner spine carries a unit's current from every row
-        // (2.5 mA at 8 mA in 3 rows, with Metal4 at 2 mA/um).
+        // (2.7 mA at 8 mA in 3 rows, with Metal4 at 2 mA/um).
         let (_, cx1) = col_c(j);
         add(M4, Rect::new(gap_l(j) + COL_MARGIN, rail_c.y0, cx1, bar_c.y0));
         straps.base_spine = (spine_b.h(), spine_b.w());
@@ -250,9 +250,9 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
 
     // The TopMetal1 plate is drawn as bands of whole rows, each less than
     // PLATE_BAND_MAX tall and spaced more than TM1.b apart, joined by a bar down
-    // each end. TopMetal1 wider than 30 um needs slits (Slt.c), and between the
-    // rows' TopVia1 arrays there is no room for a slit and its 1 um clearance
-    // (Slt.h3). The bars lie over the end units, which are net e as well.
+    // each end. TopMetal1 wider than 30 um needs slits (Slt.c), which the tiler
+    // does not draw, so no band reaches 30 um. The bars lie over the end units,
+    // which are net e as well.
     let mut plate: Vec<Rect> = vec![];
     let mut band: Option<Rect> = None;
     for pad in row_pads.iter().flatten() {
