@@ -127,7 +127,7 @@ margin or convenience.
      - high
      - Fixed in ``sura net``. Every DAC MOS is sg13_hv_nmos or sg13_hv_pmos,
        and cornerMOShv.lib is loaded beside cornerMOSlv.lib at each corner.
-     - Study studies/lv_switch_overstress.sp. The dac bench prints the
+     - Study studies/lv_switch_overstress.py. The dac bench prints the
        largest abs(VGS), abs(VGD) and abs(VDS) over the 16 codes ("lna_core:
        the netlist, its bias and its trim", section Thick-oxide switches).
    * - C2
@@ -432,7 +432,7 @@ DAC legs switched by sg13_lv_nmos and sg13_lv_pmos from 1.8 V logic put
 1.8 V on a gate whenever a code is held. The SG13G2 Process Specification
 (Rev. 1.2, sections 2.1 and 2.2) rates these devices at VGS <= 1.65 V.
 
-The study studies/lv_switch_overstress.sp (mos_tt, 27 C, ngspice 45) holds
+The study studies/lv_switch_overstress.py (corner typ, mos_tt, 27 C, ngspice 45) holds
 each lv switch at abs(VGS) = 1.8 V and exits 0 with no warning. The PSP cards
 carry VGS_MAX = 1.6 V behind the SOA switch SWSOA, which is off as shipped.
 With SWSOA = 1 the run prints "Vgs=1.8 has exceeded Vgs_max=1.6", still with

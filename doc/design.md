@@ -33,6 +33,8 @@ Off chip are only the specification's two stated assumptions, held in lna.toml [
 - the base inductor LB with Q 50 at 1.4 GHz, a series R of 2 pi f L / 50;
 - bond wires of 1 nH/mm and 0.15 ohm/mm at 1.4 GHz, with a 60 fF pad from each pin to the chip's vss.
 
+The same table holds the wire length (1 mm), the wire pitch (100 um), the wire counts of the supply pads, the 10 pF DC block of rf_in and the 50 ohm source. `sura size` reads it too, so the first-cut L_E and LB and the benches use one wire model.
+
 Every bench has a wire on every pad: rf_in (1 mm, then LB), rf_out (1 mm), vdd (1 mm), vss (2 wires of 1 mm), gnd_dec (1 mm), t0..t3 (1 mm each), and emit. The emitter wires are L_E, 4 wires of 0.644 mm at 100 um pitch coupled by their mutual inductance (K elements from sura::bondwire's inductance matrix). Their equal-current inductance is 0.294 nH, where L/n would read 0.161 nH.
 
 The chip's quiet ground is the port vss, not gnd. ngspice takes any node named gnd, a subcircuit port too, for ground, and the vss wire would then drop out of every bench.
@@ -42,7 +44,7 @@ The chip's quiet ground is the port vss, not gnd. ngspice takes any node named g
 Two runs give the figures below on the committed tree, with benches/sp.sp and benches/stab.sp as `sura net` wrote them:
 
 - `signoff sim signoff/lna.toml sp stab --schematic` (signoff 1.6c, ngspice 45), at all seven corners;
-- `python3 studies/rf_margins.py`, which runs the same benches on the same cells with the same model lines and reports the frequency at which each row is worst. Its figures equal signoff's.
+- `python3 studies/rf_margins.py`, which runs the decks that `sura deck` prints for each bench and corner through `sura spice` and reports the frequency at which each row is worst. Its figures equal signoff's.
 
 | corner | row | worst | at GHz | limit | margin |
 |---|---|---|---|---|---|
