@@ -1,31 +1,6 @@
-//! Inductance of bond wires fed in parallel, with the mutual inductance between them.
-//!
-//! The emitter inductor L_E is the ground bond wire of `emit`, one or more wires in parallel
-//! (the plan, section 1). Counted as L/n, three 1 mm wires give 0.33 nH; at 100 um pitch their
-//! mutual inductance lifts that to about 0.59 nH. The second review of the plan (case 2) puts the
-//! cost near 2.6 dB of gain, enough to miss the S21 row. So L_E is computed here from wire count,
-//! length and pitch, never as L/n.
-//!
-//! Self inductance per length is the plan's stated assumption (1 nH/mm for a 25 um gold wire), a
-//! parameter here because lna.toml [assumptions] holds it. The mutual inductance of two parallel
-//! straight filaments of length l at distance d is Grover's formula:
-//!
-//!   M = (mu0 l / 2 pi) [ln(l/d + sqrt(1 + l^2/d^2)) - sqrt(1 + d^2/l^2) + d/l]
-//!
-//! Wires are taken as straight, equal in length, side by side in one plane at equal pitch, with
-//! their ends aligned; loop shape and height are not modelled.
-//!
-//! Equal-current approximation: the effective inductance of n wires fed together is taken as
-//! L_eff = (1/n^2) sum_ij L_ij, the value when every wire carries 1/n of the current. For n <= 2
-//! it is exact by symmetry. For n >= 3 the outer wires couple to fewer neighbours and carry more
-//! current than the inner ones; the true L_eff is then a little lower, and this sum bounds it from
-//! above (the true current split is the one of least stored energy). tests/bondwire_ngspice.rs
-//! solves the coupled wires in ngspice and states the gap at three wires.
-
 use anyhow::{bail, Result};
 
-/// mu0 / (2 pi) in nH/mm: 4 pi 1e-7 H/m / (2 pi) = 2e-7 H/m.
-const MU0_OVER_2PI_NH_PER_MM: f64 = 0.2;
+const MU0_OVER_2PI_NH_PER_MM: f64 = 0.2; // 4 pi 1e-7 H/m / (2 pi) = 2e-7 H/m
 
 fn check_positive(name: &str, unit: &str, value: f64) -> Result<()> {
     if !value.is_finite() || value <= 0.0 {
@@ -34,7 +9,8 @@ fn check_positive(name: &str, unit: &str, value: f64) -> Result<()> {
     Ok(())
 }
 
-/// Grover's mutual inductance, in nH, of two parallel wires of `length_mm` at `distance_um`.
+/// Mutual inductance, in nH, of two parallel straight wires of `length_mm` at `distance_um`, by
+/// Grover's formula M = (mu0 l / 2 pi) [ln(l/d + sqrt(1 + l^2/d^2)) - sqrt(1 + d^2/l^2) + d/l].
 pub fn mutual_inductance_nh(length_mm: f64, distance_um: f64) -> Result<f64> {
     check_positive("length", "mm", length_mm)?;
     check_positive("distance", "um", distance_um)?;
@@ -44,8 +20,9 @@ pub fn mutual_inductance_nh(length_mm: f64, distance_um: f64) -> Result<f64> {
     Ok(MU0_OVER_2PI_NH_PER_MM * l * bracket)
 }
 
-/// Inductance matrix, in nH, of `n_wires` equal wires at equal `pitch_um`: self inductance on the
-/// diagonal, Grover's mutual inductance at |i - j| pitches off it.
+/// Inductance matrix, in nH, of `n_wires` equal wires at equal `pitch_um`. The wires are taken as
+/// straight, side by side in one plane with their ends aligned. Loop shape and height are not
+/// modelled.
 pub fn inductance_matrix_nh(
     n_wires: usize,
     length_mm: f64,
@@ -59,8 +36,9 @@ pub fn inductance_matrix_nh(
     check_positive("pitch", "um", pitch_um)?;
     check_positive("self inductance", "nH/mm", self_nh_per_mm)?;
     let self_nh = self_nh_per_mm * length_mm;
-    // The nearest neighbour couples most; a coupling of 1 or more means the assumed self
-    // inductance is too low for this pitch, and no physical wire set has it.
+
+    // Nearest neighbours couple most. A coupling of 1 or more means the self inductance given is
+    // too low for this pitch, and no real set of wires has it.
     if n_wires > 1 {
         let k = mutual_inductance_nh(length_mm, pitch_um)? / self_nh;
         if k >= 1.0 {
@@ -70,20 +48,25 @@ pub fn inductance_matrix_nh(
             );
         }
     }
-    let mut matrix = vec![vec![0.0; n_wires]; n_wires];
-    for (i, row) in matrix.iter_mut().enumerate() {
+
+    let mut inductance = vec![vec![0.0; n_wires]; n_wires];
+    for (i, row) in inductance.iter_mut().enumerate() {
         for (j, l_ij) in row.iter_mut().enumerate() {
             *l_ij = if i == j { self_nh } else { mutual_inductance_nh(length_mm, pitch_um * i.abs_diff(j) as f64)? };
         }
     }
-    Ok(matrix)
+    Ok(inductance)
 }
 
-/// Effective inductance, in nH, of `n_wires` equal wires at equal `pitch_um` fed together:
-/// (1/n^2) sum_ij L_ij, the equal-current approximation (see the module text).
+/// Effective inductance, in nH, of `n_wires` equal wires at equal `pitch_um` fed together.
+///
+/// Never count it as L/n: at 100 um pitch three 1 mm wires give 0.59 nH, not 0.33 nH. The sum
+/// (1/n^2) sum_ij L_ij assumes that every wire carries 1/n of the current, which is exact up to
+/// two wires. From three on, the outer wires carry more current and the true value is a little
+/// lower, so this bounds it from above (tests/bondwire_ngspice.rs states the gap).
 pub fn effective_inductance_nh(n_wires: usize, length_mm: f64, pitch_um: f64, self_nh_per_mm: f64) -> Result<f64> {
-    let matrix = inductance_matrix_nh(n_wires, length_mm, pitch_um, self_nh_per_mm)?;
-    let sum: f64 = matrix.iter().flatten().sum();
+    let inductance = inductance_matrix_nh(n_wires, length_mm, pitch_um, self_nh_per_mm)?;
+    let sum: f64 = inductance.iter().flatten().sum();
     Ok(sum / (n_wires * n_wires) as f64)
 }
 
@@ -91,8 +74,7 @@ pub fn effective_inductance_nh(n_wires: usize, length_mm: f64, pitch_um: f64, se
 mod tests {
     use super::*;
 
-    /// The wire of the hand calculations.
-    const SELF_NH_PER_MM: f64 = 1.0;
+    const SELF_NH_PER_MM: f64 = 1.0; // the wire of the hand calculations
 
     fn close(a: f64, b: f64, rel: f64) -> bool {
         (a - b).abs() <= rel * b.abs()
@@ -110,12 +92,13 @@ mod tests {
         // l = 1 mm, d = 0.1 mm: l/d = 10.
         // ln(10 + sqrt(101)) = ln(20.04988) = 2.99822; sqrt(1.01) = 1.00499; d/l = 0.1.
         // M = 0.2 nH/mm x 1 mm x (2.99822 - 1.00499 + 0.1) = 0.2 x 2.09323 = 0.41865 nH.
-        let m100 = mutual_inductance_nh(1.0, 100.0).unwrap();
-        assert!(close(m100, 0.41865, 1e-4), "M at 100 um = {m100} nH");
+        let mutual_100 = mutual_inductance_nh(1.0, 100.0).unwrap();
+        assert!(close(mutual_100, 0.41865, 1e-4), "M at 100 um = {mutual_100} nH");
+
         // d = 0.2 mm: l/d = 5. ln(5 + sqrt(26)) = ln(10.09902) = 2.31244; sqrt(1.04) = 1.01980.
         // M = 0.2 x (2.31244 - 1.01980 + 0.2) = 0.2 x 1.49264 = 0.29853 nH.
-        let m200 = mutual_inductance_nh(1.0, 200.0).unwrap();
-        assert!(close(m200, 0.29853, 1e-4), "M at 200 um = {m200} nH");
+        let mutual_200 = mutual_inductance_nh(1.0, 200.0).unwrap();
+        assert!(close(mutual_200, 0.29853, 1e-4), "M at 200 um = {mutual_200} nH");
     }
 
     #[test]
@@ -129,20 +112,20 @@ mod tests {
     fn three_wires_at_100_um_against_hand_calculation() {
         // Neighbours at 100 um: M12 = M23 = 0.41865 nH; outer pair at 200 um: M13 = 0.29853 nH.
         // (1/9)(3 x 1 + 2 x (0.41865 + 0.41865 + 0.29853)) = (3 + 2 x 1.13583)/9 = 5.27166/9
-        // = 0.58574 nH. The second review of the plan gives (3 + 2 x 1.14)/9 = 0.587 nH;
-        // counted as L/3 it would be 0.333 nH.
+        // = 0.58574 nH. With the sum rounded, (3 + 2 x 1.14)/9 = 0.587 nH. Counted as L/3 it
+        // would be 0.333 nH.
         let l = effective_inductance_nh(3, 1.0, 100.0, SELF_NH_PER_MM).unwrap();
         assert!(close(l, 0.58574, 1e-4), "three wires: {l} nH");
-        assert!(close(l, 0.587, 5e-3), "three wires: {l} nH against the review's 0.587 nH");
+        assert!(close(l, 0.587, 5e-3), "three wires: {l} nH against the rounded 0.587 nH");
         assert!(l - 1.0 / 3.0 > 0.25, "three wires: {l} nH is near the naive L/3");
     }
 
-    /// Holds that the nearer of two pitches, given in either order, couples more.
     fn nearer_couples_more(a_um: f64, b_um: f64) {
         let (near, far) = if a_um < b_um { (a_um, b_um) } else { (b_um, a_um) };
-        let m_near = mutual_inductance_nh(1.0, near).unwrap();
-        let m_far = mutual_inductance_nh(1.0, far).unwrap();
-        assert!(m_near > m_far, "M at {near} um = {m_near} nH, at {far} um = {m_far} nH");
+        let mutual_near = mutual_inductance_nh(1.0, near).unwrap();
+        let mutual_far = mutual_inductance_nh(1.0, far).unwrap();
+        assert!(mutual_near > mutual_far, "M at {near} um = {mutual_near} nH, at {far} um = {mutual_far} nH");
+
         let l_near = effective_inductance_nh(3, 1.0, near, SELF_NH_PER_MM).unwrap();
         let l_far = effective_inductance_nh(3, 1.0, far, SELF_NH_PER_MM).unwrap();
         assert!(l_near > l_far, "L_eff at {near} um = {l_near} nH, at {far} um = {l_far} nH");
@@ -154,6 +137,7 @@ mod tests {
         nearer_couples_more(200.0, 100.0);
         nearer_couples_more(50.0, 400.0);
         nearer_couples_more(400.0, 50.0);
+
         // Far apart the wires decouple and L_eff tends to L/n.
         let far = effective_inductance_nh(3, 1.0, 1e6, SELF_NH_PER_MM).unwrap();
         assert!(close(far, 1.0 / 3.0, 1e-3), "three wires at 1 m pitch: {far} nH");
@@ -181,6 +165,7 @@ mod tests {
             let text = err.to_string();
             assert!(text.contains(word), "error for {word}: {text}");
         }
+
         assert!(mutual_inductance_nh(1.0, 0.0).is_err());
         assert!(mutual_inductance_nh(f64::NAN, 100.0).is_err());
     }

@@ -1,17 +1,13 @@
-//! The design record, lna.toml. Each command reads the whole record and writes
-//! only its own section. An unknown key, a missing key or a value out of range
-//! is an error that names the key.
-
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 use std::path::Path;
 
-/// Most bond wires on one pad.
-pub const WIRES_MAX: u32 = 8;
-/// Emitter stripes of an npn13G2 unit.
-pub const NX_MAX: u32 = 10;
-/// Highest code of the 4-bit trim.
-pub const CODE_MAX: u32 = 15;
+pub const WIRES_MAX: u32 = 8; // bond wires on one pad
+pub const NX_MAX: u32 = 10; // emitter stripes of an npn13G2 unit
+pub const CODE_MAX: u32 = 15; // highest code of the 4-bit trim
+pub const DEVICE: &str = "npn13G2"; // the device SURA sizes and tiles
+
+// RECORD
 
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -20,37 +16,30 @@ pub struct Design {
     pub device: String,
     pub size: Size,
     pub layout: Layout,
-    /// The circuit's values, written by `sura net` where absent.
     #[serde(default)]
-    pub net: Option<Net>,
-    /// Off-chip models of the benches: the specification's stated assumptions.
+    pub net: Option<Circuit>, // written by `sura net` where absent
     #[serde(default)]
     pub assumptions: Option<Assumptions>,
 }
 
-/// The application circuit's models, named in the datasheet. Set by hand.
+// ASSUMPTIONS
+
+/// Off-chip models of the benches, the specification's stated assumptions. Set by hand.
 #[derive(Debug, Clone, PartialEq, Deserialize, serde::Serialize)]
 #[serde(deny_unknown_fields)]
 pub struct Assumptions {
-    /// Q of the off-chip base inductor at the centre frequency: series R = 2 pi f L / Q.
-    pub lb_q: f64,
+    pub lb_q: f64, // of the off-chip base inductor: series R = 2 pi f L / Q at lb_q_freq_hz
     pub lb_q_freq_hz: f64,
-    /// Bond wire: inductance and resistance a millimetre, and its pad's capacitance.
     pub wire_nh_per_mm: f64,
     pub wire_ohm_per_mm: f64,
     pub pad_ff: f64,
-    /// Pitch of wires on one pad, the emitter's too.
-    pub wire_pitch_um: f64,
-    /// Length of every wire but the emitter's ([size] gives those), and the
-    /// wire count on each supply pad.
-    pub wire_mm: f64,
+    pub wire_pitch_um: f64, // wires on one pad, the emitter's too
+    pub wire_mm: f64,       // every wire but the emitter's, which [size] gives
     pub vdd_wires: u32,
     pub vss_wires: u32,
     pub gnd_dec_wires: u32,
-    /// Input DC block (net.cin_pf where `sura net` derives it).
-    pub dc_block_pf: f64,
-    /// Source and load.
-    pub z0_ohm: f64,
+    pub dc_block_pf: f64, // net.cin_pf where `sura net` derives it
+    pub z0_ohm: f64,      // source and load
 }
 
 impl Assumptions {
@@ -81,16 +70,18 @@ impl Assumptions {
     }
 
     /// Inductance of `count` wires of wire_mm on one pad, nH, their mutual
-    /// inductance included (sura::bondwire).
+    /// inductance included.
     pub fn wire_nh(&self, count: u32) -> Result<f64> {
         crate::bondwire::effective_inductance_nh(count as usize, self.wire_mm, self.wire_pitch_um, self.wire_nh_per_mm)
     }
 }
 
-/// Values of the LNA core's circuit (src/net.rs says how each is derived).
+// CIRCUIT VALUES
+
+/// Values of the LNA core's circuit, the record's [net] (src/net/derive.rs derives them).
 #[derive(Debug, Clone, PartialEq, Deserialize, serde::Serialize)]
 #[serde(deny_unknown_fields)]
-pub struct Net {
+pub struct Circuit {
     pub rl_ohm: f64,
     pub rb_ohm: f64,
     pub iref_ua: f64,
@@ -112,45 +103,45 @@ pub struct Net {
     pub rdec_vcas_ohm: f64,
     pub cdec_vb_pf: f64,
     pub rdec_vb_ohm: f64,
-    /// Base-emitter MIM on Q1 (0: none), and the off-chip base inductor.
-    pub cbe_pf: f64,
-    pub lb_nh: f64,
-    /// Shunt feedback from Q2's collector to Q1's base: rppd in series with a
-    /// MIM (0: none).
+    pub cbe_pf: f64, // base-emitter MIM on Q1, 0 for none
+    pub lb_nh: f64,  // off-chip base inductor
+
+    // Shunt feedback, 0 for none
     pub rfb_ohm: f64,
     pub cfb_pf: f64,
-    /// Resistor from rf_out to vss on chip (0: none).
-    pub rout_ohm: f64,
-    /// Series R and C from rf_out to vss (0: none): loads the output where the
-    /// bond wire and pad leave it reactive, far above the band.
+
+    pub rout_ohm: f64, // rf_out to vss on chip, 0 for none
+
+    // Series R and C from rf_out to vss, 0 for none. It loads the output far
+    // above the band, where the bond wire and pad leave it reactive.
     pub rsnub_ohm: f64,
     pub csnub_pf: f64,
-    /// Emitter stripes of the reference unit: the mirror ratio is m Nx / ref_nx,
-    /// and its base resistor that many Rb in series.
-    pub ref_nx: u32,
-    /// The emitter bond wires as built: count, length and pitch (L_E from
-    /// sura::bondwire, mutual inductance included).
+
+    pub ref_nx: u32, // reference unit: mirror ratio m Nx / ref_nx, as many Rb in its base
+
+    // Emitter bond wires as built
     pub le_wires: u32,
     pub le_length_mm: f64,
     pub le_pitch_um: f64,
-    /// The [size] these values were derived for.
+
+    // [size] derived for
     pub from_nx: u32,
     pub from_m: u32,
     pub from_ic_unit_ma: f64,
 }
 
-impl Net {
+impl Circuit {
     /// Fails when [size] has moved since [net] was derived: RL, Rb, I_ref and
     /// the mirror chain follow m, Nx and the unit current.
-    pub fn check_size(&self, s: &Size) -> Result<()> {
-        let ic = s.ic_unit_ma.unwrap_or(f64::NAN);
+    pub fn check_size(&self, size: &Size) -> Result<()> {
+        let ic = size.ic_unit_ma.unwrap_or(f64::NAN);
         let same_ic = (ic - self.from_ic_unit_ma).abs() <= 1e-9 * self.from_ic_unit_ma.abs();
-        if self.from_nx == s.nx && self.from_m == s.m && same_ic {
+        if self.from_nx == size.nx && self.from_m == size.m && same_ic {
             return Ok(());
         }
-        let now = match s.ic_unit_ma {
-            Some(ic) => format!("nx = {}, m = {}, ic_unit_ma = {ic}", s.nx, s.m),
-            None => format!("nx = {}, m = {} and no ic_unit_ma", s.nx, s.m),
+        let now = match size.ic_unit_ma {
+            Some(ic) => format!("nx = {}, m = {}, ic_unit_ma = {ic}", size.nx, size.m),
+            None => format!("nx = {}, m = {} and no ic_unit_ma", size.nx, size.m),
         };
         bail!(
             "[net] was derived for [size] nx = {}, m = {}, ic_unit_ma = {}, but [size] now holds {now}. \
@@ -242,16 +233,16 @@ impl Net {
     }
 }
 
+// SIZE AND LAYOUT
+
 /// Unit size of the Q1 and Q2 arrays.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Size {
-    /// Emitter stripes of one npn13G2 unit (the kit's emitter-length knob).
-    pub nx: u32,
-    /// Units in parallel in one array.
-    pub m: u32,
-    /// The rest is what `sura size` found, kept beside nx and m so that the
-    /// record says where they came from. Absent in a hand-set record.
+    pub nx: u32, // emitter stripes of one npn13G2 unit, the kit's emitter-length knob
+    pub m: u32,  // units in parallel in one array
+
+    // Found by `sura size`
     #[serde(default)]
     pub jc_ma_um2: Option<f64>,
     #[serde(default)]
@@ -264,10 +255,10 @@ pub struct Size {
     pub ropt_reached: Option<bool>,
     #[serde(default)]
     pub fmin_db: Option<f64>,
-    #[serde(default)]
-    pub m_db: Option<f64>,
-    #[serde(default)]
-    pub m_cost_db: Option<f64>,
+    #[serde(default, rename = "m_db")]
+    pub measure_db: Option<f64>,
+    #[serde(default, rename = "m_cost_db")]
+    pub measure_cost_db: Option<f64>,
     #[serde(default)]
     pub le_nh: Option<f64>,
     #[serde(default)]
@@ -282,16 +273,14 @@ pub struct Size {
     pub tol_fmin_db: Option<f64>,
     #[serde(default)]
     pub tol_ropt: Option<f64>,
-    /// The density set by the designer (`sura size --jc`), where set.
     #[serde(default)]
-    pub jc_set_ma_um2: Option<f64>,
+    pub jc_set_ma_um2: Option<f64>, // `sura size --jc`
 }
 
 impl Size {
-    /// The figures `sura size` wrote, where present: each a finite number; the
-    /// physical ones above 0; the unit current at most Nx x the npn13G2's
-    /// ICMAX, the densities at most its density (sura::sweep::JC_MAX_MA_UM2);
-    /// 1 to 8 emitter wires as in [net]. m_db and m_cost_db take either sign.
+    /// Bounds of the figures `sura size` wrote, where present. The unit
+    /// current and the densities are capped by the npn13G2's ICMAX, and
+    /// m_db and m_cost_db take either sign.
     pub fn validate(&self) -> Result<()> {
         use crate::sweep::{IC_MAX_STRIPE_MA, JC_MAX_MA_UM2};
         let ic_max = self.nx as f64 * IC_MAX_STRIPE_MA;
@@ -331,7 +320,7 @@ impl Size {
                 }
             }
         }
-        for (k, v) in [("m_db", self.m_db), ("m_cost_db", self.m_cost_db)] {
+        for (k, v) in [("m_db", self.measure_db), ("m_cost_db", self.measure_cost_db)] {
             if let Some(v) = v {
                 if !v.is_finite() {
                     bail!("size.{k} = {v}: must be a finite number");
@@ -358,8 +347,7 @@ pub struct Layout {
     pub guard_ring_width_um: f64,
 }
 
-/// The device SURA sizes and tiles.
-pub const DEVICE: &str = "npn13G2";
+// READING
 
 impl Design {
     pub fn load(path: &Path) -> Result<Design> {
@@ -378,40 +366,46 @@ impl Design {
         if self.device != DEVICE {
             bail!("device = {:?}: SURA tiles only {DEVICE}", self.device);
         }
-        let s = &self.size;
-        if !(1..=NX_MAX).contains(&s.nx) {
-            bail!("size.nx = {}: npn13G2 has 1 to {NX_MAX} emitter stripes", s.nx);
+
+        // Size
+        let size = &self.size;
+        if !(1..=NX_MAX).contains(&size.nx) {
+            bail!("size.nx = {}: npn13G2 has 1 to {NX_MAX} emitter stripes", size.nx);
         }
-        if s.m == 0 {
+        if size.m == 0 {
             bail!("size.m = 0: an array needs at least one unit");
         }
-        if s.m > 1024 {
-            bail!("size.m = {}: more than 1024 units is no LNA array", s.m);
+        if size.m > 1024 {
+            bail!("size.m = {}: more than 1024 units is no LNA array", size.m);
         }
-        s.validate()?;
+        size.validate()?;
+
+        // Optional sections
         if let Some(n) = &self.net {
             n.validate()?;
         }
         if let Some(a) = &self.assumptions {
             a.validate()?;
         }
-        let l = &self.layout;
-        if l.rows == 0 {
+
+        // Layout
+        let layout = &self.layout;
+        if layout.rows == 0 {
             bail!("layout.rows = 0: an array needs at least one row");
         }
-        if l.rows > s.m {
-            bail!("layout.rows = {} is more than size.m = {}: a row would hold no unit", l.rows, s.m);
+        if layout.rows > size.m {
+            bail!("layout.rows = {} is more than size.m = {}: a row would hold no unit", layout.rows, size.m);
         }
-        if !(1..=4).contains(&l.dummies_per_row_end) {
-            bail!("layout.dummies_per_row_end = {}: 1 to 4", l.dummies_per_row_end);
+        if !(1..=4).contains(&layout.dummies_per_row_end) {
+            bail!("layout.dummies_per_row_end = {}: 1 to 4", layout.dummies_per_row_end);
         }
-        if !(l.pitch_x_um.is_finite() && l.pitch_x_um > 0.0) {
-            bail!("layout.pitch_x_um = {}: must be a positive length", l.pitch_x_um);
+        if !(layout.pitch_x_um.is_finite() && layout.pitch_x_um > 0.0) {
+            bail!("layout.pitch_x_um = {}: must be a positive length", layout.pitch_x_um);
         }
-        if !(l.pitch_y_um.is_finite() && l.pitch_y_um > 0.0) {
-            bail!("layout.pitch_y_um = {}: must be a positive length", l.pitch_y_um);
+        if !(layout.pitch_y_um.is_finite() && layout.pitch_y_um > 0.0) {
+            bail!("layout.pitch_y_um = {}: must be a positive length", layout.pitch_y_um);
         }
-        let w = l.guard_ring_width_um;
+        let w = layout.guard_ring_width_um;
         if !(w.is_finite() && (0.5..=5.0).contains(&w)) {
             bail!("layout.guard_ring_width_um = {w}: 0.5 to 5 um (a contact row needs 0.3 um, and the ring is a tie, not a plate)");
         }
@@ -483,6 +477,7 @@ guard_ring_width_um = 1.0
         // A negative count is no u32: toml's error names the key.
         let e = err_of(&GOOD.replace("m = 16", "m = -16"));
         assert!(e.contains("m"), "{e}");
+
         let e = err_of(&GOOD.replace("pitch_y_um = 6.21", "pitch_y_um = -6.21"));
         assert!(e.contains("pitch_y_um"), "{e}");
     }
@@ -504,17 +499,17 @@ guard_ring_width_um = 1.0
         let d = Design::load(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/lna.toml"))).unwrap();
         let n = d.net.clone().unwrap();
         n.check_size(&d.size).unwrap();
-        let mut s = d.size.clone();
-        s.m += 1;
-        assert!(format!("{:#}", n.check_size(&s).unwrap_err()).contains(&format!("m = {}", s.m)));
-        let mut s = d.size.clone();
-        s.nx -= 1;
-        assert!(n.check_size(&s).is_err());
-        let mut s = d.size.clone();
-        s.ic_unit_ma = s.ic_unit_ma.map(|i| i * (1.0 + 1e-6));
-        assert!(n.check_size(&s).is_err(), "a unit current 1 ppm off passed");
-        s.ic_unit_ma = None;
-        assert!(format!("{:#}", n.check_size(&s).unwrap_err()).contains("no ic_unit_ma"));
+        let mut size = d.size.clone();
+        size.m += 1;
+        assert!(format!("{:#}", n.check_size(&size).unwrap_err()).contains(&format!("m = {}", size.m)));
+        let mut size = d.size.clone();
+        size.nx -= 1;
+        assert!(n.check_size(&size).is_err());
+        let mut size = d.size.clone();
+        size.ic_unit_ma = size.ic_unit_ma.map(|i| i * (1.0 + 1e-6));
+        assert!(n.check_size(&size).is_err(), "a unit current 1 ppm off passed");
+        size.ic_unit_ma = None;
+        assert!(format!("{:#}", n.check_size(&size).unwrap_err()).contains("no ic_unit_ma"));
     }
 
     /// GOOD with [size] holding what `sura size` writes, as the committed record does.
@@ -527,14 +522,15 @@ guard_ring_width_um = 1.0
         )
     }
 
-    /// [size]'s figures were taken as written: a negative or NaN unit current
-    /// reached ngspice in `sura net`. A value just past each bound fails, naming
-    /// its key; the bounds themselves pass.
+    /// A value just past each bound of [size] fails naming its key, and the
+    /// bounds themselves pass. A negative or NaN unit current would otherwise
+    /// reach ngspice in `sura net`.
     #[test]
     fn a_size_figure_just_past_its_bound_fails() {
         Design::parse(&sized()).unwrap();
         let jc_max = crate::sweep::JC_MAX_MA_UM2;
-        // Nx = 10 stripes of 3.5 mA: a unit carries at most 35 mA.
+
+        // Bounds, with Nx = 10 stripes of 3.5 mA: a unit carries at most 35 mA.
         let edges = [
             ("ic_unit_ma = 0.70772", "ic_unit_ma = 35".to_string()),
             ("jc_ma_um2 = 1.123365", format!("jc_ma_um2 = {jc_max}")),
@@ -547,6 +543,8 @@ guard_ring_width_um = 1.0
         for (from, to) in edges {
             Design::parse(&sized().replace(from, &to)).unwrap_or_else(|e| panic!("{to}: {e:#}"));
         }
+
+        // Just past them
         let past = [
             ("ic_unit_ma = 0.70772", "ic_unit_ma = -0.70772"),
             ("ic_unit_ma = 0.70772", "ic_unit_ma = 0"),

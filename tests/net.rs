@@ -1,6 +1,3 @@
-//! `sura net`: the generated files, the mirror at three corners, the dac
-//! bench's figures on made-up tables, and bad records.
-
 use std::path::{Path, PathBuf};
 use sura::design::Design;
 use sura::kit::Kit;
@@ -8,6 +5,8 @@ use sura::net;
 use sura::spice;
 
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");
+
+// RECORDS AND RUNS
 
 fn limits() -> PathBuf {
     Path::new(ROOT).join("signoff/lna.limits.toml")
@@ -36,6 +35,8 @@ fn net_into_with(record: &str, limits: &Path) -> (tempfile::TempDir, Result<net:
     (dir, r)
 }
 
+// GENERATED FILES
+
 #[test]
 fn rerunning_net_reproduces_the_committed_files() {
     let record = std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap();
@@ -46,7 +47,8 @@ fn rerunning_net_reproduces_the_committed_files() {
         let committed = std::fs::read(Path::new(ROOT).join(f)).unwrap();
         assert!(fresh == committed, "{f} differs from what `sura net lna.toml` writes now");
     }
-    // The record itself is left alone when it has [net].
+
+    // Record untouched when it has [net]
     assert_eq!(std::fs::read_to_string(dir.path().join("lna.toml")).unwrap(), record);
 }
 
@@ -60,7 +62,8 @@ fn every_port_is_connected_in_port_order() {
     for p in net::PORTS {
         assert!(pins.get(p).copied().unwrap_or(0) >= 1, "port {p} unconnected");
     }
-    // Kit devices only: no ideal element in the signed-off schematic.
+
+    // Kit devices only, no ideal element
     let kit_cells = ["npn13G2", "npn_array", "rppd", "rsil", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"];
     for i in &core.insts {
         assert!(kit_cells.contains(&i.cell.as_str()), "{} is a {}", i.name, i.cell);
@@ -96,6 +99,8 @@ fn a_garbled_record_or_a_negative_value_fails_clearly() {
     assert!(r.is_err(), "an unknown key passed");
 }
 
+// DERIVATION
+
 /// Where lna.toml has no [net], net derives it and writes only that section.
 #[test]
 fn net_derives_what_the_record_lacks() {
@@ -103,9 +108,11 @@ fn net_derives_what_the_record_lacks() {
     let (dir, r) = net_into(&bare_record());
     assert!(r.unwrap().derived);
     let after = std::fs::read_to_string(dir.path().join("lna.toml")).unwrap();
-    // Everything that was there is still there, word for word.
+
+    // The rest word for word
     assert!(after.starts_with(&before), "net changed what came before [net]");
     assert!(after.contains(rest.trim_end()), "net changed what came after [net]");
+
     let n = Design::parse(&after).unwrap().net.unwrap();
     // The stated rules: Rb = 50 ohm / 0.01, code 8, LSB 4 % of I_ref, no C_BE.
     assert_eq!((n.rb_ohm, n.code_nominal, n.cbe_pf), (5000.0, 8, 0.0));
@@ -130,6 +137,8 @@ fn bare_record() -> String {
     assert!(!bare.contains("[net]"));
     bare
 }
+
+// REFUSALS
 
 /// A run that finds ROOT/build/net held by another is refused before it
 /// simulates: no run folder, no cell, no bench, the record as it was. The
@@ -212,8 +221,8 @@ fn a_size_without_a_key_net_needs_is_refused_before_simulating() {
     }
 }
 
-/// ic_unit_ma that no unit carries was refused only after ngspice ran the unit:
-/// now when the record is read.
+/// An ic_unit_ma that no unit carries is refused when the record is read,
+/// before ngspice runs the unit.
 #[test]
 fn a_unit_current_out_of_range_is_refused_before_simulating() {
     let bare = bare_record();
@@ -228,6 +237,8 @@ fn a_unit_current_out_of_range_is_refused_before_simulating() {
     }
 }
 
+// MIRROR
+
 /// I_C(Q1) against k x I_C(Qref). Two effects remain when the drops match: a
 /// 2-stripe reference against 10-stripe units (Ropt x Nx spreads 2.3 % in the
 /// size study for the same reason), and the emitter wires' resistance, modelled
@@ -236,13 +247,13 @@ fn a_unit_current_out_of_range_is_refused_before_simulating() {
 /// 0.994 at typ. The tolerance is 2 %.
 const MIRROR_TOL: f64 = 0.02;
 /// I_C(Q1) against k x I_ref: the base currents of Q1 and Qref come out of
-/// I_ref, for want of a follower (src/net.rs says why): about (m + 0.2) / (0.2
-/// beta) of it with a 2-stripe reference for 10-stripe units. Measured: 3.0 %
-/// at fast, 6.0 % at typ, 12.9 % at slow, where beta is lowest. The trim
-/// restores the bias; the tolerance is 15 %.
+/// I_ref, because lna_core has no follower, about (m + 0.2) / (0.2 beta) of it
+/// with a 2-stripe reference for 10-stripe units. Measured: 3.0 % at fast,
+/// 6.0 % at typ, 12.9 % at slow, where beta is lowest. The trim restores the
+/// bias; the tolerance is 15 %.
 const BASE_SHARE_TOL: f64 = 0.15;
 
-fn mirror_at(d: &Design, n: &sura::design::Net, corner: &spice::Corner, tag: &str) -> (f64, f64, f64) {
+fn mirror_at(d: &Design, n: &sura::design::Circuit, corner: &spice::Corner, tag: &str) -> (f64, f64, f64) {
     let kit = Kit::open("ihp-sg13g2").unwrap();
     let dir = tempfile::tempdir().unwrap();
     let deck = net::mirror_deck(d, n, corner).unwrap();
@@ -250,22 +261,21 @@ fn mirror_at(d: &Design, n: &sura::design::Net, corner: &spice::Corner, tag: &st
     (v.get(net::IC_Q1_A).unwrap(), v.get(net::IC_REF_A).unwrap(), v.get(net::IREF_A).unwrap())
 }
 
-/// Review F3: Q1 carries k x I_C(Qref), k = m Nx / ref_nx, at typ, fast and slow, and again with
+/// Q1 carries k x I_C(Qref), k = m Nx / ref_nx, at typ, fast and slow, and again with
 /// Rb doubled, because the two base-current drops match.
 #[test]
 fn the_mirror_holds_at_three_corners_and_with_rb_doubled() {
     let d = design();
     let n = d.net.clone().unwrap();
-    // The mirror ratio: m units of Nx stripes against a reference of ref_nx.
-    let m = (d.size.m * d.size.nx) as f64 / n.ref_nx as f64;
+    let k = (d.size.m * d.size.nx) as f64 / n.ref_nx as f64;
     let mut doubled = n.clone();
     doubled.rb_ohm *= 2.0;
     for c in spice::corners(&limits()).unwrap() {
         for (tag, nn) in [("rb", &n), ("rb2", &doubled)] {
             let (ic1, icr, iref) = mirror_at(&d, nn, &c, tag);
-            let ratio = ic1 / (m * icr);
-            let share = 1.0 - ic1 / (m * iref);
-            println!("{} {tag}: I_C(Q1) {:.4} mA, k x I_C(Qref) {:.4} mA, ratio {ratio:.5}; k x I_ref {:.4} mA, base share {:.4}", c.name, ic1 * 1e3, m * icr * 1e3, m * iref * 1e3, share);
+            let ratio = ic1 / (k * icr);
+            let share = 1.0 - ic1 / (k * iref);
+            println!("{} {tag}: I_C(Q1) {:.4} mA, k x I_C(Qref) {:.4} mA, ratio {ratio:.5}; k x I_ref {:.4} mA, base share {:.4}", c.name, ic1 * 1e3, k * icr * 1e3, k * iref * 1e3, share);
             assert!((ratio - 1.0).abs() < MIRROR_TOL, "{} {tag}: I_C(Q1) / (k I_C(Qref)) = {ratio}", c.name);
             assert!(share > 0.0 && share < BASE_SHARE_TOL, "{} {tag}: base share {share}", c.name);
         }
@@ -278,10 +288,11 @@ fn the_mirror_holds_at_three_corners_and_with_rb_doubled() {
 fn an_unmatched_drop_breaks_the_mirror() {
     let d = design();
     let n = d.net.clone().unwrap();
-    let m = (d.size.m * d.size.nx) as f64 / n.ref_nx as f64;
+    let k = (d.size.m * d.size.nx) as f64 / n.ref_nx as f64;
     let c = spice::corners(&limits()).unwrap().into_iter().find(|c| c.name == "typ").unwrap();
     let deck = net::mirror_deck(&d, &n, &c).unwrap();
-    // Short the reference's Rb chain: every XRBR resistor becomes one of 1 ohm.
+
+    // XRBR chain shorted
     let (w, l) = net::rppd_geometry(n.rb_ohm).unwrap();
     let from = format!("rppd w={:.3}u l={:.3}u", w, (l * 200.0).round() / 200.0);
     let shorted: String = deck
@@ -290,13 +301,16 @@ fn an_unmatched_drop_breaks_the_mirror() {
         .map(|l| l + "\n")
         .collect();
     assert_ne!(shorted, deck, "no XRBR line was changed");
+
     let kit = Kit::open("ihp-sg13g2").unwrap();
     let dir = tempfile::tempdir().unwrap();
     let v = spice::run(&kit, dir.path(), &shorted, 1).unwrap();
-    let ratio = v.get(net::IC_Q1_A).unwrap() / (m * v.get(net::IC_REF_A).unwrap());
+    let ratio = v.get(net::IC_Q1_A).unwrap() / (k * v.get(net::IC_REF_A).unwrap());
     println!("unmatched drop: ratio {ratio:.4}");
     assert!((ratio - 1.0).abs() > 3.0 * MIRROR_TOL, "ratio {ratio}");
 }
+
+// DAC FIGURES
 
 /// The dac bench's figure lines on a made-up table of 16 values.
 fn dac_figures(idd: &[f64; 16]) -> (f64, f64) {
@@ -323,7 +337,7 @@ fn table(steps: &[f64; 15]) -> [f64; 16] {
 
 #[test]
 fn dac_figures_against_hand_calculations() {
-    // Even steps: monotonic, no DNL.
+    // Even steps
     let (mono, dnl) = dac_figures(&table(&[0.25; 15]));
     assert_eq!(mono, 1.0);
     assert!(dnl.abs() < 1e-9, "{dnl}");
@@ -348,7 +362,7 @@ fn dac_figures_against_hand_calculations() {
         assert_eq!(dnl > 0.5, target > 0.5);
     }
 
-    // Unequal steps in both orders give the same DNL.
+    // Unequal steps, both orders
     let mut a = [1.0; 15];
     a[2] = 1.3;
     a[11] = 0.8;
@@ -356,6 +370,8 @@ fn dac_figures_against_hand_calculations() {
     b.reverse();
     assert!((dac_figures(&table(&a)).1 - dac_figures(&table(&b)).1).abs() < 1e-12);
 }
+
+// DECKS
 
 /// A bench of lna.toml at typ, run at `code` in place of its nominal code.
 fn bench_at_code(bench: &str, code: u32) -> spice::Values {
@@ -433,6 +449,8 @@ fn deck_runs_a_bench_and_prints_its_figures() {
     assert!(run.join("deck.sp").exists() && run.join("ngspice.log").exists());
 }
 
+// SUPPLY AND SOURCE
+
 /// The specification with the supply of corner `name` set to `vdd`, written into `dir`.
 fn limits_with_vdd(dir: &Path, name: &str, vdd: f64) -> PathBuf {
     let mut doc: toml_edit::DocumentMut = std::fs::read_to_string(limits()).unwrap().parse().unwrap();
@@ -459,10 +477,12 @@ fn vcas_and_vb_lie_below_the_least_supply_of_the_corners() {
     let out = sura_deck(&["dc", "--corner", "typ", "--limits", at.to_str().unwrap()]);
     assert!(!out.status.success() && String::from_utf8_lossy(&out.stderr).contains("net.vcas_v = 1.298 V"));
 
+    // Just above
     let below = limits_with_vdd(dir.path(), "cold_mixed", 1.299);
     net_into_with(&record, &below).1.unwrap();
     assert!(sura_deck(&["dc", "--limits", below.to_str().unwrap()]).status.success());
 
+    // vb at the supply
     let (_d, r) = net_into(&record.replace("\nvb_v = 0.82\n", "\nvb_v = 1.8\n"));
     assert!(r.err().expect("vb at the supply passed").contains("net.vb_v = 1.8 V"));
 }
@@ -498,6 +518,8 @@ fn a_size_at_another_wire_pitch_is_refused_before_simulating() {
     assert!(!dir.path().join("build").exists(), "the refused run simulated");
 }
 
+// FIGURE NAMES
+
 /// Each figure a bench prints is named in src/net/benches.rs alone; other
 /// Rust and Python files take its constants. Comment lines aside.
 #[test]
@@ -515,6 +537,7 @@ fn each_figure_name_is_written_in_one_file() {
         .collect();
     assert!(names.contains(net::NF_MAX_DB) && names.len() >= 20, "{names:?}");
 
+    // Rust and Python files
     let mut files = vec![];
     let mut folders = vec![Path::new(ROOT).join("src"), Path::new(ROOT).join("tests")];
     while let Some(folder) = folders.pop() {
@@ -527,6 +550,8 @@ fn each_figure_name_is_written_in_one_file() {
             }
         }
     }
+
+    // Whole names outside comment lines
     let word = |c: Option<char>| c.is_some_and(|c| c.is_ascii_alphanumeric() || c == '_');
     let mut found = vec![];
     for path in files.iter().filter(|p| !p.ends_with("src/net/benches.rs")) {

@@ -1,8 +1,3 @@
-//! The RF benches' figures against second readings: K and mu against a
-//! two-port worked by hand and against scikit-rf on the same S data; the sp
-//! bench's NF referred to 290 K against `.noise` with a noiseless source at
-//! 85 C (review F1).
-
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use sura::design::Design;
@@ -11,6 +6,8 @@ use sura::net;
 use sura::spice::{self, Corner, Values};
 
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");
+
+// DECKS
 
 fn corner(name: &str) -> Corner {
     spice::corners(&Path::new(ROOT).join("signoff/lna.limits.toml"))
@@ -48,6 +45,8 @@ fn run(deck: &str, dir: &Path) -> Values {
     spice::run(&kit, dir, deck, 1).unwrap()
 }
 
+// STABILITY
+
 /// The stab bench's figure lines on one two-port, worked by hand:
 /// S11 = 0.5 + 0.2j, S22 = 0.3 - 0.1j, S12 = 0.05 + 0.01j, S21 = 3 + 1j.
 /// |S11|^2 = 0.29, |S22|^2 = 0.10; S11 S22 = 0.17 + 0.01j, S12 S21 = 0.14 + 0.08j,
@@ -67,6 +66,7 @@ fn stab_figures_against_a_hand_two_port() {
     let v = run(&deck("3 + j(1)"), &dir.path().join("a"));
     assert!((v.get(net::K_MIN).unwrap() - 1.909515).abs() < 1e-5, "{:?}", v.get(net::K_MIN));
     assert!((v.get(net::MU_MIN).unwrap() - 1.523570).abs() < 1e-5, "{:?}", v.get(net::MU_MIN));
+
     // Just past the edge, S21 = 6 + 2j: S12 S21 = 0.28 + 0.16j, |S12 S21| = sqrt(0.104)
     // = 0.322490; D = -0.11 - 0.15j, |D|^2 = 0.0346; K = 0.6446 / 0.644981 = 0.99941;
     // mu works out at 0.99951. Both just under 1.
@@ -103,9 +103,12 @@ fn stab_bench_against_scikit_rf() {
         println!("{name}: ngspice {a:.7}, scikit-rf {b:.7}");
         assert!(((a - b) / b).abs() < 1e-4, "{name}: ngspice {a}, scikit-rf {b}");
     }
-    // 0.1 to 20 GHz at 200 points a decade.
+
+    // 200 points a decade
     assert!(sk.get("points").unwrap() >= 460.0);
 }
+
+// NOISE FIGURE
 
 /// The sp bench's NF at 1.4 GHz, slow corner (85 C), against `.noise` with the
 /// source resistance and the load noiseless, F = 1 + inoise^2 / (4 k T0 50 ohm),
@@ -116,7 +119,8 @@ fn nf_referred_to_290_k_against_noise_at_85_c() {
     let c = corner("slow");
     assert_eq!(c.temp_c, 85.0);
     let dir = tempfile::tempdir().unwrap();
-    // The bench's own lines, at one frequency.
+
+    // Bench lines at 1.4 GHz
     let sp: String = bench_deck_adding(
         "sp",
         &c,
@@ -133,7 +137,7 @@ fn nf_referred_to_290_k_against_noise_at_85_c() {
     let (f_t, f290) = (v.get("f_t").unwrap(), v.get("f290").unwrap());
     assert!((v.get("tk_sp").unwrap() - 358.15).abs() < 1e-6, "the bench's temperature {:?}", v.get("tk_sp"));
 
-    // The same circuit with the ports replaced: a noiseless 50 ohm source and load.
+    // Noiseless source and load
     let z0 = design().assumptions.unwrap().z0_ohm;
     let deck = bench_deck(
         "sp",
@@ -147,6 +151,8 @@ fn nf_referred_to_290_k_against_noise_at_85_c() {
         "the ports were not replaced"
     );
     let n = run(&deck, &dir.path().join("noise"));
+
+    // Both readings
     let f_noise = sura::noise::f_from_input_noise(n.get("inoise").unwrap(), z0).unwrap();
     let rel = (f290 - 1.0) / (f_noise - 1.0) - 1.0;
     let rel_t = (f_t - 1.0) / (f_noise - 1.0) - 1.0;

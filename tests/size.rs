@@ -1,13 +1,11 @@
-//! `sura size` on the committed sweeps: the committed record holds what it
-//! computes, the parallel-units study holds its tolerances, the current limit
-//! binds when it should, and bad input fails.
-
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 use sura::design::{Assumptions, Design};
 use sura::{net, size};
 
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");
+
+// INPUTS
 
 fn sweeps() -> Vec<PathBuf> {
     ["sweeps/sweep_nx1.toml", "sweeps/sweep_nx2.toml", "sweeps/sweep_nx5.toml", "sweep.toml"]
@@ -28,41 +26,52 @@ fn assumptions() -> Assumptions {
     Design::parse(&record()).unwrap().assumptions.unwrap()
 }
 
+// SIZING
+
 #[test]
 fn committed_record_holds_what_size_computes() {
     let sw = size::load_sweeps(&sweeps()).unwrap();
     let d = Design::load(&Path::new(ROOT).join("lna.toml")).unwrap();
     let a = d.assumptions.as_ref().unwrap();
     let s = size::size_at(&sw, 50.0, size::idd_limit_ma(&limits()).unwrap(), d.size.jc_set_ma_um2, a).unwrap();
-    let z = &d.size;
-    assert_eq!((z.nx, z.m), (s.nx, s.m), "lna.toml [size] is stale: run `sura size --rsopt 50` with its jc_set_ma_um2");
+    let size = &d.size;
+    assert_eq!(
+        (size.nx, size.m),
+        (s.nx, s.m),
+        "lna.toml [size] is stale: run `sura size --rsopt 50` with its jc_set_ma_um2"
+    );
+
     let close = |a: Option<f64>, b: f64, tol: f64, name: &str| {
         let a = a.unwrap_or_else(|| panic!("lna.toml [size] has no {name}"));
         assert!((a - b).abs() <= tol, "{name}: lna.toml {a}, size {b}");
     };
-    close(z.jc_ma_um2, s.jc_ma_um2, 1e-6, "jc_ma_um2");
-    close(z.ropt_ohm, s.ropt_ohm, 1e-3, "ropt_ohm");
-    // M is written only where it is defined.
-    assert_eq!(z.m_db.is_some(), s.m_db.is_finite(), "m_db in lna.toml against size's");
-    if s.m_db.is_finite() {
-        close(z.m_db, s.m_db, 1e-5, "m_db");
+    close(size.jc_ma_um2, s.jc_ma_um2, 1e-6, "jc_ma_um2");
+    close(size.ropt_ohm, s.ropt_ohm, 1e-3, "ropt_ohm");
+
+    // M only where it is defined
+    assert_eq!(size.measure_db.is_some(), s.measure_db.is_finite(), "m_db in lna.toml against size's");
+    if s.measure_db.is_finite() {
+        close(size.measure_db, s.measure_db, 1e-5, "m_db");
     }
-    close(z.le_nh, s.le_nh, 1e-4, "le_nh");
-    close(z.lb_nh, s.lb_nh, 1e-3, "lb_nh");
-    assert_eq!(z.le_wires, Some(s.wires.count));
+
+    close(size.le_nh, s.le_nh, 1e-4, "le_nh");
+    close(size.lb_nh, s.lb_nh, 1e-3, "lb_nh");
+    assert_eq!(size.le_wires, Some(s.wires.count));
 }
 
 #[test]
 fn the_current_limit_binds_and_its_cost_is_stated() {
     let sw = size::load_sweeps(&sweeps()).unwrap();
     let free = size::size(&sw, 50.0, 100.0, &assumptions()).unwrap();
+
     // idd 4 mA leaves (4 - 0.5) / 1.1 = 3.182 mA for the core.
     let s = size::size(&sw, 50.0, 4.0, &assumptions()).unwrap();
     assert!((s.core_limit_ma - 3.5 / 1.1).abs() < 1e-9);
     assert!(s.core_ma <= s.core_limit_ma, "{} mA over {} mA", s.core_ma, s.core_limit_ma);
-    assert!(s.m_cost_db > 0.0, "a binding limit must cost M: {}", s.m_cost_db);
-    // The cost is M at the limit less M without one.
-    assert!((s.m_cost_db - (s.m_db - free.m_db)).abs() < 1e-9);
+    assert!(s.measure_cost_db > 0.0, "a binding limit must cost M: {}", s.measure_cost_db);
+
+    // Cost against the free choice
+    assert!((s.measure_cost_db - (s.measure_db - free.measure_db)).abs() < 1e-9);
 }
 
 #[test]
@@ -94,16 +103,19 @@ fn writing_size_leaves_the_rest_of_the_record_alone() {
     let s = size::size(&sw, 40.0, 8.0, &assumptions()).unwrap();
     size::write_size(&rec, &s).unwrap();
     let after = std::fs::read_to_string(&rec).unwrap();
+
+    // Record outside [size]
     let outside = |t: &str| -> String {
         let i = t.find("[size]").unwrap();
         let j = t[i..].find("\n[").map(|k| i + k).unwrap();
-        // From the comment block before [layout] on.
         let head = &t[..t[..i].rfind("\n\n").unwrap()];
         format!("{head}{}", &t[j..])
     };
     assert_eq!(outside(&before), outside(&after));
     assert!(!dir.path().join("lna.part").exists());
 }
+
+// REFUSALS
 
 /// `sura size --rsopt 50 --no-study` on `text` as the record in `dir`.
 fn size_on(dir: &Path, text: &str, args: &[&str]) -> Output {
@@ -134,6 +146,7 @@ fn committed_sweeps() -> Vec<String> {
 
 #[test]
 fn size_refuses_a_record_without_assumptions() {
+    // Record without [assumptions]
     let record = record();
     let i = record.find("\n[assumptions]\n").unwrap();
     let start = record[..i].rfind("\n\n").unwrap() + 1;
@@ -142,6 +155,7 @@ fn size_refuses_a_record_without_assumptions() {
     Design::parse(&bare).unwrap();
     assert!(!bare.contains("wire_nh_per_mm"));
 
+    // Refused, record unchanged
     let dir = tempfile::tempdir().unwrap();
     let sweeps = committed_sweeps();
     let out = size_on(dir.path(), &bare, &sweeps.iter().map(|s| s.as_str()).collect::<Vec<_>>());
@@ -155,6 +169,7 @@ fn size_refuses_a_record_without_assumptions() {
 /// its emitter and supply wires.
 #[test]
 fn a_lower_wire_inductance_reaches_size_and_the_benches() {
+    // Size
     let record = record();
     let text = record.replace("\nwire_nh_per_mm = 1.0 ", "\nwire_nh_per_mm = 0.8 ");
     assert_ne!(text, record);
@@ -172,6 +187,7 @@ fn a_lower_wire_inductance_reaches_size_and_the_benches() {
     assert!(now.le_length_mm.unwrap() > was.le_length_mm.unwrap() + 0.02, "{:?} mm", now.le_length_mm);
     assert!((now.le_nh.unwrap() - was.le_nh.unwrap()).abs() < 0.005, "{:?} nH", now.le_nh);
 
+    // Benches
     let o =
         net::NetOptions { design: rec, root: dir.path().into(), limits: limits(), run_dir: dir.path().join("runs") };
     net::run(&o).unwrap();
@@ -190,9 +206,11 @@ fn a_lower_wire_inductance_reaches_size_and_the_benches() {
 #[test]
 fn missing_garbled_or_short_sweeps_fail_clearly() {
     let s: Vec<String> = sweeps().iter().map(|p| p.display().to_string()).collect();
+    // Missing
     let (ok, err) = sura_size(&["--sweep", "nosuch.toml"]);
     assert!(!ok && err.contains("cannot read sweep nosuch.toml"), "{err}");
 
+    // Garbled
     let dir = tempfile::tempdir().unwrap();
     let garbled = dir.path().join("garbled.toml");
     std::fs::write(&garbled, std::fs::read_to_string(&s[3]).unwrap().replace("fmin_db = ", "fmin_db = x")).unwrap();
@@ -200,6 +218,7 @@ fn missing_garbled_or_short_sweeps_fail_clearly() {
         sura_size(&["--sweep", &s[0], "--sweep", &s[1], "--sweep", &s[2], "--sweep", garbled.to_str().unwrap()]);
     assert!(!ok && err.contains("does not parse"), "{err}");
 
+    // Short or twice
     let (ok, err) = sura_size(&["--sweep", &s[0], "--sweep", &s[1], "--sweep", &s[3]]);
     assert!(!ok && err.contains("no sweep of Nx = 5"), "{err}");
 
@@ -211,24 +230,31 @@ fn missing_garbled_or_short_sweeps_fail_clearly() {
     assert!(!ok, "rsopt 0 passed: {err}");
 }
 
+// PARALLEL-UNITS STUDY
+
 /// m = 1, 2, 4, 8, 16 separate instances and Nx = 1, 2, 5, 10 at the chosen
 /// density: Fmin and Ropt x m, Ropt x Nx within the stated tolerances.
 #[test]
 fn parallel_units_study_holds_its_tolerances() {
     let sw = size::load_sweeps(&sweeps()).unwrap();
     let s = size::size(&sw, 50.0, 8.0, &assumptions()).unwrap();
+
+    // Study at the chosen density
     let chosen = sw.iter().find(|f| f.nx == s.nx).unwrap();
     let dir = tempfile::tempdir().unwrap();
     let base = size::study_options(chosen, &s, &limits(), dir.path(), 2);
     let st = size::run_study(&base, s.nx, s.jc_ma_um2, &size::STUDY_M, &size::NX_REQUIRED).unwrap();
-    let sp = size::spreads(&st).unwrap();
-    println!("{}", size::study_report(&st, &sp));
-    size::check_spreads(&sp).unwrap();
-    // The m rule itself: Ropt at m = 16 is Ropt at m = 1 over 16, to the tolerance.
+    let spread = size::spreads(&st).unwrap();
+    println!("{}", size::study_report(&st, &spread));
+    size::check_spreads(&spread).unwrap();
+
+    // Ropt divides by m
     let r1 = st.by_m[0].2;
     let r16 = st.by_m[4].2;
     assert!((r1 / 16.0 / r16 - 1.0).abs() < size::TOL_STUDY_ROPT_M);
 }
+
+// SWEEP FIGURES
 
 /// nx2_short.toml, points 13 to 15 of sweeps/sweep_nx2.toml with its [best] and
 /// [least_f], with one value set: `at` is a point's index, or "best" or
@@ -247,11 +273,10 @@ fn sweep_case(dir: &Path, name: &str, at: &str, field: &str, value: f64) -> Path
     path
 }
 
-/// A sweep file's figures were taken as written: negative ic_ma values went
-/// into [size] as a negative ic_unit_ma. Each case sets one value of
-/// nx2_short.toml just past its bound, or to NaN or infinity, and fails naming
-/// the file, the point and the field. The bounds themselves load, as do the
-/// committed sweeps.
+/// Each case sets one value of nx2_short.toml just past its bound, or to NaN
+/// or infinity, and fails naming the file, the point and the field. The
+/// bounds themselves load, as do the committed sweeps. A negative ic_ma would
+/// otherwise reach [size] as a negative ic_unit_ma.
 #[test]
 fn a_sweep_figure_past_its_bound_fails_naming_file_point_and_field() {
     for s in sweeps() {
@@ -261,7 +286,7 @@ fn a_sweep_figure_past_its_bound_fails_naming_file_point_and_field() {
     let base = size::load_sweep(&Path::new(ROOT).join("tests/cases/sweeps/nx2_short.toml")).unwrap();
     assert_eq!(base.point.len(), 3);
 
-    // Nx = 2: at most 2 stripes x 3.5 mA, and the fit's condition bound of 1e3.
+    // Bounds, Nx = 2: at most 2 stripes x 3.5 mA, and the fit's condition bound of 1e3.
     for (at, field, value) in
         [("0", "ic_ma", 7.0), ("1", "jc_ma_um2", sura::sweep::JC_MAX_MA_UM2), ("2", "cond", 1e3), ("0", "cond", 1.0)]
     {
@@ -269,6 +294,7 @@ fn a_sweep_figure_past_its_bound_fails_naming_file_point_and_field() {
         size::load_sweep(&path).unwrap_or_else(|e| panic!("{field} = {value} at {at}: {e:#}"));
     }
 
+    // Just past them
     for (name, at, field, value, says) in [
         ("ic_ma_negative", "1", "ic_ma", -0.2238, "[[point]] 2 of 3"),
         ("ic_ma_zero", "0", "ic_ma", 0.0, "[[point]] 1 of 3"),
@@ -294,8 +320,8 @@ fn a_sweep_figure_past_its_bound_fails_naming_file_point_and_field() {
     }
 }
 
-/// The probe's case through the binary: a sweep with a negative ic_ma is
-/// refused and the record keeps its [size].
+/// Through the binary: a sweep with a negative ic_ma is refused and the
+/// record keeps its [size].
 #[test]
 fn size_refuses_a_sweep_with_a_negative_current() {
     let dir = tempfile::tempdir().unwrap();

@@ -1,11 +1,12 @@
 use super::core::{lna_core, npn_array, Probes};
 use super::{header, PORTS};
-use crate::design::{Design, Net, CODE_MAX};
+use crate::design::{Circuit, Design, CODE_MAX};
 use crate::spice::Corner;
 use anyhow::{anyhow, bail, Result};
 use std::fmt::Write as _;
 
 // FIGURES THE BENCHES PRINT
+
 pub const IDD_MA: &str = "idd_ma";
 pub const VCE_MAX_V: &str = "vce_max_v";
 pub const VCE_MIN_V: &str = "vce_min_v";
@@ -30,22 +31,24 @@ pub const IC_Q1_A: &str = "ic_q1_a"; // mirror deck
 pub const IC_REF_A: &str = "ic_ref_a";
 pub const IREF_A: &str = "iref_a";
 
-/// The application circuit around Xdut, from [assumptions] and [size]: every
-/// pad with its bond wire (series L and R) and its pad capacitance to the
-/// chip's vss; the emitter wires coupled by their mutual inductance
-/// (sura::bondwire); the off-chip LB with its series R; the trim bits from
-/// board sources through their wires. With `ports`, .sp ports on the board
-/// side of LB and of the rf_out wire; without, 50 ohm to ground there.
-fn app_circuit(d: &Design, n: &Net, ports: bool) -> Result<String> {
+// APPLICATION CIRCUIT
+
+// Every pad has its bond wire (series L and R) and its capacitance to the
+// chip's vss, and the emitter wires are coupled. With `ports` the .sp ports
+// sit on the board side of LB and of the rf_out wire, and without them 50 ohm
+// to ground.
+fn app_circuit(d: &Design, n: &Circuit, ports: bool) -> Result<String> {
     let a = d
         .assumptions
         .as_ref()
         .ok_or_else(|| anyhow!("lna.toml has no [assumptions]: the benches need the off-chip models"))?;
+
     let (wires, len, pitch) = (n.le_wires as usize, n.le_length_mm, n.le_pitch_um);
     let pad = format!("{}f", a.pad_ff);
     let wire = |n_wires: u32| -> Result<(f64, f64)> {
         Ok((a.wire_nh(n_wires)?, a.wire_ohm_per_mm * a.wire_mm / n_wires as f64))
     };
+
     let mut s = String::new();
     let _ = writeln!(s, "* Application circuit, off chip: the specification's stated assumptions from lna.toml");
     let _ = writeln!(
@@ -53,7 +56,8 @@ fn app_circuit(d: &Design, n: &Net, ports: bool) -> Result<String> {
         "* [assumptions]: bond wires of {} nH/mm and {} ohm/mm, {} fF pads, LB {} nH at Q {} ({} Hz).",
         a.wire_nh_per_mm, a.wire_ohm_per_mm, a.pad_ff, n.lb_nh, a.lb_q, a.lb_q_freq_hz
     );
-    // Supplies and grounds; node 0 is the board ground.
+
+    // Supply and ground pads
     let _ = writeln!(s, "vvdd vdd_b 0 {{vdd}}");
     for (pin, board, count) in
         [("vdd", "vdd_b", a.vdd_wires), ("vss", "0", a.vss_wires), ("gnd_dec", "0", a.gnd_dec_wires)]
@@ -64,24 +68,28 @@ fn app_circuit(d: &Design, n: &Net, ports: bool) -> Result<String> {
             let _ = writeln!(s, "cp_{pin} {pin} vss {pad}");
         }
     }
-    // Emitter wires, coupled.
-    let m = crate::bondwire::inductance_matrix_nh(wires, len, pitch, a.wire_nh_per_mm)?;
+
+    // Emitter wires, coupled
+    let inductance = crate::bondwire::inductance_matrix_nh(wires, len, pitch, a.wire_nh_per_mm)?;
     let r_e = a.wire_ohm_per_mm * len;
     for i in 0..wires {
-        let _ = writeln!(s, "le{i} 0 we{i} {:.6}n\nre{i} we{i} emit {r_e:.6}", m[i][i]);
+        let _ = writeln!(s, "le{i} 0 we{i} {:.6}n\nre{i} we{i} emit {r_e:.6}", inductance[i][i]);
     }
     for i in 0..wires {
         for j in (i + 1)..wires {
-            let _ = writeln!(s, "ke{i}_{j} le{i} le{j} {:.6}", m[i][j] / (m[i][i] * m[j][j]).sqrt());
+            let k = inductance[i][j] / (inductance[i][i] * inductance[j][j]).sqrt();
+            let _ = writeln!(s, "ke{i}_{j} le{i} le{j} {k:.6}");
         }
     }
     let _ = writeln!(s, "cp_emit emit vss {pad}");
-    // Trim bits from the board.
+
+    // Trim bits from the board
     let (lw, rw) = wire(1)?;
     for k in 0..4 {
         let _ = writeln!(s, "vt{k} t{k}_b 0 {{vdd*b{k}}}\nlw_t{k} t{k}_b w_t{k} {lw:.6}n\nrw_t{k} w_t{k} t{k} {rw:.6}\ncp_t{k} t{k} vss {pad}");
     }
-    // Input: port or source, LB with its R, the rf_in wire, the pad.
+
+    // Ports, LB and signal pads
     let r_lb = 2.0 * std::f64::consts::PI * a.lb_q_freq_hz * n.lb_nh * 1e-9 / a.lb_q;
     if ports {
         let _ = writeln!(s, "v1 p1 0 dc 0 ac 1 portnum 1 z0 {}", a.z0_ohm);
@@ -97,7 +105,7 @@ fn app_circuit(d: &Design, n: &Net, ports: bool) -> Result<String> {
     Ok(s)
 }
 
-fn bench_head(d: &Design, n: &Net, title: &str, what: &str, ports: bool) -> Result<String> {
+fn bench_head(d: &Design, n: &Circuit, title: &str, what: &str, ports: bool) -> Result<String> {
     Ok(format!(
         "* {title}\n{}* {what}\n* signoff supplies the models, temperature and {{vdd}}.\n{}",
         header("sura net lna.toml"),
@@ -105,20 +113,22 @@ fn bench_head(d: &Design, n: &Net, title: &str, what: &str, ports: bool) -> Resu
     ))
 }
 
+// BENCHES
+
 fn bits_of(code: u32) -> String {
     format!(".param b0 = {} b1 = {} b2 = {} b3 = {}\n", code & 1, (code >> 1) & 1, (code >> 2) & 1, (code >> 3) & 1)
 }
 
-/// The code in force, read as logic levels at the chip's trim pins after an
-/// op, so a run that sets b0..b3 (or a corner's params) prints its own code.
-/// One expression: a vector made before an alterparam and reset is not seen
-/// in the next op's plot.
+// The code in force, read as logic levels at the chip's trim pins after an op,
+// so that a run that sets b0..b3 (or a corner's params) prints its own code.
+// It is one expression because a vector made before an alterparam and reset
+// is not seen in the next op's plot.
 fn trim_code_figure() -> String {
     format!("let {TRIM_CODE} = (v(t0) gt v(vdd_b) / 2) + 2 * (v(t1) gt v(vdd_b) / 2) + 4 * (v(t2) gt v(vdd_b) / 2) + 8 * (v(t3) gt v(vdd_b) / 2)\n")
 }
 
 /// dc: supply current and the VCE of every active HBT at the nominal code.
-pub fn dc_bench(d: &Design, n: &Net) -> Result<String> {
+pub fn dc_bench(d: &Design, n: &Circuit) -> Result<String> {
     let mut s = bench_head(
         d,
         n,
@@ -167,7 +177,7 @@ print {MONOTONIC} {DNL_MAX_LSB}
 }
 
 /// dac: all 16 codes, the supply current at each.
-pub fn dac_bench(d: &Design, n: &Net) -> Result<String> {
+pub fn dac_bench(d: &Design, n: &Circuit) -> Result<String> {
     let mut s = bench_head(
         d,
         n,
@@ -231,12 +241,12 @@ print {IDD_CODE0_MA} {IDD_CODE15_MA}
     Ok(s)
 }
 
-/// The sp bench's figures from S_1_1, S_2_1 and NF over the band and the
-/// circuit temperature in kelvin in the variable tkel: NF referred to 290 K
-/// (review F1). tkel is a variable, not a vector: a vector set before the sp
-/// analysis is not seen in the sp plot, where a node of the same name would
-/// read its AC voltage instead.
+/// The sp bench's figures from S_1_1, S_2_1 and NF over the band, and the
+/// circuit temperature in kelvin in the variable tkel. NF is referred to 290 K.
 pub fn sp_figures() -> String {
+    // tkel is a variable, not a vector, because a vector set before the sp
+    // analysis is not seen in the sp plot, where a node of the same name would
+    // read its AC voltage instead.
     format!(
         "let s11_db = real(db(S_1_1))
 let s21_db = real(db(S_2_1))
@@ -254,7 +264,7 @@ print {NF_MAX_DB} {S11_MAX_DB} {S21_MIN_DB}
 }
 
 /// sp: NF, S11 and S21 from 1.2 to 1.6 GHz in 10 MHz steps at the nominal code.
-pub fn sp_bench(d: &Design, n: &Net) -> Result<String> {
+pub fn sp_bench(d: &Design, n: &Circuit) -> Result<String> {
     let mut s = bench_head(
         d,
         n,
@@ -289,7 +299,7 @@ print {K_MIN} {MU_MIN}
 }
 
 /// stab: K and mu from 0.1 to 20 GHz, 200 points a decade, every bond wire in.
-pub fn stab_bench(d: &Design, n: &Net) -> Result<String> {
+pub fn stab_bench(d: &Design, n: &Circuit) -> Result<String> {
     let mut s = bench_head(
         d,
         n,
@@ -306,10 +316,11 @@ pub fn stab_bench(d: &Design, n: &Net) -> Result<String> {
     Ok(s)
 }
 
-/// The benches that `sura net` writes, by name.
-pub const BENCHES: [&str; 4] = ["dc", "dac", "sp", "stab"];
+// DECKS
 
-pub fn bench(d: &Design, n: &Net, name: &str) -> Result<String> {
+pub const BENCHES: [&str; 4] = ["dc", "dac", "sp", "stab"]; // the benches `sura net` writes
+
+pub fn bench(d: &Design, n: &Circuit, name: &str) -> Result<String> {
     match name {
         "dc" => dc_bench(d, n),
         "dac" => dac_bench(d, n),
@@ -322,19 +333,21 @@ pub fn bench(d: &Design, n: &Net, name: &str) -> Result<String> {
 /// A bench that ngspice runs on its own at one corner: the corner's model
 /// lines and temperature, the supply, the cells and the bench. `code` replaces
 /// the nominal trim code.
-pub fn deck(d: &Design, n: &Net, name: &str, corner: &Corner, code: Option<u32>) -> Result<String> {
+pub fn deck(d: &Design, n: &Circuit, name: &str, corner: &Corner, code: Option<u32>) -> Result<String> {
     deck_with_core(d, n, name, corner, code, Probes::default())
 }
 
 fn deck_with_core(
     d: &Design,
-    n: &Net,
+    n: &Circuit,
     name: &str,
     corner: &Corner,
     code: Option<u32>,
     probes: Probes,
 ) -> Result<String> {
     let text = bench(d, n, name)?;
+
+    // Other trim code
     let (title, body) = text.split_once('\n').ok_or_else(|| anyhow!("bench {name} has no title line"))?;
     let body = match code {
         None => body.to_string(),
@@ -348,6 +361,7 @@ fn deck_with_core(
             body.replacen(&nominal, &bits_of(c), 1)
         }
     };
+
     Ok(format!(
         "{title} at corner {}\n{}.param vdd={}\n{}{}{body}",
         corner.name,
@@ -360,7 +374,7 @@ fn deck_with_core(
 
 /// A deck that reads the mirror at one corner: I_C(Q1) from VPQ1, I_C(Qref)
 /// from VPQREF, I_ref from VPREF, at the nominal code. For the tests.
-pub fn mirror_deck(d: &Design, n: &Net, corner: &Corner) -> Result<String> {
+pub fn mirror_deck(d: &Design, n: &Circuit, corner: &Corner) -> Result<String> {
     let dc = deck_with_core(d, n, "dc", corner, None, Probes { on: true })?;
     let harness = &dc[..dc.find(".control").ok_or_else(|| anyhow!("the dc bench has no .control block"))?];
     Ok(format!(

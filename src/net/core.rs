@@ -1,7 +1,7 @@
 use super::devices::{cmim, rppd, rppd_geometry, rsil, um};
 use super::netlist::Subckt;
 use super::PORTS;
-use crate::design::{Design, Net};
+use crate::design::{Circuit, Design};
 use anyhow::{bail, Result};
 
 /// The array as LVS sees it: m units, and the dummies of the tiled layout
@@ -31,21 +31,21 @@ pub fn npn_array(d: &Design) -> Subckt {
 }
 
 /// Test-only probes: 0 V sources in series with Q1's collector, Qref's
-/// collector and the reference current's path into vb, so a deck can read
-/// I_C(Q1), I_C(Qref) and I_ref. Never in the signed-off schematic.
+/// collector and the reference current's path into vb, to read I_C(Q1),
+/// I_C(Qref) and I_ref. Never in the signed-off schematic.
 #[derive(Debug, Clone, Copy, Default)]
 pub struct Probes {
     pub on: bool,
 }
 
-pub fn lna_core(d: &Design, n: &Net, probes: Probes) -> Result<Subckt> {
-    let m = d.size.m;
+/// The signed-off schematic, kit devices only.
+pub fn lna_core(d: &Design, n: &Circuit, probes: Probes) -> Result<Subckt> {
     let mut s = Subckt::new("lna_core", &PORTS);
     s.note = vec![
         "lna_core: inductively degenerated cascode LNA core, 1.4 GHz, IHP SG13G2.".into(),
         format!(
-            "Q1, Q2: npn_array of m = {m} npn13G2 Nx = {}; RL {} ohm; Rb {} ohm; bias by a",
-            d.size.nx, n.rl_ohm, n.rb_ohm
+            "Q1, Q2: npn_array of m = {} npn13G2 Nx = {}; RL {} ohm; Rb {} ohm; bias by a",
+            d.size.m, d.size.nx, n.rl_ohm, n.rb_ohm
         ),
         format!(
             "reference unit of Nx = {} with m Nx / {} x Rb; I_ref {:.2} uA at code {}, LSB {:.3} uA.",
@@ -53,11 +53,12 @@ pub fn lna_core(d: &Design, n: &Net, probes: Probes) -> Result<Subckt> {
         ),
     ];
     let (q1c, vb_feed) = if probes.on { ("q1c_p", "vb_p") } else { ("q1c", "vb") };
-    // Signal path.
+
+    // Signal path
     cmim(&mut s, "XCin", "rf_in", "b1", n.cin_pf)?;
     s.add("XQ1", &[q1c, "b1", "emit", "vss"], "npn_array", &[]);
     if n.cbe_pf > 0.0 {
-        // Lowers the input Q (thesis, the base-emitter capacitor).
+        // Lowers the input Q (thesis, section 4.4.11)
         cmim(&mut s, "XCBE", "b1", "emit", n.cbe_pf)?;
     }
     if probes.on {
@@ -66,28 +67,36 @@ pub fn lna_core(d: &Design, n: &Net, probes: Probes) -> Result<Subckt> {
     s.add("XQ2", &["outc", "vcas", "q1c", "vss"], "npn_array", &[]);
     rsil(&mut s, "XRL", "vdd", "outc", n.rl_ohm)?;
     cmim(&mut s, "XCout", "outc", "rf_out", n.cout_pf)?;
+
+    // Optional feedback and output loads
     if n.rfb_ohm > 0.0 {
-        // Shunt feedback: lowers the input Q over the band and the gain below it.
+        // Shunt feedback lowers the input Q over the band and the gain below it.
         rppd(&mut s, "XRFB", "outc", "fb", n.rfb_ohm)?;
         cmim(&mut s, "XCFB", "fb", "b1", n.cfb_pf)?;
     }
     if n.rout_ohm > 0.0 {
-        // Terminates rf_out where Cout no longer passes: |S22| and mu at low frequency.
+        // Terminates rf_out below the band, where Cout no longer passes, for |S22| and mu.
         rppd(&mut s, "XROUT", "rf_out", "vss", n.rout_ohm)?;
     }
     if n.rsnub_ohm > 0.0 {
         rsil(&mut s, "XRSN", "rf_out", "snub", n.rsnub_ohm)?;
         cmim(&mut s, "XCSN", "snub", "vss", n.csnub_pf)?;
     }
-    // Bias: Q1's base from vb through Rb; Qref's base through k = m Nx / ref_nx of them.
+
+    // Bias mirror with no follower. At 1.8 V a follower or beta helper puts Qref's
+    // collector at two VBE (1.6 to 1.8 V), over the 1.5 V VCE limit and out of the
+    // DAC's headroom. I_ref then carries the base currents of Q1 and Qref, about
+    // (m + ref_nx / Nx) / (beta ref_nx / Nx) of it, which the trim absorbs.
     rppd(&mut s, "XRB", "vb", "b1", n.rb_ohm)?;
     let qref_c = if probes.on { "qref_c" } else { "vb" };
     s.add("XQREF", &[qref_c, "bref", "vss", "vss"], "npn13G2", &[("Nx", n.ref_nx.to_string())]);
     if probes.on {
         s.add("VPQREF", &["vb", "qref_c"], "dc 0", &[]);
     }
-    // Qref's base current is m Nx / ref_nx times less than Q1's: as many Rb in series.
-    let stripes = m * d.size.nx;
+
+    // Qref's base current is k = m Nx / ref_nx times less than Q1's, so k Rb in series
+    // match the drops and Q1 carries k x I_C(Qref).
+    let stripes = d.size.m * d.size.nx;
     if stripes % n.ref_nx != 0 {
         bail!("m Nx = {stripes} is no multiple of net.ref_nx = {}: the mirror needs a whole count of Rb", n.ref_nx);
     }
@@ -97,17 +106,21 @@ pub fn lna_core(d: &Design, n: &Net, probes: Probes) -> Result<Subckt> {
         let b = if k == chain { "bref".to_string() } else { format!("rbr{k}") };
         rppd(&mut s, &format!("XRBR{k}"), &a, &b, n.rb_ohm)?;
     }
-    // Reference current: Rfix and the DAC into vb (through the probe if any).
+
+    // Reference current into vb
     if probes.on {
         s.add("VPREF", &["vb_p", "vb"], "dc 0", &[]);
     }
     rppd(&mut s, "XRFIX", "vdd", vb_feed, n.rfix_ohm)?;
+
+    // Trim DAC, legs 1:2:4:8. Every MOS is thick-oxide because the switches
+    // see vdd and t0..t3 are 1.8 V logic.
     let (w_sw, l_sw) = (4.0, 0.5);
     for k in 0..4u32 {
         let t = format!("t{k}");
         let tb = format!("tb{k}");
         let leg = format!("leg{k}");
-        // Inverter: a bit of 1 pulls tb low and turns the leg's switch on.
+        // A bit of 1 pulls tb low and turns the leg's switch on.
         s.add(
             &format!("XINVP{k}"),
             &[&tb, &t, "vdd", "vdd"],
@@ -130,10 +143,12 @@ pub fn lna_core(d: &Design, n: &Net, probes: Probes) -> Result<Subckt> {
         let (w, l) = rppd_geometry(n.rleg_ohm)?;
         s.add(&format!("XRLEG{k}"), &[&leg, vb_feed, "vss"], "rppd", &[("w", um(w)), ("l", um(l)), ("m", units)]);
     }
-    // vcas divider.
+
+    // vcas divider
     rppd(&mut s, "XRCT", "vdd", "vcas", n.rcas_top_ohm)?;
     rppd(&mut s, "XRCB", "vcas", "vss", n.rcas_bot_ohm)?;
-    // Damped decoupling on gnd_dec.
+
+    // Decoupling on gnd_dec. A series rsil damps each MIM against the bond wires.
     for (node, c, r) in [
         ("vdd", n.cdec_vdd_pf, n.rdec_vdd_ohm),
         ("vcas", n.cdec_vcas_pf, n.rdec_vcas_ohm),
@@ -143,6 +158,7 @@ pub fn lna_core(d: &Design, n: &Net, probes: Probes) -> Result<Subckt> {
         rsil(&mut s, &format!("XRD_{}", node.to_uppercase()), node, &mid, r)?;
         cmim(&mut s, &format!("XCD_{}", node.to_uppercase()), &mid, "gnd_dec", c)?;
     }
+
     s.check()?;
     Ok(s)
 }

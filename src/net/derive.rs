@@ -1,8 +1,10 @@
-use crate::design::{Design, Net};
+use crate::design::{Circuit, Design};
 use crate::kit::Kit;
 use crate::spice::{self, Corner};
 use anyhow::{anyhow, bail, Context, Result};
 use std::path::Path;
+
+// UNIT OPERATING POINT
 
 /// What a one-unit operating point gives: VBE and beta at I_C.
 #[derive(Debug, Clone, Copy)]
@@ -14,8 +16,8 @@ pub struct UnitOp {
 /// VBE and beta of one unit carrying `ic_ma`, diode-connected through a 0 V
 /// ammeter in its base, at the typical corner of the specification.
 pub fn unit_op(kit: &Kit, typ: &Corner, nx: u32, ic_ma: f64, folder: &Path) -> Result<UnitOp> {
-    // I into the collector is I_C + I_B; one fixed-point step brings I_C to
-    // ic_ma well within a part in 1e4 at beta near 800.
+    // The source feeds I_C + I_B. One fixed-point step brings I_C to ic_ma
+    // within a part in 1e4 at beta near 800.
     let mut i_total = ic_ma * 1e-3;
     let mut out = UnitOp { vbe_v: 0.0, beta: 0.0 };
     for step in 0..2 {
@@ -35,8 +37,9 @@ pub fn unit_op(kit: &Kit, typ: &Corner, nx: u32, ic_ma: f64, folder: &Path) -> R
     Ok(out)
 }
 
-/// Budgets and rules that `derive` turns into the [net] values. Each is a
-/// stated first cut, held or moved by the benches.
+// BUDGETS
+
+// Stated first cuts that `derive` turns into the [net] values, held or moved by the benches
 pub const RL_DROP_V: f64 = 0.40; // RL's share of the 1.8 V headroom
 pub const RB_NOISE_SHARE: f64 = 0.01; // Rb's noise adds about 50 ohm / Rb to F
 pub const LSB_SHARE: f64 = 0.04; // DAC LSB as a share of I_ref
@@ -47,8 +50,9 @@ pub const COUT_PF: f64 = 5.0;
 pub const CDEC_VDD_PF: f64 = 10.0;
 pub const CDEC_VCAS_PF: f64 = 10.0;
 pub const CDEC_VB_PF: f64 = 5.0;
-/// Bond wires of a supply and its return, together (the plan, section 1).
-pub const L_SUPPLY_NH: f64 = 1.5;
+pub const L_SUPPLY_NH: f64 = 1.5; // bond wires of a supply and its return, together
+
+// DERIVATION
 
 /// What `derive` takes from [size] beyond nx and m, looked up before the
 /// first simulation.
@@ -65,15 +69,16 @@ pub struct FromSize {
 /// `record` and the missing key. The emitter wires must be at the pitch of
 /// [assumptions].
 pub fn from_size(d: &Design, record: &Path) -> Result<FromSize> {
-    let z = &d.size;
+    let size = &d.size;
     let need = |key: &str| anyhow!("{} [size] has no {key}: run `sura size` first", record.display());
     let f = FromSize {
-        ic_unit_ma: z.ic_unit_ma.ok_or_else(|| need("ic_unit_ma"))?,
-        le_wires: z.le_wires.ok_or_else(|| need("le_wires"))?,
-        le_length_mm: z.le_length_mm.ok_or_else(|| need("le_length_mm"))?,
-        le_pitch_um: z.le_pitch_um.ok_or_else(|| need("le_pitch_um"))?,
-        lb_nh: z.lb_nh.ok_or_else(|| need("lb_nh"))?,
+        ic_unit_ma: size.ic_unit_ma.ok_or_else(|| need("ic_unit_ma"))?,
+        le_wires: size.le_wires.ok_or_else(|| need("le_wires"))?,
+        le_length_mm: size.le_length_mm.ok_or_else(|| need("le_length_mm"))?,
+        le_pitch_um: size.le_pitch_um.ok_or_else(|| need("le_pitch_um"))?,
+        lb_nh: size.lb_nh.ok_or_else(|| need("lb_nh"))?,
     };
+
     let a = d.assumptions.as_ref().ok_or_else(|| anyhow!("{} has no [assumptions]", record.display()))?;
     if f.le_pitch_um != a.wire_pitch_um {
         bail!(
@@ -88,33 +93,40 @@ pub fn from_size(d: &Design, record: &Path) -> Result<FromSize> {
 
 /// [net] from [size], [assumptions], the unit's operating point and the
 /// typical supply `vdd_v`.
-pub fn derive(d: &Design, f: &FromSize, op: UnitOp, vdd_v: f64) -> Result<Net> {
-    let z = &d.size;
+pub fn derive(d: &Design, from: &FromSize, op: UnitOp, vdd_v: f64) -> Result<Circuit> {
+    let size = &d.size;
     let a = d.assumptions.as_ref().ok_or_else(|| anyhow!("the record has no [assumptions]"))?;
-    let ic_ma = f.ic_unit_ma;
-    let m = z.m as f64;
+    let ic_ma = from.ic_unit_ma;
+    let m = size.m as f64;
+
+    // Load and base resistors
     let rl_ohm = (RL_DROP_V / (m * ic_ma * 1e-3)).round();
     let rb_ohm = (a.z0_ohm / RB_NOISE_SHARE).round();
     let ib_a = ic_ma * 1e-3 / op.beta;
-    // Qref: ref_nx stripes at the array's density, so it carries `share` of a
-    // unit's current. vb: Qref's VBE and the drop of its base current over
+
+    // Qref has ref_nx stripes at the array's density, so it carries `share` of
+    // a unit's current. vb is Qref's VBE plus the drop of its base current over
     // k = m / share Rb in series, the same as Q1's m x I_B over one Rb.
-    let ref_nx = REF_NX.min(z.nx) as f64;
-    let share = ref_nx / z.nx as f64;
+    let ref_nx = REF_NX.min(size.nx) as f64;
+    let share = ref_nx / size.nx as f64;
     let vb_v = op.vbe_v + ib_a * m * rb_ohm;
-    // Into vb: Qref's collector and base current and Q1's base current.
+
+    // Reference current and DAC legs
     let iref_total_a = share * ic_ma * 1e-3 + (m + share) * ib_a;
     let ilsb_a = LSB_SHARE * iref_total_a;
     let rfix_ohm = ((vdd_v - vb_v) / (iref_total_a - CODE_NOMINAL as f64 * ilsb_a)).round();
     let rleg_ohm = ((vdd_v - vb_v) / ilsb_a).round();
+
     // vcas sets Q1's VCE to vcas - VBE and Q2's to (vdd - RL drop) - (vcas - VBE):
     // equal at vcas = (vdd - drop + 2 VBE) / 2.
     let vcas_v = ((vdd_v - RL_DROP_V + 2.0 * op.vbe_v) / 2.0 * 1000.0).round() / 1000.0;
     let rcas_top_ohm = ((vdd_v - vcas_v) / (DIVIDER_UA * 1e-6)).round();
     let rcas_bot_ohm = (vcas_v / (DIVIDER_UA * 1e-6)).round();
-    // Damping: the series R of each decoupling MIM at sqrt(L/C) of the supply wires.
+
+    // Each decoupling MIM is damped by a series R of sqrt(L/C) with the supply wires.
     let damp = |c_pf: f64| ((L_SUPPLY_NH * 1e-9 / (c_pf * 1e-12)).sqrt() * 10.0).round() / 10.0;
-    let n = Net {
+
+    let n = Circuit {
         rl_ohm,
         rb_ohm,
         iref_ua: (iref_total_a * 1e8).round() / 100.0,
@@ -142,31 +154,35 @@ pub fn derive(d: &Design, f: &FromSize, op: UnitOp, vdd_v: f64) -> Result<Net> {
         rout_ohm: 0.0,
         rsnub_ohm: 0.0,
         csnub_pf: 0.0,
-        ref_nx: REF_NX.min(z.nx),
-        le_wires: f.le_wires,
-        le_length_mm: f.le_length_mm,
-        le_pitch_um: f.le_pitch_um,
-        lb_nh: f.lb_nh,
-        from_nx: z.nx,
-        from_m: z.m,
+        ref_nx: REF_NX.min(size.nx),
+        le_wires: from.le_wires,
+        le_length_mm: from.le_length_mm,
+        le_pitch_um: from.le_pitch_um,
+        lb_nh: from.lb_nh,
+        from_nx: size.nx,
+        from_m: size.m,
         from_ic_unit_ma: ic_ma,
     };
     n.validate()?;
     Ok(n)
 }
 
+// RECORD
+
 /// The design record with [net] set to `n` and nothing else changed.
-pub fn record_with_net(design: &Path, n: &Net) -> Result<String> {
+pub fn record_with_net(design: &Path, n: &Circuit) -> Result<String> {
     let text = std::fs::read_to_string(design).with_context(|| format!("cannot read {}", design.display()))?;
     let mut doc: toml_edit::DocumentMut =
         text.parse().with_context(|| format!("{} does not parse", design.display()))?;
     let net_doc: toml_edit::DocumentMut = toml::to_string(n)?.parse()?;
     let mut t = net_doc.as_table().clone();
     t.decor_mut().set_prefix(
-        "\n# Written by `sura net` (src/net.rs) where lna.toml had no [net]: the values it\n# derived from [size] and one simulated unit. Edit a value and `sura net` keeps it.\n# from_nx, from_m and from_ic_unit_ma name the [size] it was derived for.\n",
+        "\n# Written by `sura net` (src/net/) where lna.toml had no [net]: the values it\n# derived from [size] and one simulated unit. Edit a value and `sura net` keeps it.\n# from_nx, from_m and from_ic_unit_ma name the [size] it was derived for.\n",
     );
     doc["net"] = toml_edit::Item::Table(t);
     let out = doc.to_string();
+
+    // Read back
     Design::parse(&out).context("the written record does not read back")?;
     Ok(out)
 }

@@ -1,9 +1,11 @@
 use super::netlist::Subckt;
 use anyhow::{bail, Result};
 
-pub(super) fn um(v: f64) -> String {
-    // To the 5 nm grid.
-    format!("{:.3}u", (v * 200.0).round() / 200.0)
+// GEOMETRY
+
+pub(super) fn um(length: f64) -> String {
+    // 5 nm grid
+    format!("{:.3}u", (length * 200.0).round() / 200.0)
 }
 
 /// rppd of a resistance: R = k rsh l / (w + 6 nm) + 2 rz / w, with rsh
@@ -41,21 +43,23 @@ pub fn cmim_side_um(pf: f64) -> Result<f64> {
     Ok(side)
 }
 
-pub(super) fn rppd(s: &mut Subckt, name: &str, a: &str, b: &str, ohm: f64) -> Result<()> {
+// INSTANCES
+
+pub(super) fn rppd(s: &mut Subckt, name: &str, from: &str, to: &str, ohm: f64) -> Result<()> {
     let (w, l) = rppd_geometry(ohm)?;
-    s.add(name, &[a, b, "vss"], "rppd", &[("w", um(w)), ("l", um(l))]);
+    s.add(name, &[from, to, "vss"], "rppd", &[("w", um(w)), ("l", um(l))]);
     Ok(())
 }
 
-pub(super) fn rsil(s: &mut Subckt, name: &str, a: &str, b: &str, ohm: f64) -> Result<()> {
+pub(super) fn rsil(s: &mut Subckt, name: &str, from: &str, to: &str, ohm: f64) -> Result<()> {
     let (w, l) = rsil_geometry(ohm)?;
-    s.add(name, &[a, b, "vss"], "rsil", &[("w", um(w)), ("l", um(l))]);
+    s.add(name, &[from, to, "vss"], "rsil", &[("w", um(w)), ("l", um(l))]);
     Ok(())
 }
 
-pub(super) fn cmim(s: &mut Subckt, name: &str, a: &str, b: &str, pf: f64) -> Result<()> {
+pub(super) fn cmim(s: &mut Subckt, name: &str, from: &str, to: &str, pf: f64) -> Result<()> {
     let side = cmim_side_um(pf)?;
-    s.add(name, &[a, b], "cap_cmim", &[("w", um(side)), ("l", um(side))]);
+    s.add(name, &[from, to], "cap_cmim", &[("w", um(side)), ("l", um(side))]);
     Ok(())
 }
 
@@ -69,12 +73,16 @@ mod tests {
         let (w, l) = rppd_geometry(5218.0).unwrap();
         assert_eq!(w, 0.5);
         assert!((l - 10.0).abs() < 0.01, "{l}");
+
+        // 7.886 ohm: a 10 um square of rsil.
         let (w, l) = rsil_geometry(7.886).unwrap();
         assert_eq!(w, 10.0);
         assert!((l - 10.0).abs() < 0.05, "{l}");
+
         // 50 ohm: 35 ohm of heads at 2 um leaves 0.23 um of body, under 0.5 um.
         assert!(rppd_geometry(50.0).is_err());
         assert!(rppd_geometry(f64::NAN).is_err());
+
         // 3.758 pF: a 50 um square.
         assert!((cmim_side_um(3.758).unwrap() - 50.0).abs() < 0.01);
     }

@@ -15,8 +15,7 @@ pub struct Subckt {
     pub name: String,
     pub ports: Vec<String>,
     pub insts: Vec<Inst>,
-    /// Comment lines above the subcircuit.
-    pub note: Vec<String>,
+    pub note: Vec<String>, // comment lines above the subcircuit
 }
 
 impl Subckt {
@@ -35,13 +34,13 @@ impl Subckt {
 
     /// Pins on each net.
     pub fn net_pins(&self) -> BTreeMap<String, usize> {
-        let mut m = BTreeMap::new();
+        let mut pins = BTreeMap::new();
         for i in &self.insts {
             for n in &i.nets {
-                *m.entry(n.clone()).or_insert(0) += 1;
+                *pins.entry(n.clone()).or_insert(0) += 1;
             }
         }
-        m
+        pins
     }
 
     /// Every port is on some pin; every inner net is on two or more; names are
@@ -94,6 +93,7 @@ mod tests {
         s.add("R1", &["a", "n1"], "r", &[]);
         s.add("R2", &["n1", "b"], "r", &[]);
         assert!(s.check().is_ok());
+
         let mut open = s.clone();
         open.ports.push("c".into());
         assert!(open.check().unwrap_err().to_string().contains("port c"));
