@@ -18,8 +18,8 @@ def fails(call, *args):
 
 
 # PARSING
-assert sr.parse("nf_max_db = 1.001783e+00\n\nk_min = 1.15\n") == {"nf_max_db": 1.001783, "k_min": 1.15}
-for garbled in ["s11_max_db = -1.5.2", "s_1_1 = 9.97e-01,-4.98e-02", "k_min = nan", "two words = 1", "no value"]:
+assert sr.parse("gain_db = 1.001783e+00\n\nratio = 1.15\n") == {"gain_db": 1.001783, "ratio": 1.15}
+for garbled in ["gain_db = -1.5.2", "s_1_1 = 9.97e-01,-4.98e-02", "ratio = nan", "two words = 1", "no value"]:
     fails(sr.parse, garbled)
 
 # RUNS

@@ -520,10 +520,11 @@ fn a_size_at_another_wire_pitch_is_refused_before_simulating() {
 
 // FIGURE NAMES
 
-/// Each figure a bench prints is named in src/net/benches.rs alone; other
-/// Rust and Python files take its constants. Comment lines aside.
+/// Each figure a bench prints is named in src/net/benches.rs alone, and each
+/// corner's model files in src/spice.rs alone; other Rust and Python files
+/// take them from there. Comment lines aside.
 #[test]
-fn each_figure_name_is_written_in_one_file() {
+fn each_figure_name_and_model_file_is_written_in_one_file() {
     let d = design();
     let n = d.net.as_ref().unwrap();
     let typ = spice::corners(&limits()).unwrap().into_iter().find(|c| c.name == "typ").unwrap();
@@ -539,7 +540,7 @@ fn each_figure_name_is_written_in_one_file() {
 
     // Rust and Python files
     let mut files = vec![];
-    let mut folders = vec![Path::new(ROOT).join("src"), Path::new(ROOT).join("tests")];
+    let mut folders = ["src", "tests", "studies"].map(|f| Path::new(ROOT).join(f)).to_vec();
     while let Some(folder) = folders.pop() {
         for entry in std::fs::read_dir(folder).unwrap() {
             let path = entry.unwrap().path();
@@ -568,4 +569,28 @@ fn each_figure_name_is_written_in_one_file() {
         }
     }
     assert!(found.is_empty(), "bench figure names written outside src/net/benches.rs: {found:#?}");
+
+    // Model files of the corners
+    let model_files: std::collections::BTreeSet<String> = spice::corners(&limits())
+        .unwrap()
+        .iter()
+        .flat_map(|c| {
+            c.lib_lines()
+                .split_whitespace()
+                .filter(|w| w.starts_with("corner") && w.ends_with(".lib"))
+                .map(String::from)
+                .collect::<Vec<_>>()
+        })
+        .collect();
+    assert!(model_files.len() >= 4, "{model_files:?}");
+    let mut found = vec![];
+    for path in files.iter().filter(|p| !p.ends_with("src/spice.rs")) {
+        let text = std::fs::read_to_string(path).unwrap();
+        for line in text.lines().filter(|l| !l.trim_start().starts_with("//") && !l.trim_start().starts_with('#')) {
+            found.extend(
+                model_files.iter().filter(|f| line.contains(f.as_str())).map(|f| format!("{}: {f}", path.display())),
+            );
+        }
+    }
+    assert!(found.is_empty(), "corner model files written outside src/spice.rs: {found:#?}");
 }
