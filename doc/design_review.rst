@@ -116,8 +116,8 @@ margin or convenience.
        margin is not met (pending row ``lna:spec:mu*``).
      - ``signoff sim signoff/lna.toml stab --schematic`` meets the k and mu
        rows over 0.1 to 20 GHz at all seven corners. The planted fault
-       decap_undamped fails spec:s11 at fast. Its patch no longer applies to
-       src/net.rs since commit 656102c and must be remade. Figures of both
+       decap_undamped fails spec:s11 at fast, and the faults group of
+       ``signoff run`` catches it on the current tree. Figures of both
        runs are in "The LNA on the schematic", sections Results at the
        nominal trim code and Damping of the decoupling.
    * - C1
@@ -353,9 +353,7 @@ are patches in tests/cases/faults/, applied by signoff to a copy of the tree.
 Two of them are not caught by the row they are held against, and both stay in
 signoff/pending with their figures. The figures of the core's faults are in
 "The LNA on the schematic", section Planted faults of the core, with their
-run. The patches of dac_leg_weight and decap_undamped no longer apply to
-src/net.rs since commit 656102c (cargo fmt over the tree), so the faults
-group of ``signoff run`` reports both as errors until they are remade.
+run.
 
 .. list-table::
    :header-rows: 1

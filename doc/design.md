@@ -101,7 +101,7 @@ The decoupling MIMs of vdd, vcas and vb sit behind bond wires, and without a ser
 
 With the damping in place K is 1.157, 1.122 and 1.208 (Results above), so the s11 row catches the fault at fast. With the damping resistors at 1.5 ohm (`rdec_vdd_ohm=1.5,rdec_vcas_ohm=1.5,rdec_vb_ohm=1.5` in rf_explore) K is 1.105 at fast and S11 -9.99 dB there.
 
-Note that commit 656102c (cargo fmt over the tree) reformatted src/net.rs, and the patches of decap_undamped and dac_leg_weight no longer apply to it. Until they are remade, `signoff run signoff/lna.toml --only faults` reports both faults as errors.
+The patches of the core's faults apply to src/net/core.rs. In `.ci/run` on a clean clone at 412119c (signoff 1.6c) the faults group caught 11 of 13 planted faults, decap_undamped and dac_leg_weight among them. The two misses are listed in signoff/pending.
 
 ## Planted faults of the core
 

@@ -61,7 +61,7 @@ The RF design (doc/design.md) then set RL to 120 ohm, vcas to 1.298 V with its d
 
 [net] also records the [size] it was derived for (from_nx, from_m, from_ic_unit_ma). `sura net` fails when [size] has moved since, because RL, Rb, I_ref and the mirror chain follow m, Nx and the unit current.
 
-Resistor lengths come from the kit's card with a factor read off ngspice at typ, and a unit test in src/net.rs holds 5218 ohm for an rppd of 0.5 x 10 um. MIM sides come from 1.503 fF/um^2 (3.758 pF for 50 x 50 um at typ).
+Resistor lengths come from the kit's card with a factor read off ngspice at typ, and a unit test in src/net/devices.rs holds 5218 ohm for an rppd of 0.5 x 10 um. MIM sides come from 1.503 fF/um^2 (3.758 pF for 50 x 50 um at typ).
 
 ## dc and dac at seven corners
 
@@ -129,7 +129,7 @@ The rest of the ratio error has two sources. The reference has 2 stripes against
 
 ## The dac bench's figures
 
-The figure lines are one nutmeg block (`net::DAC_FIGURES`):
+The figure lines are one nutmeg block (`net::dac_figures()`):
 
 - steps between codes, and LSB = (I(15) - I(0)) / 15;
 - DNL = |step / LSB - 1|;
@@ -142,7 +142,7 @@ tests/net.rs runs the same block in ngspice on made-up tables against hand calcu
 - 14 unit steps and one of b give DNL 0.51 and 0.49 at the b worked out by hand, with the odd step first and last;
 - unequal steps in both orders give equal DNL.
 
-The planted fault dac_leg_weight builds leg 2 of 3 unit legs. With its patch applied to a copy of the tree at c9f8fcd, the commit before 656102c, `sura net` and `signoff sim signoff/lna.toml dac --schematic` give DNL from 1.140 to 1.145 LSB over the seven corners and monotonic 0, so the dac_dnl row catches it. The patch no longer applies to the reformatted src/net.rs ("The LNA on the schematic", section Damping of the decoupling).
+The planted fault dac_leg_weight builds leg 2 of 3 unit legs. With its patch applied to a copy of the tree at c9f8fcd, the commit before 656102c, `sura net` and `signoff sim signoff/lna.toml dac --schematic` give DNL from 1.140 to 1.145 LSB over the seven corners and monotonic 0, so the dac_dnl row catches it. The faults group of `signoff run` catches it on the current tree ("The LNA on the schematic", section Damping of the decoupling).
 
 ## Found on the way
 
