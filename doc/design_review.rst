@@ -13,6 +13,8 @@ table, with its fix and the test or run that shows the fix.
   commands and ran the dc bench at the crossing corners.
 - B1 to B12 come from a second bad-input probe of 53 cases, run on the
   repaired tree at 03fb89c.
+- H1 to H6 come from a read of the whole tree for facts held twice and for
+  notes that drift from the code, before the core layout.
 
 The figures in the failing-case column of the F and R rows are from ngspice
 runs on the kit made in those reviews. Every figure in the last column comes
@@ -343,6 +345,66 @@ margin or convenience.
      - low
      - Open, each noted here. None lets a wrong figure pass.
      - None.
+   * - H1
+     - ``sura size`` used its own bond wire (1 nH/mm), pad, DC block and wire
+       pitch, while ``sura net`` and the benches read lna.toml [assumptions].
+       With wire_nh_per_mm = 0.8 the emitter wires were sized for 1 nH/mm and
+       simulated at 0.8.
+     - medium
+     - Fixed. ``sura size`` reads [assumptions] and refuses a record without
+       it. The DC block (dc_block_pf) and the wire pitch (wire_pitch_um) are
+       keys there, and the supply wires of the benches use the same pitch.
+     - ``cargo test --release --locked --test size``
+       (a_lower_wire_inductance_reaches_size_and_the_benches,
+       size_refuses_a_record_without_assumptions).
+   * - H2
+     - The derivation of [net] and the record's check took a 1.8 V supply and
+       a 50 ohm source of their own, not the corners' vdd and z0_ohm.
+     - low
+     - Fixed. derive takes the typical corner's vdd and z0_ohm, and vcas and
+       vb are held below the least vdd of all corners.
+     - ``cargo test --release --locked --test net``
+       (vcas_and_vb_lie_below_the_least_supply_of_the_corners,
+       derive_follows_the_typical_supply_and_the_source_resistance).
+   * - H3
+     - The design studies retyped the sp and stab figure lines, the limits
+       and the corners' model lines, and read ngspice's output without its
+       exit status. Their vcas rule used the current and VBE of the m = 28
+       design.
+     - medium
+     - Fixed. The studies are in studies/. They take their decks from
+       ``sura deck``, run them through ``sura spice`` and read the limits
+       from the specification.
+     - ``python3 studies/test_sura_run.py`` (in ``make test``), and
+       ``cargo test --release --locked --test net
+       each_figure_name_and_model_file_is_written_in_one_file``.
+   * - H4
+     - Bench figure names were written in tests/net.rs, tests/rf.rs and
+       tests/skrf_stab.py as well as in the benches.
+     - low
+     - Fixed. Each name is a constant of src/net/benches.rs.
+     - The test named in H3.
+   * - H5
+     - Notes and comments that the code no longer bore out: a 1.0 mA bias
+       reserve and a follower in the sizing note (the code keeps 0.5 mA and
+       has no follower), 2.5 mA per collector spine (2.7 mA at 8 mA), no room
+       for a TopMetal1 slit (4.95 um between the TopVia1 arrays, 4.8 um
+       needed), ``--jc`` taking the m of least M (it takes the m of Ropt
+       nearest rsopt), and a README that had ``.ci/run`` run the sweeps.
+     - low
+     - Fixed in doc/, src/tile/array.rs, src/main.rs, src/size.rs and the
+       README.
+     - The runs named in "Sizing: Nx, m and bias" and "npn_array".
+   * - H6
+     - The first formatting of the tree with cargo fmt and the split of
+       src/net.rs into src/net/ left five fault patches without their context
+       (dac_leg_weight, decap_undamped, double_mirror_ratio, shrink_cascode
+       and fitter_bopt_sign), and the faults group reported errors.
+     - medium
+     - Fixed. The patches were made again on src/net/core.rs and
+       src/noise.rs.
+     - ``.ci/run`` on a clean clone at 412119c, faults 11 of 13 caught, the
+       two misses listed in signoff/pending.
 
 Proofs of the built parts
 -------------------------
