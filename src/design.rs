@@ -1,11 +1,10 @@
+use crate::kit::{DEVICE, IC_MAX_STRIPE_MA, JC_MAX_MA_UM2, NX_MAX};
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 use std::path::Path;
 
 pub const WIRES_MAX: u32 = 8; // bond wires on one pad
-pub const NX_MAX: u32 = 10; // emitter stripes of an npn13G2 unit
 pub const CODE_MAX: u32 = 15; // highest code of the 4-bit trim
-pub const DEVICE: &str = "npn13G2"; // the device SURA sizes and tiles
 
 // RECORD
 
@@ -282,7 +281,6 @@ impl Size {
     /// current and the densities are capped by the npn13G2's ICMAX, and
     /// m_db and m_cost_db take either sign.
     pub fn validate(&self) -> Result<()> {
-        use crate::sweep::{IC_MAX_STRIPE_MA, JC_MAX_MA_UM2};
         let ic_max = self.nx as f64 * IC_MAX_STRIPE_MA;
         let ic_why = format!("mA, Nx stripes at the npn13G2's ICMAX of {IC_MAX_STRIPE_MA} mA a stripe");
         let capped = [
@@ -528,7 +526,7 @@ guard_ring_width_um = 1.0
     #[test]
     fn a_size_figure_just_past_its_bound_fails() {
         Design::parse(&sized()).unwrap();
-        let jc_max = crate::sweep::JC_MAX_MA_UM2;
+        let jc_max = JC_MAX_MA_UM2;
 
         // Bounds, with Nx = 10 stripes of 3.5 mA: a unit carries at most 35 mA.
         let edges = [

@@ -4,6 +4,18 @@ use std::process::Command;
 
 pub const KNOWN: &[&str] = &["ihp-sg13g2"];
 
+// NPN13G2
+
+pub const DEVICE: &str = "npn13G2"; // the device SURA sizes and tiles
+pub const NX_MAX: u32 = 10; // emitter stripes of an npn13G2 unit
+/// Drawn emitter of one npn13G2 stripe, le x we = 0.9 um x 0.07 um. It is the
+/// PCell's only size, and kit/ihp-sg13g2/npn_unit.py draws the same.
+pub const STRIPE_AREA_UM2: f64 = 0.9 * 0.07;
+/// NPN13G2_ICMAX of a stripe, from the SG13G2 Process Specification (Rev. 1.2),
+/// section 3.1 (npn13g2). A unit of Nx stripes carries at most Nx times as much.
+pub const IC_MAX_STRIPE_MA: f64 = 3.5;
+pub const JC_MAX_MA_UM2: f64 = IC_MAX_STRIPE_MA / STRIPE_AREA_UM2; // about 55.6
+
 #[derive(Debug, Clone)]
 pub struct Kit {
     pub name: String,

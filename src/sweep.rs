@@ -1,6 +1,5 @@
-use crate::design::NX_MAX;
 use crate::files::{self, say};
-use crate::kit::Kit;
+use crate::kit::{Kit, DEVICE, IC_MAX_STRIPE_MA, JC_MAX_MA_UM2, NX_MAX, STRIPE_AREA_UM2};
 use crate::noise::{self, NoiseParams};
 use crate::spice::{self, Corner, Values};
 use anyhow::{anyhow, bail, Context, Result};
@@ -11,13 +10,6 @@ use std::path::{Path, PathBuf};
 
 // DEVICE LIMITS
 
-/// Drawn emitter of one npn13G2 stripe, le x we = 0.9 um x 0.07 um. It is the
-/// PCell's only size, and kit/ihp-sg13g2/npn_unit.py draws the same.
-pub const STRIPE_AREA_UM2: f64 = 0.9 * 0.07;
-/// NPN13G2_ICMAX of a stripe, from the SG13G2 Process Specification (Rev. 1.2),
-/// section 3.1 (npn13g2). A unit of Nx stripes carries at most Nx times as much.
-pub const IC_MAX_STRIPE_MA: f64 = 3.5;
-pub const JC_MAX_MA_UM2: f64 = IC_MAX_STRIPE_MA / STRIPE_AREA_UM2; // about 55.6
 /// The temperatures the kit's models are specified for, in C. The SG13G2
 /// Process Specification (Rev. 1.2), section 1.2 (Process Control), extracts
 /// the coefficients of the temperature behaviour for -40 C < T < 125 C, and
@@ -100,8 +92,8 @@ pub struct SweepOptions {
 
 impl SweepOptions {
     fn validate(&self) -> Result<()> {
-        if self.device != crate::design::DEVICE {
-            bail!("device {:?}: SURA sweeps only {}", self.device, crate::design::DEVICE);
+        if self.device != DEVICE {
+            bail!("device {:?}: SURA sweeps only {}", self.device, DEVICE);
         }
         check_set_up(self.nx, self.units, self.freq_hz, self.vcb_v, self.temp_c)?;
         if self.workers == 0 {

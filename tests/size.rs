@@ -288,7 +288,7 @@ fn a_sweep_figure_past_its_bound_fails_naming_file_point_and_field() {
 
     // Bounds, Nx = 2: at most 2 stripes x 3.5 mA, and the fit's condition bound of 1e3.
     for (at, field, value) in
-        [("0", "ic_ma", 7.0), ("1", "jc_ma_um2", sura::sweep::JC_MAX_MA_UM2), ("2", "cond", 1e3), ("0", "cond", 1.0)]
+        [("0", "ic_ma", 7.0), ("1", "jc_ma_um2", sura::kit::JC_MAX_MA_UM2), ("2", "cond", 1e3), ("0", "cond", 1.0)]
     {
         let path = sweep_case(dir.path(), "edge", at, field, value);
         size::load_sweep(&path).unwrap_or_else(|e| panic!("{field} = {value} at {at}: {e:#}"));

@@ -190,8 +190,8 @@ fn temperature_and_density_bounds_hold_at_their_edges() {
     for t in [sweep::TEMP_MIN_C, 27.0, sweep::TEMP_MAX_C] {
         sweep::check_temp(t).unwrap();
     }
-    sweep::check_jc("jc", sweep::JC_MAX_MA_UM2).unwrap();
-    assert!((sweep::JC_MAX_MA_UM2 - 3.5 / 0.063).abs() < 1e-9);
+    sweep::check_jc("jc", sura::kit::JC_MAX_MA_UM2).unwrap();
+    assert!((sura::kit::JC_MAX_MA_UM2 - 3.5 / 0.063).abs() < 1e-9);
 
     // Just past, refused before the run folder exists
     let dir = tempfile::tempdir().unwrap();
@@ -200,7 +200,7 @@ fn temperature_and_density_bounds_hold_at_their_edges() {
         let e = format!("{:#}", sweep::run(&options(&runs, Some(t))).err().expect("a temperature out of range passed"));
         assert!(e.contains("temp = "), "{t}: {e}");
     }
-    let past = sweep::JC_MAX_MA_UM2 * (1.0 + 1e-9);
+    let past = sura::kit::JC_MAX_MA_UM2 * (1.0 + 1e-9);
     let e =
         format!("{:#}", sweep::run_at(&options(&runs, None), &[0.5, past]).err().expect("a density past ICMAX passed"));
     assert!(e.contains("jc = "), "{e}");
