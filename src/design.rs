@@ -1,5 +1,5 @@
 use crate::kit::{DEVICE, IC_MAX_STRIPE_MA, JC_MAX_MA_UM2, NX_MAX};
-use anyhow::{bail, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 use std::path::Path;
 
@@ -352,6 +352,13 @@ impl Design {
         let text = std::fs::read_to_string(path)
             .with_context(|| format!("cannot read the design record {}", path.display()))?;
         Design::parse(&text).with_context(|| format!("in {}", path.display()))
+    }
+
+    /// [assumptions], which the sizing and every bench need.
+    pub fn assumptions(&self) -> Result<&Assumptions> {
+        self.assumptions
+            .as_ref()
+            .ok_or_else(|| anyhow!("the record has no [assumptions]: the bond wire, pad, DC block and source models"))
     }
 
     pub fn parse(text: &str) -> Result<Design> {

@@ -742,9 +742,7 @@ pub fn command(o: &SizeOptions) -> Result<()> {
 
     // Record, sweeps and limit
     let d = Design::load(&o.out)?;
-    let a = d.assumptions.as_ref().ok_or_else(|| {
-        anyhow!("{} has no [assumptions]: size needs the bond wire, pad and DC block models", o.out.display())
-    })?;
+    let a = d.assumptions().with_context(|| format!("in {}", o.out.display()))?;
     files::check_writable(&o.out)?;
     let sweeps = load_sweeps(&o.sweeps)?;
     let idd = idd_limit_ma(&o.limits)?;

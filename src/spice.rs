@@ -404,9 +404,13 @@ pub fn run(kit: &Kit, folder: &Path, deck: &str, seed: u64) -> Result<Values> {
 /// `sura spice`: a deck file run in `folder`, its figures as `name = value` lines.
 pub fn command(deck: &Path, folder: &Path, kit: &str) -> Result<String> {
     let text = fs::read_to_string(deck).with_context(|| format!("cannot read deck {}", deck.display()))?;
-    let kit = Kit::open(kit)?;
-    let _lock = crate::files::claim_run_folder(folder, "spice")?;
-    let values = run(&kit, folder, &text, 1)?;
+    figures_of_run(&Kit::open(kit)?, folder, &text, "spice")
+}
+
+/// A deck run in a folder that this run holds, its figures as `name = value` lines.
+pub fn figures_of_run(kit: &Kit, folder: &Path, deck: &str, what: &str) -> Result<String> {
+    let _lock = crate::files::claim_run_folder(folder, what)?;
+    let values = run(kit, folder, deck, 1)?;
     Ok(values.lines().map(|l| format!("{l}\n")).collect())
 }
 

@@ -38,10 +38,7 @@ pub const IREF_A: &str = "iref_a";
 // sit on the board side of LB and of the rf_out wire, and without them 50 ohm
 // to ground.
 fn app_circuit(d: &Design, n: &Circuit, ports: bool) -> Result<String> {
-    let a = d
-        .assumptions
-        .as_ref()
-        .ok_or_else(|| anyhow!("lna.toml has no [assumptions]: the benches need the off-chip models"))?;
+    let a = d.assumptions()?;
 
     let (wires, len, pitch) = (n.le_wires as usize, n.le_length_mm, n.le_pitch_um);
     let pad = format!("{}f", a.pad_ff);

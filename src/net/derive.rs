@@ -79,7 +79,7 @@ pub fn from_size(d: &Design, record: &Path) -> Result<FromSize> {
         lb_nh: size.lb_nh.ok_or_else(|| need("lb_nh"))?,
     };
 
-    let a = d.assumptions.as_ref().ok_or_else(|| anyhow!("{} has no [assumptions]", record.display()))?;
+    let a = d.assumptions().with_context(|| format!("in {}", record.display()))?;
     if f.le_pitch_um != a.wire_pitch_um {
         bail!(
             "{} [size] le_pitch_um = {} but [assumptions] wire_pitch_um = {}: run `sura size` again",
@@ -95,7 +95,7 @@ pub fn from_size(d: &Design, record: &Path) -> Result<FromSize> {
 /// typical supply `vdd_v`.
 pub fn derive(d: &Design, from: &FromSize, op: UnitOp, vdd_v: f64) -> Result<Circuit> {
     let size = &d.size;
-    let a = d.assumptions.as_ref().ok_or_else(|| anyhow!("the record has no [assumptions]"))?;
+    let a = d.assumptions()?;
     let ic_ma = from.ic_unit_ma;
     let m = size.m as f64;
 

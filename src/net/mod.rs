@@ -2,7 +2,7 @@ use crate::design::Design;
 use crate::files;
 use crate::kit::Kit;
 use crate::spice;
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{anyhow, Context, Result};
 use std::path::{Path, PathBuf};
 
 mod benches;
@@ -43,6 +43,20 @@ fn least_supply(corners: &[spice::Corner]) -> f64 {
     corners.iter().map(|c| c.vdd).fold(f64::INFINITY, f64::min)
 }
 
+// The record and the corners, with [assumptions] present and a recorded [net]
+// that fits [size] and lies below the least supply of the corners.
+fn record_and_corners(design: &Path, limits: &Path) -> Result<(Design, Vec<spice::Corner>)> {
+    let d = Design::load(design)?;
+    d.assumptions().with_context(|| format!("in {}", design.display()))?;
+    let corners = spice::corners(limits)?;
+    if let Some(n) = &d.net {
+        n.check_size(&d.size).with_context(|| format!("in {}", design.display()))?;
+        n.check_supply(least_supply(&corners))
+            .with_context(|| format!("in {} against {}", design.display(), limits.display()))?;
+    }
+    Ok((d, corners))
+}
+
 // One folder that exists, through any link or `..`
 fn same_folder(first: &Path, second: &Path) -> bool {
     use std::os::unix::fs::MetadataExt;
@@ -56,22 +70,11 @@ fn same_folder(first: &Path, second: &Path) -> bool {
 
 pub fn run(o: &NetOptions) -> Result<Written> {
     // Record, kit and corners
-    let d = Design::load(&o.design)?;
+    let (d, corners) = record_and_corners(&o.design, &o.limits)?;
     let kit = Kit::open(&d.kit)?;
-    if d.assumptions.is_none() {
-        bail!("{} has no [assumptions]: the benches need the off-chip models", o.design.display());
-    }
-    if let Some(n) = &d.net {
-        n.check_size(&d.size).with_context(|| format!("in {}", o.design.display()))?;
-    }
-    let corners = spice::corners(&o.limits)?;
     let typ =
         corners.iter().find(|c| c.name == "typ").ok_or_else(|| anyhow!("no corner typ in {}", o.limits.display()))?;
     let least_vdd = least_supply(&corners);
-    if let Some(n) = &d.net {
-        n.check_supply(least_vdd)
-            .with_context(|| format!("in {} against {}", o.design.display(), o.limits.display()))?;
-    }
 
     // [size] keys the derivation needs
     let from = match &d.net {
@@ -161,19 +164,11 @@ pub struct DeckOptions {
 /// One bench of the record at one corner of the specification, as a deck that
 /// ngspice runs on its own, or, with a run folder, the figures of its run.
 pub fn deck_command(o: &DeckOptions) -> Result<String> {
-    let d = Design::load(&o.design)?;
+    let (d, corners) = record_and_corners(&o.design, &o.limits)?;
     let n = d
         .net
         .as_ref()
         .ok_or_else(|| anyhow!("{} has no [net]: `sura net {}` derives it", o.design.display(), o.design.display()))?;
-    n.check_size(&d.size).with_context(|| format!("in {}", o.design.display()))?;
-    if d.assumptions.is_none() {
-        bail!("{} has no [assumptions]: the benches need the off-chip models", o.design.display());
-    }
-
-    let corners = spice::corners(&o.limits)?;
-    n.check_supply(least_supply(&corners))
-        .with_context(|| format!("in {} against {}", o.design.display(), o.limits.display()))?;
     let corner = corners.iter().find(|c| c.name == o.corner).ok_or_else(|| {
         let names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
         anyhow!("no corner {} in {} (it has {})", o.corner, o.limits.display(), names.join(", "))
@@ -182,9 +177,5 @@ pub fn deck_command(o: &DeckOptions) -> Result<String> {
     let text = deck(&d, n, &o.bench, corner, o.code)?;
     let Some(dir) = &o.run_dir else { return Ok(text) };
 
-    // Run
-    let kit = Kit::open(&d.kit)?;
-    let _lock = files::claim_run_folder(dir, "deck")?;
-    let values = spice::run(&kit, dir, &text, 1)?;
-    Ok(values.lines().map(|l| format!("{l}\n")).collect())
+    spice::figures_of_run(&Kit::open(&d.kit)?, dir, &text, "deck")
 }
