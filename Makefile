@@ -18,6 +18,7 @@ layout: build
 lef: layout
 	mkdir -p lef
 	cp build/lef/npn_array.lef lef/npn_array.lef
+	cp build/lef/lna_bias.lef lef/lna_bias.lef
 
 # SWEEPS AND SIZING
 

@@ -343,6 +343,75 @@ pub struct Layout {
     pub pitch_y_um: f64,
     pub dummies_per_row_end: u32,
     pub guard_ring_width_um: f64,
+    #[serde(default)]
+    pub bias: Option<BiasLayout>, // [layout.bias], the floorplan of lna_bias
+}
+
+/// Floorplan of lna_bias: rows of devices, bottom row first, each placed
+/// left to right by its instance name.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct BiasLayout {
+    pub leg_bends: u32,   // rppd bends of each DAC unit leg
+    pub leg_dummies: u32, // dummy legs, half at each end of the leg row
+    pub gap_um: f64,      // bounding box to bounding box in a row
+    pub ring_width_um: f64,
+    pub row: Vec<BiasRow>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct BiasRow {
+    pub name: String,
+    pub devices: Vec<String>, // instance names, PREFIX* for a numbered series, or KIT_TAP:NET
+    #[serde(default)]
+    pub mirror: Mirror,
+    #[serde(default)]
+    pub gap_um: Option<f64>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Default, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Mirror {
+    #[default]
+    None, // as the PCell draws it
+    All,       // every device mirrored in y
+    Alternate, // every second device of the row mirrored in y, the first not
+}
+
+impl BiasLayout {
+    pub fn validate(&self) -> Result<()> {
+        if self.leg_bends > 9 || self.leg_bends % 2 == 0 {
+            // An odd count brings both heads of a leg to one side.
+            bail!("layout.bias.leg_bends = {}: an odd count from 1 to 9", self.leg_bends);
+        }
+        if self.leg_dummies % 2 != 0 || self.leg_dummies > 8 {
+            bail!("layout.bias.leg_dummies = {}: an even count from 0 to 8, half at each end", self.leg_dummies);
+        }
+        let gaps = std::iter::once(("layout.bias.gap_um".to_string(), self.gap_um))
+            .chain(self.row.iter().filter_map(|r| r.gap_um.map(|g| (format!("layout.bias.row {} gap_um", r.name), g))));
+        for (key, g) in gaps {
+            if !(g.is_finite() && (0.2..=50.0).contains(&g)) {
+                bail!("{key} = {g}: 0.2 to 50 um");
+            }
+        }
+        let w = self.ring_width_um;
+        if !(w.is_finite() && (0.5..=5.0).contains(&w)) {
+            bail!("layout.bias.ring_width_um = {w}: 0.5 to 5 um");
+        }
+        if self.row.is_empty() {
+            bail!("layout.bias has no row");
+        }
+        for (i, r) in self.row.iter().enumerate() {
+            if r.devices.is_empty() {
+                bail!("layout.bias.row {} places no device", r.name);
+            }
+            if self.row[..i].iter().any(|o| o.name == r.name) {
+                bail!("layout.bias has two rows named {}", r.name);
+            }
+        }
+        Ok(())
+    }
 }
 
 // READING
@@ -352,6 +421,11 @@ impl Design {
         let text = std::fs::read_to_string(path)
             .with_context(|| format!("cannot read the design record {}", path.display()))?;
         Design::parse(&text).with_context(|| format!("in {}", path.display()))
+    }
+
+    /// [layout.bias], which `net` and `tile` need for lna_bias.
+    pub fn bias_layout(&self) -> Result<&BiasLayout> {
+        self.layout.bias.as_ref().ok_or_else(|| anyhow!("the record has no [layout.bias]: the floorplan of lna_bias"))
     }
 
     /// [assumptions], which the sizing and every bench need.
@@ -414,6 +488,9 @@ impl Design {
         if !(w.is_finite() && (0.5..=5.0).contains(&w)) {
             bail!("layout.guard_ring_width_um = {w}: 0.5 to 5 um (a contact row needs 0.3 um, and the ring is a tie, not a plate)");
         }
+        if let Some(b) = &layout.bias {
+            b.validate()?;
+        }
         Ok(())
     }
 }
@@ -438,6 +515,41 @@ guard_ring_width_um = 1.0
 
     fn err_of(text: &str) -> String {
         format!("{:#}", Design::parse(text).unwrap_err())
+    }
+
+    const BIAS: &str = r#"
+[layout.bias]
+leg_bends = 3
+leg_dummies = 2
+gap_um = 0.6
+ring_width_um = 1.0
+[[layout.bias.row]]
+name = "chain"
+devices = ["XRFIX", "XRBR*"]
+mirror = "alternate"
+"#;
+
+    #[test]
+    fn a_floorplan_parses_and_a_garbled_one_fails() {
+        let d = Design::parse(&format!("{GOOD}{BIAS}")).unwrap();
+        let b = d.bias_layout().unwrap();
+        assert_eq!((b.row.len(), b.row[0].mirror), (1, Mirror::Alternate));
+        assert!(Design::parse(GOOD).unwrap().bias_layout().is_err());
+        for (bad, says) in [
+            (BIAS.replace("[\"XRFIX\", \"XRBR*\"]", "\"XRFIX\""), "devices"),
+            (BIAS.replace("\"alternate\"", "\"sideways\""), "sideways"),
+            (BIAS.replace("leg_bends = 3", "leg_bends = 2"), "leg_bends = 2"),
+            (BIAS.replace("leg_dummies = 2", "leg_dummies = 3"), "leg_dummies = 3"),
+            (BIAS.replace("gap_um = 0.6", "gap_um = 0.1"), "gap_um = 0.1"),
+            (BIAS.replace("ring_width_um = 1.0", "ring_width_um = 9.0"), "ring_width_um = 9"),
+            (BIAS.replace("[\"XRFIX\", \"XRBR*\"]", "[]"), "places no device"),
+            (format!("{BIAS}[[layout.bias.row]]\nname = \"chain\"\ndevices = [\"XM\"]\n"), "two rows named chain"),
+            (BIAS.replace("name = \"chain\"\n", ""), "name"),
+            (BIAS.replace("gap_um = 0.6\n", "gap = 0.6\n"), "gap"),
+        ] {
+            let e = err_of(&format!("{GOOD}{bad}"));
+            assert!(e.contains(says), "{says}: {e}");
+        }
     }
 
     #[test]

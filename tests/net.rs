@@ -42,7 +42,7 @@ fn rerunning_net_reproduces_the_committed_files() {
     let record = std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap();
     let (dir, r) = net_into(&record);
     r.unwrap();
-    for f in ["cells/lna_core.spice", "cells/npn_array.spice", "benches/dc.sp", "benches/dac.sp"] {
+    for f in ["cells/lna_core.spice", "cells/npn_array.spice", "cells/lna_bias.spice", "benches/dc.sp", "benches/dac.sp"] {
         let fresh = std::fs::read(dir.path().join(f)).unwrap();
         let committed = std::fs::read(Path::new(ROOT).join(f)).unwrap();
         assert!(fresh == committed, "{f} differs from what `sura net lna.toml` writes now");
@@ -63,12 +63,23 @@ fn every_port_is_connected_in_port_order() {
         assert!(pins.get(p).copied().unwrap_or(0) >= 1, "port {p} unconnected");
     }
 
-    // Kit devices only, no ideal element
-    let kit_cells = ["npn13G2", "npn_array", "rppd", "rsil", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"];
-    for i in &core.insts {
-        assert!(kit_cells.contains(&i.cell.as_str()), "{} is a {}", i.name, i.cell);
+    let bias = net::lna_bias(&d, d.net.as_ref().unwrap(), net::Probes::default()).unwrap();
+    assert_eq!(bias.ports, net::BIAS_PORTS.iter().map(|p| p.to_string()).collect::<Vec<_>>());
+    bias.check().unwrap();
+
+    // Kit devices only, no ideal element. The project's own subcircuits carry no
+    // m= (ngspice can drop it), and no kit device in lna_bias has an m other than 1.
+    let kit_cells = ["npn13G2", "rppd", "rsil", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"];
+    let own_cells = ["npn_array", "lna_bias"];
+    for i in core.insts.iter().chain(&bias.insts) {
+        let own = own_cells.contains(&i.cell.as_str());
+        assert!(kit_cells.contains(&i.cell.as_str()) || own, "{} is a {}", i.name, i.cell);
         assert!(i.name.starts_with('X'), "{} is not a subcircuit instance", i.name);
+        assert!(!own || i.params.is_empty(), "{} has parameters on the project's {}", i.name, i.cell);
+        let m = i.params.iter().find(|(k, _)| k == "m").map(|(_, v)| v.as_str());
+        assert!(m.is_none() || m == Some("1") || core.insts.contains(i), "{} has m = {m:?}", i.name);
     }
+    assert!(bias.insts.iter().all(|i| i.cell != "npn13G2"), "the reference HBT stays in lna_core");
 }
 
 #[test]

@@ -1,3 +1,4 @@
+use super::bias::lna_bias;
 use super::core::{lna_core, npn_array, Probes};
 use super::{header, PORTS};
 use crate::design::{Circuit, Design, CODE_MAX};
@@ -186,7 +187,7 @@ pub fn dac_bench(d: &Design, n: &Circuit) -> Result<String> {
     let mut mos = String::new();
     for k in 0..4 {
         // inverter pmos (d tb, g t, s vdd), inverter nmos (d tb, g t, s vss), switch (d leg, g tb, s vdd)
-        let (t, tb, leg) = (format!("v(t{k})"), format!("v(xdut.tb{k})"), format!("v(xdut.leg{k})"));
+        let (t, tb, leg) = (format!("v(t{k})"), format!("v(xdut.xbias.tb{k})"), format!("v(xdut.xbias.leg{k})"));
         for (fig, terms) in [
             ("vgs", [format!("{t} - v(vdd)"), format!("{t} - v(vss)"), format!("{tb} - v(vdd)")]),
             ("vgd", [format!("{t} - {tb}"), format!("{t} - {tb}"), format!("{tb} - {leg}")]),
@@ -360,11 +361,12 @@ fn deck_with_core(
     };
 
     Ok(format!(
-        "{title} at corner {}\n{}.param vdd={}\n{}{}{body}",
+        "{title} at corner {}\n{}.param vdd={}\n{}{}{}{body}",
         corner.name,
         corner.lib_lines(),
         corner.vdd,
         npn_array(d).spice(),
+        lna_bias(d, n, probes)?.spice(),
         lna_core(d, n, probes)?.spice()
     ))
 }
@@ -375,6 +377,6 @@ pub fn mirror_deck(d: &Design, n: &Circuit, corner: &Corner) -> Result<String> {
     let dc = deck_with_core(d, n, "dc", corner, None, Probes { on: true })?;
     let harness = &dc[..dc.find(".control").ok_or_else(|| anyhow!("the dc bench has no .control block"))?];
     Ok(format!(
-        "{harness}.control\nop\nlet {IC_Q1_A} = v.xdut.vpq1#branch\nlet {IC_REF_A} = v.xdut.vpqref#branch\nlet {IREF_A} = v.xdut.vpref#branch\nprint {IC_Q1_A} {IC_REF_A} {IREF_A}\n.endc\n.end\n"
+        "{harness}.control\nop\nlet {IC_Q1_A} = v.xdut.vpq1#branch\nlet {IC_REF_A} = v.xdut.vpqref#branch\nlet {IREF_A} = v.xdut.xbias.vpref#branch\nprint {IC_Q1_A} {IC_REF_A} {IREF_A}\n.endc\n.end\n"
     ))
 }

@@ -1,8 +1,9 @@
-use super::devices::{cmim, rppd, rppd_geometry, rsil, um};
+use super::bias::BIAS_PORTS;
+use super::devices::{cmim, rppd, rsil};
 use super::netlist::Subckt;
 use super::PORTS;
 use crate::design::{Circuit, Design};
-use anyhow::{bail, Result};
+use anyhow::Result;
 
 /// The array as LVS sees it: m units, and the dummies of the tiled layout
 /// (one at each row end), every terminal of a dummy on vss.
@@ -31,8 +32,8 @@ pub fn npn_array(d: &Design) -> Subckt {
 }
 
 /// Test-only probes: 0 V sources in series with Q1's collector, Qref's
-/// collector and the reference current's path into vb, to read I_C(Q1),
-/// I_C(Qref) and I_ref. Never in the signed-off schematic.
+/// collector and, in lna_bias, the reference current's path into vb, to read
+/// I_C(Q1), I_C(Qref) and I_ref. Never in the signed-off schematic.
 #[derive(Debug, Clone, Copy, Default)]
 pub struct Probes {
     pub on: bool,
@@ -52,7 +53,7 @@ pub fn lna_core(d: &Design, n: &Circuit, probes: Probes) -> Result<Subckt> {
             n.ref_nx, n.ref_nx, n.iref_ua, n.code_nominal, n.ilsb_ua
         ),
     ];
-    let (q1c, vb_feed) = if probes.on { ("q1c_p", "vb_p") } else { ("q1c", "vb") };
+    let q1c = if probes.on { "q1c_p" } else { "q1c" };
 
     // Signal path
     cmim(&mut s, "XCin", "rf_in", "b1", n.cin_pf)?;
@@ -94,70 +95,12 @@ pub fn lna_core(d: &Design, n: &Circuit, probes: Probes) -> Result<Subckt> {
         s.add("VPQREF", &["vb", "qref_c"], "dc 0", &[]);
     }
 
-    // Qref's base current is k = m Nx / ref_nx times less than Q1's, so k Rb in series
-    // match the drops and Q1 carries k x I_C(Qref).
-    let stripes = d.size.m * d.size.nx;
-    if stripes % n.ref_nx != 0 {
-        bail!("m Nx = {stripes} is no multiple of net.ref_nx = {}: the mirror needs a whole count of Rb", n.ref_nx);
-    }
-    let chain = stripes / n.ref_nx;
-    for k in 1..=chain {
-        let a = if k == 1 { "vb".to_string() } else { format!("rbr{}", k - 1) };
-        let b = if k == chain { "bref".to_string() } else { format!("rbr{k}") };
-        rppd(&mut s, &format!("XRBR{k}"), &a, &b, n.rb_ohm)?;
-    }
+    // Mirror resistors, trim DAC, vcas divider and their decoupling
+    s.add("XBIAS", &BIAS_PORTS, "lna_bias", &[]);
 
-    // Reference current into vb
-    if probes.on {
-        s.add("VPREF", &["vb_p", "vb"], "dc 0", &[]);
-    }
-    rppd(&mut s, "XRFIX", "vdd", vb_feed, n.rfix_ohm)?;
-
-    // Trim DAC, legs 1:2:4:8. Every MOS is thick-oxide because the switches
-    // see vdd and t0..t3 are 1.8 V logic.
-    let (w_sw, l_sw) = (4.0, 0.5);
-    for k in 0..4u32 {
-        let t = format!("t{k}");
-        let tb = format!("tb{k}");
-        let leg = format!("leg{k}");
-        // A bit of 1 pulls tb low and turns the leg's switch on.
-        s.add(
-            &format!("XINVP{k}"),
-            &[&tb, &t, "vdd", "vdd"],
-            "sg13_hv_pmos",
-            &[("w", um(2.0)), ("l", um(0.5)), ("ng", "1".into()), ("m", "1".into())],
-        );
-        s.add(
-            &format!("XINVN{k}"),
-            &[&tb, &t, "vss", "vss"],
-            "sg13_hv_nmos",
-            &[("w", um(1.0)), ("l", um(0.6)), ("ng", "1".into()), ("m", "1".into())],
-        );
-        let units = (1u32 << k).to_string();
-        s.add(
-            &format!("XSW{k}"),
-            &[&leg, &tb, "vdd", "vdd"],
-            "sg13_hv_pmos",
-            &[("w", um(w_sw)), ("l", um(l_sw)), ("ng", "1".into()), ("m", units.clone())],
-        );
-        let (w, l) = rppd_geometry(n.rleg_ohm)?;
-        s.add(&format!("XRLEG{k}"), &[&leg, vb_feed, "vss"], "rppd", &[("w", um(w)), ("l", um(l)), ("m", units)]);
-    }
-
-    // vcas divider
-    rppd(&mut s, "XRCT", "vdd", "vcas", n.rcas_top_ohm)?;
-    rppd(&mut s, "XRCB", "vcas", "vss", n.rcas_bot_ohm)?;
-
-    // Decoupling on gnd_dec. A series rsil damps each MIM against the bond wires.
-    for (node, c, r) in [
-        ("vdd", n.cdec_vdd_pf, n.rdec_vdd_ohm),
-        ("vcas", n.cdec_vcas_pf, n.rdec_vcas_ohm),
-        ("vb", n.cdec_vb_pf, n.rdec_vb_ohm),
-    ] {
-        let mid = format!("dec_{node}");
-        rsil(&mut s, &format!("XRD_{}", node.to_uppercase()), node, &mid, r)?;
-        cmim(&mut s, &format!("XCD_{}", node.to_uppercase()), &mid, "gnd_dec", c)?;
-    }
+    // Supply decoupling on gnd_dec, damped by a series rsil against the bond wires
+    rsil(&mut s, "XRD_VDD", "vdd", "dec_vdd", n.rdec_vdd_ohm)?;
+    cmim(&mut s, "XCD_VDD", "dec_vdd", "gnd_dec", n.cdec_vdd_pf)?;
 
     s.check()?;
     Ok(s)

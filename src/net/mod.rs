@@ -6,15 +6,17 @@ use anyhow::{anyhow, Context, Result};
 use std::path::{Path, PathBuf};
 
 mod benches;
+mod bias;
 mod core;
 mod derive;
 mod devices;
 mod netlist;
 
 pub use benches::*;
+pub use bias::*;
 pub use core::*;
 pub use derive::*;
-pub use devices::{cmim_side_um, rppd_geometry, rsil_geometry};
+pub use devices::{cmim_parts, cmim_side_um, rppd_bent_geometry, rppd_geometry, rsil_geometry};
 pub use netlist::*;
 
 // Ports of lna_core, in this order. The quiet ground of the mirror, divider,
@@ -89,6 +91,7 @@ pub fn run(o: &NetOptions) -> Result<Written> {
     let paths = [
         cells.join("lna_core.spice"),
         cells.join("npn_array.spice"),
+        cells.join("lna_bias.spice"),
         benches.join("dc.sp"),
         benches.join("dac.sp"),
         benches.join("sp.sp"),
@@ -130,11 +133,20 @@ pub fn run(o: &NetOptions) -> Result<Written> {
     let core = lna_core(&d, &n, Probes::default())?;
     let arr = npn_array(&d);
     arr.check()?;
-    let core_text = format!("{}{}", header("sura net lna.toml"), core.spice());
-    let arr_text = format!("{}{}", header("sura net lna.toml"), arr.spice());
+    let bias = lna_bias(&d, &n, Probes::default())?;
+    let [core_text, arr_text, bias_text] =
+        [&core, &arr, &bias].map(|c| format!("{}{}", header("sura net lna.toml"), c.spice()));
     let tb = deck(&d, &n, "dc", typ, None)?;
-    let texts =
-        [core_text, arr_text, dc_bench(&d, &n)?, dac_bench(&d, &n)?, sp_bench(&d, &n)?, stab_bench(&d, &n)?, tb];
+    let texts = [
+        core_text,
+        arr_text,
+        bias_text,
+        dc_bench(&d, &n)?,
+        dac_bench(&d, &n)?,
+        sp_bench(&d, &n)?,
+        stab_bench(&d, &n)?,
+        tb,
+    ];
     let record = if derived { Some(record_with_net(&o.design, &n)?) } else { None };
 
     // Write

@@ -1,19 +1,8 @@
 use super::geom::*;
 use super::leaf::Leaf;
+use super::rules::*;
 use crate::design::Design;
 use anyhow::{bail, Result};
-
-// RULES (SG13G2 layout rules rev. 0.4), nm
-const V_SIZE: i64 = 190; // V1.a, Vn.a
-const V_SPACE_ARRAY: i64 = 290; // V1.b1, Vn.b1: arrays of more than 3 x 3
-const V_SPACE: i64 = 220; // V1.b, Vn.b
-const TV1_SIZE: i64 = 420; // TV1.a
-const TV1_SPACE: i64 = 420; // TV1.b
-const CONT_SIZE: i64 = 160; // Cnt.a
-const CONT_SPACE: i64 = 200; // Cnt.b1 (0.20 for large arrays; 0.18 otherwise)
-const ACT_CONT: i64 = 70; // Cnt.c
-const PSD_OVER_ACTIV: i64 = 200; // npnG2.c
-const MN_WIDE_SPACE: i64 = 240; // Mn.e: a line wider than 0.39 um over a run of 1 um
 
 // STRAPS, nm
 const RAIL_B_W: i64 = 1000; // base rail (Metal2) height
@@ -305,37 +294,11 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         }
     }
 
-    // Guard ring sides
-    let sides = [
-        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
-        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
-        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
-        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
-    ];
-    for s in &sides {
-        add(ACTIV, *s);
-        add(M1, *s);
-    }
+    // Guard ring
+    let sides = super::ring::sides(&inner, &outer);
     let psd_outer = outer.grow(PSD_OVER_ACTIV);
-    let psd_inner = inner.grow(-PSD_OVER_ACTIV);
-    for s in [
-        Rect::new(psd_outer.x0, psd_outer.y0, psd_outer.x1, psd_inner.y0),
-        Rect::new(psd_outer.x0, psd_inner.y1, psd_outer.x1, psd_outer.y1),
-        Rect::new(psd_outer.x0, psd_inner.y0, psd_inner.x0, psd_inner.y1),
-        Rect::new(psd_inner.x1, psd_inner.y0, psd_outer.x1, psd_inner.y1),
-    ] {
-        add(PSD, s);
-    }
-    // Contacts on the straight parts only, clear of the corners.
-    for s in [
-        Rect::new(inner.x0, outer.y0, inner.x1, inner.y0),
-        Rect::new(inner.x0, inner.y1, inner.x1, outer.y1),
-        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
-        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
-    ] {
-        for c in cut_array(&s, CONT_SIZE, CONT_SPACE, ACT_CONT, ACT_CONT) {
-            add(CONT, c);
-        }
+    for (l, r) in super::ring::draw(&inner, &outer) {
+        add(l, r);
     }
 
     add(M3, bar_b);

@@ -1,14 +1,20 @@
 pub mod array;
+pub mod bias;
+pub mod device;
+pub mod floorplan;
 pub mod geom;
 pub mod leaf;
 pub mod lef;
 pub mod ring;
+pub mod route;
+pub mod rules;
 
 use crate::design::Design;
 use crate::files;
 use crate::kit::Kit;
 use anyhow::{anyhow, bail, Context, Result};
 use array::{Array, Role};
+use device::DeviceLeaf;
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
 use geom::*;
 use leaf::{Leaf, LEAF_CELL};
@@ -42,6 +48,20 @@ pub struct TileReport {
     pub width_um: f64,
     pub height_um: f64,
     pub array: Array,
+    pub bias: Option<BiasReport>,
+}
+
+#[derive(Debug, Clone)]
+pub struct BiasReport {
+    pub gds: PathBuf,
+    pub lef: PathBuf,
+    pub leaves: usize,
+    pub devices: usize,
+    pub ties: usize,
+    pub width_um: f64,
+    pub height_um: f64,
+    pub leaf_s: f64,
+    pub build_s: f64,
 }
 
 pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
@@ -65,7 +85,14 @@ pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
 
     // Leaf
     let t0 = Instant::now();
-    let (leaf_bytes, leaf) = draw_leaf(&kit, &opts.leaf_script, design.size.nx, &opts.out_dir)?;
+    let (leaf_bytes, leaf) = draw_leaf(
+        &kit,
+        &opts.leaf_script,
+        &[format!("nx={}", design.size.nx)],
+        &format!("{LEAF_CELL}.gds"),
+        &opts.out_dir,
+        Leaf::from_bytes,
+    )?;
     let leaf_s = t0.elapsed().as_secs_f64();
 
     // Array, GDS and LEF text
@@ -91,6 +118,12 @@ pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
     let check_s = t2.elapsed().as_secs_f64();
     files::write_whole(&lef_path, lef_text.as_bytes())?;
 
+    // lna_bias, where the record has its floorplan
+    let bias = match &design.layout.bias {
+        Some(_) => Some(run_bias(design, &kit, opts)?),
+        None => None,
+    };
+
     Ok(TileReport {
         gds,
         lef: lef_path,
@@ -102,13 +135,104 @@ pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
         width_um: array.bbox.w() as f64 / 1e3,
         height_um: array.bbox.h() as f64 / 1e3,
         array,
+        bias,
+    })
+}
+
+fn run_bias(design: &Design, kit: &Kit, opts: &TileOptions) -> Result<BiasReport> {
+    let gds = opts.out_dir.join("gds").join(format!("{}.gds", bias::BIAS_CELL));
+    let lef_path = opts.out_dir.join("lef").join(format!("{}.lef", bias::BIAS_CELL));
+    for p in [&gds, &lef_path] {
+        files::check_creatable(p)?;
+    }
+    let n = design.net.as_ref().ok_or_else(|| anyhow!("lna_bias needs [net]: `sura net` derives it"))?;
+    let cell = crate::net::lna_bias(design, n, crate::net::Probes::default())?;
+    let rows = floorplan::resolve(design.bias_layout()?, &cell)?;
+    let (mut leaves, _) = bias::leaves_of(&cell, &rows)?;
+
+    // Leaves, four klayout runs at a time
+    let t0 = Instant::now();
+    let scripts = opts.leaf_script.parent().unwrap_or(Path::new("."));
+    let drawn: Vec<Result<DeviceLeaf>> = std::thread::scope(|scope| {
+        let chunks: Vec<&[bias::Leaf]> = leaves.chunks(leaves.len().div_ceil(4).max(1)).collect();
+        let handles: Vec<_> = chunks
+            .into_iter()
+            .map(|chunk| {
+                scope.spawn(move || {
+                    chunk
+                        .iter()
+                        .map(|l| {
+                            let kind = bias::kind_of(&l.name);
+                            let script = scripts.join(format!("{kind}.py"));
+                            if !script.is_file() {
+                                bail!("leaf script {} not found", script.display());
+                            }
+                            let mut args = vec![format!("cell={}", l.name)];
+                            args.extend(l.script_args.iter().cloned());
+                            let file = format!("{}.gds", l.name);
+                            let (_, leaf) = draw_leaf(kit, &script, &args, &file, &opts.out_dir, |b| {
+                                DeviceLeaf::from_bytes(kind, &l.name, b)
+                            })?;
+                            Ok(leaf)
+                        })
+                        .collect::<Vec<_>>()
+                })
+            })
+            .collect();
+        handles
+            .into_iter()
+            .flat_map(|h| h.join().unwrap_or_else(|_| vec![Err(anyhow!("a leaf thread panicked"))]))
+            .collect()
+    });
+    for (l, d) in leaves.iter_mut().zip(drawn) {
+        l.device = Some(d?);
+    }
+    let leaf_s = t0.elapsed().as_secs_f64();
+
+    // Placement, wiring, GDS and LEF
+    let t1 = Instant::now();
+    let cell = bias::build(design, leaves)?;
+    let mut bytes = vec![];
+    bias::gds_library(&cell)?.write(&mut bytes).map_err(|e| anyhow!("cannot write the GDS of lna_bias: {e:?}"))?;
+    bias::check_gds(&bytes, &cell)?;
+    let lef_text = bias::lef(&cell)?;
+    files::write_whole(&gds, &bytes)?;
+    files::write_whole(&lef_path, lef_text.as_bytes())?;
+    let ties = cell.placed.iter().filter(|p| p.name.contains(':')).count();
+    Ok(BiasReport {
+        gds,
+        lef: lef_path,
+        leaves: cell.leaves.len(),
+        devices: cell.placed.len() - ties,
+        ties,
+        width_um: cell.bbox.w() as f64 / 1e3,
+        height_um: cell.bbox.h() as f64 / 1e3,
+        leaf_s,
+        build_s: t1.elapsed().as_secs_f64(),
     })
 }
 
 pub fn report(tile: &TileReport) -> String {
     let s = &tile.array.straps;
     let um = |v: i64| v as f64 / 1e3;
-    format!(
+    let bias = match &tile.bias {
+        Some(b) => format!(
+            "lna_bias: {} devices and {} ties from {} leaves, {:.2} x {:.2} um\n\
+             wrote {} and {}\n\
+             time: leaves {:.2} s, placement and wiring {:.3} s\n",
+            b.devices,
+            b.ties,
+            b.leaves,
+            b.width_um,
+            b.height_um,
+            b.gds.display(),
+            b.lef.display(),
+            b.leaf_s,
+            b.build_s
+        ),
+        None => "lna_bias: not drawn, the record has no [layout.bias]\n".into(),
+    };
+    let array = format!(
         "npn_array: {} units, {} dummies, {:.2} x {:.2} um\n\
          emitter stack a unit: Via2 {}, Via3 {}, Via4 {}, TopVia1 {} cuts\n\
          base straps: Metal2 rails {:.2} x {:.2} um, {} Metal3 spines {:.2} x {:.2} um, Metal3 bar {:.2} x {:.2} um\n\
@@ -135,7 +259,8 @@ pub fn report(tile: &TileReport) -> String {
         tile.leaf_s,
         tile.tiling_s,
         tile.check_s
-    )
+    );
+    format!("{array}{bias}")
 }
 
 // The GDS is kept for inspection at the failing spot. An earlier run's LEF
@@ -174,21 +299,29 @@ fn remove_stale_leaf_folders(out_dir: &Path) -> Result<()> {
 // klayout's TMPDIR: the kit's PCell library writes preprocessed modules under a
 // fixed name in the temp folder, and two klayout runs sharing it race and lose
 // SG13_dev.
-fn draw_leaf(kit: &Kit, script: &Path, nx: u32, out_dir: &Path) -> Result<(Vec<u8>, Leaf)> {
+fn draw_leaf<T>(
+    kit: &Kit,
+    script: &Path,
+    args: &[String],
+    file: &str,
+    out_dir: &Path,
+    read: impl Fn(Vec<u8>) -> Result<T>,
+) -> Result<(Vec<u8>, T)> {
     // Made absolute because klayout gets it as TMPDIR.
     let base = std::path::absolute(out_dir).with_context(|| format!("cannot resolve {}", out_dir.display()))?;
     let tmp = tempfile::Builder::new()
         .prefix(LEAF_FOLDER)
         .tempdir_in(&base)
         .with_context(|| format!("cannot make a folder for klayout in {}", out_dir.display()))?;
-    let out = tmp.path().join(format!("{LEAF_CELL}.gds"));
+    let out = tmp.path().join(file);
 
     // klayout run
     let mut cmd = Command::new("klayout");
-    cmd.arg("-zz")
-        .arg("-rd")
-        .arg(format!("nx={nx}"))
-        .arg("-rd")
+    cmd.arg("-zz");
+    for a in args {
+        cmd.arg("-rd").arg(a);
+    }
+    cmd.arg("-rd")
         .arg(format!("out={}", out.display()))
         .arg("-r")
         .arg(script)
@@ -197,7 +330,7 @@ fn draw_leaf(kit: &Kit, script: &Path, nx: u32, out_dir: &Path) -> Result<(Vec<u
         .stdin(Stdio::null());
     kit.env(&mut cmd);
     files::dies_with_parent(&mut cmd);
-    let res = cmd.output().map_err(|e| anyhow!("cannot run klayout for the leaf: {e}"))?;
+    let res = cmd.output().map_err(|e| anyhow!("cannot run klayout for the leaf {file}: {e}"))?;
     if !res.status.success() {
         bail!(
             "leaf script {} failed ({}): {}",
@@ -207,15 +340,15 @@ fn draw_leaf(kit: &Kit, script: &Path, nx: u32, out_dir: &Path) -> Result<(Vec<u
         );
     }
     if !out.is_file() {
-        bail!("leaf script {} wrote no {LEAF_CELL}.gds", script.display());
+        bail!("leaf script {} wrote no {file}", script.display());
     }
 
     // Read back, kept until the next run if garbled
     let bytes = std::fs::read(&out).with_context(|| format!("cannot read the leaf {}", out.display()))?;
-    match Leaf::from_bytes(bytes.clone()) {
+    match read(bytes.clone()) {
         Ok(leaf) => Ok((bytes, leaf)),
         Err(e) => {
-            let kept = tmp.keep().join(format!("{LEAF_CELL}.gds"));
+            let kept = tmp.keep().join(file);
             Err(e.context(format!(
                 "leaf script {} wrote {}, kept until the next sura tile into {}",
                 script.display(),

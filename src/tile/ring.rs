@@ -1,4 +1,5 @@
 use super::geom::*;
+use super::rules::{ACT_CONT, CONT_SIZE, CONT_SPACE, PSD_OVER_ACTIV};
 use anyhow::{anyhow, bail, Context, Result};
 use gds21::{GdsElement, GdsLibrary, GdsStruct};
 use std::path::Path;
@@ -360,6 +361,48 @@ pub fn check_gds(path: &Path, cell: &str, width: i64) -> Result<()> {
         lines.push(format!("and {} more", found.len() - MAX_LINES));
     }
     Err(anyhow!(lines.join("\n")))
+}
+
+/// The ring's bottom, top, left and right sides, the corners in the first two.
+pub fn sides(inner: &Rect, outer: &Rect) -> [Rect; 4] {
+    [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
+    ]
+}
+
+/// A substrate-tie ring between `inner` and `outer` on Activ, pSD and Metal1,
+/// with contacts on its straight parts.
+pub fn draw(inner: &Rect, outer: &Rect) -> Vec<(Layer, Rect)> {
+    let mut shapes = vec![];
+    for s in &sides(inner, outer) {
+        shapes.push((ACTIV, *s));
+        shapes.push((M1, *s));
+    }
+    let psd_outer = outer.grow(PSD_OVER_ACTIV);
+    let psd_inner = inner.grow(-PSD_OVER_ACTIV);
+    for s in [
+        Rect::new(psd_outer.x0, psd_outer.y0, psd_outer.x1, psd_inner.y0),
+        Rect::new(psd_outer.x0, psd_inner.y1, psd_outer.x1, psd_outer.y1),
+        Rect::new(psd_outer.x0, psd_inner.y0, psd_inner.x0, psd_inner.y1),
+        Rect::new(psd_inner.x1, psd_inner.y0, psd_outer.x1, psd_inner.y1),
+    ] {
+        shapes.push((PSD, s));
+    }
+    // Contacts on the straight parts only, clear of the corners.
+    for s in [
+        Rect::new(inner.x0, outer.y0, inner.x1, inner.y0),
+        Rect::new(inner.x0, inner.y1, inner.x1, outer.y1),
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
+    ] {
+        for c in cut_array(&s, CONT_SIZE, CONT_SPACE, ACT_CONT, ACT_CONT) {
+            shapes.push((CONT, c));
+        }
+    }
+    shapes
 }
 
 #[cfg(test)]

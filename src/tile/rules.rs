@@ -1,0 +1,11 @@
+// SG13G2 layout rules rev. 0.4, nm
+pub const V_SIZE: i64 = 190; // V1.a, Vn.a
+pub const V_SPACE_ARRAY: i64 = 290; // V1.b1, Vn.b1: arrays of more than 3 x 3
+pub const V_SPACE: i64 = 220; // V1.b, Vn.b
+pub const TV1_SIZE: i64 = 420; // TV1.a
+pub const TV1_SPACE: i64 = 420; // TV1.b
+pub const CONT_SIZE: i64 = 160; // Cnt.a
+pub const CONT_SPACE: i64 = 200; // Cnt.b1 (0.20 for large arrays; 0.18 otherwise)
+pub const ACT_CONT: i64 = 70; // Cnt.c
+pub const PSD_OVER_ACTIV: i64 = 200; // npnG2.c
+pub const MN_WIDE_SPACE: i64 = 240; // Mn.e: a line wider than 0.39 um over a run of 1 um
