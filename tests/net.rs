@@ -42,7 +42,9 @@ fn rerunning_net_reproduces_the_committed_files() {
     let record = std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap();
     let (dir, r) = net_into(&record);
     r.unwrap();
-    for f in ["cells/lna_core.spice", "cells/npn_array.spice", "cells/lna_bias.spice", "benches/dc.sp", "benches/dac.sp"] {
+    for f in
+        ["cells/lna_core.spice", "cells/npn_array.spice", "cells/lna_bias.spice", "benches/dc.sp", "benches/dac.sp"]
+    {
         let fresh = std::fs::read(dir.path().join(f)).unwrap();
         let committed = std::fs::read(Path::new(ROOT).join(f)).unwrap();
         assert!(fresh == committed, "{f} differs from what `sura net lna.toml` writes now");

@@ -139,19 +139,16 @@ pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
     })
 }
 
-fn run_bias(design: &Design, kit: &Kit, opts: &TileOptions) -> Result<BiasReport> {
-    let gds = opts.out_dir.join("gds").join(format!("{}.gds", bias::BIAS_CELL));
-    let lef_path = opts.out_dir.join("lef").join(format!("{}.lef", bias::BIAS_CELL));
-    for p in [&gds, &lef_path] {
-        files::check_creatable(p)?;
-    }
+/// The leaves of lna_bias, each drawn by its kit device's script beside the
+/// npn leaf script, into klayout folders inside the claimed OUT.
+pub fn draw_bias_leaves(design: &Design, kit: &Kit, opts: &TileOptions) -> Result<Vec<bias::Leaf>> {
     let n = design.net.as_ref().ok_or_else(|| anyhow!("lna_bias needs [net]: `sura net` derives it"))?;
+    n.check_size(&design.size)?;
     let cell = crate::net::lna_bias(design, n, crate::net::Probes::default())?;
     let rows = floorplan::resolve(design.bias_layout()?, &cell)?;
     let (mut leaves, _) = bias::leaves_of(&cell, &rows)?;
 
-    // Leaves, four klayout runs at a time
-    let t0 = Instant::now();
+    // Four klayout runs at a time
     let scripts = opts.leaf_script.parent().unwrap_or(Path::new("."));
     let drawn: Vec<Result<DeviceLeaf>> = std::thread::scope(|scope| {
         let chunks: Vec<&[bias::Leaf]> = leaves.chunks(leaves.len().div_ceil(4).max(1)).collect();
@@ -187,6 +184,17 @@ fn run_bias(design: &Design, kit: &Kit, opts: &TileOptions) -> Result<BiasReport
     for (l, d) in leaves.iter_mut().zip(drawn) {
         l.device = Some(d?);
     }
+    Ok(leaves)
+}
+
+fn run_bias(design: &Design, kit: &Kit, opts: &TileOptions) -> Result<BiasReport> {
+    let gds = opts.out_dir.join("gds").join(format!("{}.gds", bias::BIAS_CELL));
+    let lef_path = opts.out_dir.join("lef").join(format!("{}.lef", bias::BIAS_CELL));
+    for p in [&gds, &lef_path] {
+        files::check_creatable(p)?;
+    }
+    let t0 = Instant::now();
+    let leaves = draw_bias_leaves(design, kit, opts)?;
     let leaf_s = t0.elapsed().as_secs_f64();
 
     // Placement, wiring, GDS and LEF

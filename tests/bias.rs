@@ -1,0 +1,176 @@
+use gds21::{GdsElement, GdsLibrary};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use sura::design::Design;
+use sura::kit::Kit;
+use sura::net;
+use sura::tile::bias::{self, BiasCell, BIAS_CELL};
+use sura::tile::geom::*;
+use sura::tile::{self, TileOptions};
+
+const ROOT: &str = env!("CARGO_MANIFEST_DIR");
+
+fn record() -> String {
+    std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap()
+}
+
+fn opts(out: &Path) -> TileOptions {
+    TileOptions { out_dir: out.to_path_buf(), leaf_script: PathBuf::from(ROOT).join("kit/ihp-sg13g2/npn_unit.py") }
+}
+
+fn tile_into(out: &Path, text: &str) -> anyhow::Result<tile::TileReport> {
+    let d = Design::parse(text)?;
+    tile::run(&d, &opts(out))
+}
+
+fn built(out: &Path, text: &str) -> BiasCell {
+    let d = Design::parse(text).unwrap();
+    let leaves = tile::draw_bias_leaves(&d, &Kit::open(&d.kit).unwrap(), &opts(out)).unwrap();
+    bias::build(&d, leaves).unwrap()
+}
+
+// Leaf name of every netlist device, counted
+fn expected_leaves(d: &Design) -> BTreeMap<String, usize> {
+    let cell = net::lna_bias(d, d.net.as_ref().unwrap(), net::Probes::default()).unwrap();
+    let mut count = BTreeMap::new();
+    for i in &cell.insts {
+        let args = bias::leaf_args(&i.cell, &i.params).unwrap();
+        *count.entry(bias::leaf_name(&i.cell, &args)).or_insert(0) += 1;
+    }
+    count
+}
+
+// Instances of the top cell read back: leaf name and placed box
+fn instances(gds: &Path) -> Vec<(String, Rect)> {
+    let lib = GdsLibrary::load(gds).unwrap();
+    let boxes: BTreeMap<String, Rect> = lib
+        .structs
+        .iter()
+        .filter(|s| s.name != BIAS_CELL)
+        .map(|s| {
+            let pts: Vec<(i64, i64)> = s
+                .elems
+                .iter()
+                .filter_map(|e| match e {
+                    GdsElement::GdsBoundary(b) => {
+                        Some(b.xy.iter().map(|p| (p.x as i64, p.y as i64)).collect::<Vec<_>>())
+                    }
+                    _ => None,
+                })
+                .flatten()
+                .collect();
+            let xs = pts.iter().map(|p| p.0);
+            let ys = pts.iter().map(|p| p.1);
+            (
+                s.name.clone(),
+                Rect::new(xs.clone().min().unwrap(), ys.clone().min().unwrap(), xs.max().unwrap(), ys.max().unwrap()),
+            )
+        })
+        .collect();
+    let top = lib.structs.iter().find(|s| s.name == BIAS_CELL).expect("top cell lna_bias");
+    top.elems
+        .iter()
+        .filter_map(|e| match e {
+            GdsElement::GdsStructRef(r) => {
+                let b = boxes[&r.name];
+                let (x, y) = (r.xy.x as i64, r.xy.y as i64);
+                let flip = r.strans.as_ref().is_some_and(|s| s.reflected);
+                let placed = if flip { Rect::new(b.x0 + x, y - b.y1, b.x1 + x, y - b.y0) } else { b.shift(x, y) };
+                Some((r.name.clone(), placed))
+            }
+            _ => None,
+        })
+        .collect()
+}
+
+#[test]
+fn every_device_is_placed_once_and_none_overlaps() {
+    let dir = tempfile::tempdir().unwrap();
+    let r = tile_into(dir.path(), &record()).unwrap();
+    let b = r.bias.expect("the committed record has a floorplan of lna_bias");
+    let d = Design::parse(&record()).unwrap();
+
+    // Devices by leaf, read back from the GDS; the ties are the rest
+    let found = instances(&b.gds);
+    let mut count: BTreeMap<String, usize> = BTreeMap::new();
+    for (name, _) in &found {
+        *count.entry(name.clone()).or_insert(0) += 1;
+    }
+    let ties: usize =
+        count.iter().filter(|(n, _)| n.starts_with("ptap1_") || n.starts_with("ntap1_")).map(|(_, k)| k).sum();
+    count.retain(|n, _| !n.starts_with("ptap1_") && !n.starts_with("ntap1_"));
+    assert_eq!(count, expected_leaves(&d));
+    assert_eq!((b.devices, b.ties, found.len()), (93, 7, 100));
+    assert_eq!(ties, 7);
+
+    for (i, (na, a)) in found.iter().enumerate() {
+        for (nb, bb) in &found[i + 1..] {
+            assert!(a.intersect(bb).is_none(), "{na} at {a:?} overlaps {nb} at {bb:?}");
+        }
+    }
+
+    // Pins on Metal4 at the top edge, every port once; the LEF has them too
+    let lib = GdsLibrary::load(&b.gds).unwrap();
+    let top = lib.structs.iter().find(|s| s.name == BIAS_CELL).unwrap();
+    let mut labels: Vec<String> = top
+        .elems
+        .iter()
+        .filter_map(|e| match e {
+            GdsElement::GdsTextElem(t) if Layer(t.layer, t.texttype) == label_of(M4) => Some(t.string.clone()),
+            _ => None,
+        })
+        .collect();
+    labels.sort();
+    let mut ports: Vec<String> = net::BIAS_PORTS.iter().map(|p| p.to_string()).collect();
+    ports.sort();
+    assert_eq!(labels, ports);
+    let lef = lef21::LefLibrary::open(&b.lef).unwrap();
+    assert_eq!(lef.macros[0].pins.len(), 10);
+}
+
+#[test]
+fn a_floorplan_that_leaves_out_or_invents_a_device_fails() {
+    let dir = tempfile::tempdir().unwrap();
+    let missing =
+        record().replace(r#"devices = ["XRFIX", "XRCT", "XRCB", "XRBR*"]"#, r#"devices = ["XRCT", "XRCB", "XRBR*"]"#);
+    assert_ne!(missing, record());
+    let e = format!("{:#}", tile_into(dir.path(), &missing).unwrap_err());
+    assert!(e.contains("no row for 1") && e.contains("XRFIX"), "{e}");
+
+    let extra = record().replace(r#""XRCB", "XRBR*"]"#, r#""XRCB", "XRBR*", "XRBR_SPARE"]"#);
+    assert_ne!(extra, record());
+    let e = format!("{:#}", tile_into(dir.path(), &extra).unwrap_err());
+    assert!(e.contains("XRBR_SPARE") && e.contains("names no device"), "{e}");
+
+    let garbled = record().replace("mirror = \"alternate\"", "mirror = 3");
+    let e = format!("{:#}", tile_into(dir.path(), &garbled).unwrap_err());
+    assert!(e.contains("mirror"), "{e}");
+}
+
+#[test]
+fn wiring_that_touches_another_net_is_caught() {
+    let dir = tempfile::tempdir().unwrap();
+    let mut cell = built(dir.path(), &record());
+    bias::check_shorts(&cell).unwrap();
+
+    // A Metal3 piece of vdd laid across a trunk of vb, in either order of the list
+    let (_, trunk, _) = cell.shapes.iter().find(|(l, r, n)| *l == M3 && n == "vb" && r.w() > 5000).cloned().unwrap();
+    let stray = (M3, Rect::new(trunk.x0 + 1000, trunk.y0 - 500, trunk.x0 + 1300, trunk.y1 + 500), "vdd".to_string());
+    let mut first = cell.clone();
+    first.shapes.insert(0, stray.clone());
+    cell.shapes.push(stray);
+    for c in [first, cell] {
+        let e = bias::check_shorts(&c).unwrap_err().to_string();
+        assert!(e.contains("vdd") && e.contains("vb"), "{e}");
+    }
+}
+
+#[test]
+fn a_stale_net_record_is_refused() {
+    // [size] m = 8 against a [net] derived for m = 9
+    let dir = tempfile::tempdir().unwrap();
+    let text = record().replace("[size]\nnx = 10\nm = 9\n", "[size]\nnx = 10\nm = 8\n");
+    assert_ne!(text, record());
+    let e = format!("{:#}", tile_into(dir.path(), &text).unwrap_err());
+    assert!(e.contains("from_m"), "{e}");
+}
