@@ -52,6 +52,7 @@ $(VENV)/installed: tests/requirements.txt
 test: venv
 	cargo test --release --locked
 	python3 studies/test_sura_run.py
+	python3 kit/ihp-sg13g2/test_leaves.py
 
 signoff: layout
 	signoff run signoff/lna.toml

@@ -131,13 +131,12 @@ fn every_device_is_placed_once_and_none_overlaps() {
 #[test]
 fn a_floorplan_that_leaves_out_or_invents_a_device_fails() {
     let dir = tempfile::tempdir().unwrap();
-    let missing =
-        record().replace(r#"devices = ["XRFIX", "XRCT", "XRCB", "XRBR*"]"#, r#"devices = ["XRCT", "XRCB", "XRBR*"]"#);
+    let missing = record().replace(r#""XRFIX", "XRCT", "XRCB", "XRBR*","#, r#""XRCT", "XRCB", "XRBR*","#);
     assert_ne!(missing, record());
     let e = format!("{:#}", tile_into(dir.path(), &missing).unwrap_err());
     assert!(e.contains("no row for 1") && e.contains("XRFIX"), "{e}");
 
-    let extra = record().replace(r#""XRCB", "XRBR*"]"#, r#""XRCB", "XRBR*", "XRBR_SPARE"]"#);
+    let extra = record().replace(r#""XRCB", "XRBR*","#, r#""XRCB", "XRBR*", "XRBR_SPARE","#);
     assert_ne!(extra, record());
     let e = format!("{:#}", tile_into(dir.path(), &extra).unwrap_err());
     assert!(e.contains("XRBR_SPARE") && e.contains("names no device"), "{e}");
@@ -159,10 +158,22 @@ fn wiring_that_touches_another_net_is_caught() {
     let mut first = cell.clone();
     first.shapes.insert(0, stray.clone());
     cell.shapes.push(stray);
-    for c in [first, cell] {
+    for c in [first, cell.clone()] {
         let e = bias::check_shorts(&c).unwrap_err().to_string();
         assert!(e.contains("vdd") && e.contains("vb"), "{e}");
     }
+    cell.shapes.pop();
+
+    // A piece of vb 0.1 um off its own trunk, and a Via2 0.3 um from another
+    let mut notch = cell.clone();
+    notch.shapes.push((M3, Rect::new(trunk.x0 + 1000, trunk.y1 + 100, trunk.x0 + 2000, trunk.y1 + 400), "vb".into()));
+    let e = bias::check_shorts(&notch).unwrap_err().to_string();
+    assert!(e.contains("notch"), "{e}");
+    let (_, v2, net) = cell.shapes.iter().find(|(l, _, _)| *l == V2).cloned().unwrap();
+    let mut cuts = cell.clone();
+    cuts.shapes.push((V2, v2.shift(300, 0), net));
+    let e = bias::check_shorts(&cuts).unwrap_err().to_string();
+    assert!(e.contains("cuts"), "{e}");
 }
 
 #[test]

@@ -484,6 +484,34 @@ pub fn build(design: &Design, leaves: Vec<Leaf>) -> Result<BiasCell> {
         add(M1, Rect::new(ea.rect.x0, row_y[ri] + ra.y0, eb.rect.x1, row_y[ri] + ra.y1), &ea.net);
     }
 
+    // Branches of one net closer than CLEAR in a channel (from both sides, or
+    // neighbours) are bridged on Metal2 at their track, and share a Via2 where
+    // two would be closer than V2.b.
+    let mut by_net: BTreeMap<(usize, String), Vec<(i64, (usize, usize, usize))>> = BTreeMap::new();
+    for (&key, &(x, _)) in &starts {
+        let e = &exits[key.0][key.1][key.2];
+        if e.layer == M1 {
+            by_net.entry((e.channel, e.net.clone())).or_default().push((x, key));
+        }
+    }
+    let mut no_v2: BTreeSet<(usize, usize, usize)> = BTreeSet::new();
+    for ((c, net), list) in by_net.iter_mut() {
+        list.sort();
+        let ty = track_y(*c, tracks[*c].0.track_of[net]);
+        let mut kept = list[0].0;
+        for pair in list.windows(2) {
+            let ((xa, _), (xb, kb)) = (pair[0], pair[1]);
+            if xb - xa < CLEAR {
+                add(M2, Rect::new(xa - WIRE_W / 2, ty - PAD / 2, xb + WIRE_W / 2, ty + PAD / 2), net);
+            }
+            if xb - kept < V_SIZE + V_SPACE {
+                no_v2.insert(kb);
+            } else {
+                kept = xb;
+            }
+        }
+    }
+
     // Branches, their vias and the trunks
     for (&(ri, j, t), &(x, y_own)) in &starts {
         let e = &exits[ri][j][t];
@@ -496,7 +524,9 @@ pub fn build(design: &Design, leaves: Vec<Leaf>) -> Result<BiasCell> {
                 add(M1, pad(x, y0), &e.net);
                 add(V1, via(x, y0), &e.net);
                 add(M2, Rect::new(x - WIRE_W / 2, span.0 - PAD / 2, x + WIRE_W / 2, span.1 + PAD / 2), &e.net);
-                add(V2, via(x, ty), &e.net);
+                if !no_v2.contains(&(ri, j, t)) {
+                    add(V2, via(x, ty), &e.net);
+                }
             }
             TM1 => {
                 // Down to Metal3 through TopVia1, Via4 and Via3 at the track
@@ -571,29 +601,28 @@ pub fn build(design: &Design, leaves: Vec<Leaf>) -> Result<BiasCell> {
     }
     // The deck ORs drawn nBuLay (the ntap1's) with the nBuLay it makes from
     // NWell, which leaves slivers under NBL.a's 1 um. One nBuLay over both avoids them.
+    // Thick oxide goes over each run of MOS between ties, so that no tie sits
+    // inside it (NW.e1 asks 0.62 um of NWell round a tie in thick oxide).
+    let in_leaf = |p: &Placed, layer: Layer| -> Vec<Rect> {
+        let leaf = leaves[p.leaf].device.as_ref().unwrap();
+        leaf.shapes.iter().filter(|(l, _)| *l == layer).map(|(_, r)| place_rect(r, p.origin, p.mirrored)).collect()
+    };
     for (ri, _) in rows.iter().enumerate() {
-        let cover = |layer: Layer| {
-            placed
-                .iter()
-                .filter(|p| p.row == ri)
-                .flat_map(|p| {
-                    let leaf = leaves[p.leaf].device.as_ref().unwrap();
-                    leaf.shapes
-                        .iter()
-                        .filter(|(l, _)| *l == layer)
-                        .map(|(_, r)| place_rect(r, p.origin, p.mirrored))
-                        .collect::<Vec<_>>()
-                })
-                .reduce(|a, r| a.union(&r))
-        };
+        let in_row: Vec<&Placed> = placed.iter().filter(|p| p.row == ri).collect();
+        let cover = |layer: Layer| in_row.iter().flat_map(|p| in_leaf(p, layer)).reduce(|a, r| a.union(&r));
         let nwell = cover(NWELL);
         let nbulay = match (cover(NBULAY), nwell) {
             (Some(b), Some(w)) => Some(b.union(&w.grow(-NBULAY_IN_NWELL))),
             (b, _) => b,
         };
-        for (layer, r) in [(NWELL, nwell), (NBULAY, nbulay), (TGO, cover(TGO))] {
+        for (layer, r) in [(NWELL, nwell), (NBULAY, nbulay)] {
             if let Some(r) = r {
                 add(layer, r, "");
+            }
+        }
+        for run in in_row.split(|p| in_leaf(p, TGO).is_empty()) {
+            if let Some(r) = run.iter().flat_map(|p| in_leaf(p, TGO)).reduce(|a, r| a.union(&r)) {
+                add(TGO, r, "");
             }
         }
     }
@@ -650,18 +679,36 @@ pub fn check_shorts(cell: &BiasCell) -> Result<()> {
         let (l, a, na) = &metal[i];
         let space = space_of(*l).unwrap();
         for (j, (m, b, nb)) in metal.iter().enumerate() {
-            if j == i || m != l || na == nb || (j < wiring && j < i) {
+            if j == i || m != l || (j < wiring && j < i) {
                 continue;
             }
-            if a.grow(space).intersect(b).is_some() || a.touches(b) {
+            let near = a.grow(space).intersect(b).is_some();
+            if na != nb && (near || a.touches(b)) {
                 found.push(format!("{l:?} of {na} at {a:?} and of {nb} at {b:?}"));
+            } else if na == nb && near && !a.touches(b) {
+                found.push(format!("{l:?} of {na} at {a:?} and {b:?}, a notch under the spacing"));
+            }
+        }
+    }
+
+    // Cuts of one layer closer than their spacing, whatever their nets
+    let cuts: Vec<&(Layer, Rect, String)> =
+        cell.shapes.iter().filter(|(l, _, _)| [V1, V2, V3, V4, TV1].contains(l)).collect();
+    for (i, (l, a, _)) in cuts.iter().enumerate() {
+        let space = if *l == TV1 { TV1_SPACE } else { V_SPACE };
+        for (m, b, _) in &cuts[i + 1..] {
+            if m == l && a != b && a.grow(space).intersect(b).is_some() {
+                found.push(format!("{l:?} cuts at {a:?} and {b:?} closer than {space} nm"));
             }
         }
     }
     if !found.is_empty() {
         let n = found.len();
         found.truncate(8);
-        bail!("{BIAS_CELL}: {n} places where wiring comes too close to another net:\n  {}", found.join("\n  "));
+        bail!(
+            "{BIAS_CELL}: {n} places where wiring comes too close to another net or to itself:\n  {}",
+            found.join("\n  ")
+        );
     }
     Ok(())
 }

@@ -10,17 +10,18 @@ The design record is `lna.toml`. The specification is `signoff/lna.limits.toml`,
                               noise parameters of one unit over J_C; writes sweep.toml with the bias of least noise measure
     sura size --rsopt 50 [--jc J]   Nx, m and bias from sweep.toml and sweeps/ (at a set density with --jc),
                               first-cut L_E and LB, into [size]
-    sura net lna.toml         the lna_core and npn_array schematics and the dc, dac, sp and stab benches; derives [net]
+    sura net lna.toml         the lna_core, lna_bias and npn_array schematics and the dc, dac, sp and stab benches; derives [net]
                               where absent, and refuses a [net] derived for another [size]
     sura deck sp --corner slow     one bench of the record at one corner as a deck that ngspice runs on its own;
                               with --run-dir DIR it runs the deck there and prints its figures
     sura spice DECK --run-dir DIR  runs any deck in its own folder and prints its figures; fails on any ngspice error
-    sura tile lna.toml        draws npn_array: the leaf from the kit's PCell, then the Rust tiler (GDS and LEF in build/)
+    sura tile lna.toml        draws npn_array and lna_bias: the leaves from the kit's PCells, then the Rust tiler and
+                              placer (GDS and LEF in build/); lna_bias is placed from lna.toml [layout.bias]
     sura trim | check         not built yet: each exits 2 and keeps its row in signoff/pending
 
 Every command checks its inputs and outputs before its first simulation and writes each file whole or not at all. A file reached through a link is written where the link leads, and a read-only file, a FIFO or a device is refused. A run folder (`--run-dir`), the build folder of `sura tile` (`--out`) and ROOT/build/net of `sura net` serve one run at a time: a second run that names a folder in use fails at once. `sura sweep --out` replaces only an earlier sweep file, never a design record.
 
-Make targets: `sweep` (sweep.toml at Nx = 10 and sweeps/ at Nx = 1, 2 and 5, all committed), `size`, `net`, `layout` (build and `sura tile lna.toml`), `lef` (copy the built LEF to lef/ for a commit), `test`, `signoff`.
+Make targets: `sweep` (sweep.toml at Nx = 10 and sweeps/ at Nx = 1, 2 and 5, all committed), `size`, `net`, `layout` (build and `sura tile lna.toml`), `lef` (copy the built LEFs to lef/ for a commit), `test`, `signoff`.
 
 ## Tools it needs
 
@@ -29,7 +30,7 @@ Make targets: `sweep` (sweep.toml at Nx = 10 and sweeps/ at Nx = 1, 2 and 5, all
 
 ## On a fresh machine
 
-Run SURA's main job on the default design (sweeps, size, netlist, then the array's layout; it rewrites sweep.toml, sweeps/, lna.toml's [size], cells/ and benches/ with what they hold now):
+Run SURA's main job on the default design (sweeps, size, netlist, then the layouts of the array and the bias cell; it rewrites sweep.toml, sweeps/, lna.toml's [size], cells/ and benches/ with what they hold now):
 
     export PDK_ROOT=/opt/pdk RUSTUP_HOME=/root/.rustup PATH=/root/.cargo/bin:$PATH && make sweep size net layout
 
@@ -46,6 +47,7 @@ Pass the tests:
 - doc/design.md: the LNA on the schematic at the seven corners, with its margins, damping, planted faults and second readings.
 - doc/net.md: the LNA core's circuit, bias and trim, with the dc and dac benches at the seven corners.
 - doc/npn_array.md: the tiled HBT array, its strap resistance counted by hand, its current density, size and times.
+- doc/lna_bias.md: the bias and trim cell, its floorplan, the DAC's matching order, its sign-off and times.
 - studies/: the design studies that found the committed [net] values (rf_explore.py, rf_margins.py, input_match.py, lv_switch_overstress.py). Each gets its decks from `sura deck`, runs them through `sura spice` and reads the limits from the specification.
 - doc/references.md: the two reference documents and the sections the notes cite.
 - doc/design_review.rst: every finding of the reviews, its fix and the test or run that shows it.
