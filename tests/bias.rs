@@ -185,3 +185,87 @@ fn a_stale_net_record_is_refused() {
     let e = format!("{:#}", tile_into(dir.path(), &text).unwrap_err());
     assert!(e.contains("from_m"), "{e}");
 }
+
+fn inside(a: &Rect, b: &Rect) -> bool {
+    b.x0 <= a.x0 && b.y0 <= a.y0 && a.x1 <= b.x1 && a.y1 <= b.y1
+}
+
+#[test]
+fn a_mirrored_mim_row_keeps_every_topvia1_inside_topmetal1() {
+    let dir = tempfile::tempdir().unwrap();
+    let text = record().replace("\n    \"XRD_VB\", \"XCD_VB\", \"XRD_VCAS\", \"XCD_VCAS_*\",", "")
+        + "\n[[layout.bias.row]]\nname = \"decap\"\ndevices = [\"XRD_VB\", \"XCD_VB\", \"XRD_VCAS\", \"XCD_VCAS_*\"]\nmirror = \"all\"\n";
+    assert!(text.matches("XCD_VB").count() == 1, "the MIMs moved to a row of their own");
+    let cell = built(dir.path(), &text);
+    let tv1: Vec<Rect> = cell.shapes.iter().filter(|s| s.0 == TV1).map(|s| s.1).collect();
+    assert_eq!(tv1.len(), 3);
+    for v in &tv1 {
+        assert!(
+            cell.shapes.iter().any(|(l, r, _)| *l == TM1 && inside(&v.grow(420), r)),
+            "TopVia1 {v:?} off TopMetal1"
+        );
+    }
+}
+
+#[test]
+fn an_nmos_between_pmos_lies_in_no_nwell_and_a_well_needs_its_tie() {
+    let dir = tempfile::tempdir().unwrap();
+    let text = record()
+        .replace(r#""ptap1:vss", "XINVN0", "XINVN1""#, r#""ptap1:vss", "XINVN1""#)
+        .replace(r#""XINVP0", "XINVP1""#, r#""XINVP0", "XINVN0", "XINVP1""#);
+    assert!(text.contains(r#""XINVP0", "XINVN0", "XINVP1""#));
+    let cell = built(dir.path(), &text);
+    let wells: Vec<Rect> = cell.shapes.iter().filter(|s| s.0 == Layer(31, 0)).map(|s| s.1).collect();
+    let nmos = cell.placed.iter().find(|p| p.name == "XINVN0").unwrap();
+    assert!(wells.iter().all(|w| w.intersect(&nmos.bbox).is_none()), "XINVN0 lies in an NWell");
+
+    // PMOS with no ntap1 in their well: every tie of the row made a ptap1
+    let bare = record().replace("\"ntap1:vdd\"", "\"ptap1:vss\"");
+    assert_ne!(bare, record());
+    let d = Design::parse(&bare).unwrap();
+    let leaves = tile::draw_bias_leaves(&d, &Kit::open(&d.kit).unwrap(), &opts(dir.path())).unwrap();
+    let e = match bias::build(&d, leaves) {
+        Ok(_) => panic!("PMOS without an ntap1 were drawn"),
+        Err(e) => format!("{e:#}"),
+    };
+    assert!(e.contains("holds no ntap1"), "{e}");
+}
+
+#[test]
+fn a_gds_that_lost_a_leaf_cell_or_a_shape_fails_the_read_back() {
+    let dir = tempfile::tempdir().unwrap();
+    let cell = built(dir.path(), &record());
+    let write = |lib: &GdsLibrary| {
+        let mut bytes = vec![];
+        lib.write(&mut bytes).unwrap();
+        bytes
+    };
+    let lib = bias::gds_library(&cell).unwrap();
+    bias::check_gds(&write(&lib), &cell).unwrap();
+
+    let mut no_leaf = lib.clone();
+    no_leaf.structs.remove(0);
+    assert!(bias::check_gds(&write(&no_leaf), &cell).is_err());
+
+    let mut no_shape = lib.clone();
+    let top = no_shape.structs.iter_mut().find(|s| s.name == BIAS_CELL).unwrap();
+    let i = top.elems.iter().position(|e| matches!(e, GdsElement::GdsBoundary(_))).unwrap();
+    top.elems.remove(i);
+    let e = bias::check_gds(&write(&no_shape), &cell).unwrap_err().to_string();
+    assert!(e.contains("shapes"), "{e}");
+}
+
+#[test]
+fn a_multi_finger_mos_is_refused() {
+    let params: Vec<(String, String)> = [("w", "4.000u"), ("l", "0.500u"), ("ng", "2"), ("m", "1")]
+        .iter()
+        .map(|(k, v)| (k.to_string(), v.to_string()))
+        .collect();
+    let e = bias::leaf_args("sg13_hv_pmos", &params).unwrap_err().to_string();
+    assert!(e.contains("ng = 2"), "{e}");
+    let mut one = params.clone();
+    one[2].1 = "1".into();
+    assert_eq!(bias::leaf_args("sg13_hv_pmos", &one).unwrap(), ["w=4", "l=0.5", "ng=1"]);
+    one[3].1 = "8".into();
+    assert!(bias::leaf_args("sg13_hv_pmos", &one).unwrap_err().to_string().contains("m = 8"));
+}

@@ -99,6 +99,10 @@ pub fn leaf_args(kind: &str, params: &[(String, String)]) -> Result<Vec<String>>
     for key in ["b", "ng"] {
         if let Some(v) = get(key) {
             let n: u32 = v.parse().map_err(|_| anyhow!("{kind} {key} = {v:?} is no whole number"))?;
+            // The MOS leaves label one source and one drain strip only.
+            if key == "ng" && n != 1 {
+                bail!("{kind} with ng = {n}: the tiler joins the strips of one finger only");
+            }
             args.push(format!("{key}={n}"));
         }
     }
@@ -532,7 +536,8 @@ pub fn build(design: &Design, leaves: Vec<Leaf>) -> Result<BiasCell> {
                 // Down to Metal3 through TopVia1, Via4 and Via3 at the track
                 let tv = Rect::new(x - TV1_SIZE / 2, ty - TV1_SIZE / 2, x + TV1_SIZE / 2, ty + TV1_SIZE / 2);
                 let grow = TV1_SIZE / 2 + 420;
-                add(TM1, Rect::new(x - TM1_BRANCH_W / 2, span.0 - grow, x + TM1_BRANCH_W / 2, span.1), &e.net);
+                let (y0, y1) = (span.0.min(ty - grow), span.1.max(ty + grow));
+                add(TM1, Rect::new(x - TM1_BRANCH_W / 2, y0, x + TM1_BRANCH_W / 2, y1), &e.net);
                 add(TV1, tv, &e.net);
                 add(M5, tv.grow(TV1_M5), &e.net);
                 add(V4, via(x, ty), &e.net);
@@ -600,25 +605,25 @@ pub fn build(design: &Design, leaves: Vec<Leaf>) -> Result<BiasCell> {
         add(l, r, if l == M1 { "vss" } else { "" });
     }
     // The deck ORs drawn nBuLay (the ntap1's) with the nBuLay it makes from
-    // NWell, which leaves slivers under NBL.a's 1 um. One nBuLay over both avoids them.
+    // NWell, which leaves slivers under NBL.a's 1 um. One nBuLay over both avoids
+    // them. Wells go over each run of PMOS and ntap1, so no other device lies in one.
     // Thick oxide goes over each run of MOS between ties, so that no tie sits
     // inside it (NW.e1 asks 0.62 um of NWell round a tie in thick oxide).
     let in_leaf = |p: &Placed, layer: Layer| -> Vec<Rect> {
         let leaf = leaves[p.leaf].device.as_ref().unwrap();
         leaf.shapes.iter().filter(|(l, _)| *l == layer).map(|(_, r)| place_rect(r, p.origin, p.mirrored)).collect()
     };
-    for (ri, _) in rows.iter().enumerate() {
+    for (ri, r) in rows.iter().enumerate() {
         let in_row: Vec<&Placed> = placed.iter().filter(|p| p.row == ri).collect();
-        let cover = |layer: Layer| in_row.iter().flat_map(|p| in_leaf(p, layer)).reduce(|a, r| a.union(&r));
-        let nwell = cover(NWELL);
-        let nbulay = match (cover(NBULAY), nwell) {
-            (Some(b), Some(w)) => Some(b.union(&w.grow(-NBULAY_IN_NWELL))),
-            (b, _) => b,
-        };
-        for (layer, r) in [(NWELL, nwell), (NBULAY, nbulay)] {
-            if let Some(r) = r {
-                add(layer, r, "");
+        for run in in_row.split(|p| in_leaf(p, NWELL).is_empty()).filter(|run| !run.is_empty()) {
+            if !run.iter().any(|p| p.name.starts_with("ntap1:")) {
+                bail!("row {}: the NWell from {} to {} holds no ntap1", r.name, run[0].name, run[run.len() - 1].name);
             }
+            let cover = |layer: Layer| run.iter().flat_map(|p| in_leaf(p, layer)).reduce(|a, r| a.union(&r));
+            let nwell = cover(NWELL).expect("a run of NWell");
+            let nbulay = cover(NBULAY).map_or(nwell.grow(-NBULAY_IN_NWELL), |b| b.union(&nwell.grow(-NBULAY_IN_NWELL)));
+            add(NWELL, nwell, "");
+            add(NBULAY, nbulay, "");
         }
         for run in in_row.split(|p| in_leaf(p, TGO).is_empty()) {
             if let Some(r) = run.iter().flat_map(|p| in_leaf(p, TGO)).reduce(|a, r| a.union(&r)) {
@@ -849,8 +854,29 @@ pub fn check_gds(bytes: &[u8], cell: &BiasCell) -> Result<()> {
         .map_err(|e| anyhow!("the GDS of {BIAS_CELL} does not read back: {e:?}"))?;
     let top =
         lib.structs.iter().find(|s| s.name == BIAS_CELL).ok_or_else(|| anyhow!("the GDS has no cell {BIAS_CELL}"))?;
-    let leaves: BTreeMap<&str, Rect> =
-        cell.leaves.iter().filter_map(|l| l.device.as_ref().map(|d| (l.name.as_str(), d.bbox))).collect();
+    // Leaf outlines as the file holds them
+    let mut leaves: BTreeMap<&str, Rect> = BTreeMap::new();
+    for st in lib.structs.iter().filter(|st| st.name != BIAS_CELL) {
+        let b = st
+            .elems
+            .iter()
+            .filter_map(|e| match e {
+                GdsElement::GdsBoundary(b) => Some(super::device::bbox_of(&b.xy)),
+                _ => None,
+            })
+            .reduce(|a, r| a.union(&r))
+            .ok_or_else(|| anyhow!("the leaf {} in the GDS of {BIAS_CELL} holds no shape", st.name))?;
+        leaves.insert(st.name.as_str(), b);
+    }
+    let drawn = top.elems.iter().filter(|e| matches!(e, GdsElement::GdsBoundary(_))).count();
+    let labels = top.elems.iter().filter(|e| matches!(e, GdsElement::GdsTextElem(_))).count();
+    if drawn != cell.shapes.len() + cell.pins.len() || labels != cell.pins.len() {
+        bail!(
+            "the GDS of {BIAS_CELL} holds {drawn} shapes and {labels} labels in its top cell for {} drawn and {} pins",
+            cell.shapes.len(),
+            cell.pins.len()
+        );
+    }
     let mut found: Vec<(String, i64, i64, bool)> = vec![];
     for e in &top.elems {
         match e {

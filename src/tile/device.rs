@@ -47,7 +47,7 @@ pub struct DeviceLeaf {
     pub shapes: Vec<(Layer, Rect)>, // bounding box of every boundary
 }
 
-fn bbox_of(points: &[gds21::GdsPoint]) -> Rect {
+pub fn bbox_of(points: &[gds21::GdsPoint]) -> Rect {
     let xs = points.iter().map(|p| p.x as i64);
     let ys = points.iter().map(|p| p.y as i64);
     Rect::new(
@@ -56,6 +56,19 @@ fn bbox_of(points: &[gds21::GdsPoint]) -> Rect {
         xs.max().unwrap_or(0),
         ys.max().unwrap_or(0),
     )
+}
+
+// Four corners on the axes, closed or not
+fn is_rectangle(points: &[gds21::GdsPoint]) -> bool {
+    let mut p: Vec<(i32, i32)> = points.iter().map(|q| (q.x, q.y)).collect();
+    if p.len() == 5 && p[0] == p[4] {
+        p.pop();
+    }
+    p.len() == 4
+        && (0..4).all(|i| {
+            let (a, b) = (p[i], p[(i + 1) % 4]);
+            (a.0 == b.0) != (a.1 == b.1)
+        })
 }
 
 impl DeviceLeaf {
@@ -71,10 +84,14 @@ impl DeviceLeaf {
 
         // Shapes and labels
         let mut shapes = vec![];
+        let mut rectangles = vec![];
         let mut labels: Vec<(String, i64, i64)> = vec![];
         for el in &cell.elems {
             match el {
-                GdsElement::GdsBoundary(b) => shapes.push((Layer(b.layer, b.datatype), bbox_of(&b.xy))),
+                GdsElement::GdsBoundary(b) => {
+                    shapes.push((Layer(b.layer, b.datatype), bbox_of(&b.xy)));
+                    rectangles.push(is_rectangle(&b.xy));
+                }
                 GdsElement::GdsTextElem(t) if Layer(t.layer, t.texttype) == TEXT => {
                     labels.push((t.string.clone(), t.xy.x as i64, t.xy.y as i64));
                 }
@@ -99,10 +116,18 @@ impl DeviceLeaf {
                 bail!("the leaf {name} has {} labels {t:?}, not one", found.len());
             };
             let layer = terminal_layer(kind, t);
-            let rect = shapes
+            let under: Vec<usize> =
+                (0..shapes.len()).filter(|&i| shapes[i].0 == layer && shapes[i].1.contains_point(*x, *y)).collect();
+            // A terminal is read by outlines, so only rectangles are taken.
+            if let Some(&i) = under.iter().find(|&&i| !rectangles[i]) {
+                bail!(
+                    "in the leaf {name}, label {t:?} lies on a shape of layer {layer:?} that is no rectangle: {:?}",
+                    shapes[i].1
+                );
+            }
+            let rect = under
                 .iter()
-                .filter(|(l, r)| *l == layer && r.contains_point(*x, *y))
-                .map(|(_, r)| *r)
+                .map(|&i| shapes[i].1)
                 .reduce(|a, r| a.union(&r))
                 .ok_or_else(|| anyhow!("in the leaf {name}, label {t:?} lies on no shape of layer {layer:?}"))?;
             terminals.push(Terminal { name: t.to_string(), layer, rect });
@@ -197,5 +222,19 @@ mod tests {
         assert!(DeviceLeaf::from_bytes("rppd", "r1", b"garbled".to_vec()).is_err());
         assert!(DeviceLeaf::from_bytes("rppd", "other", bytes(resistor())).is_err());
         assert!(terminals_of("nokit_res").is_err());
+
+        // An L-shaped head around the label point
+        let mut bent = resistor();
+        bent[0] = GdsElement::GdsBoundary(gds21::GdsBoundary {
+            layer: M1.0,
+            datatype: M1.1,
+            xy: [(20, -430), (480, -430), (480, -280), (300, -280), (300, -130), (20, -130), (20, -430)]
+                .iter()
+                .map(|&(x, y)| GdsPoint::new(x, y))
+                .collect(),
+            ..Default::default()
+        });
+        let e = format!("{:#}", DeviceLeaf::from_bytes("rppd", "r1", bytes(bent)).unwrap_err());
+        assert!(e.contains("no rectangle"), "{e}");
     }
 }

@@ -25,8 +25,10 @@ pub struct Row {
 
 pub const TAPS: [&str; 2] = ["ptap1", "ntap1"];
 
-// A numbered series: PREFIX followed by digits only, in numeric order
-fn series<'a>(cell: &'a Subckt, prefix: &str) -> Vec<(u64, usize)> {
+// A numbered series: PREFIX followed by digits only, in numeric order. A
+// PREFIX that ends in '_' also takes the bare name, which a device split in
+// one part keeps (XCD_VCAS_* is XCD_VCAS_1, XCD_VCAS_2, or XCD_VCAS alone).
+fn series(cell: &Subckt, prefix: &str) -> Vec<(u64, usize)> {
     let mut found: Vec<(u64, usize)> = cell
         .insts
         .iter()
@@ -37,6 +39,9 @@ fn series<'a>(cell: &'a Subckt, prefix: &str) -> Vec<(u64, usize)> {
         })
         .filter_map(|(k, i)| k.map(|k| (k, i)))
         .collect();
+    if let Some(bare) = prefix.strip_suffix('_') {
+        found.extend(cell.insts.iter().position(|d| d.name == bare).map(|i| (0, i)));
+    }
     found.sort();
     found
 }
@@ -57,6 +62,22 @@ pub fn resolve(floor: &BiasLayout, cell: &Subckt) -> Result<Vec<Row>> {
                 }
                 if !cell.ports.iter().any(|p| p == net) {
                     bail!("layout.bias.row {}: {entry:?} ties to {net:?}, which is no port of {}", r.name, cell.name);
+                }
+                // A ptap1 ties the substrate, an ntap1 a PMOS well: the bulk pins in the netlist
+                let bulk: Vec<&str> = cell
+                    .insts
+                    .iter()
+                    .filter_map(|d| match (kind, d.cell.as_str()) {
+                        ("ptap1", "sg13_hv_nmos") => d.nets.get(3),
+                        ("ptap1", "rppd" | "rsil") => d.nets.get(2),
+                        ("ntap1", "sg13_hv_pmos") => d.nets.get(3),
+                        _ => None,
+                    })
+                    .map(|n| n.as_str())
+                    .collect();
+                if !bulk.contains(&net) {
+                    let what = if kind == "ptap1" { "the substrate" } else { "a PMOS well" };
+                    bail!("layout.bias.row {}: {entry:?} ties {net:?}, which is not {what} in {}", r.name, cell.name);
                 }
                 vec![Item::Tap { kind: kind.into(), net: net.into() }]
             } else if let Some(prefix) = entry.strip_suffix('*') {
@@ -113,10 +134,10 @@ mod tests {
 
     fn cell() -> Subckt {
         let mut s = Subckt::new("lna_bias", &["vdd", "vss"]);
-        s.add("XR1", &["vdd", "a"], "rppd", &[]);
-        s.add("XR2", &["a", "b"], "rppd", &[]);
-        s.add("XR10", &["b", "vss"], "rppd", &[]);
-        s.add("XM", &["vdd", "vss"], "sg13_hv_pmos", &[]);
+        s.add("XR1", &["vdd", "a", "vss"], "rppd", &[]);
+        s.add("XR2", &["a", "b", "vss"], "rppd", &[]);
+        s.add("XR10", &["b", "vss", "vss"], "rppd", &[]);
+        s.add("XM", &["vss", "a", "vdd", "vdd"], "sg13_hv_pmos", &[]);
         s
     }
 
@@ -159,6 +180,14 @@ mod tests {
     }
 
     #[test]
+    fn a_series_ending_in_an_underscore_takes_the_bare_name() {
+        let mut c = cell();
+        c.insts[3].name = "XC".into();
+        let rows = resolve(&floor(&[("a", &["XR*", "XC_*"])]), &c).unwrap();
+        assert_eq!(names(&rows, &c), ["XR1", "XR2", "XR10", "XC"]);
+    }
+
+    #[test]
     fn a_device_left_out_fails() {
         let e = resolve(&floor(&[("a", &["XR*"])]), &cell()).unwrap_err().to_string();
         assert!(e.contains("no row for 1") && e.contains("XM"), "{e}");
@@ -166,7 +195,7 @@ mod tests {
 
     #[test]
     fn an_entry_that_names_no_device_fails() {
-        for extra in ["XQ9", "XQ*", "*", "nwell:vdd", "ntap1:vcc"] {
+        for extra in ["XQ9", "XQ*", "*", "nwell:vdd", "ntap1:vcc", "ptap1:vdd", "ntap1:vss"] {
             let e = resolve(&floor(&[("a", &["XR*", "XM", extra])]), &cell()).unwrap_err().to_string();
             assert!(e.contains(extra), "{extra}: {e}");
         }
