@@ -15,6 +15,8 @@ table, with its fix and the test or run that shows the fix.
   repaired tree at 03fb89c.
 - H1 to H6 come from a read of the whole tree for facts held twice and for
   notes that drift from the code, before the core layout.
+- L1 to L16 come from the first layout of lna_bias (its DRC runs) and from a
+  second read of its tiler at 960ba14.
 
 The figures in the failing-case column of the F and R rows are from ngspice
 runs on the kit made in those reviews. Every figure in the last column comes
@@ -405,6 +407,120 @@ margin or convenience.
        src/noise.rs.
      - ``.ci/run`` on a clean clone at 412119c, faults 11 of 13 caught, the
        two misses listed in signoff/pending.
+   * - L1
+     - A 10 pF MIM, an 81.57 um square of 6654 um^2, is over MIM.g's 5625 um^2
+       for one MIM device. DRC of lna_bias failed on the vcas decoupling.
+     - high
+     - Fixed in lna_bias. ``sura::net::cmim_parts`` splits a MIM into equal
+       squares, so the vcas decoupling is two 5 pF MIMs behind its one rsil.
+       Cin, Cout and the vdd decoupling of lna_core are still over, and stay in
+       signoff/pending (cell:lna_core).
+     - drc:lna_bias in the signoff run at ed27170. ``cargo test --release
+       --locked --lib resistor_geometry_by_hand`` holds the split at 8.4 and
+       8.5 pF.
+   * - L2
+     - An ntap1 at each end of the PMOS row only left seven PMOS over 20 um
+       from a well tie (LU.a).
+     - medium
+     - Fixed in the floorplan: an ntap1 every five PMOS.
+     - drc:lna_bias at ed27170.
+   * - L3
+     - The deck ORs the ntap1's drawn nBuLay with the nBuLay it makes from
+       NWell, which left slivers under NBL.a's 1 um.
+     - medium
+     - Fixed. One nBuLay goes over each run of PMOS and ntap1.
+     - drc:lna_bias at ed27170.
+   * - L4
+     - Ties inside the row's thick oxide broke NW.e1 (0.62 um of NWell round a
+       tie in thick oxide) and TGO.a.
+     - medium
+     - Fixed. Ties sit at the middle of their row's height, and thick oxide
+       covers each run of MOS between ties.
+     - drc:lna_bias at ed27170.
+   * - L5
+     - The MOS source and drain strips are 0.16 um wide, under a Via1 of 0.19
+       um, so 46 Via1 lacked their Metal1 endcap (V1.c1).
+     - medium
+     - Fixed. Every branch starts on a 0.29 um Metal1 pad.
+     - drc:lna_bias at ed27170.
+   * - L6
+     - Via stack pads of 0.29 um on Metal2 to Metal4 are under Mn.d's 0.144
+       um^2.
+     - medium
+     - Fixed. Stack pads are 0.4 um.
+     - drc:lna_bias at ed27170.
+   * - L7
+     - In a trial floorplan a switch drain and a leg head of one net came 0.26
+       um apart in a channel, and each dropped its own Via2 (V2.b).
+     - medium
+     - Fixed. Branches of one net within 0.6 um are bridged on Metal2 and share
+       a Via2. The tiler's wiring check now also fails on close cuts and on
+       same-net notches.
+     - ``cargo test --release --locked --test bias
+       wiring_that_touches_another_net_is_caught``; drc:lna_bias on the trial
+       floorplan.
+   * - L8
+     - A MIM whose branch leaves by the top (a mirrored MIM row) got a TopVia1
+       half outside its TopMetal1, and no check saw it.
+     - high
+     - Fixed. TopMetal1 extends 0.42 um round the TopVia1 on either side of the
+       track.
+     - ``cargo test --release --locked --test bias
+       a_mirrored_mim_row_keeps_every_topvia1_inside_topmetal1``.
+   * - L9
+     - The NWell was one box per row, so an NMOS placed between PMOS lay in it.
+       A ptap1 on vdd and a PMOS well with no ntap1 were accepted.
+     - high
+     - Fixed. Wells go over each run of PMOS and ntap1, each run must hold an
+       ntap1, a ptap1 must tie the substrate net and an ntap1 a PMOS body net.
+     - ``cargo test --release --locked --test bias
+       an_nmos_between_pmos_lies_in_no_nwell_and_a_well_needs_its_tie``;
+       ``--lib an_entry_that_names_no_device_fails``.
+   * - L10
+     - The read-back took the leaves' outlines from memory, so a GDS that lost
+       a leaf cell passed.
+     - medium
+     - Fixed. Outlines come from the file, and the top cell's shapes and labels
+       are counted.
+     - ``cargo test --release --locked --test bias
+       a_gds_that_lost_a_leaf_cell_or_a_shape_fails_the_read_back``.
+   * - L11
+     - A MOS with ng above 1 was drawn with its further strips left floating.
+     - medium
+     - Fixed. The tiler refuses ng other than 1.
+     - ``cargo test --release --locked --test bias
+       a_multi_finger_mos_is_refused``.
+   * - L12
+     - A terminal label inside the outline of a shape that is no rectangle was
+       accepted.
+     - low
+     - Fixed. Terminals are read from rectangles only.
+     - ``cargo test --release --locked --lib
+       a_missing_twice_or_stray_label_fails``.
+   * - L13
+     - XCD_VCAS_* would name no device if the split left one part, XCD_VCAS.
+     - low
+     - Fixed. A series ending in an underscore also takes the bare name.
+     - ``cargo test --release --locked --lib
+       a_series_ending_in_an_underscore_takes_the_bare_name``.
+   * - L14
+     - Channel clearances are one value (0.6 um) for every layer, so two MIM
+       branches on TopMetal1 facing across a channel get no order.
+     - low
+     - Not fixed. The wiring check stops the tile and names the nets.
+     - None beyond the check.
+   * - L15
+     - The tiler traces no connectivity of its own, so an open is found only by
+       LVS.
+     - medium
+     - Not fixed. LVS of lna_bias is in every sign-off run and catches
+       dac_leg_left_out.
+     - The faults group at ed27170.
+   * - L16
+     - The GDS differs from run to run in its timestamps (npn_array's too).
+     - low
+     - Not fixed. [[rebuilt]] compares the LEF, which is the same.
+     - None.
 
 Proofs of the built parts
 -------------------------
@@ -481,6 +597,17 @@ run.
    * - double_mirror_ratio
      - Qref drawn with ref_nx / 2 stripes, so the mirror ratio doubles.
      - spec:idd fails (signoff, faults).
+   * - lna_bias floorplan and wiring, in the product
+     - ``sura tile`` resolves [layout.bias] against the netlist and reads the
+       GDS back. A device that no row places, one placed twice, an entry
+       that names no device, a garbled table, wiring of two nets too close,
+       close cuts, a lost leaf cell and a lost shape fail.
+     - ``cargo test --release --locked --test bias`` and
+       ``cargo test --release --locked --lib tile::floorplan``.
+   * - dac_leg_left_out
+     - One unit leg of bit 3 (XRLEG3_8) left out of the lna_bias layout.
+     - lvs:lna_bias fails: the eight legs of bit 3 merge to W = 3.5 um in
+       the layout against 4 um in the schematic (signoff, faults).
 
 Case notes, C1 and C2
 ---------------------

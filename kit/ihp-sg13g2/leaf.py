@@ -216,3 +216,59 @@ def gate_contact(ly, cell, kit):
     cell.shapes(layer(ly, METAL1)).insert(bar)
     merge(ly, cell, GATPOLY)
     return bar
+
+
+# DEVICES DRAWN ALIKE
+
+
+def mos(script, values, pcell):
+    """An nmosHV or pmosHV leaf with its gate contact and D, G and S labels."""
+    args = Arguments(script, values, "cell, out, w and l in um, ng optional")
+    name = args.text("cell")
+    out = args.text("out")
+    library(script)
+    kit = rules()
+    ng = args.count("ng", 1, 1)
+    finger = kit_nm(kit[f"{pcell}_minW"])
+    w = args.size("w", ng * finger, note=f" ({finger / 1000:g} um per gate)" if ng > 1 else "")
+    l = args.size("l", kit_nm(kit[f"{pcell}_minL"]))
+
+    # PCell
+    ly, cell = draw(script, name, pcell, {"w": um(w), "l": um(l), "ng": ng})
+
+    # Gate contact
+    strips = sorted(boxes(ly, cell, METAL1), key=lambda s: s.left)
+    gate = gate_contact(ly, cell, kit)
+    if gate is None or len(strips) != ng + 1:
+        fail(script, f"expected {ng} gates and {ng + 1} Metal1 strips from {pcell}", code=1)
+
+    # Terminal labels
+    # The strips alternate S, D, S from the left, so D is the strip at the larger x for ng = 1. With
+    # more fingers only the first S and D strips are labelled and the rest are left to the tiler.
+    merge(ly, cell, METAL1)
+    label(script, ly, cell, "S", METAL1, strips[0].center())
+    label(script, ly, cell, "D", METAL1, strips[1].center())
+    label(script, ly, cell, "G", METAL1, gate.center())
+    write(ly, out)
+
+
+def tap(script, values, pcell):
+    """A ptap1 or ntap1 leaf with its TAP label."""
+    args = Arguments(script, values, "cell, out, w and l in um")
+    name = args.text("cell")
+    out = args.text("out")
+    library(script)
+    kit = rules()
+    w = args.size("w", kit_nm(kit[f"{pcell}_minLW"]))
+    l = args.size("l", kit_nm(kit[f"{pcell}_minLW"]))
+
+    # PCell
+    ly, cell = draw(script, name, pcell, {"w": um(w), "l": um(l)})
+
+    # Terminal label
+    merge(ly, cell, METAL1)
+    metal = boxes(ly, cell, METAL1)
+    if len(metal) != 1:
+        fail(script, f"expected one Metal1 plate, found {len(metal)}", code=1)
+    label(script, ly, cell, "TAP", METAL1, metal[0].center())
+    write(ly, out)

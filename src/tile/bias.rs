@@ -720,17 +720,8 @@ pub fn check_shorts(cell: &BiasCell) -> Result<()> {
 
 // GDS AND LEF
 
-fn boundary(layer: Layer, rect: &Rect) -> gds21::GdsElement {
-    let pts = [(rect.x0, rect.y0), (rect.x1, rect.y0), (rect.x1, rect.y1), (rect.x0, rect.y1), (rect.x0, rect.y0)];
-    gds21::GdsElement::GdsBoundary(gds21::GdsBoundary {
-        layer: layer.0,
-        datatype: layer.1,
-        xy: pts.iter().map(|&(x, y)| gds21::GdsPoint::new(x as i32, y as i32)).collect(),
-        ..Default::default()
-    })
-}
-
 pub fn gds_library(cell: &BiasCell) -> Result<gds21::GdsLibrary> {
+    use super::boundary;
     use gds21::*;
     let mut lib = GdsLibrary::new("sura");
     for l in &cell.leaves {
@@ -752,15 +743,7 @@ pub fn gds_library(cell: &BiasCell) -> Result<gds21::GdsLibrary> {
     }
     for pin in &cell.pins {
         top.elems.push(boundary(pin_of(M4), &pin.rect));
-        let (x, y) = pin.rect.centre();
-        let l = label_of(M4);
-        top.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-            string: pin.name.clone(),
-            layer: l.0,
-            texttype: l.1,
-            xy: GdsPoint::new(x as i32, y as i32),
-            ..Default::default()
-        }));
+        top.elems.push(super::pin_label(&pin.name, M4, &pin.rect));
     }
     lib.structs.push(top);
     Ok(lib)

@@ -367,7 +367,20 @@ fn draw_leaf<T>(
     }
 }
 
-fn boundary(layer: Layer, rect: &Rect) -> GdsElement {
+/// A pin's name on the label layer of its metal, at the middle of `rect`.
+pub(crate) fn pin_label(name: &str, metal: Layer, rect: &Rect) -> GdsElement {
+    let (x, y) = rect.centre();
+    let l = label_of(metal);
+    GdsElement::GdsTextElem(GdsTextElem {
+        string: name.into(),
+        layer: l.0,
+        texttype: l.1,
+        xy: GdsPoint::new(x as i32, y as i32),
+        ..Default::default()
+    })
+}
+
+pub(crate) fn boundary(layer: Layer, rect: &Rect) -> GdsElement {
     let pts = [(rect.x0, rect.y0), (rect.x1, rect.y0), (rect.x1, rect.y1), (rect.x0, rect.y1), (rect.x0, rect.y0)];
     GdsElement::GdsBoundary(GdsBoundary {
         layer: layer.0,
@@ -399,15 +412,7 @@ fn gds_library(leaf: &Leaf, array: &Array) -> GdsLibrary {
         for r in &pin.rects {
             top.elems.push(boundary(pin_of(pin.metal), r));
         }
-        let (x, y) = pin.rects[0].centre();
-        let l = label_of(pin.metal);
-        top.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-            string: pin.name.into(),
-            layer: l.0,
-            texttype: l.1,
-            xy: GdsPoint::new(x as i32, y as i32),
-            ..Default::default()
-        }));
+        top.elems.push(pin_label(pin.name, pin.metal, &pin.rects[0]));
     }
 
     let mut lib = GdsLibrary::new("sura");

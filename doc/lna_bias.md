@@ -71,7 +71,7 @@ In the signoff run at ed27170:
 | rebuilt | lef/lna_bias.lef equals the built one |
 | faults | dac_leg_left_out, one unit leg of bit 3 left out of the layout, is caught by lvs:lna_bias (the eight legs of bit 3 merge to W = 3.5 um against 4 um) |
 
-With m = 8 in a copy of the record (its [net] derived again by `sura net`), `sura tile` drew a chain of 40 units and 88 devices, and `signoff run --only drc,lvs` passed both for lna_bias. That run was made once, outside CI, at 960ba14 on the previous floorplan of four rows.
+With m = 8 in a copy of the record at fa694ad (its [net] derived again by `sura net`), `sura tile` drew a chain of 40 units, 88 devices in 284.52 x 141.59 um, and `signoff run --only drc,lvs` passed both for lna_bias (no violation, 88 devices and 10 ports match). That run was made once, outside CI.
 
 ## Times
 

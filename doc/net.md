@@ -2,7 +2,7 @@
 
 lna_core is a cascode of two npn_array instances with a mirror bias, a 4-bit trim DAC and damped decoupling, built from kit devices only. `sura net lna.toml` writes it from lna.toml:
 
-- cells/lna_core.spice, the signed-off schematic, and cells/npn_array.spice;
+- cells/lna_core.spice, the signed-off schematic, with cells/npn_array.spice and cells/lna_bias.spice, the two subcircuits it instantiates;
 - benches/dc.sp, benches/dac.sp, benches/sp.sp and benches/stab.sp;
 - build/net/lna_tb.spice, a whole deck at typ.
 
@@ -27,7 +27,9 @@ Where lna.toml has no [net], `sura net` derives one and writes that section only
 - vcas comes from an rppd divider (5.02 and 12.98 kohm, 100 uA) at 1.298 V.
 - The decoupling of vdd (10 pF), vcas (10 pF) and vb (5 pF) is each a MIM in series with an rsil of sqrt(1.5 nH / C) (12.2, 12.2 and 17.3 ohm), which damps it against the bond wires. It returns on gnd_dec.
 
-Every device is a kit device (npn13G2, rppd, rsil, cap_cmim, sg13_hv_nmos, sg13_hv_pmos). tests/net.rs holds that list, and that every instance is a subcircuit of the kit or npn_array.
+Rfix, the chain of 45, the DAC, the vcas divider and the decoupling of vcas and vb form the subcircuit lna_bias, which lna_core instantiates once ("lna_bias", doc/lna_bias.md). Qref, Rb and the vdd decoupling stay in lna_core.
+
+Every device is a kit device (npn13G2, rppd, rsil, cap_cmim, sg13_hv_nmos, sg13_hv_pmos). tests/net.rs holds that list, that every instance is a subcircuit of the kit, npn_array or lna_bias, and that the project's own subcircuits carry no m.
 
 ### No follower
 
@@ -84,7 +86,7 @@ The crossing corners break the VCE row:
 - With fast HBTs at 85 C, Q2's VCE falls to 0.328 V (hot_fast) and 0.235 V (hot_mixed, where the slow resistors also raise RL's drop). Q2's VBE falls while the RL drop holds or grows.
 - With slow HBTs at -40 C, Q1 keeps only 23 mV (cold_slow) and 18 mV (cold_mixed) above the row.
 
-The headroom is open design work, listed in signoff/pending (lna:spec:vce_min*). At typ, 30 mismatch samples gave idd from 6.04 to 7.27 mA (sigma 0.27 mA), because one reference unit mirrors 45. The trim per sample is there for that.
+The headroom is open design work, listed in signoff/pending (lna:spec:vce_min*). At typ, 30 mismatch samples gave idd from 6.07 to 7.28 mA in the signoff run at ed27170, because one reference unit mirrors 45. Before each unit leg and switch became an instance of its own, the samples gave 6.04 to 7.27 mA (sigma 0.27 mA). The trim per sample is there for that.
 
 `signoff sim signoff/lna.toml dac --schematic`, all 16 codes:
 
