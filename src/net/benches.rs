@@ -1,5 +1,6 @@
 use super::bias::lna_bias;
-use super::core::{lna_core, npn_array, Probes};
+use super::core::{lna_core, npn_array};
+use super::netlist::Probes;
 use super::{header, PORTS};
 use crate::design::{Circuit, Design, CODE_MAX};
 use crate::spice::Corner;

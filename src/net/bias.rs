@@ -1,6 +1,5 @@
-use super::core::Probes;
 use super::devices::{cmim_parts, rppd, rppd_bent_geometry, rsil, um};
-use super::netlist::Subckt;
+use super::netlist::{Probes, Subckt};
 use crate::design::{Circuit, Design};
 use anyhow::{bail, Result};
 

@@ -1,6 +1,6 @@
 use super::bias::BIAS_PORTS;
 use super::devices::{cmim, rppd, rsil};
-use super::netlist::Subckt;
+use super::netlist::{Probes, Subckt};
 use super::PORTS;
 use crate::design::{Circuit, Design};
 use anyhow::Result;
@@ -29,14 +29,6 @@ pub fn npn_array(d: &Design) -> Subckt {
         s.add(&format!("XD{i}"), &["vss", "vss", "vss", "vss"], "npn13G2", &[("Nx", nx.clone())]);
     }
     s
-}
-
-/// Test-only probes: 0 V sources in series with Q1's collector, Qref's
-/// collector and, in lna_bias, the reference current's path into vb, to read
-/// I_C(Q1), I_C(Qref) and I_ref. Never in the signed-off schematic.
-#[derive(Debug, Clone, Copy, Default)]
-pub struct Probes {
-    pub on: bool,
 }
 
 /// The signed-off schematic, kit devices only.

@@ -2,6 +2,14 @@ use anyhow::{bail, Result};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 
+/// Test-only probes: 0 V sources in series with Q1's collector, Qref's
+/// collector and, in lna_bias, the reference current's path into vb, to read
+/// I_C(Q1), I_C(Qref) and I_ref. Never in the signed-off schematic.
+#[derive(Debug, Clone, Copy, Default)]
+pub struct Probes {
+    pub on: bool,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Inst {
     pub name: String,
