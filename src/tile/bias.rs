@@ -34,7 +34,7 @@ const TGO: Layer = Layer(44, 0);
 const NBULAY_IN_NWELL: i64 = 1000; // the deck's nBuLay from NWell: shrunk 1.5 um, grown 0.5 um
 const STACK_PAD: i64 = 400; // Mn.d: 0.144 um^2 at least
 
-/// The terminal kinds a branch leaves by.
+/// The side of its device that a terminal's branch leaves by.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 enum Side {
     Bottom,
@@ -229,7 +229,6 @@ pub fn build(design: &Design, leaves: Vec<Leaf>) -> Result<BiasCell> {
         slot_nets.push(v);
     }
 
-    // Spines: every port, and every net found in two channels (known after x placement)
     let ring_w = (floor.ring_width_um * 1000.0).round() as i64;
 
     // X placement, rows left-aligned after the spines (their count is settled below)
@@ -285,10 +284,9 @@ pub fn build(design: &Design, leaves: Vec<Leaf>) -> Result<BiasCell> {
     // at the same height are joined on Metal1 (the reference chain).
     let xs0 = place_x(0)?;
     let exits0 = exits_at(&xs0)?;
-    let mut strapped: BTreeSet<(usize, usize, usize)> = BTreeSet::new(); // row, slot, terminal
-    let mut straps: Vec<(usize, usize, usize, usize, usize)> = vec![]; // row, slot a, term a, slot b, term b
-                                                                       // Ties sit at the middle of their row's height, clear of the edges of the
-                                                                       // row's NWell and thick oxide (NW.e1, TGO.a); devices sit on the row's bottom.
+
+    // Ties sit at the middle of their row's height, clear of the edges of the
+    // row's NWell and thick oxide (NW.e1, TGO.a); devices sit on the row's bottom.
     let row_h: Vec<i64> = (0..rows.len())
         .map(|ri| {
             let h = (0..rows[ri].slots.len())
@@ -309,6 +307,7 @@ pub fn build(design: &Design, leaves: Vec<Leaf>) -> Result<BiasCell> {
         let m = rows[ri].slots[j].mirrored;
         place_rect(r, (0, 0), m).shift(0, lift(ri, j) + if m { leaf.bbox.y1 } else { -leaf.bbox.y0 })
     };
+    let mut straps: Vec<(usize, usize, usize, usize, usize)> = vec![]; // row, slot and terminal of both ends
     for (ri, r) in rows.iter().enumerate() {
         for j in 0..r.slots.len().saturating_sub(1) {
             for (ta, ea) in exits0[ri][j].iter().enumerate() {
@@ -323,7 +322,6 @@ pub fn build(design: &Design, leaves: Vec<Leaf>) -> Result<BiasCell> {
                     }
                     // Clear of every other Metal1 shape of both devices
                     let bar = Rect::new(ea.rect.x0, ya.y0, eb.rect.x1, ya.y1);
-
                     let others = [(j, ta), (j + 1, tb)].iter().any(|&(k, t)| {
                         let leaf = dev(of_slot[ri][k]).unwrap();
                         let own = mirror_y(ri, k, &leaf.terminals[t].rect).shift(xs0[ri][k] - leaf.bbox.x0, 0);
@@ -333,8 +331,6 @@ pub fn build(design: &Design, leaves: Vec<Leaf>) -> Result<BiasCell> {
                         })
                     });
                     if !others {
-                        strapped.insert((ri, j, ta));
-                        strapped.insert((ri, j + 1, tb));
                         straps.push((ri, j, ta, j + 1, tb));
                     }
                 }
@@ -372,7 +368,7 @@ pub fn build(design: &Design, leaves: Vec<Leaf>) -> Result<BiasCell> {
         .flat_map(|(_, groups)| groups.values().copied())
         .collect();
 
-    // Spines
+    // Spines: every port, and every net found in two channels
     let mut channels_of: BTreeMap<String, BTreeSet<usize>> = BTreeMap::new();
     for &(ri, j, t) in &branched {
         let e = &exits0[ri][j][t];
