@@ -423,10 +423,8 @@ pub fn build(design: &Design, leaves: Vec<Leaf>) -> Result<BiasCell> {
 
     // Y placement: channel, row, channel, ...
     let mut y = ring_w + RING_GAP;
-    let mut channel_y = vec![]; // bottom of each channel
     let mut row_y = vec![];
     for c in 0..channels {
-        channel_y.push(y);
         let h = (2 * CHANNEL_MARGIN + tracks[c].0.count as i64 * TRACK_PITCH).max(CHANNEL_MIN);
         y += snap(h);
         if c < rows.len() {
