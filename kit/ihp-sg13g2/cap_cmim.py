@@ -14,11 +14,7 @@ TOPMETAL1 = (126, 0)
 METAL5 = (67, 0)
 MIM = (36, 0)
 
-args = leaf.Arguments(SCRIPT, globals(), "cell, out, w and l in um")
-name = args.text("cell")
-out = args.text("out")
-leaf.library(SCRIPT)
-kit = leaf.rules()
+args, name, out, kit = leaf.start(SCRIPT, globals(), "cell, out, w and l in um")
 w = args.size("w", leaf.kit_nm(kit["cmim_minLW"]))
 l = args.size("l", leaf.kit_nm(kit["cmim_minLW"]))
 

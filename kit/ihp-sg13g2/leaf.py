@@ -221,13 +221,18 @@ def gate_contact(ly, cell, kit):
 # DEVICES DRAWN ALIKE
 
 
-def mos(script, values, pcell):
-    """An nmosHV or pmosHV leaf with its gate contact and D, G and S labels."""
-    args = Arguments(script, values, "cell, out, w and l in um, ng optional")
+def start(script, values, usage):
+    """The arguments, the cell name, the output path and the kit's rule values."""
+    args = Arguments(script, values, usage)
     name = args.text("cell")
     out = args.text("out")
     library(script)
-    kit = rules()
+    return args, name, out, rules()
+
+
+def mos(script, values, pcell):
+    """An nmosHV or pmosHV leaf with its gate contact and D, G and S labels."""
+    args, name, out, kit = start(script, values, "cell, out, w and l in um, ng optional")
     ng = args.count("ng", 1, 1)
     finger = kit_nm(kit[f"{pcell}_minW"])
     w = args.size("w", ng * finger, note=f" ({finger / 1000:g} um per gate)" if ng > 1 else "")
@@ -254,11 +259,7 @@ def mos(script, values, pcell):
 
 def tap(script, values, pcell):
     """A ptap1 or ntap1 leaf with its TAP label."""
-    args = Arguments(script, values, "cell, out, w and l in um")
-    name = args.text("cell")
-    out = args.text("out")
-    library(script)
-    kit = rules()
+    args, name, out, kit = start(script, values, "cell, out, w and l in um")
     w = args.size("w", kit_nm(kit[f"{pcell}_minLW"]))
     l = args.size("l", kit_nm(kit[f"{pcell}_minLW"]))
 

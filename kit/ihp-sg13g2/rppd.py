@@ -11,11 +11,7 @@ import leaf  # noqa: E402
 
 SCRIPT = "rppd.py"
 
-args = leaf.Arguments(SCRIPT, globals(), "cell, out, w and l in um, b optional")
-name = args.text("cell")
-out = args.text("out")
-leaf.library(SCRIPT)
-kit = leaf.rules()
+args, name, out, kit = leaf.start(SCRIPT, globals(), "cell, out, w and l in um, b optional")
 w = args.size("w", leaf.kit_nm(kit["rppd_minW"]))
 l = args.size("l", leaf.kit_nm(kit["rppd_minL"]))
 b = args.count("b", 0, 0)

@@ -11,11 +11,7 @@ import leaf  # noqa: E402
 
 SCRIPT = "rsil.py"
 
-args = leaf.Arguments(SCRIPT, globals(), "cell, out, w and l in um")
-name = args.text("cell")
-out = args.text("out")
-leaf.library(SCRIPT)
-kit = leaf.rules()
+args, name, out, kit = leaf.start(SCRIPT, globals(), "cell, out, w and l in um")
 w = args.size("w", leaf.kit_nm(kit["rsil_minW"]))
 l = args.size("l", leaf.kit_nm(kit["rsil_minL"]))
 

@@ -231,9 +231,10 @@ pub fn build(design: &Design, leaves: Vec<Leaf>) -> Result<BiasCell> {
 
     let ring_w = (floor.ring_width_um * 1000.0).round() as i64;
 
-    // X placement, rows left-aligned after the spines (their count is settled below)
-    let place_x = |spines: usize| -> Result<Vec<Vec<i64>>> {
-        let x_start = ring_w + RING_GAP + spines as i64 * SPINE_PITCH + RING_GAP;
+    // X placement, rows left-aligned as if there were no spines; the whole
+    // placement moves right by the spines once their count is known.
+    let place_x = || -> Result<Vec<Vec<i64>>> {
+        let x_start = ring_w + RING_GAP + RING_GAP;
         let mut xs = vec![];
         for (ri, r) in rows.iter().enumerate() {
             let mut x = x_start;
@@ -282,7 +283,7 @@ pub fn build(design: &Design, leaves: Vec<Leaf>) -> Result<BiasCell> {
 
     // Straps: neighbours in a row whose terminals of one net face the same side
     // at the same height are joined on Metal1 (the reference chain).
-    let xs0 = place_x(0)?;
+    let xs0 = place_x()?;
     let exits0 = exits_at(&xs0)?;
 
     // Ties sit at the middle of their row's height, clear of the edges of the
@@ -392,8 +393,12 @@ pub fn build(design: &Design, leaves: Vec<Leaf>) -> Result<BiasCell> {
         .collect();
 
     // Final x placement and branches by channel
-    let xs = place_x(spine_nets.len())?;
-    let exits = exits_at(&xs)?;
+    let dx = spine_nets.len() as i64 * SPINE_PITCH;
+    let xs: Vec<Vec<i64>> = xs0.iter().map(|row| row.iter().map(|x| x + dx).collect()).collect();
+    let mut exits = exits0;
+    for e in exits.iter_mut().flatten().flatten() {
+        e.rect = e.rect.shift(dx, 0);
+    }
     let channels = rows.len() + 1;
     let mut branches: Vec<Vec<Branch>> = vec![vec![]; channels];
     let mut starts: BTreeMap<(usize, usize, usize), (i64, i64)> = BTreeMap::new(); // x, y in the row's own frame
@@ -744,12 +749,8 @@ pub fn gds_library(cell: &BiasCell) -> Result<gds21::GdsLibrary> {
 }
 
 pub fn lef(cell: &BiasCell) -> Result<String> {
+    use super::lef::{block, geometries, text_of};
     use lef21::*;
-    let dec = |nm: i64| LefDecimal::new(nm, 3);
-    let rect = |r: &Rect| {
-        LefGeometry::Shape(LefShape::Rect(LefPoint::new(dec(r.x0), dec(r.y0)), LefPoint::new(dec(r.x1), dec(r.y1))))
-    };
-    let layer_name = |l: Layer| METALS.iter().find(|(m, _)| *m == l).map(|(_, n)| *n).expect("a routing metal");
 
     // Obstructions: every metal of the devices and the wiring, off the pins
     let mut obs: BTreeMap<Layer, Vec<Rect>> = BTreeMap::new();
@@ -773,10 +774,7 @@ pub fn lef(cell: &BiasCell) -> Result<String> {
         }
     }
 
-    let mut m = LefMacro::new(BIAS_CELL);
-    m.class = Some(LefMacroClass::Block { tp: None });
-    m.origin = Some(LefPoint::new(dec(0), dec(0)));
-    m.size = Some((dec(cell.bbox.w()), dec(cell.bbox.h())));
+    let mut m = block(BIAS_CELL, &cell.bbox);
     m.pins = cell
         .pins
         .iter()
@@ -790,14 +788,7 @@ pub fn lef(cell: &BiasCell) -> Result<String> {
             let direction = if p.name.starts_with('t') { LefPinDirection::Input } else { LefPinDirection::Inout };
             LefPin {
                 name: p.name.clone(),
-                ports: vec![LefPort {
-                    class: None,
-                    layers: vec![LefLayerGeometries {
-                        layer_name: layer_name(M4).into(),
-                        geometries: vec![rect(&p.rect)],
-                        ..Default::default()
-                    }],
-                }],
+                ports: vec![LefPort { class: None, layers: vec![geometries(M4, &[p.rect])] }],
                 direction: Some(direction),
                 use_: Some(use_),
                 ..Default::default()
@@ -805,20 +796,9 @@ pub fn lef(cell: &BiasCell) -> Result<String> {
         })
         .collect();
     for (l, rects) in &obs {
-        m.obs.push(LefLayerGeometries {
-            layer_name: layer_name(*l).into(),
-            geometries: rects.iter().map(rect).collect(),
-            ..Default::default()
-        });
+        m.obs.push(geometries(*l, rects));
     }
-    let lib = LefLibrary { macros: vec![m], version: Some(LefDecimal::new(58, 1)), ..Default::default() };
-    let text = lib.to_string().map_err(|e| anyhow!("LEF of {BIAS_CELL}: {e:?}"))?;
-    // lef21 0.2.0 writes "MACRO name ;", which LEF has not, and lef21's own reader refuses.
-    let bad = format!("MACRO {BIAS_CELL} ; ");
-    if !text.contains(&bad) {
-        bail!("LEF of {BIAS_CELL}: no MACRO line in what lef21 wrote");
-    }
-    Ok(text.replacen(&bad, &format!("MACRO {BIAS_CELL}"), 1))
+    text_of(m)
 }
 
 // READ BACK

@@ -149,17 +149,8 @@ impl DeviceLeaf {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use gds21::{GdsBoundary, GdsPoint, GdsTextElem};
-
-    fn boundary(layer: Layer, r: Rect) -> GdsElement {
-        let pts = [(r.x0, r.y0), (r.x1, r.y0), (r.x1, r.y1), (r.x0, r.y1), (r.x0, r.y0)];
-        GdsElement::GdsBoundary(GdsBoundary {
-            layer: layer.0,
-            datatype: layer.1,
-            xy: pts.iter().map(|&(x, y)| GdsPoint::new(x as i32, y as i32)).collect(),
-            ..Default::default()
-        })
-    }
+    use crate::tile::boundary as drawn;
+    use gds21::{GdsPoint, GdsTextElem};
 
     fn label(s: &str, x: i32, y: i32) -> GdsElement {
         GdsElement::GdsTextElem(GdsTextElem {
@@ -183,9 +174,9 @@ mod tests {
 
     fn resistor() -> Vec<GdsElement> {
         vec![
-            boundary(M1, Rect::new(20, -430, 480, -130)),
-            boundary(M1, Rect::new(20, 9705, 480, 10005)),
-            boundary(Layer(5, 0), Rect::new(0, -430, 500, 10005)),
+            drawn(M1, &Rect::new(20, -430, 480, -130)),
+            drawn(M1, &Rect::new(20, 9705, 480, 10005)),
+            drawn(Layer(5, 0), &Rect::new(0, -430, 500, 10005)),
             label("1", 250, -280),
             label("2", 250, 9855),
         ]

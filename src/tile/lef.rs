@@ -18,7 +18,7 @@ fn layer_name(layer: Layer) -> &'static str {
     METALS.iter().find(|(m, _)| *m == layer).map(|(_, n)| *n).expect("a routing metal")
 }
 
-fn geometries(metal: Layer, rects: &[Rect]) -> LefLayerGeometries {
+pub(super) fn geometries(metal: Layer, rects: &[Rect]) -> LefLayerGeometries {
     LefLayerGeometries {
         layer_name: layer_name(metal).into(),
         geometries: rects.iter().map(rect).collect(),
@@ -63,10 +63,7 @@ pub fn write(leaf: &Leaf, array: &Array) -> Result<String> {
     }
 
     // Macro
-    let mut macro_ = LefMacro::new(TOP_CELL);
-    macro_.class = Some(LefMacroClass::Block { tp: None });
-    macro_.origin = Some(LefPoint::new(dec(0), dec(0)));
-    macro_.size = Some((dec(array.bbox.w()), dec(array.bbox.h())));
+    let mut macro_ = block(TOP_CELL, &array.bbox);
     macro_.pins = array.pins.iter().map(pin).collect();
     for (m, _) in METALS {
         let rects: Vec<Rect> = obs.iter().filter(|(l, _)| l == m).map(|(_, r)| *r).collect();
@@ -74,14 +71,28 @@ pub fn write(leaf: &Leaf, array: &Array) -> Result<String> {
             macro_.obs.push(geometries(*m, &rects));
         }
     }
+    text_of(macro_)
+}
 
+/// A block macro of the outline's size, origin at 0, 0.
+pub(super) fn block(name: &str, outline: &Rect) -> LefMacro {
+    let mut macro_ = LefMacro::new(name);
+    macro_.class = Some(LefMacroClass::Block { tp: None });
+    macro_.origin = Some(LefPoint::new(dec(0), dec(0)));
+    macro_.size = Some((dec(outline.w()), dec(outline.h())));
+    macro_
+}
+
+/// The LEF text of one macro.
+pub(super) fn text_of(macro_: LefMacro) -> Result<String> {
+    let name = macro_.name.clone();
     let lib = LefLibrary { macros: vec![macro_], version: Some(LefDecimal::new(58, 1)), ..Default::default() };
-    let text = lib.to_string().map_err(|e| anyhow!("LEF of {TOP_CELL}: {e:?}"))?;
+    let text = lib.to_string().map_err(|e| anyhow!("LEF of {name}: {e:?}"))?;
     // Drop the semicolon that lef21 0.2.0 writes in "MACRO name ;". LEF has none
     // there, and lef21's own reader refuses it.
-    let bad = format!("MACRO {TOP_CELL} ; ");
+    let bad = format!("MACRO {name} ; ");
     if !text.contains(&bad) {
-        return Err(anyhow!("LEF of {TOP_CELL}: no MACRO line in what lef21 wrote"));
+        return Err(anyhow!("LEF of {name}: no MACRO line in what lef21 wrote"));
     }
-    Ok(text.replacen(&bad, &format!("MACRO {TOP_CELL}"), 1))
+    Ok(text.replacen(&bad, &format!("MACRO {name}"), 1))
 }
