@@ -19,6 +19,7 @@ lef: layout
 	mkdir -p lef
 	cp build/lef/npn_array.lef lef/npn_array.lef
 	cp build/lef/lna_bias.lef lef/lna_bias.lef
+	cp build/lef/lna_core.lef lef/lna_core.lef
 
 # SWEEPS AND SIZING
 

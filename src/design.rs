@@ -345,6 +345,8 @@ pub struct Layout {
     pub guard_ring_width_um: f64,
     #[serde(default)]
     pub bias: Option<BiasLayout>, // [layout.bias], the floorplan of lna_bias
+    #[serde(default)]
+    pub core: Option<CoreLayout>, // [layout.core], the floorplan of lna_core
 }
 
 /// Floorplan of lna_bias: rows of devices, bottom row first, each placed
@@ -377,6 +379,142 @@ pub enum Mirror {
     None, // as the PCell draws it
     All,       // every device mirrored in y
     Alternate, // every second device of the row mirrored in y, the first not
+}
+
+/// The floorplan of lna_core: groups placed one against another, and the
+/// wires between terminals, each on its own metal.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CoreLayout {
+    pub gap_um: f64,    // between a group and the one it is placed against
+    pub margin_um: f64, // outline beyond every device and wire
+    pub place: Vec<CorePlace>,
+    #[serde(default)]
+    pub wire: Vec<CoreWire>,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CorePlace {
+    pub devices: Vec<String>, // instance names or PREFIX*, left to right (bottom up in a column)
+    #[serde(default)]
+    pub orient: Orient,
+    #[serde(default)]
+    pub column: bool,
+    pub above: Option<String>,
+    pub below: Option<String>,
+    pub left_of: Option<String>,
+    pub right_of: Option<String>,
+    pub align: Option<Align>,
+    pub gap_um: Option<f64>,
+    pub shift_um: Option<[f64; 2]>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Default, Deserialize)]
+pub enum Orient {
+    #[default]
+    R0,
+    R90, // turned a quarter anticlockwise
+    R180,
+    R270,
+    MX,    // mirrored in y
+    MY,    // mirrored in x
+    MXR90, // mirrored in y, then turned a quarter
+    MYR90,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Align {
+    Left,
+    Right,
+    Bottom,
+    Top,
+    Centre,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CoreWire {
+    pub net: String,
+    pub from: String, // INSTANCE.TERMINAL (PREFIX*.TERMINAL for each part), or wire:NAME
+    pub to: String,   // INSTANCE.TERMINAL, wire:NAME or edge:SIDE
+    pub layer: String,
+    pub layer2: Option<String>, // the second leg of an L
+    pub width_um: Option<f64>,
+    pub offset_um: Option<f64>, // of a straight wire's band, from the middle of where its ends face
+    pub run_um: Option<f64>,    // first leg of an L to the edge, signed along its axis
+    #[serde(default)]
+    pub full: bool, // a straight wire across the whole of both ends, not centre to centre
+    pub bend: Option<Bend>,
+    pub name: Option<String>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Bend {
+    Xy, // along x from `from`, then along y
+    Yx,
+}
+
+impl CoreLayout {
+    pub fn validate(&self) -> Result<()> {
+        let lengths = [("layout.core.gap_um", self.gap_um), ("layout.core.margin_um", self.margin_um)];
+        for (key, v) in lengths {
+            if !(v.is_finite() && (0.0..=100.0).contains(&v)) {
+                bail!("{key} = {v}: 0 to 100 um");
+            }
+        }
+        if self.place.is_empty() {
+            bail!("layout.core places nothing");
+        }
+        for (i, p) in self.place.iter().enumerate() {
+            let what = format!("layout.core.place {}", i + 1);
+            if p.devices.is_empty() {
+                bail!("{what} places no device");
+            }
+            let relations = [&p.above, &p.below, &p.left_of, &p.right_of].iter().filter(|r| r.is_some()).count();
+            match (i, relations) {
+                (0, 0) | (1.., 1) => {}
+                (0, _) => bail!("{what} ({}) is the first and is placed against nothing", p.devices.join(", ")),
+                _ => bail!(
+                    "{what} ({}) needs exactly one of above, below, left_of and right_of, not {relations}",
+                    p.devices.join(", ")
+                ),
+            }
+            if let Some(g) = p.gap_um {
+                if !(g.is_finite() && (0.0..=200.0).contains(&g)) {
+                    bail!("{what} gap_um = {g}: 0 to 200 um");
+                }
+            }
+            if let Some(s) = p.shift_um {
+                if s.iter().any(|v| !(v.is_finite() && v.abs() <= 1000.0)) {
+                    bail!("{what} shift_um = {s:?}: within 1000 um");
+                }
+            }
+        }
+        for (i, w) in self.wire.iter().enumerate() {
+            let what = format!("layout.core.wire {} ({})", i + 1, w.net);
+            if let Some(v) = w.width_um {
+                if !(v.is_finite() && (0.2..=100.0).contains(&v)) {
+                    bail!("{what} width_um = {v}: 0.2 to 100 um");
+                }
+            }
+            for (key, v) in [("offset_um", w.offset_um), ("run_um", w.run_um)] {
+                if let Some(v) = v {
+                    if !(v.is_finite() && v.abs() <= 500.0) {
+                        bail!("{what} {key} = {v}: within 500 um");
+                    }
+                }
+            }
+            if let Some(n) = &w.name {
+                if self.wire[..i].iter().any(|o| o.name.as_ref() == Some(n)) {
+                    bail!("{what}: two wires are named {n}");
+                }
+            }
+        }
+        Ok(())
+    }
 }
 
 impl BiasLayout {
@@ -426,6 +564,11 @@ impl Design {
     /// [layout.bias], which `net` and `tile` need for lna_bias.
     pub fn bias_layout(&self) -> Result<&BiasLayout> {
         self.layout.bias.as_ref().ok_or_else(|| anyhow!("the record has no [layout.bias]: the floorplan of lna_bias"))
+    }
+
+    /// [layout.core], which `tile` needs for lna_core.
+    pub fn core_layout(&self) -> Result<&CoreLayout> {
+        self.layout.core.as_ref().ok_or_else(|| anyhow!("the record has no [layout.core]: the floorplan of lna_core"))
     }
 
     /// [assumptions], which the sizing and every bench need.
@@ -490,6 +633,9 @@ impl Design {
         }
         if let Some(b) = &layout.bias {
             b.validate()?;
+        }
+        if let Some(c) = &layout.core {
+            c.validate()?;
         }
         Ok(())
     }

@@ -48,7 +48,9 @@ pub fn lna_core(d: &Design, n: &Circuit, probes: Probes) -> Result<Subckt> {
     let q1c = if probes.on { "q1c_p" } else { "q1c" };
 
     // Signal path
-    cmim(&mut s, "XCin", "rf_in", "b1", n.cin_pf)?;
+    // Top plates on b1, so the base feed runs on TopMetal1 and the bottom plate's
+    // substrate capacitance sits on rf_in beside the pad's.
+    cmim(&mut s, "XCin", "b1", "rf_in", n.cin_pf)?;
     s.add("XQ1", &[q1c, "b1", "emit", "vss"], "npn_array", &[]);
     if n.cbe_pf > 0.0 {
         // Lowers the input Q (thesis, section 4.4.11)
@@ -65,7 +67,7 @@ pub fn lna_core(d: &Design, n: &Circuit, probes: Probes) -> Result<Subckt> {
     if n.rfb_ohm > 0.0 {
         // Shunt feedback lowers the input Q over the band and the gain below it.
         rppd(&mut s, "XRFB", "outc", "fb", n.rfb_ohm)?;
-        cmim(&mut s, "XCFB", "fb", "b1", n.cfb_pf)?;
+        cmim(&mut s, "XCFB", "b1", "fb", n.cfb_pf)?;
     }
     if n.rout_ohm > 0.0 {
         // Terminates rf_out below the band, where Cout no longer passes, for |S22| and mu.

@@ -78,9 +78,14 @@ pub(super) fn rsil(s: &mut Subckt, name: &str, from: &str, to: &str, ohm: f64) -
     Ok(())
 }
 
-pub(super) fn cmim(s: &mut Subckt, name: &str, from: &str, to: &str, pf: f64) -> Result<()> {
-    let side = cmim_side_um(pf)?;
-    s.add(name, &[from, to], "cap_cmim", &[("w", um(side)), ("l", um(side))]);
+/// A MIM from its top plate to its bottom plate, as NAME_1, NAME_2, ... where
+/// one part would be over MIM.g.
+pub(super) fn cmim(s: &mut Subckt, name: &str, top: &str, bottom: &str, pf: f64) -> Result<()> {
+    let (parts, side) = cmim_parts(pf)?;
+    for k in 1..=parts {
+        let part = if parts == 1 { name.to_string() } else { format!("{name}_{k}") };
+        s.add(&part, &[top, bottom], "cap_cmim", &[("w", um(side)), ("l", um(side))]);
+    }
     Ok(())
 }
 

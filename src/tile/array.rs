@@ -27,7 +27,7 @@ const PLATE_END_BAR_W: i64 = 8_000; // TopMetal1 bars joining the bands
 // Via1 to Via4 cuts are 0.22 um apart, unless that makes an array of more than
 // 3 x 3, where V1.b1 and Vn.b1 ask 0.29 um in one direction (note 1 of each
 // rule). The direction that keeps more cuts is then spread.
-fn via_cuts(region: &Rect, mx: i64, my: i64) -> Vec<Rect> {
+pub(crate) fn via_cuts(region: &Rect, mx: i64, my: i64) -> Vec<Rect> {
     let tight = cut_array(region, V_SIZE, V_SPACE, mx, my);
     let cols = |c: &[Rect]| c.iter().filter(|r| r.y0 == c[0].y0).count();
     if tight.is_empty() || cols(&tight) <= 3 || tight.len() / cols(&tight) <= 3 {

@@ -1,5 +1,6 @@
 pub mod array;
 pub mod bias;
+pub mod core;
 pub mod device;
 pub mod floorplan;
 pub mod geom;
@@ -49,6 +50,19 @@ pub struct TileReport {
     pub height_um: f64,
     pub array: Array,
     pub bias: Option<BiasReport>,
+    pub core: Option<CoreReport>,
+}
+
+#[derive(Debug, Clone)]
+pub struct CoreReport {
+    pub gds: PathBuf,
+    pub lef: PathBuf,
+    pub devices: usize,
+    pub cells: usize, // arrays, one-unit HBT cells and lna_bias
+    pub width_um: f64,
+    pub height_um: f64,
+    pub leaf_s: f64,
+    pub build_s: f64,
 }
 
 #[derive(Debug, Clone)]
@@ -118,10 +132,18 @@ pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
     let check_s = t2.elapsed().as_secs_f64();
     files::write_whole(&lef_path, lef_text.as_bytes())?;
 
-    // lna_bias, where the record has its floorplan
-    let bias = match &design.layout.bias {
-        Some(_) => Some(run_bias(design, &kit, opts)?),
-        None => None,
+    // lna_bias, where the record has its floorplan, then lna_core around it
+    let (bias, bias_cell) = match &design.layout.bias {
+        Some(_) => {
+            let (report, cell) = run_bias(design, &kit, opts)?;
+            (Some(report), Some(cell))
+        }
+        None => (None, None),
+    };
+    let core = match (&design.layout.core, bias_cell) {
+        (Some(_), Some(bias_cell)) => Some(run_core(design, &kit, opts, &leaf, &array, &bias_cell)?),
+        (Some(_), None) => bail!("[layout.core] places lna_bias, and the record has no [layout.bias] to draw it"),
+        (None, _) => None,
     };
 
     Ok(TileReport {
@@ -136,6 +158,7 @@ pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
         height_um: array.bbox.h() as f64 / 1e3,
         array,
         bias,
+        core,
     })
 }
 
@@ -147,7 +170,12 @@ pub fn draw_bias_leaves(design: &Design, kit: &Kit, opts: &TileOptions) -> Resul
     let cell = crate::net::lna_bias(design, n, crate::net::Probes::default())?;
     let rows = floorplan::resolve(design.bias_layout()?, &cell)?;
     let (mut leaves, _) = bias::leaves_of(&cell, &rows)?;
+    draw_devices(kit, opts, &mut leaves)?;
+    Ok(leaves)
+}
 
+/// Kit devices by their leaf scripts, four klayout runs at a time.
+fn draw_devices(kit: &Kit, opts: &TileOptions, leaves: &mut [bias::Leaf]) -> Result<()> {
     // Four klayout runs at a time
     let scripts = opts.leaf_script.parent().unwrap_or(Path::new("."));
     let drawn: Vec<Result<DeviceLeaf>> = std::thread::scope(|scope| {
@@ -184,10 +212,10 @@ pub fn draw_bias_leaves(design: &Design, kit: &Kit, opts: &TileOptions) -> Resul
     for (l, d) in leaves.iter_mut().zip(drawn) {
         l.device = Some(d?);
     }
-    Ok(leaves)
+    Ok(())
 }
 
-fn run_bias(design: &Design, kit: &Kit, opts: &TileOptions) -> Result<BiasReport> {
+fn run_bias(design: &Design, kit: &Kit, opts: &TileOptions) -> Result<(BiasReport, bias::BiasCell)> {
     let gds = opts.out_dir.join("gds").join(format!("{}.gds", bias::BIAS_CELL));
     let lef_path = opts.out_dir.join("lef").join(format!("{}.lef", bias::BIAS_CELL));
     for p in [&gds, &lef_path] {
@@ -207,7 +235,7 @@ fn run_bias(design: &Design, kit: &Kit, opts: &TileOptions) -> Result<BiasReport
     files::write_whole(&gds, &bytes)?;
     files::write_whole(&lef_path, lef_text.as_bytes())?;
     let ties = cell.placed.iter().filter(|p| p.name.contains(':')).count();
-    Ok(BiasReport {
+    let report = BiasReport {
         gds,
         lef: lef_path,
         leaves: cell.leaves.len(),
@@ -215,6 +243,73 @@ fn run_bias(design: &Design, kit: &Kit, opts: &TileOptions) -> Result<BiasReport
         ties,
         width_um: cell.bbox.w() as f64 / 1e3,
         height_um: cell.bbox.h() as f64 / 1e3,
+        leaf_s,
+        build_s: t1.elapsed().as_secs_f64(),
+    };
+    Ok((report, cell))
+}
+
+fn run_core(
+    design: &Design,
+    kit: &Kit,
+    opts: &TileOptions,
+    leaf: &Leaf,
+    array: &Array,
+    bias_cell: &bias::BiasCell,
+) -> Result<CoreReport> {
+    let gds_dir = opts.out_dir.join("gds");
+    let gds = gds_dir.join(format!("{}.gds", core::CORE_CELL));
+    let lef_path = opts.out_dir.join("lef").join(format!("{}.lef", core::CORE_CELL));
+    for p in [&gds, &lef_path] {
+        files::check_creatable(p)?;
+    }
+    let n = design.net.as_ref().ok_or_else(|| anyhow!("lna_core needs [net]: `sura net` derives it"))?;
+    n.check_size(&design.size)?;
+    let cell = crate::net::lna_core(design, n, crate::net::Probes::default())?;
+
+    // Leaves of the kit devices and of every one-unit HBT cell
+    let t0 = Instant::now();
+    let (mut leaves, _) = core::leaves_of(&cell)?;
+    draw_devices(kit, opts, &mut leaves)?;
+    let mut macros = vec![core::array_macro(TOP_CELL, LEAF_CELL, leaf, array)?, core::bias_macro(bias_cell)?];
+    for nx in core::single_nx(&cell)? {
+        let (cell_name, leaf_name) = core::single_names(nx);
+        let (_, unit) =
+            draw_leaf(kit, &opts.leaf_script, &[format!("nx={nx}")], &format!("{leaf_name}.gds"), &opts.out_dir, Leaf::from_bytes)?;
+        let single = core::single_design(design, nx, &unit);
+        let one = array::build(&single, &unit).with_context(|| format!("the one-unit cell of Nx = {nx}"))?;
+        let m = core::array_macro(&cell_name, &leaf_name, &unit, &one)?;
+
+        // Its guard ring, read back as the array's is
+        let mut lib = GdsLibrary::new("sura");
+        lib.structs = m.structs.clone();
+        let mut bytes = vec![];
+        lib.write(&mut bytes).map_err(|e| anyhow!("cannot write the GDS of {cell_name}: {e:?}"))?;
+        let path = gds_dir.join(format!("{cell_name}.gds"));
+        files::write_whole(&path, &bytes)?;
+        ring::check_gds(&path, &cell_name, array::um_to_nm(design.layout.guard_ring_width_um))?;
+        macros.push(m);
+    }
+    let leaf_s = t0.elapsed().as_secs_f64();
+
+    // Placement, wiring, GDS and LEF
+    let t1 = Instant::now();
+    let core_cell = core::build(design, leaves, macros)?;
+    let mut bytes = vec![];
+    core::gds_library(&core_cell)?
+        .write(&mut bytes)
+        .map_err(|e| anyhow!("cannot write the GDS of lna_core: {e:?}"))?;
+    core::check_gds(&bytes, &core_cell)?;
+    let lef_text = core::lef(&core_cell)?;
+    files::write_whole(&gds, &bytes)?;
+    files::write_whole(&lef_path, lef_text.as_bytes())?;
+    Ok(CoreReport {
+        gds,
+        lef: lef_path,
+        devices: core_cell.insts.len(),
+        cells: core_cell.macros.len(),
+        width_um: core_cell.outline.w() as f64 / 1e3,
+        height_um: core_cell.outline.h() as f64 / 1e3,
         leaf_s,
         build_s: t1.elapsed().as_secs_f64(),
     })
@@ -268,7 +363,24 @@ pub fn report(tile: &TileReport) -> String {
         tile.tiling_s,
         tile.check_s
     );
-    format!("{array}{bias}")
+    let core = match &tile.core {
+        Some(c) => format!(
+            "lna_core: {} instances, {} of them whole cells, {:.2} x {:.2} um ({:.0} um^2)\n\
+             wrote {} and {}\n\
+             time: leaves {:.2} s, placement and wiring {:.3} s\n",
+            c.devices,
+            c.cells,
+            c.width_um,
+            c.height_um,
+            c.width_um * c.height_um,
+            c.gds.display(),
+            c.lef.display(),
+            c.leaf_s,
+            c.build_s
+        ),
+        None => "lna_core: not drawn, the record has no [layout.core]\n".into(),
+    };
+    format!("{array}{bias}{core}")
 }
 
 // The GDS is kept for inspection at the failing spot. An earlier run's LEF
