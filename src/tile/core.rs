@@ -1173,3 +1173,7 @@ pub fn check_gds(bytes: &[u8], core: &CoreCell) -> Result<()> {
     }
     Ok(())
 }
+
+#[cfg(test)]
+#[path = "core_tests.rs"]
+mod tests;
