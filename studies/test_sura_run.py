@@ -6,6 +6,7 @@
 import tempfile
 from pathlib import Path
 
+import schematic_rows
 import sura_run as sr
 
 
@@ -29,5 +30,23 @@ with tempfile.TemporaryDirectory() as folder:
     broken = divider.replace("r2 b 0 1k", "x2 b 0 no_such_cell")
     message = fails(sr.spice, broken, Path(folder) / "broken")
     assert "sura spice" in message and "exited 1" in message, message
+
+# SCHEMATIC ROWS
+low = {"name": "s21", "bench": "sp", "key": "s21_min_db", "min": 15}
+high = {"name": "s11", "bench": "sp", "key": "s11_max_db", "max": -10}
+both = {"name": "trim_inside", "bench": "sp", "key": "trim_code", "min": 1, "max": 14}
+rows = [low, high, both]
+assert schematic_rows.judge(rows, {"s21_min_db": 15.0, "s11_max_db": -10.0, "trim_code": 14}, "typ") == []
+cases = [
+    ({"s21_min_db": 14.999, "s11_max_db": -10.5, "trim_code": 8}, ["s21"]),
+    ({"s21_min_db": 16.0, "s11_max_db": -9.999, "trim_code": 8}, ["s11"]),
+    ({"s21_min_db": 16.0, "s11_max_db": -11.0, "trim_code": 15}, ["trim_inside"]),
+    ({"s21_min_db": 16.0, "s11_max_db": -11.0, "trim_code": 0}, ["trim_inside"]),
+    ({"s21_min_db": float("nan"), "s11_max_db": -11.0, "trim_code": 8}, ["s21"]),
+]
+for values, names in cases:
+    got = [row["name"] for row, _, _ in schematic_rows.judge(rows, values, "typ")]
+    assert got == names, (values, got)
+fails(schematic_rows.judge, rows, {"s21_min_db": 16.0, "trim_code": 8}, "typ")
 
 print("sura_run: parsing and failure checks pass")

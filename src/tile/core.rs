@@ -758,6 +758,7 @@ pub fn build(design: &Design, leaves: Vec<bias::Leaf>, macros: Vec<Macro>) -> Re
         }
     }
     connected(&cell, &insts, &drawn)?;
+    check_wires(&insts, &leaves, &shapes)?;
 
     // Lower left at the origin
     let (dx, dy) = (-outline.x0, -outline.y0);
@@ -939,6 +940,73 @@ fn connected(cell: &Subckt, insts: &[Inst], drawn: &[Drawn]) -> Result<()> {
                 insts[i].terminals[t].name
             );
         }
+    }
+    Ok(())
+}
+
+// CHECKS
+
+fn space_of(layer: Layer) -> Option<i64> {
+    match layer {
+        M1 => Some(180),             // M1.b
+        M2 | M3 | M4 | M5 => Some(210), // Mn.b
+        TM1 => Some(TM1_SPACE),
+        _ => None,
+    }
+}
+
+const TM1_SPACE: i64 = 1640; // TM1.b
+const MIM: Layer = Layer(36, 0);
+
+/// Wiring of one net closer than its layer's spacing to wiring or a terminal of
+/// another net, and any cut or foreign plate metal over a MIM. A moved device can
+/// bring a wire of the table onto another net, which only LVS would see.
+pub fn check_wires(insts: &[Inst], leaves: &[bias::Leaf], shapes: &[(Layer, Rect, String)]) -> Result<()> {
+    let mut found = vec![];
+    let metal: Vec<&(Layer, Rect, String)> = shapes.iter().filter(|(l, _, _)| space_of(*l).is_some()).collect();
+    for (i, (l, a, na)) in metal.iter().enumerate() {
+        let space = space_of(*l).unwrap();
+        for (m, b, nb) in &metal[i + 1..] {
+            if m == l && na != nb && a.grow(space).intersect(b).is_some() {
+                found.push(format!("{l:?} of {na} at {a:?} and of {nb} at {b:?}"));
+            }
+        }
+        for inst in insts {
+            for t in inst.terminals.iter().filter(|t| t.layer == *l && &t.net != na) {
+                if let Some(r) = t.rects.iter().find(|r| a.grow(space).intersect(r).is_some()) {
+                    found.push(format!("{l:?} of {na} at {a:?} and {}.{} of {} at {r:?}", inst.name, t.name, t.net));
+                }
+            }
+        }
+    }
+
+    // MIMs: only their own plates' nets over them, and no cut
+    for inst in insts {
+        let Body::Device(k) = inst.body else { continue };
+        let Some(leaf) = leaves[k].device.as_ref() else { continue };
+        if leaf.kind != "cap_cmim" {
+            continue;
+        }
+        let (top, bottom) = (&inst.terminals[0].net, &inst.terminals[1].net);
+        for (_, mim) in leaf.shapes.iter().filter(|(l, _)| *l == MIM) {
+            let mim = put(inst.orient, inst.origin, mim);
+            for (l, r, net) in shapes.iter().filter(|(_, r, _)| r.intersect(&mim).is_some()) {
+                let bad = match *l {
+                    TM1 => net != top,
+                    M5 => net != bottom,
+                    V4 | TV1 => true,
+                    _ => false,
+                };
+                if bad {
+                    found.push(format!("{l:?} of {net} at {r:?} over the MIM of {}", inst.name));
+                }
+            }
+        }
+    }
+    if !found.is_empty() {
+        let n = found.len();
+        found.truncate(6);
+        bail!("{CORE_CELL}: {n} places where a wire of layout.core comes too close to another net:\n  {}", found.join("\n  "));
     }
     Ok(())
 }
