@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """The least Cin, Cout and vdd decoupling MIM of lna_core that keep every sp and stab row.
 
-Sweeps each MIM downward with the others as the record has them, refines where
-the margin rule first breaks, runs the three least values together, and tries
-Cin with LB retuned. Every run is of a copy of the record in a temporary folder,
-at every corner of the spec. Run after `cargo build --release --locked`:
+Sweeps each MIM downward with the others as the record has them and refines
+where the margin rule first breaks, tries Cin with a few off-chip LB values, and
+runs the three least values together, backing them off by a common share where
+the three together break the rule. Every run is of a copy of the record in a
+temporary folder. Run after `cargo build --release --locked`:
 
-    python3 studies/mim_sizing.py                  (seven corners)
+    python3 studies/mim_sizing.py                  (every corner of the spec)
     python3 studies/mim_sizing.py --quick          (typ, fast and slow, coarse steps only)
 
 LNA_TOML names another record. The run folders are kept when a run fails.
@@ -174,6 +175,27 @@ def sweep(runner, rule, key, coarse, fixed, refine):
     return high
 
 
+def backoff(runner, rule, least, base, fixed):
+    """The least values as far back towards the record's as the three together need.
+    Every MIM gives back the same share of its own saving; the share is found by
+    bisection in steps of 1/64. None if the record's values with fixed do not hold."""
+    def values(share):
+        return fixed | {key: on_grid(value + share * (base[key] - value)) for key, value in least.items()}
+
+    if rule.holds(runner.measure(values(0))):
+        return 0.0, values(0)
+    if not rule.holds(runner.measure(values(1))):
+        return None
+    low, high = 0.0, 1.0
+    for _ in range(6):
+        middle = (low + high) / 2
+        if rule.holds(runner.measure(values(middle))):
+            high = middle
+        else:
+            low = middle
+    return high, values(high)
+
+
 # REPORT
 
 def record_net():
@@ -248,7 +270,6 @@ def main():
             if value is None:
                 raise SystemExit(f"no {key} holds with S11 at {each.s11_max_db} dB")
             least[each.s11_max_db][key] = value
-    chosen = least[rule.s11_max_db]
 
     # CIN WITH LB RETUNED
     retuned = {}
@@ -256,50 +277,66 @@ def main():
         retuned[lb] = sweep(runner, rule, "cin_pf", [base["cin_pf"], *CIN_WITH_LB], {"lb_nh": lb}, not args.quick)
 
     # TOGETHER
-    together = {bound: runner.measure(values) for bound, values in least.items()}
-    options = {lb: chosen | {"cin_pf": cin, "lb_nh": lb} for lb, cin in retuned.items() if cin is not None}
-    together_lb = {lb: runner.measure(values) for lb, values in options.items()}
+    chosen = {}
+    for each in rules:
+        chosen[each.s11_max_db] = backoff(runner, each, least[each.s11_max_db], base, {})
+    with_lb = {}
+    for lb, cin in retuned.items():
+        if cin is not None:
+            with_lb[lb] = backoff(runner, rule, least[rule.s11_max_db] | {"cin_pf": cin}, base, {"lb_nh": lb})
+    if chosen[rule.s11_max_db] is None:
+        raise SystemExit("the record's values do not hold together")
+    share, values = chosen[rule.s11_max_db]
 
     # REPORT
     table("The record as it is", runner, rule, [("today", {})])
     for key in CAPS:
-        values = sorted(swept(runner, key, {}), reverse=True)
-        table(f"{key} alone, LB {base['lb_nh']:g} nH", runner, rule, [(f"{key}={v:g}", {key: v}) for v in values])
+        swept_values = sorted(swept(runner, key, {}), reverse=True)
+        table(f"{key} alone, LB {base['lb_nh']:g} nH", runner, rule,
+              [(f"{key}={v:g}", {key: v}) for v in swept_values])
     for lb in LB_NH:
-        values = sorted(swept(runner, "cin_pf", {"lb_nh": lb}), reverse=True)
-        table(f"cin_pf with LB {lb:g} nH", runner, rule,
-              [(f"cin_pf={v:g}", {"cin_pf": v, "lb_nh": lb}) for v in values])
-    combined = {edits_for(values): values for values in [*least.values(), *options.values()]}
-    table("The least values together", runner, rule, list(combined.items()))
+        swept_values = sorted(swept(runner, "cin_pf", {"lb_nh": lb}), reverse=True)
+        table(f"cin_pf alone, LB {lb:g} nH", runner, rule,
+              [(f"cin_pf={v:g}", {"cin_pf": v, "lb_nh": lb}) for v in swept_values])
+    combined = [(edits, each) for edits, each in runner.variants.items() if set(CAPS) <= set(each)]
+    table("The three together, in the order run", runner, rule, combined)
 
-    print("\n### Least values by S11 bound\n")
-    print("| S11 bound dB | cin_pf | cout_pf | cdec_vdd_pf | rdec_vdd_ohm | area saved um2 | together |")
-    print("|---|---|---|---|---|---|---|")
+    print("\n### Least values by S11 bound, LB as the record has it\n")
+    print("| S11 bound dB | alone: cin_pf, cout_pf, cdec_vdd_pf | share given back | together: cin_pf | cout_pf "
+          "| cdec_vdd_pf | rdec_vdd_ohm | area saved um2 |")
+    print("|---|---|---|---|---|---|---|---|")
     for each in rules:
-        values = least[each.s11_max_db]
-        saved = sum(area_um2(base[key]) - area_um2(values[key]) for key in CAPS)
-        print(f"| {each.s11_max_db:g} | {values['cin_pf']:g} | {values['cout_pf']:g} | {values['cdec_vdd_pf']:g} | "
-              f"{damping_ohm(values['cdec_vdd_pf']):g} | {saved:.0f} | {each.verdict(together[each.s11_max_db])} |")
+        alone = ", ".join(f"{least[each.s11_max_db][key]:g}" for key in CAPS)
+        if chosen[each.s11_max_db] is None:
+            print(f"| {each.s11_max_db:g} | {alone} | none holds | | | | | |")
+            continue
+        part, together = chosen[each.s11_max_db]
+        saved = sum(area_um2(base[key]) - area_um2(together[key]) for key in CAPS)
+        print(f"| {each.s11_max_db:g} | {alone} | {part:.4g} | {together['cin_pf']:g} | {together['cout_pf']:g} "
+              f"| {together['cdec_vdd_pf']:g} | {damping_ohm(together['cdec_vdd_pf']):g} | {saved:.0f} |")
 
-    print("\n### Least Cin by LB, under the rule\n")
-    print("| LB nH | cin_pf | together with cout_pf and cdec_vdd_pf |")
-    print("|---|---|---|")
+    print(f"\n### Least Cin by LB, S11 bound {rule.s11_max_db:g} dB\n")
+    print("| LB nH | cin_pf alone | share given back | together: cin_pf | cout_pf | cdec_vdd_pf | area saved um2 |")
+    print("|---|---|---|---|---|---|---|")
     for lb, cin in retuned.items():
-        result = rule.verdict(together_lb[lb]) if lb in together_lb else "no Cin holds"
-        print(f"| {lb:g} | {'none' if cin is None else f'{cin:g}'} | {result} |")
+        if cin is None or with_lb.get(lb) is None:
+            print(f"| {lb:g} | {'none' if cin is None else f'{cin:g}'} | none holds | | | | |")
+            continue
+        part, together = with_lb[lb]
+        saved = sum(area_um2(base[key]) - area_um2(together[key]) for key in CAPS)
+        print(f"| {lb:g} | {cin:g} | {part:.4g} | {together['cin_pf']:g} | {together['cout_pf']:g} "
+              f"| {together['cdec_vdd_pf']:g} | {saved:.0f} |")
 
     print(f"\n### The chosen values together, S11 bound {rule.s11_max_db:g} dB, LB {base['lb_nh']:g} nH\n")
-    worst_table(runner, together[rule.s11_max_db])
+    print(f"{edits_for(values)}, {rule.verdict(runner.measure(values))}\n")
+    worst_table(runner, runner.measure(values))
     print("\n| MIM | today pF | chosen pF | parts | area today um2 | area chosen um2 | saved um2 |")
     print("|---|---|---|---|---|---|---|")
-    for key, value in chosen.items():
-        print(f"| {key} | {base[key]:g} | {value:g} | {parts(base[key])} to {parts(value)} | "
-              f"{area_um2(base[key]):.0f} | {area_um2(value):.0f} | {area_um2(base[key]) - area_um2(value):.0f} |")
-    print(f"\nrdec_vdd_ohm with cdec_vdd_pf {chosen['cdec_vdd_pf']:g}: {damping_ohm(chosen['cdec_vdd_pf']):g}")
-    print(f"{len(runner.results)} variants, {len(runner.results) * len(corners) * 2} bench runs")
-
-    if not rule.holds(together[rule.s11_max_db]):
-        raise SystemExit(f"the chosen values together: {rule.verdict(together[rule.s11_max_db])}")
+    for key in CAPS:
+        print(f"| {key} | {base[key]:g} | {values[key]:g} | {parts(base[key])} to {parts(values[key])} | "
+              f"{area_um2(base[key]):.0f} | {area_um2(values[key]):.0f} | "
+              f"{area_um2(base[key]) - area_um2(values[key]):.0f} |")
+    print(f"\n{len(runner.results)} variants, {len(runner.results) * len(corners) * 2} bench runs")
     shutil.rmtree(tmp)
 
 
