@@ -50,6 +50,10 @@ NF_RISE_DB = 0.05  # over today's figure at the same corner
 STABILITY_LOSS = 0.002  # K and mu, under today's figure at the same corner
 LB_NH = [5.1, 5.6, 6.2]  # off-chip LB tried with a smaller Cin, E24 values
 
+# S11 probes, shunt feedback on and off
+FEEDBACK_OFF = {"rfb_ohm": 0, "cfb_pf": 0}
+PROBES = [{}, {"cin_pf": 6}, {"cout_pf": 5}, {"cdec_vdd_pf": 4}]
+
 
 # RUNS
 
@@ -230,6 +234,20 @@ def table(title, runner, rule, labels):
                   f"{row['s21']:.2f} | {row['k']:.4f} | {row['mu']:.4f} | {result if index == 0 else ''} |")
 
 
+def summary(title, runner, rule, labels):
+    print(f"\n### {title}\n")
+    print("| variant | NF max dB | S11 max dB | S21 min dB | K min | mu min | verdict |")
+    print("|---|---|---|---|---|---|---|")
+    for label, values in labels:
+        figures = runner.measure(values)
+        cells = []
+        for name, digits in [("nf", 3), ("s11", 2), ("s21", 2), ("k", 4), ("mu", 4)]:
+            row = next(row for row in runner.rows if row["name"] == name)
+            corner = min(runner.corners, key=lambda c: sr.margin(row, figures[c][name]))
+            cells.append(f"{figures[corner][name]:.{digits}f} ({corner})")
+        print(f"| {label} | {' | '.join(cells)} | {rule.verdict(figures)} |")
+
+
 def worst_table(runner, figures):
     print("| row | limit | worst | corner | margin |")
     print("|---|---|---|---|---|")
@@ -288,18 +306,24 @@ def main():
         raise SystemExit("the record's values do not hold together")
     share, values = chosen[rule.s11_max_db]
 
+    # PATH TO THE INPUT
+    probes = [(probe, runner.measure(probe), runner.measure(probe | FEEDBACK_OFF)) for probe in PROBES]
+
     # REPORT
-    table("The record as it is", runner, rule, [("today", {})])
+    groups = [("The record as it is", [("today", {})])]
     for key in CAPS:
         swept_values = sorted(swept(runner, key, {}), reverse=True)
-        table(f"{key} alone, LB {base['lb_nh']:g} nH", runner, rule,
-              [(f"{key}={v:g}", {key: v}) for v in swept_values])
+        groups.append((f"{key} alone, LB {base['lb_nh']:g} nH", [(f"{key}={v:g}", {key: v}) for v in swept_values]))
     for lb in LB_NH:
         swept_values = sorted(swept(runner, "cin_pf", {"lb_nh": lb}), reverse=True)
-        table(f"cin_pf alone, LB {lb:g} nH", runner, rule,
-              [(f"cin_pf={v:g}", {"cin_pf": v, "lb_nh": lb}) for v in swept_values])
+        groups.append((f"cin_pf alone, LB {lb:g} nH",
+                       [(f"cin_pf={v:g}", {"cin_pf": v, "lb_nh": lb}) for v in swept_values]))
     combined = [(edits, each) for edits, each in runner.variants.items() if set(CAPS) <= set(each)]
-    table("The three together, in the order run", runner, rule, combined)
+    groups.append(("The three together, in the order run", combined))
+
+    print(f"\n## Worst over the corners, verdict by the rule with S11 at {rule.s11_max_db:g} dB")
+    for title, labels in groups:
+        summary(title, runner, rule, labels)
 
     print("\n### Least values by S11 bound, LB as the record has it\n")
     print("| S11 bound dB | alone: cin_pf, cout_pf, cdec_vdd_pf | share given back | together: cin_pf | cout_pf "
@@ -336,6 +360,17 @@ def main():
         print(f"| {key} | {base[key]:g} | {values[key]:g} | {parts(base[key])} to {parts(values[key])} | "
               f"{area_um2(base[key]):.0f} | {area_um2(values[key]):.0f} | "
               f"{area_um2(base[key]) - area_um2(values[key]):.0f} |")
+    print(f"\n### S11 with and without the shunt feedback ({edits_for(FEEDBACK_OFF)})\n")
+    print("| variant | fast, with dB | fast, without dB | slow, with dB | slow, without dB |")
+    print("|---|---|---|---|---|")
+    for probe, with_feedback, without in probes:
+        cells = [f"{figures[corner]['s11']:.2f}" for corner in ("fast", "slow") for figures in (with_feedback, without)]
+        print(f"| {edits_for(probe) or 'today'} | {' | '.join(cells)} |")
+
+    print("\n## Every run at every corner")
+    for title, labels in groups:
+        table(title, runner, rule, labels)
+
     print(f"\n{len(runner.results)} variants, {len(runner.results) * len(corners) * 2} bench runs")
     shutil.rmtree(tmp)
 
