@@ -2,13 +2,13 @@ VERSION 5.8 ;
 MACRO lna_core
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 336.220 BY 391.060 ;
+    SIZE 323.420 BY 368.570 ;
     PIN emit 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER TopMetal1 ;
-                RECT 0.000 74.615 2.000 89.790 ; 
+                RECT 0.000 71.505 2.000 86.680 ; 
         END 
     END emit 
     PIN rf_in 
@@ -16,7 +16,7 @@ MACRO lna_core
         USE ANALOG ; 
         PORT 
             LAYER Metal5 ;
-                RECT 0.000 15.435 2.000 35.435 ; 
+                RECT 0.000 13.880 2.000 33.880 ; 
         END 
     END rf_in 
     PIN rf_out 
@@ -24,7 +24,7 @@ MACRO lna_core
         USE ANALOG ; 
         PORT 
             LAYER Metal5 ;
-                RECT 334.220 118.925 336.220 138.925 ; 
+                RECT 321.420 110.970 323.420 130.970 ; 
         END 
     END rf_out 
     PIN vdd 
@@ -32,7 +32,7 @@ MACRO lna_core
         USE POWER ; 
         PORT 
             LAYER Metal3 ;
-                RECT 334.220 127.015 336.220 136.515 ; 
+                RECT 321.420 123.905 323.420 133.405 ; 
         END 
     END vdd 
     PIN gnd_dec 
@@ -40,7 +40,7 @@ MACRO lna_core
         USE GROUND ; 
         PORT 
             LAYER Metal5 ;
-                RECT 334.220 240.495 336.220 240.895 ; 
+                RECT 321.420 218.005 323.420 218.405 ; 
         END 
     END gnd_dec 
     PIN t3 
@@ -48,7 +48,7 @@ MACRO lna_core
         USE SIGNAL ; 
         PORT 
             LAYER Metal3 ;
-                RECT 334.220 245.495 336.220 245.895 ; 
+                RECT 321.420 223.005 323.420 223.405 ; 
         END 
     END t3 
     PIN t2 
@@ -56,7 +56,7 @@ MACRO lna_core
         USE SIGNAL ; 
         PORT 
             LAYER Metal3 ;
-                RECT 334.220 244.495 336.220 244.895 ; 
+                RECT 321.420 222.005 323.420 222.405 ; 
         END 
     END t2 
     PIN t1 
@@ -64,7 +64,7 @@ MACRO lna_core
         USE SIGNAL ; 
         PORT 
             LAYER Metal3 ;
-                RECT 334.220 243.495 336.220 243.895 ; 
+                RECT 321.420 221.005 323.420 221.405 ; 
         END 
     END t1 
     PIN t0 
@@ -72,7 +72,7 @@ MACRO lna_core
         USE SIGNAL ; 
         PORT 
             LAYER Metal3 ;
-                RECT 334.220 242.495 336.220 242.895 ; 
+                RECT 321.420 220.005 323.420 220.405 ; 
         END 
     END t0 
     PIN vss 
@@ -80,188 +80,184 @@ MACRO lna_core
         USE GROUND ; 
         PORT 
             LAYER Metal3 ;
-                RECT 334.220 238.495 336.220 238.895 ; 
+                RECT 321.420 216.005 323.420 216.405 ; 
         END 
     END vss 
     OBS 
         LAYER Metal1 ;
-            RECT 42.495 71.870 157.245 93.000 ; 
-            RECT 42.495 97.725 157.245 118.855 ; 
-            RECT 68.495 126.785 239.640 136.745 ; 
-            RECT 163.665 96.910 165.625 105.305 ; 
-            RECT 310.040 88.065 312.000 92.555 ; 
-            RECT 161.665 74.055 162.125 84.490 ; 
-            RECT 167.645 71.870 193.095 80.580 ; 
-            RECT 43.495 245.695 328.020 382.860 ; 
-            RECT 194.245 141.145 204.205 157.980 ; 
-            RECT 161.750 73.985 162.040 74.275 ; 
-            RECT 164.500 105.085 164.790 105.375 ; 
-            RECT 164.500 96.840 164.790 97.130 ; 
-            RECT 310.875 92.335 311.165 92.625 ; 
-            RECT 98.870 92.500 100.870 98.225 ; 
-            RECT 99.870 71.870 180.370 72.870 ; 
-            RECT 310.875 87.995 311.165 88.285 ; 
-            RECT 239.430 131.620 239.720 131.910 ; 
-            RECT 199.080 141.065 199.370 141.355 ; 
+            RECT 39.385 68.760 154.135 89.890 ; 
+            RECT 39.385 94.615 154.135 115.745 ; 
+            RECT 65.385 123.675 236.530 133.635 ; 
+            RECT 160.555 93.800 162.515 102.195 ; 
+            RECT 297.240 84.955 299.200 89.445 ; 
+            RECT 158.555 70.945 159.015 81.380 ; 
+            RECT 164.535 68.760 189.985 77.470 ; 
+            RECT 30.695 223.205 315.220 360.370 ; 
+            RECT 135.840 138.035 145.800 159.310 ; 
+            RECT 158.640 70.875 158.930 71.165 ; 
+            RECT 161.390 101.975 161.680 102.265 ; 
+            RECT 161.390 93.730 161.680 94.020 ; 
+            RECT 298.075 89.225 298.365 89.515 ; 
+            RECT 95.760 89.390 97.760 95.115 ; 
+            RECT 96.760 68.760 177.260 69.760 ; 
+            RECT 298.075 84.885 298.365 85.175 ; 
+            RECT 236.320 128.510 236.610 128.800 ; 
+            RECT 140.675 137.955 140.965 138.245 ; 
         LAYER Metal2 ;
-            RECT 45.045 73.975 154.695 90.630 ; 
-            RECT 45.045 99.830 154.695 116.485 ; 
-            RECT 170.195 73.975 190.545 78.210 ; 
-            RECT 153.820 248.650 324.520 382.560 ; 
-            RECT 161.695 73.930 162.095 74.330 ; 
-            RECT 161.695 73.930 162.095 74.330 ; 
-            RECT 161.665 73.930 162.125 74.330 ; 
-            RECT 68.425 126.785 68.825 136.745 ; 
-            RECT 164.445 105.030 164.845 105.430 ; 
-            RECT 164.445 105.030 164.845 105.430 ; 
-            RECT 163.665 105.030 165.625 105.430 ; 
-            RECT 164.445 96.785 164.845 97.185 ; 
-            RECT 164.445 96.785 164.845 97.185 ; 
-            RECT 164.145 96.785 165.145 97.185 ; 
-            RECT 310.820 92.280 311.220 92.680 ; 
-            RECT 310.820 92.280 311.220 92.680 ; 
-            RECT 310.040 92.280 312.000 92.680 ; 
-            RECT 194.245 157.650 199.225 158.050 ; 
-            RECT 161.810 84.140 162.210 84.540 ; 
-            RECT 192.595 76.025 193.095 76.425 ; 
-            RECT 310.040 76.225 312.000 88.215 ; 
-            RECT 310.820 87.940 311.220 88.340 ; 
-            RECT 310.820 76.125 311.220 76.525 ; 
-            RECT 239.375 131.565 239.775 131.965 ; 
-            RECT 239.375 131.565 239.775 131.965 ; 
-            RECT 239.375 127.015 239.775 136.515 ; 
-            RECT 199.025 141.010 199.425 141.410 ; 
-            RECT 199.025 141.010 199.425 141.410 ; 
-            RECT 198.225 141.010 200.225 141.410 ; 
+            RECT 41.935 70.865 151.585 87.520 ; 
+            RECT 41.935 96.720 151.585 113.375 ; 
+            RECT 167.085 70.865 187.435 75.100 ; 
+            RECT 141.020 226.160 311.720 360.070 ; 
+            RECT 158.585 70.820 158.985 71.220 ; 
+            RECT 158.585 70.820 158.985 71.220 ; 
+            RECT 158.555 70.820 159.015 71.220 ; 
+            RECT 65.315 123.675 65.715 133.635 ; 
+            RECT 161.335 101.920 161.735 102.320 ; 
+            RECT 161.335 101.920 161.735 102.320 ; 
+            RECT 160.555 101.920 162.515 102.320 ; 
+            RECT 161.335 93.675 161.735 94.075 ; 
+            RECT 161.335 93.675 161.735 94.075 ; 
+            RECT 161.035 93.675 162.035 94.075 ; 
+            RECT 298.020 89.170 298.420 89.570 ; 
+            RECT 298.020 89.170 298.420 89.570 ; 
+            RECT 297.240 89.170 299.200 89.570 ; 
+            RECT 135.840 158.980 140.820 159.380 ; 
+            RECT 158.700 81.030 159.100 81.430 ; 
+            RECT 189.485 72.915 189.985 73.315 ; 
+            RECT 297.240 73.115 299.200 85.105 ; 
+            RECT 298.020 84.830 298.420 85.230 ; 
+            RECT 298.020 73.015 298.420 73.415 ; 
+            RECT 236.265 128.455 236.665 128.855 ; 
+            RECT 236.265 128.455 236.665 128.855 ; 
+            RECT 236.265 123.905 236.665 133.405 ; 
+            RECT 140.620 137.900 141.020 138.300 ; 
+            RECT 140.620 137.900 141.020 138.300 ; 
+            RECT 139.820 137.900 141.820 138.300 ; 
         LAYER Metal3 ;
-            RECT 64.670 70.875 135.070 90.630 ; 
-            RECT 64.670 96.730 135.070 116.485 ; 
-            RECT 175.020 70.875 185.720 78.210 ; 
-            RECT 60.265 248.645 325.470 382.560 ; 
-            RECT 161.595 72.075 162.195 74.205 ; 
-            RECT 98.945 72.075 162.195 72.675 ; 
-            RECT 161.695 73.930 162.095 74.330 ; 
-            RECT 68.425 126.785 68.825 136.745 ; 
-            RECT 164.445 105.030 164.845 105.430 ; 
-            RECT 164.445 105.030 164.845 105.430 ; 
-            RECT 163.665 105.030 165.625 105.430 ; 
-            RECT 164.445 96.785 164.845 97.185 ; 
-            RECT 164.445 96.785 164.845 97.185 ; 
-            RECT 164.145 96.785 165.145 97.185 ; 
-            RECT 310.820 92.280 311.220 92.680 ; 
-            RECT 310.820 92.280 311.220 92.680 ; 
-            RECT 310.040 92.280 312.000 92.680 ; 
-            RECT 194.245 157.650 199.225 158.050 ; 
-            RECT 181.295 80.110 318.520 80.510 ; 
-            RECT 161.810 84.140 162.210 84.540 ; 
-            RECT 179.445 72.175 317.520 72.575 ; 
-            RECT 98.945 97.980 316.570 98.480 ; 
-            RECT 192.595 76.025 324.520 76.425 ; 
-            RECT 310.820 76.125 311.220 76.525 ; 
-            RECT 239.510 127.015 334.220 136.515 ; 
-            RECT 239.375 131.565 239.775 131.965 ; 
-            RECT 198.225 130.765 200.225 141.275 ; 
-            RECT 198.225 130.765 287.865 132.765 ; 
-            RECT 199.025 141.010 199.425 141.410 ; 
-            RECT 319.120 245.495 334.220 245.895 ; 
-            RECT 320.120 244.495 334.220 244.895 ; 
-            RECT 321.120 243.495 334.220 243.895 ; 
-            RECT 322.120 242.495 334.220 242.895 ; 
-            RECT 324.120 238.495 334.220 238.895 ; 
+            RECT 61.560 67.765 131.960 87.520 ; 
+            RECT 61.560 93.620 131.960 113.375 ; 
+            RECT 171.910 67.765 182.610 75.100 ; 
+            RECT 47.465 226.155 312.670 360.070 ; 
+            RECT 158.485 68.965 159.085 71.095 ; 
+            RECT 95.835 68.965 159.085 69.565 ; 
+            RECT 158.585 70.820 158.985 71.220 ; 
+            RECT 65.315 123.675 65.715 133.635 ; 
+            RECT 161.335 101.920 161.735 102.320 ; 
+            RECT 161.335 101.920 161.735 102.320 ; 
+            RECT 160.555 101.920 162.515 102.320 ; 
+            RECT 161.335 93.675 161.735 94.075 ; 
+            RECT 161.335 93.675 161.735 94.075 ; 
+            RECT 161.035 93.675 162.035 94.075 ; 
+            RECT 298.020 89.170 298.420 89.570 ; 
+            RECT 298.020 89.170 298.420 89.570 ; 
+            RECT 297.240 89.170 299.200 89.570 ; 
+            RECT 135.840 158.980 140.820 159.380 ; 
+            RECT 178.185 77.000 305.720 77.400 ; 
+            RECT 158.700 81.030 159.100 81.430 ; 
+            RECT 176.335 69.065 304.720 69.465 ; 
+            RECT 95.835 94.870 303.770 95.370 ; 
+            RECT 189.485 72.915 311.720 73.315 ; 
+            RECT 298.020 73.015 298.420 73.415 ; 
+            RECT 236.400 123.905 321.420 133.405 ; 
+            RECT 236.265 128.455 236.665 128.855 ; 
+            RECT 139.820 127.655 141.820 138.165 ; 
+            RECT 139.820 127.655 279.910 129.655 ; 
+            RECT 140.620 137.900 141.020 138.300 ; 
+            RECT 306.320 223.005 321.420 223.405 ; 
+            RECT 307.320 222.005 321.420 222.405 ; 
+            RECT 308.320 221.005 321.420 221.405 ; 
+            RECT 309.320 220.005 321.420 220.405 ; 
+            RECT 311.320 216.005 321.420 216.405 ; 
         LAYER Metal4 ;
-            RECT 64.670 75.215 135.070 94.730 ; 
-            RECT 64.670 101.070 135.070 120.585 ; 
-            RECT 175.020 75.215 185.720 82.310 ; 
-            RECT 60.215 245.695 325.520 382.505 ; 
-            RECT 64.670 70.875 96.780 72.375 ; 
-            RECT 102.950 70.875 133.215 72.375 ; 
-            RECT 67.625 116.585 69.625 136.745 ; 
-            RECT 163.665 105.155 165.625 119.335 ; 
-            RECT 164.445 105.030 164.845 105.430 ; 
-            RECT 164.445 96.785 164.845 97.185 ; 
-            RECT 164.445 96.785 164.845 97.185 ; 
-            RECT 164.145 96.785 165.145 97.185 ; 
-            RECT 310.820 92.280 311.220 92.680 ; 
-            RECT 310.820 92.280 311.220 92.680 ; 
-            RECT 310.040 92.280 312.000 92.680 ; 
-            RECT 194.245 157.650 199.225 158.050 ; 
-            RECT 318.120 80.110 318.520 246.695 ; 
-            RECT 161.895 84.040 181.595 84.640 ; 
-            RECT 180.995 80.310 181.595 84.640 ; 
-            RECT 317.120 72.175 317.520 246.695 ; 
-            RECT 316.070 97.980 316.570 246.695 ; 
-            RECT 324.120 76.025 324.520 246.695 ; 
-            RECT 192.595 76.025 258.555 76.425 ; 
-            RECT 325.120 131.765 325.520 246.695 ; 
-            RECT 323.120 240.495 323.520 246.695 ; 
-            RECT 319.120 245.495 319.520 246.695 ; 
-            RECT 320.120 244.495 320.520 246.695 ; 
-            RECT 321.120 243.495 321.520 246.695 ; 
-            RECT 322.120 242.495 322.520 246.695 ; 
-            RECT 324.120 238.495 324.520 246.695 ; 
+            RECT 61.560 72.105 131.960 91.620 ; 
+            RECT 61.560 97.960 131.960 117.475 ; 
+            RECT 171.910 72.105 182.610 79.200 ; 
+            RECT 47.415 223.205 312.720 360.015 ; 
+            RECT 61.555 67.765 93.960 69.265 ; 
+            RECT 99.550 67.765 130.110 69.265 ; 
+            RECT 64.515 113.475 66.515 133.635 ; 
+            RECT 160.555 102.045 162.515 116.225 ; 
+            RECT 161.335 101.920 161.735 102.320 ; 
+            RECT 161.335 93.675 161.735 94.075 ; 
+            RECT 161.335 93.675 161.735 94.075 ; 
+            RECT 161.035 93.675 162.035 94.075 ; 
+            RECT 298.020 89.170 298.420 89.570 ; 
+            RECT 298.020 89.170 298.420 89.570 ; 
+            RECT 297.240 89.170 299.200 89.570 ; 
+            RECT 135.840 158.980 140.820 159.380 ; 
+            RECT 305.320 77.000 305.720 224.205 ; 
+            RECT 158.785 80.930 178.485 81.530 ; 
+            RECT 177.885 77.200 178.485 81.530 ; 
+            RECT 304.320 69.065 304.720 224.205 ; 
+            RECT 303.270 94.870 303.770 224.205 ; 
+            RECT 311.320 72.915 311.720 224.205 ; 
+            RECT 189.480 72.915 250.595 73.315 ; 
+            RECT 312.320 128.655 312.720 224.205 ; 
+            RECT 310.320 218.005 310.720 224.205 ; 
+            RECT 306.320 223.005 306.720 224.205 ; 
+            RECT 307.320 222.005 307.720 224.205 ; 
+            RECT 308.320 221.005 308.720 224.205 ; 
+            RECT 309.320 220.005 309.720 224.205 ; 
+            RECT 311.320 216.005 311.720 224.205 ; 
         LAYER Metal5 ;
-            RECT 38.995 8.000 97.870 66.875 ; 
-            RECT 101.870 8.000 160.745 66.875 ; 
-            RECT 68.170 75.215 131.570 89.190 ; 
-            RECT 8.000 39.880 34.995 66.875 ; 
-            RECT 68.170 101.070 131.570 115.045 ; 
-            RECT 247.840 96.735 312.220 161.115 ; 
-            RECT 247.840 169.115 312.220 233.495 ; 
-            RECT 164.745 29.195 202.425 66.875 ; 
-            RECT 178.520 75.215 182.220 76.770 ; 
-            RECT 45.695 273.675 234.480 336.160 ; 
-            RECT 68.295 140.945 127.170 199.820 ; 
-            RECT 131.170 140.945 190.045 199.820 ; 
-            RECT 64.670 70.875 96.780 72.375 ; 
-            RECT 102.950 70.875 133.215 72.375 ; 
-            RECT 68.430 15.435 131.305 35.435 ; 
-            RECT 67.570 92.730 132.170 94.730 ; 
-            RECT 100.790 118.085 135.065 120.585 ; 
-            RECT 163.665 118.085 165.625 119.335 ; 
-            RECT 164.145 47.535 165.145 97.060 ; 
-            RECT 164.145 47.535 183.585 48.535 ; 
-            RECT 164.445 96.785 164.845 97.185 ; 
-            RECT 270.030 128.925 290.030 201.305 ; 
-            RECT 310.040 92.405 312.000 128.925 ; 
-            RECT 310.820 92.280 311.220 92.680 ; 
-            RECT 196.425 157.540 197.045 158.160 ; 
-            RECT 194.245 157.540 199.225 158.160 ; 
-            RECT 97.730 160.380 160.605 180.380 ; 
-            RECT 225.265 75.915 225.885 76.535 ; 
-            RECT 192.595 75.915 258.555 76.535 ; 
-            RECT 16.495 53.375 26.495 82.200 ; 
-            RECT 2.000 15.435 68.430 35.435 ; 
-            RECT 280.030 118.925 334.220 138.925 ; 
-            RECT 323.120 240.495 334.220 240.895 ; 
-            RECT 158.605 170.380 162.605 242.695 ; 
-            RECT 158.605 238.695 329.670 242.695 ; 
+            RECT 38.995 8.000 94.760 63.765 ; 
+            RECT 98.760 8.000 154.525 63.765 ; 
+            RECT 65.060 72.105 128.460 86.080 ; 
+            RECT 8.000 36.770 34.995 63.765 ; 
+            RECT 65.060 97.960 128.460 111.935 ; 
+            RECT 244.730 93.625 299.420 148.315 ; 
+            RECT 244.730 156.315 299.420 211.005 ; 
+            RECT 158.525 26.085 196.205 63.765 ; 
+            RECT 175.410 72.105 179.110 73.660 ; 
+            RECT 32.895 251.185 221.680 313.670 ; 
+            RECT 65.185 137.835 131.640 204.290 ; 
+            RECT 61.555 67.765 93.960 69.265 ; 
+            RECT 99.550 67.765 130.110 69.265 ; 
+            RECT 66.875 13.880 126.640 33.880 ; 
+            RECT 64.460 89.620 129.060 91.620 ; 
+            RECT 97.680 114.975 131.955 117.475 ; 
+            RECT 160.555 114.975 162.515 116.225 ; 
+            RECT 161.035 44.425 162.035 93.950 ; 
+            RECT 161.035 44.425 177.365 45.425 ; 
+            RECT 161.335 93.675 161.735 94.075 ; 
+            RECT 262.075 120.970 282.075 183.660 ; 
+            RECT 297.240 89.295 299.200 120.970 ; 
+            RECT 298.020 89.170 298.420 89.570 ; 
+            RECT 138.020 158.870 138.640 159.490 ; 
+            RECT 135.840 158.870 140.820 159.490 ; 
+            RECT 219.725 72.805 220.345 73.425 ; 
+            RECT 189.480 72.805 250.595 73.425 ; 
+            RECT 16.495 50.265 26.495 79.090 ; 
+            RECT 2.000 13.880 66.875 33.880 ; 
+            RECT 272.075 110.970 321.420 130.970 ; 
+            RECT 310.320 218.005 321.420 218.405 ; 
+            RECT 96.410 171.060 100.410 220.205 ; 
+            RECT 96.410 216.205 316.870 220.205 ; 
         LAYER TopMetal1 ;
-            RECT 40.080 9.085 96.780 65.785 ; 
-            RECT 102.955 9.085 159.655 65.785 ; 
-            RECT 67.570 74.615 132.170 89.790 ; 
-            RECT 8.895 40.775 34.095 65.975 ; 
-            RECT 67.570 100.470 132.170 115.645 ; 
-            RECT 248.530 97.425 311.530 160.425 ; 
-            RECT 248.530 169.805 311.530 232.805 ; 
-            RECT 165.315 29.765 201.855 66.305 ; 
-            RECT 177.920 74.615 182.820 77.370 ; 
-            RECT 46.785 274.765 233.395 336.480 ; 
-            RECT 69.380 142.030 126.080 198.730 ; 
-            RECT 132.255 142.030 188.955 198.730 ; 
-            RECT 64.670 37.435 96.780 72.375 ; 
-            RECT 102.955 37.435 133.220 72.375 ; 
-            RECT 21.495 40.775 68.430 65.785 ; 
-            RECT 131.305 29.765 183.585 65.785 ; 
-            RECT 67.570 92.730 132.170 108.055 ; 
-            RECT 100.795 118.085 280.030 120.585 ; 
-            RECT 248.530 128.925 311.530 201.305 ; 
-            RECT 163.825 117.890 165.465 119.530 ; 
-            RECT 160.605 156.850 199.225 158.850 ; 
-            RECT 195.915 157.030 197.555 158.670 ; 
-            RECT 97.730 142.030 160.605 198.730 ; 
-            RECT 180.370 75.225 258.555 77.225 ; 
-            RECT 224.755 75.405 226.395 77.045 ; 
-            RECT 2.000 74.615 99.870 89.790 ; 
+            RECT 39.785 8.790 93.965 62.970 ; 
+            RECT 99.550 8.790 153.730 62.970 ; 
+            RECT 64.460 71.505 129.060 86.680 ; 
+            RECT 8.895 37.665 34.095 62.865 ; 
+            RECT 64.460 97.360 129.060 112.535 ; 
+            RECT 245.615 94.510 298.535 147.430 ; 
+            RECT 245.615 157.200 298.535 210.120 ; 
+            RECT 159.095 26.655 195.635 63.195 ; 
+            RECT 174.810 71.505 179.710 74.260 ; 
+            RECT 33.985 252.275 220.595 313.990 ; 
+            RECT 66.280 138.930 130.540 203.190 ; 
+            RECT 61.560 35.880 93.965 69.265 ; 
+            RECT 99.550 35.880 130.110 69.265 ; 
+            RECT 21.495 37.665 66.875 62.865 ; 
+            RECT 126.640 26.655 177.365 62.970 ; 
+            RECT 64.460 89.620 129.060 104.945 ; 
+            RECT 97.685 114.975 272.075 117.475 ; 
+            RECT 245.615 120.970 298.535 183.660 ; 
+            RECT 160.715 114.780 162.355 116.420 ; 
+            RECT 98.410 158.180 140.820 160.180 ; 
+            RECT 137.510 158.360 139.150 160.000 ; 
+            RECT 177.260 72.115 250.600 74.115 ; 
+            RECT 219.215 72.295 220.855 73.935 ; 
+            RECT 2.000 71.505 96.760 86.680 ; 
     END 
 END lna_core 
 END LIBRARY 
