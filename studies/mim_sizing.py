@@ -115,17 +115,17 @@ def swept(runner, key, fixed):
 # RULE
 
 class Rule:
-    def __init__(self, runner, today, s11_max_db):
+    def __init__(self, runner, today, s11_bound_db):
         self.runner = runner
         self.today = today
-        self.s11_max_db = s11_max_db
+        self.s11_bound_db = s11_bound_db
 
     def failures(self, figures):
         out = [f"{row['name']} at {corner} (spec)" for corner in self.runner.corners for row in self.runner.rows
                if sr.margin(row, figures[corner][row["name"]]) < 0]
         for corner, row in figures.items():
             base = self.today[corner]
-            if row["s11"] > self.s11_max_db:
+            if row["s11"] > self.s11_bound_db:
                 out.append(f"s11 {row['s11']:.2f} at {corner}")
             if row["s21"] < base["s21"] - S21_FALL_DB:
                 out.append(f"s21 {row['s21'] - base['s21']:+.2f} at {corner}")
@@ -282,12 +282,12 @@ def main():
     # ONE MIM AT A TIME
     least = {}
     for each in rules:
-        least[each.s11_max_db] = {}
+        least[each.s11_bound_db] = {}
         for key, coarse in CAPS.items():
             value = sweep(runner, each, key, [base[key], *coarse], {}, not args.quick)
             if value is None:
-                raise SystemExit(f"no {key} holds with S11 at {each.s11_max_db} dB")
-            least[each.s11_max_db][key] = value
+                raise SystemExit(f"no {key} holds with S11 at {each.s11_bound_db} dB")
+            least[each.s11_bound_db][key] = value
 
     # CIN WITH LB RETUNED
     retuned = {}
@@ -297,14 +297,14 @@ def main():
     # TOGETHER
     chosen = {}
     for each in rules:
-        chosen[each.s11_max_db] = backoff(runner, each, least[each.s11_max_db], base, {})
+        chosen[each.s11_bound_db] = backoff(runner, each, least[each.s11_bound_db], base, {})
     with_lb = {}
     for lb, cin in retuned.items():
         if cin is not None:
-            with_lb[lb] = backoff(runner, rule, least[rule.s11_max_db] | {"cin_pf": cin}, base, {"lb_nh": lb})
-    if chosen[rule.s11_max_db] is None:
+            with_lb[lb] = backoff(runner, rule, least[rule.s11_bound_db] | {"cin_pf": cin}, base, {"lb_nh": lb})
+    if chosen[rule.s11_bound_db] is None:
         raise SystemExit("the record's values do not hold together")
-    share, values = chosen[rule.s11_max_db]
+    share, values = chosen[rule.s11_bound_db]
 
     # PATH TO THE INPUT
     probes = [(probe, runner.measure(probe), runner.measure(probe | FEEDBACK_OFF)) for probe in PROBES]
@@ -321,7 +321,7 @@ def main():
     combined = [(edits, each) for edits, each in runner.variants.items() if set(CAPS) <= set(each)]
     groups.append(("The three together, in the order run", combined))
 
-    print(f"\n## Worst over the corners, verdict by the rule with S11 at {rule.s11_max_db:g} dB")
+    print(f"\n## Worst over the corners, verdict by the rule with S11 at {rule.s11_bound_db:g} dB")
     for title, labels in groups:
         summary(title, runner, rule, labels)
 
@@ -330,16 +330,16 @@ def main():
           "| cdec_vdd_pf | rdec_vdd_ohm | area saved um2 |")
     print("|---|---|---|---|---|---|---|---|")
     for each in rules:
-        alone = ", ".join(f"{least[each.s11_max_db][key]:g}" for key in CAPS)
-        if chosen[each.s11_max_db] is None:
-            print(f"| {each.s11_max_db:g} | {alone} | none holds | | | | | |")
+        alone = ", ".join(f"{least[each.s11_bound_db][key]:g}" for key in CAPS)
+        if chosen[each.s11_bound_db] is None:
+            print(f"| {each.s11_bound_db:g} | {alone} | none holds | | | | | |")
             continue
-        part, together = chosen[each.s11_max_db]
+        part, together = chosen[each.s11_bound_db]
         saved = sum(area_um2(base[key]) - area_um2(together[key]) for key in CAPS)
-        print(f"| {each.s11_max_db:g} | {alone} | {part:.4g} | {together['cin_pf']:g} | {together['cout_pf']:g} "
+        print(f"| {each.s11_bound_db:g} | {alone} | {part:.4g} | {together['cin_pf']:g} | {together['cout_pf']:g} "
               f"| {together['cdec_vdd_pf']:g} | {damping_ohm(together['cdec_vdd_pf']):g} | {saved:.0f} |")
 
-    print(f"\n### Least Cin by LB, S11 bound {rule.s11_max_db:g} dB\n")
+    print(f"\n### Least Cin by LB, S11 bound {rule.s11_bound_db:g} dB\n")
     print("| LB nH | cin_pf alone | share given back | together: cin_pf | cout_pf | cdec_vdd_pf | area saved um2 |")
     print("|---|---|---|---|---|---|---|")
     for lb, cin in retuned.items():
@@ -351,7 +351,7 @@ def main():
         print(f"| {lb:g} | {cin:g} | {part:.4g} | {together['cin_pf']:g} | {together['cout_pf']:g} "
               f"| {together['cdec_vdd_pf']:g} | {saved:.0f} |")
 
-    print(f"\n### The chosen values together, S11 bound {rule.s11_max_db:g} dB, LB {base['lb_nh']:g} nH\n")
+    print(f"\n### The chosen values together, S11 bound {rule.s11_bound_db:g} dB, LB {base['lb_nh']:g} nH\n")
     print(f"{edits_for(values)}, {rule.verdict(runner.measure(values))}\n")
     worst_table(runner, runner.measure(values))
     print("\n| MIM | today pF | chosen pF | parts | area today um2 | area chosen um2 | saved um2 |")

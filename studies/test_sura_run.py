@@ -32,21 +32,23 @@ with tempfile.TemporaryDirectory() as folder:
     assert "sura spice" in message and "exited 1" in message, message
 
 # SCHEMATIC ROWS
-low = {"name": "s21", "bench": "sp", "key": "s21_min_db", "min": 15}
-high = {"name": "s11", "bench": "sp", "key": "s11_max_db", "max": -10}
-both = {"name": "trim_inside", "bench": "sp", "key": "trim_code", "min": 1, "max": 14}
-rows = [low, high, both]
-assert schematic_rows.judge(rows, {"s21_min_db": 15.0, "s11_max_db": -10.0, "trim_code": 14}, "typ") == []
+# The sp bench's rows as the specification writes them: one with a min, one with a
+# max and one with both
+spec_rows = {row["name"]: row for row in sr.rows({"sp"})}
+rows = [spec_rows["s21"], spec_rows["s11"], spec_rows["trim_inside"]]
+low, high, both = (row["key"] for row in rows)
+edge = {low: spec_rows["s21"]["min"], high: spec_rows["s11"]["max"], both: spec_rows["trim_inside"]["max"]}
+assert schematic_rows.judge(rows, edge, "typ") == []
 cases = [
-    ({"s21_min_db": 14.999, "s11_max_db": -10.5, "trim_code": 8}, ["s21"]),
-    ({"s21_min_db": 16.0, "s11_max_db": -9.999, "trim_code": 8}, ["s11"]),
-    ({"s21_min_db": 16.0, "s11_max_db": -11.0, "trim_code": 15}, ["trim_inside"]),
-    ({"s21_min_db": 16.0, "s11_max_db": -11.0, "trim_code": 0}, ["trim_inside"]),
-    ({"s21_min_db": float("nan"), "s11_max_db": -11.0, "trim_code": 8}, ["s21"]),
+    ({**edge, low: edge[low] - 0.001}, ["s21"]),
+    ({**edge, high: edge[high] + 0.001}, ["s11"]),
+    ({**edge, both: spec_rows["trim_inside"]["max"] + 1}, ["trim_inside"]),
+    ({**edge, both: spec_rows["trim_inside"]["min"] - 1}, ["trim_inside"]),
+    ({**edge, low: float("nan")}, ["s21"]),
 ]
 for values, names in cases:
     got = [row["name"] for row, _, _ in schematic_rows.judge(rows, values, "typ")]
     assert got == names, (values, got)
-fails(schematic_rows.judge, rows, {"s21_min_db": 16.0, "trim_code": 8}, "typ")
+fails(schematic_rows.judge, rows, {low: 16.0, both: 8}, "typ")
 
 print("sura_run: parsing and failure checks pass")

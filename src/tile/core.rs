@@ -1234,6 +1234,24 @@ pub fn check_gds(bytes: &[u8], core: &CoreCell) -> Result<()> {
             })
             .find(|r| r.contains_point(x, y))
             .ok_or_else(|| anyhow!("label {port} in the GDS of {CORE_CELL} lies on no pin shape"))?;
+        // One label a pin: a second one on it would join two ports
+        let others: Vec<&str> = top
+            .elems
+            .iter()
+            .filter_map(|e| match e {
+                GdsElement::GdsTextElem(t)
+                    if &t.string != port
+                        && Layer(t.layer, t.texttype) == label
+                        && pin.contains_point(t.xy.x as i64, t.xy.y as i64) =>
+                {
+                    Some(t.string.as_str())
+                }
+                _ => None,
+            })
+            .collect();
+        if !others.is_empty() {
+            bail!("label {port} in the GDS of {CORE_CELL} shares its pin at {pin:?} with {}", others.join(", "));
+        }
         let on_edge = pin.x0 == outline.x0 || pin.x1 == outline.x1 || pin.y0 == outline.y0 || pin.y1 == outline.y1;
         if !on_edge {
             bail!("pin {port} of {CORE_CELL} at {pin:?} does not reach the outline {outline:?}");

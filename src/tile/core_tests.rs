@@ -977,7 +977,6 @@ fn a_removed_or_moved_label_fails() {
 }
 
 #[test]
-#[ignore = "known miss: check_gds takes a label on any pin shape of its metal, so a label moved onto another port's pin passes"]
 fn a_label_moved_onto_another_ports_pin_fails() {
     // b's label on a's pin, both Metal2 at the left edge: LVS would join a and b
     let core = small_core();
@@ -985,7 +984,7 @@ fn a_label_moved_onto_another_ports_pin_fails() {
         let t = label(top_of(lib), "b");
         t.xy = GdsPoint::new(1000, 2750);
     });
-    assert!(e.contains("label b"), "{e}");
+    assert!(e.contains("label a") && e.contains("shares its pin") && e.ends_with("with b"), "{e}");
 }
 
 #[test]
