@@ -17,6 +17,8 @@ table, with its fix and the test or run that shows the fix.
   notes that drift from the code, before the core layout.
 - L1 to L16 come from the first layout of lna_bias (its DRC runs) and from a
   second read of its tiler at 960ba14.
+- L17 to L25 come from the first layout of lna_core (its LVS and extraction
+  runs), from the fault copies, and from the tests written for its tiler.
 
 The figures in the failing-case column of the F and R rows are from ngspice
 runs on the kit made in those reviews. Every figure in the last column comes
@@ -520,6 +522,74 @@ margin or convenience.
      - The GDS differs from run to run in its timestamps (npn_array's too).
      - low
      - Not fixed. [[rebuilt]] compares the LEF, which is the same.
+     - None.
+   * - L17
+     - In the extracted lna_core every HBT terminal of a net is joined at one
+       node of the net's resistor network. For b1 that node is Rb's end, so
+       38 ohm of Rb's feed and the base straps sit in series with Q1's base;
+       RL's vdd head gets 18.5 ohm.
+     - high
+     - Not fixed: a tool limit (Magic gives the wires to an npn13G2 no
+       resistance). Listed as extraction:hbt_nodes in signoff/pending, with
+       the figures of the extracted deck with those resistors shorted in
+       doc/lna_core.md.
+     - Extracted decks of the signoff run at 54126f5, run again by hand.
+   * - L18
+     - The first core layout joined vdd, vss and gnd_dec: the Metal4 pad of
+       gnd_dec's Metal5 to Metal3 stack crossed the vss and vdd wires from
+       lna_bias.
+     - high
+     - gnd_dec's leg to the edge is on Metal5, so no stack is needed there.
+       sura tile now refuses a wire or pad closer than its spacing to another
+       net's wire or terminal.
+     - LVS of lna_core at 85c8789; src/tile/core_tests.rs.
+   * - L19
+     - The shifts and gaps of [layout.core] are set for three units a row.
+       With m = 4, or Q2 as one unit, wires of the table landed on other nets
+       (fb on rf_in, rf_in on emit), which only LVS saw.
+     - medium
+     - The wire check of L18 stops sura tile and names the wires. m = 8 draws
+       and passes DRC and LVS. The faults halve_units and shrink_cascode_k
+       are held on the schematic.
+     - signoff run --only drc,lvs on copies with m = 8, m = 4 and Q2 as one
+       unit.
+   * - L20
+     - A wire that reaches a MIM's top plate from below would put its Metal5
+       pad and cuts inside the MIM and short the two plates.
+     - high
+     - sura tile refuses a cut, or Metal5 or TopMetal1 of another net, over a
+       MIM.
+     - src/tile/core.rs check_wires.
+   * - L21
+     - check_gds took a label on any pin shape of its metal, so a label moved
+       onto another port's pin passed.
+     - medium
+     - A pin that holds two labels fails.
+     - src/tile/core_tests.rs, a_label_moved_onto_another_ports_pin_fails.
+   * - L22
+     - A run that fails in the core stage leaves the lna_core.gds and .lef of
+       an earlier run in the same folder.
+     - low
+     - Not fixed.
+     - None.
+   * - L23
+     - When a cell's only instance is removed from the core's GDS, check_gds
+       reports the cell as a second top cell, not as a missing instance.
+     - low
+     - Not fixed. The run fails either way.
+     - src/tile/core_tests.rs.
+   * - L24
+     - The core's own wire check looks at wires and terminals only, not at
+       the metal inside npn_array, lna_bias or the leaves.
+     - medium
+     - Not fixed. DRC and LVS of lna_core are in every sign-off run.
+     - The faults group (q1c_cuts_left_out) at 54126f5.
+   * - L25
+     - The core's LEF obstructions are one bounding box per instance and
+       layer.
+     - low
+     - Not fixed. signoff's lef check passes, and the core is not placed by a
+       router yet.
      - None.
 
 Proofs of the built parts

@@ -15,8 +15,9 @@ The design record is `lna.toml`. The specification is `signoff/lna.limits.toml`,
     sura deck sp --corner slow     one bench of the record at one corner as a deck that ngspice runs on its own;
                               with --run-dir DIR it runs the deck there and prints its figures
     sura spice DECK --run-dir DIR  runs any deck in its own folder and prints its figures; fails on any ngspice error
-    sura tile lna.toml        draws npn_array and lna_bias: the leaves from the kit's PCells, then the Rust tiler and
-                              placer (GDS and LEF in build/); lna_bias is placed from lna.toml [layout.bias]
+    sura tile lna.toml        draws npn_array, lna_bias and lna_core: the leaves from the kit's PCells, then the Rust
+                              tiler and placer (GDS and LEF in build/); lna_bias is placed from lna.toml [layout.bias]
+                              and lna_core, around both, from [layout.core]
     sura trim | check         not built yet: each exits 2 and keeps its row in signoff/pending
 
 Every command checks its inputs and outputs before its first simulation and writes each file whole or not at all. A file reached through a link is written where the link leads, and a read-only file, a FIFO or a device is refused. A run folder (`--run-dir`), the build folder of `sura tile` (`--out`) and ROOT/build/net of `sura net` serve one run at a time: a second run that names a folder in use fails at once. `sura sweep --out` replaces only an earlier sweep file, never a design record.
@@ -30,7 +31,7 @@ Make targets: `sweep` (sweep.toml at Nx = 10 and sweeps/ at Nx = 1, 2 and 5, all
 
 ## On a fresh machine
 
-Run SURA's main job on the default design (sweeps, size, netlist, then the layouts of the array and the bias cell; it rewrites sweep.toml, sweeps/, lna.toml's [size], cells/ and benches/ with what they hold now):
+Run SURA's main job on the default design (sweeps, size, netlist, then the layouts of the array, the bias cell and the core; it rewrites sweep.toml, sweeps/, lna.toml's [size], cells/ and benches/ with what they hold now):
 
     export PDK_ROOT=/opt/pdk RUSTUP_HOME=/root/.rustup PATH=/root/.cargo/bin:$PATH && make sweep size net layout
 
@@ -48,6 +49,7 @@ Pass the tests:
 - doc/net.md: the LNA core's circuit, bias and trim, with the dc and dac benches at the seven corners.
 - doc/npn_array.md: the tiled HBT array, its strap resistance counted by hand, its current density, size and times.
 - doc/lna_bias.md: the bias and trim cell, its floorplan, the DAC's matching order, its sign-off and times.
-- studies/: the design studies that found the committed [net] values (rf_explore.py, rf_margins.py, input_match.py, lv_switch_overstress.py). Each gets its decks from `sura deck`, runs them through `sura spice` and reads the limits from the specification.
+- doc/lna_core.md: the whole core, its floorplan and pins, its area, and every row on the schematic and after extraction.
+- studies/: the design studies that found the committed [net] values (rf_explore.py, rf_margins.py, input_match.py, lv_switch_overstress.py, mim_sizing.py), and schematic_rows.py, which holds the schematic to the rows of some benches for the planted faults. Each gets its decks from `sura deck`, runs them through `sura spice` and reads the limits from the specification.
 - doc/references.md: the two reference documents and the sections the notes cite.
 - doc/design_review.rst: every finding of the reviews, its fix and the test or run that shows it.

@@ -15,7 +15,7 @@ The values below are in lna.toml [net]. They were set by hand from the studies a
 | RL | 120 ohm rsil | It sets the gain. |
 | vcas | 1.298 V | Q1 and Q2 share the headroom. |
 | rf_out termination | 500 ohm rppd to vss | It loads the output where Cout no longer passes. |
-| Cout | 12 pF MIM | It passes the output in band. |
+| Cout | 8.6 pF MIM (12 pF before the MIM sizing of studies/mim_sizing.md) | It passes the output in band. |
 | reference unit | 2 stripes | Its 0.15 mA, against 0.71 mA for a full unit, leaves the current for the core. |
 | decoupling damping | 12.2, 12.2 and 17.3 ohm rsil | Each is sqrt(1.5 nH / C) for the 10, 10 and 5 pF MIMs of vdd, vcas and vb. |
 

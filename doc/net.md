@@ -12,8 +12,8 @@ Where lna.toml has no [net], `sura net` derives one and writes that section only
 
 | port | function |
 |---|---|
-| rf_in | input, through Cin (10 pF MIM) to Q1's base b1 |
-| rf_out | output, from Q2's collector through Cout (12 pF MIM) |
+| rf_in | input, through Cin (8.95 pF MIM in two parts, studies/mim_sizing.md) to Q1's base b1 |
+| rf_out | output, from Q2's collector through Cout (8.6 pF MIM in two parts) |
 | emit | Q1's emitters, to board ground through the emitter wires |
 | vdd | 1.8 V supply |
 | vss | quiet ground for the mirror, the divider, the DAC and the substrate |
@@ -25,7 +25,7 @@ Where lna.toml has no [net], `sura net` derives one and writes that section only
 - Bias: a reference unit Qref of 2 stripes has its collector on the bias node vb. Q1's base is fed from vb through Rb (rppd, 5 kohm), and Qref's base through k = m Nx / 2 = 45 of the same rppd in series. Qref's base current is k times smaller than Q1's, so the two base-current drops match and Q1 carries k x I_C(Qref).
 - Reference current into vb: Rfix (rppd, 9.6 kohm) from vdd, and a 4-bit DAC of unit legs weighted 1:2:4:8. A unit leg is an sg13_hv_pmos switch (4/0.5 um) from vdd and an rppd of 163.7 kohm. Each bit drives its leg through an sg13_hv inverter, so a bit of 1 turns the leg on.
 - vcas comes from an rppd divider (5.02 and 12.98 kohm, 100 uA) at 1.298 V.
-- The decoupling of vdd (10 pF), vcas (10 pF) and vb (5 pF) is each a MIM in series with an rsil of sqrt(1.5 nH / C) (12.2, 12.2 and 17.3 ohm), which damps it against the bond wires. It returns on gnd_dec.
+- The decoupling of vdd (6.4 pF, studies/mim_sizing.md), vcas (10 pF) and vb (5 pF) is each a MIM in series with an rsil of sqrt(1.5 nH / C) (15.3, 12.2 and 17.3 ohm), which damps it against the bond wires. It returns on gnd_dec.
 
 Rfix, the chain of 45, the DAC, the vcas divider and the decoupling of vcas and vb form the subcircuit lna_bias, which lna_core instantiates once ("lna_bias", doc/lna_bias.md). Qref, Rb and the vdd decoupling stay in lna_core.
 
