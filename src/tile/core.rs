@@ -292,22 +292,9 @@ pub fn single_nx(cell: &Subckt) -> Result<BTreeSet<u32>> {
     cell.insts.iter().filter(|d| d.cell == "npn13G2").map(nx_of).collect()
 }
 
-// A numbered series as in lna_bias: PREFIX then digits, or the bare name for PREFIX_
+// A numbered series as in lna_bias
 fn series(cell: &Subckt, prefix: &str) -> Vec<usize> {
-    let mut found: Vec<(u64, usize)> = cell
-        .insts
-        .iter()
-        .enumerate()
-        .filter_map(|(i, d)| {
-            let rest = d.name.strip_prefix(prefix)?;
-            (!rest.is_empty() && rest.bytes().all(|c| c.is_ascii_digit())).then(|| rest.parse().ok().map(|k| (k, i)))?
-        })
-        .collect();
-    if let Some(bare) = prefix.strip_suffix('_') {
-        found.extend(cell.insts.iter().position(|d| d.name == bare).map(|i| (0, i)));
-    }
-    found.sort();
-    found.into_iter().map(|(_, i)| i).collect()
+    super::floorplan::series(cell, prefix).into_iter().map(|(_, i)| i).collect()
 }
 
 fn resolve(cell: &Subckt, entry: &str, what: &str) -> Result<Vec<usize>> {

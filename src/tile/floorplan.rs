@@ -28,7 +28,7 @@ pub const TAPS: [&str; 2] = ["ptap1", "ntap1"];
 // A numbered series: PREFIX followed by digits only, in numeric order. A
 // PREFIX that ends in '_' also takes the bare name, which a device split in
 // one part keeps (XCD_VCAS_* is XCD_VCAS_1, XCD_VCAS_2, or XCD_VCAS alone).
-fn series(cell: &Subckt, prefix: &str) -> Vec<(u64, usize)> {
+pub(crate) fn series(cell: &Subckt, prefix: &str) -> Vec<(u64, usize)> {
     let mut found: Vec<(u64, usize)> = cell
         .insts
         .iter()
