@@ -1,27 +1,15 @@
 use gds21::{GdsElement, GdsLibrary};
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use sura::design::Design;
 use sura::kit::Kit;
 use sura::net;
 use sura::tile::bias::{self, BiasCell, BIAS_CELL};
 use sura::tile::geom::*;
-use sura::tile::{self, TileOptions};
+use sura::tile;
 
-const ROOT: &str = env!("CARGO_MANIFEST_DIR");
-
-fn record() -> String {
-    std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap()
-}
-
-fn opts(out: &Path) -> TileOptions {
-    TileOptions { out_dir: out.to_path_buf(), leaf_script: PathBuf::from(ROOT).join("kit/ihp-sg13g2/npn_unit.py") }
-}
-
-fn tile_into(out: &Path, text: &str) -> anyhow::Result<tile::TileReport> {
-    let d = Design::parse(text)?;
-    tile::run(&d, &opts(out))
-}
+mod common;
+use common::{opts, record, tile_into};
 
 fn built(out: &Path, text: &str) -> BiasCell {
     let d = Design::parse(text).unwrap();

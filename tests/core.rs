@@ -1,26 +1,13 @@
 use gds21::{GdsElement, GdsLibrary, GdsStrans, GdsStruct};
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use sura::design::Design;
 use sura::net;
 use sura::tile::bias;
 use sura::tile::geom::*;
-use sura::tile::{self, TileOptions};
 
-const ROOT: &str = env!("CARGO_MANIFEST_DIR");
-
-fn record() -> String {
-    std::fs::read_to_string(Path::new(ROOT).join("lna.toml")).unwrap()
-}
-
-fn opts(out: &Path) -> TileOptions {
-    TileOptions { out_dir: out.to_path_buf(), leaf_script: PathBuf::from(ROOT).join("kit/ihp-sg13g2/npn_unit.py") }
-}
-
-fn tile_into(out: &Path, text: &str) -> anyhow::Result<tile::TileReport> {
-    let d = Design::parse(text)?;
-    tile::run(&d, &opts(out))
-}
+mod common;
+use common::{record, tile_into};
 
 // READING THE GDS
 

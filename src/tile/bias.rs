@@ -749,8 +749,7 @@ pub fn gds_library(cell: &BiasCell) -> Result<gds21::GdsLibrary> {
 }
 
 pub fn lef(cell: &BiasCell) -> Result<String> {
-    use super::lef::{block, geometries, text_of};
-    use lef21::*;
+    use super::lef::{block, geometries, port_pin, text_of};
 
     // Obstructions: every metal of the devices and the wiring, off the pins
     let mut obs: BTreeMap<Layer, Vec<Rect>> = BTreeMap::new();
@@ -775,26 +774,7 @@ pub fn lef(cell: &BiasCell) -> Result<String> {
     }
 
     let mut m = block(BIAS_CELL, &cell.bbox);
-    m.pins = cell
-        .pins
-        .iter()
-        .map(|p| {
-            let use_ = match p.name.as_str() {
-                "vss" | "gnd_dec" => LefPinUse::Ground,
-                "vdd" => LefPinUse::Power,
-                "t0" | "t1" | "t2" | "t3" => LefPinUse::Signal,
-                _ => LefPinUse::Analog,
-            };
-            let direction = if p.name.starts_with('t') { LefPinDirection::Input } else { LefPinDirection::Inout };
-            LefPin {
-                name: p.name.clone(),
-                ports: vec![LefPort { class: None, layers: vec![geometries(M4, &[p.rect])] }],
-                direction: Some(direction),
-                use_: Some(use_),
-                ..Default::default()
-            }
-        })
-        .collect();
+    m.pins = cell.pins.iter().map(|p| port_pin(&p.name, M4, &p.rect)).collect();
     for (l, rects) in &obs {
         m.obs.push(geometries(*l, rects));
     }

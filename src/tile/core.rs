@@ -1066,8 +1066,7 @@ fn off_pin(r: &Rect, pin: &Rect) -> Option<Rect> {
 }
 
 pub fn lef(core: &CoreCell) -> Result<String> {
-    use super::lef::{block, geometries, text_of};
-    use lef21::*;
+    use super::lef::{block, geometries, port_pin, text_of};
 
     // Obstructions: the metal of every instance by layer, and the wiring off the pins
     let mut obs: BTreeMap<Layer, Vec<Rect>> = BTreeMap::new();
@@ -1094,30 +1093,7 @@ pub fn lef(core: &CoreCell) -> Result<String> {
     }
 
     let mut m = block(CORE_CELL, &core.outline);
-    m.pins = core
-        .pins
-        .iter()
-        .map(|p| {
-            let use_ = match p.name.as_str() {
-                "vss" | "gnd_dec" => LefPinUse::Ground,
-                "vdd" => LefPinUse::Power,
-                "t0" | "t1" | "t2" | "t3" => LefPinUse::Signal,
-                _ => LefPinUse::Analog,
-            };
-            let direction = match p.name.as_str() {
-                "rf_in" | "t0" | "t1" | "t2" | "t3" => LefPinDirection::Input,
-                "rf_out" => LefPinDirection::Output { tristate: false },
-                _ => LefPinDirection::Inout,
-            };
-            LefPin {
-                name: p.name.clone(),
-                ports: vec![LefPort { class: None, layers: vec![geometries(p.layer, &[p.rect])] }],
-                direction: Some(direction),
-                use_: Some(use_),
-                ..Default::default()
-            }
-        })
-        .collect();
+    m.pins = core.pins.iter().map(|p| port_pin(&p.name, p.layer, &p.rect)).collect();
     for (l, rects) in &obs {
         m.obs.push(geometries(*l, rects));
     }

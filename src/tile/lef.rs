@@ -83,6 +83,28 @@ pub(super) fn block(name: &str, outline: &Rect) -> LefMacro {
     macro_
 }
 
+/// A pin of a block on one rectangle, with the use and direction of its port.
+pub(super) fn port_pin(name: &str, metal: Layer, rect: &Rect) -> LefPin {
+    let use_ = match name {
+        "vss" | "gnd_dec" => LefPinUse::Ground,
+        "vdd" => LefPinUse::Power,
+        "t0" | "t1" | "t2" | "t3" => LefPinUse::Signal,
+        _ => LefPinUse::Analog,
+    };
+    let direction = match name {
+        "rf_in" | "t0" | "t1" | "t2" | "t3" => LefPinDirection::Input,
+        "rf_out" => LefPinDirection::Output { tristate: false },
+        _ => LefPinDirection::Inout,
+    };
+    LefPin {
+        name: name.into(),
+        ports: vec![LefPort { class: None, layers: vec![geometries(metal, &[*rect])] }],
+        direction: Some(direction),
+        use_: Some(use_),
+        ..Default::default()
+    }
+}
+
 /// The LEF text of one macro.
 pub(super) fn text_of(macro_: LefMacro) -> Result<String> {
     let name = macro_.name.clone();
