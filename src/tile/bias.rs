@@ -20,19 +20,14 @@ const SPINE_W: i64 = 400; // Metal4
 const SPINE_PITCH: i64 = 1000;
 const RING_GAP: i64 = 1200; // ring to spines and rows
 const PIN_H: i64 = 2000;
-const PAD: i64 = 290; // metal over a 0.19 um via, 0.05 um all round
 const TM1_BRANCH_W: i64 = 2000; // TM1.a 1.64 um
 const M5_BRANCH_W: i64 = 1000;
 const TV1_M5: i64 = 100; // TV1.c
-const M1_SPACE: i64 = 180; // M1.b
-const MN_SPACE: i64 = 210; // Mn.b
-const TM1_SPACE: i64 = 1640; // TM1.b
 
 const NWELL: Layer = Layer(31, 0);
 const NBULAY: Layer = Layer(32, 0);
 const TGO: Layer = Layer(44, 0);
 const NBULAY_IN_NWELL: i64 = 1000; // the deck's nBuLay from NWell: shrunk 1.5 um, grown 0.5 um
-const STACK_PAD: i64 = 400; // Mn.d: 0.144 um^2 at least
 
 /// The side of its device that a terminal's branch leaves by.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -647,15 +642,6 @@ impl Contains for Rect {
 }
 
 // CHECKS
-
-fn space_of(layer: Layer) -> Option<i64> {
-    match layer {
-        M1 => Some(M1_SPACE),
-        M2 | M3 | M4 | M5 => Some(MN_SPACE),
-        TM1 => Some(TM1_SPACE),
-        _ => None,
-    }
-}
 
 /// Metal of two nets closer than its spacing rule: drawn wiring against
 /// wiring and against the devices' own metal. A device's metal off its

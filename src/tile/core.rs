@@ -12,11 +12,8 @@ use std::collections::{BTreeMap, BTreeSet};
 pub const CORE_CELL: &str = "lna_core";
 
 const PIN_DEPTH: i64 = 2000;
-const TM1_MIN: i64 = 1640; // TM1.a
 const CUT_MARGIN: i64 = 100; // metal beyond a Via1 to Via4 cut, every side
 const TV1_MARGIN: i64 = 420; // TopMetal1 beyond a TopVia1 cut (TV1.d)
-const PAD: i64 = 290; // Metal1 round a lone Via1
-const STACK_PAD: i64 = 400; // Mn.d: 0.144 um^2
 const M5_TV1_PAD: i64 = 620; // TopVia1 and TV1.c
 
 /// Metals bottom up, and the cut above each.
@@ -423,7 +420,7 @@ fn min_pad(l: Layer, below_tv1: bool) -> i64 {
     match l {
         M1 => PAD,
         M5 if below_tv1 => M5_TV1_PAD,
-        TM1 => TM1_MIN,
+        TM1 => TM1_WIDTH,
         _ => STACK_PAD,
     }
 }
@@ -862,7 +859,7 @@ fn wire(w: &CoreWire, from: End, to: End, outline: Option<&Rect>, what: &str) ->
     let legs: Vec<(Layer, Rect)> =
         rects.iter().enumerate().map(|(k, r)| (if k == 1 { second.unwrap_or(layer) } else { layer }, *r)).collect();
     for (l, r) in &legs {
-        let least = if *l == TM1 { TM1_MIN } else { 200 };
+        let least = if *l == TM1 { TM1_WIDTH } else { 200 };
         if r.w().min(r.h()) < least {
             bail!("{what}: a leg {:.3} um wide, under the {:.2} um that {l:?} needs", r.w().min(r.h()) as f64 / 1e3, least as f64 / 1e3);
         }
@@ -933,16 +930,6 @@ fn connected(cell: &Subckt, insts: &[Inst], drawn: &[Drawn]) -> Result<()> {
 
 // CHECKS
 
-fn space_of(layer: Layer) -> Option<i64> {
-    match layer {
-        M1 => Some(180),             // M1.b
-        M2 | M3 | M4 | M5 => Some(210), // Mn.b
-        TM1 => Some(TM1_SPACE),
-        _ => None,
-    }
-}
-
-const TM1_SPACE: i64 = 1640; // TM1.b
 const MIM: Layer = Layer(36, 0);
 
 /// Wiring of one net closer than its layer's spacing to wiring or a terminal of

@@ -570,9 +570,9 @@ fn a_lone_cut_gets_pads_of_the_least_sizes() {
     let top = stack(&tiny, M5, TM1);
     assert_eq!(square(TV1, &top), [TV1_SIZE]);
     assert_eq!(square(M5, &top), [M5_TV1_PAD]);
-    assert_eq!(square(TM1, &top), [TM1_MIN]);
+    assert_eq!(square(TM1, &top), [TM1_WIDTH]);
     assert_eq!(M5_TV1_PAD, TV1_SIZE + 2 * 100);
-    assert!(TM1_MIN >= TV1_SIZE + 2 * TV1_MARGIN);
+    assert!(TM1_WIDTH >= TV1_SIZE + 2 * TV1_MARGIN);
 
     // Metal5 under Via4 alone needs no more than another metal
     let m5 = stack(&tiny, M4, M5);
@@ -585,7 +585,7 @@ fn a_lone_cut_gets_pads_of_the_least_sizes() {
     }
     // Concentric squares, so the largest is the pad
     for (metal, least) in
-        [(M1, PAD), (M2, STACK_PAD), (M3, STACK_PAD), (M4, STACK_PAD), (M5, M5_TV1_PAD), (TM1, TM1_MIN)]
+        [(M1, PAD), (M2, STACK_PAD), (M3, STACK_PAD), (M4, STACK_PAD), (M5, M5_TV1_PAD), (TM1, TM1_WIDTH)]
     {
         let pads = square(metal, &all);
         assert_eq!(pads.iter().max(), Some(&least), "{metal:?} {pads:?}");
