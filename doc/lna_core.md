@@ -86,7 +86,7 @@ To separate this from the parasitics that are real, we ran signoff's extracted d
 
 - q1c_cuts_left_out leaves out the cuts at the ends of the q1c strap. The table and `sura tile`'s own checks still pass, and lvs:lna_core sees Q1's collector and Q2's emitter apart.
 - dac_leg_weight and double_mirror_ratio are drawn again with the layout, and are caught by spec:dac_dnl and spec:idd on the extracted netlist.
-- halve_units, shrink_cascode_k and decap_undamped are held on the schematic by studies/schematic_rows.py (s11 at slow, k at slow and s11 at fast). Their layouts are not drawn (halve_units, shrink_cascode), or their rows already fail on the extracted netlist without the fault.
+- halve_units, shrink_cascode_k and decap_undamped are held on the schematic by studies/schematic_rows.py (s11 at slow, k at slow and s11 at fast). Their variants are not drawn: the floorplan is set for three units a row (halve_units, shrink_cascode_k), and decap_undamped takes out the damping rsils that the floorplans name. s11 and k hold after extraction, so these three could be judged on the extracted netlist once their variants are drawn.
 - halve_units_nf and shrink_cascode stay listed misses: nf and s21 fail after extraction without the fault, and on the schematic neither fault leaves its row.
 
 ## Times
