@@ -83,6 +83,7 @@ impl Assumptions {
 pub struct Circuit {
     pub rl_ohm: f64,
     pub rb_ohm: f64,
+    pub rb2_ohm: f64, // Q2's series base resistor, between its base and the vcas decoupling
     pub iref_ua: f64,
     pub ilsb_ua: f64,
     pub code_nominal: u32,
@@ -156,6 +157,7 @@ impl Circuit {
         let pos = [
             ("rl_ohm", self.rl_ohm),
             ("rb_ohm", self.rb_ohm),
+            ("rb2_ohm", self.rb2_ohm),
             ("iref_ua", self.iref_ua),
             ("ilsb_ua", self.ilsb_ua),
             ("vb_v", self.vb_v),

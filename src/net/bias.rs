@@ -1,4 +1,4 @@
-use super::devices::{cmim_parts, rppd, rppd_bent_geometry, rsil, um};
+use super::devices::{cmim, rppd, rppd_bent_geometry, rsil, um};
 use super::netlist::{Probes, Subckt};
 use crate::design::{Circuit, Design};
 use anyhow::{bail, Result};
@@ -16,7 +16,7 @@ pub fn chain_units(d: &Design, n: &Circuit) -> Result<u32> {
 }
 
 /// The mirror's resistors, the trim DAC, the vcas divider and the damped
-/// decoupling of vb and vcas, kit devices only. The reference HBT and Rb stay
+/// decoupling of vb, kit devices only. The reference HBT and Rb stay
 /// in lna_core beside Q1.
 pub fn lna_bias(d: &Design, n: &Circuit, probes: Probes) -> Result<Subckt> {
     let floor = d.bias_layout()?;
@@ -88,18 +88,10 @@ pub fn lna_bias(d: &Design, n: &Circuit, probes: Probes) -> Result<Subckt> {
     rppd(&mut s, "XRCT", "vdd", "vcas", n.rcas_top_ohm)?;
     rppd(&mut s, "XRCB", "vcas", "vss", n.rcas_bot_ohm)?;
 
-    // Decoupling on gnd_dec. A series rsil damps each MIM against the bond wires.
-    // A MIM over MIM.g's 5625 um^2 is drawn as equal parts in parallel.
-    for (node, c, r) in [("vcas", n.cdec_vcas_pf, n.rdec_vcas_ohm), ("vb", n.cdec_vb_pf, n.rdec_vb_ohm)] {
-        let mid = format!("dec_{node}");
-        let name = node.to_uppercase();
-        rsil(&mut s, &format!("XRD_{name}"), node, &mid, r)?;
-        let (parts, side) = cmim_parts(c)?;
-        for k in 1..=parts {
-            let part = if parts == 1 { format!("XCD_{name}") } else { format!("XCD_{name}_{k}") };
-            s.add(&part, &[&mid, "gnd_dec"], "cap_cmim", &[("w", um(side)), ("l", um(side))]);
-        }
-    }
+    // vb decoupling on gnd_dec, damped by a series rsil against the bond wires.
+    // The vcas decoupling sits in lna_core beside Q2.
+    rsil(&mut s, "XRD_VB", "vb", "dec_vb", n.rdec_vb_ohm)?;
+    cmim(&mut s, "XCD_VB", "dec_vb", "gnd_dec", n.cdec_vb_pf)?;
 
     s.check()?;
     Ok(s)

@@ -59,7 +59,7 @@ pub fn lna_core(d: &Design, n: &Circuit, probes: Probes) -> Result<Subckt> {
     if probes.on {
         s.add("VPQ1", &["q1c", "q1c_p"], "dc 0", &[]);
     }
-    s.add("XQ2", &["outc", "vcas", "q1c", "vss"], "npn_array", &[]);
+    s.add("XQ2", &["outc", "b2", "q1c", "vss"], "npn_array", &[]);
     rsil(&mut s, "XRL", "vdd", "outc", n.rl_ohm)?;
     cmim(&mut s, "XCout", "outc", "rf_out", n.cout_pf)?;
 
@@ -89,8 +89,15 @@ pub fn lna_core(d: &Design, n: &Circuit, probes: Probes) -> Result<Subckt> {
         s.add("VPQREF", &["vb", "qref_c"], "dc 0", &[]);
     }
 
-    // Mirror resistors, trim DAC, vcas divider and their decoupling
+    // Mirror resistors, trim DAC and vcas divider
     s.add("XBIAS", &BIAS_PORTS, "lna_bias", &[]);
+
+    // Q2's base decoupling beside Q2, behind a series rppd. The series resistor
+    // keeps Q2's base from looking inductive through the gnd_dec wire, which
+    // takes K under 1 near 9 GHz at fast.
+    rppd(&mut s, "XRB2", "vcas", "b2", n.rb2_ohm)?;
+    rsil(&mut s, "XRD_VCAS", "vcas", "dec_vcas", n.rdec_vcas_ohm)?;
+    cmim(&mut s, "XCD_VCAS", "dec_vcas", "gnd_dec", n.cdec_vcas_pf)?;
 
     // Supply decoupling on gnd_dec, damped by a series rsil against the bond wires
     rsil(&mut s, "XRD_VDD", "vdd", "dec_vdd", n.rdec_vdd_ohm)?;

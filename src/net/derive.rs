@@ -50,6 +50,7 @@ pub const COUT_PF: f64 = 5.0;
 pub const CDEC_VDD_PF: f64 = 10.0;
 pub const CDEC_VCAS_PF: f64 = 10.0;
 pub const CDEC_VB_PF: f64 = 5.0;
+pub const RB2_OHM: f64 = 120.0; // Q2's series base resistor
 pub const L_SUPPLY_NH: f64 = 1.5; // bond wires of a supply and its return, together
 
 // DERIVATION
@@ -129,6 +130,7 @@ pub fn derive(d: &Design, from: &FromSize, op: UnitOp, vdd_v: f64) -> Result<Cir
     let n = Circuit {
         rl_ohm,
         rb_ohm,
+        rb2_ohm: RB2_OHM,
         iref_ua: (iref_total_a * 1e8).round() / 100.0,
         ilsb_ua: (ilsb_a * 1e9).round() / 1000.0,
         code_nominal: CODE_NOMINAL,
