@@ -19,6 +19,54 @@ pub struct Design {
     pub net: Option<Circuit>, // written by `sura net` where absent
     #[serde(default)]
     pub assumptions: Option<Assumptions>,
+    #[serde(default)]
+    pub currents: Option<Currents>, // written by `sura net`
+}
+
+// CURRENTS
+
+/// DC current into every terminal of lna_core's and lna_bias's instances, in
+/// mA and in the netlist's terminal order, at the corner and trim code of the
+/// largest supply current within the idd row. `sura net` measures them and
+/// `sura tile` holds every DC path of the layout to them.
+#[derive(Debug, Clone, PartialEq, Deserialize, serde::Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct Currents {
+    pub run: String, // what gave them
+    pub corner: String,
+    pub code: u32,
+    pub idd_ma: f64,
+    pub idd_limit_ma: f64,
+    pub schematic: String, // digest of the cells they were measured on
+    pub lna_core: std::collections::BTreeMap<String, Vec<f64>>,
+    pub lna_bias: std::collections::BTreeMap<String, Vec<f64>>,
+}
+
+impl Currents {
+    pub fn validate(&self) -> Result<()> {
+        if self.code > CODE_MAX {
+            bail!("currents.code = {}: a 4-bit code is 0 to {CODE_MAX}", self.code);
+        }
+        for (k, v) in [("idd_ma", self.idd_ma), ("idd_limit_ma", self.idd_limit_ma)] {
+            if !(v.is_finite() && v > 0.0) {
+                bail!("currents.{k} = {v}: must be a number above 0");
+            }
+        }
+        if self.idd_ma > self.idd_limit_ma {
+            bail!("currents.idd_ma = {} is over currents.idd_limit_ma = {}", self.idd_ma, self.idd_limit_ma);
+        }
+        for (cell, table) in [("lna_core", &self.lna_core), ("lna_bias", &self.lna_bias)] {
+            if table.is_empty() {
+                bail!("[currents.{cell}] is empty");
+            }
+            for (inst, values) in table {
+                if values.is_empty() || values.iter().any(|v| !v.is_finite()) {
+                    bail!("currents.{cell}.{inst} = {values:?}: a finite current for every terminal");
+                }
+            }
+        }
+        Ok(())
+    }
 }
 
 // ASSUMPTIONS
@@ -83,7 +131,7 @@ impl Assumptions {
 pub struct Circuit {
     pub rl_ohm: f64,
     pub rb_ohm: f64,
-    pub rb2_ohm: f64, // Q2's series base resistor, between its base and the vcas decoupling
+    pub rb2_ohm: f64, // Q2's series base resistor before the vcas decoupling, 0 for none
     pub iref_ua: f64,
     pub ilsb_ua: f64,
     pub code_nominal: u32,
@@ -157,7 +205,6 @@ impl Circuit {
         let pos = [
             ("rl_ohm", self.rl_ohm),
             ("rb_ohm", self.rb_ohm),
-            ("rb2_ohm", self.rb2_ohm),
             ("iref_ua", self.iref_ua),
             ("ilsb_ua", self.ilsb_ua),
             ("vb_v", self.vb_v),
@@ -184,7 +231,7 @@ impl Circuit {
             }
         }
         for (k, v) in
-            [("cbe_pf", self.cbe_pf), ("rfb_ohm", self.rfb_ohm), ("cfb_pf", self.cfb_pf), ("rout_ohm", self.rout_ohm)]
+            [("cbe_pf", self.cbe_pf), ("rb2_ohm", self.rb2_ohm), ("rfb_ohm", self.rfb_ohm), ("cfb_pf", self.cfb_pf), ("rout_ohm", self.rout_ohm)]
         {
             if !(v.is_finite() && v >= 0.0) {
                 bail!("net.{k} = {v}: 0 (none) or a value above 0");
@@ -447,7 +494,7 @@ pub struct CoreWire {
     pub offset_um: Option<f64>, // of a straight wire's band, from the middle of where its ends face
     pub run_um: Option<f64>,    // first leg of an L to the edge, signed along its axis
     #[serde(default)]
-    pub full: bool, // a straight wire across the whole of both ends, not centre to centre
+    pub full: bool, // across the whole of each end it reaches, not to its centre
     pub bend: Option<Bend>,
     pub name: Option<String>,
 }
@@ -637,6 +684,9 @@ impl Design {
             b.validate()?;
         }
         if let Some(c) = &layout.core {
+            c.validate()?;
+        }
+        if let Some(c) = &self.currents {
             c.validate()?;
         }
         Ok(())

@@ -169,6 +169,15 @@ fn tile(design: PathBuf, out_dir: PathBuf, leaf_script: PathBuf) -> anyhow::Resu
 
 fn net(options: NetOptions) -> anyhow::Result<()> {
     let written = net::run(&options)?;
+    let c = &written.currents;
+    say(&format!(
+        "measured [currents] at corner {}, code {} ({:.3} mA of {} mA) and wrote them into {}\n",
+        c.corner,
+        c.code,
+        c.idd_ma,
+        c.idd_limit_ma,
+        options.design.display()
+    ))?;
     if written.derived {
         say(&format!("derived [net] and wrote it into {}\n", options.design.display()))?;
     }

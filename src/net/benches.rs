@@ -175,6 +175,32 @@ print {MONOTONIC} {DNL_MAX_LSB}
     )
 }
 
+/// A .control loop over the 16 trim codes: each sets b0..b3, resets and runs an
+/// op, then `body` with the code in the vector code.
+pub fn code_loop(body: &str) -> String {
+    format!(
+        "let code = 0
+while code < 16
+  let c = code
+  let bit0 = c - 2 * floor(c / 2)
+  let c = floor(c / 2)
+  let bit1 = c - 2 * floor(c / 2)
+  let c = floor(c / 2)
+  let bit2 = c - 2 * floor(c / 2)
+  let c = floor(c / 2)
+  let bit3 = c - 2 * floor(c / 2)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  reset
+  op
+{body}  let code = code + 1
+end
+"
+    )
+}
+
 /// dac: all 16 codes, the supply current at each.
 pub fn dac_bench(d: &Design, n: &Circuit) -> Result<String> {
     let mut s = bench_head(
@@ -199,32 +225,14 @@ pub fn dac_bench(d: &Design, n: &Circuit) -> Result<String> {
             }
         }
     }
+    let codes = code_loop(&format!("  let idd[code] = -i(vvdd) * 1e3\n{mos}"));
     s += &format!(
         ".control
 let idd = vector(16)
 let mos_vgs = vector(192)
 let mos_vgd = vector(192)
 let mos_vds = vector(192)
-let code = 0
-while code < 16
-  let c = code
-  let bit0 = c - 2 * floor(c / 2)
-  let c = floor(c / 2)
-  let bit1 = c - 2 * floor(c / 2)
-  let c = floor(c / 2)
-  let bit2 = c - 2 * floor(c / 2)
-  let c = floor(c / 2)
-  let bit3 = c - 2 * floor(c / 2)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  alterparam b3 = $&bit3
-  reset
-  op
-  let idd[code] = -i(vvdd) * 1e3
-{mos}  let code = code + 1
-end
-* Largest terminal voltages of any DAC MOS over all codes; sg13_hv is rated
+{codes}* Largest terminal voltages of any DAC MOS over all codes; sg13_hv is rated
 * VGS <= 3.3 V (process specification, sections 2.4 and 2.5).
 let {MOS_VGS_MAX_V} = vecmax(mos_vgs)
 let {MOS_VGD_MAX_V} = vecmax(mos_vgd)

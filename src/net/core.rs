@@ -59,7 +59,8 @@ pub fn lna_core(d: &Design, n: &Circuit, probes: Probes) -> Result<Subckt> {
     if probes.on {
         s.add("VPQ1", &["q1c", "q1c_p"], "dc 0", &[]);
     }
-    s.add("XQ2", &["outc", "b2", "q1c", "vss"], "npn_array", &[]);
+    let b2 = if n.rb2_ohm > 0.0 { "b2" } else { "vcas" };
+    s.add("XQ2", &["outc", b2, "q1c", "vss"], "npn_array", &[]);
     rsil(&mut s, "XRL", "vdd", "outc", n.rl_ohm)?;
     cmim(&mut s, "XCout", "outc", "rf_out", n.cout_pf)?;
 
@@ -92,10 +93,12 @@ pub fn lna_core(d: &Design, n: &Circuit, probes: Probes) -> Result<Subckt> {
     // Mirror resistors, trim DAC and vcas divider
     s.add("XBIAS", &BIAS_PORTS, "lna_bias", &[]);
 
-    // Q2's base decoupling beside Q2, behind a series rppd. The series resistor
-    // keeps Q2's base from looking inductive through the gnd_dec wire, which
-    // takes K under 1 near 9 GHz at fast.
-    rppd(&mut s, "XRB2", "vcas", "b2", n.rb2_ohm)?;
+    // Q2's base decoupling beside Q2, with an optional series rppd between them.
+    // Any resistance there raises Q1's collector load and the Miller capacitance
+    // at b1, which detunes the input match at slow.
+    if n.rb2_ohm > 0.0 {
+        rppd(&mut s, "XRB2", "vcas", "b2", n.rb2_ohm)?;
+    }
     rsil(&mut s, "XRD_VCAS", "vcas", "dec_vcas", n.rdec_vcas_ohm)?;
     cmim(&mut s, "XCD_VCAS", "dec_vcas", "gnd_dec", n.cdec_vcas_pf)?;
 

@@ -1,4 +1,4 @@
-use crate::design::{Circuit, Design};
+use crate::design::{Circuit, Currents, Design};
 use crate::kit::Kit;
 use crate::spice::{self, Corner};
 use anyhow::{anyhow, bail, Context, Result};
@@ -50,7 +50,7 @@ pub const COUT_PF: f64 = 5.0;
 pub const CDEC_VDD_PF: f64 = 10.0;
 pub const CDEC_VCAS_PF: f64 = 10.0;
 pub const CDEC_VB_PF: f64 = 5.0;
-pub const RB2_OHM: f64 = 120.0; // Q2's series base resistor
+pub const RB2_OHM: f64 = 0.0; // Q2's series base resistor, none (studies/q2_base_damping.md)
 pub const L_SUPPLY_NH: f64 = 1.5; // bond wires of a supply and its return, together
 
 // DERIVATION
@@ -185,6 +185,24 @@ pub fn record_with_net(design: &Path, n: &Circuit) -> Result<String> {
     let out = doc.to_string();
 
     // Read back
+    Design::parse(&out).context("the written record does not read back")?;
+    Ok(out)
+}
+
+/// A design record's text with [currents] set to `c` at its end and nothing else changed.
+pub fn record_with_currents(text: &str, c: &Currents) -> Result<String> {
+    #[derive(serde::Serialize)]
+    struct Wrap<'a> {
+        currents: &'a Currents,
+    }
+    let mut doc: toml_edit::DocumentMut = text.parse().context("the design record does not parse")?;
+    doc.remove("currents");
+    let mut out = doc.to_string().trim_end().to_string();
+    out += "\n\n# Written by `sura net` (src/net/currents.rs) on every run: the DC current into every\n\
+            # terminal of lna_core's and lna_bias's instances, in mA and in netlist order, at the\n\
+            # corner and code of the largest supply current within the idd row. `sura tile` holds\n\
+            # every DC path of the layout to the process specification's limits at these currents.\n";
+    out += &toml::to_string(&Wrap { currents: c })?;
     Design::parse(&out).context("the written record does not read back")?;
     Ok(out)
 }

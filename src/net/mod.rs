@@ -8,6 +8,7 @@ use std::path::{Path, PathBuf};
 mod benches;
 mod bias;
 mod core;
+mod currents;
 mod derive;
 mod devices;
 mod netlist;
@@ -15,6 +16,7 @@ mod netlist;
 pub use benches::*;
 pub use bias::*;
 pub use core::*;
+pub use currents::*;
 pub use derive::*;
 pub use devices::{cmim_parts, cmim_side_um, rppd_bent_geometry, rppd_geometry, rsil_geometry};
 pub use netlist::*;
@@ -35,6 +37,7 @@ pub struct NetOptions {
 pub struct Written {
     pub files: Vec<PathBuf>,
     pub derived: bool,
+    pub currents: crate::design::Currents,
 }
 
 pub fn header(command: &str) -> String {
@@ -101,26 +104,23 @@ pub fn run(o: &NetOptions) -> Result<Written> {
     for p in &paths {
         files::check_creatable(p)?;
     }
-    if d.net.is_none() {
-        files::check_writable(&o.design)?;
-    }
+    files::check_writable(&o.design)?;
+    let idd_limit_ma = crate::size::idd_limit_ma(&o.limits)?;
 
     // Claim the root until every file is written, because two runs into one
     // root left benches of two records.
     let _out_lock = files::claim_run_folder(&out_dir, "net")
         .with_context(|| format!("cannot write under --root {} while another run holds its build/net: wait for it, or give this run its own --root", o.root.display()))?;
 
+    // A --run-dir that is the output folder is held already, and a second
+    // claim by this process would refuse it (flock is per open file).
+    let _run_lock =
+        if same_folder(&o.run_dir, &out_dir) { None } else { Some(files::claim_run_folder(&o.run_dir, "net")?) };
+
     // [net] as recorded or derived
     let (n, derived) = match (&d.net, from) {
         (Some(n), _) => (n.clone(), false),
         (None, Some(from)) => {
-            // A --run-dir that is the output folder is held already, and a second
-            // claim by this process would refuse it (flock is per open file).
-            let _lock = if same_folder(&o.run_dir, &out_dir) {
-                None
-            } else {
-                Some(files::claim_run_folder(&o.run_dir, "net")?)
-            };
             let op = unit_op(&kit, typ, d.size.nx, from.ic_unit_ma, &o.run_dir)?;
             let n = derive(&d, &from, op, typ.vdd)?;
             n.check_supply(least_vdd).with_context(|| format!("the [net] derived against {}", o.limits.display()))?;
@@ -147,7 +147,14 @@ pub fn run(o: &NetOptions) -> Result<Written> {
         stab_bench(&d, &n)?,
         tb,
     ];
-    let record = if derived { Some(record_with_net(&o.design, &n)?) } else { None };
+
+    // Terminal currents for the layout's current check
+    let currents = measure(&kit, &d, &n, &corners, idd_limit_ma, &o.run_dir)?;
+    let record = match derived {
+        true => record_with_net(&o.design, &n)?,
+        false => std::fs::read_to_string(&o.design).with_context(|| format!("cannot read {}", o.design.display()))?,
+    };
+    let record = record_with_currents(&record, &currents)?;
 
     // Write
     let mut written = vec![];
@@ -158,10 +165,8 @@ pub fn run(o: &NetOptions) -> Result<Written> {
         files::write_whole(path, text.as_bytes())?;
         written.push(path.clone());
     }
-    if let Some(text) = record {
-        files::write_whole(&o.design, text.as_bytes())?;
-    }
-    Ok(Written { files: written, derived })
+    files::write_whole(&o.design, record.as_bytes())?;
+    Ok(Written { files: written, derived, currents })
 }
 
 pub struct DeckOptions {

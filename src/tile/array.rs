@@ -12,10 +12,10 @@ const COL_W: i64 = 1200; // spine width
 
 // The collector bar may carry the whole collector current from one end: at the
 // idd limit of 8 mA and Metal4's 2 mA/um (process specification, section 2.15)
-// it needs 4 um. The base bar is wide for its resistance, whose thermal noise
-// adds to rbb'.
+// it needs 4 um, and 6 um leaves a third of the limit spare. The base bar is
+// wide for its resistance, whose thermal noise adds to rbb'.
 const BAR_B_H: i64 = 3000; // base bar, Metal3
-const BAR_C_H: i64 = 4000; // collector bar, Metal4
+const BAR_C_H: i64 = 6000; // collector bar, Metal4
 const BAR_GAP: i64 = 100;
 const STRIP_IN: i64 = 225; // dummy short strip, inner edge from the unit metal
 const STRIP_W: i64 = 400;
@@ -85,6 +85,12 @@ pub struct Straps {
     pub base_bar: (i64, i64),
     pub spines: usize,
     pub emitter_cuts_per_unit: [usize; 4],
+    pub collector_cuts_per_unit: usize, // Via1, unit to its rail
+    pub collector_landing_cuts: usize,  // Via2 and Via3 each, rail to spine
+    pub collector_rail: i64,            // Metal2, across
+    pub collector_spine: i64,           // Metal4, across
+    pub collector_bar: i64,             // Metal4, across
+    pub rows: usize,
 }
 
 pub fn um_to_nm(v: f64) -> i64 {
@@ -203,6 +209,12 @@ pub fn build(design: &Design, leaf: &Leaf) -> Result<Array> {
         straps.base_spine = (spine_b.h(), spine_b.w());
     }
     straps.spines = per_row + 1;
+    straps.rows = rows;
+    straps.collector_cuts_per_unit = via_c.len();
+    straps.collector_landing_cuts = via_cuts(&Rect::new(col_c(0).0, rail_c.y0, col_c(0).1, rail_c.y1), 50, 50).len();
+    straps.collector_rail = RAIL_C_W;
+    straps.collector_spine = col_c(1).1 - (gap_l(1) + COL_MARGIN);
+    straps.collector_bar = BAR_C_H;
     straps.base_rail = (col_c(per_row as i64).1 - col_b(0).0, RAIL_B_W);
     straps.base_bar = (bar_b.w(), bar_b.h());
 

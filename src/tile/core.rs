@@ -1,5 +1,6 @@
 use super::array::{self, Array};
 use super::bias::{self, BiasCell};
+use super::current::layer_name;
 use super::geom::*;
 use super::leaf::Leaf as NpnLeaf;
 use super::rules::*;
@@ -149,6 +150,7 @@ pub struct Macro {
     pub bbox: Rect,
     pub pins: Vec<(String, Layer, Vec<Rect>)>, // in the subcircuit's port order
     pub metal: BTreeMap<Layer, Rect>,          // bounding box of the metal on each layer
+    pub array: Option<(array::Straps, usize)>, // an HBT array's straps and units
 }
 
 fn metal_boxes(shapes: &[(Layer, Rect)]) -> BTreeMap<Layer, Rect> {
@@ -162,7 +164,7 @@ fn metal_boxes(shapes: &[(Layer, Rect)]) -> BTreeMap<Layer, Rect> {
 fn macro_of(cell: &str, structs: Vec<GdsStruct>, pins: Vec<(String, Layer, Vec<Rect>)>) -> Result<Macro> {
     let shapes = flat_shapes(&structs, cell)?;
     let bbox = shapes.iter().map(|(_, r)| *r).reduce(|a, r| a.union(&r)).ok_or_else(|| anyhow!("{cell} is empty"))?;
-    Ok(Macro { cell: cell.into(), metal: metal_boxes(&shapes), structs, bbox, pins })
+    Ok(Macro { cell: cell.into(), metal: metal_boxes(&shapes), structs, bbox, pins, array: None })
 }
 
 /// An HBT array as the tiler drew it, under its own cell and leaf names.
@@ -177,7 +179,10 @@ pub fn array_macro(cell: &str, leaf_cell: &str, leaf: &NpnLeaf, array: &Array) -
             Ok((n.to_string(), p.metal, p.rects.clone()))
         })
         .collect::<Result<_>>()?;
-    macro_of(cell, structs, pins)
+    let mut m = macro_of(cell, structs, pins)?;
+    let units = array.placements.iter().filter(|p| p.role == super::array::Role::Unit).count();
+    m.array = Some((array.straps.clone(), units));
+    Ok(m)
 }
 
 pub fn bias_macro(cell: &BiasCell) -> Result<Macro> {
@@ -252,7 +257,27 @@ pub struct CoreCell {
     pub insts: Vec<Inst>,
     pub shapes: Vec<(Layer, Rect, String)>, // wires and cuts with their nets
     pub pins: Vec<Pin>,
+    pub wires: Vec<DcWire>, // the table's wires, for the current check
     pub outline: Rect,
+}
+
+/// What a wire of the table joins, in the core's instances and wires.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Attach {
+    Terminal(usize, usize),
+    Wire(usize),
+    Edge,
+}
+
+/// A drawn wire as the current check sees it.
+#[derive(Debug, Clone)]
+pub struct DcWire {
+    pub what: String,
+    pub net: String,
+    pub ends: [Attach; 2],
+    pub legs: Vec<(Layer, i64)>,                     // metal and narrower side of each leg
+    pub stacks: Vec<(String, Vec<(Layer, usize)>)>, // where, and the cuts of each level
+    pub feeds: Vec<(usize, usize, Rect)>,            // terminal and the span it is fed over
 }
 
 /// The kit devices of the core that are drawn by leaf scripts, and for each
@@ -434,15 +459,17 @@ fn around(r: &Rect, size: i64) -> Rect {
     Rect::new(x0, y0, x0 + snap(w + GRID - 1), y0 + snap(h + GRID - 1))
 }
 
-/// Cuts and pads joining layers `a` and `b` inside `region`.
-pub fn stack(region: &Rect, a: Layer, b: Layer) -> Vec<(Layer, Rect)> {
+/// Cuts and pads joining layers `a` and `b` inside `region`. A region with no
+/// room for a cut array on some level is an error that names `what`: a lone
+/// cut there would carry the whole current of the wire.
+pub fn stack(region: &Rect, a: Layer, b: Layer, what: &str) -> Result<Vec<(Layer, Rect)>> {
     let (lo, hi) = (level(a).min(level(b)), level(a).max(level(b)));
     let mut out = vec![];
     for k in lo..hi {
         let tv1 = CUTS[k] == TV1;
         // A strip as narrow as a resistor head keeps V1.c's 0.01 um across and the endcap's 0.05 along.
         let margin = |w: i64| if w >= V_SIZE + 2 * CUT_MARGIN { CUT_MARGIN } else { snap((w - V_SIZE) / 2).max(10) };
-        let mut cuts = if tv1 {
+        let cuts = if tv1 {
             cut_array(region, TV1_SIZE, TV1_SPACE, TV1_MARGIN, TV1_MARGIN)
         } else {
             let (mx, my) = (margin(region.w()), margin(region.h()));
@@ -450,24 +477,21 @@ pub fn stack(region: &Rect, a: Layer, b: Layer) -> Vec<(Layer, Rect)> {
             array::via_cuts(region, mx, my)
         };
         if cuts.is_empty() {
-            let size = if tv1 { TV1_SIZE } else { V_SIZE };
-            let c = around(region, 0);
-            let (cx, cy) = c.centre();
-            cuts.push(Rect::new(cx - size / 2, cy - size / 2, cx - size / 2 + size, cy - size / 2 + size));
-            let cut = cuts[0];
-            for (m, under) in [(ORDER[k], tv1), (ORDER[k + 1], false)] {
-                let pad = around(&cut, min_pad(m, under));
-                if pad.w() > region.w() || pad.h() > region.h() {
-                    out.push((m, pad));
-                }
-            }
+            bail!(
+                "{what}: no {} cut fits where it joins {} and {}, {:.3} x {:.3} um: widen the wire or its end",
+                layer_name(CUTS[k]),
+                layer_name(ORDER[k]),
+                layer_name(ORDER[k + 1]),
+                region.w() as f64 / 1e3,
+                region.h() as f64 / 1e3
+            );
         }
         out.extend(cuts.into_iter().map(|c| (CUTS[k], c)));
     }
     for m in ORDER.iter().take(hi).skip(lo + 1) {
         out.push((*m, around(region, min_pad(*m, *m == M5))));
     }
-    out
+    Ok(out)
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -487,6 +511,7 @@ enum End {
 
 #[derive(Debug, Clone)]
 struct Drawn {
+    what: String,
     net: String,
     name: Option<String>,
     legs: Vec<(Layer, Rect)>,
@@ -542,32 +567,53 @@ fn legs(
     }
     let w = width.ok_or_else(|| anyhow!("{what}: its ends do not face each other, so it needs width_um and bend"))?;
     let bend = bend.ok_or_else(|| anyhow!("{what}: its ends do not face each other, so it needs bend"))?;
+    // With `full` each leg runs across the whole of its end, not to its centre,
+    // so that the cuts there take the end's whole length.
+    let (a_lo, a_hi, b_lo, b_hi) = match (full, bend) {
+        (false, Bend::Xy) => (ax, ax, by, by),
+        (false, Bend::Yx) => (ay, ay, bx, bx),
+        (true, Bend::Xy) => (a.x0, a.x1, b.y0, b.y1),
+        (true, Bend::Yx) => (a.y0, a.y1, b.x0, b.x1),
+    };
     Ok(match bend {
         Bend::Xy => {
             let (y0, y1) = band(ay, w);
             let (x0, x1) = band(bx, w);
-            vec![Rect::new(ax.min(x0), y0, ax.max(x1), y1), Rect::new(x0, by.min(y0), x1, by.max(y1))]
+            let first = Rect::new(a_lo.min(x0), y0, a_hi.max(x1), y1);
+            vec![first, Rect::new(x0, b_lo.min(y0), x1, b_hi.max(y1))]
         }
         Bend::Yx => {
             let (x0, x1) = band(ax, w);
             let (y0, y1) = band(by, w);
-            vec![Rect::new(x0, ay.min(y0), x1, ay.max(y1)), Rect::new(bx.min(x0), y0, bx.max(x1), y1)]
+            let first = Rect::new(x0, a_lo.min(y0), x1, a_hi.max(y1));
+            vec![first, Rect::new(b_lo.min(x0), y0, b_hi.max(x1), y1)]
         }
     })
 }
 
-fn edge_leg(a: &Rect, side: Side, width: Option<i64>, offset: i64, outline: &Rect) -> Rect {
+// With `full` the leg runs across the whole of `a`, to its far side.
+fn edge_leg(a: &Rect, side: Side, width: Option<i64>, offset: i64, outline: &Rect, full: bool) -> Rect {
     let (ax, ay) = a.centre();
     match side {
         Side::Left | Side::Right => {
             let (y0, y1) = width.map_or((a.y0 + offset, a.y1 + offset), |w| band(ay + offset, w));
+            let far = match (full, side) {
+                (false, _) => ax,
+                (true, Side::Left) => a.x1,
+                (true, _) => a.x0,
+            };
             let x = if side == Side::Left { outline.x0 } else { outline.x1 };
-            Rect::new(x, y0, ax, y1)
+            Rect::new(x, y0, far, y1)
         }
         Side::Bottom | Side::Top => {
             let (x0, x1) = width.map_or((a.x0 + offset, a.x1 + offset), |w| band(ax + offset, w));
+            let far = match (full, side) {
+                (false, _) => ay,
+                (true, Side::Bottom) => a.y1,
+                (true, _) => a.y0,
+            };
             let y = if side == Side::Bottom { outline.y0 } else { outline.y1 };
-            Rect::new(x0, y, x1, ay)
+            Rect::new(x0, y, x1, far)
         }
     }
 }
@@ -704,13 +750,24 @@ pub fn build(design: &Design, leaves: Vec<bias::Leaf>, macros: Vec<Macro>) -> Re
     // Shapes: legs, the cuts at each end and at each bend
     let mut shapes: Vec<(Layer, Rect, String)> = vec![];
     let mut pins = vec![];
+    let mut wires = vec![];
     for d in &drawn {
+        let mut dc = DcWire {
+            what: d.what.clone(),
+            net: d.net.clone(),
+            ends: [attach(&d.from), attach(&d.to)],
+            legs: d.legs.iter().map(|(l, r)| (*l, r.w().min(r.h()))).collect(),
+            stacks: vec![],
+            feeds: vec![],
+        };
         for (l, r) in &d.legs {
             shapes.push((*l, *r, d.net.clone()));
         }
         if d.legs.len() == 2 && d.legs[0].0 != d.legs[1].0 {
             let corner = d.legs[0].1.intersect(&d.legs[1].1).expect("the legs of an L meet");
-            for (l, r) in stack(&corner, d.legs[0].0, d.legs[1].0) {
+            let cuts = stack(&corner, d.legs[0].0, d.legs[1].0, &d.what)?;
+            dc.stacks.push(("at its bend".into(), cut_counts(&cuts)));
+            for (l, r) in cuts {
                 shapes.push((l, r, d.net.clone()));
             }
         }
@@ -720,10 +777,18 @@ pub fn build(design: &Design, leaves: Vec<bias::Leaf>, macros: Vec<Macro>) -> Re
                     let region = leg.1.intersect(rect).ok_or_else(|| {
                         anyhow!("a wire of {} does not reach its end at {rect:?}: move a device or widen the wire", d.net)
                     })?;
+                    let mut feed = region;
                     if *layer != leg.0 {
-                        for (l, r) in stack(&region, *layer, leg.0) {
+                        let cuts = stack(&region, *layer, leg.0, &d.what)?;
+                        dc.stacks.push((format!("at {}", end_name(end, &insts, &drawn)), cut_counts(&cuts)));
+                        let first = CUTS[level(*layer).min(level(leg.0))];
+                        feed = cuts.iter().filter(|(l, _)| *l == first).map(|(_, r)| *r).reduce(|a, r| a.union(&r)).unwrap_or(region);
+                        for (l, r) in cuts {
                             shapes.push((l, r, d.net.clone()));
                         }
+                    }
+                    if let End::Terminal { inst, term, .. } = end {
+                        dc.feeds.push((*inst, *term, feed));
                     }
                 }
                 End::Edge(side) => {
@@ -734,6 +799,7 @@ pub fn build(design: &Design, leaves: Vec<bias::Leaf>, macros: Vec<Macro>) -> Re
                 }
             }
         }
+        wires.push(dc);
     }
     for p in &cell.ports {
         let k = pins.iter().filter(|q| &q.name == p).count();
@@ -759,10 +825,38 @@ pub fn build(design: &Design, leaves: Vec<bias::Leaf>, macros: Vec<Macro>) -> Re
     for p in pins.iter_mut() {
         p.rect = p.rect.shift(dx, dy);
     }
-    Ok(CoreCell { subckt: cell, leaves, macros, insts, shapes, pins, outline: outline.shift(dx, dy) })
+    for w in wires.iter_mut() {
+        for f in w.feeds.iter_mut() {
+            f.2 = f.2.shift(dx, dy);
+        }
+    }
+    Ok(CoreCell { subckt: cell, leaves, macros, insts, shapes, pins, wires, outline: outline.shift(dx, dy) })
 }
 
 // The ends a wire leaves from: one, or every part of a series (PREFIX*.TERMINAL)
+fn attach(end: &End) -> Attach {
+    match end {
+        End::Terminal { inst, term, .. } => Attach::Terminal(*inst, *term),
+        End::Wire { wire, .. } => Attach::Wire(*wire),
+        End::Edge(_) => Attach::Edge,
+    }
+}
+
+fn end_name(end: &End, insts: &[Inst], drawn: &[Drawn]) -> String {
+    match end {
+        End::Terminal { inst, term, .. } => format!("{}.{}", insts[*inst].name, insts[*inst].terminals[*term].name),
+        End::Wire { wire, .. } => format!("wire:{}", drawn[*wire].name.as_deref().unwrap_or("?")),
+        End::Edge(_) => "the edge".into(),
+    }
+}
+
+fn cut_counts(shapes: &[(Layer, Rect)]) -> Vec<(Layer, usize)> {
+    CUTS.iter()
+        .map(|c| (*c, shapes.iter().filter(|(l, _)| l == c).count()))
+        .filter(|(_, k)| *k > 0)
+        .collect()
+}
+
 fn ends_from(cell: &Subckt, w: &CoreWire, insts: &[Inst], drawn: &[Drawn], what: &str) -> Result<Vec<End>> {
     match w.from.split_once('.') {
         Some((prefix, term)) if prefix.ends_with('*') && !w.from.starts_with("wire:") => resolve(cell, prefix, what)?
@@ -821,7 +915,7 @@ fn wire(w: &CoreWire, from: End, to: End, outline: Option<&Rect>, what: &str) ->
     let a = rect_of(&from).ok_or_else(|| anyhow!("{what}: a wire cannot leave from an edge"))?;
     let rects = match (&to, outline) {
         (End::Edge(side), Some(outline)) => match w.bend {
-            None => vec![edge_leg(&a, *side, width, offset, outline)],
+            None => vec![edge_leg(&a, *side, width, offset, outline, w.full)],
             Some(bend) => {
                 // An L: the first leg runs run_um across the edge's direction, the second to the edge
                 let w_nm = width.ok_or_else(|| anyhow!("{what}: an L to the edge needs width_um"))?;
@@ -844,7 +938,7 @@ fn wire(w: &CoreWire, from: End, to: End, outline: Option<&Rect>, what: &str) ->
                     Bend::Yx => Rect::new(first.x0, band(ay + run, w_nm).0, first.x1, band(ay + run, w_nm).1),
                     Bend::Xy => Rect::new(band(ax + run, w_nm).0, first.y0, band(ax + run, w_nm).1, first.y1),
                 };
-                vec![first, edge_leg(&corner, *side, Some(w_nm), 0, outline).union(&corner)]
+                vec![first, edge_leg(&corner, *side, Some(w_nm), 0, outline, false).union(&corner)]
             }
         },
         (End::Edge(_), None) => bail!("{what}: the outline is not known yet"),
@@ -864,7 +958,7 @@ fn wire(w: &CoreWire, from: End, to: End, outline: Option<&Rect>, what: &str) ->
             bail!("{what}: a leg {:.3} um wide, under the {:.2} um that {l:?} needs", r.w().min(r.h()) as f64 / 1e3, least as f64 / 1e3);
         }
     }
-    Ok(Drawn { net: w.net.clone(), name: w.name.clone(), legs, from, to })
+    Ok(Drawn { what: what.to_string(), net: w.net.clone(), name: w.name.clone(), legs, from, to })
 }
 
 /// Every terminal of a net joined to the others by the table's wires.

@@ -250,7 +250,7 @@ fn the_committed_floorplan_parses() {
     let d = Design::parse(&record()).unwrap();
     let c = d.core_layout().unwrap();
     assert!(c.place.len() > 10 && c.wire.len() > 30);
-    assert_eq!(c.place[8].orient, Orient::R90);
+    assert_eq!(c.place[11].orient, Orient::R90);
     assert_eq!(c.place[2].align, Some(Align::Centre));
 }
 
@@ -268,8 +268,8 @@ fn a_floorplan_out_of_range_fails_naming_the_key() {
             "layout.core.place 1 (XQ1) is the first and is placed against nothing",
         ),
         ("devices = [\"XQREF\"]", "devices = []", "layout.core.place 6 places no device"),
-        ("width_um = 10.0", "width_um = 0.1", "layout.core.wire 2 (emit) width_um = 0.1: 0.2 to 100 um"),
-        ("width_um = 10.0", "width_um = 101.0", "layout.core.wire 2 (emit) width_um = 101: 0.2 to 100 um"),
+        ("\"Metal5\"\nwidth_um = 10.0", "\"Metal5\"\nwidth_um = 0.1", "layout.core.wire 2 (emit) width_um = 0.1: 0.2 to 100 um"),
+        ("\"Metal5\"\nwidth_um = 10.0", "\"Metal5\"\nwidth_um = 101.0", "layout.core.wire 2 (emit) width_um = 101: 0.2 to 100 um"),
         ("gap_um = 4.0\nmargin_um", "gap_um = nan\nmargin_um", "layout.core.gap_um = NaN"),
         ("margin_um = 8.0", "margin_um = inf", "layout.core.margin_um = inf"),
         ("gap_um = 10.0", "gap_um = inf", "layout.core.place 6 gap_um = inf"),
@@ -493,8 +493,8 @@ fn check_cuts(cuts: &[Rect], size: i64, space: i64, wide: i64) {
 #[test]
 fn a_large_stack_holds_every_cut_layer_inside_its_margins() {
     for region in [Rect::new(0, 0, 20000, 12000), Rect::new(-3005, 1000, 4000, 9005)] {
-        let shapes = stack(&region, M1, TM1);
-        assert_eq!(sorted(stack(&region, TM1, M1)), sorted(shapes.clone()), "either order of the layers");
+        let shapes = stack(&region, M1, TM1, "w").unwrap();
+        assert_eq!(sorted(stack(&region, TM1, M1, "w").unwrap()), sorted(shapes.clone()), "either order of the layers");
         for cut in [V1, V2, V3, V4] {
             let cuts = on_layer(&shapes, cut);
             assert!(cuts.len() > 16, "{} cuts on {cut:?}", cuts.len());
@@ -524,7 +524,7 @@ fn a_large_stack_holds_every_cut_layer_inside_its_margins() {
 #[test]
 fn a_resistor_head_gets_one_column_of_via1() {
     let strip = Rect::new(1000, 2000, 1260, 12000);
-    let shapes = stack(&strip, M1, M2);
+    let shapes = stack(&strip, M1, M2, "w").unwrap();
     let cuts = on_layer(&shapes, V1);
     assert_eq!(cuts.len(), shapes.len(), "Via1 alone over the strip");
     assert!(cuts.len() >= 20, "{} cuts", cuts.len());
@@ -538,61 +538,22 @@ fn a_resistor_head_gets_one_column_of_via1() {
 
     // The same strip lying along x
     let across = Rect::new(2000, 1000, 12000, 1260);
-    let cuts = on_layer(&stack(&across, M2, M1), V1);
+    let cuts = on_layer(&stack(&across, M2, M1, "w").unwrap(), V1);
     assert!(cuts.len() >= 20 && cuts.iter().all(|c| c.y0 == cuts[0].y0), "one row: {cuts:?}");
     assert!(cuts.iter().all(|c| c.y0 - across.y0 >= 10 && c.x0 - across.x0 >= 50 && across.x1 - c.x1 >= 50));
 }
 
 #[test]
-fn a_lone_cut_gets_pads_of_the_least_sizes() {
+fn a_stack_without_room_for_a_cut_array_fails_naming_the_wire() {
+    // No lone centre cut: it would carry the whole current of the wire
     let tiny = Rect::new(1000, 1000, 1100, 1100);
-    let centre = (1050, 1050);
-    let square = |layer: Layer, shapes: &[(Layer, Rect)]| -> Vec<i64> {
-        on_layer(shapes, layer)
-            .iter()
-            .map(|r| {
-                assert_eq!(r.centre(), centre, "{layer:?} {r:?} off the centre");
-                assert_eq!(r.w(), r.h(), "{layer:?} {r:?}");
-                r.w()
-            })
-            .collect()
-    };
-
-    // Via1: Metal1 by its endcap, Metal2 by Mn.d's area
-    let one = stack(&tiny, M1, M2);
-    assert_eq!(square(V1, &one), [V_SIZE]);
-    assert_eq!(square(M1, &one), [PAD]);
-    assert_eq!(square(M2, &one), [STACK_PAD]);
-    assert_eq!(PAD, V_SIZE + 2 * 50);
-    assert!(STACK_PAD * STACK_PAD >= 144_000, "Mn.d");
-
-    // TopVia1: Metal5 by TV1.c, TopMetal1 at its least width
-    let top = stack(&tiny, M5, TM1);
-    assert_eq!(square(TV1, &top), [TV1_SIZE]);
-    assert_eq!(square(M5, &top), [M5_TV1_PAD]);
-    assert_eq!(square(TM1, &top), [TM1_WIDTH]);
-    assert_eq!(M5_TV1_PAD, TV1_SIZE + 2 * 100);
-    assert!(TM1_WIDTH >= TV1_SIZE + 2 * TV1_MARGIN);
-
-    // Metal5 under Via4 alone needs no more than another metal
-    let m5 = stack(&tiny, M4, M5);
-    assert_eq!(square(M5, &m5), [STACK_PAD]);
-
-    // The whole stack: one cut a layer, every metal padded
-    let all = stack(&tiny, M1, TM1);
-    for (cut, size) in [(V1, V_SIZE), (V2, V_SIZE), (V3, V_SIZE), (V4, V_SIZE), (TV1, TV1_SIZE)] {
-        assert_eq!(square(cut, &all), [size], "{cut:?}");
-    }
-    // Concentric squares, so the largest is the pad
-    for (metal, least) in
-        [(M1, PAD), (M2, STACK_PAD), (M3, STACK_PAD), (M4, STACK_PAD), (M5, M5_TV1_PAD), (TM1, TM1_WIDTH)]
-    {
-        let pads = square(metal, &all);
-        assert_eq!(pads.iter().max(), Some(&least), "{metal:?} {pads:?}");
+    for (a, b) in [(M1, M2), (M5, TM1), (M4, M5), (M1, TM1)] {
+        let e = format!("{:#}", stack(&tiny, a, b, "layout.core.wire 18 (vdd)").unwrap_err());
+        assert!(e.contains("layout.core.wire 18 (vdd)") && (e.contains("no Via") || e.contains("no TopVia1")), "{e}");
     }
 
     // Where one cut fits it needs no pad
-    let held = stack(&Rect::new(0, 0, 300, 300), M1, M2);
+    let held = stack(&Rect::new(0, 0, 300, 300), M1, M2, "w").unwrap();
     assert_eq!(on_layer(&held, V1).len(), 1);
     assert!(on_layer(&held, M1).is_empty() && on_layer(&held, M2).is_empty(), "{held:?}");
 }
@@ -690,7 +651,7 @@ fn three() -> (Subckt, Vec<Inst>) {
 fn joined(insts: &[Inst], net: &str, from: &str, to: &str, name: Option<&str>, drawn: &[Drawn]) -> Result<Drawn> {
     let from = end_of(from, insts, drawn, net, "w")?;
     let to = end_of(to, insts, drawn, net, "w")?;
-    Ok(Drawn { net: net.into(), name: name.map(String::from), legs: vec![(M1, Rect::new(0, 0, 7000, 200))], from, to })
+    Ok(Drawn { what: "w".into(), net: net.into(), name: name.map(String::from), legs: vec![(M1, Rect::new(0, 0, 7000, 200))], from, to })
 }
 
 #[test]
@@ -802,6 +763,7 @@ fn small_core() -> CoreCell {
         insts,
         shapes: vec![(M2, Rect::new(0, 2500, 2500, 3000), "a".into())],
         pins,
+        wires: vec![],
         outline: Rect::new(0, 0, 14000, 8000),
     }
 }

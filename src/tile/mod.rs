@@ -1,6 +1,7 @@
 pub mod array;
 pub mod bias;
 pub mod core;
+pub mod current;
 pub mod device;
 pub mod floorplan;
 pub mod geom;
@@ -63,6 +64,7 @@ pub struct CoreReport {
     pub height_um: f64,
     pub leaf_s: f64,
     pub build_s: f64,
+    pub current_table: String,
 }
 
 #[derive(Debug, Clone)]
@@ -92,6 +94,11 @@ pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
     for p in [&leaf_gds, &gds, &lef_path] {
         files::check_creatable(p)?;
     }
+    // The current check's record, before the first leaf
+    if design.layout.core.is_some() {
+        current::currents_of(design)?;
+    }
+
     // Claim OUT until this run returns: two runs there left the GDS of one
     // design beside the LEF of the other.
     let _lock = files::claim_run_folder(&opts.out_dir, "tile")?;
@@ -295,6 +302,13 @@ fn run_core(
     // Placement, wiring, GDS and LEF
     let t1 = Instant::now();
     let core_cell = core::build(design, leaves, macros)?;
+
+    // Current density of every DC path, before anything of lna_core is written
+    let currents = current::currents_of(design)?;
+    let mut paths = current::core_paths(&core_cell, currents)?;
+    paths.extend(current::bias_paths(bias_cell, currents)?);
+    current::judge(&paths)?;
+    let current_table = current::table(&paths);
     let mut bytes = vec![];
     core::gds_library(&core_cell)?
         .write(&mut bytes)
@@ -312,6 +326,7 @@ fn run_core(
         height_um: core_cell.outline.h() as f64 / 1e3,
         leaf_s,
         build_s: t1.elapsed().as_secs_f64(),
+        current_table,
     })
 }
 
@@ -367,7 +382,7 @@ pub fn report(tile: &TileReport) -> String {
         Some(c) => format!(
             "lna_core: {} instances, {} of them whole cells, {:.2} x {:.2} um ({:.0} um^2)\n\
              wrote {} and {}\n\
-             time: leaves {:.2} s, placement and wiring {:.3} s\n",
+             time: leaves {:.2} s, placement, wiring and checks {:.3} s\n{}",
             c.devices,
             c.cells,
             c.width_um,
@@ -376,7 +391,8 @@ pub fn report(tile: &TileReport) -> String {
             c.gds.display(),
             c.lef.display(),
             c.leaf_s,
-            c.build_s
+            c.build_s,
+            c.current_table
         ),
         None => "lna_core: not drawn, the record has no [layout.core]\n".into(),
     };
