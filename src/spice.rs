@@ -7,6 +7,7 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
 
+use crate::files::{check_writable, write_whole};
 use crate::kit::Kit;
 
 // CORNERS
@@ -344,7 +345,9 @@ fn seeded(deck: &str, seed: u64) -> Result<String> {
 
 /// Runs `deck` in `folder` (made if missing; one folder per run) and reads its values.
 /// The folder keeps the deck (deck.sp), a copy of the kit's .spiceinit and the log
-/// (ngspice.log, with the exit status, stdout and stderr).
+/// (ngspice.log, with the exit status, stdout and stderr), each written by
+/// write_whole. A read-only file, FIFO or device at any of them fails the run
+/// before ngspice starts.
 ///
 /// Fails, naming the folder and quoting the line, on a non-zero exit, an ngspice error
 /// line (ERROR_TEXTS), a nan or inf value, or a deck that prints no `name = value` line.
@@ -353,12 +356,21 @@ pub fn run(kit: &Kit, folder: &Path, deck: &str, seed: u64) -> Result<Values> {
     let deck = seeded(deck, seed).map_err(|e| anyhow!("ngspice run {at}: {e}"))?;
     fs::create_dir_all(folder).with_context(|| format!("cannot make run folder {at}"))?;
 
+    // Every file is checked before ngspice starts. The log is written only after
+    // ngspice ends, and a refusal then would throw the run away.
+    let deck_file = folder.join("deck.sp");
+    let init_file = folder.join(".spiceinit");
+    let log_file = folder.join("ngspice.log");
+    for path in [&deck_file, &init_file, &log_file] {
+        check_writable(path)?;
+    }
+
     // ngspice reads .spiceinit from its current folder before the home folder, so
     // this copy is the one it reads.
     let spiceinit = kit.dir().join("libs.tech/ngspice/.spiceinit");
-    fs::copy(&spiceinit, folder.join(".spiceinit"))
-        .with_context(|| format!("cannot copy {} into {at}", spiceinit.display()))?;
-    fs::write(folder.join("deck.sp"), &deck).with_context(|| format!("cannot write {at}/deck.sp"))?;
+    let init = fs::read(&spiceinit).with_context(|| format!("cannot read {}", spiceinit.display()))?;
+    write_whole(&init_file, &init)?;
+    write_whole(&deck_file, deck.as_bytes())?;
 
     // The child gets PDK and PDK_ROOT from the kit. The .spiceinit finds the OSDI
     // models and the model folder through $PDK_ROOT/$PDK, and this machine
@@ -370,11 +382,8 @@ pub fn run(kit: &Kit, folder: &Path, deck: &str, seed: u64) -> Result<Values> {
     let out = cmd.output().context("ngspice did not start; it must be on PATH")?;
     let stdout = String::from_utf8_lossy(&out.stdout);
     let stderr = String::from_utf8_lossy(&out.stderr);
-    fs::write(
-        folder.join("ngspice.log"),
-        format!("# ngspice -b deck.sp: {}\n# stdout\n{stdout}\n# stderr\n{stderr}", out.status),
-    )
-    .with_context(|| format!("cannot write {at}/ngspice.log"))?;
+    let text = format!("# ngspice -b deck.sp: {}\n# stdout\n{stdout}\n# stderr\n{stderr}", out.status);
+    write_whole(&log_file, text.as_bytes())?;
 
     // Exit status and error lines
     let error = error_line(&stderr).or_else(|| error_line(&stdout));

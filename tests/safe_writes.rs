@@ -513,3 +513,110 @@ fn sweep_out_takes_only_an_earlier_sweep() {
     let e = format!("{:#}", sura::sweep::check_out(tmp.path()).unwrap_err());
     assert!(e.contains("is a folder"), "{e}");
 }
+
+// SPICE
+
+const DIVIDER: &str =
+    "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet half = v(b)\nprint half\n.endc\n.end\n";
+
+/// `sura spice` on the divider into dir/rd. An open of a FIFO in the run folder
+/// can block forever, so the run is killed, and the test fails, if it has not
+/// ended after 2400 polls of 25 ms.
+fn sura_spice_guarded(dir: &Path) -> Output {
+    let deck = dir.join("good.sp");
+    std::fs::write(&deck, DIVIDER).unwrap();
+    let mut child = Command::new(env!("CARGO_BIN_EXE_sura"))
+        .args(["spice", deck.to_str().unwrap(), "--run-dir", dir.join("rd").to_str().unwrap()])
+        .current_dir(dir)
+        .stdin(Stdio::null())
+        .stdout(Stdio::piped())
+        .stderr(Stdio::piped())
+        .spawn()
+        .unwrap();
+    for _ in 0..2400 {
+        if child.try_wait().unwrap().is_some() {
+            return child.wait_with_output().unwrap();
+        }
+        std::thread::sleep(std::time::Duration::from_millis(25));
+    }
+    child.kill().unwrap();
+    child.wait().unwrap();
+    panic!("sura spice into {} had not ended after 60 s and was killed", dir.join("rd").display());
+}
+
+/// A `sura spice` that must fail naming rd/`file` and `says`, with `prepare`
+/// run on the run folder first. Returns the run folder.
+fn spice_refused(dir: &Path, file: &str, says: &str, prepare: impl FnOnce(&Path)) -> PathBuf {
+    let rd = dir.join("rd");
+    std::fs::create_dir(&rd).unwrap();
+    prepare(&rd);
+    let o = sura_spice_guarded(dir);
+    let e = stderr(&o);
+    assert!(!o.status.success() && e.contains(&rd.join(file).display().to_string()) && e.contains(says), "{e}");
+    assert!(o.stdout.is_empty(), "spice printed figures:\n{}", String::from_utf8_lossy(&o.stdout));
+    rd
+}
+
+fn mkfifo(path: &Path) {
+    assert!(Command::new("mkfifo").arg(path).status().unwrap().success());
+}
+
+fn make_read_only(path: &Path) {
+    use std::os::unix::fs::PermissionsExt;
+    std::fs::write(path, "old\n").unwrap();
+    std::fs::set_permissions(path, std::fs::Permissions::from_mode(0o444)).unwrap();
+}
+
+fn is_fifo(path: &Path) -> bool {
+    use std::os::unix::fs::FileTypeExt;
+    std::fs::symlink_metadata(path).unwrap().file_type().is_fifo()
+}
+
+/// ngspice.log is written after ngspice ends, so the refusal must come before
+/// the deck is written.
+#[test]
+fn spice_refuses_a_fifo_at_its_log_before_ngspice() {
+    let tmp = tempfile::tempdir().unwrap();
+    let rd =
+        spice_refused(tmp.path(), "ngspice.log", "a FIFO, not a regular file", |rd| mkfifo(&rd.join("ngspice.log")));
+    assert!(is_fifo(&rd.join("ngspice.log")));
+    assert_eq!(names_in(&rd), ["ngspice.log", "sura.lock"], "the refused run wrote its deck");
+}
+
+#[test]
+fn spice_refuses_a_fifo_at_its_deck() {
+    let tmp = tempfile::tempdir().unwrap();
+    let rd = spice_refused(tmp.path(), "deck.sp", "a FIFO, not a regular file", |rd| mkfifo(&rd.join("deck.sp")));
+    assert!(is_fifo(&rd.join("deck.sp")));
+    assert_eq!(names_in(&rd), ["deck.sp", "sura.lock"]);
+}
+
+/// Refused for root too
+#[test]
+fn spice_refuses_a_read_only_deck() {
+    let tmp = tempfile::tempdir().unwrap();
+    let rd = spice_refused(tmp.path(), "deck.sp", "read-only", |rd| make_read_only(&rd.join("deck.sp")));
+    assert_eq!(std::fs::read_to_string(rd.join("deck.sp")).unwrap(), "old\n");
+    assert_eq!(names_in(&rd), ["deck.sp", "sura.lock"]);
+}
+
+/// Refused for root too
+#[test]
+fn spice_refuses_a_read_only_spiceinit() {
+    let tmp = tempfile::tempdir().unwrap();
+    let rd = spice_refused(tmp.path(), ".spiceinit", "read-only", |rd| make_read_only(&rd.join(".spiceinit")));
+    assert_eq!(std::fs::read_to_string(rd.join(".spiceinit")).unwrap(), "old\n");
+    assert_eq!(names_in(&rd), [".spiceinit", "sura.lock"]);
+}
+
+/// A second run into the same folder replaces the first one's files.
+#[test]
+fn spice_runs_again_in_its_run_folder() {
+    let tmp = tempfile::tempdir().unwrap();
+    for _ in 0..2 {
+        let o = sura_spice_guarded(tmp.path());
+        assert!(o.status.success(), "{}", stderr(&o));
+        assert_eq!(String::from_utf8_lossy(&o.stdout), "half = 1.000000e+00\n");
+    }
+    assert_eq!(names_in(&tmp.path().join("rd")), [".spiceinit", "deck.sp", "ngspice.log", "sura.lock"]);
+}
