@@ -26,6 +26,7 @@ import sura_run as sr
 GRID_OHM = [0, 25, 50, 75, 100, 120, 150, 200, 300, 400]
 IDEAL_CHECK_OHM = [100, 120, 150]  # drawn and ideal both, to bound the substitution
 IDEAL_BASE_OHM = 100  # the drawn copy whose XRB2 line the ideal rows replace
+D3_BAND_HZ = (9e9, 10e9)  # where the review saw K 0.84 at fast
 WORKERS = 3
 NAMES = ["nf", "s11", "s21", "k", "mu"]
 
@@ -93,9 +94,11 @@ def without_resistor(folder):
 
 
 def with_worst_frequency(text, bench_rows, folder):
-    """Figures of a deck, and for each row the frequency where its vector is worst."""
+    """Figures of a deck, for each row the frequency where its vector is worst, and
+    the least K inside D3_BAND_HZ."""
     sweeps = {m.group(1): (m.group(2), m.group(3)) for m in REDUCTION.finditer(text)}
     keys = [row["key"] for row in bench_rows if row["key"] in sweeps]
+    band_key = next((row["key"] for row in bench_rows if row["name"] == "k"), None)
     lines = "".join(f"wrdata {key}.txt {sweeps[key][1]}\n" for key in keys)
     printed = sr.spice(sr.before_endc(text, lines), folder)
     for key in keys:
@@ -107,6 +110,12 @@ def with_worst_frequency(text, bench_rows, folder):
         if abs(value - printed[key]) > 1e-5 * max(1.0, abs(value)):
             raise sr.SuraError(f"{key}: worst point {value} but the deck printed {printed[key]} in {folder}")
         printed[f"{key}@hz"] = freq
+        if key != band_key:
+            continue
+        band = [point for point in points if D3_BAND_HZ[0] <= point[0] <= D3_BAND_HZ[1]]
+        if not band:
+            raise sr.SuraError(f"{sweeps[key][1]} has no point between {D3_BAND_HZ[0]:g} and {D3_BAND_HZ[1]:g} Hz in {folder}")
+        printed[f"{key}@band"] = pick(band, key=lambda point: point[1])[1]
     return printed
 
 
@@ -216,6 +225,17 @@ def summary(rows, results, labels, reference):
         print(f"| {label} | {' | '.join(cells)} |")
 
 
+def in_band(rows, results, labels):
+    key = row_of(rows, "k")["key"] + "@band"
+    print(f"| XRB2 ohm | K min {D3_BAND_HZ[0] / 1e9:g} to {D3_BAND_HZ[1] / 1e9:g} GHz (corner) | K min there at fast |")
+    print("|---|---|---|")
+    for label in labels:
+        by_corner = results[label]
+        corner = min(by_corner, key=lambda c: by_corner[c][key])
+        fast = f"{by_corner['fast'][key]:.4f}" if "fast" in by_corner else "not run"
+        print(f"| {label} | {by_corner[corner][key]:.4f} ({corner}) | {fast} |")
+
+
 def every_corner(rows, results, labels):
     print("| XRB2 ohm | corner | NF dB | S11 dB | S21 dB | K | K at GHz | mu | mu at GHz |")
     print("|---|---|---|---|---|---|---|---|---|")
@@ -265,6 +285,9 @@ def study(grid, corners, rows, tmp):
     if checks:
         print("\n## Drawn rppd against an ideal resistor of the same value\n")
         summary(rows, results, [label for v in checks for label in (f"{v.ohm:g}", v.label)], reference)
+
+    print(f"\n## K between {D3_BAND_HZ[0] / 1e9:g} and {D3_BAND_HZ[1] / 1e9:g} GHz\n")
+    in_band(rows, results, [v.label for v in variants])
 
     print("\n## Choice\n")
     print(f"Drawn values only, every sp and stab row holding, NF, S11 and S21 within {SP_MOVE_DB:g} dB of the 0 ohm "
