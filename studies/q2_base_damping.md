@@ -1,16 +1,21 @@
-# Q2's series base resistor
+# Q2's base decoupling and series resistor
 
-Q2's base (net b2) reaches the vcas node through XRB2, an rppd of lna.toml [net] rb2_ohm. The vcas decoupling is placed on vcas beside Q2: XRD_VCAS (12.2 ohm rsil) in series with XCD_VCAS (10 pF MIM), returned on gnd_dec. XRB2 is there to keep Q2's base from looking inductive through the gnd_dec bond wire above the band. Design review finding D3 gave K 0.84 at 9.4 GHz at fast with the damped MIM right at Q2's base, and K 1.22 to 1.27 with about 150 to 162 ohm of vcas wire in between. The last commit set rb2_ohm to a first guess of 120 ohm. We swept it on the sp and stab benches at the seven corners of signoff/lna.limits.toml to size it.
+Q2's base is on net vcas, and the vcas decoupling is placed beside Q2: XRD_VCAS (12.2 ohm rsil) in series with XCD_VCAS (10 pF MIM, drawn as XCD_VCAS_1 and XCD_VCAS_2), returned on gnd_dec. An rppd XRB2 of lna.toml [net] rb2_ohm can be put in series between vcas and Q2's base (net b2). It is optional like rfb_ohm and rsnub_ohm, and 0 means no resistor, with Q2's base on vcas. The record holds rb2_ohm = 0.0, and RB2_OHM in src/net/derive.rs is 0.0.
+
+A series resistor was meant to keep Q2's base from looking inductive through the gnd_dec bond wire above the band. Design review finding D3 gave K 0.84 at 9.4 GHz at fast with the damped MIM right at Q2's base, and K 1.22 to 1.27 with about 150 to 162 ohm of vcas wire in between. We swept the resistor on the sp and stab benches at the seven corners of signoff/lna.limits.toml to decide whether one is needed.
 
 ## Method
 
-studies/q2_base_damping.py writes a copy of lna.toml with rb2_ohm edited into a temporary folder, runs `sura net` on the copy there and runs the sp and stab decks that `sura deck` prints for it, three ngspice runs at once. Each stab deck gets two wrdata lines, so the frequency of least K and least mu can be read. The committed lna.toml, cells/ and benches/ are not touched.
+studies/q2_base_damping.py runs the sp and stab decks that `sura deck` prints for each variant, three ngspice runs at once. Each stab deck gets wrdata lines, so the frequency of least K and least mu and the least K between 9 and 10 GHz can be read.
 
-- The rppd that src/net/devices.rs draws under 2 kohm is 2 um wide and must be at least 0.5 um long, so `sura net` refuses anything under about 99 ohm. The 25, 50 and 75 ohm rows are study points only: the XRB2 line in the deck of the committed record is replaced by an ideal resistor.
-- The 0 ohm row is the D3 case. XRB2 is removed from the deck and Q2's base is put on vcas, so the damped MIM sits right at the base. This is also the schematic as it was before XRB2, when the decoupling was on vcas in lna_bias with nothing in series.
+- The 0 ohm row is the committed lna.toml as drawn. Its deck has Q2's base on vcas and no XRB2 line, and it is run without any edit.
+- The drawn rows (100, 120, 150, 200, 300 and 400 ohm) come from copies of lna.toml with rb2_ohm edited, written into a temporary folder, with `sura net` run on each copy there. `sura net` is never run on the committed record, because it would rewrite the [currents] table and cells/ and benches/.
+- The rppd that src/net/devices.rs draws under 2 kohm is 2 um wide and must be at least 0.5 um long, so `sura net` refuses anything under about 99 ohm (75 ohm would be 0.312 um long). The 25, 50 and 75 ohm rows are study points only. Because the committed record's deck has no XRB2 line, they are made from the deck of the 100 ohm copy, with its XRB2 line replaced by an ideal resistor from vcas to b2. The ideal twins at 100, 120 and 150 ohm are made the same way.
 - Every figure is on the schematic at the nominal trim code 8, because the sp bench has no trim search yet.
 
-The ideal resistor has none of the rppd's substrate capacitance. At 100, 120 and 150 ohm both were run. The ideal resistor reads up to 0.016 dB less NF, up to 0.30 dB lower S11 at slow and up to 0.0005 more K and mu than the drawn rppd, so the study points are slightly optimistic.
+The script exits with status 0 when a drawn value meets the rule, 1 when none does, and 2 on any failed run or unparsed figure.
+
+The ideal resistor has none of the rppd's substrate capacitance. In the worst-corner figures it reads up to 0.016 dB less NF and up to 0.30 dB lower S11 (both at slow) and up to 0.0005 more K and mu than the drawn rppd of the same value, so the study points are slightly optimistic.
 
 | XRB2 ohm | K min (corner, GHz) | mu min (corner, GHz) | NF max dB | S11 max dB | S21 min dB | NF, S11, S21 move dB | spec |
 |---|---|---|---|---|---|---|---|
@@ -23,15 +28,15 @@ The ideal resistor has none of the rppd's substrate capacitance. At 100, 120 and
 
 ## Rule
 
-Only values that `sura net` draws count. A value must hold every sp and stab row at every corner, and must keep NF, S11 and S21 within 0.03 dB of the shorted base at the same corner. Of those, the value with the largest lesser of worst K and worst mu is chosen. Values within 0.002 of the best count as equal, and the least of them is taken because every ohm costs in-band figures.
+Only values that `sura net` draws count, 0 ohm included. A value must hold every sp and stab row at every corner, and must keep NF, S11 and S21 within 0.03 dB of the 0 ohm row at the same corner. Of those, the value with the largest lesser of worst K and worst mu is chosen. Values within 0.002 of the best count as equal, and the least of them is taken because every ohm costs in-band figures.
 
 ## Results
 
-The move columns give, for NF, S11 and S21, the change from the shorted base at the corner where it is largest.
+The move columns give, for NF, S11 and S21, the change from the 0 ohm row at the corner where it is largest.
 
 | XRB2 ohm | K min (corner, GHz) | mu min (corner, GHz) | NF max dB | S11 max dB | S21 min dB | NF, S11, S21 move dB | spec |
 |---|---|---|---|---|---|---|---|
-| 0 (shorted, D3) | 1.1213 (fast, 13.80) | 1.0401 (hot_mixed, 19.95) | 1.352 (slow) | -12.01 (fast) | 16.12 (slow) | +0.000, +0.000, +0.000 | holds |
+| 0 | 1.1213 (fast, 13.80) | 1.0401 (hot_mixed, 19.95) | 1.352 (slow) | -12.01 (fast) | 16.12 (slow) | +0.000, +0.000, +0.000 | holds |
 | 25 ideal | 1.1294 (fast, 14.29) | 1.0416 (cold_slow, 19.95) | 1.395 (slow) | -11.44 (slow) | 16.27 (slow) | +0.043, +0.598, +0.183 | holds |
 | 50 ideal | 1.1336 (fast, 14.45) | 1.0430 (fast, 19.95) | 1.437 (slow) | -10.91 (slow) | 16.38 (slow) | +0.085, +1.170, +0.340 | holds |
 | 75 ideal | 1.1361 (fast, 14.62) | 1.0447 (fast, 19.95) | 1.478 (slow) | -10.41 (slow) | 16.46 (slow) | +0.126, +1.713, +0.469 | holds |
@@ -42,16 +47,34 @@ The move columns give, for NF, S11 and S21, the change from the shorted base at 
 | 300 | 1.1470 (fast, 14.79) | 1.0527 (fast, 19.95) | 1.759 (slow) | -6.55 (slow) | 15.67 (slow) | +0.407, +6.784, +0.660 | fails: s11 at slow, s11 at cold_slow, s11 at hot_mixed |
 | 400 | 1.1492 (fast, 14.79) | 1.0539 (fast, 19.95) | 1.802 (slow) | -6.04 (slow) | 15.06 (slow) | +0.450, +8.053, -1.063 | fails: nf at slow, s11 at slow, s11 at cold_slow, s11 at hot_mixed |
 
-- The shorted base holds K and mu at every corner on this bench. K is least at fast (1.1213 at 13.8 GHz) and mu at hot_mixed (1.0401 at 19.95 GHz). Between 9 and 10 GHz K at fast stays above 1.28 in the same run, so the bench does not show D3's K of 0.84 at 9.4 GHz. At 150 ohm it gives 1.141, not 1.22 to 1.27.
+- With no series resistor the decoupling at Q2's base holds K and mu at every corner on this bench. K is least at fast (1.1213 at 13.80 GHz) and mu at hot_mixed (1.0401 at 19.95 GHz).
 - K and mu rise slowly and steadily with the resistor, with no optimum in between. From 0 to 120 ohm worst K gains 0.018 and worst mu 0.007. At 400 ohm the gains are 0.028 and 0.014.
-- The in-band figures move far more. At slow every 25 ohm adds 0.04 to 0.05 dB of NF and raises S11 by about 0.5 dB. S21 at slow rises from 16.12 dB to 16.51 dB at 100 to 120 ohm and falls beyond, to 15.06 dB at 400 ohm. S11 at slow crosses the -10 dB row between 75 and 100 ohm, so every drawn value fails spec:s11 at slow, the record's 120 ohm included (-9.51 dB against -12.03 dB shorted). At 400 ohm NF at slow fails as well.
-- Only the shorted base keeps NF, S11 and S21 within 0.03 dB. At 25 ohm S11 already moves by 0.60 dB.
+- The in-band figures move far more. At slow every 25 ohm adds 0.04 to 0.05 dB of NF and raises S11 by about 0.5 dB. S21 at slow rises from 16.12 dB to 16.51 dB at 100 to 120 ohm and falls beyond, to 15.06 dB at 400 ohm. At 400 ohm NF at slow fails as well.
+- S11 at slow crosses the -10 dB row between 75 and 100 ohm, so every drawable resistor fails spec:s11 at slow (-9.86 dB at 100 ohm against -12.03 dB with none). A resistance in Q2's base raises the load on Q1's collector, and with it Q1's gain to that node and the Miller capacitance at b1, which detunes the input match.
+- Only the 0 ohm row keeps NF, S11 and S21 within 0.03 dB. The 25 ohm study point already moves S11 by 0.60 dB.
+
+The least K between 9 and 10 GHz, D3's band, is at fast for every row.
+
+| XRB2 ohm | K min 9 to 10 GHz, fast |
+|---|---|
+| 0 | 1.2816 |
+| 25 ideal | 1.4569 |
+| 50 ideal | 1.5981 |
+| 75 ideal | 1.7042 |
+| 100 | 1.7733 |
+| 120 | 1.8213 |
+| 150 | 1.8804 |
+| 200 | 1.9540 |
+| 300 | 2.0493 |
+| 400 | 2.1089 |
+
+This bench does not reproduce D3. With the decoupling at Q2's base, K at fast stays above 1.28 between 9 and 10 GHz instead of falling to 0.84 at 9.4 GHz, and at 150 ohm worst K is 1.141, not 1.22 to 1.27. The check of D3 for the layout is a run of these benches on the extracted netlist of lna_core. That run is made elsewhere, and its result is not part of this note.
 
 ## Choice
 
 | XRB2 ohm | lesser of K and mu | verdict |
 |---|---|---|
-| 0 (shorted, D3) | 1.0401 | not drawn |
+| 0 | 1.0401 | meets the rule |
 | 25 ideal | 1.0416 | not drawn, sp moves 0.60 dB |
 | 50 ideal | 1.0430 | not drawn, sp moves 1.17 dB |
 | 75 ideal | 1.0447 | not drawn, sp moves 1.71 dB |
@@ -62,17 +85,17 @@ The move columns give, for NF, S11 and S21, the change from the shorted base at 
 | 300 | 1.0527 | s11 at slow (spec), s11 at cold_slow (spec), s11 at hot_mixed (spec), sp moves 6.78 dB |
 | 400 | 1.0539 | nf at slow (spec), s11 at slow (spec), s11 at cold_slow (spec), s11 at hot_mixed (spec), sp moves 8.05 dB |
 
-No drawn value meets the rule, and the study exits with status 1. The data points outside the planned 100 to 150 ohm range, to no series resistor at all. The shorted base is the only grid point that keeps the in-band figures, and on this bench it holds K and mu at every corner with the least margin of the grid (0.040 in mu). D3's replica was not rerun here, and this bench does not reproduce it, so the choice is left open. lna.toml [net] rb2_ohm and RB2_OHM in src/net/derive.rs stay at 120 ohm for now, which fails spec:s11 at slow on the schematic. Note that a value of 0 cannot be set today, because `sura net` refuses an rppd under about 99 ohm rather than leaving XRB2 out.
+We choose rb2_ohm = 0, with no series resistor, which is what the record and RB2_OHM already hold. It is the only drawn value that meets the rule, and the study exits with status 0. On this bench the decoupling at Q2's base holds K and mu at every corner, while every drawable resistor (about 99 ohm and up) takes S11 at slow past the -10 dB row. The least stability margin of the grid is in the chosen row (0.040 in mu at hot_mixed).
 
 ## Run
 
-`python3 studies/q2_base_damping.py` on q2-damping at 84116dd, with target/release/sura built from that commit: 13 variants, 182 bench runs, 26 s wall time. It exited with status 1 because no drawn value meets the rule. A second run gave the same figures.
+`python3 studies/q2_base_damping.py` on q2-damping2 at 686a953, with target/release/sura built by `cargo build --release --locked` from that tree: 13 variants, 182 bench runs, 162 s wall time, exit status 0. An earlier run of the script at 1cd5e55, before the 9 to 10 GHz table was added, gave the same figures in 144 s.
 
 ## Every run at every corner
 
 | XRB2 ohm | corner | NF dB | S11 dB | S21 dB | K | K at GHz | mu | mu at GHz |
 |---|---|---|---|---|---|---|---|---|
-| 0 (shorted, D3) | typ | 0.995 | -14.92 | 17.57 | 1.1560 | 14.29 | 1.0428 | 19.95 |
+| 0 | typ | 0.995 | -14.92 | 17.57 | 1.1560 | 14.29 | 1.0428 | 19.95 |
 |  | fast | 0.717 | -12.01 | 18.44 | 1.1213 | 13.80 | 1.0523 | 19.95 |
 |  | slow | 1.352 | -12.03 | 16.12 | 1.2060 | 14.45 | 1.0428 | 19.95 |
 |  | cold_slow | 0.796 | -16.29 | 17.76 | 1.1352 | 14.13 | 1.0420 | 19.95 |
