@@ -2,13 +2,13 @@ VERSION 5.8 ;
 MACRO npn_array
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 115.150 BY 23.855 ;
+    SIZE 115.150 BY 25.855 ;
     PIN c 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER Metal4 ;
-                RECT 24.225 19.855 92.775 23.855 ; 
+                RECT 24.225 19.855 92.775 25.855 ; 
         END 
     END c 
     PIN b 

@@ -35,8 +35,8 @@ pub struct Currents {
     pub run: String, // what gave them
     pub corner: String,
     pub code: u32,
-    pub idd_ma: f64,
-    pub idd_limit_ma: f64,
+    pub supply_ma: f64,
+    pub supply_limit_ma: f64,
     pub schematic: String, // digest of the cells they were measured on
     pub lna_core: std::collections::BTreeMap<String, Vec<f64>>,
     pub lna_bias: std::collections::BTreeMap<String, Vec<f64>>,
@@ -47,13 +47,13 @@ impl Currents {
         if self.code > CODE_MAX {
             bail!("currents.code = {}: a 4-bit code is 0 to {CODE_MAX}", self.code);
         }
-        for (k, v) in [("idd_ma", self.idd_ma), ("idd_limit_ma", self.idd_limit_ma)] {
+        for (k, v) in [("supply_ma", self.supply_ma), ("supply_limit_ma", self.supply_limit_ma)] {
             if !(v.is_finite() && v > 0.0) {
                 bail!("currents.{k} = {v}: must be a number above 0");
             }
         }
-        if self.idd_ma > self.idd_limit_ma {
-            bail!("currents.idd_ma = {} is over currents.idd_limit_ma = {}", self.idd_ma, self.idd_limit_ma);
+        if self.supply_ma > self.supply_limit_ma {
+            bail!("currents.supply_ma = {} is over currents.supply_limit_ma = {}", self.supply_ma, self.supply_limit_ma);
         }
         for (cell, table) in [("lna_core", &self.lna_core), ("lna_bias", &self.lna_bias)] {
             if table.is_empty() {

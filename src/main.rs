@@ -174,8 +174,8 @@ fn net(options: NetOptions) -> anyhow::Result<()> {
         "measured [currents] at corner {}, code {} ({:.3} mA of {} mA) and wrote them into {}\n",
         c.corner,
         c.code,
-        c.idd_ma,
-        c.idd_limit_ma,
+        c.supply_ma,
+        c.supply_limit_ma,
         options.design.display()
     ))?;
     if written.derived {

@@ -248,7 +248,7 @@ def every_corner(rows, results, labels):
 
 
 def study(grid, corners, rows, tmp):
-    start = time.monotonic()
+    start = time.perf_counter()
     print(f"XRB2 study on {commit()}, record {sr.RECORD}, corners {', '.join(corners)}\n")
 
     # Variants
@@ -307,7 +307,7 @@ def study(grid, corners, rows, tmp):
 
     print("\n## Every run at every corner\n")
     every_corner(rows, results, [v.label for v in variants + checks])
-    print(f"\n{len(variants) + len(checks)} variants, {runs} bench runs, {time.monotonic() - start:.0f} s")
+    print(f"\n{len(variants) + len(checks)} variants, {runs} bench runs, {time.perf_counter() - start:.0f} s")
     return chosen
 
 

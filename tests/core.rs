@@ -283,7 +283,7 @@ fn a_floorplan_that_leaves_out_or_invents_a_device_fails() {
     let extra = edited(r#"devices = ["XCD_VDD_*", "XRD_VDD"]"#, r#"devices = ["XCD_VDD_*", "XRD_VDD", "XRD_SPARE"]"#);
     refused(&[
         (missing, &["layout.core places 1 of lna_core: XRD_VDD"]),
-        (extra, &["layout.core.place 12", "\"XRD_SPARE\" names no device of lna_core"]),
+        (extra, &["layout.core.place 15", "\"XRD_SPARE\" names no device of lna_core"]),
     ]);
 }
 
@@ -304,4 +304,74 @@ fn a_garbled_wire_fails() {
             &["layout.core.wire 1", "layer \"Metal9\" is none of Metal1, Metal2, Metal3, Metal4, Metal5, TopMetal1"],
         ),
     ]);
+}
+
+// CURRENT CHECK
+
+fn core_paths_of(text: &str) -> (tempfile::TempDir, Vec<sura::tile::current::Path>) {
+    let dir = tempfile::tempdir().unwrap();
+    let r = tile_into(dir.path(), text).unwrap();
+    (dir, r.core.expect("a floorplan of lna_core").paths)
+}
+
+#[test]
+fn the_vdd_head_of_rl_against_a_hand_count() {
+    let (_dir, paths) = core_paths_of(&record());
+    let d = Design::parse(&record()).unwrap();
+    let c = d.currents.as_ref().unwrap();
+    let find = |name: &str, part: &str| {
+        paths.iter().find(|p| p.name == name && p.part == part).unwrap_or_else(|| panic!("no path {name}, {part}"))
+    };
+
+    // The vdd strap covers RL's 9.96 um head: one column at a pitch of 0.41 um
+    // less 0.05 um of endcap at each end, (9960 - 100 - 190) / 410 + 1 = 24 cuts,
+    // at 0.4 mA a cut. It carries the whole vdd net: RL, lna_bias and the damped
+    // decoupling.
+    let strap = "layout.core.wire 18 (vdd from XRL.1 to edge:right), at XRL.1";
+    let vdd = c.lna_core["XRL"][0] + c.lna_core["XBIAS"][0] + c.lna_core["XRD_VDD"][0];
+    for via in ["Via1", "Via2"] {
+        let p = find(strap, &format!("{via} x 24"));
+        assert!((p.limit_ma - 9.6).abs() < 1e-9, "{p:?}");
+        assert!((p.current_ma - vdd).abs() < 1e-6, "{p:?} against {vdd} mA by hand");
+    }
+
+    // The head's ContBar, 9.86 um, counts as 29 contacts of 0.3 mA, and carries RL's current
+    let head = find("XRL.1 head", "Cont x 29");
+    assert!((head.limit_ma - 8.7).abs() < 1e-9 && (head.current_ma - c.lna_core["XRL"][0]).abs() < 1e-9, "{head:?}");
+
+    // The 6 um Metal4 drop to Q2's collector bar holds 12 mA
+    let drop = find("layout.core.wire 12 (outc from XRL.2 to XQ2.c)", "Metal4 6.00 um");
+    assert!((drop.limit_ma - 12.0).abs() < 1e-9 && (drop.current_ma - c.lna_core["XRL"][0].abs()).abs() < 1e-6);
+    assert!(paths.iter().all(|p| p.current_ma <= p.limit_ma), "a path over its limit");
+}
+
+// Each edit of [currents] fails before the first leaf is drawn
+#[test]
+fn a_missing_stale_or_garbled_current_record_fails() {
+    let text = record();
+    let head = &text[..text.find("\n# Written by `sura net` (src/net/currents.rs)").unwrap()];
+    let one = |from: &str, to: &str| {
+        assert_eq!(text.matches(from).count(), 1, "{from:?} once in lna.toml");
+        text.replace(from, to)
+    };
+    let xrl = text.lines().find(|l| l.starts_with("XRL = [")).unwrap().to_string();
+    let cases: Vec<(String, &str)> = vec![
+        (head.to_string(), "the record has no [currents]"),
+        (one("rl_ohm = 120.0", "rl_ohm = 121.0"), "[currents] were measured on another schematic"),
+        (one(&xrl, "XRL = [7.6, -7.6]"), "currents.lna_core.XRL holds 2 currents for 3 terminals"),
+        (one(&xrl, ""), "[currents.lna_core] has no XRL"),
+        (one(&xrl, &format!("{xrl}\nXSPARE = [0.0, 0.0]")), "[currents.lna_core] has XSPARE"),
+        (one(&xrl, "XRL = [7.6, \"x\", 0.0]"), "does not parse"),
+        (one(&xrl, "XRL = [7.6, nan, 0.0]"), "a finite current for every terminal"),
+        (one("supply_limit_ma = 8.0", "supply_limit_ma = 7.0"), "is over currents.supply_limit_ma"),
+    ];
+    for (text, says) in cases {
+        let dir = tempfile::tempdir().unwrap();
+        let e = match tile_into(dir.path(), &text) {
+            Ok(_) => panic!("tiled with {says:?}"),
+            Err(e) => format!("{e:#}"),
+        };
+        assert!(e.contains(says), "{says:?} not in: {e}");
+        assert!(!dir.path().join("gds").exists(), "a leaf was drawn before {says:?}");
+    }
 }

@@ -50,7 +50,7 @@ fn rerunning_net_reproduces_the_committed_files() {
         assert!(fresh == committed, "{f} differs from what `sura net lna.toml` writes now");
     }
 
-    // Record untouched when it has [net]
+    // Record unchanged when it has [net]: [currents] measured again to the same figures
     assert_eq!(std::fs::read_to_string(dir.path().join("lna.toml")).unwrap(), record);
 }
 
@@ -122,9 +122,12 @@ fn net_derives_what_the_record_lacks() {
     assert!(r.unwrap().derived);
     let after = std::fs::read_to_string(dir.path().join("lna.toml")).unwrap();
 
-    // The rest word for word
+    // The rest word for word, but for [currents], which every run measures again
+    let currents = "\n# Written by `sura net` (src/net/currents.rs)";
+    let rest = &rest[..rest.find(currents).expect("the committed record has [currents]")];
     assert!(after.starts_with(&before), "net changed what came before [net]");
     assert!(after.contains(rest.trim_end()), "net changed what came after [net]");
+    assert_eq!(after.matches(currents).count(), 1, "one [currents] in the written record");
 
     let n = Design::parse(&after).unwrap().net.unwrap();
     // The stated rules: Rb = 50 ohm / 0.01, code 8, LSB 4 % of I_ref, no C_BE.

@@ -1,4 +1,4 @@
-use super::benches::{code_loop, deck};
+use super::benches::{code_loop, deck, IDD_MA};
 use super::bias::lna_bias;
 use super::core::{lna_core, npn_array};
 use super::netlist::{Inst, Probes, Subckt};
@@ -97,7 +97,7 @@ pub fn code_deck(d: &Design, n: &Circuit, corner: &Corner) -> Result<String> {
 /// Every terminal current of lna_core's and lna_bias's instances at one code (mA).
 pub fn terminal_deck(d: &Design, n: &Circuit, corner: &Corner, code: u32) -> Result<String> {
     let mut s = harness(d, n, corner, code)?;
-    s += ".control\nop\nlet idd_ma = -i(vvdd) * 1e3\nprint idd_ma\n";
+    s += &format!(".control\nop\nlet {IDD_MA} = -i(vvdd) * 1e3\nprint {IDD_MA}\n");
     for (cell, path) in [(lna_core(d, n, Probes::default())?, "xdut"), (lna_bias(d, n, Probes::default())?, "xdut.xbias")]
     {
         for i in &cell.insts {
@@ -160,15 +160,15 @@ pub fn measure(
         let codes = (0..=CODE_MAX).map(|k| v.get(&format!("idd_code_{k}"))).collect::<Result<Vec<_>>>()?;
         idd.push((c.name.clone(), codes));
     }
-    let (c, code, idd_ma) = largest_within(&idd, limit_ma)?;
+    let (c, code, largest_ma) = largest_within(&idd, limit_ma)?;
     let corner = &corners[c];
 
     // Every terminal there
     let v = spice::run(kit, &folder.join("currents_terminals"), &terminal_deck(d, n, corner, code)?, 1)
         .with_context(|| format!("terminal currents at corner {} code {code}", corner.name))?;
-    let measured = v.get("idd_ma")?;
-    if (measured - idd_ma).abs() > 1e-6 * idd_ma.max(1.0) {
-        bail!("corner {} code {code}: {measured} mA with ammeters against {idd_ma} mA without", corner.name);
+    let measured = v.get(IDD_MA)?;
+    if (measured - largest_ma).abs() > 1e-6 * largest_ma.max(1.0) {
+        bail!("corner {} code {code}: {measured} mA with ammeters against {largest_ma} mA without", corner.name);
     }
     let read = |cell: &Subckt| -> Result<BTreeMap<String, Vec<f64>>> {
         cell.insts
@@ -187,8 +187,8 @@ pub fn measure(
         ),
         corner: corner.name.clone(),
         code,
-        idd_ma: round(idd_ma),
-        idd_limit_ma: limit_ma,
+        supply_ma: round(largest_ma),
+        supply_limit_ma: limit_ma,
         schematic: schematic_digest(d, n)?,
         lna_core: round_all(read(&lna_core(d, n, Probes::default())?)?),
         lna_bias: round_all(read(&lna_bias(d, n, Probes::default())?)?),

@@ -165,12 +165,26 @@ pub fn currents_of(design: &Design) -> Result<&Currents> {
         .as_ref()
         .ok_or_else(|| anyhow!("the record has no [currents] for the current check: `sura net` measures them"))?;
     let n = design.net.as_ref().ok_or_else(|| anyhow!("the record has no [net]"))?;
+    n.check_size(&design.size)?;
     let now = crate::net::schematic_digest(design, n)?;
     if c.schematic != now {
         bail!(
             "[currents] were measured on another schematic ({} against {now} now): run `sura net` again",
             c.schematic
         );
+    }
+
+    // Every instance once, with a current for each terminal
+    let probes = crate::net::Probes::default();
+    for (cell, table) in
+        [(crate::net::lna_core(design, n, probes)?, &c.lna_core), (crate::net::lna_bias(design, n, probes)?, &c.lna_bias)]
+    {
+        for inst in &cell.insts {
+            terminal_currents(table, &cell.name, &inst.name, inst.nets.len())?;
+        }
+        if let Some(extra) = table.keys().find(|k| !cell.insts.iter().any(|i| &i.name == *k)) {
+            bail!("[currents.{}] has {extra}, which {} does not hold: run `sura net` again", cell.name, cell.name);
+        }
     }
     Ok(c)
 }

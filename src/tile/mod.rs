@@ -64,6 +64,7 @@ pub struct CoreReport {
     pub height_um: f64,
     pub leaf_s: f64,
     pub build_s: f64,
+    pub paths: Vec<current::Path>, // the current check
     pub current_table: String,
 }
 
@@ -326,6 +327,7 @@ fn run_core(
         height_um: core_cell.outline.h() as f64 / 1e3,
         leaf_s,
         build_s: t1.elapsed().as_secs_f64(),
+        paths,
         current_table,
     })
 }
