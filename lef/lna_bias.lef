@@ -2,13 +2,13 @@ VERSION 5.8 ;
 MACRO lna_bias
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 175.780 BY 135.365 ;
+    SIZE 284.525 BY 137.165 ;
     PIN vdd 
         DIRECTION INOUT ; 
         USE POWER ; 
         PORT 
             LAYER Metal4 ;
-                RECT 2.500 133.365 2.900 135.365 ; 
+                RECT 2.500 135.165 2.900 137.165 ; 
         END 
     END vdd 
     PIN vss 
@@ -16,7 +16,7 @@ MACRO lna_bias
         USE GROUND ; 
         PORT 
             LAYER Metal4 ;
-                RECT 3.500 133.365 3.900 135.365 ; 
+                RECT 3.500 135.165 3.900 137.165 ; 
         END 
     END vss 
     PIN gnd_dec 
@@ -24,7 +24,7 @@ MACRO lna_bias
         USE GROUND ; 
         PORT 
             LAYER Metal4 ;
-                RECT 4.500 133.365 4.900 135.365 ; 
+                RECT 4.500 135.165 4.900 137.165 ; 
         END 
     END gnd_dec 
     PIN t0 
@@ -32,7 +32,7 @@ MACRO lna_bias
         USE SIGNAL ; 
         PORT 
             LAYER Metal4 ;
-                RECT 5.500 133.365 5.900 135.365 ; 
+                RECT 5.500 135.165 5.900 137.165 ; 
         END 
     END t0 
     PIN t1 
@@ -40,7 +40,7 @@ MACRO lna_bias
         USE SIGNAL ; 
         PORT 
             LAYER Metal4 ;
-                RECT 6.500 133.365 6.900 135.365 ; 
+                RECT 6.500 135.165 6.900 137.165 ; 
         END 
     END t1 
     PIN t2 
@@ -48,7 +48,7 @@ MACRO lna_bias
         USE SIGNAL ; 
         PORT 
             LAYER Metal4 ;
-                RECT 7.500 133.365 7.900 135.365 ; 
+                RECT 7.500 135.165 7.900 137.165 ; 
         END 
     END t2 
     PIN t3 
@@ -56,7 +56,7 @@ MACRO lna_bias
         USE SIGNAL ; 
         PORT 
             LAYER Metal4 ;
-                RECT 8.500 133.365 8.900 135.365 ; 
+                RECT 8.500 135.165 8.900 137.165 ; 
         END 
     END t3 
     PIN vb 
@@ -64,7 +64,7 @@ MACRO lna_bias
         USE ANALOG ; 
         PORT 
             LAYER Metal4 ;
-                RECT 9.500 133.365 9.900 135.365 ; 
+                RECT 9.500 135.165 9.900 137.165 ; 
         END 
     END vb 
     PIN bref 
@@ -72,7 +72,7 @@ MACRO lna_bias
         USE ANALOG ; 
         PORT 
             LAYER Metal4 ;
-                RECT 10.500 133.365 10.900 135.365 ; 
+                RECT 10.500 135.165 10.900 137.165 ; 
         END 
     END bref 
     PIN vcas 
@@ -80,455 +80,478 @@ MACRO lna_bias
         USE ANALOG ; 
         PORT 
             LAYER Metal4 ;
-                RECT 11.500 133.365 11.900 135.365 ; 
+                RECT 11.500 135.165 11.900 137.165 ; 
         END 
     END vcas 
     OBS 
         LAYER Metal1 ;
-            RECT 21.620 11.980 22.080 31.525 ; 
-            RECT 23.120 11.980 23.580 22.455 ; 
-            RECT 24.620 11.980 25.080 38.130 ; 
-            RECT 26.120 11.980 26.580 22.415 ; 
-            RECT 27.620 11.980 28.080 22.415 ; 
-            RECT 29.120 11.980 29.580 22.415 ; 
-            RECT 30.620 11.980 31.080 22.415 ; 
-            RECT 32.120 11.980 32.580 22.415 ; 
-            RECT 33.620 11.980 34.080 22.415 ; 
-            RECT 35.120 11.980 35.580 22.415 ; 
-            RECT 36.620 11.980 37.080 22.415 ; 
-            RECT 38.120 11.980 38.580 22.415 ; 
-            RECT 39.620 11.980 40.080 22.415 ; 
-            RECT 41.120 11.980 41.580 22.415 ; 
-            RECT 42.620 11.980 43.080 22.415 ; 
-            RECT 44.120 11.980 44.580 22.415 ; 
-            RECT 45.620 11.980 46.080 22.415 ; 
-            RECT 47.120 11.980 47.580 22.415 ; 
-            RECT 48.620 11.980 49.080 22.415 ; 
-            RECT 50.120 11.980 50.580 22.415 ; 
-            RECT 51.620 11.980 52.080 22.415 ; 
-            RECT 53.120 11.980 53.580 22.415 ; 
-            RECT 54.620 11.980 55.080 22.415 ; 
-            RECT 56.120 11.980 56.580 22.415 ; 
-            RECT 57.620 11.980 58.080 22.415 ; 
-            RECT 59.120 11.980 59.580 22.415 ; 
-            RECT 60.620 11.980 61.080 22.415 ; 
-            RECT 62.120 11.980 62.580 22.415 ; 
-            RECT 63.620 11.980 64.080 22.415 ; 
-            RECT 65.120 11.980 65.580 22.415 ; 
-            RECT 66.620 11.980 67.080 22.415 ; 
-            RECT 68.120 11.980 68.580 22.415 ; 
-            RECT 69.620 11.980 70.080 22.415 ; 
-            RECT 71.120 11.980 71.580 22.415 ; 
-            RECT 72.620 11.980 73.080 22.415 ; 
-            RECT 74.120 11.980 74.580 22.415 ; 
-            RECT 75.620 11.980 76.080 22.415 ; 
-            RECT 77.120 11.980 77.580 22.415 ; 
-            RECT 78.620 11.980 79.080 22.415 ; 
-            RECT 80.120 11.980 80.580 22.415 ; 
-            RECT 81.620 11.980 82.080 22.415 ; 
-            RECT 83.120 11.980 83.580 22.415 ; 
-            RECT 84.620 11.980 85.080 22.415 ; 
-            RECT 86.120 11.980 86.580 22.415 ; 
-            RECT 87.620 11.980 88.080 22.415 ; 
-            RECT 89.120 11.980 89.580 22.415 ; 
-            RECT 90.620 11.980 91.080 22.415 ; 
-            RECT 92.120 11.980 92.580 22.415 ; 
-            RECT 93.720 24.585 94.560 25.525 ; 
-            RECT 96.170 11.980 97.210 16.420 ; 
-            RECT 99.190 12.420 100.230 16.860 ; 
-            RECT 102.210 11.980 103.250 16.420 ; 
-            RECT 105.230 12.420 106.270 16.860 ; 
-            RECT 108.250 11.980 109.290 16.420 ; 
-            RECT 110.900 24.585 111.740 25.525 ; 
-            RECT 113.350 11.980 114.390 16.420 ; 
-            RECT 116.370 12.420 117.410 16.860 ; 
-            RECT 119.390 11.980 120.430 16.420 ; 
-            RECT 122.410 12.420 123.450 16.860 ; 
-            RECT 125.430 11.980 126.470 16.420 ; 
-            RECT 128.080 24.585 128.920 25.525 ; 
-            RECT 130.530 11.980 131.570 16.420 ; 
-            RECT 133.550 12.420 134.590 16.860 ; 
-            RECT 136.570 11.980 137.610 16.420 ; 
-            RECT 139.590 12.420 140.630 16.860 ; 
-            RECT 142.610 11.980 143.650 16.420 ; 
-            RECT 145.260 24.585 146.100 25.525 ; 
-            RECT 147.710 11.980 148.750 14.420 ; 
-            RECT 150.730 12.420 151.770 14.860 ; 
-            RECT 153.750 11.980 154.790 14.420 ; 
-            RECT 156.770 12.420 157.810 14.860 ; 
-            RECT 159.420 24.585 160.260 25.525 ; 
-            RECT 161.290 24.585 162.130 25.525 ; 
-            RECT 163.180 11.880 164.320 13.320 ; 
-            RECT 165.600 12.320 166.740 13.760 ; 
-            RECT 168.020 11.880 169.160 13.320 ; 
-            RECT 170.440 12.320 171.580 13.760 ; 
-            RECT 172.630 24.585 173.470 25.525 ; 
-            RECT 21.620 49.290 24.120 49.610 ; 
-            RECT 25.160 49.290 27.660 49.610 ; 
-            RECT 28.700 49.290 31.200 49.610 ; 
-            RECT 32.240 49.290 34.740 49.610 ; 
-            RECT 35.780 49.290 38.280 49.610 ; 
-            RECT 39.320 49.290 41.820 49.610 ; 
-            RECT 42.860 49.290 45.360 49.610 ; 
-            RECT 46.400 49.290 48.900 49.610 ; 
-            RECT 49.940 49.290 52.440 49.610 ; 
-            RECT 53.480 49.290 55.980 49.610 ; 
-            RECT 57.020 49.290 59.520 49.610 ; 
-            RECT 60.560 49.290 63.060 49.610 ; 
-            RECT 64.100 49.290 66.600 49.610 ; 
-            RECT 67.640 49.290 70.140 49.610 ; 
-            RECT 71.180 49.290 73.680 49.610 ; 
-            RECT 74.720 49.290 77.220 49.610 ; 
-            RECT 78.260 49.290 80.760 49.610 ; 
-            RECT 81.780 49.310 91.740 73.445 ; 
-            RECT 23.120 11.980 25.080 12.280 ; 
-            RECT 26.120 11.980 28.080 12.280 ; 
-            RECT 27.620 22.115 29.580 22.415 ; 
-            RECT 29.120 11.980 31.080 12.280 ; 
-            RECT 30.620 22.115 32.580 22.415 ; 
-            RECT 32.120 11.980 34.080 12.280 ; 
-            RECT 33.620 22.115 35.580 22.415 ; 
-            RECT 35.120 11.980 37.080 12.280 ; 
-            RECT 36.620 22.115 38.580 22.415 ; 
-            RECT 38.120 11.980 40.080 12.280 ; 
-            RECT 39.620 22.115 41.580 22.415 ; 
-            RECT 41.120 11.980 43.080 12.280 ; 
-            RECT 42.620 22.115 44.580 22.415 ; 
-            RECT 44.120 11.980 46.080 12.280 ; 
-            RECT 45.620 22.115 47.580 22.415 ; 
-            RECT 47.120 11.980 49.080 12.280 ; 
-            RECT 48.620 22.115 50.580 22.415 ; 
-            RECT 50.120 11.980 52.080 12.280 ; 
-            RECT 51.620 22.115 53.580 22.415 ; 
-            RECT 53.120 11.980 55.080 12.280 ; 
-            RECT 54.620 22.115 56.580 22.415 ; 
-            RECT 56.120 11.980 58.080 12.280 ; 
-            RECT 57.620 22.115 59.580 22.415 ; 
-            RECT 59.120 11.980 61.080 12.280 ; 
-            RECT 60.620 22.115 62.580 22.415 ; 
-            RECT 62.120 11.980 64.080 12.280 ; 
-            RECT 63.620 22.115 65.580 22.415 ; 
-            RECT 65.120 11.980 67.080 12.280 ; 
-            RECT 66.620 22.115 68.580 22.415 ; 
-            RECT 68.120 11.980 70.080 12.280 ; 
-            RECT 69.620 22.115 71.580 22.415 ; 
-            RECT 71.120 11.980 73.080 12.280 ; 
-            RECT 72.620 22.115 74.580 22.415 ; 
-            RECT 74.120 11.980 76.080 12.280 ; 
-            RECT 75.620 22.115 77.580 22.415 ; 
-            RECT 77.120 11.980 79.080 12.280 ; 
-            RECT 78.620 22.115 80.580 22.415 ; 
-            RECT 80.120 11.980 82.080 12.280 ; 
-            RECT 81.620 22.115 83.580 22.415 ; 
-            RECT 83.120 11.980 85.080 12.280 ; 
-            RECT 84.620 22.115 86.580 22.415 ; 
-            RECT 86.120 11.980 88.080 12.280 ; 
-            RECT 87.620 22.115 89.580 22.415 ; 
-            RECT 89.120 11.980 91.080 12.280 ; 
-            RECT 90.620 22.115 92.580 22.415 ; 
-            RECT 21.705 11.985 21.995 12.275 ; 
-            RECT 21.705 31.230 21.995 31.520 ; 
-            RECT 23.205 22.160 23.495 22.450 ; 
-            RECT 23.205 11.985 23.495 12.275 ; 
-            RECT 24.705 37.835 24.995 38.125 ; 
-            RECT 26.205 22.120 26.495 22.410 ; 
-            RECT 92.205 11.985 92.495 12.275 ; 
-            RECT 93.995 24.910 94.285 25.200 ; 
-            RECT 96.985 16.080 97.275 16.370 ; 
-            RECT 96.545 11.965 96.835 12.255 ; 
-            RECT 96.105 16.080 96.395 16.370 ; 
-            RECT 100.005 12.470 100.295 12.760 ; 
-            RECT 99.565 16.585 99.855 16.875 ; 
-            RECT 99.125 12.470 99.415 12.760 ; 
-            RECT 103.025 16.080 103.315 16.370 ; 
-            RECT 102.585 11.965 102.875 12.255 ; 
-            RECT 102.145 16.080 102.435 16.370 ; 
-            RECT 106.045 12.470 106.335 12.760 ; 
-            RECT 105.605 16.585 105.895 16.875 ; 
-            RECT 105.165 12.470 105.455 12.760 ; 
-            RECT 109.065 16.080 109.355 16.370 ; 
-            RECT 108.625 11.965 108.915 12.255 ; 
-            RECT 108.185 16.080 108.475 16.370 ; 
-            RECT 111.175 24.910 111.465 25.200 ; 
-            RECT 114.165 16.080 114.455 16.370 ; 
-            RECT 113.725 11.965 114.015 12.255 ; 
-            RECT 113.285 16.080 113.575 16.370 ; 
-            RECT 117.185 12.470 117.475 12.760 ; 
-            RECT 116.745 16.585 117.035 16.875 ; 
-            RECT 116.305 12.470 116.595 12.760 ; 
-            RECT 120.205 16.080 120.495 16.370 ; 
-            RECT 119.765 11.965 120.055 12.255 ; 
-            RECT 119.325 16.080 119.615 16.370 ; 
-            RECT 123.225 12.470 123.515 12.760 ; 
-            RECT 122.785 16.585 123.075 16.875 ; 
-            RECT 122.345 12.470 122.635 12.760 ; 
-            RECT 126.245 16.080 126.535 16.370 ; 
-            RECT 125.805 11.965 126.095 12.255 ; 
-            RECT 125.365 16.080 125.655 16.370 ; 
-            RECT 128.355 24.910 128.645 25.200 ; 
-            RECT 131.345 16.080 131.635 16.370 ; 
-            RECT 130.905 11.965 131.195 12.255 ; 
-            RECT 130.465 16.080 130.755 16.370 ; 
-            RECT 134.365 12.470 134.655 12.760 ; 
-            RECT 133.925 16.585 134.215 16.875 ; 
-            RECT 133.485 12.470 133.775 12.760 ; 
-            RECT 137.385 16.080 137.675 16.370 ; 
-            RECT 136.945 11.965 137.235 12.255 ; 
-            RECT 136.505 16.080 136.795 16.370 ; 
-            RECT 140.405 12.470 140.695 12.760 ; 
-            RECT 139.965 16.585 140.255 16.875 ; 
-            RECT 139.525 12.470 139.815 12.760 ; 
-            RECT 143.425 16.080 143.715 16.370 ; 
-            RECT 142.985 11.965 143.275 12.255 ; 
-            RECT 142.545 16.080 142.835 16.370 ; 
-            RECT 145.535 24.910 145.825 25.200 ; 
-            RECT 148.525 14.080 148.815 14.370 ; 
-            RECT 148.085 11.965 148.375 12.255 ; 
-            RECT 147.645 14.080 147.935 14.370 ; 
-            RECT 151.545 12.470 151.835 12.760 ; 
-            RECT 151.105 14.585 151.395 14.875 ; 
-            RECT 150.665 12.470 150.955 12.760 ; 
-            RECT 154.565 14.080 154.855 14.370 ; 
-            RECT 154.125 11.965 154.415 12.255 ; 
-            RECT 153.685 14.080 153.975 14.370 ; 
-            RECT 157.585 12.470 157.875 12.760 ; 
-            RECT 157.145 14.585 157.435 14.875 ; 
-            RECT 156.705 12.470 156.995 12.760 ; 
-            RECT 159.695 24.910 159.985 25.200 ; 
-            RECT 161.565 24.910 161.855 25.200 ; 
-            RECT 164.095 12.675 164.385 12.965 ; 
-            RECT 163.605 11.865 163.895 12.155 ; 
-            RECT 163.115 12.675 163.405 12.965 ; 
-            RECT 166.515 12.675 166.805 12.965 ; 
-            RECT 166.025 13.485 166.315 13.775 ; 
-            RECT 165.535 12.675 165.825 12.965 ; 
-            RECT 168.935 12.675 169.225 12.965 ; 
-            RECT 168.445 11.865 168.735 12.155 ; 
-            RECT 167.955 12.675 168.245 12.965 ; 
-            RECT 171.355 12.675 171.645 12.965 ; 
-            RECT 170.865 13.485 171.155 13.775 ; 
-            RECT 170.375 12.675 170.665 12.965 ; 
-            RECT 172.905 24.910 173.195 25.200 ; 
-            RECT 21.705 49.315 21.995 49.605 ; 
-            RECT 23.745 49.295 24.035 49.585 ; 
-            RECT 25.245 49.315 25.535 49.605 ; 
-            RECT 27.285 49.295 27.575 49.585 ; 
-            RECT 28.785 49.315 29.075 49.605 ; 
-            RECT 30.825 49.295 31.115 49.585 ; 
-            RECT 32.325 49.315 32.615 49.605 ; 
-            RECT 34.365 49.295 34.655 49.585 ; 
-            RECT 35.865 49.315 36.155 49.605 ; 
-            RECT 37.905 49.295 38.195 49.585 ; 
-            RECT 39.405 49.315 39.695 49.605 ; 
-            RECT 41.445 49.295 41.735 49.585 ; 
-            RECT 42.945 49.315 43.235 49.605 ; 
-            RECT 44.985 49.295 45.275 49.585 ; 
-            RECT 46.485 49.315 46.775 49.605 ; 
-            RECT 48.525 49.295 48.815 49.585 ; 
-            RECT 50.025 49.315 50.315 49.605 ; 
-            RECT 52.065 49.295 52.355 49.585 ; 
-            RECT 53.565 49.315 53.855 49.605 ; 
-            RECT 55.605 49.295 55.895 49.585 ; 
-            RECT 57.105 49.315 57.395 49.605 ; 
-            RECT 59.145 49.295 59.435 49.585 ; 
-            RECT 60.645 49.315 60.935 49.605 ; 
-            RECT 62.685 49.295 62.975 49.585 ; 
-            RECT 64.185 49.315 64.475 49.605 ; 
-            RECT 66.225 49.295 66.515 49.585 ; 
-            RECT 67.725 49.315 68.015 49.605 ; 
-            RECT 69.765 49.295 70.055 49.585 ; 
-            RECT 71.265 49.315 71.555 49.605 ; 
-            RECT 73.305 49.295 73.595 49.585 ; 
-            RECT 74.805 49.315 75.095 49.605 ; 
-            RECT 76.845 49.295 77.135 49.585 ; 
-            RECT 78.345 49.315 78.635 49.605 ; 
-            RECT 80.385 49.295 80.675 49.585 ; 
-            RECT 86.615 49.295 86.905 49.585 ; 
-            RECT 86.615 73.170 86.905 73.460 ; 
-            RECT 0.000 0.000 175.780 1.000 ; 
-            RECT 0.000 134.365 175.780 135.365 ; 
-            RECT 0.000 1.000 1.000 134.365 ; 
-            RECT 174.780 1.000 175.780 134.365 ; 
+            RECT 22.620 11.980 23.080 31.525 ; 
+            RECT 24.120 11.980 24.580 22.455 ; 
+            RECT 25.620 11.980 26.080 38.130 ; 
+            RECT 27.120 11.980 27.580 22.415 ; 
+            RECT 28.620 11.980 29.080 22.415 ; 
+            RECT 30.120 11.980 30.580 22.415 ; 
+            RECT 31.620 11.980 32.080 22.415 ; 
+            RECT 33.120 11.980 33.580 22.415 ; 
+            RECT 34.620 11.980 35.080 22.415 ; 
+            RECT 36.120 11.980 36.580 22.415 ; 
+            RECT 37.620 11.980 38.080 22.415 ; 
+            RECT 39.120 11.980 39.580 22.415 ; 
+            RECT 40.620 11.980 41.080 22.415 ; 
+            RECT 42.120 11.980 42.580 22.415 ; 
+            RECT 43.620 11.980 44.080 22.415 ; 
+            RECT 45.120 11.980 45.580 22.415 ; 
+            RECT 46.620 11.980 47.080 22.415 ; 
+            RECT 48.120 11.980 48.580 22.415 ; 
+            RECT 49.620 11.980 50.080 22.415 ; 
+            RECT 51.120 11.980 51.580 22.415 ; 
+            RECT 52.620 11.980 53.080 22.415 ; 
+            RECT 54.120 11.980 54.580 22.415 ; 
+            RECT 55.620 11.980 56.080 22.415 ; 
+            RECT 57.120 11.980 57.580 22.415 ; 
+            RECT 58.620 11.980 59.080 22.415 ; 
+            RECT 60.120 11.980 60.580 22.415 ; 
+            RECT 61.620 11.980 62.080 22.415 ; 
+            RECT 63.120 11.980 63.580 22.415 ; 
+            RECT 64.620 11.980 65.080 22.415 ; 
+            RECT 66.120 11.980 66.580 22.415 ; 
+            RECT 67.620 11.980 68.080 22.415 ; 
+            RECT 69.120 11.980 69.580 22.415 ; 
+            RECT 70.620 11.980 71.080 22.415 ; 
+            RECT 72.120 11.980 72.580 22.415 ; 
+            RECT 73.620 11.980 74.080 22.415 ; 
+            RECT 75.120 11.980 75.580 22.415 ; 
+            RECT 76.620 11.980 77.080 22.415 ; 
+            RECT 78.120 11.980 78.580 22.415 ; 
+            RECT 79.620 11.980 80.080 22.415 ; 
+            RECT 81.120 11.980 81.580 22.415 ; 
+            RECT 82.620 11.980 83.080 22.415 ; 
+            RECT 84.120 11.980 84.580 22.415 ; 
+            RECT 85.620 11.980 86.080 22.415 ; 
+            RECT 87.120 11.980 87.580 22.415 ; 
+            RECT 88.620 11.980 89.080 22.415 ; 
+            RECT 90.120 11.980 90.580 22.415 ; 
+            RECT 91.620 11.980 92.080 22.415 ; 
+            RECT 93.120 11.980 93.580 22.415 ; 
+            RECT 94.720 24.585 95.560 25.525 ; 
+            RECT 97.170 11.980 98.210 16.420 ; 
+            RECT 100.190 12.420 101.230 16.860 ; 
+            RECT 103.210 11.980 104.250 16.420 ; 
+            RECT 106.230 12.420 107.270 16.860 ; 
+            RECT 109.250 11.980 110.290 16.420 ; 
+            RECT 111.900 24.585 112.740 25.525 ; 
+            RECT 114.350 11.980 115.390 16.420 ; 
+            RECT 117.370 12.420 118.410 16.860 ; 
+            RECT 120.390 11.980 121.430 16.420 ; 
+            RECT 123.410 12.420 124.450 16.860 ; 
+            RECT 126.430 11.980 127.470 16.420 ; 
+            RECT 129.080 24.585 129.920 25.525 ; 
+            RECT 131.530 11.980 132.570 16.420 ; 
+            RECT 134.550 12.420 135.590 16.860 ; 
+            RECT 137.570 11.980 138.610 16.420 ; 
+            RECT 140.590 12.420 141.630 16.860 ; 
+            RECT 143.610 11.980 144.650 16.420 ; 
+            RECT 146.260 24.585 147.100 25.525 ; 
+            RECT 148.710 11.980 149.750 14.420 ; 
+            RECT 151.730 12.420 152.770 14.860 ; 
+            RECT 154.750 11.980 155.790 14.420 ; 
+            RECT 157.770 12.420 158.810 14.860 ; 
+            RECT 160.420 24.585 161.260 25.525 ; 
+            RECT 162.290 24.585 163.130 25.525 ; 
+            RECT 164.180 11.880 165.320 13.320 ; 
+            RECT 166.600 12.320 167.740 13.760 ; 
+            RECT 169.020 11.880 170.160 13.320 ; 
+            RECT 171.440 12.320 172.580 13.760 ; 
+            RECT 173.630 24.585 174.470 25.525 ; 
+            RECT 22.620 50.490 25.120 50.810 ; 
+            RECT 26.160 50.490 28.660 50.810 ; 
+            RECT 29.700 50.490 32.200 50.810 ; 
+            RECT 33.240 50.490 35.740 50.810 ; 
+            RECT 36.780 50.490 39.280 50.810 ; 
+            RECT 40.320 50.490 42.820 50.810 ; 
+            RECT 43.860 50.490 46.360 50.810 ; 
+            RECT 47.400 50.490 49.900 50.810 ; 
+            RECT 50.940 50.490 53.440 50.810 ; 
+            RECT 54.480 50.490 56.980 50.810 ; 
+            RECT 58.020 50.490 60.520 50.810 ; 
+            RECT 61.560 50.490 64.060 50.810 ; 
+            RECT 65.100 50.490 67.600 50.810 ; 
+            RECT 68.640 50.490 71.140 50.810 ; 
+            RECT 72.180 50.490 74.680 50.810 ; 
+            RECT 75.720 50.490 78.220 50.810 ; 
+            RECT 79.260 50.490 81.760 50.810 ; 
+            RECT 82.780 50.510 92.740 74.645 ; 
+            RECT 153.215 50.510 163.175 67.345 ; 
+            RECT 24.120 11.980 26.080 12.280 ; 
+            RECT 27.120 11.980 29.080 12.280 ; 
+            RECT 28.620 22.115 30.580 22.415 ; 
+            RECT 30.120 11.980 32.080 12.280 ; 
+            RECT 31.620 22.115 33.580 22.415 ; 
+            RECT 33.120 11.980 35.080 12.280 ; 
+            RECT 34.620 22.115 36.580 22.415 ; 
+            RECT 36.120 11.980 38.080 12.280 ; 
+            RECT 37.620 22.115 39.580 22.415 ; 
+            RECT 39.120 11.980 41.080 12.280 ; 
+            RECT 40.620 22.115 42.580 22.415 ; 
+            RECT 42.120 11.980 44.080 12.280 ; 
+            RECT 43.620 22.115 45.580 22.415 ; 
+            RECT 45.120 11.980 47.080 12.280 ; 
+            RECT 46.620 22.115 48.580 22.415 ; 
+            RECT 48.120 11.980 50.080 12.280 ; 
+            RECT 49.620 22.115 51.580 22.415 ; 
+            RECT 51.120 11.980 53.080 12.280 ; 
+            RECT 52.620 22.115 54.580 22.415 ; 
+            RECT 54.120 11.980 56.080 12.280 ; 
+            RECT 55.620 22.115 57.580 22.415 ; 
+            RECT 57.120 11.980 59.080 12.280 ; 
+            RECT 58.620 22.115 60.580 22.415 ; 
+            RECT 60.120 11.980 62.080 12.280 ; 
+            RECT 61.620 22.115 63.580 22.415 ; 
+            RECT 63.120 11.980 65.080 12.280 ; 
+            RECT 64.620 22.115 66.580 22.415 ; 
+            RECT 66.120 11.980 68.080 12.280 ; 
+            RECT 67.620 22.115 69.580 22.415 ; 
+            RECT 69.120 11.980 71.080 12.280 ; 
+            RECT 70.620 22.115 72.580 22.415 ; 
+            RECT 72.120 11.980 74.080 12.280 ; 
+            RECT 73.620 22.115 75.580 22.415 ; 
+            RECT 75.120 11.980 77.080 12.280 ; 
+            RECT 76.620 22.115 78.580 22.415 ; 
+            RECT 78.120 11.980 80.080 12.280 ; 
+            RECT 79.620 22.115 81.580 22.415 ; 
+            RECT 81.120 11.980 83.080 12.280 ; 
+            RECT 82.620 22.115 84.580 22.415 ; 
+            RECT 84.120 11.980 86.080 12.280 ; 
+            RECT 85.620 22.115 87.580 22.415 ; 
+            RECT 87.120 11.980 89.080 12.280 ; 
+            RECT 88.620 22.115 90.580 22.415 ; 
+            RECT 90.120 11.980 92.080 12.280 ; 
+            RECT 91.620 22.115 93.580 22.415 ; 
+            RECT 22.705 11.985 22.995 12.275 ; 
+            RECT 22.705 31.230 22.995 31.520 ; 
+            RECT 24.205 22.160 24.495 22.450 ; 
+            RECT 24.205 11.985 24.495 12.275 ; 
+            RECT 25.705 37.835 25.995 38.125 ; 
+            RECT 27.205 22.120 27.495 22.410 ; 
+            RECT 93.205 11.985 93.495 12.275 ; 
+            RECT 94.995 24.910 95.285 25.200 ; 
+            RECT 97.985 16.080 98.275 16.370 ; 
+            RECT 97.545 11.965 97.835 12.255 ; 
+            RECT 97.105 16.080 97.395 16.370 ; 
+            RECT 101.005 12.470 101.295 12.760 ; 
+            RECT 100.565 16.585 100.855 16.875 ; 
+            RECT 100.125 12.470 100.415 12.760 ; 
+            RECT 104.025 16.080 104.315 16.370 ; 
+            RECT 103.585 11.965 103.875 12.255 ; 
+            RECT 103.145 16.080 103.435 16.370 ; 
+            RECT 107.045 12.470 107.335 12.760 ; 
+            RECT 106.605 16.585 106.895 16.875 ; 
+            RECT 106.165 12.470 106.455 12.760 ; 
+            RECT 110.065 16.080 110.355 16.370 ; 
+            RECT 109.625 11.965 109.915 12.255 ; 
+            RECT 109.185 16.080 109.475 16.370 ; 
+            RECT 112.175 24.910 112.465 25.200 ; 
+            RECT 115.165 16.080 115.455 16.370 ; 
+            RECT 114.725 11.965 115.015 12.255 ; 
+            RECT 114.285 16.080 114.575 16.370 ; 
+            RECT 118.185 12.470 118.475 12.760 ; 
+            RECT 117.745 16.585 118.035 16.875 ; 
+            RECT 117.305 12.470 117.595 12.760 ; 
+            RECT 121.205 16.080 121.495 16.370 ; 
+            RECT 120.765 11.965 121.055 12.255 ; 
+            RECT 120.325 16.080 120.615 16.370 ; 
+            RECT 124.225 12.470 124.515 12.760 ; 
+            RECT 123.785 16.585 124.075 16.875 ; 
+            RECT 123.345 12.470 123.635 12.760 ; 
+            RECT 127.245 16.080 127.535 16.370 ; 
+            RECT 126.805 11.965 127.095 12.255 ; 
+            RECT 126.365 16.080 126.655 16.370 ; 
+            RECT 129.355 24.910 129.645 25.200 ; 
+            RECT 132.345 16.080 132.635 16.370 ; 
+            RECT 131.905 11.965 132.195 12.255 ; 
+            RECT 131.465 16.080 131.755 16.370 ; 
+            RECT 135.365 12.470 135.655 12.760 ; 
+            RECT 134.925 16.585 135.215 16.875 ; 
+            RECT 134.485 12.470 134.775 12.760 ; 
+            RECT 138.385 16.080 138.675 16.370 ; 
+            RECT 137.945 11.965 138.235 12.255 ; 
+            RECT 137.505 16.080 137.795 16.370 ; 
+            RECT 141.405 12.470 141.695 12.760 ; 
+            RECT 140.965 16.585 141.255 16.875 ; 
+            RECT 140.525 12.470 140.815 12.760 ; 
+            RECT 144.425 16.080 144.715 16.370 ; 
+            RECT 143.985 11.965 144.275 12.255 ; 
+            RECT 143.545 16.080 143.835 16.370 ; 
+            RECT 146.535 24.910 146.825 25.200 ; 
+            RECT 149.525 14.080 149.815 14.370 ; 
+            RECT 149.085 11.965 149.375 12.255 ; 
+            RECT 148.645 14.080 148.935 14.370 ; 
+            RECT 152.545 12.470 152.835 12.760 ; 
+            RECT 152.105 14.585 152.395 14.875 ; 
+            RECT 151.665 12.470 151.955 12.760 ; 
+            RECT 155.565 14.080 155.855 14.370 ; 
+            RECT 155.125 11.965 155.415 12.255 ; 
+            RECT 154.685 14.080 154.975 14.370 ; 
+            RECT 158.585 12.470 158.875 12.760 ; 
+            RECT 158.145 14.585 158.435 14.875 ; 
+            RECT 157.705 12.470 157.995 12.760 ; 
+            RECT 160.695 24.910 160.985 25.200 ; 
+            RECT 162.565 24.910 162.855 25.200 ; 
+            RECT 165.095 12.675 165.385 12.965 ; 
+            RECT 164.605 11.865 164.895 12.155 ; 
+            RECT 164.115 12.675 164.405 12.965 ; 
+            RECT 167.515 12.675 167.805 12.965 ; 
+            RECT 167.025 13.485 167.315 13.775 ; 
+            RECT 166.535 12.675 166.825 12.965 ; 
+            RECT 169.935 12.675 170.225 12.965 ; 
+            RECT 169.445 11.865 169.735 12.155 ; 
+            RECT 168.955 12.675 169.245 12.965 ; 
+            RECT 172.355 12.675 172.645 12.965 ; 
+            RECT 171.865 13.485 172.155 13.775 ; 
+            RECT 171.375 12.675 171.665 12.965 ; 
+            RECT 173.905 24.910 174.195 25.200 ; 
+            RECT 22.705 50.515 22.995 50.805 ; 
+            RECT 24.745 50.495 25.035 50.785 ; 
+            RECT 26.245 50.515 26.535 50.805 ; 
+            RECT 28.285 50.495 28.575 50.785 ; 
+            RECT 29.785 50.515 30.075 50.805 ; 
+            RECT 31.825 50.495 32.115 50.785 ; 
+            RECT 33.325 50.515 33.615 50.805 ; 
+            RECT 35.365 50.495 35.655 50.785 ; 
+            RECT 36.865 50.515 37.155 50.805 ; 
+            RECT 38.905 50.495 39.195 50.785 ; 
+            RECT 40.405 50.515 40.695 50.805 ; 
+            RECT 42.445 50.495 42.735 50.785 ; 
+            RECT 43.945 50.515 44.235 50.805 ; 
+            RECT 45.985 50.495 46.275 50.785 ; 
+            RECT 47.485 50.515 47.775 50.805 ; 
+            RECT 49.525 50.495 49.815 50.785 ; 
+            RECT 51.025 50.515 51.315 50.805 ; 
+            RECT 53.065 50.495 53.355 50.785 ; 
+            RECT 54.565 50.515 54.855 50.805 ; 
+            RECT 56.605 50.495 56.895 50.785 ; 
+            RECT 58.105 50.515 58.395 50.805 ; 
+            RECT 60.145 50.495 60.435 50.785 ; 
+            RECT 61.645 50.515 61.935 50.805 ; 
+            RECT 63.685 50.495 63.975 50.785 ; 
+            RECT 65.185 50.515 65.475 50.805 ; 
+            RECT 67.225 50.495 67.515 50.785 ; 
+            RECT 68.725 50.515 69.015 50.805 ; 
+            RECT 70.765 50.495 71.055 50.785 ; 
+            RECT 72.265 50.515 72.555 50.805 ; 
+            RECT 74.305 50.495 74.595 50.785 ; 
+            RECT 75.805 50.515 76.095 50.805 ; 
+            RECT 77.845 50.495 78.135 50.785 ; 
+            RECT 79.345 50.515 79.635 50.805 ; 
+            RECT 81.385 50.495 81.675 50.785 ; 
+            RECT 87.615 50.495 87.905 50.785 ; 
+            RECT 87.615 74.370 87.905 74.660 ; 
+            RECT 158.050 50.495 158.340 50.785 ; 
+            RECT 158.050 67.070 158.340 67.360 ; 
+            RECT 0.000 0.000 284.525 1.000 ; 
+            RECT 0.000 136.165 284.525 137.165 ; 
+            RECT 0.000 1.000 1.000 136.165 ; 
+            RECT 283.525 1.000 284.525 136.165 ; 
         LAYER Metal2 ;
-            RECT 21.700 10.755 22.000 12.275 ; 
-            RECT 21.700 31.230 22.000 39.955 ; 
-            RECT 23.200 22.160 23.500 40.555 ; 
-            RECT 23.200 7.755 23.500 12.275 ; 
-            RECT 24.700 37.835 25.000 41.155 ; 
-            RECT 26.200 22.120 26.500 39.955 ; 
-            RECT 92.200 8.355 92.500 12.275 ; 
-            RECT 93.990 10.755 94.290 25.200 ; 
-            RECT 96.980 16.080 97.280 44.755 ; 
-            RECT 96.540 3.555 96.840 12.255 ; 
-            RECT 96.100 16.080 96.400 40.555 ; 
-            RECT 100.000 6.555 100.300 12.760 ; 
-            RECT 99.560 16.585 99.860 42.955 ; 
-            RECT 99.120 10.755 99.420 12.760 ; 
-            RECT 103.020 16.080 103.320 44.755 ; 
-            RECT 102.580 3.555 102.880 12.255 ; 
-            RECT 102.140 16.080 102.440 40.555 ; 
-            RECT 106.040 7.155 106.340 12.760 ; 
-            RECT 105.600 16.585 105.900 43.555 ; 
-            RECT 105.160 10.755 105.460 12.760 ; 
-            RECT 109.060 16.080 109.360 44.755 ; 
-            RECT 108.620 3.555 108.920 12.255 ; 
-            RECT 108.180 16.080 108.480 40.555 ; 
-            RECT 111.170 10.755 111.470 25.200 ; 
-            RECT 114.160 16.080 114.460 45.355 ; 
-            RECT 113.720 4.155 114.020 12.255 ; 
-            RECT 113.280 16.080 113.580 40.555 ; 
-            RECT 117.180 5.955 117.480 12.760 ; 
-            RECT 116.740 16.585 117.040 42.355 ; 
-            RECT 116.300 10.755 116.600 12.760 ; 
-            RECT 120.200 16.080 120.500 41.755 ; 
-            RECT 119.760 5.355 120.060 12.255 ; 
-            RECT 119.320 16.080 119.620 40.555 ; 
-            RECT 123.220 5.955 123.520 12.760 ; 
-            RECT 122.780 16.585 123.080 42.355 ; 
-            RECT 122.340 10.755 122.640 12.760 ; 
-            RECT 126.240 16.080 126.540 45.355 ; 
-            RECT 125.800 4.155 126.100 12.255 ; 
-            RECT 125.360 16.080 125.660 40.555 ; 
-            RECT 128.350 10.755 128.650 25.200 ; 
-            RECT 131.340 16.080 131.640 44.755 ; 
-            RECT 130.900 3.555 131.200 12.255 ; 
-            RECT 130.460 16.080 130.760 40.555 ; 
-            RECT 134.360 7.155 134.660 12.760 ; 
-            RECT 133.920 16.585 134.220 43.555 ; 
-            RECT 133.480 10.755 133.780 12.760 ; 
-            RECT 137.380 16.080 137.680 44.755 ; 
-            RECT 136.940 3.555 137.240 12.255 ; 
-            RECT 136.500 16.080 136.800 40.555 ; 
-            RECT 140.400 6.555 140.700 12.760 ; 
-            RECT 139.960 16.585 140.260 42.955 ; 
-            RECT 139.520 10.755 139.820 12.760 ; 
-            RECT 143.420 16.080 143.720 44.755 ; 
-            RECT 142.980 3.555 143.280 12.255 ; 
-            RECT 142.540 16.080 142.840 40.555 ; 
-            RECT 145.530 10.755 145.830 25.200 ; 
-            RECT 148.520 14.080 148.820 44.155 ; 
-            RECT 148.080 9.555 148.380 12.255 ; 
-            RECT 147.640 14.080 147.940 40.555 ; 
-            RECT 151.540 4.755 151.840 12.760 ; 
-            RECT 151.100 14.585 151.400 47.755 ; 
-            RECT 150.660 10.755 150.960 12.760 ; 
-            RECT 154.560 14.080 154.860 42.955 ; 
-            RECT 154.120 8.955 154.420 12.255 ; 
-            RECT 153.680 14.080 153.980 40.555 ; 
-            RECT 157.580 3.555 157.880 12.760 ; 
-            RECT 157.140 14.585 157.440 47.155 ; 
-            RECT 156.700 10.755 157.000 12.760 ; 
-            RECT 159.690 24.910 159.990 40.555 ; 
-            RECT 161.560 10.155 161.860 25.200 ; 
-            RECT 164.090 12.675 164.390 44.155 ; 
-            RECT 163.600 9.555 163.900 12.155 ; 
-            RECT 163.110 12.675 163.410 41.155 ; 
-            RECT 166.510 4.755 166.810 12.965 ; 
-            RECT 166.020 13.485 166.320 47.755 ; 
-            RECT 165.530 10.155 165.830 12.965 ; 
-            RECT 168.930 12.675 169.230 42.955 ; 
-            RECT 168.440 8.955 168.740 12.155 ; 
-            RECT 167.950 12.675 168.250 41.155 ; 
-            RECT 171.350 3.555 171.650 12.965 ; 
-            RECT 170.860 13.485 171.160 47.155 ; 
-            RECT 170.370 10.155 170.670 12.965 ; 
-            RECT 172.900 24.910 173.200 41.155 ; 
-            RECT 21.700 40.865 22.000 49.605 ; 
-            RECT 23.740 40.865 24.040 49.585 ; 
-            RECT 25.240 44.465 25.540 49.605 ; 
-            RECT 27.280 39.665 27.580 49.585 ; 
-            RECT 28.780 45.065 29.080 49.605 ; 
-            RECT 30.820 39.665 31.120 49.585 ; 
-            RECT 32.320 44.465 32.620 49.605 ; 
-            RECT 34.360 39.665 34.660 49.585 ; 
-            RECT 35.860 45.665 36.160 49.605 ; 
-            RECT 37.900 39.665 38.200 49.585 ; 
-            RECT 39.400 44.465 39.700 49.605 ; 
-            RECT 41.440 39.665 41.740 49.585 ; 
-            RECT 42.940 45.065 43.240 49.605 ; 
-            RECT 44.980 39.665 45.280 49.585 ; 
-            RECT 46.480 44.465 46.780 49.605 ; 
-            RECT 48.520 39.665 48.820 49.585 ; 
-            RECT 50.020 41.465 50.320 49.605 ; 
-            RECT 52.060 39.665 52.360 49.585 ; 
-            RECT 53.560 44.465 53.860 49.605 ; 
-            RECT 55.600 39.665 55.900 49.585 ; 
-            RECT 57.100 45.065 57.400 49.605 ; 
-            RECT 59.140 39.665 59.440 49.585 ; 
-            RECT 60.640 44.465 60.940 49.605 ; 
-            RECT 62.680 39.665 62.980 49.585 ; 
-            RECT 64.180 45.665 64.480 49.605 ; 
-            RECT 66.220 39.665 66.520 49.585 ; 
-            RECT 67.720 44.465 68.020 49.605 ; 
-            RECT 69.760 39.665 70.060 49.585 ; 
-            RECT 71.260 45.065 71.560 49.605 ; 
-            RECT 73.300 39.665 73.600 49.585 ; 
-            RECT 74.800 44.465 75.100 49.605 ; 
-            RECT 76.840 39.665 77.140 49.585 ; 
-            RECT 78.340 40.865 78.640 49.605 ; 
-            RECT 80.380 40.865 80.680 49.585 ; 
-            RECT 86.610 39.665 86.910 49.585 ; 
-            RECT 86.610 73.170 86.910 132.410 ; 
+            RECT 22.700 10.755 23.000 12.275 ; 
+            RECT 22.700 31.230 23.000 39.955 ; 
+            RECT 24.200 22.160 24.500 40.555 ; 
+            RECT 24.200 7.755 24.500 12.275 ; 
+            RECT 25.700 37.835 26.000 41.755 ; 
+            RECT 27.200 22.120 27.500 39.955 ; 
+            RECT 93.200 8.355 93.500 12.275 ; 
+            RECT 94.990 10.755 95.290 25.200 ; 
+            RECT 97.980 16.080 98.280 45.355 ; 
+            RECT 97.540 3.555 97.840 12.255 ; 
+            RECT 97.100 16.080 97.400 40.555 ; 
+            RECT 101.000 6.555 101.300 12.760 ; 
+            RECT 100.560 16.585 100.860 43.555 ; 
+            RECT 100.120 10.755 100.420 12.760 ; 
+            RECT 104.020 16.080 104.320 45.355 ; 
+            RECT 103.580 3.555 103.880 12.255 ; 
+            RECT 103.140 16.080 103.440 40.555 ; 
+            RECT 107.040 7.155 107.340 12.760 ; 
+            RECT 106.600 16.585 106.900 44.155 ; 
+            RECT 106.160 10.755 106.460 12.760 ; 
+            RECT 110.060 16.080 110.360 45.355 ; 
+            RECT 109.620 3.555 109.920 12.255 ; 
+            RECT 109.180 16.080 109.480 40.555 ; 
+            RECT 112.170 10.755 112.470 25.200 ; 
+            RECT 115.160 16.080 115.460 45.955 ; 
+            RECT 114.720 4.155 115.020 12.255 ; 
+            RECT 114.280 16.080 114.580 40.555 ; 
+            RECT 118.180 5.955 118.480 12.760 ; 
+            RECT 117.740 16.585 118.040 42.955 ; 
+            RECT 117.300 10.755 117.600 12.760 ; 
+            RECT 121.200 16.080 121.500 42.355 ; 
+            RECT 120.760 5.355 121.060 12.255 ; 
+            RECT 120.320 16.080 120.620 40.555 ; 
+            RECT 124.220 5.955 124.520 12.760 ; 
+            RECT 123.780 16.585 124.080 42.955 ; 
+            RECT 123.340 10.755 123.640 12.760 ; 
+            RECT 127.240 16.080 127.540 45.955 ; 
+            RECT 126.800 4.155 127.100 12.255 ; 
+            RECT 126.360 16.080 126.660 40.555 ; 
+            RECT 129.350 10.755 129.650 25.200 ; 
+            RECT 132.340 16.080 132.640 45.355 ; 
+            RECT 131.900 3.555 132.200 12.255 ; 
+            RECT 131.460 16.080 131.760 40.555 ; 
+            RECT 135.360 7.155 135.660 12.760 ; 
+            RECT 134.920 16.585 135.220 44.155 ; 
+            RECT 134.480 10.755 134.780 12.760 ; 
+            RECT 138.380 16.080 138.680 45.355 ; 
+            RECT 137.940 3.555 138.240 12.255 ; 
+            RECT 137.500 16.080 137.800 40.555 ; 
+            RECT 141.400 6.555 141.700 12.760 ; 
+            RECT 140.960 16.585 141.260 43.555 ; 
+            RECT 140.520 10.755 140.820 12.760 ; 
+            RECT 144.420 16.080 144.720 45.355 ; 
+            RECT 143.980 3.555 144.280 12.255 ; 
+            RECT 143.540 16.080 143.840 40.555 ; 
+            RECT 146.530 10.755 146.830 25.200 ; 
+            RECT 149.520 14.080 149.820 44.755 ; 
+            RECT 149.080 9.555 149.380 12.255 ; 
+            RECT 148.640 14.080 148.940 40.555 ; 
+            RECT 152.540 4.755 152.840 12.760 ; 
+            RECT 152.100 14.585 152.400 48.955 ; 
+            RECT 151.660 10.755 151.960 12.760 ; 
+            RECT 155.560 14.080 155.860 43.555 ; 
+            RECT 155.120 8.955 155.420 12.255 ; 
+            RECT 154.680 14.080 154.980 40.555 ; 
+            RECT 158.580 3.555 158.880 12.760 ; 
+            RECT 158.140 14.585 158.440 41.155 ; 
+            RECT 157.700 10.755 158.000 12.760 ; 
+            RECT 160.690 24.910 160.990 40.555 ; 
+            RECT 162.560 10.155 162.860 25.200 ; 
+            RECT 165.090 12.675 165.390 44.755 ; 
+            RECT 164.600 9.555 164.900 12.155 ; 
+            RECT 164.110 12.675 164.410 41.755 ; 
+            RECT 167.510 4.755 167.810 12.965 ; 
+            RECT 167.020 13.485 167.320 48.955 ; 
+            RECT 166.530 10.155 166.830 12.965 ; 
+            RECT 169.930 12.675 170.230 43.555 ; 
+            RECT 169.440 8.955 169.740 12.155 ; 
+            RECT 168.950 12.675 169.250 41.755 ; 
+            RECT 172.350 3.555 172.650 12.965 ; 
+            RECT 171.860 13.485 172.160 41.155 ; 
+            RECT 171.370 10.155 171.670 12.965 ; 
+            RECT 173.900 24.910 174.200 41.755 ; 
+            RECT 22.700 41.465 23.000 50.805 ; 
+            RECT 24.740 41.465 25.040 50.785 ; 
+            RECT 26.240 45.065 26.540 50.805 ; 
+            RECT 28.280 39.665 28.580 50.785 ; 
+            RECT 29.780 45.665 30.080 50.805 ; 
+            RECT 31.820 39.665 32.120 50.785 ; 
+            RECT 33.320 45.065 33.620 50.805 ; 
+            RECT 35.360 39.665 35.660 50.785 ; 
+            RECT 36.860 46.265 37.160 50.805 ; 
+            RECT 38.900 39.665 39.200 50.785 ; 
+            RECT 40.400 45.065 40.700 50.805 ; 
+            RECT 42.440 39.665 42.740 50.785 ; 
+            RECT 43.940 45.665 44.240 50.805 ; 
+            RECT 45.980 39.665 46.280 50.785 ; 
+            RECT 47.480 45.065 47.780 50.805 ; 
+            RECT 49.520 39.665 49.820 50.785 ; 
+            RECT 51.020 42.065 51.320 50.805 ; 
+            RECT 53.060 39.665 53.360 50.785 ; 
+            RECT 54.560 45.065 54.860 50.805 ; 
+            RECT 56.600 39.665 56.900 50.785 ; 
+            RECT 58.100 45.665 58.400 50.805 ; 
+            RECT 60.140 39.665 60.440 50.785 ; 
+            RECT 61.640 45.065 61.940 50.805 ; 
+            RECT 63.680 39.665 63.980 50.785 ; 
+            RECT 65.180 46.265 65.480 50.805 ; 
+            RECT 67.220 39.665 67.520 50.785 ; 
+            RECT 68.720 45.065 69.020 50.805 ; 
+            RECT 70.760 39.665 71.060 50.785 ; 
+            RECT 72.260 45.665 72.560 50.805 ; 
+            RECT 74.300 39.665 74.600 50.785 ; 
+            RECT 75.800 45.065 76.100 50.805 ; 
+            RECT 77.840 39.665 78.140 50.785 ; 
+            RECT 79.340 41.465 79.640 50.805 ; 
+            RECT 81.380 41.465 81.680 50.785 ; 
+            RECT 87.610 39.665 87.910 50.785 ; 
+            RECT 87.610 74.370 87.910 134.210 ; 
+            RECT 158.045 48.065 158.345 50.785 ; 
+            RECT 158.045 67.070 158.345 133.610 ; 
             RECT 3.500 0.300 3.900 0.700 ; 
         LAYER Metal3 ;
-            RECT 10.550 8.350 92.500 8.650 ; 
-            RECT 13.550 7.150 134.660 7.450 ; 
-            RECT 14.550 6.550 140.700 6.850 ; 
-            RECT 15.550 5.950 123.520 6.250 ; 
-            RECT 5.550 9.550 163.900 9.850 ; 
-            RECT 7.550 8.950 168.740 9.250 ; 
-            RECT 16.550 5.350 120.060 5.650 ; 
-            RECT 17.550 4.750 166.810 5.050 ; 
-            RECT 18.550 4.150 126.100 4.450 ; 
-            RECT 19.550 3.550 171.650 3.850 ; 
-            RECT 11.550 7.750 23.500 8.050 ; 
-            RECT 2.550 10.750 157.000 11.050 ; 
-            RECT 3.550 10.150 170.670 10.450 ; 
-            RECT 12.550 46.260 107.950 46.560 ; 
-            RECT 4.550 48.060 136.845 48.360 ; 
-            RECT 50.020 41.460 120.500 41.760 ; 
-            RECT 13.550 45.660 64.480 45.960 ; 
-            RECT 14.550 45.060 126.540 45.360 ; 
-            RECT 15.550 44.460 143.720 44.760 ; 
-            RECT 6.550 47.460 166.320 47.760 ; 
-            RECT 8.550 46.860 171.160 47.160 ; 
-            RECT 16.550 43.860 164.390 44.160 ; 
-            RECT 17.550 43.260 134.220 43.560 ; 
-            RECT 18.550 42.660 169.230 42.960 ; 
-            RECT 19.550 42.060 123.080 42.360 ; 
-            RECT 9.550 39.660 86.910 39.960 ; 
-            RECT 2.550 40.260 159.990 40.560 ; 
-            RECT 3.550 40.860 173.200 41.160 ; 
-            RECT 12.550 132.115 86.910 132.415 ; 
+            RECT 10.550 8.350 93.500 8.650 ; 
+            RECT 14.550 7.150 135.660 7.450 ; 
+            RECT 15.550 6.550 141.700 6.850 ; 
+            RECT 16.550 5.950 124.520 6.250 ; 
+            RECT 5.550 9.550 164.900 9.850 ; 
+            RECT 7.550 8.950 169.740 9.250 ; 
+            RECT 17.550 5.350 121.060 5.650 ; 
+            RECT 18.550 4.750 167.810 5.050 ; 
+            RECT 19.550 4.150 127.100 4.450 ; 
+            RECT 20.550 3.550 172.650 3.850 ; 
+            RECT 11.550 7.750 24.500 8.050 ; 
+            RECT 2.550 10.750 158.000 11.050 ; 
+            RECT 3.550 10.150 171.670 10.450 ; 
+            RECT 12.550 47.460 108.950 47.760 ; 
+            RECT 13.550 46.860 238.860 47.160 ; 
+            RECT 4.550 49.260 267.755 49.560 ; 
+            RECT 51.020 42.060 121.500 42.360 ; 
+            RECT 14.550 46.260 65.480 46.560 ; 
+            RECT 15.550 45.660 127.540 45.960 ; 
+            RECT 16.550 45.060 144.720 45.360 ; 
+            RECT 6.550 48.660 167.320 48.960 ; 
+            RECT 8.550 40.860 172.160 41.160 ; 
+            RECT 17.550 44.460 165.390 44.760 ; 
+            RECT 18.550 43.860 135.220 44.160 ; 
+            RECT 19.550 43.260 170.230 43.560 ; 
+            RECT 20.550 42.660 124.080 42.960 ; 
+            RECT 9.550 39.660 87.910 39.960 ; 
+            RECT 11.550 48.060 158.345 48.360 ; 
+            RECT 2.550 40.260 160.990 40.560 ; 
+            RECT 3.550 41.460 174.200 41.760 ; 
+            RECT 12.550 133.915 87.910 134.215 ; 
+            RECT 13.550 133.315 158.345 133.615 ; 
             RECT 3.500 0.300 3.900 0.700 ; 
         LAYER Metal4 ;
-            RECT 107.600 46.210 108.000 46.610 ; 
-            RECT 136.495 48.010 136.895 48.410 ; 
-            RECT 2.500 10.755 2.900 133.365 ; 
-            RECT 3.500 0.355 3.900 133.365 ; 
-            RECT 4.500 48.065 4.900 133.365 ; 
-            RECT 5.500 9.555 5.900 133.365 ; 
-            RECT 6.500 47.465 6.900 133.365 ; 
-            RECT 7.500 8.955 7.900 133.365 ; 
-            RECT 8.500 46.865 8.900 133.365 ; 
-            RECT 9.500 39.665 9.900 133.365 ; 
-            RECT 10.500 8.355 10.900 133.365 ; 
-            RECT 11.500 7.755 11.900 133.365 ; 
-            RECT 12.500 46.265 12.900 132.410 ; 
-            RECT 13.500 7.155 13.900 45.955 ; 
-            RECT 14.500 6.555 14.900 45.355 ; 
-            RECT 15.500 5.955 15.900 44.755 ; 
-            RECT 16.500 5.355 16.900 44.155 ; 
-            RECT 17.500 4.755 17.900 43.555 ; 
-            RECT 18.500 4.155 18.900 42.955 ; 
-            RECT 19.500 3.555 19.900 42.355 ; 
+            RECT 108.600 47.410 109.000 47.810 ; 
+            RECT 137.495 49.210 137.895 49.610 ; 
+            RECT 179.035 46.810 179.435 47.210 ; 
+            RECT 207.930 49.210 208.330 49.610 ; 
+            RECT 238.510 46.810 238.910 47.210 ; 
+            RECT 267.405 49.210 267.805 49.610 ; 
+            RECT 2.500 10.755 2.900 135.165 ; 
+            RECT 3.500 0.355 3.900 135.165 ; 
+            RECT 4.500 49.265 4.900 135.165 ; 
+            RECT 5.500 9.555 5.900 135.165 ; 
+            RECT 6.500 48.665 6.900 135.165 ; 
+            RECT 7.500 8.955 7.900 135.165 ; 
+            RECT 8.500 40.865 8.900 135.165 ; 
+            RECT 9.500 39.665 9.900 135.165 ; 
+            RECT 10.500 8.355 10.900 135.165 ; 
+            RECT 11.500 7.755 11.900 135.165 ; 
+            RECT 12.500 47.465 12.900 134.210 ; 
+            RECT 13.500 46.865 13.900 133.610 ; 
+            RECT 14.500 7.155 14.900 46.555 ; 
+            RECT 15.500 6.555 15.900 45.955 ; 
+            RECT 16.500 5.955 16.900 45.355 ; 
+            RECT 17.500 5.355 17.900 44.755 ; 
+            RECT 18.500 4.755 18.900 44.155 ; 
+            RECT 19.500 4.155 19.900 43.555 ; 
+            RECT 20.500 3.555 20.900 42.955 ; 
         LAYER Metal5 ;
-            RECT 92.540 49.110 151.415 107.985 ; 
-            RECT 107.490 46.100 108.110 46.720 ; 
-            RECT 136.195 48.065 137.195 49.755 ; 
+            RECT 93.540 50.310 152.415 109.185 ; 
+            RECT 163.975 50.310 222.850 109.185 ; 
+            RECT 223.450 50.310 282.325 109.185 ; 
+            RECT 108.490 47.300 109.110 47.920 ; 
+            RECT 137.195 49.265 138.195 50.955 ; 
+            RECT 178.925 46.700 179.545 47.320 ; 
+            RECT 207.630 49.265 208.630 50.955 ; 
+            RECT 238.400 46.700 239.020 47.320 ; 
+            RECT 267.105 49.265 268.105 50.955 ; 
         LAYER TopMetal1 ;
-            RECT 93.625 50.195 150.325 106.895 ; 
-            RECT 106.800 45.780 108.800 51.695 ; 
+            RECT 94.625 51.395 151.325 108.095 ; 
+            RECT 165.060 51.395 221.760 108.095 ; 
+            RECT 224.535 51.395 281.235 108.095 ; 
+            RECT 107.800 46.980 109.800 52.895 ; 
+            RECT 178.235 46.380 180.235 52.895 ; 
+            RECT 237.710 46.380 239.710 52.895 ; 
     END 
 END lna_bias 
 END LIBRARY 

@@ -2,13 +2,13 @@ VERSION 5.8 ;
 MACRO lna_core
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 344.315 BY 373.880 ;
+    SIZE 323.420 BY 372.570 ;
     PIN emit 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER TopMetal1 ;
-                RECT 0.000 74.615 2.000 89.790 ; 
+                RECT 0.000 71.505 2.000 86.680 ; 
         END 
     END emit 
     PIN rf_in 
@@ -16,7 +16,7 @@ MACRO lna_core
         USE ANALOG ; 
         PORT 
             LAYER Metal5 ;
-                RECT 0.000 16.990 2.000 36.990 ; 
+                RECT 0.000 13.880 2.000 33.880 ; 
         END 
     END rf_in 
     PIN rf_out 
@@ -24,7 +24,7 @@ MACRO lna_core
         USE ANALOG ; 
         PORT 
             LAYER Metal5 ;
-                RECT 342.315 118.080 344.315 138.080 ; 
+                RECT 321.420 114.970 323.420 134.970 ; 
         END 
     END rf_out 
     PIN vdd 
@@ -32,7 +32,7 @@ MACRO lna_core
         USE POWER ; 
         PORT 
             LAYER Metal3 ;
-                RECT 342.315 130.765 344.315 140.765 ; 
+                RECT 321.420 127.655 323.420 137.655 ; 
         END 
     END vdd 
     PIN gnd_dec 
@@ -40,7 +40,7 @@ MACRO lna_core
         USE GROUND ; 
         PORT 
             LAYER Metal5 ;
-                RECT 342.315 225.115 344.315 225.515 ; 
+                RECT 321.420 222.005 323.420 222.405 ; 
         END 
     END gnd_dec 
     PIN t3 
@@ -48,7 +48,7 @@ MACRO lna_core
         USE SIGNAL ; 
         PORT 
             LAYER Metal3 ;
-                RECT 342.315 230.115 344.315 230.515 ; 
+                RECT 321.420 227.005 323.420 227.405 ; 
         END 
     END t3 
     PIN t2 
@@ -56,7 +56,7 @@ MACRO lna_core
         USE SIGNAL ; 
         PORT 
             LAYER Metal3 ;
-                RECT 342.315 229.115 344.315 229.515 ; 
+                RECT 321.420 226.005 323.420 226.405 ; 
         END 
     END t2 
     PIN t1 
@@ -64,7 +64,7 @@ MACRO lna_core
         USE SIGNAL ; 
         PORT 
             LAYER Metal3 ;
-                RECT 342.315 228.115 344.315 228.515 ; 
+                RECT 321.420 225.005 323.420 225.405 ; 
         END 
     END t1 
     PIN t0 
@@ -72,7 +72,7 @@ MACRO lna_core
         USE SIGNAL ; 
         PORT 
             LAYER Metal3 ;
-                RECT 342.315 227.115 344.315 227.515 ; 
+                RECT 321.420 224.005 323.420 224.405 ; 
         END 
     END t0 
     PIN vss 
@@ -80,165 +80,144 @@ MACRO lna_core
         USE GROUND ; 
         PORT 
             LAYER TopMetal1 ;
-                RECT 342.315 74.615 344.315 77.370 ; 
+                RECT 321.420 71.505 323.420 74.260 ; 
         END 
     END vss 
     OBS 
         LAYER Metal1 ;
-            RECT 39.385 71.870 154.135 93.000 ; 
-            RECT 39.385 99.725 154.135 120.855 ; 
-            RECT 65.385 130.785 236.530 140.745 ; 
-            RECT 160.555 116.010 162.515 124.405 ; 
-            RECT 297.240 92.065 299.200 96.555 ; 
-            RECT 158.555 74.055 159.015 84.490 ; 
-            RECT 164.535 71.870 189.985 80.580 ; 
-            RECT 139.440 230.315 315.220 365.680 ; 
-            RECT 263.280 49.840 273.240 66.675 ; 
-            RECT 135.840 145.145 145.800 166.420 ; 
-            RECT 95.760 92.500 97.760 100.225 ; 
-            RECT 96.760 71.870 177.260 72.870 ; 
+            RECT 39.385 68.760 154.135 89.890 ; 
+            RECT 39.385 96.615 154.135 117.745 ; 
+            RECT 65.385 127.675 236.530 137.635 ; 
+            RECT 160.555 95.800 162.515 104.195 ; 
+            RECT 297.240 88.955 299.200 93.445 ; 
+            RECT 158.555 70.945 159.015 81.380 ; 
+            RECT 164.535 68.760 189.985 77.470 ; 
+            RECT 30.695 227.205 315.220 364.370 ; 
+            RECT 135.840 142.035 145.800 163.310 ; 
+            RECT 95.760 89.390 97.760 97.115 ; 
+            RECT 96.760 68.760 177.260 69.760 ; 
         LAYER Metal2 ;
-            RECT 41.935 73.975 151.585 90.630 ; 
-            RECT 41.935 101.830 151.585 118.485 ; 
-            RECT 167.085 73.975 187.435 78.210 ; 
-            RECT 142.020 233.270 311.720 365.380 ; 
-            RECT 158.555 74.005 159.015 74.405 ; 
-            RECT 65.315 130.785 65.715 140.745 ; 
-            RECT 160.555 124.055 162.515 124.455 ; 
-            RECT 161.035 115.960 162.035 116.360 ; 
-            RECT 297.240 96.205 299.200 96.605 ; 
-            RECT 139.820 166.090 141.820 166.490 ; 
-            RECT 158.555 84.140 159.015 84.540 ; 
-            RECT 266.760 66.345 269.760 66.745 ; 
-            RECT 267.260 49.770 269.260 50.170 ; 
-            RECT 267.260 49.770 269.260 50.170 ; 
-            RECT 96.760 71.870 177.260 72.870 ; 
-            RECT 236.200 130.785 236.600 140.745 ; 
-            RECT 139.820 145.075 141.820 145.475 ; 
-            RECT 188.985 72.870 189.985 79.580 ; 
-            RECT 297.240 74.615 299.200 92.365 ; 
+            RECT 41.935 70.865 151.585 87.520 ; 
+            RECT 41.935 98.720 151.585 115.375 ; 
+            RECT 167.085 70.865 187.435 75.100 ; 
+            RECT 141.020 230.160 311.720 364.070 ; 
+            RECT 158.555 70.895 159.015 71.295 ; 
+            RECT 65.315 127.675 65.715 137.635 ; 
+            RECT 160.555 103.845 162.515 104.245 ; 
+            RECT 161.035 95.750 162.035 96.150 ; 
+            RECT 297.240 93.095 299.200 93.495 ; 
+            RECT 139.820 162.980 141.820 163.380 ; 
+            RECT 158.555 81.030 159.015 81.430 ; 
+            RECT 96.760 68.760 177.260 69.760 ; 
+            RECT 236.200 127.675 236.600 137.635 ; 
+            RECT 139.820 141.965 141.820 142.365 ; 
+            RECT 188.985 69.760 189.985 76.470 ; 
+            RECT 297.240 71.505 299.200 89.255 ; 
         LAYER Metal3 ;
-            RECT 61.560 70.875 131.960 90.630 ; 
-            RECT 61.560 98.730 131.960 118.485 ; 
-            RECT 171.910 70.875 182.610 78.210 ; 
-            RECT 142.020 233.265 312.670 365.380 ; 
-            RECT 158.485 72.075 159.085 74.355 ; 
-            RECT 61.560 72.075 159.085 72.675 ; 
-            RECT 65.315 130.785 65.715 140.745 ; 
-            RECT 160.555 124.055 162.515 124.455 ; 
-            RECT 161.035 115.960 162.035 116.360 ; 
-            RECT 297.240 96.205 299.200 96.605 ; 
-            RECT 139.820 166.160 141.820 179.170 ; 
-            RECT 178.185 81.110 305.720 81.510 ; 
-            RECT 158.555 84.140 159.015 84.540 ; 
-            RECT 176.335 72.175 304.720 72.575 ; 
-            RECT 61.560 98.730 269.760 101.730 ; 
-            RECT 266.760 66.345 269.760 66.745 ; 
-            RECT 165.660 99.980 303.770 100.480 ; 
-            RECT 267.260 36.435 269.260 50.100 ; 
-            RECT 267.260 36.435 269.260 50.100 ; 
-            RECT 236.270 130.765 342.315 140.765 ; 
-            RECT 139.820 134.765 141.820 145.405 ; 
-            RECT 139.820 134.765 342.315 136.765 ; 
-            RECT 306.320 230.115 342.315 230.515 ; 
-            RECT 307.320 229.115 342.315 229.515 ; 
-            RECT 308.320 228.115 342.315 228.515 ; 
-            RECT 309.320 227.115 342.315 227.515 ; 
-            RECT 188.485 72.870 190.485 79.580 ; 
-            RECT 189.485 76.025 311.720 76.425 ; 
-            RECT 297.240 74.610 299.200 77.365 ; 
+            RECT 61.560 67.765 131.960 87.520 ; 
+            RECT 61.560 95.620 131.960 115.375 ; 
+            RECT 171.910 67.765 182.610 75.100 ; 
+            RECT 47.465 230.155 312.670 364.070 ; 
+            RECT 158.485 68.965 159.085 71.245 ; 
+            RECT 61.560 68.965 159.085 69.565 ; 
+            RECT 65.315 127.675 65.715 137.635 ; 
+            RECT 160.555 103.845 162.515 104.245 ; 
+            RECT 161.035 95.750 162.035 96.150 ; 
+            RECT 297.240 93.095 299.200 93.495 ; 
+            RECT 139.820 163.050 141.820 176.060 ; 
+            RECT 178.185 78.000 305.720 78.400 ; 
+            RECT 158.555 81.030 159.015 81.430 ; 
+            RECT 176.335 69.065 304.720 69.465 ; 
+            RECT 95.835 96.870 303.770 97.370 ; 
+            RECT 236.270 127.655 321.420 137.655 ; 
+            RECT 139.820 131.655 141.820 142.295 ; 
+            RECT 139.820 131.655 321.420 133.655 ; 
+            RECT 306.320 227.005 321.420 227.405 ; 
+            RECT 307.320 226.005 321.420 226.405 ; 
+            RECT 308.320 225.005 321.420 225.405 ; 
+            RECT 309.320 224.005 321.420 224.405 ; 
+            RECT 188.485 69.760 190.485 76.470 ; 
+            RECT 189.485 72.915 311.720 73.315 ; 
+            RECT 297.240 71.500 299.200 74.255 ; 
         LAYER Metal4 ;
-            RECT 61.560 75.215 131.960 96.730 ; 
-            RECT 61.560 103.070 131.960 124.585 ; 
-            RECT 171.910 75.215 182.610 84.310 ; 
-            RECT 178.325 230.315 312.720 365.325 ; 
-            RECT 61.555 70.875 93.960 72.375 ; 
-            RECT 99.550 70.875 130.110 72.375 ; 
-            RECT 62.515 118.585 68.515 140.745 ; 
-            RECT 160.555 121.085 162.515 124.405 ; 
-            RECT 161.035 115.960 162.035 116.360 ; 
-            RECT 297.240 96.205 299.200 96.605 ; 
-            RECT 139.820 177.170 141.820 179.170 ; 
-            RECT 305.320 81.110 305.720 231.315 ; 
-            RECT 158.555 84.040 178.485 84.640 ; 
-            RECT 177.885 78.310 178.485 84.640 ; 
-            RECT 304.320 72.175 304.720 231.315 ; 
-            RECT 266.760 66.415 269.760 101.730 ; 
-            RECT 303.270 99.980 303.770 231.315 ; 
-            RECT 267.260 36.435 269.260 38.435 ; 
-            RECT 267.260 36.435 269.260 38.435 ; 
-            RECT 312.320 135.765 312.720 231.315 ; 
-            RECT 310.320 225.115 310.720 231.315 ; 
-            RECT 306.320 230.115 306.720 231.315 ; 
-            RECT 307.320 229.115 307.720 231.315 ; 
-            RECT 308.320 228.115 308.720 231.315 ; 
-            RECT 309.320 227.115 309.720 231.315 ; 
-            RECT 188.485 74.610 190.485 77.365 ; 
-            RECT 311.320 76.025 311.720 231.315 ; 
-            RECT 297.240 74.610 299.200 77.365 ; 
+            RECT 61.560 72.105 131.960 93.620 ; 
+            RECT 61.560 99.960 131.960 121.475 ; 
+            RECT 171.910 72.105 182.610 81.200 ; 
+            RECT 47.415 227.205 312.720 364.015 ; 
+            RECT 61.555 67.765 93.960 69.265 ; 
+            RECT 99.550 67.765 130.110 69.265 ; 
+            RECT 62.515 115.475 68.515 137.635 ; 
+            RECT 160.555 103.895 162.515 120.475 ; 
+            RECT 161.035 95.750 162.035 96.150 ; 
+            RECT 297.240 93.095 299.200 93.495 ; 
+            RECT 139.820 174.060 141.820 176.060 ; 
+            RECT 305.320 78.000 305.720 228.205 ; 
+            RECT 158.555 80.930 178.485 81.530 ; 
+            RECT 177.885 75.200 178.485 81.530 ; 
+            RECT 304.320 69.065 304.720 228.205 ; 
+            RECT 303.270 96.870 303.770 228.205 ; 
+            RECT 312.320 132.655 312.720 228.205 ; 
+            RECT 310.320 222.005 310.720 228.205 ; 
+            RECT 306.320 227.005 306.720 228.205 ; 
+            RECT 307.320 226.005 307.720 228.205 ; 
+            RECT 308.320 225.005 308.720 228.205 ; 
+            RECT 309.320 224.005 309.720 228.205 ; 
+            RECT 188.485 71.500 190.485 74.255 ; 
+            RECT 311.320 72.915 311.720 228.205 ; 
+            RECT 297.240 71.500 299.200 74.255 ; 
         LAYER Metal5 ;
-            RECT 38.995 11.110 94.760 66.875 ; 
-            RECT 98.760 11.110 154.525 66.875 ; 
-            RECT 65.060 75.215 128.460 89.190 ; 
-            RECT 8.000 39.880 34.995 66.875 ; 
-            RECT 65.060 103.070 128.460 117.045 ; 
-            RECT 244.730 100.735 299.420 155.425 ; 
-            RECT 244.730 163.425 299.420 218.115 ; 
-            RECT 158.525 29.195 196.205 66.875 ; 
-            RECT 175.410 75.215 179.110 76.770 ; 
-            RECT 163.805 257.695 222.680 319.580 ; 
-            RECT 200.205 8.000 259.080 66.875 ; 
-            RECT 277.440 8.000 336.315 66.875 ; 
-            RECT 65.185 144.945 131.640 211.400 ; 
-            RECT 61.555 70.875 93.960 72.375 ; 
-            RECT 99.550 70.875 130.110 72.375 ; 
-            RECT 66.875 16.990 126.640 36.990 ; 
-            RECT 64.460 93.730 129.060 96.730 ; 
-            RECT 97.680 121.085 131.955 123.585 ; 
-            RECT 160.555 121.085 162.515 123.585 ; 
-            RECT 161.035 47.535 162.035 116.310 ; 
-            RECT 158.525 47.535 196.205 48.535 ; 
-            RECT 262.075 128.080 282.075 190.770 ; 
-            RECT 297.240 96.255 299.200 155.425 ; 
-            RECT 139.820 177.170 141.820 179.170 ; 
-            RECT 267.260 36.435 269.260 38.435 ; 
-            RECT 267.260 36.435 269.260 38.435 ; 
-            RECT 229.640 13.435 306.875 17.435 ; 
-            RECT 16.495 53.375 26.495 82.200 ; 
-            RECT 2.000 16.990 66.875 36.990 ; 
-            RECT 272.075 118.080 342.315 138.080 ; 
-            RECT 310.320 225.115 342.315 225.515 ; 
-            RECT 96.410 178.170 100.410 227.315 ; 
-            RECT 96.410 223.315 327.315 227.315 ; 
-            RECT 188.485 74.610 190.485 77.365 ; 
-            RECT 297.240 74.610 299.200 77.365 ; 
-            RECT 200.640 37.435 202.640 225.315 ; 
+            RECT 38.995 8.000 94.760 63.765 ; 
+            RECT 98.760 8.000 154.525 63.765 ; 
+            RECT 65.060 72.105 128.460 86.080 ; 
+            RECT 8.000 36.770 34.995 63.765 ; 
+            RECT 65.060 99.960 128.460 113.935 ; 
+            RECT 244.730 97.625 299.420 152.315 ; 
+            RECT 244.730 160.315 299.420 215.005 ; 
+            RECT 158.525 26.085 196.205 63.765 ; 
+            RECT 175.410 72.105 179.110 73.660 ; 
+            RECT 32.895 255.185 221.680 317.670 ; 
+            RECT 65.185 141.835 131.640 208.290 ; 
+            RECT 61.555 67.765 93.960 69.265 ; 
+            RECT 99.550 67.765 130.110 69.265 ; 
+            RECT 66.875 13.880 126.640 33.880 ; 
+            RECT 64.460 90.620 129.060 93.620 ; 
+            RECT 97.680 117.975 131.955 120.475 ; 
+            RECT 160.555 117.975 162.515 120.475 ; 
+            RECT 161.035 44.425 162.035 96.100 ; 
+            RECT 158.525 44.425 196.205 45.425 ; 
+            RECT 262.075 124.970 282.075 187.660 ; 
+            RECT 297.240 93.145 299.200 152.315 ; 
+            RECT 139.820 174.060 141.820 176.060 ; 
+            RECT 16.495 50.265 26.495 79.090 ; 
+            RECT 2.000 13.880 66.875 33.880 ; 
+            RECT 272.075 114.970 321.420 134.970 ; 
+            RECT 310.320 222.005 321.420 222.405 ; 
+            RECT 96.410 175.060 100.410 224.205 ; 
+            RECT 96.410 220.205 316.870 224.205 ; 
+            RECT 188.485 71.500 190.485 74.255 ; 
+            RECT 297.240 71.500 299.200 74.255 ; 
         LAYER TopMetal1 ;
-            RECT 39.785 11.900 93.965 66.080 ; 
-            RECT 99.550 11.900 153.730 66.080 ; 
-            RECT 64.460 74.615 129.060 89.790 ; 
-            RECT 8.895 40.775 34.095 65.975 ; 
-            RECT 64.460 102.470 129.060 117.645 ; 
-            RECT 245.615 101.620 298.535 154.540 ; 
-            RECT 245.615 164.310 298.535 217.230 ; 
-            RECT 159.095 29.765 195.635 66.305 ; 
-            RECT 174.810 74.615 179.710 77.370 ; 
-            RECT 164.895 258.785 221.595 319.900 ; 
-            RECT 201.290 9.085 257.990 65.785 ; 
-            RECT 278.525 9.085 335.225 65.785 ; 
-            RECT 66.280 146.040 130.540 210.300 ; 
-            RECT 61.560 38.990 93.965 72.375 ; 
-            RECT 99.550 38.990 130.110 72.375 ; 
-            RECT 21.495 40.775 66.875 65.975 ; 
-            RECT 126.640 29.765 177.365 66.080 ; 
-            RECT 64.460 93.730 129.060 110.055 ; 
-            RECT 97.685 121.085 272.075 123.585 ; 
-            RECT 245.615 128.080 298.535 190.770 ; 
-            RECT 66.280 177.170 141.820 179.170 ; 
-            RECT 201.290 36.435 269.260 38.435 ; 
-            RECT 267.260 36.435 335.225 38.435 ; 
-            RECT 2.000 74.615 96.760 89.790 ; 
-            RECT 177.260 74.615 342.315 77.370 ; 
+            RECT 39.785 8.790 93.965 62.970 ; 
+            RECT 99.550 8.790 153.730 62.970 ; 
+            RECT 64.460 71.505 129.060 86.680 ; 
+            RECT 8.895 37.665 34.095 62.865 ; 
+            RECT 64.460 99.360 129.060 114.535 ; 
+            RECT 245.615 98.510 298.535 151.430 ; 
+            RECT 245.615 161.200 298.535 214.120 ; 
+            RECT 159.095 26.655 195.635 63.195 ; 
+            RECT 174.810 71.505 179.710 74.260 ; 
+            RECT 33.985 256.275 220.595 317.990 ; 
+            RECT 66.280 142.930 130.540 207.190 ; 
+            RECT 61.560 35.880 93.965 69.265 ; 
+            RECT 99.550 35.880 130.110 69.265 ; 
+            RECT 21.495 37.665 66.875 62.865 ; 
+            RECT 126.640 26.655 177.365 62.970 ; 
+            RECT 64.460 90.620 129.060 106.945 ; 
+            RECT 97.685 117.975 272.075 120.475 ; 
+            RECT 245.615 124.970 298.535 187.660 ; 
+            RECT 66.280 174.060 141.820 176.060 ; 
+            RECT 2.000 71.505 96.760 86.680 ; 
+            RECT 177.260 71.505 321.420 74.260 ; 
     END 
 END lna_core 
 END LIBRARY 

@@ -88,7 +88,7 @@ fn every_device_is_placed_once_and_none_overlaps() {
         count.iter().filter(|(n, _)| n.starts_with("ptap1_") || n.starts_with("ntap1_")).map(|(_, k)| k).sum();
     count.retain(|n, _| !n.starts_with("ptap1_") && !n.starts_with("ntap1_"));
     assert_eq!(count, expected_leaves(&d));
-    assert_eq!((b.devices, b.ties, found.len()), (90, 7, 97));
+    assert_eq!((b.devices, b.ties, found.len()), (93, 7, 100));
     assert_eq!(ties, 7);
 
     for (i, (na, a)) in found.iter().enumerate() {
@@ -181,12 +181,12 @@ fn inside(a: &Rect, b: &Rect) -> bool {
 #[test]
 fn a_mirrored_mim_row_keeps_every_topvia1_inside_topmetal1() {
     let dir = tempfile::tempdir().unwrap();
-    let text = record().replace("\n    \"XRD_VB\", \"XCD_VB\",", "")
-        + "\n[[layout.bias.row]]\nname = \"decap\"\ndevices = [\"XRD_VB\", \"XCD_VB\"]\nmirror = \"all\"\n";
+    let text = record().replace("\n    \"XRD_VB\", \"XCD_VB\", \"XRD_VCAS\", \"XCD_VCAS_*\",", "")
+        + "\n[[layout.bias.row]]\nname = \"decap\"\ndevices = [\"XRD_VB\", \"XCD_VB\", \"XRD_VCAS\", \"XCD_VCAS_*\"]\nmirror = \"all\"\n";
     assert!(text.matches("\"XCD_VB\"").count() == 1, "the MIMs moved to a row of their own");
     let cell = built(dir.path(), &text);
     let tv1: Vec<Rect> = cell.shapes.iter().filter(|s| s.0 == TV1).map(|s| s.1).collect();
-    assert_eq!(tv1.len(), 1);
+    assert_eq!(tv1.len(), 3);
     for v in &tv1 {
         assert!(
             cell.shapes.iter().any(|(l, r, _)| *l == TM1 && inside(&v.grow(420), r)),

@@ -283,7 +283,7 @@ fn a_floorplan_that_leaves_out_or_invents_a_device_fails() {
     let extra = edited(r#"devices = ["XCD_VDD_*", "XRD_VDD"]"#, r#"devices = ["XCD_VDD_*", "XRD_VDD", "XRD_SPARE"]"#);
     refused(&[
         (missing, &["layout.core places 1 of lna_core: XRD_VDD"]),
-        (extra, &["layout.core.place 15", "\"XRD_SPARE\" names no device of lna_core"]),
+        (extra, &["layout.core.place 12", "\"XRD_SPARE\" names no device of lna_core"]),
     ]);
 }
 

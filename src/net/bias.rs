@@ -16,7 +16,7 @@ pub fn chain_units(d: &Design, n: &Circuit) -> Result<u32> {
 }
 
 /// The mirror's resistors, the trim DAC, the vcas divider and the damped
-/// decoupling of vb, kit devices only. The reference HBT and Rb stay
+/// decoupling of vb and vcas, kit devices only. The reference HBT and Rb stay
 /// in lna_core beside Q1.
 pub fn lna_bias(d: &Design, n: &Circuit, probes: Probes) -> Result<Subckt> {
     let floor = d.bias_layout()?;
@@ -88,10 +88,12 @@ pub fn lna_bias(d: &Design, n: &Circuit, probes: Probes) -> Result<Subckt> {
     rppd(&mut s, "XRCT", "vdd", "vcas", n.rcas_top_ohm)?;
     rppd(&mut s, "XRCB", "vcas", "vss", n.rcas_bot_ohm)?;
 
-    // vb decoupling on gnd_dec, damped by a series rsil against the bond wires.
-    // The vcas decoupling sits in lna_core beside Q2.
-    rsil(&mut s, "XRD_VB", "vb", "dec_vb", n.rdec_vb_ohm)?;
-    cmim(&mut s, "XCD_VB", "dec_vb", "gnd_dec", n.cdec_vb_pf)?;
+    // Decoupling on gnd_dec. A series rsil damps each MIM against the bond wires.
+    for (node, c, r) in [("vcas", n.cdec_vcas_pf, n.rdec_vcas_ohm), ("vb", n.cdec_vb_pf, n.rdec_vb_ohm)] {
+        let name = node.to_uppercase();
+        rsil(&mut s, &format!("XRD_{name}"), node, &format!("dec_{node}"), r)?;
+        cmim(&mut s, &format!("XCD_{name}"), &format!("dec_{node}"), "gnd_dec", c)?;
+    }
 
     s.check()?;
     Ok(s)

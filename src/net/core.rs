@@ -90,17 +90,15 @@ pub fn lna_core(d: &Design, n: &Circuit, probes: Probes) -> Result<Subckt> {
         s.add("VPQREF", &["vb", "qref_c"], "dc 0", &[]);
     }
 
-    // Mirror resistors, trim DAC and vcas divider
+    // Mirror resistors, trim DAC, vcas divider and their decoupling
     s.add("XBIAS", &BIAS_PORTS, "lna_bias", &[]);
 
-    // Q2's base decoupling beside Q2, with an optional series rppd between them.
-    // Any resistance there raises Q1's collector load and the Miller capacitance
-    // at b1, which detunes the input match at slow.
+    // An optional series rppd between Q2's base and vcas. Any resistance there
+    // raises Q1's collector load and the Miller capacitance at b1, which
+    // detunes the input match at slow (studies/q2_base_damping.md).
     if n.rb2_ohm > 0.0 {
         rppd(&mut s, "XRB2", "vcas", "b2", n.rb2_ohm)?;
     }
-    rsil(&mut s, "XRD_VCAS", "vcas", "dec_vcas", n.rdec_vcas_ohm)?;
-    cmim(&mut s, "XCD_VCAS", "dec_vcas", "gnd_dec", n.cdec_vcas_pf)?;
 
     // Supply decoupling on gnd_dec, damped by a series rsil against the bond wires
     rsil(&mut s, "XRD_VDD", "vdd", "dec_vdd", n.rdec_vdd_ohm)?;

@@ -250,7 +250,7 @@ fn the_committed_floorplan_parses() {
     let d = Design::parse(&record()).unwrap();
     let c = d.core_layout().unwrap();
     assert!(c.place.len() > 10 && c.wire.len() > 30);
-    assert_eq!(c.place[11].orient, Orient::R90);
+    assert_eq!(c.place[8].orient, Orient::R90);
     assert_eq!(c.place[2].align, Some(Align::Centre));
 }
 

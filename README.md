@@ -11,13 +11,15 @@ The design record is `lna.toml`. The specification is `signoff/lna.limits.toml`,
     sura size --rsopt 50 [--jc J]   Nx, m and bias from sweep.toml and sweeps/ (at a set density with --jc),
                               first-cut L_E and LB, into [size]
     sura net lna.toml         the lna_core, lna_bias and npn_array schematics and the dc, dac, sp and stab benches; derives [net]
-                              where absent, and refuses a [net] derived for another [size]
+                              where absent, and refuses a [net] derived for another [size]; measures the DC current of every
+                              terminal at the corner and code of the largest supply current into [currents]
     sura deck sp --corner slow     one bench of the record at one corner as a deck that ngspice runs on its own;
                               with --run-dir DIR it runs the deck there and prints its figures
     sura spice DECK --run-dir DIR  runs any deck in its own folder and prints its figures; fails on any ngspice error
     sura tile lna.toml        draws npn_array, lna_bias and lna_core: the leaves from the kit's PCells, then the Rust
                               tiler and placer (GDS and LEF in build/); lna_bias is placed from lna.toml [layout.bias]
-                              and lna_core, around both, from [layout.core]
+                              and lna_core, around both, from [layout.core]; holds every DC path to the process
+                              specification's current limits at the currents of [currents] and prints each path's margin
     sura trim | check         not built yet: each exits 2 and keeps its row in signoff/pending
 
 Every command checks its inputs and outputs before its first simulation and writes each file whole or not at all. A file reached through a link is written where the link leads, and a read-only file, a FIFO or a device is refused. A run folder (`--run-dir`), the build folder of `sura tile` (`--out`) and ROOT/build/net of `sura net` serve one run at a time: a second run that names a folder in use fails at once. `sura sweep --out` replaces only an earlier sweep file, never a design record.

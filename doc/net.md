@@ -20,7 +20,7 @@ Where lna.toml has no [net], `sura net` derives one and writes that section only
 | gnd_dec | return of the damped decoupling MIMs |
 | t0..t3 | trim code, 1.8 V logic |
 
-- Q1 is an npn_array of 9 npn13G2 units of Nx = 10 (lna.toml [size]), with its emitters on emit and C_BE (1.0 pF MIM) from b1 to emit. Q2 is the same array in common base, its base on vcas and its collector on outc.
+- Q1 is an npn_array of 9 npn13G2 units of Nx = 10 (lna.toml [size]), with its emitters on emit and C_BE (1.0 pF MIM) from b1 to emit. Q2 is the same array in common base, its base on vcas and its collector on outc. A series resistor between Q2's base and vcas is optional (lna.toml [net] rb2_ohm, 0 for none) and is not fitted, because any resistance there detunes the input match at slow (studies/q2_base_damping.md).
 - RL (rsil, 120 ohm) runs from vdd to outc. The 500 ohm rppd termination runs from rf_out to vss. The shunt feedback from outc to b1 is a 1 kohm rppd in series with a 2 pF MIM.
 - Bias: a reference unit Qref of 2 stripes has its collector on the bias node vb. Q1's base is fed from vb through Rb (rppd, 5 kohm), and Qref's base through k = m Nx / 2 = 45 of the same rppd in series. Qref's base current is k times smaller than Q1's, so the two base-current drops match and Q1 carries k x I_C(Qref).
 - Reference current into vb: Rfix (rppd, 9.6 kohm) from vdd, and a 4-bit DAC of unit legs weighted 1:2:4:8. A unit leg is an sg13_hv_pmos switch (4/0.5 um) from vdd and an rppd of 163.7 kohm. Each bit drives its leg through an sg13_hv inverter, so a bit of 1 turns the leg on.

@@ -57,7 +57,7 @@ The limits are those of section 2.15 of the process specification (11 years at 1
 
 | strap | width or cuts | current at 8 mA | limit |
 |---|---|---|---|
-| collector bar (Metal4) | 4.0 um | 8 mA | 8 mA (2.0 mA/um) |
+| collector bar (Metal4) | 6.0 um | 8 mA | 12 mA (2.0 mA/um) |
 | inner collector spine (Metal4) | 3.05 um | 2.7 mA (0.87 mA/um) | 6.1 mA |
 | inner collector landing | 9 Via2 and 9 Via3 cuts | about 0.89 mA | 3.6 mA |
 | emitter stack of one unit | 135 cuts per via level, 44 TopVia1 cuts | 0.89 mA | 54 mA and 62 mA |
@@ -114,6 +114,6 @@ The tab of strap_spacing_cut is also under Mn.e's 0.24 um for a wide line, but t
 
 ## Found on the way
 
-- The first drawing had a 0.7 um base bar, a 0.7 um collector bar and landings of 4 cuts. The same count gave about 3.9 ohm at one-end feed, and the collector bar ran at 10 mA/um at 7 mA. Both bars were widened, the base bar to 3.0 um and the collector bar to 4.0 um, which holds 8 mA.
+- The first drawing had a 0.7 um base bar, a 0.7 um collector bar and landings of 4 cuts. The same count gave about 3.9 ohm at one-end feed, and the collector bar ran at 10 mA/um at 7 mA. Both bars were widened, the base bar to 3.0 um and the collector bar to 4.0 um, which holds 8 mA. A layout read of lna_core found Q2's 4 um bar fed from its left end at 79 to 94 % of its limit, so the collector bar is now 6.0 um, 12 mA, and `sura tile` holds it to its current (doc/lna_core.md, section Current density).
 - lef21 0.2.0 writes `MACRO npn_array ; ` with a semicolon that LEF readers refuse. The tiler mends that one line of the text before writing (src/tile/lef.rs).
 - The kit's PCell library writes preprocessed modules to the temp folder under fixed names, and two klayout runs at once race on them. In 5 rounds of 12 runs at once, 3 of the 60 runs lost the SG13_dev library. Each leaf run now gets its own TMPDIR beside its output. After that change, 8 runs of tests/tile.rs (then 12 tests on 8 threads) passed.

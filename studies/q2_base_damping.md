@@ -1,6 +1,6 @@
 # Q2's base decoupling and series resistor
 
-Q2's base is on net vcas, and the vcas decoupling is placed beside Q2: XRD_VCAS (12.2 ohm rsil) in series with XCD_VCAS (10 pF MIM, drawn as XCD_VCAS_1 and XCD_VCAS_2), returned on gnd_dec. An rppd XRB2 of lna.toml [net] rb2_ohm can be put in series between vcas and Q2's base (net b2). It is optional like rfb_ohm and rsnub_ohm, and 0 means no resistor, with Q2's base on vcas. The record holds rb2_ohm = 0.0, and RB2_OHM in src/net/derive.rs is 0.0.
+Q2's base is on net vcas, which the divider in lna_bias sets. The vcas decoupling is XRD_VCAS (12.2 ohm rsil) in series with XCD_VCAS (10 pF MIM, drawn as XCD_VCAS_1 and XCD_VCAS_2), returned on gnd_dec. On the schematic it sits on vcas, wherever it is drawn. An rppd XRB2 of lna.toml [net] rb2_ohm can be put in series between vcas and Q2's base (net b2). It is optional like rfb_ohm and rsnub_ohm, and 0 means no resistor, with Q2's base on vcas. The record holds rb2_ohm = 0.0, and RB2_OHM in src/net/derive.rs is 0.0.
 
 A series resistor was meant to keep Q2's base from looking inductive through the gnd_dec bond wire above the band. Design review finding D3 gave K 0.84 at 9.4 GHz at fast with the damped MIM right at Q2's base, and K 1.22 to 1.27 with about 150 to 162 ohm of vcas wire in between. We swept the resistor on the sp and stab benches at the seven corners of signoff/lna.limits.toml to decide whether one is needed.
 
@@ -68,7 +68,7 @@ The least K between 9 and 10 GHz, D3's band, is at fast for every row.
 | 300 | 2.0493 |
 | 400 | 2.1089 |
 
-This bench does not reproduce D3. With the decoupling at Q2's base, K at fast stays above 1.28 between 9 and 10 GHz instead of falling to 0.84 at 9.4 GHz, and at 150 ohm worst K is 1.141, not 1.22 to 1.27. The check of D3 for the layout is a run of these benches on the extracted netlist of lna_core. That run is made elsewhere, and its result is not part of this note.
+This bench does not reproduce D3. With the decoupling at Q2's base, K at fast stays above 1.28 between 9 and 10 GHz instead of falling to 0.84 at 9.4 GHz, and at 150 ohm worst K is 1.141, not 1.22 to 1.27. The check of D3 for the layout is a run of these benches on the extracted netlist of lna_core. With the decoupling drawn beside Q2 that run did show it, for every resistor tried, so the decoupling stays in lna_bias ("lna_core", doc/lna_core.md, section Q2's base).
 
 ## Choice
 
