@@ -2,7 +2,7 @@ SURA := target/release/sura
 DESIGN := lna.toml
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build layout lef sweep size net venv test signoff clean
+.PHONY: all build layout lef currents sweep size net venv test signoff clean
 
 all: layout
 
@@ -20,6 +20,10 @@ lef: layout
 	cp build/lef/npn_array.lef lef/npn_array.lef
 	cp build/lef/lna_bias.lef lef/lna_bias.lef
 	cp build/lef/lna_core.lef lef/lna_core.lef
+
+# The current check's table of every DC path, committed with the notes
+currents: layout
+	cp build/current_check.txt doc/lna_core_currents.txt
 
 # SWEEPS AND SIZING
 

@@ -19,6 +19,13 @@ table, with its fix and the test or run that shows the fix.
   second read of its tiler at 960ba14.
 - L17 to L25 come from the first layout of lna_core (its LVS and extraction
   runs), from the fault copies, and from the tests written for its tiler.
+- L26 to L32 come from a layout read of lna_core at 00d50b2, which measured
+  its wiring in KLayout against the process specification's current limits
+  and counted its resistance in squares, and from a probe of the run folders
+  of ``sura spice``.
+- D3 comes from the review of the plan's fourth turn (a stability replica of
+  the core).
+- T1 comes from timing ``sura net`` on two CPUs.
 
 The figures in the failing-case column of the F and R rows are from ngspice
 runs on the kit made in those reviews. Every figure in the last column comes
@@ -172,6 +179,23 @@ margin or convenience.
      - Open. The intended fix is the thesis's bandwidth extension (section
        4.7.1) in place of the resistive feedback, at the least-M bias.
      - None yet.
+   * - D3
+     - A damped MIM beside Q2's base, returned on gnd_dec, gave K 0.84 at
+       9.4 GHz at fast in the review's replica, because the gnd_dec wire makes
+       Q2's base inductive. The layout's accidental 150 ohm of vcas wire had
+       kept it stable.
+     - high
+     - Not mended. On the schematic the stab bench holds K and mu at every
+       corner with the decoupling right at Q2's base (K 1.121 at fast), and
+       every drawable series base resistor takes S11 at slow past its row.
+       With the decoupling drawn beside Q2 the extracted core failed k and mu
+       at six corners (K 0.442 at fast), and no base resistor up to 300 ohm
+       or damping up to 200 ohm held K on that netlist. The decoupling stays
+       in lna_bias behind its wiring, and rb2_ohm stays an option at 0.
+     - studies/q2_base_damping.md (schematic, every corner); the signoff run
+       at 7aab819 and its extracted stab deck at fast edited by hand
+       ("lna_core", doc/lna_core.md, section Q2's base); the signoff run at
+       c08a70e holds K 1.078 and mu 1.032 at fast.
    * - P1
      - Two ``sura sweep`` runs with different --nx in one run folder shared
        run folders. One of ten wrote a wrong sweep file with exit 0, and the
@@ -591,6 +615,97 @@ margin or convenience.
      - Not fixed. signoff's lef check passes, and the core is not placed by a
        router yet.
      - None.
+   * - L26
+     - RL's vdd head joined the 9.5 um Metal3 vdd strap through one Via1 and
+       one Via2 cut, 16 to 19 times their limit at 6.3 to 7.5 mA, with about
+       18.8 ohm in series with RL (0.11 V of Q2's VCE). ``stack()`` fell back to
+       one centre cut where its cut array came out empty, because the strap
+       stopped at the middle of the 0.26 um head. The rf_out termination's
+       head had one cut a level too.
+     - high
+     - Fixed. A stack with no room for a cut array is an error that names the
+       wire. A wire with ``full = true`` covers the whole of each end, and
+       every resistor head of [layout.core] has it. The vdd strap is 10 um
+       and takes the head through 24 cuts a level. ``sura tile`` holds every
+       DC path to its current limit (L29). vce_min rose by 0.10 V at
+       hot_mixed after extraction.
+     - src/tile/core_tests.rs,
+       a_stack_without_room_for_a_cut_array_fails_naming_the_wire; tests/core.rs,
+       the_vdd_head_of_rl_against_a_hand_count; the fault supply_head_one_cut;
+       the signoff run at c08a70e (vce_min 0.255 V at hot_mixed against
+       0.153 V at 54126f5).
+   * - L27
+     - The pending row extraction:hbt_nodes and doc/lna_core.md called the
+       18.5 ohm at RL's vdd head an artifact of the extraction, and the column
+       "seven resistors shorted" shorted that real resistor too.
+     - medium
+     - Fixed. The row says what was shown: Magic joins the HBT terminals of a
+       net at one node, Rb's end for b1. The shorted column shorts the six b1
+       resistors only.
+     - signoff/pending; doc/lna_core.md, section Why the rows moved, with the
+       extracted decks of the signoff run at c08a70e.
+   * - L28
+     - The 2 um Metal4 drop from RL's outc head to Q2's collector bar carried
+       6.3 to 7.5 mA against 4 mA, and the 4 um collector bar, fed from its
+       left end, ran at 79 to 94 % of its limit.
+     - high
+     - Fixed. The drop is 6 um (12 mA) and the collector bar of npn_array is
+       6 um. The bar is still fed from its left end and carries 7.1 mA along
+       its length, 59 % of its limit.
+     - The current check of ``sura tile lna.toml`` at c08a70e ("lna_core",
+       doc/lna_core.md, section Current density).
+   * - L29
+     - Neither signoff nor SURA checked current density.
+     - high
+     - Fixed. ``sura net`` measures the current into every terminal of
+       lna_core and lna_bias at the corner and code of the largest supply
+       current within the idd row into lna.toml [currents]. ``sura tile``
+       holds every wire, stack, resistor head, collector bar and array strap
+       to section 2.15 of the process specification, prints each path's
+       margin and stops naming a path over its limit. A missing, stale or
+       garbled [currents] fails before the first leaf.
+     - src/tile/current_tests.rs (a path just past and just inside its limit,
+       a stack one cut short, the table's order both ways, the lateral
+       current of a fed bar); src/net/currents.rs (the largest current both
+       ways, a tie, just past the limit, no code within it, a garbled table);
+       tests/core.rs, a_missing_stale_or_garbled_current_record_fails; the
+       fault supply_head_one_cut.
+   * - L30
+     - Q2's base reached its decoupling through about 153 ohm of 0.3 to 0.5 um
+       wire, an accident that keeps the cascode stable.
+     - high
+     - Not mended, see D3.
+     - See D3.
+   * - L31
+     - The guard rings of Q1 and Q2 reached the vss pin through about 96 ohm
+       of Metal1 ring and 0.4 um Metal3 and Metal4 through lna_bias.
+     - medium
+     - Fixed. The vss pin is a TopMetal1 strap from Qref's emitter, and the
+       rings join Qref's ring on Metal1 and Metal2 and the strap by a 2 um
+       Metal3 tie. A hand count of squares gives about 4 ohm from the middle
+       of Q1's ring to the pin and about 10 ohm from Q2's, most of it along
+       the 1 um Metal1 rings themselves.
+     - LVS and DRC of lna_core in the signoff run at c08a70e; the count in
+       "lna_core", doc/lna_core.md, section Floorplan.
+   * - L32
+     - ``spice::run`` wrote deck.sp, .spiceinit and ngspice.log with plain
+       writes: a FIFO at ngspice.log hung ``sura spice`` after ngspice had
+       finished, and a read-only deck.sp was replaced with exit 0.
+     - medium
+     - Fixed. The three files are checked before ngspice starts and written
+       through the project's safe writer.
+     - ``cargo test --release --locked --test safe_writes spice_``: a FIFO at
+       the log and at the deck, a read-only deck and .spiceinit, and a rerun
+       in the same folder.
+   * - T1
+     - ngspice ignores OMP_NUM_THREADS and starts an OpenMP thread for every
+       CPU it may run on. Runs that share two CPUs spin against each other:
+       ``sura net`` took 3 min 49 s on two CPUs against 9 s, and two runs of
+       one deck on two CPUs 6.1 s each against 1.4 s.
+     - medium
+     - Fixed. Every run folder's .spiceinit ends with ``set num_threads=1``.
+     - ``cargo test --release --locked --test spice every_run_has_one_thread``;
+       ``taskset -c 0,1 target/release/sura net lna.toml`` at c08a70e and after.
 
 Proofs of the built parts
 -------------------------

@@ -343,8 +343,14 @@ fn seeded(deck: &str, seed: u64) -> Result<String> {
     Ok(format!("{title}\n.option seed={seed}\n{rest}"))
 }
 
+/// Appended to the kit's .spiceinit in every run folder. ngspice ignores
+/// OMP_NUM_THREADS and starts an OpenMP thread for every CPU it may run on, so
+/// runs sharing two CPUs spin against each other (two runs of the currents deck
+/// on two CPUs took 6.1 s each against 1.4 s with one thread).
+pub const ONE_THREAD: &str = "\n* one OpenMP thread a run\nset num_threads=1\n";
+
 /// Runs `deck` in `folder` (made if missing; one folder per run) and reads its values.
-/// The folder keeps the deck (deck.sp), a copy of the kit's .spiceinit and the log
+/// The folder keeps the deck (deck.sp), a copy of the kit's .spiceinit with ONE_THREAD and the log
 /// (ngspice.log, with the exit status, stdout and stderr), each written by
 /// write_whole. A read-only file, FIFO or device at any of them fails the run
 /// before ngspice starts.
@@ -368,7 +374,8 @@ pub fn run(kit: &Kit, folder: &Path, deck: &str, seed: u64) -> Result<Values> {
     // ngspice reads .spiceinit from its current folder before the home folder, so
     // this copy is the one it reads.
     let spiceinit = kit.dir().join("libs.tech/ngspice/.spiceinit");
-    let init = fs::read(&spiceinit).with_context(|| format!("cannot read {}", spiceinit.display()))?;
+    let mut init = fs::read(&spiceinit).with_context(|| format!("cannot read {}", spiceinit.display()))?;
+    init.extend_from_slice(ONE_THREAD.as_bytes());
     write_whole(&init_file, &init)?;
     write_whole(&deck_file, deck.as_bytes())?;
 

@@ -339,3 +339,16 @@ fn sura_spice_prints_figures_and_fails_on_an_error() {
     let (out, _d) = sura_spice("", "missing.sp");
     assert!(!out.status.success() && String::from_utf8_lossy(&out.stderr).contains("cannot read deck"));
 }
+
+/// Every run reads one OpenMP thread from its .spiceinit, because ngspice ignores
+/// OMP_NUM_THREADS and would start a thread for each CPU it may use.
+#[test]
+fn every_run_has_one_thread() {
+    let tmp = tempfile::tempdir().unwrap();
+    let folder = tmp.path().join("threads");
+    let deck = "* threads\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet threads = $num_threads\nprint threads\n.endc\n.end\n";
+    let v = run(&kit(), &folder, deck, 1).unwrap();
+    assert_eq!(v.get("threads").unwrap(), 1.0);
+    let init = std::fs::read_to_string(folder.join(".spiceinit")).unwrap();
+    assert!(init.ends_with(sura::spice::ONE_THREAD), "{init}");
+}

@@ -98,7 +98,8 @@ pub fn code_deck(d: &Design, n: &Circuit, corner: &Corner) -> Result<String> {
 pub fn terminal_deck(d: &Design, n: &Circuit, corner: &Corner, code: u32) -> Result<String> {
     let mut s = harness(d, n, corner, code)?;
     s += &format!(".control\nop\nlet {IDD_MA} = -i(vvdd) * 1e3\nprint {IDD_MA}\n");
-    for (cell, path) in [(lna_core(d, n, Probes::default())?, "xdut"), (lna_bias(d, n, Probes::default())?, "xdut.xbias")]
+    for (cell, path) in
+        [(lna_core(d, n, Probes::default())?, "xdut"), (lna_bias(d, n, Probes::default())?, "xdut.xbias")]
     {
         for i in &cell.insts {
             for k in 0..i.nets.len() {
@@ -149,9 +150,7 @@ pub fn measure(
     // Supply current at every code, each corner in its own folder
     let jobs = corners
         .iter()
-        .map(|c| {
-            Ok(Job { folder: folder.join(format!("currents_{}", c.name)), deck: code_deck(d, n, c)?, seed: 1 })
-        })
+        .map(|c| Ok(Job { folder: folder.join(format!("currents_{}", c.name)), deck: code_deck(d, n, c)?, seed: 1 }))
         .collect::<Result<Vec<_>>>()?;
     let runs = spice::run_all(kit, jobs, corners.len(), false);
     let mut idd = vec![];
@@ -263,6 +262,9 @@ mod tests {
         let r1 = p.insts.iter().find(|i| i.name == "R1").unwrap();
         assert_eq!(r1.nets, ["a__r1_0", "n1__r1_1", "b__r1_2"]);
         let v = p.insts.iter().find(|i| i.name == "VT_R2_0").unwrap();
-        assert_eq!((v.nets.as_slice(), v.cell.as_str()), (["n1".to_string(), "n1__r2_0".to_string()].as_slice(), "dc 0"));
+        assert_eq!(
+            (v.nets.as_slice(), v.cell.as_str()),
+            (["n1".to_string(), "n1__r2_0".to_string()].as_slice(), "dc 0")
+        );
     }
 }

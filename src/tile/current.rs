@@ -125,7 +125,8 @@ pub fn table(paths: &[Path]) -> String {
     let mut lines: Vec<(&Path, usize)> = vec![];
     for p in paths.iter().filter(|p| p.current_ma >= NO_DC_MA) {
         match lines.iter_mut().find(|(q, _)| {
-            (&q.cell, &q.name, &q.part, q.current_ma, q.limit_ma) == (&p.cell, &p.name, &p.part, p.current_ma, p.limit_ma)
+            (&q.cell, &q.name, &q.part, q.current_ma, q.limit_ma)
+                == (&p.cell, &p.name, &p.part, p.current_ma, p.limit_ma)
         }) {
             Some(line) => line.1 += 1,
             None => lines.push((p, 1)),
@@ -176,9 +177,10 @@ pub fn currents_of(design: &Design) -> Result<&Currents> {
 
     // Every instance once, with a current for each terminal
     let probes = crate::net::Probes::default();
-    for (cell, table) in
-        [(crate::net::lna_core(design, n, probes)?, &c.lna_core), (crate::net::lna_bias(design, n, probes)?, &c.lna_bias)]
-    {
+    for (cell, table) in [
+        (crate::net::lna_core(design, n, probes)?, &c.lna_core),
+        (crate::net::lna_bias(design, n, probes)?, &c.lna_bias),
+    ] {
         for inst in &cell.insts {
             terminal_currents(table, &cell.name, &inst.name, inst.nets.len())?;
         }
@@ -196,9 +198,7 @@ fn terminal_currents<'a>(
     inst: &str,
     count: usize,
 ) -> Result<&'a [f64]> {
-    let v = table
-        .get(inst)
-        .ok_or_else(|| anyhow!("[currents.{cell}] has no {inst}: run `sura net` again"))?;
+    let v = table.get(inst).ok_or_else(|| anyhow!("[currents.{cell}] has no {inst}: run `sura net` again"))?;
     if v.len() != count {
         bail!("currents.{cell}.{inst} holds {} currents for {count} terminals", v.len());
     }
@@ -288,7 +288,8 @@ pub fn core_paths(core: &CoreCell, currents: &Currents) -> Result<Vec<Path>> {
         if !port && sum.abs() > 1e-4 {
             bail!("the currents of net {net} add to {sum:.6} mA, and it has no pin: run `sura net` again");
         }
-        let scale: f64 = nodes.iter().map(|n| if let Node::Term(i, t) = n { into_net[&(*i, *t)].abs() } else { 0.0 }).sum();
+        let scale: f64 =
+            nodes.iter().map(|n| if let Node::Term(i, t) = n { into_net[&(*i, *t)].abs() } else { 0.0 }).sum();
         positive.insert(net, (scale + sum.abs()) / 2.0);
     }
     for ((i, t), v) in &into_net {
@@ -330,7 +331,15 @@ pub fn core_paths(core: &CoreCell, currents: &Currents) -> Result<Vec<Path>> {
         };
         let attached: Vec<usize> = edges
             .iter()
-            .filter_map(|&(a, b)| if a == me { Some(b) } else if b == me { Some(a) } else { None })
+            .filter_map(|&(a, b)| {
+                if a == me {
+                    Some(b)
+                } else if b == me {
+                    Some(a)
+                } else {
+                    None
+                }
+            })
             .map(|n| part[&n])
             .collect();
         let distinct: BTreeSet<usize> = attached.iter().copied().collect();

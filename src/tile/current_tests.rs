@@ -1,7 +1,14 @@
 use super::*;
 
 fn path(current_ma: f64, limit_ma: f64, name: &str) -> Path {
-    Path { cell: "lna_core".into(), name: name.into(), at: String::new(), part: "Metal3 1.00 um".into(), current_ma, limit_ma }
+    Path {
+        cell: "lna_core".into(),
+        name: name.into(),
+        at: String::new(),
+        part: "Metal3 1.00 um".into(),
+        current_ma,
+        limit_ma,
+    }
 }
 
 // LIMITS
@@ -89,7 +96,10 @@ fn lateral_current_of_a_bar_fed_at_one_end_in_the_middle_or_at_both_ends() {
     // Fed at both ends: the middle stretch splits
     assert!((lateral_ma(10.0, bar, &[(0, 1000), (9000, 10_000)]) - 4.0).abs() < 1e-9);
     // The order of the spans does not matter
-    assert_eq!(lateral_ma(10.0, bar, &[(9000, 10_000), (0, 1000)]), lateral_ma(10.0, bar, &[(0, 1000), (9000, 10_000)]));
+    assert_eq!(
+        lateral_ma(10.0, bar, &[(9000, 10_000), (0, 1000)]),
+        lateral_ma(10.0, bar, &[(0, 1000), (9000, 10_000)])
+    );
     // Fed along its whole length, and not fed at all
     assert_eq!(lateral_ma(10.0, bar, &[(-100, 10_100)]), 0.0);
     assert_eq!(lateral_ma(-10.0, bar, &[]), 10.0);

@@ -268,7 +268,7 @@ fn run_core(
     let gds_dir = opts.out_dir.join("gds");
     let gds = gds_dir.join(format!("{}.gds", core::CORE_CELL));
     let lef_path = opts.out_dir.join("lef").join(format!("{}.lef", core::CORE_CELL));
-    for p in [&gds, &lef_path] {
+    for p in [&gds, &lef_path, &opts.out_dir.join("current_check.txt")] {
         files::check_creatable(p)?;
     }
     let n = design.net.as_ref().ok_or_else(|| anyhow!("lna_core needs [net]: `sura net` derives it"))?;
@@ -318,6 +318,9 @@ fn run_core(
     let lef_text = core::lef(&core_cell)?;
     files::write_whole(&gds, &bytes)?;
     files::write_whole(&lef_path, lef_text.as_bytes())?;
+    let table_path = opts.out_dir.join("current_check.txt");
+    let header = "# Written by `sura tile lna.toml` (src/tile/current.rs); `make currents` copies it to doc/.\n";
+    files::write_whole(&table_path, format!("{header}{current_table}").as_bytes())?;
     Ok(CoreReport {
         gds,
         lef: lef_path,

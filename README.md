@@ -24,7 +24,7 @@ The design record is `lna.toml`. The specification is `signoff/lna.limits.toml`,
 
 Every command checks its inputs and outputs before its first simulation and writes each file whole or not at all. A file reached through a link is written where the link leads, and a read-only file, a FIFO or a device is refused. A run folder (`--run-dir`), the build folder of `sura tile` (`--out`) and ROOT/build/net of `sura net` serve one run at a time: a second run that names a folder in use fails at once. `sura sweep --out` replaces only an earlier sweep file, never a design record.
 
-Make targets: `sweep` (sweep.toml at Nx = 10 and sweeps/ at Nx = 1, 2 and 5, all committed), `size`, `net`, `layout` (build and `sura tile lna.toml`), `lef` (copy the built LEFs to lef/ for a commit), `test`, `signoff`.
+Make targets: `sweep` (sweep.toml at Nx = 10 and sweeps/ at Nx = 1, 2 and 5, all committed), `size`, `net`, `layout` (build and `sura tile lna.toml`), `lef` (copy the built LEFs to lef/ for a commit), `currents` (copy the current check's table to doc/ for a commit), `test`, `signoff`.
 
 ## Tools it needs
 
@@ -51,7 +51,7 @@ Pass the tests:
 - doc/net.md: the LNA core's circuit, bias and trim, with the dc and dac benches at the seven corners.
 - doc/npn_array.md: the tiled HBT array, its strap resistance counted by hand, its current density, size and times.
 - doc/lna_bias.md: the bias and trim cell, its floorplan, the DAC's matching order, its sign-off and times.
-- doc/lna_core.md: the whole core, its floorplan and pins, its area, and every row on the schematic and after extraction.
+- doc/lna_core.md: the whole core, its floorplan and pins, its area, the current density of every DC path (doc/lna_core_currents.txt), Q2's base, and every row on the schematic and after extraction.
 - studies/: the design studies that found the committed [net] values (rf_explore.py, rf_margins.py, input_match.py, lv_switch_overstress.py, mim_sizing.py), and schematic_rows.py, which holds the schematic to the rows of some benches for the planted faults. Each gets its decks from `sura deck`, runs them through `sura spice` and reads the limits from the specification.
 - doc/references.md: the two reference documents and the sections the notes cite.
 - doc/design_review.rst: every finding of the reviews, its fix and the test or run that shows it.
