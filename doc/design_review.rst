@@ -668,8 +668,10 @@ margin or convenience.
        a stack one cut short, the table's order both ways, the lateral
        current of a fed bar); src/net/currents.rs (the largest current both
        ways, a tie, just past the limit, no code within it, a garbled table);
-       tests/core.rs, a_missing_stale_or_garbled_current_record_fails; the
-       fault supply_head_one_cut.
+       tests/core.rs, a_missing_stale_or_garbled_current_record_fails;
+       tests/net.rs, the_recorded_currents_match_the_dc_bench (the dc bench
+       at the recorded corner and code, and the currents into vdd against
+       the supply); the fault supply_head_one_cut.
    * - L30
      - Q2's base reached its decoupling through about 153 ohm of 0.3 to 0.5 um
        wire, an accident that keeps the cascode stable.

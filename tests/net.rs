@@ -610,3 +610,25 @@ fn each_figure_name_and_model_file_is_written_in_one_file() {
     }
     assert!(found.is_empty(), "corner model files written outside src/spice.rs: {found:#?}");
 }
+
+/// The committed [currents] against a second run: the dc bench itself at the
+/// recorded corner and code, and Kirchhoff at the supply.
+#[test]
+fn the_recorded_currents_match_the_dc_bench() {
+    let d = design();
+    let c = d.currents.as_ref().expect("the committed record has [currents]");
+    let corner = spice::corners(&limits()).unwrap().into_iter().find(|k| k.name == c.corner).unwrap();
+    let deck = net::deck(&d, d.net.as_ref().unwrap(), "dc", &corner, Some(c.code)).unwrap();
+    let dir = tempfile::tempdir().unwrap();
+    let v = spice::run(&Kit::open("ihp-sg13g2").unwrap(), &dir.path().join("dc"), &deck, 1).unwrap();
+    let idd = v.get(net::IDD_MA).unwrap();
+    assert!((idd - c.supply_ma).abs() < 1e-4, "dc bench {idd} mA against [currents] {} mA", c.supply_ma);
+
+    // vdd feeds RL, lna_bias and the damped decoupling only
+    let core = &c.lna_core;
+    let into_vdd = core["XRL"][0] + core["XBIAS"][0] + core["XRD_VDD"][0];
+    assert!((into_vdd - c.supply_ma).abs() < 1e-4, "{into_vdd} mA into vdd's terminals against {} mA", c.supply_ma);
+
+    // Q2's emitter current is Q1's collector current
+    assert!((core["XQ2"][2] + core["XQ1"][0]).abs() < 1e-4, "{:?} {:?}", core["XQ2"], core["XQ1"]);
+}
