@@ -1,6 +1,6 @@
 use super::bias::lna_bias;
 use super::core::{lna_core, npn_array};
-use super::netlist::Probes;
+use super::netlist::{Probes, Subckt};
 use super::{header, PORTS};
 use crate::design::{Circuit, Design, CODE_MAX};
 use crate::spice::Corner;
@@ -352,6 +352,19 @@ fn deck_with_core(
     code: Option<u32>,
     probes: Probes,
 ) -> Result<String> {
+    deck_with_cells(d, n, name, corner, code, &lna_bias(d, n, probes)?, &lna_core(d, n, probes)?)
+}
+
+/// A bench at one corner as `deck` writes it, around the given lna_bias and lna_core.
+pub(super) fn deck_with_cells(
+    d: &Design,
+    n: &Circuit,
+    name: &str,
+    corner: &Corner,
+    code: Option<u32>,
+    bias: &Subckt,
+    core: &Subckt,
+) -> Result<String> {
     let text = bench(d, n, name)?;
 
     // Other trim code
@@ -375,8 +388,8 @@ fn deck_with_core(
         corner.lib_lines(),
         corner.vdd,
         npn_array(d).spice(),
-        lna_bias(d, n, probes)?.spice(),
-        lna_core(d, n, probes)?.spice()
+        bias.spice(),
+        core.spice()
     ))
 }
 

@@ -1,4 +1,4 @@
-use super::benches::{code_loop, deck, IDD_MA};
+use super::benches::{code_loop, deck_with_cells, IDD_MA};
 use super::bias::lna_bias;
 use super::core::{lna_core, npn_array};
 use super::netlist::{Inst, Probes, Subckt};
@@ -69,17 +69,11 @@ pub fn schematic_digest(d: &Design, n: &Circuit) -> Result<String> {
 // The dc bench at `corner` and `code` with every terminal of lna_core and
 // lna_bias on an ammeter, up to its .control block
 fn harness(d: &Design, n: &Circuit, corner: &Corner, code: u32) -> Result<String> {
-    let text = deck(d, n, "dc", corner, Some(code))?;
-    let mut out = text.clone();
-    for cell in [lna_bias(d, n, Probes::default())?, lna_core(d, n, Probes::default())?] {
-        let plain = cell.spice();
-        if out.matches(&plain).count() != 1 {
-            bail!("the dc deck does not hold {} once as `sura net` writes it", cell.name);
-        }
-        out = out.replacen(&plain, &with_ammeters(&cell).spice(), 1);
-    }
-    let end = out.find(".control").ok_or_else(|| anyhow!("the dc bench has no .control block"))?;
-    Ok(out[..end].to_string())
+    let bias = with_ammeters(&lna_bias(d, n, Probes::default())?);
+    let core = with_ammeters(&lna_core(d, n, Probes::default())?);
+    let text = deck_with_cells(d, n, "dc", corner, Some(code), &bias, &core)?;
+    let end = text.find(".control").ok_or_else(|| anyhow!("the dc bench has no .control block"))?;
+    Ok(text[..end].to_string())
 }
 
 /// Supply current at every code, printed as idd_code_0 .. idd_code_15 (mA).

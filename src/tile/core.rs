@@ -833,7 +833,6 @@ pub fn build(design: &Design, leaves: Vec<bias::Leaf>, macros: Vec<Macro>) -> Re
     Ok(CoreCell { subckt: cell, leaves, macros, insts, shapes, pins, wires, outline: outline.shift(dx, dy) })
 }
 
-// The ends a wire leaves from: one, or every part of a series (PREFIX*.TERMINAL)
 fn attach(end: &End) -> Attach {
     match end {
         End::Terminal { inst, term, .. } => Attach::Terminal(*inst, *term),
@@ -857,6 +856,7 @@ fn cut_counts(shapes: &[(Layer, Rect)]) -> Vec<(Layer, usize)> {
         .collect()
 }
 
+// The ends a wire leaves from: one, or every part of a series (PREFIX*.TERMINAL)
 fn ends_from(cell: &Subckt, w: &CoreWire, insts: &[Inst], drawn: &[Drawn], what: &str) -> Result<Vec<End>> {
     match w.from.split_once('.') {
         Some((prefix, term)) if prefix.ends_with('*') && !w.from.starts_with("wire:") => resolve(cell, prefix, what)?

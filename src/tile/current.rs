@@ -234,15 +234,10 @@ pub fn lateral_ma(current: f64, bar: (i64, i64), spans: &[(i64, i64)]) -> f64 {
 // CORE
 
 /// Every DC path of lna_core's wiring, the arrays' straps and the resistor
-/// heads, at the record's currents.
+/// heads, at the record's currents (as currents_of has checked them).
 pub fn core_paths(core: &CoreCell, currents: &Currents) -> Result<Vec<Path>> {
     const CELL: &str = "lna_core";
     let table = &currents.lna_core;
-    for name in table.keys() {
-        if !core.insts.iter().any(|i| &i.name == name) {
-            bail!("[currents.lna_core] has {name}, which lna_core does not hold: run `sura net` again");
-        }
-    }
 
     // Current into the net at each terminal
     let mut into_net: BTreeMap<(usize, usize), f64> = BTreeMap::new();
@@ -468,11 +463,6 @@ fn head_contacts(
 pub fn bias_paths(bias: &BiasCell, currents: &Currents) -> Result<Vec<Path>> {
     const CELL: &str = "lna_bias";
     let table = &currents.lna_bias;
-    for name in table.keys() {
-        if !bias.subckt.insts.iter().any(|i| &i.name == name) {
-            bail!("[currents.lna_bias] has {name}, which lna_bias does not hold: run `sura net` again");
-        }
-    }
 
     // Each net's current: half the sum of what enters and leaves it, the pin's share included
     let mut flow: BTreeMap<&str, (f64, f64)> = BTreeMap::new();

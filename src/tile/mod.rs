@@ -96,9 +96,10 @@ pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
         files::check_creatable(p)?;
     }
     // The current check's record, before the first leaf
-    if design.layout.core.is_some() {
-        current::currents_of(design)?;
-    }
+    let currents = match design.layout.core {
+        Some(_) => Some(current::currents_of(design)?),
+        None => None,
+    };
 
     // Claim OUT until this run returns: two runs there left the GDS of one
     // design beside the LEF of the other.
@@ -149,7 +150,10 @@ pub fn run(design: &Design, opts: &TileOptions) -> Result<TileReport> {
         None => (None, None),
     };
     let core = match (&design.layout.core, bias_cell) {
-        (Some(_), Some(bias_cell)) => Some(run_core(design, &kit, opts, &leaf, &array, &bias_cell)?),
+        (Some(_), Some(bias_cell)) => {
+            let currents = currents.expect("read wherever [layout.core] is");
+            Some(run_core(design, &kit, opts, &leaf, &array, &bias_cell, currents)?)
+        }
         (Some(_), None) => bail!("[layout.core] places lna_bias, and the record has no [layout.bias] to draw it"),
         (None, _) => None,
     };
@@ -264,6 +268,7 @@ fn run_core(
     leaf: &Leaf,
     array: &Array,
     bias_cell: &bias::BiasCell,
+    currents: &crate::design::Currents,
 ) -> Result<CoreReport> {
     let gds_dir = opts.out_dir.join("gds");
     let gds = gds_dir.join(format!("{}.gds", core::CORE_CELL));
@@ -305,7 +310,6 @@ fn run_core(
     let core_cell = core::build(design, leaves, macros)?;
 
     // Current density of every DC path, before anything of lna_core is written
-    let currents = current::currents_of(design)?;
     let mut paths = current::core_paths(&core_cell, currents)?;
     paths.extend(current::bias_paths(bias_cell, currents)?);
     current::judge(&paths)?;
