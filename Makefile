@@ -2,7 +2,7 @@ SURA := target/release/sura
 DESIGN := lna.toml
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build layout lef currents sweep size net venv test signoff clean
+.PHONY: all build layout lef currents pex pex-check pex-venv sweep size net venv test signoff clean
 
 all: layout
 
@@ -24,6 +24,35 @@ lef: layout
 # The current check's table of every DC path, committed with the notes
 currents: layout
 	cp build/current_check.txt doc/lna_core_currents.txt
+
+# OWN EXTRACTION OF LNA_CORE
+
+# KLayout-PEX runs on Python 3.12 only; pyenv's is the one on this machine
+PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python3.12
+PEX_VENV := build/pex-venv
+PEX_PYTHON := $(PEX_VENV)/bin/python
+PEX_KEEP := rf_in,b1,emit,q1c,outc,rf_out,vdd,vcas,vss
+pex-venv: $(PEX_VENV)/installed
+$(PEX_VENV)/installed: kit/ihp-sg13g2/pex-requirements.txt
+	$(PYTHON312) -m venv $(PEX_VENV)
+	$(PEX_VENV)/bin/pip install -q -r kit/ihp-sg13g2/pex-requirements.txt
+	touch $@
+
+# build/pex/lna_core.spice from the built GDS; signoff signs lna_core on it
+pex: $(PEX_VENV)/installed
+	$(PEX_PYTHON) kit/ihp-sg13g2/pex.py --gds build/gds/lna_core.gds --cell lna_core \
+		--schematic cells/npn_array.spice cells/lna_bias.spice cells/lna_core.spice \
+		--keep $(PEX_KEEP) --kpex $(PEX_VENV)/bin/kpex --run-dir build/pex --out build/pex/lna_core.spice
+
+# The own netlist against Magic's (signoff extract, from a copy of the configuration
+# without the own netlist) and against the hand counts
+pex-check: $(PEX_VENV)/installed
+	mkdir -p build/pex/magic
+	sed '/^extracted = /d' signoff/lna.toml > build/pex/magic/lna.toml
+	signoff extract build/pex/magic/lna.toml lna_core
+	cp build/extracted/lna_core.spice build/pex/magic/lna_core.spice
+	$(PEX_PYTHON) kit/ihp-sg13g2/pex_check.py --own build/pex/lna_core.spice --magic build/pex/magic/lna_core.spice
+	$(PEX_PYTHON) kit/ihp-sg13g2/test_pex_built.py
 
 # SWEEPS AND SIZING
 
@@ -54,10 +83,11 @@ $(VENV)/installed: tests/requirements.txt
 	$(VENV)/bin/pip install -q -r tests/requirements.txt
 	touch $@
 
-test: venv
+test: venv $(PEX_VENV)/installed
 	cargo test --release --locked
 	python3 studies/test_sura_run.py
 	python3 kit/ihp-sg13g2/test_leaves.py
+	$(PEX_PYTHON) kit/ihp-sg13g2/test_pex.py
 
 signoff: layout
 	signoff run signoff/lna.toml
