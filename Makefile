@@ -48,8 +48,8 @@ pex: $(PEX_VENV)/installed
 # without the own netlist) and against the hand counts
 pex-check: $(PEX_VENV)/installed
 	mkdir -p build/pex/magic
-	sed '/^extracted = /d' signoff/lna.toml > build/pex/magic/lna.toml
-	signoff extract build/pex/magic/lna.toml lna_core
+	sed -e '/^extracted = /d' -e 's/^include = .*/&\nname = "lna_magic"/' signoff/lna.toml > build/pex/magic/lna_magic.toml
+	signoff extract build/pex/magic/lna_magic.toml lna_core
 	cp build/extracted/lna_core.spice build/pex/magic/lna_core.spice
 	$(PEX_PYTHON) kit/ihp-sg13g2/pex_check.py --own build/pex/lna_core.spice --magic build/pex/magic/lna_core.spice
 	$(PEX_PYTHON) kit/ihp-sg13g2/test_pex_built.py

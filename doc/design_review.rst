@@ -23,8 +23,9 @@ table, with its fix and the test or run that shows the fix.
   its wiring in KLayout against the process specification's current limits
   and counted its resistance in squares, and from a probe of the run folders
   of ``sura spice``.
-- D3 comes from the review of the plan's fourth turn (a stability replica of
-  the core).
+- D1 to D3 and D5 come from the review of the plan's fourth turn (a
+  stability replica of the core, and the plan's figures for the own
+  extraction and the CI budget).
 - T1 comes from timing ``sura net`` on two CPUs.
 
 The figures in the failing-case column of the F and R rows are from ngspice
@@ -179,6 +180,29 @@ margin or convenience.
      - Open. The intended fix is the thesis's bandwidth extension (section
        4.7.1) in place of the resistive feedback, at the least-M bias.
      - None yet.
+   * - D1
+     - A check of the own extraction on total capacitance alone passes a
+       netlist without b1 and emit, which hold 12 % of Magic's total and set
+       S11.
+     - high
+     - Fixed. ``make pex-check`` compares the capacitance of rf_in, b1, emit,
+       q1c, outc and rf_out and the couplings of b1 to emit and q1c with
+       Magic's netlist, each within a ratio of 0.5 to 1.5 (0.82 to 1.04 at
+       f4910f8, doc/extraction.md). The fault pex_b1_capacitance_stripped
+       leaves b1's capacitors out and the comparison names b1.
+     - ``make pex-check``; kit/ihp-sg13g2/test_pex_built.py
+       (test_b1_capacitance_stripped_fails); the fault
+       pex_b1_capacitance_stripped in the signoff run at 6a2e7a4.
+   * - D2
+     - rf_in kept no resistance in the planned own netlist, where 0.8 ohm takes
+       the design's noise margin.
+     - medium
+     - Fixed. rf_in, b1 (with both plates of Cin), emit, q1c, outc, rf_out,
+       vdd, vcas and vss keep their resistor networks, with a port at every
+       device terminal. rf_in has 0.21 ohm from its pin to the first Cin plate
+       and 0.09 ohm on to the second.
+     - ``make pex`` (build/pex/lna_core_report.txt); ``make pex-check``
+       (Cin plates to Q1's bases 0.400 ohm against 0.45 ohm by hand).
    * - D3
      - A damped MIM beside Q2's base, returned on gnd_dec, gave K 0.84 at
        9.4 GHz at fast in the review's replica, because the gnd_dec wire makes

@@ -1,6 +1,3 @@
-"""The project's own extraction of a cell: devices and nets from the kit's LVS deck,
-wire resistance from KLayout's resistor extractor, wiring capacitance from KLayout-PEX."""
-
 import argparse
 import math
 import os
@@ -102,19 +99,21 @@ class Device:
 
 
 def size_keys(devices, tolerance=0.005):
-    """Device -> (kind, size classes). Sizes of a kind that lie within tolerance of each
-    other, over both netlists, share a class, so rounding never splits a pair."""
+    """Device -> (kind, size classes). Sorted sizes of a kind, over both netlists, stay in
+    one class while each lies within tolerance of the one before, so rounding never
+    splits a pair."""
     keys = {id(d): [d.kind] for d in devices}
     kinds = sorted({d.kind for d in devices})
     for kind in kinds:
         members = [d for d in devices if d.kind == kind]
         for position in range(len(members[0].sizes())):
             values = sorted({d.sizes()[position] for d in members})
-            classes, start, index = {}, None, -1
+            classes, previous, index = {}, None, -1
             for value in values:
-                if start is None or abs(value - start) > tolerance * max(abs(start), 1e-30):
-                    start, index = value, index + 1
+                if previous is None or abs(value - previous) > tolerance * max(abs(previous), 1e-30):
+                    index += 1
                 classes[value] = index
+                previous = value
             for d in members:
                 keys[id(d)].append(classes[d.sizes()[position]])
     return {k: tuple(v) for k, v in keys.items()}
@@ -133,7 +132,9 @@ SCHEMATIC_TERMINALS = {
 def logical_lines(path):
     """Lines of a SPICE file with '+' continuations joined, each with its first line number."""
     lines = []
-    for number, raw in enumerate(open(path).read().splitlines(), 1):
+    with open(path) as handle:
+        text = handle.read()
+    for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if line.startswith("+"):
             if not lines:
@@ -158,9 +159,11 @@ def read_subckts(paths):
                 if len(words) < 2:
                     raise PexError(f"{path}:{number}: .subckt without a name")
                 current = words[1]
-                subckts[current] = (words[2:], [])
+                subckts[current] = ([word.lower() for word in words[2:]], [])
             elif head == ".ends":
                 current = None
+            elif head == ".end" and current is None:
+                continue
             elif current is None:
                 raise PexError(f"{path}:{number}: line outside a subcircuit: {line}")
             elif head.startswith("x"):
@@ -174,8 +177,12 @@ def flatten_schematic(subckts, top):
     if top not in subckts:
         raise PexError(f"no subcircuit {top} in the schematic")
     devices = []
+    calls = []
 
     def walk(cell, prefix, netmap):
+        if cell in calls:
+            raise PexError(f"subcircuit {cell} calls itself through {' -> '.join(calls)}")
+        calls.append(cell)
         ports, lines = subckts[cell]
         for where, words in lines:
             params = {}
@@ -188,8 +195,8 @@ def flatten_schematic(subckts, top):
                     rest.append(word)
             if not rest:
                 raise PexError(f"{where}: no model")
-            model, nodes = rest[-1], rest[:-1]
-            local = lambda node: netmap.get(node, prefix + node.lower())
+            model, nodes = rest[-1], [node.lower() for node in rest[:-1]]
+            local = lambda node: netmap.get(node, prefix + node)
             name = prefix + words[0].lower()
             if model in subckts:
                 inner_ports = subckts[model][0]
@@ -203,6 +210,7 @@ def flatten_schematic(subckts, top):
                 devices.append(Device(name, model, dict(zip(terminals, map(local, nodes))), params))
             else:
                 raise PexError(f"{where}: unknown model {model}")
+        calls.pop()
 
     walk(top, "", {port: port for port in subckts[top][0]})
     return devices, subckts[top][0]
@@ -326,6 +334,8 @@ def read_kpex(path):
                     params[key.lower()] = spice_number(value)
                 else:
                     rest.append(word)
+            if not rest:
+                raise PexError(f"{path}:{number}: device not read: {line}")
             model, nodes = rest[-1], [unescape(node) for node in rest[:-1]]
             if model not in SCHEMATIC_TERMINALS or len(nodes) != len(SCHEMATIC_TERMINALS[model]):
                 raise PexError(f"{path}:{number}: device not read: {line}")
@@ -647,7 +657,7 @@ def eliminate(graph, keep):
             del graph[n]
 
 
-def drop_weak(edges, ports, ratio):
+def drop_weak(edges, ratio):
     """Leaves out resistors whose conductance is under ratio times the strongest one that
     meets either end; they are far paths in parallel with near ones."""
     strongest = {}
@@ -663,8 +673,8 @@ def connected(ports, edges):
         return True
     neighbours = {p: set() for p in ports}
     for a, b, _ in edges:
-        neighbours[a].add(b)
-        neighbours[b].add(a)
+        neighbours.setdefault(a, set()).add(b)
+        neighbours.setdefault(b, set()).add(a)
     seen, todo = set(), [ports[0]]
     while todo:
         n = todo.pop()
@@ -672,7 +682,7 @@ def connected(ports, edges):
             continue
         seen.add(n)
         todo.extend(neighbours[n] - seen)
-    return len(seen) == len(ports)
+    return set(ports) <= seen
 
 
 # NETLIST
@@ -715,7 +725,7 @@ def device_line(name, device, partner, nodes):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="the project's own extraction of a cell")
     parser.add_argument("--gds", required=True)
     parser.add_argument("--cell", required=True)
     parser.add_argument("--schematic", nargs="+", required=True)
@@ -805,7 +815,7 @@ def extract(args):
         terminals.sort(key=lambda t: (t[1].kind != "npn13G2", t[2] != "C", t[1].name, t[2]))
         pin = [(("pin", schematic_net), metal, point, pins) for metal, point, pins in labels.get(schematic_net, [])]
         port_names, edges, loose, joined = net_network(lvs, layout_net, found, tech, ids, terminals, pin, lvs.internal_layout().dbu)
-        edges, dropped = drop_weak(edges, port_names, args.drop_ratio)
+        edges, dropped = drop_weak(edges, args.drop_ratio)
         dropped_total += dropped
         centre = ("pin", schematic_net) if pin else terminals[0][0]
         if centre not in port_names:

@@ -1,6 +1,5 @@
-"""Checks the project's own extraction of lna_core against Magic's and against hand counts."""
-
 import argparse
+import re
 import sys
 
 import numpy
@@ -22,19 +21,17 @@ class CheckError(Exception):
     pass
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
 def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    word = text.strip().lower()
-    for suffix in ("meg", "f", "p", "n", "u", "m", "k"):
-        if word.endswith(suffix):
-            try:
-                return float(word[: -len(suffix)]) * scale[suffix]
-            except ValueError:
-                break
-    try:
-        return float(word)
-    except ValueError:
-        raise CheckError(f"not a number: {text!r}") from None
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-zA-Z]*", text.strip().lower())
+    if not match:
+        raise CheckError(f"not a number: {text!r}")
+    value = float(match.group(1))
+    if match.group(2):
+        value *= SUFFIX[match.group(2)]
+    return value
 
 
 class Netlist:
@@ -44,7 +41,8 @@ class Netlist:
         self.path = path
         self.devices, self.resistors, self.capacitors = [], [], []
         try:
-            text = open(path).read()
+            with open(path) as handle:
+                text = handle.read()
         except OSError as error:
             raise CheckError(f"{path}: {error}") from None
         lines = []
@@ -59,8 +57,8 @@ class Netlist:
             words = line.split()
             head = words[0].lower()
             if head == ".subckt":
-                if inside:
-                    raise CheckError(f"{path}: nested .subckt")
+                if inside or hasattr(self, "ports"):
+                    raise CheckError(f"{path}: more than one .subckt")
                 inside = True
                 self.ports = words[2:]
             elif head == ".ends":
@@ -108,6 +106,21 @@ def effective_resistance(resistors, side_a, side_b):
     side_a, side_b = set(side_a), set(side_b)
     if not side_a or not side_b:
         raise CheckError("a side of the resistance has no node")
+
+    # a zero-ohm resistor joins its two nodes
+    parent = {}
+
+    def root(node):
+        while parent.get(node, node) != node:
+            node = parent[node]
+        return node
+
+    for a, b, ohm in resistors:
+        if ohm == 0 and root(a) != root(b):
+            parent[root(a)] = root(b)
+    if parent:
+        resistors = [(root(a), root(b), ohm) for a, b, ohm in resistors if ohm != 0 and root(a) != root(b)]
+        side_a, side_b = {root(n) for n in side_a}, {root(n) for n in side_b}
     if side_a & side_b:
         return 0.0
     # only the resistors reached from side a; the rest of the netlist would leave the matrix singular
@@ -135,7 +148,9 @@ def effective_resistance(resistors, side_a, side_b):
             return -2
         return nodes.setdefault(node, len(nodes))
 
-    edges = [(index(a), index(b), 1.0 / ohm) for a, b, ohm in resistors if ohm > 0]
+    if any(not ohm > 0 for _, _, ohm in resistors):
+        raise CheckError("a resistor of no more than 0 ohm")
+    edges = [(index(a), index(b), 1.0 / ohm) for a, b, ohm in resistors]
     size = len(nodes) + 1  # the inner nodes and side a; side b is the reference
     matrix = numpy.zeros((size, size))
     drive = numpy.zeros(size)
@@ -208,7 +223,7 @@ def check(own_path, magic_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="the own netlist of lna_core against Magic's and the hand counts")
     parser.add_argument("--own", required=True)
     parser.add_argument("--magic", required=True)
     args = parser.parse_args(argv)

@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import sura_run as sr
+
+
+def read_values(path):
+    """row -> corner -> value of a signoff values.csv, corners only."""
+    values = {}
+    try:
+        with open(path) as handle:
+            for record in csv.DictReader(handle):
+                if "sample" in record["where"]:
+                    continue
+                if record["value"] == "":
+                    continue
+                values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+    except (OSError, KeyError, ValueError) as error:
+        raise sr.SuraError(f"{path}: {error}") from None
+    if not values:
+        raise sr.SuraError(f"{path}: no values")
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser(description="rows on the schematic and both netlists")
+    parser.add_argument("--own", required=True)
+    parser.add_argument("--magic", required=True)
+    parser.add_argument("--runs", default="", help="a line naming the runs, printed under the table")
+    args = parser.parse_args()
+
+    own, magic = read_values(args.own), read_values(args.magic)
+    corners = sr.corners()
+    rows = sr.rows({"dc", "dac", "sp", "stab"})
+    benches = sorted({row["bench"] for row in rows})
+    with tempfile.TemporaryDirectory(prefix="extraction_table_") as tmp:
+        runs = [(bench, corner) for corner in corners for bench in benches]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            printed = list(pool.map(lambda run: sr.figures(run[0], run[1], Path(tmp) / f"{run[0]}_{run[1]}"), runs))
+    schematic = {}
+    for (bench, corner), values in zip(runs, printed):
+        for row in rows:
+            if row["bench"] == bench and row["key"] in values:
+                schematic.setdefault(row["name"], {})[corner] = values[row["key"]]
+
+    print("| row | limit | netlist | " + " | ".join(corners) + " |")
+    print("|---|---|---|" + "---|" * len(corners))
+    for row in rows:
+        name = row["name"]
+        for label, table in (("schematic", schematic), ("Magic", magic), ("own", own)):
+            cells = []
+            for corner in corners:
+                value = table.get(name, {}).get(corner)
+                cells.append("" if value is None else f"{value:.4g}")
+            limit = sr.limit_text(row) if label == "schematic" else ""
+            shown = name if label == "schematic" else ""
+            print(f"| {shown} | {limit} | {label} | " + " | ".join(cells) + " |")
+    if args.runs:
+        print()
+        print(args.runs)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except sr.SuraError as error:
+        print(f"extraction_table.py: {error}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,4 @@
+.subckt lna_core a b vss
+XR1 a b vss rppd w=0.5u l=9.575u
+.ends lna_core
+XR2 a b vss rppd w=0.5u l=9.575u

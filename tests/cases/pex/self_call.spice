@@ -1,0 +1,3 @@
+.subckt loop a b
+XL a b loop
+.ends loop

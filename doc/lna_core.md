@@ -135,7 +135,7 @@ The supply-head repair moved vce_min by 0.10 V at hot_mixed (0.153 to 0.255 V), 
 
 ### Why the rows moved
 
-Magic gives the wires to an npn13G2 no resistance, and the extracted netlist joins every HBT terminal of a net at one node of that net's resistor network. For b1 that node is Rb's end, so Rb's Metal3 feed and the base straps, 38 ohm from b1 to the Cin plates, are in series with Q1's base in the extracted netlist. The layout has no such path for the signal, which reaches the base bar straight from the Cin plates (0.3 ohm). This is the tool row extraction:hbt_nodes in signoff/pending. The project's own extraction with strap resistance comes in a later issue.
+Magic gives the wires to an npn13G2 no resistance, and the extracted netlist joins every HBT terminal of a net at one node of that net's resistor network. For b1 that node is Rb's end, so Rb's Metal3 feed and the base straps, 38 ohm from b1 to the Cin plates, are in series with Q1's base in the extracted netlist. The layout has no such path for the signal, which reaches the base bar straight from the Cin plates (0.3 ohm). This is the tool row extraction:hbt_nodes in signoff/pending. lna_core is now signed off on the project's own extraction, which keeps every unit at its own terminals (doc/extraction.md). On it the worst nf is 1.77 dB and the least s21 15.36 dB (slow), and s11 is -7.12 dB at slow and -9.87 dB at hot_mixed.
 
 At 54126f5 the same extraction put 18.5 ohm at RL's vdd head. That resistance was real: the head had one Via1 and one Via2 cut (section Current density), and it is gone now.
 

@@ -23,7 +23,7 @@ On a failure the GDS is kept for inspection, no LEF is written, an earlier LEF i
 
 ## Strap resistance, counted by hand
 
-Magic extracts no wire resistance to an npn13G2 (signoff's pex note), so this count stands in until lna_core is signed off on our own extracted netlist. The geometry is what `sura tile lna.toml` prints for the committed design:
+Magic extracts no wire resistance to an npn13G2 (signoff's pex note). lna_core is signed off on our own extracted netlist, and this count is its check by hand (doc/extraction.md). The geometry is what `sura tile lna.toml` prints for the committed design:
 
     npn_array: 9 units, 6 dummies, 115.15 x 23.86 um
     emitter stack a unit: Via2 135, Via3 135, Via4 135, TopVia1 44 cuts
