@@ -129,6 +129,18 @@ SCHEMATIC_TERMINALS = {
 }
 
 
+def split_line(words):
+    """Parameters (name=value) and the other words of an element line after its name."""
+    params, rest = {}, []
+    for word in words[1:]:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            params[key.lower()] = spice_number(value)
+        else:
+            rest.append(word)
+    return params, rest
+
+
 def logical_lines(path):
     """Lines of a SPICE file with '+' continuations joined, each with its first line number."""
     lines = []
@@ -185,14 +197,7 @@ def flatten_schematic(subckts, top):
         calls.append(cell)
         ports, lines = subckts[cell]
         for where, words in lines:
-            params = {}
-            rest = []
-            for word in words[1:]:
-                if "=" in word:
-                    key, value = word.split("=", 1)
-                    params[key.lower()] = spice_number(value)
-                else:
-                    rest.append(word)
+            params, rest = split_line(words)
             if not rest:
                 raise PexError(f"{where}: no model")
             model, nodes = rest[-1], [node.lower() for node in rest[:-1]]
@@ -327,13 +332,7 @@ def read_kpex(path):
                 raise PexError(f"{path}:{number}: capacitor not read: {line}")
             caps.append((unescape(words[1]), unescape(words[2]), spice_number(words[3])))
         elif head.startswith("x"):
-            params, rest = {}, []
-            for word in words[1:]:
-                if "=" in word:
-                    key, value = word.split("=", 1)
-                    params[key.lower()] = spice_number(value)
-                else:
-                    rest.append(word)
+            params, rest = split_line(words)
             if not rest:
                 raise PexError(f"{path}:{number}: device not read: {line}")
             model, nodes = rest[-1], [unescape(node) for node in rest[:-1]]

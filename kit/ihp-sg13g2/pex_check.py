@@ -1,8 +1,11 @@
 import argparse
-import re
+import os
 import sys
 
 import numpy
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pex  # noqa: E402
 
 # Nets whose capacitance sets S11 and the gain, and the couplings that matter most
 NETS = ["rf_in", "b1", "emit", "q1c", "outc", "rf_out"]
@@ -21,17 +24,11 @@ class CheckError(Exception):
     pass
 
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-
-
 def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-zA-Z]*", text.strip().lower())
-    if not match:
-        raise CheckError(f"not a number: {text!r}")
-    value = float(match.group(1))
-    if match.group(2):
-        value *= SUFFIX[match.group(2)]
-    return value
+    try:
+        return pex.spice_number(text)
+    except pex.PexError as error:
+        raise CheckError(str(error)) from None
 
 
 class Netlist:
@@ -183,23 +180,21 @@ def check(own_path, magic_path):
     own_total, own_pairs = own.net_capacitance()
     magic_total, magic_pairs = magic.net_capacitance()
     lines.append(f"{'capacitance':<14}{'own fF':>10}{'Magic fF':>10}{'ratio':>8}")
+    compared = []
     for name in NETS:
         if name not in magic_total:
             raise CheckError(f"{magic_path}: no capacitance on {name}")
-        value = own_total.get(name, 0.0)
-        good, ratio = within(value, magic_total[name], CAP_RATIO)
-        lines.append(f"{name:<14}{value:>10.1f}{magic_total[name]:>10.1f}{ratio:>8.2f}")
-        if not good:
-            failures.append(f"capacitance of {name} {value:.1f} fF against Magic's {magic_total[name]:.1f} fF")
+        compared.append((name, f"capacitance of {name}", own_total.get(name, 0.0), magic_total[name]))
     for a, b in COUPLINGS:
         key = tuple(sorted((a, b)))
         if key not in magic_pairs:
             raise CheckError(f"{magic_path}: no coupling between {a} and {b}")
-        value = own_pairs.get(key, 0.0)
-        good, ratio = within(value, magic_pairs[key], CAP_RATIO)
-        lines.append(f"{a + '-' + b:<14}{value:>10.1f}{magic_pairs[key]:>10.1f}{ratio:>8.2f}")
+        compared.append((f"{a}-{b}", f"coupling {a} to {b}", own_pairs.get(key, 0.0), magic_pairs[key]))
+    for label, what, value, reference in compared:
+        good, ratio = within(value, reference, CAP_RATIO)
+        lines.append(f"{label:<14}{value:>10.1f}{reference:>10.1f}{ratio:>8.2f}")
         if not good:
-            failures.append(f"coupling {a} to {b} {value:.1f} fF against Magic's {magic_pairs[key]:.1f} fF")
+            failures.append(f"{what} {value:.1f} fF against Magic's {reference:.1f} fF")
     own_sum, magic_sum = sum(own_total.values()) / 2, sum(magic_total.values()) / 2
     lines.append(f"{'all nets':<14}{own_sum:>10.1f}{magic_sum:>10.1f}{own_sum / magic_sum:>8.2f}")
 
