@@ -220,6 +220,19 @@ margin or convenience.
        at 7aab819 and its extracted stab deck at fast edited by hand
        ("lna_core", doc/lna_core.md, section Q2's base); the signoff run at
        c08a70e holds K 1.078 and mu 1.032 at fast.
+   * - D5
+     - The CI budget left out the extractions and the faults group: about
+       3,330 s on two cores by the plan's figures, with three own extractions
+       at 294 s each.
+     - medium
+     - Fixed for this landing. The own extraction takes about 38 s (kit LVS
+       deck 4.3 s, KLayout-PEX 22.4 s, resistor networks 10.8 s) and is run
+       once; the faults that redraw the layout extract again. The spec group
+       on the own netlist took 62 s in CI, against 304 s on Magic's netlist
+       on two cores. ``.ci/run`` on a clean clone pinned to two CPUs took
+       26 min 14 s (faults 740 s).
+     - ``taskset -c 0,1 bash .ci/run`` with an empty HOME at ac308c4;
+       doc/extraction.md (section Size and time).
    * - P1
      - Two ``sura sweep`` runs with different --nx in one run folder shared
        run folders. One of ten wrote a wrong sweep file with exit 0, and the

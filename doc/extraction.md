@@ -47,6 +47,8 @@ Two resistors between ports are left out because their conductance is under 1e-4
 
 The nodes of each net that keeps resistance are rf_in 3, b1 14, emit 11, q1c 18, outc 13, rf_out 3, vdd 24, vcas 12 and vss 9. Magic's netlist of the same layout has 566 resistors and 1,508 capacitors (signoff run at 175136e).
 
+In `.ci/run` on a clean clone pinned to two CPUs (`taskset -c 0,1`, empty HOME, at ac308c4) the extraction's steps took 4.3 s (kit LVS deck), 22.4 s (KLayout-PEX) and 10.8 s (resistor networks), and the whole run 26 min 14 s. signoff's groups took 62 s (spec), 740 s (faults), 14 s (drc), 8 s (lvs) and 7 s (pex).
+
 The spec group on our netlist took 74 s on two cores (`taskset -c 6,7`), against 304 s on Magic's netlist (`taskset -c 4,5`, the two runs side by side at 6a2e7a4). A whole `make pex` takes about 40 s.
 
 ## Capacitance against Magic's

@@ -176,4 +176,4 @@ Measured at c08a70e on this machine (8 cores), with other runs sharing it:
 | signoff spec (four benches at seven corners, two rows with 30 samples, on the extracted netlist) | 77 s |
 | signoff faults (16) | 444 s |
 
-.ci/run on a fresh clone at f961b30, pinned to two CPUs (`taskset -c 0,1`) with an empty HOME, took 29 min 25 s and ended SIGNOFF OPEN. Of that, signoff's spec group took 273 s and its faults group 802 s.
+.ci/run on a fresh clone at f961b30, pinned to two CPUs (`taskset -c 0,1`) with an empty HOME, took 29 min 25 s and ended SIGNOFF OPEN. Of that, signoff's spec group took 273 s and its faults group 802 s. With lna_core signed on the own extraction, the same run at ac308c4 took 26 min 14 s (spec 62 s, faults 740 s, doc/extraction.md).
