@@ -119,16 +119,6 @@ def size_keys(devices, tolerance=0.005):
     return {k: tuple(v) for k, v in keys.items()}
 
 
-SCHEMATIC_TERMINALS = {
-    "npn13G2": ["C", "B", "E", "S"],
-    "cap_cmim": ["mim_top", "mim_btm"],
-    "rppd": ["rppd_1", "rppd_2", "rppd_sub"],
-    "rsil": ["rsil_1", "rsil_2", "rsil_sub"],
-    "sg13_hv_pmos": ["D", "G", "S", "B"],
-    "sg13_hv_nmos": ["D", "G", "S", "B"],
-}
-
-
 def split_line(words):
     """Parameters (name=value) and the other words of an element line after its name."""
     params, rest = {}, []
@@ -208,8 +198,8 @@ def flatten_schematic(subckts, top):
                 if len(inner_ports) != len(nodes):
                     raise PexError(f"{where}: {model} has {len(inner_ports)} ports, the call {len(nodes)}")
                 walk(model, name + "_", {port: local(node) for port, node in zip(inner_ports, nodes)})
-            elif model in SCHEMATIC_TERMINALS:
-                terminals = SCHEMATIC_TERMINALS[model]
+            elif model in DEVICES:
+                terminals = DEVICES[model][0]
                 if len(terminals) != len(nodes):
                     raise PexError(f"{where}: {model} takes {len(terminals)} nodes, the line has {len(nodes)}")
                 devices.append(Device(name, model, dict(zip(terminals, map(local, nodes))), params))
@@ -268,7 +258,8 @@ def kit_lvs(flat_gds, cell, folder):
     log = os.path.join(folder, "kit_lvs.log")
     with open(log, "w") as handle:
         result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, timeout=900)
-    text = open(log).read()
+    with open(log) as handle:
+        text = handle.read()
     if "LVS Total Run time" not in text or not os.path.isfile(lvsdb):
         raise PexError(f"the kit's LVS deck did not finish (exit {result.returncode}); see {log}")
     return lvsdb
@@ -336,9 +327,9 @@ def read_kpex(path):
             if not rest:
                 raise PexError(f"{path}:{number}: device not read: {line}")
             model, nodes = rest[-1], [unescape(node) for node in rest[:-1]]
-            if model not in SCHEMATIC_TERMINALS or len(nodes) != len(SCHEMATIC_TERMINALS[model]):
+            if model not in DEVICES or len(nodes) != len(DEVICES[model][0]):
                 raise PexError(f"{path}:{number}: device not read: {line}")
-            devices.append(Device(words[0], model, dict(zip(SCHEMATIC_TERMINALS[model], nodes)), params))
+            devices.append(Device(words[0], model, dict(zip(DEVICES[model][0], nodes)), params))
         else:
             raise PexError(f"{path}:{number}: element not read: {line}")
     if not devices:
@@ -394,18 +385,6 @@ def pair_nets(ours, theirs, ports):
     colours = [{n: ("port", n) if n in ports else ("net",) for n in nets} for nets in net_lists]
     fixed = {}
 
-    def terminal_groups(device):
-        terminals, swaps, _ = DEVICES[device.kind]
-        grouped = []
-        seen = set()
-        for terminal in terminals:
-            if terminal in seen:
-                continue
-            group = next((g for g in swaps if terminal in g), (terminal,))
-            seen.update(group)
-            grouped.append((group, group))
-        return grouped
-
     while True:
         for _ in range(len(net_lists[0]) + 2):
             table = {}
@@ -414,13 +393,13 @@ def pair_nets(ours, theirs, ports):
             for index, devices in enumerate(sides):
                 for d in devices:
                     signature = [keys[id(d)]]
-                    for group, _ in terminal_groups(d):
+                    for group in terminal_groups(d.kind):
                         signature.append(tuple(sorted(str(colours[index][d.nets[t]]) for t in group)))
                     device_colour[index].append(str(signature))
             for index, devices in enumerate(sides):
                 contacts = {n: [] for n in net_lists[index]}
                 for d, colour in zip(devices, device_colour[index]):
-                    for group, _ in terminal_groups(d):
+                    for group in terminal_groups(d.kind):
                         label = "/".join(group)
                         for t in group:
                             contacts[d.nets[t]].append((colour, label))
@@ -470,17 +449,22 @@ def pair_devices(ours, theirs, netmap):
     return pairs
 
 
-def device_signature(device, nets, keys):
-    groups = []
-    terminals, swaps, _ = DEVICES[device.kind]
-    seen = set()
+def terminal_groups(kind):
+    """The terminals of a device kind in order, a swappable pair as one group."""
+    terminals, swaps, _ = DEVICES[kind]
+    groups, seen = [], set()
     for terminal in terminals:
         if terminal in seen:
             continue
         group = next((g for g in swaps if terminal in g), (terminal,))
         seen.update(group)
-        groups.append(tuple(sorted(nets[t] for t in group)))
-    return (keys[id(device)], tuple(groups))
+        groups.append(tuple(group))
+    return groups
+
+
+def device_signature(device, nets, keys):
+    groups = tuple(tuple(sorted(nets[t] for t in group)) for group in terminal_groups(device.kind))
+    return (keys[id(device)], groups)
 
 
 # RESISTANCE
@@ -531,8 +515,9 @@ def resistor_tech(found):
 
 def net_network(lvs, net, found, tech, ids, terminals, labels, dbu):
     """Resistor network of one net between its ports. terminals: list of (port name, device,
-    terminal name); labels: list of (port name, metal, point). Returns (port names, edges),
-    edges as (port a, port b, ohm) after every inner node is eliminated."""
+    terminal name); labels: list of (port name, metal, point, pin shapes). Returns the port
+    names, the edges (port a, port b, ohm) left after every inner node is eliminated, the
+    ports with no metal of their own, and the ports that a zero-ohm element joins to another."""
     geometry = {}
     for name, layer in found.items():
         region = lvs.shapes_of_net(net, layer, True)
@@ -688,7 +673,7 @@ def connected(ports, edges):
 
 def schematic_order(device, partner, netmap):
     """Our terminals in the model's order, with a swappable pair turned as the schematic has it."""
-    order = list(SCHEMATIC_TERMINALS[device.kind])
+    order = list(DEVICES[device.kind][0])
     for first, second in DEVICES[device.kind][1]:
         if netmap[device.nets[first]] != partner.nets[first] and netmap[device.nets[second]] == partner.nets[first]:
             i, j = order.index(first), order.index(second)
@@ -798,7 +783,7 @@ def extract(args):
 
     found = identify_layers(lvs, layout, top)
     tech, ids = resistor_tech(found)
-    main_node, resistors, node_count, dropped_total = {}, [], {}, 0
+    resistors, node_count, dropped_total = [], {}, 0
     loose_terminals = []
     device_nodes = {}
     for schematic_net in keep:
@@ -817,7 +802,7 @@ def extract(args):
         edges, dropped = drop_weak(edges, args.drop_ratio)
         dropped_total += dropped
         centre = ("pin", schematic_net) if pin else terminals[0][0]
-        if centre not in port_names:
+        if centre not in port_names or centre in loose:
             raise PexError(f"net {schematic_net}: its main node has no metal")
         names = {centre: schematic_net}
         if centre in joined:

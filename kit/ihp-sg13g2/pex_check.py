@@ -38,17 +38,11 @@ class Netlist:
         self.path = path
         self.devices, self.resistors, self.capacitors = [], [], []
         try:
-            with open(path) as handle:
-                text = handle.read()
+            lines = [line for _, line in pex.logical_lines(path)]
         except OSError as error:
             raise CheckError(f"{path}: {error}") from None
-        lines = []
-        for raw in text.splitlines():
-            line = raw.strip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line and not line.startswith("*"):
-                lines.append(line)
+        except pex.PexError as error:
+            raise CheckError(str(error)) from None
         inside = False
         for line in lines:
             words = line.split()

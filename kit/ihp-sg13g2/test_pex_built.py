@@ -28,7 +28,8 @@ class BuiltNetlist(unittest.TestCase):
         for path in (OWN, MAGIC):
             if not os.path.isfile(path):
                 raise FileNotFoundError(f"{path} not built: run make pex-check")
-        cls.text = open(OWN).read()
+        with open(OWN) as handle:
+            cls.text = handle.read()
 
     def test_built_netlist_passes(self):
         _, failures = pex_check.check(OWN, MAGIC)
