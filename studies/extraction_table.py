@@ -2,9 +2,6 @@
 import argparse
 import csv
 import sys
-import tempfile
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import sura_run as sr
 
@@ -38,10 +35,8 @@ def main():
     corners = sr.corners()
     rows = sr.rows({"dc", "dac", "sp", "stab"})
     benches = sorted({row["bench"] for row in rows})
-    with tempfile.TemporaryDirectory(prefix="extraction_table_") as tmp:
-        runs = [(bench, corner) for corner in corners for bench in benches]
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            printed = list(pool.map(lambda run: sr.figures(run[0], run[1], Path(tmp) / f"{run[0]}_{run[1]}"), runs))
+    runs = [(bench, corner) for corner in corners for bench in benches]
+    printed = sr.figures_of_runs(runs, "extraction_table_")
     schematic = {}
     for (bench, corner), values in zip(runs, printed):
         for row in rows:

@@ -15,9 +15,6 @@ when a run cannot be made or read.
 """
 import argparse
 import sys
-import tempfile
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import sura_run as sr
 
@@ -56,10 +53,8 @@ def main():
     if any(c not in known for c in corners):
         raise sr.SuraError(f"corners are {', '.join(known)}, not {args.corners}")
 
-    with tempfile.TemporaryDirectory(prefix="schematic_rows_") as tmp:
-        runs = [(bench, corner) for corner in corners for bench in benches if any(r["bench"] == bench for r in rows)]
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            values = list(pool.map(lambda run: sr.figures(run[0], run[1], Path(tmp) / f"{run[0]}_{run[1]}"), runs))
+    runs = [(bench, corner) for corner in corners for bench in benches if any(r["bench"] == bench for r in rows)]
+    values = sr.figures_of_runs(runs, "schematic_rows_")
     failed = []
     for (bench, corner), printed in zip(runs, values):
         for row, value, margin in judge([r for r in rows if r["bench"] == bench], printed, corner):

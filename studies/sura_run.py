@@ -3,7 +3,9 @@ import math
 import os
 import re
 import subprocess
+import tempfile
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,6 +102,14 @@ def deck(bench, corner, record=RECORD):
 def figures(bench, corner, folder, record=RECORD):
     return parse(sura("deck", bench, "--design", record, "--corner", corner, "--limits", LIMITS,
                       "--run-dir", folder))
+
+
+def figures_of_runs(runs, prefix):
+    """Figures of each (bench, corner) of runs on the schematic, two runs at a time, each in
+    a folder of its own that is removed afterwards."""
+    with tempfile.TemporaryDirectory(prefix=prefix) as tmp:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            return list(pool.map(lambda run: figures(run[0], run[1], Path(tmp) / f"{run[0]}_{run[1]}"), runs))
 
 
 def spice(text, folder):

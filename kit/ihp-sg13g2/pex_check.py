@@ -62,6 +62,8 @@ class Netlist:
                 self.capacitors.append((words[1], words[2], spice_number(words[3])))
             elif head.startswith("x"):
                 nodes = [w for w in words[1:] if "=" not in w]
+                if len(nodes) < 2:
+                    raise CheckError(f"{path}: device not read: {line}")
                 self.devices.append((words[0], nodes[-1], nodes[:-1]))
             else:
                 raise CheckError(f"{path}: element not read: {line}")

@@ -680,6 +680,10 @@ class Probed(unittest.TestCase):
         with self.assertRaises(pex_check.CheckError):
             pex_check.effective_resistance([("a", "b", -1.0)], ["a"], ["b"])
 
+    def test_check_device_without_nodes_raises(self):
+        with self.assertRaises(pex_check.CheckError):
+            pex_check.Netlist(case("check_device_params_only.spice"))
+
     def test_two_subcircuits_raise(self):
         with self.assertRaises(pex_check.CheckError):
             pex_check.Netlist(case("check_two_subckts.spice"))
