@@ -7,8 +7,9 @@ table, with its fix and the test or run that shows the fix.
 - F1 to F9 come from a design review held before any work was filed.
 - C1 and C2 are the two cases of a second review of the design, on the trim
   DAC's switches and on the emitter bond wires.
-- R1 to R4 come from a review of the changed design after the first landing.
-  They stay open until the trim and the match are rebuilt.
+- R1 to R4 come from a review of the changed design after the first landing,
+  and R5 from sp runs at code 0 on the own extraction. They stay open until
+  the trim and the match are rebuilt.
 - P1 to P8 come from a review of the landed tree, which fed bad inputs to the
   commands and ran the dc bench at the crossing corners.
 - B1 to B12 come from a second bad-input probe of 53 cases, run on the
@@ -179,6 +180,13 @@ margin or convenience.
      - medium
      - Open. The intended fix is the thesis's bandwidth extension (section
        4.7.1) in place of the resistive feedback, at the least-M bias.
+     - None yet.
+   * - R5
+     - Q1 carries about twice the least-M current at code 0, so the
+       specification's trim saturates there and trim_inside fails at every
+       corner. Benches print code 8, which hid it.
+     - high
+     - Open until the least-M design.
      - None yet.
    * - D1
      - A check of the own extraction on total capacitance alone passes a

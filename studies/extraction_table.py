@@ -2,6 +2,8 @@
 import argparse
 import csv
 import sys
+import tomllib
+from pathlib import Path
 
 import sura_run as sr
 
@@ -24,6 +26,21 @@ def read_values(path):
     return values
 
 
+def trim_note(tables, record=sr.RECORD):
+    """The line under the table on trim_inside, which shows the nominal code, not a searched one."""
+    try:
+        code = tomllib.loads(Path(record).read_text())["net"]["code_nominal"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise sr.SuraError(f"{record}: no [net] code_nominal ({error})") from None
+    for label, table in tables:
+        for corner, value in table.get("trim_inside", {}).items():
+            if value != code:
+                raise sr.SuraError(f"trim_inside is {value:g} at {corner} on the {label} netlist, not the nominal code {code}")
+    return (f"trim_inside shows the nominal code {code} of lna.toml, which the sp bench prints as trim_code. "
+            "The specification's trim picks code 0 at every corner, because the least-M density lies below "
+            "Q1's current at code 0, and the row fails there.")
+
+
 def main():
     parser = argparse.ArgumentParser(description="rows on the schematic and both netlists")
     parser.add_argument("--own", required=True)
@@ -43,11 +60,14 @@ def main():
             if row["bench"] == bench and row["key"] in values:
                 schematic.setdefault(row["name"], {})[corner] = values[row["key"]]
 
+    tables = (("schematic", schematic), ("Magic", magic), ("own", own))
+    note = trim_note(tables) if any(row["name"] == "trim_inside" for row in rows) else ""
+
     print("| row | limit | netlist | " + " | ".join(corners) + " |")
     print("|---|---|---|" + "---|" * len(corners))
     for row in rows:
         name = row["name"]
-        for label, table in (("schematic", schematic), ("Magic", magic), ("own", own)):
+        for label, table in tables:
             cells = []
             for corner in corners:
                 value = table.get(name, {}).get(corner)
@@ -55,6 +75,9 @@ def main():
             limit = sr.limit_text(row) if label == "schematic" else ""
             shown = name if label == "schematic" else ""
             print(f"| {shown} | {limit} | {label} | " + " | ".join(cells) + " |")
+    if note:
+        print()
+        print(note)
     if args.runs:
         print()
         print(args.runs)

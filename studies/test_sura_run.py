@@ -6,6 +6,7 @@
 import tempfile
 from pathlib import Path
 
+import extraction_table
 import schematic_rows
 import sura_run as sr
 
@@ -50,5 +51,29 @@ for values, names in cases:
     got = [row["name"] for row, _, _ in schematic_rows.judge(rows, values, "typ")]
     assert got == names, (values, got)
 fails(schematic_rows.judge, rows, {low: 16.0, both: 8}, "typ")
+
+# EXTRACTION TABLE
+# The note under the table holds only while every trim_inside value is the nominal code
+with tempfile.TemporaryDirectory() as folder:
+    record = Path(folder) / "lna.toml"
+    record.write_text("[net]\ncode_nominal = 8\n")
+    nominal = {"typ": 8.0, "slow": 8.0}
+    tables = [("schematic", {"trim_inside": nominal}), ("own", {"trim_inside": nominal, "s11": {"slow": -7.1}})]
+    assert "nominal code 8 " in extraction_table.trim_note(tables, record)
+    for moved in [{"typ": 8.0, "slow": 0.0}, {"typ": 9.0, "slow": 8.0}]:
+        message = fails(extraction_table.trim_note, [("own", {"trim_inside": moved})], record)
+        assert "not the nominal code 8" in message, message
+    for text in ["[net]\nrl_ohm = 120.0\n", "[net\ncode_nominal = 8\n"]:
+        record.write_text(text)
+        fails(extraction_table.trim_note, tables, record)
+    fails(extraction_table.trim_note, tables, Path(folder) / "missing.toml")
+
+    values = Path(folder) / "values.csv"
+    values.write_text("row,where,value\ntrim_inside,typ,8\ntrim_inside,sample 3,7\ns11,slow,\n")
+    assert extraction_table.read_values(values) == {"trim_inside": {"typ": 8.0}}
+    for text in ["row,where,value\ns11,slow,-7.1x\n", "row,value\ns11,-7.1\n", "row,where,value\n"]:
+        values.write_text(text)
+        fails(extraction_table.read_values, values)
+    fails(extraction_table.read_values, Path(folder) / "missing.csv")
 
 print("sura_run: parsing and failure checks pass")

@@ -1,6 +1,6 @@
 # SURA
 
-SURA sizes SiGe HBT low-noise amplifiers and tiles their transistor arrays on IHP SG13G2. Its proving design is one laid-out LNA for a radio-astronomy receiver: a single-ended, inductively degenerated common-emitter cascode at 1.4 GHz from 50 ohm, with a 4-bit bias trim that holds its noise across corners.
+SURA sizes SiGe HBT low-noise amplifiers and tiles their transistor arrays on IHP SG13G2. Its proving design is one laid-out LNA for a radio-astronomy receiver: a single-ended, inductively degenerated common-emitter cascode at 1.4 GHz from 50 ohm, with a 4-bit bias trim. The trim's search (`sura trim`) is not built yet.
 
 The design record is `lna.toml`. The specification is `signoff/lna.limits.toml`, a copy of the locked one. What is not built or not met yet is listed in `signoff/pending`, which CI prints.
 

@@ -147,4 +147,6 @@ On our netlist nf and s21 are met at every corner, where Magic's missed them at 
 |  |  | Magic | 0.03931 | 0.02688 | 0.06522 | 0.03505 | 0.03825 | 0.04553 | 0.03694 |
 |  |  | own | 0.04066 | 0.03454 | 0.06566 | 0.03638 | 0.04053 | 0.04635 | 0.03845 |
 
+trim_inside shows the nominal code 8 of lna.toml, which the sp bench prints as trim_code. The specification's trim picks code 0 at every corner, because the least-M density lies below Q1's current at code 0, and the row fails there.
+
 Schematic: the decks of `sura deck` at 6a2e7a4. Magic: `signoff run build/pex/magic/lna_magic.toml --only spec` at 6a2e7a4. Own: `signoff run signoff/lna.toml --only spec` at 6a2e7a4. Written by studies/extraction_table.py.
