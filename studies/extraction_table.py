@@ -26,7 +26,7 @@ def read_values(path):
     return values
 
 
-def trim_note(tables, record=sr.RECORD):
+def trim_note(tables, key, record=sr.RECORD):
     """The line under the table on trim_inside, which shows the nominal code, not a searched one."""
     try:
         code = tomllib.loads(Path(record).read_text())["net"]["code_nominal"]
@@ -36,7 +36,7 @@ def trim_note(tables, record=sr.RECORD):
         for corner, value in table.get("trim_inside", {}).items():
             if value != code:
                 raise sr.SuraError(f"trim_inside is {value:g} at {corner} on the {label} netlist, not the nominal code {code}")
-    return (f"trim_inside shows the nominal code {code} of lna.toml, which the sp bench prints as trim_code. "
+    return (f"trim_inside shows the nominal code {code} of lna.toml, which the sp bench prints as {key}. "
             "The specification's trim picks code 0 at every corner, because the least-M density lies below "
             "Q1's current at code 0, and the row fails there.")
 
@@ -61,7 +61,8 @@ def main():
                 schematic.setdefault(row["name"], {})[corner] = values[row["key"]]
 
     tables = (("schematic", schematic), ("Magic", magic), ("own", own))
-    note = trim_note(tables) if any(row["name"] == "trim_inside" for row in rows) else ""
+    trim = [row for row in rows if row["name"] == "trim_inside"]
+    note = trim_note(tables, trim[0]["key"]) if trim else ""
 
     print("| row | limit | netlist | " + " | ".join(corners) + " |")
     print("|---|---|---|" + "---|" * len(corners))

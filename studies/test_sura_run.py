@@ -59,14 +59,16 @@ with tempfile.TemporaryDirectory() as folder:
     record.write_text("[net]\ncode_nominal = 8\n")
     nominal = {"typ": 8.0, "slow": 8.0}
     tables = [("schematic", {"trim_inside": nominal}), ("own", {"trim_inside": nominal, "s11": {"slow": -7.1}})]
-    assert "nominal code 8 " in extraction_table.trim_note(tables, record)
+    key = spec_rows["trim_inside"]["key"]
+    note = extraction_table.trim_note(tables, key, record)
+    assert "nominal code 8 of" in note and f"prints as {key}." in note, note
     for moved in [{"typ": 8.0, "slow": 0.0}, {"typ": 9.0, "slow": 8.0}]:
-        message = fails(extraction_table.trim_note, [("own", {"trim_inside": moved})], record)
+        message = fails(extraction_table.trim_note, [("own", {"trim_inside": moved})], key, record)
         assert "not the nominal code 8" in message, message
     for text in ["[net]\nrl_ohm = 120.0\n", "[net\ncode_nominal = 8\n"]:
         record.write_text(text)
-        fails(extraction_table.trim_note, tables, record)
-    fails(extraction_table.trim_note, tables, Path(folder) / "missing.toml")
+        fails(extraction_table.trim_note, tables, key, record)
+    fails(extraction_table.trim_note, tables, key, Path(folder) / "missing.toml")
 
     values = Path(folder) / "values.csv"
     values.write_text("row,where,value\ntrim_inside,typ,8\ntrim_inside,sample 3,7\ns11,slow,\n")
