@@ -111,7 +111,7 @@ Only a decoupling that is barely coupled to Q2's base holds K after extraction, 
 - DRC: no violation on the kit's full deck. Density rules are not run, because the core is not a finished tile (density = false).
 - LVS: the flattened layout matches cells/lna_core.spice with its ports and sizes, npn_array and lna_bias included as subcircuits of the schematic.
 - LEF: ten pins, each on its own net's metal, every piece of metal under a pin or an obstruction.
-- pex ("rc"): the benches run on the own extraction (`make pex`, doc/extraction.md), which signoff holds by LVS against the schematic and compares with Magic's extraction with wire resistance.
+- pex ("rc"): the benches run on the own extraction (`make pex`, "Extraction of lna_core"), which signoff holds by LVS against the schematic and compares with Magic's extraction with wire resistance.
 
 ## Rows on the schematic and after extraction
 
@@ -129,7 +129,7 @@ Schematic figures are from `sura deck BENCH --corner C --run-dir D` at 54126f5 (
 | vce_min (V) | 0.489 / 0.479 | 0.445 / 0.435 | 0.442 / 0.463 | 0.423 / 0.415 | 0.328 / 0.349 | 0.235 / 0.255 | 0.418 / 0.408 |
 | dac_dnl (LSB) | 0.032 / 0.039 | 0.018 / 0.027 | 0.059 / 0.065 | 0.028 / 0.035 | 0.030 / 0.038 | 0.040 / 0.046 | 0.029 / 0.037 |
 
-In the 30 mismatch samples at typ on Magic's netlist, NF was 3.06 to 3.13 dB, S11 -13.29 to -11.64 dB, S21 15.61 to 16.30 dB and idd 5.75 to 6.70 mA, and the DAC was monotonic in every sample. On Magic's netlist nf, s21 (at slow) and vce_min miss their rows, and s11 holds with little margin at slow. On the own netlist, which signoff signs, s11 misses at slow (-7.12 dB) and hot_mixed (-9.87 dB) and vce_min at hot_fast and hot_mixed, while nf and s21 hold (signoff run at 6a2e7a4, doc/extraction.md). The held-code rows are not printed yet (they come with `sura trim`).
+In the 30 mismatch samples at typ on Magic's netlist, NF was 3.06 to 3.13 dB, S11 -13.29 to -11.64 dB, S21 15.61 to 16.30 dB and idd 5.75 to 6.70 mA, and the DAC was monotonic in every sample. On Magic's netlist nf, s21 (at slow) and vce_min miss their rows, and s11 holds with little margin at slow. On the own netlist, which signoff signs, s11 misses at slow (-7.12 dB) and hot_mixed (-9.87 dB) and vce_min at hot_fast and hot_mixed, while nf and s21 hold (signoff run at 6a2e7a4, "Extraction of lna_core", section Rows on the three netlists). The held-code rows are not printed yet (they come with `sura trim`).
 
 The supply-head repair moved vce_min by 0.10 V at hot_mixed (0.153 to 0.255 V), 0.13 V at hot_fast (0.224 to 0.349 V) and 0.09 V at slow (0.375 to 0.463 V, now inside its row), against the signoff run at 54126f5. At hot_mixed and hot_fast the extracted VCE now sits above the schematic's, where the extracted core also draws a little less current (6.30 against 6.44 mA at hot_mixed). K at fast rose from 1.005 to 1.078.
 

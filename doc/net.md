@@ -102,7 +102,7 @@ The headroom is open design work, listed in signoff/pending (lna:spec:vce_min*).
 
 In 30 mismatch samples at typ the DAC was monotonic in every sample, with DNL from 0.022 to 0.042 LSB. Codes whose idd passes 8 mA (the top codes at typ and fast) will not be eligible to `trim`. No code is chosen here, since `trim` is not built.
 
-Range against the bias shift. At code 8 Q1 carries 6.299 mA at typ, 7.019 mA at fast and 5.275 mA at slow (mirror test below). One LSB moves I_ref by about 4 %. Restoring the typical current takes about 3 codes down at fast (-10 %) and 5 up at slow (+19 %), so codes near 5 and 13, inside 1 to 14, with typ at 8. These codes restore the typical current. The specification's target is the unit's density of least noise measure (0.355 mA/um^2 at typ in doc/sweep.md, about 2.0 mA on Q1's 9 units of 0.63 um^2). It lies below Q1's current at code 0 at every corner (idd at code 0 is 3.93 mA at slow, the least in the dac table above), so the trim saturates at code 0 and trim_inside fails.
+Range against the bias shift. At code 8 Q1 carries 6.299 mA at typ, 7.019 mA at fast and 5.275 mA at slow (mirror test below). One LSB moves I_ref by about 4 %. Restoring the typical current takes about 3 codes down at fast (-10 %) and 5 up at slow (+19 %), so codes near 5 and 13, inside 1 to 14, with typ at 8. These codes restore the typical current. The specification's target is the unit's density of least noise measure, 0.355 mA/um^2 at typ ("Noise-parameter sweep", section Result), about 2.0 mA on Q1's 9 units of 0.63 um^2. The sweep has no other corner. That density lies below Q1's current at code 0 at every corner (idd at code 0 is 3.93 mA at slow, the least in the dac table above), so the trim saturates at code 0 and trim_inside fails.
 
 ## The mirror
 
